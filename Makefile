@@ -1,0 +1,10 @@
+.PHONY: setup run test
+
+setup:
+	bash .ci/setup
+
+run: setup
+	tclsh zilk run
+
+test: setup
+	tclsh tests/all.tcl

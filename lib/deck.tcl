@@ -1,0 +1,222 @@
+package provide zilk::deck 1.0
+package require zilk::spec
+package require zilk::netlist
+
+namespace eval ::zilk::deck {
+    variable folder [file normalize [file join [file dirname [info script]] .. decks]]
+}
+
+proc ::zilk::deck::template {name} {
+    variable folder
+    set path [file join $folder $name.sp]
+    if {![file readable $path]} {
+        error "no deck template $path" {} {ZILK DECK}
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Every placeholder filled, and every value used
+proc ::zilk::deck::fill {text values} {
+    foreach key [dict keys $values] {
+        if {[string first "{{$key}}" $text] < 0} {
+            error "deck template has no placeholder {{$key}}" {} {ZILK DECK}
+        }
+    }
+    set map {}
+    dict for {key value} $values {
+        lappend map "{{$key}}" $value
+    }
+    set text [string map $map $text]
+    if {[regexp {\{\{([A-Z_]+)\}\}} $text -> missing]} {
+        error "deck placeholder {{$missing}} was not filled" {} {ZILK DECK}
+    }
+    return $text
+}
+
+proc ::zilk::deck::models_line {kit} {
+    return ".lib \"[dict get $kit models file]\" [dict get $kit models section]"
+}
+
+proc ::zilk::deck::number {value} {
+    return [format %.10g $value]
+}
+
+# Result names are lower case, as ngspice prints them
+proc ::zilk::deck::result_name {args} {
+    return [string tolower [join $args _]]
+}
+
+proc ::zilk::deck::level {view pin bit} {
+    return [expr {$bit ? [dict get $view high] : 0.0}]
+}
+
+proc ::zilk::deck::options {options} {
+    return [dict create GMIN [dict get $options gmin] ABSTOL [dict get $options abstol] \
+        VNTOL [dict get $options vntol] RELTOL [dict get $options reltol]]
+}
+
+# Form A: the cell once, every input vector through alter and op
+proc ::zilk::deck::leakage_a {view states options} {
+    set sources {}
+    dict for {pin volts} [dict get $view supplies] {
+        lappend sources "V_$pin $pin 0 DC [number $volts]"
+    }
+    set first [lindex $states 0]
+    foreach pin [dict get $view inputs] {
+        lappend sources "V_$pin $pin 0 DC [number [level $view $pin [dict get $first $pin]]]"
+    }
+
+    set lines {}
+    set expects {}
+    set index 0
+    foreach state $states {
+        foreach pin [dict get $view inputs] {
+            lappend lines "alter v_$pin dc = [number [level $view $pin [dict get $state $pin]]]"
+        }
+        lappend lines op
+        set names {}
+        foreach pin [dict get $view outputs] {
+            set name [result_name s$index v $pin]
+            lappend lines "let $name = v($pin)"
+            lappend names $name
+        }
+        # Current into the cell is the negative of the source's branch current
+        foreach pin [concat [dict keys [dict get $view supplies]] [dict get $view inputs]] {
+            set name [result_name s$index i $pin]
+            lappend lines "let $name = -v_$pin#branch"
+            lappend names $name
+        }
+        lappend lines "print [join $names]"
+        lappend expects {*}$names
+        incr index
+    }
+
+    set deck [fill [template leakage_a] [dict merge [options $options] [dict create \
+        CELL [dict get $view cell] CORNER [dict get $view corner] TEMP [dict get $view temp] \
+        MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
+        PORTS [join [dict get $view netlist ports]] SOURCES [join $sources \n] \
+        STATES [join $lines \n]]]]
+    return [list $deck $expects]
+}
+
+# Form B: one inlined copy a state, each terminal fed through its own 0 V ammeter
+proc ::zilk::deck::leakage_b {view states options} {
+    set copies {}
+    set prints {}
+    set expects {}
+    set index 0
+    foreach state $states {
+        set suffix s$index
+        set portmap {}
+        foreach pin [dict get $view netlist ports] {
+            dict set portmap $pin "${pin}_$suffix"
+        }
+        lappend copies "* state $index"
+        lappend copies [::zilk::netlist::inline [dict get $view netlist] $suffix $portmap]
+        set driven [dict get $view supplies]
+        foreach pin [dict get $view inputs] {
+            dict set driven $pin [level $view $pin [dict get $state $pin]]
+        }
+        set names {}
+        dict for {pin volts} $driven {
+            lappend copies "VS_${pin}_$suffix ${pin}_${suffix}_src 0 DC [number $volts]"
+            lappend copies "VM_${pin}_$suffix ${pin}_${suffix}_src ${pin}_$suffix DC 0"
+            set name [result_name $suffix i $pin]
+            lappend prints "let $name = vm_${pin}_$suffix#branch"
+            lappend names $name
+        }
+        foreach pin [dict get $view outputs] {
+            set name [result_name $suffix v $pin]
+            lappend prints "let $name = v(${pin}_$suffix)"
+            lappend names $name
+        }
+        lappend prints "print [join $names]"
+        lappend expects {*}$names
+        incr index
+    }
+
+    set deck [fill [template leakage_b] [dict merge [options $options] [dict create \
+        CELL [dict get $view cell] CORNER [dict get $view corner] TEMP [dict get $view temp] \
+        MODELS [dict get $view models] COPIES [join $copies \n] PRINTS [join $prints \n]]]]
+    return [list $deck $expects]
+}
+
+# Input capacitance: one copy for each input pin and each vector of the other
+# inputs, all in one transient. Returns the deck, the promised names and, for
+# each copy, its pin and side vector.
+proc ::zilk::deck::pincap {view} {
+    set ramp [::zilk::spec::get pincap_ramp_s]
+    set settle [::zilk::spec::get pincap_settle_s]
+    set high [dict get $view high]
+    set rise_at $settle
+    set rise_end [expr {$rise_at + $ramp}]
+    set fall_at [expr {$rise_end + $settle}]
+    set fall_end [expr {$fall_at + $ramp}]
+    set stop [expr {$fall_end + $settle}]
+
+    set supplies {}
+    dict for {pin volts} [dict get $view supplies] {
+        lappend supplies "V_$pin supply_$pin 0 DC [number $volts]"
+    }
+    lappend supplies "V_HIGH zilk_high 0 DC [number $high]"
+
+    set copies {}
+    set measures {}
+    set expects {}
+    set layout {}
+    set index 0
+    set inputs [dict get $view inputs]
+    foreach pin $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $pin]
+        foreach side [::zilk::deck::side_vectors $others] {
+            set suffix c$index
+            set nodes {}
+            foreach port [dict get $view netlist ports] {
+                if {[dict exists $view supplies $port]} {
+                    lappend nodes supply_$port
+                } elseif {$port eq $pin} {
+                    lappend nodes ${port}_$suffix
+                } elseif {$port in $others} {
+                    lappend nodes [expr {[dict get $side $port] ? "zilk_high" : "0"}]
+                } else {
+                    lappend nodes ${port}_$suffix
+                }
+            }
+            lappend copies "X$suffix [join $nodes] [dict get $view cell]"
+            lappend copies "VIN_$suffix ${pin}_$suffix 0 PWL(0 0 [number $rise_at] 0\
+                [number $rise_end] [number $high] [number $fall_at] [number $high]\
+                [number $fall_end] 0)"
+            set rise [result_name $suffix qrise]
+            set fall [result_name $suffix qfall]
+            lappend measures "meas tran $rise integ vin_$suffix#branch from=[number [expr {$rise_at - $ramp}]] to=[number $fall_at]"
+            lappend measures "meas tran $fall integ vin_$suffix#branch from=[number [expr {$fall_at - $ramp}]] to=[number $stop]"
+            lappend measures "print $rise $fall"
+            lappend expects $rise $fall
+            lappend layout [dict create pin $pin side $side rise $rise fall $fall]
+            incr index
+        }
+    }
+
+    set deck [fill [template pincap] [dict create \
+        CELL [dict get $view cell] CORNER [dict get $view corner] TEMP [dict get $view temp] \
+        MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
+        SUPPLIES [join $supplies \n] COPIES [join $copies \n] MEASURES [join $measures \n] \
+        STEP [number [::zilk::spec::get pincap_step_s]] STOP [number $stop]]]
+    return [list $deck $expects $layout]
+}
+
+proc ::zilk::deck::side_vectors {names} {
+    set vectors {}
+    set count [llength $names]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector [dict create]
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set vector [lindex $names $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        lappend vectors $vector
+    }
+    return $vectors
+}

@@ -1,0 +1,567 @@
+package provide zilk::leakage 1.0
+package require zilk::spec
+package require zilk::logic
+package require zilk::deck
+package require zilk::liberty
+
+namespace eval ::zilk::leakage {}
+
+# The audit's view of one cell: supplies with their levels, inputs, outputs
+proc ::zilk::leakage::view {kit header shipped netlist} {
+    set cell [dict get $shipped name]
+    set condition [dict get $header operating_conditions [dict get $header default_operating_conditions]]
+    set vdd [dict get $condition voltage]
+
+    set supplies [dict create]
+    set power ""
+    if {[llength [dict get $shipped pg_pins]]} {
+        foreach pg [dict get $shipped pg_pins] {
+            set name [dict get $pg voltage_name]
+            if {![dict exists $header voltage_map $name]} {
+                error "[dict get $header file]: pg_pin [dict get $pg name] of $cell names voltage $name, which voltage_map lacks" {} {ZILK AUDIT}
+            }
+            dict set supplies [dict get $pg name] [dict get $header voltage_map $name]
+            if {[dict get $pg pg_type] eq "primary_power"} { set power [dict get $pg name] }
+        }
+    } else {
+        dict for {name supply} [dict get $kit supplies] {
+            dict set supplies $name [expr {[dict get $supply level] eq "vdd" ? $vdd : [dict get $supply level]}]
+            if {[dict get $supply pg_type] eq "primary_power"} { set power $name }
+        }
+    }
+    if {$power eq ""} {
+        error "$cell has no primary_power supply" {} {ZILK AUDIT}
+    }
+
+    set inputs {}
+    set outputs {}
+    foreach pin [dict get $shipped pins] {
+        switch -- [dict get $pin direction] {
+            input { lappend inputs [dict get $pin name] }
+            output { lappend outputs [dict get $pin name] }
+            default {
+                error "[dict get $header file]:[dict get $pin line]: pin [dict get $pin name] of $cell has direction [dict get $pin direction], which the audit does not handle yet" {} {ZILK AUDIT}
+            }
+        }
+    }
+    set known [concat [dict keys $supplies] $inputs $outputs]
+    foreach port [dict get $netlist ports] {
+        if {$port ni $known} {
+            error "[dict get $netlist file]:[dict get $netlist line]: port $port of $cell is neither a supply nor a Liberty pin" {} {ZILK AUDIT}
+        }
+    }
+    foreach name $known {
+        if {$name ni [dict get $netlist ports]} {
+            error "[dict get $netlist file]:[dict get $netlist line]: $cell has no port $name" {} {ZILK AUDIT}
+        }
+    }
+
+    return [dict create cell $cell kit [dict get $kit name] corner [dict get $kit corner] \
+        temp [dict get $condition temperature] models [::zilk::deck::models_line $kit] \
+        netlist $netlist supplies $supplies power $power high [dict get $supplies $power] \
+        inputs $inputs outputs $outputs]
+}
+
+proc ::zilk::leakage::states {view} {
+    return [::zilk::logic::vectors [dict get $view inputs]]
+}
+
+# The three decks of a cell, as pool jobs
+proc ::zilk::leakage::jobs {view context {options ""}} {
+    if {$options eq ""} { set options [::zilk::spec::get leakage_options] }
+    set cell [dict get $view cell]
+    set states [states $view]
+    lassign [::zilk::deck::leakage_a $view $states $options] deck expects
+    lappend jobs [dict create name $cell.form_a deck $deck expects $expects kit $context]
+    lassign [::zilk::deck::leakage_b $view $states $options] deck expects
+    lappend jobs [dict create name $cell.form_b deck $deck expects $expects kit $context]
+    lassign [::zilk::deck::pincap $view] deck expects layout
+    lappend jobs [dict create name $cell.pincap deck $deck expects $expects kit $context]
+    return [list $jobs $layout]
+}
+
+proc ::zilk::leakage::driven {view state} {
+    set levels [dict get $view supplies]
+    foreach pin [dict get $view inputs] {
+        dict set levels $pin [expr {[dict get $state $pin] ? [dict get $view high] : 0.0}]
+    }
+    return $levels
+}
+
+# Power delivered into the cell by every source that holds a terminal
+proc ::zilk::leakage::power_of {levels currents} {
+    set total 0.0
+    dict for {pin current} $currents {
+        set total [expr {$total + [dict get $levels $pin] * $current}]
+    }
+    return $total
+}
+
+# Logic value of an output voltage, or an error when it is near neither rail
+proc ::zilk::leakage::logic_value {volts high} {
+    set margin [expr {[::zilk::spec::get rail_share] * $high}]
+    if {abs($volts) <= $margin} { return 0 }
+    if {abs($volts - $high) <= $margin} { return 1 }
+    return ""
+}
+
+proc ::zilk::leakage::label {inputs state} {
+    return [::zilk::logic::when $inputs $state]
+}
+
+# State table from the form A run
+proc ::zilk::leakage::table {view results deckname} {
+    set table {}
+    set index 0
+    set inputs [dict get $view inputs]
+    foreach state [states $view] {
+        set levels [driven $view $state]
+        set outputs [dict create]
+        set volts [dict create]
+        foreach pin [dict get $view outputs] {
+            set value [dict get $results [::zilk::deck::result_name s$index v $pin]]
+            set bit [logic_value $value [dict get $view high]]
+            if {$bit eq ""} {
+                error "[dict get $view cell] state [label $inputs $state]: output $pin settles at [format %.4g $value] V, within [expr {100 * [::zilk::spec::get rail_share]}] % of neither rail ($deckname)" {} {ZILK AUDIT}
+            }
+            dict set outputs $pin $bit
+            dict set volts $pin $value
+        }
+        set currents [dict create]
+        dict for {pin level} $levels {
+            dict set currents $pin [dict get $results [::zilk::deck::result_name s$index i $pin]]
+        }
+        lappend table [dict create index $index inputs $state when [label $inputs $state] \
+            outputs $outputs volts $volts currents $currents levels $levels \
+            power [power_of $levels $currents]]
+        incr index
+    }
+    return $table
+}
+
+# Form B copies keyed by their input vector, which the deck builder set
+proc ::zilk::leakage::copies {view results} {
+    set copies {}
+    set index 0
+    foreach state [states $view] {
+        set levels [driven $view $state]
+        set currents [dict create]
+        dict for {pin level} $levels {
+            dict set currents $pin [dict get $results [::zilk::deck::result_name s$index i $pin]]
+        }
+        lappend copies [dict create inputs $state levels $levels currents $currents \
+            power [power_of $levels $currents]]
+        incr index
+    }
+    return $copies
+}
+
+# Minimised sum of products of each output column
+proc ::zilk::leakage::functions {view table} {
+    set functions [dict create]
+    set inputs [dict get $view inputs]
+    foreach pin [dict get $view outputs] {
+        set onset {}
+        foreach row $table {
+            if {[dict get $row outputs $pin]} {
+                lappend onset [::zilk::logic::index $inputs [dict get $row inputs]]
+            }
+        }
+        dict set functions $pin [::zilk::logic::minimise $inputs $onset {}]
+    }
+    return $functions
+}
+
+# Charge over swing for each pin, the mean over the vectors of the other inputs
+proc ::zilk::leakage::pincaps {view layout results} {
+    set high [dict get $view high]
+    set sums [dict create]
+    foreach copy $layout {
+        set pin [dict get $copy pin]
+        # The source's branch current is negative while it charges the pin
+        set rise [expr {-[dict get $results [dict get $copy rise]] / $high}]
+        set fall [expr {[dict get $results [dict get $copy fall]] / $high}]
+        foreach {edge value} [list rise $rise fall $fall] {
+            if {$value <= 0} {
+                error "[dict get $view cell] pin $pin: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
+            }
+            dict lappend sums $pin $edge $value
+        }
+    }
+    set caps [dict create]
+    dict for {pin edges} $sums {
+        set rise [mean [dict get $edges rise]]
+        set fall [mean [dict get $edges fall]]
+        dict set caps $pin [dict create rise $rise fall $fall mean [expr {($rise + $fall) / 2.0}]]
+    }
+    return $caps
+}
+
+proc ::zilk::leakage::mean {values} {
+    if {![llength $values]} { error "mean of no values" {} {ZILK AUDIT} }
+    return [expr {[::tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
+}
+
+proc ::zilk::leakage::median {values} {
+    set count [llength $values]
+    if {!$count} { error "median of no values" {} {ZILK AUDIT} }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} { return [lindex $sorted $middle] }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Indices of the greatest and the least value: the worst and the best state
+proc ::zilk::leakage::extremes {values} {
+    if {![llength $values]} { error "worst and best of no values" {} {ZILK AUDIT} }
+    set worst 0
+    set best 0
+    set index 0
+    foreach value $values {
+        if {$value > [lindex $values $worst]} { set worst $index }
+        if {$value < [lindex $values $best]} { set best $index }
+        incr index
+    }
+    return [list $worst $best]
+}
+
+# Error of a shipped figure against the measured one, in percent of the shipped
+proc ::zilk::leakage::error_pct {shipped measured} {
+    if {$shipped == 0} {
+        return [expr {$measured == 0 ? 0.0 : Inf}]
+    }
+    return [expr {100.0 * ($measured - $shipped) / $shipped}]
+}
+
+# Shipped states against the table, and every finding of a combinational cell
+proc ::zilk::leakage::compare {view table header shipped} {
+    set cell [dict get $view cell]
+    set file [dict get $header file]
+    set inputs [dict get $view inputs]
+    set outputs [dict get $view outputs]
+    set bound [::zilk::spec::get agreement_pct]
+    set findings {}
+    set matches [dict create]
+
+    # Each shipped when against every state, with the measured outputs
+    set whens {}
+    foreach group [dict get $shipped leakage] {
+        set when [dict get $group when]
+        set watts [::zilk::liberty::si $header leakage_power [dict get $group value]]
+        if {$when eq ""} {
+            lappend findings [finding $cell "extra state" "(no when)" $watts "" "" \
+                "$file:[dict get $group line]: a leakage_power group without when"]
+            continue
+        }
+        set tree [::zilk::logic::parse $when]
+        set names [::zilk::logic::variables $tree]
+        foreach name $names {
+            if {$name ni $inputs && $name ni $outputs} {
+                error "$file:[dict get $group line]: when \"$when\" of $cell names $name, which is not a pin" {} {ZILK AUDIT}
+            }
+        }
+        set covered {}
+        set contradicted {}
+        foreach row $table {
+            set values [dict merge [dict get $row inputs] [dict get $row outputs]]
+            if {[::zilk::logic::evaluate $tree $values]} {
+                lappend covered [dict get $row index]
+            } elseif {[satisfiable_with_outputs $tree [dict get $row inputs] $outputs]} {
+                lappend contradicted [dict get $row index]
+            }
+        }
+        foreach index $covered {
+            dict lappend matches $index [list $when $watts]
+        }
+        if {![llength $covered]} {
+            if {[llength $contradicted]} {
+                foreach index $contradicted {
+                    set row [lindex $table $index]
+                    lappend findings [finding $cell "state disagrees with netlist" $when $watts \
+                        [dict get $row power] "" "the netlist gives [output_text [dict get $row outputs]] for [dict get $row when]"]
+                }
+            } else {
+                lappend findings [finding $cell "extra state" $when $watts "" "" \
+                    "no reachable state satisfies it"]
+            }
+        }
+    }
+
+    # Per state: missing, overlapping, off
+    set compared {}
+    foreach row $table {
+        set index [dict get $row index]
+        set measured [dict get $row power]
+        if {![dict exists $matches $index]} {
+            lappend findings [finding $cell "missing state" [dict get $row when] "" $measured "" \
+                "no shipped when covers it"]
+            continue
+        }
+        set found [dict get $matches $index]
+        if {[llength $found] > 1} {
+            lappend findings [finding $cell "extra state" [dict get $row when] "" $measured "" \
+                "shipped whens overlap: [join [lmap item $found {lindex $item 0}] {, }]"]
+            continue
+        }
+        lassign [lindex $found 0] when watts
+        set error [error_pct $watts $measured]
+        lappend compared [dict create index $index when [dict get $row when] shipped_when $when \
+            shipped $watts measured $measured error $error]
+        if {abs($error) > $bound} {
+            lappend findings [finding $cell "state off" [dict get $row when] $watts $measured $error \
+                "shipped as \"$when\""]
+        }
+    }
+
+    # Worst and best state
+    if {[llength $compared] > 1} {
+        lassign [extremes [lmap item $compared {dict get $item shipped}]] shipped_worst shipped_best
+        lassign [extremes [lmap item $compared {dict get $item measured}]] measured_worst measured_best
+        foreach {kind shipped_index measured_index} [list worst $shipped_worst $measured_worst best $shipped_best $measured_best] {
+            if {$shipped_index != $measured_index} {
+                set claimed [lindex $compared $shipped_index]
+                set actual [lindex $compared $measured_index]
+                lappend findings [finding $cell "$kind state differs" [dict get $claimed when] \
+                    [dict get $claimed shipped] [dict get $claimed measured] [dict get $claimed error] \
+                    "measured $kind is [dict get $actual when] at [format %.4g [dict get $actual measured]] W"]
+            }
+        }
+    }
+
+    # cell_leakage_power
+    set measured_mean [mean [lmap row $table {dict get $row power}]]
+    if {[dict get $shipped cell_leakage_power] ne ""} {
+        set claimed [::zilk::liberty::si $header leakage_power [dict get $shipped cell_leakage_power]]
+        set shipped_states [lmap group [dict get $shipped leakage] {
+            ::zilk::liberty::si $header leakage_power [dict get $group value]}]
+        if {[llength $shipped_states]} {
+            set shipped_mean [mean $shipped_states]
+            set spread [error_pct $shipped_mean $claimed]
+            if {abs($spread) > [::zilk::spec::get mean_consistency_pct]} {
+                lappend findings [finding $cell "cell_leakage_power inconsistent" "(mean)" $claimed \
+                    $shipped_mean $spread "the mean of the shipped states is [format %.4g $shipped_mean] W"]
+            }
+        }
+        set error [error_pct $claimed $measured_mean]
+        if {abs($error) > $bound} {
+            lappend findings [finding $cell "cell_leakage_power inconsistent" "(mean)" $claimed \
+                $measured_mean $error "misses the measured mean by more than $bound %"]
+        }
+    }
+
+    # Functions by truth table
+    set functions [functions $view $table]
+    foreach pin [dict get $shipped pins] {
+        if {[dict get $pin direction] ne "output"} continue
+        set name [dict get $pin name]
+        set derived [dict get $functions $name]
+        if {[dict get $pin function] eq ""} {
+            lappend findings [finding $cell "function disagrees" $name "" "" "" \
+                "no shipped function; the netlist gives \"$derived\""]
+            continue
+        }
+        set differ [::zilk::logic::differences [dict get $pin function] $derived $inputs]
+        if {[llength $differ]} {
+            set vectors [lmap code $differ {::zilk::logic::when $inputs [::zilk::logic::vector $inputs $code]}]
+            lappend findings [finding $cell "function disagrees" $name "" "" "" \
+                "shipped \"[dict get $pin function]\", netlist \"$derived\", differ at [join $vectors {, }]"]
+        }
+    }
+
+    set errors [lmap item $compared {expr {abs([dict get $item error])}}]
+    set median [expr {[llength $errors] ? [median $errors] : ""}]
+    return [dict create compared $compared findings $findings functions $functions \
+        median $median mean $measured_mean]
+}
+
+proc ::zilk::leakage::satisfiable_with_outputs {tree inputs outputs} {
+    foreach assignment [::zilk::logic::vectors $outputs] {
+        if {[::zilk::logic::evaluate $tree [dict merge $inputs $assignment]]} { return 1 }
+    }
+    return 0
+}
+
+proc ::zilk::leakage::output_text {outputs} {
+    set parts {}
+    dict for {pin bit} $outputs { lappend parts "$pin=$bit" }
+    return [join $parts " "]
+}
+
+proc ::zilk::leakage::finding {cell kind state shipped measured error note} {
+    return [dict create cell $cell kind $kind state $state shipped $shipped measured $measured \
+        error $error note $note]
+}
+
+# Kit agreement of one cell: its median state error within the bound
+proc ::zilk::leakage::agrees {comparison} {
+    set median [dict get $comparison median]
+    if {$median eq ""} { return 0 }
+    return [expr {$median <= [::zilk::spec::get agreement_pct]}]
+}
+
+# The dict the Liberty writer takes
+proc ::zilk::leakage::liberty_cell {view shipped table functions caps area written} {
+    set shipped_pg [dict get $shipped pg_pins]
+    set power_pin ""
+    set ground_pin ""
+    foreach pg $shipped_pg {
+        switch -- [dict get $pg pg_type] {
+            primary_power { set power_pin [dict get $pg name] }
+            primary_ground { set ground_pin [dict get $pg name] }
+        }
+    }
+    set pins {}
+    foreach pin [dict get $view inputs] {
+        set cap [dict get $caps $pin]
+        lappend pins [dict create name $pin direction input capacitance [dict get $cap mean] \
+            rise_capacitance [dict get $cap rise] fall_capacitance [dict get $cap fall] \
+            function "" three_state "" related_power_pin $power_pin related_ground_pin $ground_pin]
+    }
+    foreach pin [dict get $view outputs] {
+        lappend pins [dict create name $pin direction output capacitance "" rise_capacitance "" \
+            fall_capacitance "" function [dict get $functions $pin] three_state "" \
+            related_power_pin $power_pin related_ground_pin $ground_pin]
+    }
+    set leakage {}
+    set total ""
+    if {$written} {
+        foreach row $table {
+            lappend leakage [dict create when [dict get $row when] power [dict get $row power]]
+        }
+        set total [mean [lmap row $table {dict get $row power}]]
+    }
+    return [dict create name [dict get $view cell] area $area pg_pins $shipped_pg pins $pins \
+        leakage $leakage cell_leakage_power $total]
+}
+
+# Fresh-run gate: each when of the audit table parsed on its own, its vector
+# found, and form B's copy of that vector compared
+proc ::zilk::leakage::fresh_run_gate {view rows copies} {
+    set inputs [dict get $view inputs]
+    set floor [expr {[::zilk::spec::get fresh_run_floor_a] * [dict get $view high]}]
+    set share [expr {[::zilk::spec::get fresh_run_pct] / 100.0}]
+    set byvector [dict create]
+    foreach copy $copies {
+        dict set byvector [::zilk::logic::index $inputs [dict get $copy inputs]] [dict get $copy power]
+    }
+    set results {}
+    foreach row $rows {
+        set when [dict get $row when]
+        set tree [::zilk::logic::parse $when]
+        set hits {}
+        foreach vector [::zilk::logic::vectors $inputs] {
+            if {[::zilk::logic::evaluate $tree $vector]} {
+                lappend hits [::zilk::logic::index $inputs $vector]
+            }
+        }
+        if {[llength $hits] != 1} {
+            lappend results [dict create when $when audit [dict get $row power] fresh "" \
+                bound "" pass 0 note "the label names [llength $hits] input vectors, not one"]
+            continue
+        }
+        set fresh [dict get $byvector [lindex $hits 0]]
+        set audit [dict get $row power]
+        set bound [expr {max($share * abs($fresh), $floor)}]
+        lappend results [dict create when $when audit $audit fresh $fresh bound $bound \
+            pass [expr {abs($audit - $fresh) <= $bound}] note ""]
+    }
+    return $results
+}
+
+# Read-back: every value of a written Liberty against the audit's tables
+proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area written} {
+    package require zilk::report
+    set cell [dict get $view cell]
+    set inputs [dict get $view inputs]
+    set share [expr {[::zilk::spec::get readback_pct] / 100.0}]
+    set problems {}
+    set header [::zilk::liberty::read_header $path]
+    set record [dict get [::zilk::liberty::read_cells $path $header [list $cell]] $cell]
+
+    if {abs([dict get $record area] - $area) > 1e-6 * $area} {
+        lappend problems "area [dict get $record area] is not the LEF's $area"
+    }
+
+    set rows [lmap row [::zilk::report::read_csv $states_csv] {
+        expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
+    set groups [dict get $record leakage]
+    if {!$written} {
+        if {[llength $groups] || [dict get $record cell_leakage_power] ne ""} {
+            lappend problems "leakage is written for a cell that is left out"
+        }
+    } else {
+        set byvector [dict create]
+        foreach group $groups {
+            set tree [::zilk::logic::parse [dict get $group when]]
+            foreach vector [::zilk::logic::vectors $inputs] {
+                if {[::zilk::logic::evaluate $tree $vector]} {
+                    dict lappend byvector [::zilk::logic::index $inputs $vector] \
+                        [::zilk::liberty::si $header leakage_power [dict get $group value]]
+                }
+            }
+        }
+        set powers {}
+        foreach row $rows {
+            set tree [::zilk::logic::parse [dict get $row when]]
+            set power [dict get $row power_w]
+            lappend powers $power
+            set hits [lmap vector [::zilk::logic::vectors $inputs] {
+                expr {[::zilk::logic::evaluate $tree $vector] ? [::zilk::logic::index $inputs $vector] : [continue]}}]
+            if {[llength $hits] != 1 || ![dict exists $byvector [lindex $hits 0]]} {
+                lappend problems "no single written state for [dict get $row when]"
+                continue
+            }
+            set values [dict get $byvector [lindex $hits 0]]
+            if {[llength $values] != 1} {
+                lappend problems "[llength $values] written states cover [dict get $row when]"
+                continue
+            }
+            set value [lindex $values 0]
+            if {abs($value - $power) > $share * abs($power)} {
+                lappend problems "state [dict get $row when] is written as $value W, the audit has $power W"
+            }
+        }
+        if {[llength $groups] != [llength $rows]} {
+            lappend problems "[llength $groups] leakage groups for [llength $rows] states"
+        }
+        set clp [dict get $record cell_leakage_power]
+        set expected [mean $powers]
+        if {$clp eq ""} {
+            lappend problems "no cell_leakage_power"
+        } elseif {abs([::zilk::liberty::si $header leakage_power $clp] - $expected) > $share * abs($expected)} {
+            lappend problems "cell_leakage_power is [::zilk::liberty::si $header leakage_power $clp] W, the mean of the states is $expected W"
+        }
+    }
+
+    set caps [dict create]
+    foreach row [::zilk::report::read_csv $pincap_csv] {
+        if {[dict get $row cell] eq $cell} { dict set caps [dict get $row pin] $row }
+    }
+    foreach pin [dict get $record pins] {
+        set name [dict get $pin name]
+        switch -- [dict get $pin direction] {
+            input {
+                if {![dict exists $caps $name]} {
+                    lappend problems "pin $name has no measured capacitance"
+                    continue
+                }
+                foreach edge {rise fall} {
+                    set written_value [dict get $pin ${edge}_capacitance]
+                    set measured [dict get $caps $name ${edge}_f]
+                    if {$written_value eq ""} {
+                        lappend problems "pin $name has no ${edge}_capacitance"
+                    } elseif {abs([::zilk::liberty::si $header capacitance $written_value] - $measured) > 1e-5 * $measured} {
+                        lappend problems "pin $name ${edge}_capacitance is [::zilk::liberty::si $header capacitance $written_value] F, measured $measured F"
+                    }
+                }
+            }
+            output {
+                set differ [::zilk::logic::differences [dict get $pin function] [dict get $functions $name] $inputs]
+                if {[llength $differ]} {
+                    lappend problems "pin $name function \"[dict get $pin function]\" differs from the state table"
+                }
+            }
+        }
+    }
+    return $problems
+}

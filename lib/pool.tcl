@@ -1,0 +1,448 @@
+package require Tcl 8.6
+package require zilk::cache
+package provide zilk::pool 1.0
+
+namespace eval ::zilk::pool {
+    variable options [dict create]
+    variable counters [dict create]
+
+    # A run fails on any output line matching one of these, without case.
+    # ngspice 45 drops a bad instance line or a missing vector with only a
+    # warning and exits 0, hence the last two.
+    variable error_patterns {
+        {^\s*error}
+        {error:}
+        {fatal}
+        {aborted}
+        {doanalyses}
+        {singular matrix}
+        {timestep too small}
+        {no such vector}
+        {could not find}
+        {unknown}
+        {is not a valid}
+        {is not available}
+    }
+
+    # State of the current call to run
+    variable groups [dict create]
+    variable queue {}
+    variable active [dict create]
+    variable output
+    array set output {}
+    variable failures {}
+    variable results [dict create]
+    variable tally [dict create]
+    variable wake 0
+}
+
+proc ::zilk::pool::configure {args} {
+    variable options
+    variable counters
+    if {[llength $args] % 2} {
+        error "pool options come in pairs: $args" {} {ZILK POOL OPTION}
+    }
+    set given [dict create -jobs 2 -root build -cache "" -prefix {} \
+        -command {ngspice -b} -progress 1]
+    foreach {option value} $args {
+        if {![dict exists $given $option]} {
+            error "unknown pool option \"$option\" (known: [join [dict keys $given]])" {} {ZILK POOL OPTION}
+        }
+        dict set given $option $value
+    }
+
+    set jobs [dict get $given -jobs]
+    if {![regexp {^[1-9][0-9]*$} $jobs]} {
+        error "-jobs must be a positive integer, not \"$jobs\"" {} {ZILK POOL OPTION}
+    }
+    if {[dict get $given -progress] ni {0 1}} {
+        error "-progress must be 0 or 1, not \"[dict get $given -progress]\"" {} {ZILK POOL OPTION}
+    }
+    foreach option {-prefix -command} {
+        if {![string is list [dict get $given $option]]} {
+            error "$option must be a list" {} {ZILK POOL OPTION}
+        }
+    }
+    if {![llength [dict get $given -command]]} {
+        error "-command is empty" {} {ZILK POOL OPTION}
+    }
+
+    dict set given -root [file normalize [dict get $given -root]]
+    if {[dict get $given -cache] eq ""} {
+        dict set given -cache [file join [dict get $given -root] cache]
+    }
+    dict set given -cache [file normalize [dict get $given -cache]]
+    ::zilk::cache::configure -folder [dict get $given -cache] \
+        -program [lindex [dict get $given -command] 0]
+
+    set options $given
+    set counters [dict create started 0 cached 0 finished 0 failed 0]
+    return $options
+}
+
+proc ::zilk::pool::counters {} {
+    variable counters
+    return $counters
+}
+
+proc ::zilk::pool::run {jobs} {
+    variable options
+    variable groups
+    variable queue
+    variable active
+    variable output
+    variable failures
+    variable results
+    variable tally
+    if {[dict size $active]} {
+        error "the pool is already running" {} {ZILK POOL BUSY}
+    }
+
+    # Jobs
+    set names {}
+    set wanted [dict create]
+    set index 0
+    foreach job $jobs {
+        incr index
+        if {[catch {dict size $job}]} {
+            error "job $index is not a dict" {} {ZILK POOL JOB}
+        }
+        foreach field {name deck expects kit} {
+            if {![dict exists $job $field]} {
+                error "job $index has no $field" {} {ZILK POOL JOB}
+            }
+        }
+        set name [dict get $job name]
+        if {$name eq ""} {
+            error "job $index has an empty name" {} {ZILK POOL JOB}
+        }
+        if {$name in $names} {
+            error "job name $name is used twice" {} {ZILK POOL JOB}
+        }
+        lappend names $name
+        set expects [dict get $job expects]
+        if {![llength $expects]} {
+            error "job $name expects no results" {} {ZILK POOL JOB}
+        }
+        foreach result $expects {
+            if {![regexp {^[^\sA-Z={}"\\]+$} $result]} {
+                error "job $name: result name \"$result\" must be lower case without spaces" {} {ZILK POOL JOB}
+            }
+        }
+        dict set wanted $name $expects
+        set kit [dict get $job kit]
+        foreach field {spiceinit env sourcepath} {
+            if {[catch {dict exists $kit $field} present] || !$present} {
+                error "job $name: kit has no $field" {} {ZILK POOL JOB}
+            }
+        }
+        foreach variable_name [dict keys [dict get $kit env]] {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $variable_name]} {
+                error "job $name: kit env name \"$variable_name\" is not a variable name" {} {ZILK POOL JOB}
+            }
+        }
+    }
+
+    # Keys, one group of jobs per key
+    set groups [dict create]
+    foreach job $jobs {
+        set name [dict get $job name]
+        if {[catch {::zilk::cache::key [dict get $job deck] [dict get $job kit]} key details]} {
+            error "job $name: $key" {} [dict get $details -errorcode]
+        }
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create deck [dict get $job deck] \
+                kit [dict get $job kit] expects {} names {}]
+        }
+        dict set groups $key names [linsert [dict get $groups $key names] end $name]
+        set expects [dict get $groups $key expects]
+        foreach result [dict get $job expects] {
+            if {$result ni $expects} {
+                lappend expects $result
+            }
+        }
+        dict set groups $key expects $expects
+    }
+
+    # Cache
+    set results [dict create]
+    set failures {}
+    set queue {}
+    array unset output
+    set tally [dict create started 0 cached 0 finished 0 total [llength $jobs]]
+    dict for {key group} $groups {
+        set record [::zilk::cache::get $key]
+        set complete [expr {$record ne ""}]
+        foreach result [dict get $group expects] {
+            if {$complete && ![dict exists $record $result]} {
+                set complete 0
+            }
+        }
+        if {$complete} {
+            Deliver $key $record [llength [dict get $group names]]
+        } else {
+            lappend queue $key
+        }
+    }
+
+    # Runs
+    Progress
+    set workers [dict get $options -jobs]
+    while 1 {
+        while {[llength $queue] && ![llength $failures] && [dict size $active] < $workers} {
+            set queue [lassign $queue key]
+            Start [Worker] $key
+        }
+        if {![dict size $active]} break
+        vwait [namespace current]::wake
+    }
+    Progress 1
+
+    if {[llength $failures]} {
+        lassign [lindex $failures 0] job message
+        foreach failure [lrange $failures 1 end] {
+            append message "\nalso [lindex $failure 1]"
+        }
+        error $message {} [list ZILK RUN $job]
+    }
+
+    set answer [dict create]
+    foreach name $names {
+        set record [dict get $results $name]
+        set picked [dict create]
+        foreach result [dict get $wanted $name] {
+            dict set picked $result [dict get $record $result]
+        }
+        dict set answer $name $picked
+    }
+    return $answer
+}
+
+# The lowest worker number not in use
+proc ::zilk::pool::Worker {} {
+    variable active
+    for {set worker 1} {[dict exists $active $worker]} {incr worker} {}
+    return $worker
+}
+
+proc ::zilk::pool::Start {worker key} {
+    variable options
+    variable groups
+    variable active
+    variable output
+    set group [dict get $groups $key]
+    set kit [dict get $group kit]
+    set folder [file join [dict get $options -root] runs w$worker]
+    set deck [file join $folder deck.sp]
+
+    try {
+        file mkdir $folder
+        foreach name {deck.sp deck.log .spiceinit} {
+            file delete -force [file join $folder $name]
+        }
+        Write $deck [dict get $group deck]
+
+        # An empty .spiceinit keeps ngspice from falling back to ~/.spiceinit,
+        # which the key does not cover.
+        if {[dict get $kit spiceinit] eq ""} {
+            Write [file join $folder .spiceinit] ""
+        } else {
+            file copy -force [dict get $kit spiceinit] [file join $folder .spiceinit]
+        }
+
+        set command [concat [dict get $options -prefix] [dict get $options -command] [list $deck]]
+        set saved [Swap [dict merge [dict get $kit env] {OMP_NUM_THREADS 1}]]
+
+        # open | starts the child in our own working folder, so we step into
+        # the run folder for the open and straight back out. Stdin is
+        # /dev/null so a run can never wait on the terminal.
+        set here [pwd]
+        try {
+            cd $folder
+            set channel [open |[concat $command [list < /dev/null 2>@1]] r]
+        } finally {
+            cd $here
+            Restore $saved
+        }
+    } on error {message} {
+        Count started
+        Count finished
+        Fail $key $deck "could not be started: $message"
+        return
+    }
+
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::Collect $worker]
+    set output($worker) ""
+    dict set active $worker [dict create channel $channel key $key folder $folder deck $deck]
+    Count started
+    Progress
+}
+
+proc ::zilk::pool::Collect {worker} {
+    variable active
+    variable output
+    variable wake
+    set run [dict get $active $worker]
+    set channel [dict get $run channel]
+    try {
+        append output($worker) [read $channel]
+        if {![eof $channel]} return
+
+        # Blocking again, so close waits for the child and reports its status
+        fileevent $channel readable {}
+        fconfigure $channel -blocking 1
+        set status 0
+        if {[catch {close $channel} message details]} {
+            set code [dict get $details -errorcode]
+            switch -- [lindex $code 0] {
+                CHILDSTATUS { set status "exit status [lindex $code 2]" }
+                CHILDKILLED { set status "killed by [lindex $code 2]" }
+                default { set status $message }
+            }
+        }
+        Count finished
+        Finish $run $output($worker) $status
+    } on error {message} {
+        catch {close $channel}
+        Fail [dict get $run key] [dict get $run deck] "could not be collected: $message"
+    }
+
+    dict unset active $worker
+    unset output($worker)
+    set wake 1
+}
+
+proc ::zilk::pool::Finish {run text status} {
+    variable groups
+    Write [file join [dict get $run folder] deck.log] $text
+    set key [dict get $run key]
+    set verdict [Verdict $text [dict get $groups $key expects] $status]
+    if {[lindex $verdict 0] eq "failed"} {
+        Fail $key [dict get $run deck] [lindex $verdict 1]
+        return
+    }
+    ::zilk::cache::put $key [lindex $verdict 1]
+    Deliver $key [lindex $verdict 1] [expr {[llength [dict get $groups $key names]] - 1}]
+}
+
+# {ok RESULTS} or {failed REASON} for one run's output and exit status
+proc ::zilk::pool::Verdict {text expects status} {
+    variable error_patterns
+    set first ""
+    foreach line [split $text \n] {
+        foreach pattern $error_patterns {
+            if {[regexp -nocase -- $pattern $line]} {
+                set first [string trim $line]
+                break
+            }
+        }
+        if {$first ne ""} break
+    }
+    if {$status ne "0"} {
+        if {$first ne ""} {
+            return [list failed "$status, first error line \"$first\""]
+        }
+        return [list failed $status]
+    }
+    if {$first ne ""} {
+        return [list failed "error line \"$first\""]
+    }
+
+    set results [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        set name [string tolower $name]
+        if {$name ni $expects} continue
+        if {![::zilk::cache::is_number $value]} {
+            return [list failed "\"[string trim $line]\" is not a number"]
+        }
+        if {[dict exists $results $name] && [dict get $results $name] != $value} {
+            return [list failed "$name is printed twice, as [dict get $results $name] and $value"]
+        }
+        dict set results $name $value
+    }
+    foreach name $expects {
+        if {![dict exists $results $name]} {
+            return [list failed "no value printed for $name"]
+        }
+    }
+    return [list ok $results]
+}
+
+proc ::zilk::pool::Fail {key deck reason} {
+    variable groups
+    variable failures
+    set job [lindex [dict get $groups $key names] 0]
+    Count failed
+    lappend failures [list $job "job $job failed, deck kept at $deck: $reason"]
+}
+
+# Hands a run's or a record's results to every job of its group.
+# COUNT is how many of those jobs to count as cached.
+proc ::zilk::pool::Deliver {key record count} {
+    variable groups
+    variable results
+    foreach name [dict get $groups $key names] {
+        dict set results $name $record
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        Count cached
+    }
+    Progress
+}
+
+proc ::zilk::pool::Count {name} {
+    variable counters
+    variable tally
+    dict incr counters $name
+    if {[dict exists $tally $name]} {
+        dict incr tally $name
+    }
+}
+
+proc ::zilk::pool::Progress {{last 0}} {
+    variable options
+    variable tally
+    if {![dict get $options -progress]} return
+    puts -nonewline stderr [format "\rruns: %d started, %d cached, %d finished of %d" \
+        [dict get $tally started] [dict get $tally cached] \
+        [dict get $tally finished] [dict get $tally total]]
+    if {$last} {
+        puts stderr ""
+    }
+    flush stderr
+}
+
+# Sets the given environment variables and returns what Restore needs
+proc ::zilk::pool::Swap {values} {
+    set saved [dict create]
+    dict for {name value} $values {
+        if {[info exists ::env($name)]} {
+            dict set saved $name [list 1 $::env($name)]
+        } else {
+            dict set saved $name [list 0 ""]
+        }
+        set ::env($name) $value
+    }
+    return $saved
+}
+
+proc ::zilk::pool::Restore {saved} {
+    dict for {name entry} $saved {
+        lassign $entry present value
+        if {$present} {
+            set ::env($name) $value
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+}
+
+proc ::zilk::pool::Write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+::zilk::pool::configure

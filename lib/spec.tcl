@@ -1,0 +1,42 @@
+package provide zilk::spec 1.0
+
+# Figures that verification needs, given once. The documents quote this file.
+namespace eval ::zilk::spec {
+    # Leakage decks. Leakage is pA, so ngspice's defaults (gmin 1e-12 S on every
+    # junction, abstol 1e-12 A, reltol 1e-3) would be larger than the signal.
+    variable leakage_options {gmin 1e-15 abstol 1e-15 vntol 1e-9 reltol 1e-6}
+
+    # Tightening all four by this factor must move no state by more than
+    # tolerance_share of the fresh-run bound.
+    variable tolerance_factor 10.0
+    variable tolerance_share 0.1
+
+    # Output classification: within this share of the swing from a rail
+    variable rail_share 0.10
+
+    # Fresh-run gate: 2 % or the power of 1 pA at the supply, whichever is larger
+    variable fresh_run_pct 2.0
+    variable fresh_run_floor_a 1e-12
+
+    # Kit agreement: median error of the states of a cell, and of a kit's written states
+    variable agreement_pct 50.0
+
+    # cell_leakage_power must be the mean of the shipped states within this share
+    variable mean_consistency_pct 1.0
+
+    # Read-back of a written Liberty against the audit table
+    variable readback_pct 0.01
+
+    # Input capacitance: a full-swing ramp, then a settling time, rise then fall
+    variable pincap_ramp_s 100e-12
+    variable pincap_settle_s 2e-9
+    variable pincap_step_s 2e-12
+
+    # Worker count of the job pool when none is given
+    variable jobs 2
+}
+
+proc ::zilk::spec::get {name} {
+    variable $name
+    return [set $name]
+}

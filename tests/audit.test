@@ -1,0 +1,122 @@
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. lib]
+foreach stage {spec kits liberty lef netlist deck pool logic leakage report} {
+    package require zilk::$stage
+}
+
+# The audit of sg13g2 runs once into a copy of the project, with its own cache
+set project [file normalize [file join $here ..]]
+set copy [file join [temporaryDirectory] zilk-audit-copy]
+file delete -force $copy
+file mkdir $copy
+foreach item {zilk lib decks signoff} {
+    file copy [file join $project $item] $copy
+}
+set status [catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -jobs 2 2>@1} output]
+set check_status [catch {exec tclsh [file join $copy zilk] check -kit ihp-sg13g2 2>@1} check_output]
+set audit_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C audit]
+set liberty_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C liberty]
+
+test audit-1 {the sg13g2 audit runs and its gates pass} {
+    list $status $check_status [regexp {gate failed|FAIL} $check_output] [regexp -all {fresh-runs \S+ \S+: pass} $check_output]
+} {0 0 0 6}
+
+# A state's power from its pin currents, by hand, against the table
+test audit-2 {power of every state is the sum of V times I over its pins} {
+    set worst 0.0
+    foreach row [::zilk::report::read_csv [file join $audit_folder states.csv]] {
+        set volts [::zilk::report::unpairs [dict get $row pin_volts]]
+        set currents [::zilk::report::unpairs [dict get $row pin_currents_a]]
+        set sum 0.0
+        dict for {pin current} $currents {
+            set sum [expr {$sum + [dict get $volts $pin] * $current}]
+        }
+        set worst [expr {max($worst, abs($sum - [dict get $row power_w]) / [dict get $row power_w])}]
+    }
+    expr {$worst < 1e-8}
+} 1
+
+test audit-3 {cell_leakage_power is the mean of the written states, by hand} {
+    set path [file join $liberty_folder sg13g2_xnor2_1.lib]
+    set header [::zilk::liberty::read_header $path]
+    set cell [dict get [::zilk::liberty::read_cells $path $header sg13g2_xnor2_1] sg13g2_xnor2_1]
+    set values [lmap group [dict get $cell leakage] {dict get $group value}]
+    set hand [expr {([lindex $values 0] + [lindex $values 1] + [lindex $values 2] + [lindex $values 3]) / 4.0}]
+    list [llength $values] [expr {abs($hand - [dict get $cell cell_leakage_power]) < 1e-6 * $hand}]
+} {4 1}
+
+test audit-4 {written states are pW in a 1pW library, between 50 and 500 for sg13g2_xnor2_1} {
+    set path [file join $liberty_folder sg13g2_xnor2_1.lib]
+    set header [::zilk::liberty::read_header $path]
+    set cell [dict get [::zilk::liberty::read_cells $path $header sg13g2_xnor2_1] sg13g2_xnor2_1]
+    list [dict get $header units leakage_power_unit] \
+        [expr {[lsearch -not -inline [lmap group [dict get $cell leakage] {expr {[dict get $group value] > 50 && [dict get $group value] < 500}}] 1] eq ""}]
+} {1pW 1}
+
+test audit-5 {the derived functions equal the shipped ones and no function finding is raised} {
+    set kinds [lmap row [::zilk::report::read_csv [file join $audit_folder findings.csv]] {dict get $row kind}]
+    expr {"function disagrees" in $kinds}
+} 0
+
+test audit-6 {a cached second run starts no ngspice} {
+    set again [exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1]
+    regexp {runs: 0 started, (\d+) cached} $again -> cached
+    expr {$cached > 0}
+} 1
+
+# Failing inputs
+test audit-7 {a wrong kit fails} -body {
+    exec tclsh [file join $copy zilk] audit -kit nokit 2>@1
+} -returnCodes error -match glob -result {*unknown kit "nokit"*}
+test audit-8 {a cell the kit lacks fails} -body {
+    exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_no_such_cell 2>@1
+} -returnCodes error -match glob -result {*sg13g2_no_such_cell*}
+test audit-9 {a netlist cut off before .ends fails with its file and line} -body {
+    exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_inv_8 \
+        -netlist [file join $here cases netlist garbled.spice] 2>@1
+} -returnCodes error -match glob -result {*garbled.spice:2: subcircuit sg13g2_inv_8 has no .ends*}
+test audit-10 {a netlist port that is no Liberty pin fails} -body {
+    exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_inv_8 \
+        -netlist [file join $here cases netlist wrong_ports.spice] 2>@1
+} -returnCodes error -match glob -result {*port EXTRA of sg13g2_inv_8 is neither a supply nor a Liberty pin*}
+
+# Tightening gmin, abstol, vntol and reltol tenfold moves no state by more
+# than a tenth of the fresh-run bound
+proc tolerance_moves {kitname cell} {
+    set kit [::zilk::kits::get $kitname]
+    set header [::zilk::liberty::read_header [dict get $kit liberty]]
+    set shipped [dict get [::zilk::liberty::read_cells [dict get $kit liberty] $header [list $cell]] $cell]
+    set netlist [::zilk::netlist::read [dict get $kit netlist] $cell]
+    set view [::zilk::leakage::view $kit $header $shipped $netlist]
+    set options [::zilk::spec::get leakage_options]
+    set tight [dict map {key value} $options {expr {$value / [::zilk::spec::get tolerance_factor]}}]
+    set states [::zilk::leakage::states $view]
+    set context [::zilk::kits::run_context $kit]
+    lassign [::zilk::deck::leakage_a $view $states $options] deck expects
+    lassign [::zilk::deck::leakage_a $view $states $tight] tight_deck tight_expects
+    set results [::zilk::pool::run [list \
+        [dict create name $cell.spec deck $deck expects $expects kit $context] \
+        [dict create name $cell.tight deck $tight_deck expects $tight_expects kit $context]]]
+    set normal [::zilk::leakage::table $view [dict get $results $cell.spec] spec]
+    set tightened [::zilk::leakage::table $view [dict get $results $cell.tight] tight]
+    set floor [expr {[::zilk::spec::get fresh_run_floor_a] * [dict get $view high]}]
+    set share [expr {[::zilk::spec::get fresh_run_pct] / 100.0}]
+    set worst 0.0
+    foreach a $normal b $tightened {
+        set bound [expr {max($share * abs([dict get $a power]), $floor)}]
+        set worst [expr {max($worst, abs([dict get $a power] - [dict get $b power]) / $bound)}]
+    }
+    return $worst
+}
+::zilk::pool::configure -jobs 2 -root [file join $copy build] -progress 0
+test tolerance-1 {sg13g2_xnor2_1 (R9)} {
+    expr {[tolerance_moves ihp-sg13g2 sg13g2_xnor2_1] <= [::zilk::spec::get tolerance_share]}
+} 1
+test tolerance-2 {sky130_fd_sc_hd__inv_8 (R9)} {
+    expr {[tolerance_moves sky130 sky130_fd_sc_hd__inv_8] <= [::zilk::spec::get tolerance_share]}
+} 1
+
+file delete -force $copy
+cleanupTests

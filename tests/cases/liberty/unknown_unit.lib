@@ -1,0 +1,87 @@
+/* Small library for the reader tests */
+library (small) {
+  define (sim_opt, timing, string);
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1xW";
+  capacitive_load_unit (1, ff);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 27;
+  nom_voltage : 1.5;
+  default_max_transition : 2;
+  operating_conditions (typical) {
+    process : 1;
+    temperature : 27;
+    voltage : 1.5;
+  }
+  lu_table_template (table_2) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1, 0.5");
+  }
+  cell (buf) {
+    area : 2.5;
+    cell_leakage_power : 12.5;
+    leakage_power () {
+      when : "A";
+      value : 15;
+    }
+    leakage_power () {
+      value : 10;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        cell_rise (table_2) {
+          values ( \
+            "0.01, 0.02" \
+          );
+        }
+      }
+    }
+  }
+  /* cell (dff) in a comment is not a cell */
+  cell ("dff") {
+    area : 5;
+    ff ("IQ", "IQN") {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (CK) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    test_cell () {
+      pin (D) {
+        direction : input;
+      }
+      ff (IQ, IQN) {
+        clocked_on : "CK";
+        next_state : "D2";
+      }
+    }
+  }
+}

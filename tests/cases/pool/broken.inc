@@ -1,0 +1,2 @@
+* names a file that does not exist
+.include absent_inner.inc

@@ -1,0 +1,1 @@
+R2 out 0 2k

@@ -1,0 +1,3 @@
+* lower half of the nested divider
+.include inner.inc
+.lib parts.lib load

@@ -1,0 +1,11 @@
+divider that prints vout twice, unchanged
+V1 in 0 1.8
+R1 in out 1k
+R2 out 0 5k
+.control
+op
+let vout = v(out)
+print vout
+print vout
+.endc
+.end

@@ -1,0 +1,1 @@
+R4 out 0 1
