@@ -309,7 +309,7 @@ proc ::zilk::leakage::compare {view table header shipped} {
             shipped $watts measured $measured error $error]
         if {abs($error) > $bound} {
             lappend findings [finding $cell "state off" [dict get $row when] $watts $measured $error \
-                "shipped as \"$when\""]
+                "shipped as \"$when\"; [largest_share $row]"]
         }
     }
 
@@ -372,6 +372,22 @@ proc ::zilk::leakage::compare {view table header shipped} {
     set median [expr {[llength $errors] ? [median $errors] : ""}]
     return [dict create compared $compared findings $findings functions $functions \
         median $median mean $measured_mean]
+}
+
+# The terminal that delivers most of a state's power, for the findings
+proc ::zilk::leakage::largest_share {row} {
+    set best ""
+    set most -Inf
+    dict for {pin current} [dict get $row currents] {
+        set power [expr {[dict get $row levels $pin] * $current}]
+        if {$power > $most} {
+            set most $power
+            set best $pin
+        }
+    }
+    set total [dict get $row power]
+    if {$total <= 0} { return "no terminal delivers power" }
+    return [format "%.0f %% of it enters through %s" [expr {100.0 * $most / $total}] $best]
 }
 
 proc ::zilk::leakage::satisfiable_with_outputs {tree inputs outputs} {

@@ -76,7 +76,7 @@ proc ::zilk::report::pct {value} {
     return [format %+.1f $value]
 }
 
-proc ::zilk::report::findings {folder kit corner files findings} {
+proc ::zilk::report::findings {folder kit corner files findings agreement} {
     set rows {}
     foreach item $findings {
         lappend rows [list [dict get $item cell] [dict get $item kind] [dict get $item state] \
@@ -88,7 +88,14 @@ proc ::zilk::report::findings {folder kit corner files findings} {
 
     set channel [open [file join $folder findings.md] w]
     puts $channel "# Leakage findings, $kit $corner\n"
-    puts $channel "Made by `$files`.\n"
+    puts $channel "Made by `$files`. Errors are (measured - shipped) / shipped.\n"
+    puts $channel "## Kit agreement\n"
+    puts $channel "| Cell | States compared | Median error (%) | Bound (%) | Leakage |"
+    puts $channel "|---|---|---|---|---|"
+    foreach row $agreement {
+        puts $channel "| [join $row { | }] |"
+    }
+    puts $channel "\n## Findings\n"
     if {![llength $rows]} {
         puts $channel "No findings."
     } else {

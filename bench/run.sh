@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Wall time of `zilk run` on 2 workers, cold and then cached, and ngspice starts per cell.
+# It empties build/ first, so run it in a clone.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+export OMP_NUM_THREADS=1
+
+measure() {
+    local start end log
+    log=$(mktemp)
+    start=$(date +%s.%N)
+    tclsh zilk run -jobs 2 >"$log" 2>&1 || { cat "$log"; exit 1; }
+    end=$(date +%s.%N)
+    local runs
+    runs=$(grep '^ngspice:' "$log")
+    rm -f "$log"
+    printf '%s|%.1f|%s\n' "$1" "$(echo "$end - $start" | bc)" "$runs"
+}
+
+cells=$(tclsh <<'TCL'
+lappend auto_path lib
+package require zilk::kits
+set count 0
+foreach kit [::zilk::kits::names] { incr count [llength [dict get [::zilk::kits::get $kit] cells]] }
+puts $count
+TCL
+)
+
+rm -rf build
+echo "run|wall s|ngspice runs"
+measure cold
+measure cached
+echo "cells: $cells; every cell has three decks (form A, form B, pin capacitance), so a cold run starts 3 ngspice a cell"

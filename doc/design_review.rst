@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was read by three reviewers before any design work, and a second
+review of the plan sent in more cases later. Each row below gives the failing
+case, its severity, what the design does about it, and the test or run that
+covers it. A row whose part is not built yet says so and stands on
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The when-swap fault sits on o2bb2ai_2, whose leakage is left out, and
+       both deck forms share one labelling, so no check would change.
+     - serious
+     - Built. ``zilk check`` reads states.csv back, parses every ``when`` on its
+       own into its input vector, and compares form B's copy of that vector,
+       for every audited cell whether written or not. The fault entry itself
+       waits for o2bb2ai_2 (pending: ``zilk:todo:fault-when-swap``).
+     - tests/leakage.test fresh-2 (two labels swapped fail) and fresh-5 (a
+       label that names two vectors fails).
+   * - R2
+     - The unit fault, planted where comparison and writer share one
+       conversion, would drop every sg13g2 cell and leave signoff nothing
+       to fail.
+     - serious
+     - Built. The writer converts into the header's unit in its own proc
+       (``leakage_in_unit``), apart from the reader's. The patch
+       tests/faults/leakage_unit.patch targets only that proc.
+     - Fault ``leakage_unit`` (caught by signoff arcs at 3.213e+05 pW against
+       321.3 pW) and ``leakage_unit_readback`` (caught by ``zilk check``).
+       tests/liberty.test checks the reader on 1pW, 1nW, 10nW, 100fW and
+       garbled units, and a written 2.5 pW as 2.5 in 1pW and 0.0025 in 1nW.
+   * - R3
+     - Kit agreement was both a gate and the trigger for pending rows, so CI
+       would fail on every landing or the kit median could never fail.
+     - serious
+     - Built. Each cell is held to a median of 50 %. A cell that misses keeps
+       its findings, loses its leakage groups, and must stand in
+       signoff/pending as ``zilk:leakage:CELL/CORNER`` with its measured
+       median. ``zilk run`` fails unless the two sets are equal. The kit median
+       holds the written states of each kit, and the median over every
+       compared state is printed beside it.
+     - tests/leakage.test pending-1 to pending-6 (an extra miss, a listed cell
+       that now agrees, a row without the measured figure, an accuracy gate
+       on the list). ``make run`` on 2026-12-19: sky130 inv_8 left out at
+       108.2 %, sg13g2 written states 5.0 %.
+   * - R4
+     - The NMOS-length fault relied on a "state off" finding that a 2.8 times
+       rise on sg13g2_inv_8 would not raise.
+     - moderate
+     - Not built. The plan plants it on XN0 of sg13g2_inv_8 through
+       ``-netlist`` and names signoff arcs (pending:
+       ``zilk:todo:fault-nmos-length``).
+     - Not run yet.
+   * - R5
+     - sdfbbp_1 with the clock low and RESET_B asserted: the stored value and
+       the clear disagree and the cell writes nothing.
+     - serious
+     - Not built (pending: ``zilk:todo:sequential``). Stored values are to be
+       enumerated only where the asynchronous pins are inactive.
+     - Not run yet.
+   * - R6
+     - A coupled met1 wire took the LEF's lone-wire C plus the RCX coupling
+       (34 % high), and Metal1 of ihp-sg13g2 has no coupling column.
+     - serious
+     - Not built (pending: ``zilk:todo:coupled-wires``).
+     - Not run yet.
+   * - R7
+     - OpenSTA grounds the coupling with one factor, but switching neighbours
+       in ngspice act as 0, 1 or 2.
+     - serious
+     - Not built (pending: ``zilk:todo:wire-benchmark``). OpenSTA is to be
+       gated only against the ngspice wire of the same capacitance.
+     - Not run yet.
+   * - R8
+     - For ebufn the derived function A&!TE_B differs from the shipped A on
+       rows where the output is Z.
+     - moderate
+     - The minimiser and the truth-table comparison take a don't-care set,
+       and Z rows are to be passed as don't-cares. The three-state audit is
+       not built (pending: ``zilk:todo:three-state``).
+     - tests/logic.test minimises {A TE_B} with the TE_B rows as don't-cares
+       to "A". No ebufn run yet.
+   * - R9
+     - ngspice's abstol equals the 1 pA floor and reltol moves a stack node by
+       1.8 mV, so two deck forms could differ by solver noise.
+     - serious
+     - Built. gmin, abstol, vntol and reltol come from lib/spec.tcl, with a
+       comment in each leakage deck.
+     - tests/audit.test tolerance-1 and tolerance-2: the four tightened
+       tenfold on sg13g2_xnor2_1 and sky130_fd_sc_hd__inv_8 move no state by
+       more than a tenth of the fresh-run bound.
+   * - R10
+     - The first step held too much for one issue.
+     - moderate
+     - The first issue audits sky130_fd_sc_hd__inv_8, sg13g2_inv_8 and
+       sg13g2_xnor2_1 only.
+     - The scope of this issue. A cold ``zilk run`` takes 12.0 s
+       (bench/run.sh, 2026-12-19).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - OpenSTA at Miller factor 1 grounds cg + 2cc, but quiet neighbours that
+       are themselves resistive wires move with the victim, so on a long
+       sky130 met1 wire the coupled far end is faster than the grounded one
+       and the timed-path gate at factor 1 can't hold 10 %.
+     - serious
+     - The case holds. Not built (pending: ``zilk:todo:quiet-neighbours``).
+       The rule for the wire benchmark: gate factor 1 against an ngspice wire
+       whose whole coupling goes to ground, and report driven quiet
+       neighbours with their fitted Miller factor, as for switching ones.
+       The probe also found the far-end slew going the other way (the
+       grounded wire is a third too fast), so the fitted factor must not be
+       used for slew.
+     - tests/cases/review/quiet_neighbours.sp on 2026-12-19: grounded over
+       coupled delay 1.206 (no driver) to 1.258 (300 ohm driver) on 1, 2
+       and 4 mm, fitted factor 0.79 to 0.82, slew ratio 0.67 to 0.69.
