@@ -26,7 +26,7 @@ First review
      - Built. ``zilk check`` reads states.csv back, parses every ``when`` on its
        own into its input vector, and compares form B's copy of that vector,
        for every audited cell whether written or not. The fault entry itself
-       waits for o2bb2ai_2 (pending: ``zilk:todo:fault-when-swap``).
+       waits for o2bb2ai_2 (pending: ``zilk:unbuilt:fault-when-swap``).
      - tests/leakage.test fresh-2 (two labels swapped fail) and fresh-5 (a
        label that names two vectors fails).
    * - R2
@@ -61,26 +61,26 @@ First review
      - moderate
      - Not built. The plan plants it on XN0 of sg13g2_inv_8 through
        ``-netlist`` and names signoff arcs (pending:
-       ``zilk:todo:fault-nmos-length``).
+       ``zilk:unbuilt:fault-nmos-length``).
      - Not run yet.
    * - R5
      - sdfbbp_1 with the clock low and RESET_B asserted: the stored value and
        the clear disagree and the cell writes nothing.
      - serious
-     - Not built (pending: ``zilk:todo:sequential``). Stored values are to be
+     - Not built (pending: ``zilk:unbuilt:sequential``). Stored values are to be
        enumerated only where the asynchronous pins are inactive.
      - Not run yet.
    * - R6
      - A coupled met1 wire took the LEF's lone-wire C plus the RCX coupling
        (34 % high), and Metal1 of ihp-sg13g2 has no coupling column.
      - serious
-     - Not built (pending: ``zilk:todo:coupled-wires``).
+     - Not built (pending: ``zilk:unbuilt:coupled-wires``).
      - Not run yet.
    * - R7
      - OpenSTA grounds the coupling with one factor, but switching neighbours
        in ngspice act as 0, 1 or 2.
      - serious
-     - Not built (pending: ``zilk:todo:wire-benchmark``). OpenSTA is to be
+     - Not built (pending: ``zilk:unbuilt:wire-benchmark``). OpenSTA is to be
        gated only against the ngspice wire of the same capacitance.
      - Not run yet.
    * - R8
@@ -89,7 +89,7 @@ First review
      - moderate
      - The minimiser and the truth-table comparison take a don't-care set,
        and Z rows are to be passed as don't-cares. The three-state audit is
-       not built (pending: ``zilk:todo:three-state``).
+       not built (pending: ``zilk:unbuilt:three-state``).
      - tests/logic.test minimises {A TE_B} with the TE_B rows as don't-cares
        to "A". No ebufn run yet.
    * - R9
@@ -127,7 +127,7 @@ Second review
        sky130 met1 wire the coupled far end is faster than the grounded one
        and the timed-path gate at factor 1 can't hold 10 %.
      - serious
-     - The case holds. Not built (pending: ``zilk:todo:quiet-neighbours``).
+     - The case holds. Not built (pending: ``zilk:unbuilt:quiet-neighbours``).
        The rule for the wire benchmark: gate factor 1 against an ngspice wire
        whose whole coupling goes to ground, and report driven quiet
        neighbours with their fitted Miller factor, as for switching ones.

@@ -221,7 +221,15 @@ proc ::zilk::liberty::Next {what offset} {
             }
             Fail $start "unterminated comment"
         }
-        ES { Fail $start "unterminated string" }
+        ES {
+            # A string continued with backslash-newline can run past the text
+            set at [expr {$FullOffset + $start}]
+            if {!$AtEnd && [regexp -start $at -indices {"(?:[^"\\\n]|\\\r?\n|\\.)*"} \
+                    $FullText match] && [lindex $match 0] == $at} {
+                OutOfText more $offset
+            }
+            Fail $start "unterminated string"
+        }
         EX { Fail $start "unexpected character '$value'" }
     }
     incr Index 4

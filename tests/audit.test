@@ -67,6 +67,15 @@ test audit-6 {a cached second run starts no ngspice} {
 } 1
 
 # Failing inputs
+test audit-11 {a check with no audit tables fails} -body {
+    set empty [file join [temporaryDirectory] zilk-empty-copy]
+    file delete -force $empty
+    file mkdir $empty
+    foreach item {zilk lib decks signoff} { file copy [file join $project $item] $empty }
+    exec tclsh [file join $empty zilk] check -kit ihp-sg13g2 2>@1
+} -cleanup {
+    file delete -force $empty
+} -returnCodes error -match glob -result {*agreement.csv: cannot read the table*}
 test audit-7 {a wrong kit fails} -body {
     exec tclsh [file join $copy zilk] audit -kit nokit 2>@1
 } -returnCodes error -match glob -result {*unknown kit "nokit"*}

@@ -92,7 +92,7 @@ test fresh-6 {a garbled label fails} -body {
 proc pending_file {name text} {
     return [makeFile $text $name]
 }
-set listed [pending_file pending1 "# comment\nzilk:leakage:inv_8/tt  kit agreement: median error 108 % against 50 %\nzilk:todo:wires  not built yet"]
+set listed [pending_file pending1 "# comment\nzilk:leakage:inv_8/tt  kit agreement: median error 108 % against 50 %\nzilk:unbuilt:wires  not built yet"]
 test pending-1 {the listed set equals the left-out set} {
     ::zilk::report::pending_check $listed {inv_8/tt 108.3} {tt}
 } {}

@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* Cell inv has one closing brace too many */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

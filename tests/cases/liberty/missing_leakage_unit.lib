@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* Header without leakage_power_unit */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

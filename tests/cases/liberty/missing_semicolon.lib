@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* Area of cell inv has no semicolon */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* Pin A of the last cell is not closed */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* Operating conditions typical are not closed */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

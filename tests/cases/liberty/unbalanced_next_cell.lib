@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* Pin A is not closed before the next cell */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* Comment in cell inv is not terminated */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

@@ -1,4 +1,4 @@
-/* Small library for the reader tests */
+/* String in cell inv is not terminated */
 library (small) {
   define (sim_opt, timing, string);
   technology (cmos);

@@ -1,0 +1,117 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require zilk::leakage
+
+# An inverter with measured powers in pW for input low and input high
+proc view {} {
+    return {cell inv inputs A outputs Y supplies {VDD 1.2 VSS 0} high 1.2}
+}
+proc table {low high} {
+    set rows {}
+    foreach index {0 1} bit {0 1} power [list [expr {$low * 1e-12}] [expr {$high * 1e-12}]] {
+        lappend rows [dict create index $index inputs [dict create A $bit] when [expr {$bit ? "A" : "!A"}] \
+            outputs [dict create Y [expr {!$bit}]] levels {VDD 1.2 VSS 0 A 0} \
+            currents [dict create VDD [expr {$power / 1.2}] VSS 0 A 0] power $power]
+    }
+    return $rows
+}
+proc header {} {
+    return {file demo.lib library demo scale {leakage_power 1e-12}}
+}
+proc shipped {groups {total ""} {function "!A"}} {
+    set leakage {}
+    set line 10
+    foreach {when value} $groups {
+        lappend leakage [dict create when $when value $value related_pg_pin "" line [incr line 4]]
+    }
+    return [dict create name inv leakage $leakage cell_leakage_power $total \
+        pins [list [dict create name Y direction output function $function line 2] \
+                   [dict create name A direction input function "" line 6]]]
+}
+proc kinds {groups low high {total ""} {function "!A"}} {
+    set result [::zilk::leakage::compare [view] [table $low $high] [header] [shipped $groups $total $function]]
+    return [lmap item [dict get $result findings] {string cat [dict get $item kind] ": " [dict get $item state]}]
+}
+
+test compare-1 {matching states give no finding} {
+    kinds {!A 2.0 A 4.0} 2.1 3.9 3.0
+} {}
+test compare-2 {a state no when covers is missing} {
+    kinds {A 4.0} 2.0 4.0
+} {{missing state: !A}}
+test compare-3 {two whens on one state overlap} {
+    kinds {!A 2.0 A 4.0 A 4.1} 2.0 4.0
+} {{extra state: A}}
+test compare-4 {a when naming an output the netlist does not give} {
+    kinds {!A&Y 2.0 A&Y 4.0} 2.0 4.0
+} {{state disagrees with netlist: A&Y} {missing state: A}}
+test compare-5 {a when no state can satisfy} {
+    kinds {!A 2.0 A 4.0 A&!A 1.0} 2.0 4.0
+} {{extra state: A&!A}}
+test compare-6 {a shipped function that differs} {
+    kinds {!A 2.0 A 4.0} 2.0 4.0 "" "A"
+} {{function disagrees: Y}}
+test compare-7 {a when naming no pin fails} -body {
+    kinds {!A&B 2.0 A 4.0} 2.0 4.0
+} -returnCodes error -match glob -result {*names B, which is not a pin*}
+
+# Agreement bound of 50 %, just inside and just past
+test compare-8 {state off just past the bound} {
+    kinds {!A 2.0 A 4.0} 3.01 4.0
+} {{state off: !A}}
+test compare-9 {state just inside the bound} {
+    kinds {!A 2.0 A 4.0} 2.99 4.0
+} {}
+test compare-10 {median error of the cell} {
+    format %.1f [dict get [::zilk::leakage::compare [view] [table 3.0 5.0] [header] [shipped {!A 2.0 A 4.0}]] median]
+} 37.5
+
+# Worst and best, unequal values in both orders
+test compare-11 {shipped worst high, measured worst low} {
+    kinds {!A 1.0 A 5.0} 1.4 0.9
+} {{state off: A} {worst state differs: A} {best state differs: !A}}
+test compare-12 {shipped worst low, measured worst high} {
+    kinds {!A 5.0 A 1.0} 0.9 1.4
+} {{state off: !A} {worst state differs: !A} {best state differs: A}}
+test compare-13 {same order in both gives no worst or best finding} {
+    kinds {!A 1.0 A 5.0} 1.1 5.1
+} {}
+
+# cell_leakage_power: mean of the shipped states within 1 %
+test compare-14 {just past 1 % from the shipped mean} {
+    kinds {!A 2.0 A 4.0} 2.0 4.0 3.031
+} {{cell_leakage_power inconsistent: (mean)}}
+test compare-15 {just inside 1 %} {
+    kinds {!A 2.0 A 4.0} 2.0 4.0 3.029
+} {}
+test compare-16 {shipped mean far from the measured mean} {
+    kinds {!A 2.0 A 4.0} 4.1 8.1 3.0
+} {{state off: !A} {state off: A} {cell_leakage_power inconsistent: (mean)}}
+
+# Output levels and charges
+test table-1 {an output between the rails fails the run} -body {
+    set results {s0_v_y 0.6 s0_i_vdd 1e-12 s0_i_vss 0 s0_i_a 0 s1_v_y 0 s1_i_vdd 1e-12 s1_i_vss 0 s1_i_a 0}
+    ::zilk::leakage::table [view] $results demo.form_a
+} -returnCodes error -match glob -result {*output Y settles at 0.6 V, within 10.0 % of neither rail (demo.form_a)*}
+test table-2 {a promised value missing fails} -body {
+    ::zilk::leakage::table [view] {s0_v_y 1.2} demo.form_a
+} -returnCodes error -match glob -result {*s0_i_*}
+test pincap-1 {charge over swing, rise and fall, by hand} {
+    set layout {{pin A side {} rise c0_qrise fall c0_qfall}}
+    set caps [::zilk::leakage::pincaps [view] $layout {c0_qrise -2.4e-14 c0_qfall 2.64e-14}]
+    list [format %.3g [dict get $caps A rise]] [format %.3g [dict get $caps A fall]]
+} {2e-14 2.2e-14}
+test pincap-2 {a charge of the wrong sign fails} -body {
+    ::zilk::leakage::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall}} {c0_qrise 2.4e-14 c0_qfall 2.4e-14}
+} -returnCodes error -match glob -result {*rise charge has the wrong sign*}
+
+# The terminal named in a state-off finding, unequal shares in both orders
+test share-1 {the supply delivers most} {
+    ::zilk::leakage::largest_share {levels {VDD 1.8 VPB 1.8 A 0} currents {VDD 2e-12 VPB 1e-12 A 0} power 5.4e-12}
+} {67 % of it enters through VDD}
+test share-2 {the well delivers most} {
+    ::zilk::leakage::largest_share {levels {VDD 1.8 VPB 1.8 A 0} currents {VDD 1e-12 VPB 2e-12 A 0} power 5.4e-12}
+} {67 % of it enters through VPB}
+
+cleanupTests

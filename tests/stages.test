@@ -1,0 +1,87 @@
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. lib]
+foreach stage {spec kits netlist lef deck} { package require zilk::$stage }
+
+# Netlist reader
+test netlist-1 {sg13g2_inv_8 lists its output first} {
+    set cell [::zilk::netlist::read [dict get [::zilk::kits::get ihp-sg13g2] netlist] sg13g2_inv_8]
+    list [dict get $cell ports] [llength [dict get $cell devices]]
+} {{Y A VDD VSS} 2}
+test netlist-2 {sky130 inv_8 has sixteen devices sized in micrometres} {
+    set cell [::zilk::netlist::read [dict get [::zilk::kits::get sky130] netlist] sky130_fd_sc_hd__inv_8]
+    set device [lindex [dict get $cell devices] 0]
+    list [dict get $cell ports] [llength [dict get $cell devices]] [dict get $device model] [dict get $device params]
+} {{A VGND VNB VPB VPWR Y} 16 sky130_fd_pr__nfet_01v8 {w=650000u l=150000u}}
+test netlist-3 {continuation lines join ports and parameters} {
+    set cell [::zilk::netlist::read [file join $here cases netlist continued.spice] demo_nand2]
+    list [dict get $cell ports] [dict get [lindex [dict get $cell devices] 0] params]
+} {{Y A B VDD VSS} {w=0.74u l=0.13u}}
+test netlist-4 {inlining renames internal nodes and devices} {
+    set cell [::zilk::netlist::read [file join $here cases netlist continued.spice] demo_nand2]
+    lindex [split [::zilk::netlist::inline $cell s3 {Y y_s3 A a_s3 B b_s3 VDD vdd_s3 VSS vss_s3}] \n] 0
+} {XN0_s3 y_s3 a_s3 n1_s3 vss_s3 sg13_lv_nmos w=0.74u l=0.13u}
+test netlist-5 {a cell the file lacks fails} -body {
+    ::zilk::netlist::read [file join $here cases netlist continued.spice] demo_nor2
+} -returnCodes error -match glob -result {*continued.spice: no subcircuit demo_nor2}
+test netlist-6 {a device kind the audit can't inline fails with its line} -body {
+    ::zilk::netlist::read [file join $here cases netlist odd_device.spice] demo_buf
+} -returnCodes error -match glob -result {*odd_device.spice:3: device E1 *}
+test netlist-7 {a missing file fails} -body {
+    ::zilk::netlist::read [file join $here cases netlist no_such.spice] demo_buf
+} -returnCodes error -match glob -result {*no_such.spice: cannot read the netlist}
+
+# LEF sizes
+test lef-1 {sg13g2_inv_8 area from its SIZE} {
+    set sizes [::zilk::lef::sizes [dict get [::zilk::kits::get ihp-sg13g2] lef] sg13g2_inv_8]
+    format %.4f [::zilk::lef::area [dict get $sizes sg13g2_inv_8]]
+} 18.1440
+test lef-2 {a small case} {
+    ::zilk::lef::sizes [file join $here cases lef sizes.lef] demo_inv
+} {demo_inv {1.38 2.72}}
+test lef-3 {a garbled SIZE fails with its line} -body {
+    ::zilk::lef::sizes [file join $here cases lef sizes.lef] demo_bad
+} -returnCodes error -match glob -result {*sizes.lef:7: garbled SIZE of demo_bad}
+test lef-4 {a macro without SIZE fails} -body {
+    ::zilk::lef::sizes [file join $here cases lef sizes.lef] demo_nosize
+} -returnCodes error -match glob -result {*no MACRO demo_nosize with a SIZE}
+
+# Kit records
+test kits-1 {an unknown kit fails} -body {
+    ::zilk::kits::get nokit
+} -returnCodes error -match glob -result {unknown kit "nokit"*}
+test kits-2 {ihp-sg13g2 runs carry PDK and the kit's .spiceinit} {
+    set context [::zilk::kits::run_context [::zilk::kits::get ihp-sg13g2]]
+    list [dict get $context env] [file tail [dict get $context spiceinit]]
+} {{PDK ihp-sg13g2} .spiceinit}
+
+# Deck templates
+test deck-1 {every placeholder filled} {
+    ::zilk::deck::fill "* t {{CELL}}\n{{MODELS}}" {CELL inv MODELS .lib}
+} "* t inv\n.lib"
+test deck-2 {an unfilled placeholder fails} -body {
+    ::zilk::deck::fill "* t {{CELL}} {{TEMP}}" {CELL inv}
+} -returnCodes error -result {deck placeholder {{TEMP}} was not filled}
+test deck-3 {a value with no placeholder fails} -body {
+    ::zilk::deck::fill "* t {{CELL}}" {CELL inv TEMP 25}
+} -returnCodes error -result {deck template has no placeholder {{TEMP}}}
+proc demo_view {} {
+    set cell [::zilk::netlist::read [file join $::here cases netlist continued.spice] demo_nand2]
+    return [dict create cell demo_nand2 corner demo temp 25 models "* models" netlist $cell \
+        supplies {VDD 1.2 VSS 0} power VDD high 1.2 inputs {A B} outputs Y]
+}
+test deck-4 {form A promises every output and terminal of every state} {
+    lassign [::zilk::deck::leakage_a [demo_view] {{A 0 B 0} {A 1 B 1}} [::zilk::spec::get leakage_options]] deck expects
+    list [llength $expects] [lrange $expects 0 4] [regexp {gmin=1e-15 abstol=1e-15} $deck] [string range $deck 0 1]
+} {10 {s0_v_y s0_i_vdd s0_i_vss s0_i_a s0_i_b} 1 {* }}
+test deck-5 {form B gives each state its own sources and ammeters} {
+    lassign [::zilk::deck::leakage_b [demo_view] {{A 0 B 0} {A 1 B 1}} [::zilk::spec::get leakage_options]] deck expects
+    list [regexp -all -line {^VM_} $deck] [regexp -line {^VS_A_s1 A_s1_src 0 DC 1.2$} $deck] [llength $expects]
+} {8 1 10}
+test deck-6 {input capacitance has a copy for each pin and side vector} {
+    lassign [::zilk::deck::pincap [demo_view]] deck expects layout
+    list [llength $layout] [lmap copy $layout {dict get $copy pin}] [llength $expects]
+} {4 {A A B B} 8}
+
+cleanupTests
