@@ -76,6 +76,13 @@ test audit-11 {a check with no audit tables fails} -body {
 } -cleanup {
     file delete -force $empty
 } -returnCodes error -match glob -result {*agreement.csv: cannot read the table*}
+test audit-12 {a narrower audit leaves no library of an earlier one} {
+    exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_inv_8 2>@1
+    set libraries [lsort [lmap path [glob -directory $liberty_folder *.lib] {file tail $path}]]
+    exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1
+    set libraries
+} {sg13g2_inv_8.lib}
+
 test audit-7 {a wrong kit fails} -body {
     exec tclsh [file join $copy zilk] audit -kit nokit 2>@1
 } -returnCodes error -match glob -result {*unknown kit "nokit"*}
