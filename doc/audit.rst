@@ -1,0 +1,130 @@
+Leakage audit
+=============
+
+The audit takes a cell's own SPICE subcircuit from the kit, drives every
+vector of its Liberty input pins from voltage sources, and solves one DC
+operating point a vector. The leakage of a state is the power that every
+source holding a terminal delivers into the cell, supplies, wells and inputs
+alike: the sum of V times I over the terminals. Gate current that enters
+through an input is dissipated in the cell, so it belongs to the state, and
+on ihp-sg13g2 it is of the same order as the supply current. states.csv keeps
+the voltage and current of every terminal, so the split is never lost.
+
+Decks
+-----
+
+Three deck templates in decks/ serve every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Template
+     - Form
+     - Prints
+   * - leakage_a.sp
+     - The cell once; every vector by ``alter`` and ``op`` in one control
+       block, so the models load once a cell.
+     - ``sK_v_OUT`` and ``sK_i_PIN`` (current into the cell) for state K.
+   * - leakage_b.sp
+     - One inlined copy of the cell a state, each terminal fed through its
+       own 0 V ammeter, and a single ``op`` for all copies.
+     - The same names, from the ammeters.
+   * - pincap.sp
+     - One copy for each input pin and each vector of the other inputs, in
+       one transient: a full-swing ramp up, a settling time, a ramp down.
+     - The charge of each edge. Capacitance is charge over swing, and the
+       written figure is the mean over the side vectors.
+
+Leakage is pA, so ngspice's defaults (gmin of 1e-12 S across every junction,
+abstol of 1e-12 A, reltol of 1e-3) would be as large as the signal. The
+leakage decks take gmin, abstol, vntol and reltol from lib/spec.tcl, and a
+test shows that tightening all four tenfold moves no state by more than a
+tenth of the fresh-run bound.
+
+An output within 10 % of a rail is that logic value. Any other output voltage
+fails the run. The function of each output is the minimised sum of products
+of its column of the state table, and it is compared with the shipped
+function by truth table.
+
+Comparison with the shipped Liberty
+-----------------------------------
+
+Each shipped ``when`` is evaluated on every state with its measured outputs,
+so a ``when`` that names an output (ihp-sg13g2 writes ``A&!Y``) is matched
+only where the netlist gives that output. The error of a state is
+(measured - shipped) / shipped. A cell agrees with its kit when the median of
+its state errors is 50 % or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Raised when
+   * - missing state
+     - no shipped ``when`` covers a vector
+   * - extra state
+     - a shipped ``when`` no state satisfies, or two that cover one state
+   * - state disagrees with netlist
+     - a shipped ``when`` would cover a state but for the output it names
+   * - function disagrees
+     - the shipped function differs from the derived one on some vector
+   * - state off
+     - a state's error is beyond the agreement bound
+   * - worst or best state differs
+     - the shipped worst or best state is not the measured one
+   * - cell_leakage_power inconsistent
+     - the shipped figure is not the mean of the shipped states within 1 %,
+       or misses the measured mean by more than the agreement bound
+
+Every finding of a state that is off names the terminal that delivers most of
+its power. For sky130_fd_sc_hd__inv_8 with its input high that is VPB.
+
+Written Liberty and gates
+-------------------------
+
+``zilk audit`` writes one library a cell under build/KIT-CORNER/liberty/,
+with the shipped header's units, thresholds and conditions, the area from
+the LEF SIZE, the measured pin capacitances, the derived functions, and one
+``leakage_power`` group a state with ``cell_leakage_power`` as their mean. A
+cell that misses kit agreement keeps its findings but its leakage groups are
+left out, and it must stand in signoff/pending as
+``zilk:leakage:CELL/CORNER`` with its measured median.
+
+``zilk check`` judges what the audit wrote, from the files alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Bound
+     - What is compared
+   * - fresh-runs
+     - 2 % or the power of 1 pA at the supply, whichever is larger
+     - every row of states.csv, its ``when`` parsed on its own into a vector,
+       against form B's copy of that vector, for every audited cell
+   * - readback
+     - 0.01 %
+     - every value of the written Liberty against states.csv and pincap.csv
+   * - kit-agreement
+     - median 50 %
+     - each cell; a miss leaves the cell's leakage out
+   * - kit-median
+     - median 50 %
+     - the written states of a kit together
+
+The median over every compared state of a kit is printed beside them and is
+not gated. ``zilk run`` also fails unless the left-out parts equal the
+``zilk:leakage`` rows of signoff/pending, and when a row names an accuracy
+gate.
+
+Rules for parts not built yet
+-----------------------------
+
+The wire benchmark gates OpenSTA at Miller factor 1 against an ngspice wire
+whose whole coupling capacitance goes to ground, not against a wire between
+driven quiet neighbours. Quiet neighbours that are resistive wires move with
+the victim: in a probe on sky130 met1 (tests/cases/review/quiet_neighbours.sp)
+the grounded wire was 21 to 26 % slower at the far end and a third faster in
+slew. Driven quiet neighbours are reported with the Miller factor that
+reproduces their delay (0.79 to 0.82 in that probe), as switching neighbours
+are, and that factor is not used for slew.
