@@ -415,6 +415,15 @@ proc ::zilk::leakage::agrees {comparison} {
     return [expr {$median <= [::zilk::spec::get agreement_pct]}]
 }
 
+# Kit median over the written states: pass 1 or 0, or na with nothing written
+proc ::zilk::leakage::kit_median {errors} {
+    if {![llength $errors]} {
+        return [dict create median "" pass na]
+    }
+    set median [median $errors]
+    return [dict create median $median pass [expr {$median <= [::zilk::spec::get agreement_pct]}]]
+}
+
 # The dict the Liberty writer takes
 proc ::zilk::leakage::liberty_cell {view shipped table functions caps area written} {
     set shipped_pg [dict get $shipped pg_pins]

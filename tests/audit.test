@@ -1,5 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
+::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
+file mkdir [::tcltest::temporaryDirectory]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty lef netlist deck pool logic leakage report} {

@@ -1,5 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
+::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
+file mkdir [::tcltest::temporaryDirectory]
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require zilk::leakage
 package require zilk::report
@@ -50,6 +52,11 @@ test median-2 {even count} {::zilk::leakage::median {10 40 20 30}} 25.0
 test agree-1 {just inside} {::zilk::leakage::agrees {median 49.9}} 1
 test agree-2 {just past} {::zilk::leakage::agrees {median 50.1}} 0
 test agree-3 {nothing compared cannot agree} {::zilk::leakage::agrees {median {}}} 0
+
+# Kit median of the written states
+test kit-median-1 {just inside} {dict get [::zilk::leakage::kit_median {10 49.9 80}] pass} 1
+test kit-median-2 {just past} {dict get [::zilk::leakage::kit_median {10 50.1 80}] pass} 0
+test kit-median-3 {nothing written is not judged, and says so} {dict get [::zilk::leakage::kit_median {}] pass} na
 
 # Fresh-run gate on a two-input cell
 proc view2 {} {
