@@ -41,6 +41,14 @@ leakage decks take gmin, abstol, vntol and reltol from lib/spec.tcl, and a
 test shows that tightening all four tenfold moves no state by more than a
 tenth of the fresh-run bound.
 
+Charge keeps arriving for nanoseconds after an edge on some cells, from
+internal nodes that settle slowly, so the settling time is an accuracy figure
+of its own. On sg13g2_a221oi_1 (a run of its input-capacitance deck on
+2026-12-19 with 1, 2 and 4 ns) 1 ns fell 1.1 % short of 4 ns and 2 ns fell
+0.5 % short. The deck settles for 2 ns, and a test shows that doubling it
+moves no figure of sg13g2_xnor2_1 or sky130_fd_sc_hd__inv_8 by more than
+1 %.
+
 An output within 10 % of a rail is that logic value. Any other output voltage
 fails the run. The function of each output is the minimised sum of products
 of its column of the state table, and it is compared with the shipped

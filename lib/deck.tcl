@@ -147,11 +147,11 @@ proc ::zilk::deck::leakage_b {view states options} {
 # Input capacitance: one copy for each input pin and each vector of the other
 # inputs, all in one transient. Returns the deck, the promised names and, for
 # each copy, its pin and side vector.
-proc ::zilk::deck::pincap {view} {
+proc ::zilk::deck::pincap {view {settle ""}} {
     set ramp [::zilk::spec::get pincap_ramp_s]
-    set settle [::zilk::spec::get pincap_settle_s]
+    if {$settle eq ""} { set settle [::zilk::spec::get pincap_settle_s] }
     set high [dict get $view high]
-    set rise_at $settle
+    set rise_at [::zilk::spec::get pincap_lead_s]
     set rise_end [expr {$rise_at + $ramp}]
     set fall_at [expr {$rise_end + $settle}]
     set fall_end [expr {$fall_at + $ramp}]

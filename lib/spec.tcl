@@ -27,10 +27,15 @@ namespace eval ::zilk::spec {
     # Read-back of a written Liberty against the audit table
     variable readback_pct 0.01
 
-    # Input capacitance: a full-swing ramp, then a settling time, rise then fall
+    # Input capacitance: a lead from the operating point, a full-swing ramp up,
+    # a settling time, the ramp down and a settling time again
+    variable pincap_lead_s 0.2e-9
     variable pincap_ramp_s 100e-12
     variable pincap_settle_s 2e-9
     variable pincap_step_s 2e-12
+
+    # Doubling the settling time must move no pin capacitance by more than this
+    variable pincap_settle_pct 1.0
 
     # Worker count of the job pool when none is given
     variable jobs 2

@@ -136,5 +136,37 @@ test tolerance-2 {sky130_fd_sc_hd__inv_8 (R9)} {
     expr {[tolerance_moves sky130 sky130_fd_sc_hd__inv_8] <= [::zilk::spec::get tolerance_share]}
 } 1
 
+# Doubling the settling time of the input-capacitance deck moves no figure by
+# more than the bound
+proc settle_moves {kitname cell} {
+    set kit [::zilk::kits::get $kitname]
+    set header [::zilk::liberty::read_header [dict get $kit liberty]]
+    set shipped [dict get [::zilk::liberty::read_cells [dict get $kit liberty] $header [list $cell]] $cell]
+    set view [::zilk::leakage::view $kit $header $shipped [::zilk::netlist::read [dict get $kit netlist] $cell]]
+    set context [::zilk::kits::run_context $kit]
+    lassign [::zilk::deck::pincap $view] deck expects layout
+    lassign [::zilk::deck::pincap $view [expr {2 * [::zilk::spec::get pincap_settle_s]}]] long_deck long_expects long_layout
+    set results [::zilk::pool::run [list \
+        [dict create name $cell.settle deck $deck expects $expects kit $context] \
+        [dict create name $cell.long deck $long_deck expects $long_expects kit $context]]]
+    set normal [::zilk::leakage::pincaps $view $layout [dict get $results $cell.settle]]
+    set long [::zilk::leakage::pincaps $view $long_layout [dict get $results $cell.long]]
+    set worst 0.0
+    dict for {pin cap} $normal {
+        foreach edge {rise fall} {
+            set a [dict get $cap $edge]
+            set b [dict get $long $pin $edge]
+            set worst [expr {max($worst, 100.0 * abs($a - $b) / $b)}]
+        }
+    }
+    return $worst
+}
+test settle-1 {sg13g2_xnor2_1} {
+    expr {[settle_moves ihp-sg13g2 sg13g2_xnor2_1] <= [::zilk::spec::get pincap_settle_pct]}
+} 1
+test settle-2 {sky130_fd_sc_hd__inv_8} {
+    expr {[settle_moves sky130 sky130_fd_sc_hd__inv_8] <= [::zilk::spec::get pincap_settle_pct]}
+} 1
+
 file delete -force $copy
 cleanupTests
