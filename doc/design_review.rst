@@ -106,7 +106,7 @@ First review
      - moderate
      - The first issue audits sky130_fd_sc_hd__inv_8, sg13g2_inv_8 and
        sg13g2_xnor2_1 only.
-     - The scope of this issue. A cold ``zilk run`` takes 12.0 s
+     - The scope of this issue. A cold ``zilk run`` took 10.7 s
        (bench/run.sh, 2026-12-19).
 
 Second review

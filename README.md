@@ -57,8 +57,8 @@ against a shipped 3.82 pW. The findings of each kit are in doc/. signoff
 gave SIGNOFF PASS on both configurations in the same session.
 
 From `bench/run.sh` on 2026-12-19 (2 workers, 2 cores): a cold `zilk run`
-took 12.0 s with 9 ngspice starts (three decks a cell), and the cached run
-took 1.2 s with none.
+took 10.7 s with 9 ngspice starts (three decks a cell), and the cached run
+took 1.1 s with none.
 
 ## Layout
 
