@@ -3,6 +3,7 @@ package require zilk::spec
 package require zilk::logic
 package require zilk::deck
 package require zilk::liberty
+package require zilk::report
 
 namespace eval ::zilk::leakage {}
 
@@ -495,7 +496,6 @@ proc ::zilk::leakage::fresh_run_gate {view rows copies} {
 
 # Read-back: every value of a written Liberty against the audit's tables
 proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area written} {
-    package require zilk::report
     set cell [dict get $view cell]
     set inputs [dict get $view inputs]
     set share [expr {[::zilk::spec::get readback_pct] / 100.0}]
