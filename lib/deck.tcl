@@ -102,12 +102,13 @@ proc ::zilk::deck::leakage_a {view states options} {
     return [list $deck $expects]
 }
 
-# Form B: one inlined copy a state, each terminal fed through its own 0 V ammeter
-proc ::zilk::deck::leakage_b {view states options} {
+# Form B: one inlined copy a state, each terminal fed through its own 0 V
+# ammeter, the copies numbered from FIRST
+proc ::zilk::deck::leakage_b {view states options {first 0}} {
     set copies {}
     set prints {}
     set expects {}
-    set index 0
+    set index $first
     foreach state $states {
         set suffix s$index
         set portmap {}
@@ -144,10 +145,11 @@ proc ::zilk::deck::leakage_b {view states options} {
     return [list $deck $expects]
 }
 
-# Input capacitance: one copy for each input pin and each vector of the other
-# inputs, all in one transient. Returns the deck, the promised names and, for
-# each copy, its pin and side vector.
-proc ::zilk::deck::pincap {view {settle ""}} {
+# Input capacitance: one copy for each of PINS and each vector of the other
+# inputs, all in one transient, numbered from FIRST. Returns the deck, the
+# promised names and, for each copy, its pin and side vector.
+proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0}} {
+    if {$pins eq ""} { set pins [dict get $view inputs] }
     set ramp [::zilk::spec::get pincap_ramp_s]
     if {$settle eq ""} { set settle [::zilk::spec::get pincap_settle_s] }
     set high [dict get $view high]
@@ -167,9 +169,12 @@ proc ::zilk::deck::pincap {view {settle ""}} {
     set measures {}
     set expects {}
     set layout {}
-    set index 0
+    set index $first
     set inputs [dict get $view inputs]
-    foreach pin $inputs {
+    foreach pin $pins {
+        if {$pin ni $inputs} {
+            error "[dict get $view cell] has no input $pin" {} {ZILK DECK}
+        }
         set others [lsearch -all -inline -not -exact $inputs $pin]
         foreach side [::zilk::deck::side_vectors $others] {
             set suffix c$index
@@ -219,4 +224,24 @@ proc ::zilk::deck::side_vectors {names} {
         lappend vectors $vector
     }
     return $vectors
+}
+
+# Input pins in groups of whole pins, each group at most LIMIT copies (one
+# copy a side vector), so that no transient grows past that size
+proc ::zilk::deck::pincap_groups {inputs limit} {
+    set groups {}
+    set group {}
+    set count 0
+    set copies [expr {1 << ([llength $inputs] - 1)}]
+    foreach pin $inputs {
+        if {[llength $group] && $count + $copies > $limit} {
+            lappend groups $group
+            set group {}
+            set count 0
+        }
+        lappend group $pin
+        incr count $copies
+    }
+    if {[llength $group]} { lappend groups $group }
+    return $groups
 }

@@ -67,18 +67,39 @@ proc ::zilk::leakage::states {view} {
     return [::zilk::logic::vectors [dict get $view inputs]]
 }
 
-# The three decks of a cell, as pool jobs
+# The decks of a cell, as pool jobs: form A, form B and the input-capacitance groups
 proc ::zilk::leakage::jobs {view context {options ""}} {
     if {$options eq ""} { set options [::zilk::spec::get leakage_options] }
     set cell [dict get $view cell]
     set states [states $view]
     lassign [::zilk::deck::leakage_a $view $states $options] deck expects
     lappend jobs [dict create name $cell.form_a deck $deck expects $expects kit $context]
-    lassign [::zilk::deck::leakage_b $view $states $options] deck expects
-    lappend jobs [dict create name $cell.form_b deck $deck expects $expects kit $context]
-    lassign [::zilk::deck::pincap $view] deck expects layout
-    lappend jobs [dict create name $cell.pincap deck $deck expects $expects kit $context]
-    return [list $jobs $layout]
+
+    # Form B in groups: with more copies in one op, Newton fails at these
+    # tolerances on sky130_fd_sc_hd__o2bb2ai_2 and ngspice falls back to a
+    # transient op
+    set form_b {}
+    set size [::zilk::spec::get form_b_copies]
+    for {set first 0} {$first < [llength $states]} {incr first $size} {
+        set group [lrange $states $first [expr {$first + $size - 1}]]
+        set name $cell.form_b[expr {$first / $size}]
+        lassign [::zilk::deck::leakage_b $view $group $options $first] deck expects
+        lappend jobs [dict create name $name deck $deck expects $expects kit $context]
+        foreach state $group { lappend form_b $name }
+    }
+
+    set pincap {}
+    set first 0
+    set part 0
+    foreach pins [::zilk::deck::pincap_groups [dict get $view inputs] [::zilk::spec::get pincap_copies]] {
+        lassign [::zilk::deck::pincap $view $pins "" $first] deck expects copies
+        set name $cell.pincap$part
+        lappend jobs [dict create name $name deck $deck expects $expects kit $context]
+        foreach copy $copies { lappend pincap [dict merge $copy [dict create job $name]] }
+        incr first [llength $copies]
+        incr part
+    }
+    return [list $jobs [dict create form_b $form_b pincap $pincap]]
 }
 
 proc ::zilk::leakage::driven {view state} {
@@ -140,15 +161,22 @@ proc ::zilk::leakage::table {view results deckname} {
     return $table
 }
 
-# Form B copies keyed by their input vector, which the deck builder set
-proc ::zilk::leakage::copies {view results} {
+# Form B copies keyed by their input vector, which the deck builder set.
+# JOBS names the job of each state in order, and RESULTS holds each job's
+# results under its name.
+proc ::zilk::leakage::copies {view jobs results} {
     set copies {}
     set index 0
-    foreach state [states $view] {
+    set states [states $view]
+    if {[llength $jobs] != [llength $states]} {
+        error "[dict get $view cell]: [llength $jobs] form B jobs for [llength $states] states" {} {ZILK AUDIT}
+    }
+    foreach state $states job $jobs {
+        set printed [dict get $results $job]
         set levels [driven $view $state]
         set currents [dict create]
         dict for {pin level} $levels {
-            dict set currents $pin [dict get $results [::zilk::deck::result_name s$index i $pin]]
+            dict set currents $pin [dict get $printed [::zilk::deck::result_name s$index i $pin]]
         }
         lappend copies [dict create inputs $state levels $levels currents $currents \
             power [power_of $levels $currents]]
@@ -173,15 +201,17 @@ proc ::zilk::leakage::functions {view table} {
     return $functions
 }
 
-# Charge over swing for each pin, the mean over the vectors of the other inputs
+# Charge over swing for each pin, the mean over the vectors of the other
+# inputs. RESULTS holds each job's results under the job's name.
 proc ::zilk::leakage::pincaps {view layout results} {
     set high [dict get $view high]
     set sums [dict create]
     foreach copy $layout {
         set pin [dict get $copy pin]
+        set printed [dict get $results [dict get $copy job]]
         # The source's branch current is negative while it charges the pin
-        set rise [expr {-[dict get $results [dict get $copy rise]] / $high}]
-        set fall [expr {[dict get $results [dict get $copy fall]] / $high}]
+        set rise [expr {-[dict get $printed [dict get $copy rise]] / $high}]
+        set fall [expr {[dict get $printed [dict get $copy fall]] / $high}]
         foreach {edge value} [list rise $rise fall $fall] {
             if {$value <= 0} {
                 error "[dict get $view cell] pin $pin: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}

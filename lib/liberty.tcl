@@ -1,10 +1,10 @@
-# Liberty reader for the library header and single cells, and a one-cell writer
+# Liberty reader for the library header and single cells, and a writer
 
 package require Tcl 8.6
 package provide zilk::liberty 1.0
 
 namespace eval ::zilk::liberty {
-    namespace export read_header read_cells cell_names write si unit_scale leakage_in_unit \
+    namespace export read_header read_cells cell_names write write_library si unit_scale leakage_in_unit \
         cap_in_unit
 
     # One match per token. Comments and backslash-newline continuations are
@@ -814,21 +814,35 @@ proc ::zilk::liberty::Quote {text} {
 }
 
 proc ::zilk::liberty::write {file header libname cell} {
+    return [write_library $file $header $libname [list $cell] [Get $cell comment]]
+}
+
+# Several cells under one header, each defined once
+proc ::zilk::liberty::write_library {file header libname cells {comment ""}} {
     variable Thresholds
     variable NomNames
 
+    set names {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        if {$name in $names} {
+            error "library $libname: cell $name is given twice" {} {ZILK LIBERTY WRITE}
+        }
+        lappend names $name
+    }
     set voltageMap [dict get $header voltage_map]
-    foreach pin [dict get $cell pg_pins] {
-        set voltage [dict get $pin voltage_name]
-        if {![dict exists $voltageMap $voltage]} {
-            error "cell [dict get $cell name]: pg_pin [dict get $pin name] uses voltage\
-                $voltage, which the voltage_map of [dict get $header library] does not have" {} \
-                {ZILK LIBERTY WRITE}
+    foreach cell $cells {
+        foreach pin [dict get $cell pg_pins] {
+            set voltage [dict get $pin voltage_name]
+            if {![dict exists $voltageMap $voltage]} {
+                error "cell [dict get $cell name]: pg_pin [dict get $pin name] uses voltage\
+                    $voltage, which the voltage_map of [dict get $header library] does not have" {} \
+                    {ZILK LIBERTY WRITE}
+            }
         }
     }
 
     set lines {}
-    set comment [Get $cell comment]
     if {$comment ne ""} {
         lappend lines "/* [string map {*/ {* /}} $comment] */"
     }
@@ -865,7 +879,20 @@ proc ::zilk::liberty::write {file header libname cell} {
     lappend lines "  default_operating_conditions :\
         [Quote [dict get $header default_operating_conditions]];"
 
-    # Cell
+    foreach cell $cells {
+        lappend lines {*}[CellLines $header $cell]
+    }
+    lappend lines "\}"
+
+    set channel [open $file w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts $channel [join $lines \n]
+    close $channel
+    return $file
+}
+
+proc ::zilk::liberty::CellLines {header cell} {
+    set lines {}
     lappend lines "  cell ([Quote [dict get $cell name]]) \{"
     lappend lines "    area : [Number [dict get $cell area]];"
     set leakage [dict get $cell leakage]
@@ -908,11 +935,5 @@ proc ::zilk::liberty::write {file header libname cell} {
         lappend lines "    \}"
     }
     lappend lines "  \}"
-    lappend lines "\}"
-
-    set channel [open $file w]
-    fconfigure $channel -translation lf -encoding utf-8
-    puts $channel [join $lines \n]
-    close $channel
-    return $file
+    return $lines
 }

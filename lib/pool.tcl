@@ -8,7 +8,9 @@ namespace eval ::zilk::pool {
 
     # A run fails on any output line matching one of these, without case.
     # ngspice 45 drops a bad instance line or a missing vector with only a
-    # warning and exits 0, hence the last two.
+    # warning and exits 0, hence "is not a valid" and "is not available".
+    # When gmin and source stepping both fail, it falls back to a transient
+    # op and prints values that are no DC solution, hence the last two.
     variable error_patterns {
         {^\s*error}
         {error:}
@@ -22,6 +24,8 @@ namespace eval ::zilk::pool {
         {unknown}
         {is not a valid}
         {is not available}
+        {source stepping failed}
+        {transient op started}
     }
 
     # State of the current call to run

@@ -90,8 +90,8 @@ proc ::zilk::report::findings {folder kit corner files findings agreement} {
     puts $channel "# Leakage findings, $kit $corner\n"
     puts $channel "Made by `$files`. Errors are (measured - shipped) / shipped.\n"
     puts $channel "## Kit agreement\n"
-    puts $channel "| Cell | States compared | Median error (%) | Bound (%) | Leakage |"
-    puts $channel "|---|---|---|---|---|"
+    puts $channel "| Cell | Named by | States compared | Median error (%) | Bound (%) | Leakage |"
+    puts $channel "|---|---|---|---|---|---|"
     foreach row $agreement {
         puts $channel "| [join $row { | }] |"
     }

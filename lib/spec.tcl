@@ -14,6 +14,10 @@ namespace eval ::zilk::spec {
     # Output classification: within this share of the swing from a rail
     variable rail_share 0.10
 
+    # Copies in one form B op. With 8 copies of sky130_fd_sc_hd__o2bb2ai_2,
+    # gmin and source stepping both fail at the tolerances above.
+    variable form_b_copies 4
+
     # Fresh-run gate: 2 % or the power of 1 pA at the supply, whichever is larger
     variable fresh_run_pct 2.0
     variable fresh_run_floor_a 1e-12
@@ -36,6 +40,10 @@ namespace eval ::zilk::spec {
 
     # Doubling the settling time must move no pin capacitance by more than this
     variable pincap_settle_pct 1.0
+
+    # Copies in one input-capacitance transient. Run time grows faster than
+    # the copy count, so a wide cell's pins are split over several decks.
+    variable pincap_copies 32
 
     # Worker count of the job pool when none is given
     variable jobs 2

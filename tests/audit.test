@@ -145,12 +145,14 @@ proc settle_moves {kitname cell} {
     set view [::zilk::leakage::view $kit $header $shipped [::zilk::netlist::read [dict get $kit netlist] $cell]]
     set context [::zilk::kits::run_context $kit]
     lassign [::zilk::deck::pincap $view] deck expects layout
-    lassign [::zilk::deck::pincap $view [expr {2 * [::zilk::spec::get pincap_settle_s]}]] long_deck long_expects long_layout
+    lassign [::zilk::deck::pincap $view "" [expr {2 * [::zilk::spec::get pincap_settle_s]}]] long_deck long_expects long_layout
     set results [::zilk::pool::run [list \
         [dict create name $cell.settle deck $deck expects $expects kit $context] \
         [dict create name $cell.long deck $long_deck expects $long_expects kit $context]]]
-    set normal [::zilk::leakage::pincaps $view $layout [dict get $results $cell.settle]]
-    set long [::zilk::leakage::pincaps $view $long_layout [dict get $results $cell.long]]
+    set layout [lmap copy $layout {dict merge $copy [list job $cell.settle]}]
+    set long_layout [lmap copy $long_layout {dict merge $copy [list job $cell.long]}]
+    set normal [::zilk::leakage::pincaps $view $layout $results]
+    set long [::zilk::leakage::pincaps $view $long_layout $results]
     set worst 0.0
     dict for {pin cap} $normal {
         foreach edge {rise fall} {

@@ -98,13 +98,19 @@ test table-2 {a promised value missing fails} -body {
     ::zilk::leakage::table [view] {s0_v_y 1.2} demo.form_a
 } -returnCodes error -match glob -result {*s0_i_*}
 test pincap-1 {charge over swing, rise and fall, by hand} {
-    set layout {{pin A side {} rise c0_qrise fall c0_qfall}}
-    set caps [::zilk::leakage::pincaps [view] $layout {c0_qrise -2.4e-14 c0_qfall 2.64e-14}]
+    set layout {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap0}}
+    set caps [::zilk::leakage::pincaps [view] $layout {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.64e-14}}]
     list [format %.3g [dict get $caps A rise]] [format %.3g [dict get $caps A fall]]
 } {2e-14 2.2e-14}
 test pincap-2 {a charge of the wrong sign fails} -body {
-    ::zilk::leakage::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall}} {c0_qrise 2.4e-14 c0_qfall 2.4e-14}
+    ::zilk::leakage::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap0}} \
+        {demo.pincap0 {c0_qrise 2.4e-14 c0_qfall 2.4e-14}}
 } -returnCodes error -match glob -result {*rise charge has the wrong sign*}
+
+test pincap-3 {a copy whose job printed nothing fails} -body {
+    ::zilk::leakage::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap1}} \
+        {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.4e-14}}
+} -returnCodes error -match glob -result {*demo.pincap1*}
 
 # The terminal named in a state-off finding, unequal shares in both orders
 test share-1 {the supply delivers most} {

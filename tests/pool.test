@@ -296,6 +296,8 @@ test pool-3.8 {every error pattern fails an otherwise good output} -body {
         {Error: unknown subckt: x1 in out nosub}
         {Warning: 'r1 in out' is not a valid resistor instance line, ignored!}
         {Warning from checkvalid: vector out is not available or has zero length.}
+        {Warning: source stepping failed}
+        {Note: Transient op started}
     }
     set passed {}
     foreach line $lines {
@@ -305,8 +307,9 @@ test pool-3.8 {every error pattern fails an otherwise good output} -body {
         }
     }
     list [llength $lines] [llength $zilk::pool::error_patterns] $passed \
-        [zilk::pool::Verdict "Note: No compatibility mode selected!\nvout = 1.0\n" {vout} 0]
-} -result {12 12 {} {ok {vout 1.0}}}
+        [zilk::pool::Verdict "Note: No compatibility mode selected!\nvout = 1.0\n" {vout} 0] \
+        [zilk::pool::Verdict "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\nvout = 1.0\n" {vout} 0]
+} -result {14 14 {} {ok {vout 1.0}} {ok {vout 1.0}}}
 
 test pool-3.9 {the first error line is the one quoted} -body {
     zilk::pool::Verdict "fine\nError: first\nError: second\n" {vout} 0

@@ -79,9 +79,24 @@ test deck-5 {form B gives each state its own sources and ammeters} {
     lassign [::zilk::deck::leakage_b [demo_view] {{A 0 B 0} {A 1 B 1}} [::zilk::spec::get leakage_options]] deck expects
     list [regexp -all -line {^VM_} $deck] [regexp -line {^VS_A_s1 A_s1_src 0 DC 1.2$} $deck] [llength $expects]
 } {8 1 10}
+test deck-5b {form B copies numbered from a given index} {
+    lassign [::zilk::deck::leakage_b [demo_view] {{A 1 B 0}} [::zilk::spec::get leakage_options] 6] deck expects
+    list [lindex $expects 0] [regexp -line {^VS_A_s6 A_s6_src 0 DC 1.2$} $deck]
+} {s6_i_vdd 1}
 test deck-6 {input capacitance has a copy for each pin and side vector} {
     lassign [::zilk::deck::pincap [demo_view]] deck expects layout
     list [llength $layout] [lmap copy $layout {dict get $copy pin}] [llength $expects]
 } {4 {A A B B} 8}
+test deck-7 {one pin's copies, numbered from a given index} {
+    lassign [::zilk::deck::pincap [demo_view] B "" 5] deck expects layout
+    list [lmap copy $layout {dict get $copy pin}] [lrange $expects 0 1] [regexp -line {^Xc5 } $deck]
+} {{B B} {c5_qrise c5_qfall} 1}
+test deck-8 {a pin the cell lacks fails} -body {
+    ::zilk::deck::pincap [demo_view] C
+} -returnCodes error -result {demo_nand2 has no input C}
+test deck-9 {pins are grouped whole, each group within the copy limit} {
+    list [::zilk::deck::pincap_groups {A0 A1 A2 A3 S0 S1} 32] [::zilk::deck::pincap_groups {A1 A2 B1 B2 C1} 32] \
+        [::zilk::deck::pincap_groups {A B C} 8] [::zilk::deck::pincap_groups {A B C} 7] [::zilk::deck::pincap_groups A 32]
+} {{A0 A1 A2 A3 S0 S1} {{A1 A2} {B1 B2} C1} {{A B} C} {A B C} A}
 
 cleanupTests

@@ -1,0 +1,284 @@
+package provide zilk::audit 1.0
+package require zilk::spec
+package require zilk::kits
+package require zilk::liberty
+package require zilk::lef
+package require zilk::netlist
+package require zilk::pool
+package require zilk::leakage
+package require zilk::report
+
+namespace eval ::zilk::audit {}
+
+# Audit some cells of one kit: run, compare, write, gate. Returns the gate
+# failures and the parts left out of the written Liberty.
+proc ::zilk::audit::run {kitname cells netlist_file} {
+    set kit [::zilk::kits::get $kitname]
+    if {![llength $cells]} { set cells [concat [dict get $kit cells] [dict get $kit basis]] }
+    set folder [::zilk::kits::build_dir $kit]
+    set named [dict get $kit cells]
+    set audit_folder [file join $folder audit.new]
+    set liberty_folder [file join $folder liberty.new]
+
+    # The run writes into new folders, which take the place of the last
+    # run's only once it has finished, so a failed audit leaves those as they were
+    file delete -force $audit_folder $liberty_folder
+    file mkdir $audit_folder [file join $liberty_folder cells]
+
+    set header [::zilk::liberty::read_header [dict get $kit liberty]]
+    set shipped [::zilk::liberty::read_cells [dict get $kit liberty] $header $cells]
+    set sizes [::zilk::lef::sizes [dict get $kit lef] $cells]
+    set source [expr {$netlist_file eq "" ? [dict get $kit netlist] : [file normalize $netlist_file]}]
+    set context [::zilk::kits::run_context $kit]
+
+    # Decks of every cell go to the pool together
+    set jobs {}
+    set views [dict create]
+    set layouts [dict create]
+    foreach cell $cells {
+        set netlist [::zilk::netlist::read $source $cell]
+        set view [::zilk::leakage::view $kit $header [dict get $shipped $cell] $netlist]
+        dict set views $cell $view
+        lassign [::zilk::leakage::jobs $view $context] cell_jobs layout
+        lappend jobs {*}$cell_jobs
+        dict set layouts $cell $layout
+    }
+    set results [::zilk::pool::run $jobs]
+
+    # Tables and findings
+    set state_rows {}
+    set copy_rows {}
+    set cap_rows {}
+    set agreement_rows {}
+    set findings {}
+    set comparisons [dict create]
+    set tables [dict create]
+    set caps_of [dict create]
+    set copies_of [dict create]
+    foreach cell $cells {
+        set view [dict get $views $cell]
+        set table [::zilk::leakage::table $view [dict get $results $cell.form_a] $cell.form_a]
+        set copies [::zilk::leakage::copies $view [dict get $layouts $cell form_b] $results]
+        set caps [::zilk::leakage::pincaps $view [dict get $layouts $cell pincap] $results]
+        set comparison [::zilk::leakage::compare $view $table $header [dict get $shipped $cell]]
+        dict set tables $cell $table
+        dict set comparisons $cell $comparison
+        dict set caps_of $cell $caps
+        dict set copies_of $cell $copies
+        lappend findings {*}[dict get $comparison findings]
+
+        set byindex [dict create]
+        foreach item [dict get $comparison compared] {
+            dict set byindex [dict get $item index] $item
+        }
+        foreach row $table {
+            set shipped_when ""
+            set shipped_power ""
+            set error ""
+            if {[dict exists $byindex [dict get $row index]]} {
+                set item [dict get $byindex [dict get $row index]]
+                set shipped_when [dict get $item shipped_when]
+                set shipped_power [dict get $item shipped]
+                set error [::zilk::report::pct [dict get $item error]]
+            }
+            lappend state_rows [list $cell [dict get $row index] [dict get $row when] \
+                [::zilk::report::pairs [dict get $row inputs]] [dict get $view high] \
+                [::zilk::report::pairs [dict get $row outputs]] [::zilk::report::pairs [dict get $row volts]] \
+                [format %.10g [dict get $row power]] $shipped_when \
+                [expr {$shipped_power eq "" ? "" : [format %.10g $shipped_power]}] $error \
+                [::zilk::report::pairs [dict get $row levels]] [::zilk::report::pairs [dict get $row currents]]]
+        }
+        foreach copy $copies {
+            lappend copy_rows [list $cell [::zilk::report::pairs [dict get $copy inputs]] \
+                [format %.10g [dict get $copy power]] [::zilk::report::pairs [dict get $copy currents]]]
+        }
+        dict for {pin cap} $caps {
+            lappend cap_rows [list $cell $pin [format %.6g [dict get $cap rise]] [format %.6g [dict get $cap fall]]]
+        }
+    }
+    ::zilk::report::write_csv [file join $audit_folder states.csv] \
+        {cell state when inputs supply_v outputs output_volts power_w shipped_when shipped_w error_pct pin_volts pin_currents_a} $state_rows
+    ::zilk::report::write_csv [file join $audit_folder form_b.csv] \
+        {cell inputs power_w pin_currents_a} $copy_rows
+    ::zilk::report::write_csv [file join $audit_folder pincap.csv] \
+        {cell pin rise_f fall_f} $cap_rows
+    set made "zilk audit -kit $kitname -cells [join $cells], from [file tail [dict get $kit liberty]] and [file tail $source]"
+
+    # Kit agreement decides which cells keep their leakage groups
+    set leftout [dict create]
+    foreach cell $cells {
+        set comparison [dict get $comparisons $cell]
+        set errors [lmap item [dict get $comparison compared] {expr {abs([dict get $item error])}}]
+        set agrees [::zilk::leakage::agrees $comparison]
+        if {!$agrees} {
+            dict set leftout $cell/[dict get $kit corner] [expr {[dict get $comparison median] eq "" ? Inf : [dict get $comparison median]}]
+        }
+        lappend agreement_rows [list $cell [expr {$cell in $named ? "specification" : "mapping basis"}] \
+            [llength $errors] [::zilk::audit::median_text [dict get $comparison median]] \
+            [::zilk::spec::get agreement_pct] [expr {$agrees ? "written" : "left out"}]]
+    }
+    ::zilk::report::write_csv [file join $audit_folder agreement.csv] \
+        {cell role states_compared median_error_pct bound_pct leakage} $agreement_rows
+    ::zilk::report::findings $audit_folder $kitname [dict get $kit corner] $made $findings $agreement_rows
+
+    # Written Liberty: one library a cell, and all of them in one library
+    set comment "Written by zilk from its own ngspice runs ($made). It holds no shipped value."
+    set records {}
+    foreach cell $cells {
+        set view [dict get $views $cell]
+        set written [expr {![dict exists $leftout $cell/[dict get $kit corner]]}]
+        set record [::zilk::leakage::liberty_cell $view [dict get $shipped $cell] [dict get $tables $cell] \
+            [dict get $comparisons $cell functions] [dict get $caps_of $cell] \
+            [::zilk::lef::area [dict get $sizes $cell]] $written]
+        dict set record comment $comment
+        ::zilk::liberty::write [file join $liberty_folder cells $cell.lib] $header \
+            "zilk_${cell}_[dict get $kit corner]" $record
+        lappend records $record
+    }
+    ::zilk::liberty::write_library [file join $liberty_folder [library_name $kit].lib] $header \
+        [library_name $kit] $records $comment
+
+    install $folder {audit liberty}
+    return [list $leftout [dict get $kit corner]]
+}
+
+proc ::zilk::audit::library_name {kit} {
+    return "zilk_[dict get $kit name]_[dict get $kit corner]"
+}
+
+# Each NAME.new under FOLDER takes the place of NAME
+proc ::zilk::audit::install {folder names} {
+    foreach name $names {
+        file delete -force [file join $folder $name.old]
+        if {[file exists [file join $folder $name]]} {
+            file rename [file join $folder $name] [file join $folder $name.old]
+        }
+    }
+    foreach name $names {
+        file rename [file join $folder $name.new] [file join $folder $name]
+        file delete -force [file join $folder $name.old]
+    }
+}
+
+# The gates, from what the audit wrote: its tables and the written Liberty
+proc ::zilk::audit::check {kitname} {
+    set kit [::zilk::kits::get $kitname]
+    set folder [::zilk::kits::build_dir $kit]
+    set audit_folder [file join $folder audit]
+    set liberty_folder [file join $folder liberty]
+    set corner [dict get $kit corner]
+
+    set agreement [::zilk::report::read_csv [file join $audit_folder agreement.csv]]
+    set states [::zilk::report::read_csv [file join $audit_folder states.csv]]
+    set fresh [::zilk::report::read_csv [file join $audit_folder form_b.csv]]
+    set cells [lmap row $agreement {dict get $row cell}]
+    if {![llength $cells]} {
+        error "[file join $audit_folder agreement.csv]: no audited cell" {} {ZILK CHECK}
+    }
+    set sizes [::zilk::lef::sizes [dict get $kit lef] $cells]
+    set library [file join $liberty_folder [library_name $kit].lib]
+
+    set gates {}
+    set leftout [dict create]
+    set written_errors {}
+    set all_errors {}
+    foreach row $agreement {
+        set cell [dict get $row cell]
+        set rows [lmap state $states {expr {[dict get $state cell] eq $cell ? $state : [continue]}}]
+        set copies [lmap copy $fresh {expr {[dict get $copy cell] eq $cell ? [dict create \
+            inputs [::zilk::report::unpairs [dict get $copy inputs]] power [dict get $copy power_w]] : [continue]}}]
+        if {![llength $rows] || ![llength $copies]} {
+            error "$audit_folder: $cell has no rows in states.csv or form_b.csv" {} {ZILK CHECK}
+        }
+        set inputs [dict keys [dict get [lindex $copies 0] inputs]]
+        set outputs [dict keys [::zilk::report::unpairs [dict get [lindex $rows 0] outputs]]]
+        set high [dict get [lindex $rows 0] supply_v]
+        set view [dict create cell $cell inputs $inputs outputs $outputs high $high]
+
+        # Fresh runs: every label parsed on its own, against form B
+        set labelled [lmap state $rows {dict create when [dict get $state when] power [dict get $state power_w]}]
+        foreach result [::zilk::leakage::fresh_run_gate $view $labelled $copies] {
+            lappend gates [list fresh-runs "$cell [dict get $result when]" [dict get $result pass] \
+                "audit [::zilk::report::pw [dict get $result audit]] pW, form B [::zilk::report::pw [dict get $result fresh]] pW, bound [::zilk::report::pw [dict get $result bound]] pW[string trimright " [dict get $result note]"]"]
+        }
+
+        # Kit agreement, again from the table's errors
+        set errors {}
+        foreach state $rows {
+            if {[dict get $state error_pct] ne ""} { lappend errors [expr {abs([dict get $state error_pct])}] }
+        }
+        set median [expr {[llength $errors] ? [::zilk::leakage::median $errors] : ""}]
+        set agrees [::zilk::leakage::agrees [dict create median $median]]
+        lappend all_errors {*}$errors
+        if {$agrees} {
+            lappend written_errors {*}$errors
+        } else {
+            dict set leftout $cell/$corner [expr {$median eq "" ? Inf : $median}]
+        }
+        set decided [expr {[dict get $row leakage] eq "written"}]
+        if {$decided != $agrees} {
+            lappend gates [list kit-agreement $cell 0 "agreement.csv says [dict get $row leakage], the states give median [::zilk::audit::median_text $median] %"]
+        } else {
+            lappend gates [list kit-agreement $cell [expr {$agrees ? 1 : "leftout"}] \
+                "median error [::zilk::audit::median_text $median] % of [llength $errors] states, bound [::zilk::spec::get agreement_pct] %"]
+        }
+
+        # Read-back of the written Liberty
+        set table [lmap state $rows {dict create inputs [::zilk::report::unpairs [dict get $state inputs]] \
+            outputs [::zilk::report::unpairs [dict get $state outputs]]}]
+        set functions [::zilk::leakage::functions $view $table]
+        foreach path [list [file join $liberty_folder cells $cell.lib] $library] \
+                subject [list $cell "$cell in [file tail $library]"] {
+            set problems [::zilk::leakage::readback $path $view \
+                [file join $audit_folder states.csv] [file join $audit_folder pincap.csv] \
+                $functions [::zilk::lef::area [dict get $sizes $cell]] $decided]
+            foreach problem $problems {
+                lappend gates [list readback $subject 0 $problem]
+            }
+            if {![llength $problems]} {
+                lappend gates [list readback $subject 1 "every written value equals the audit table"]
+            }
+        }
+    }
+
+    # The whole library holds each audited cell once, and no other
+    set held [::zilk::liberty::cell_names $library]
+    set extra [lmap name $held {expr {$name in $cells ? [continue] : $name}}]
+    set absent [lmap name $cells {expr {$name in $held ? [continue] : $name}}]
+    set twice [lsort -unique [lmap name $held {expr {[llength [lsearch -all -exact $held $name]] > 1 ? $name : [continue]}}]]
+    if {[llength $extra] || [llength $absent] || [llength $twice]} {
+        lappend gates [list readback [file tail $library] 0 \
+            "cells not audited: [join $extra {, }]; audited cells missing: [join $absent {, }]; given twice: [join $twice {, }]"]
+    } else {
+        lappend gates [list readback [file tail $library] 1 "[llength $held] cells, each audited and given once"]
+    }
+
+    set kit_median [::zilk::leakage::kit_median $written_errors]
+    if {[dict get $kit_median pass] eq "na"} {
+        lappend gates [list kit-median "$kitname written states" na "not judged: no written states, every audited cell was left out"]
+    } else {
+        lappend gates [list kit-median "$kitname written states" [dict get $kit_median pass] \
+            "median error [format %.1f [dict get $kit_median median]] % of [llength $written_errors] states, bound [::zilk::spec::get agreement_pct] %"]
+    }
+    if {[llength $all_errors]} {
+        lappend gates [list all-states "$kitname" na \
+            "median error [format %.1f [::zilk::leakage::median $all_errors]] % over all [llength $all_errors] compared states (reported, not gated)"]
+    }
+
+    set failures {}
+    set gate_rows {}
+    foreach gate $gates {
+        lassign $gate name subject verdict detail
+        set word [dict get {1 pass 0 FAIL na n/a leftout {left out}} $verdict]
+        lappend gate_rows [list $name $subject $word $detail]
+        puts "$kitname $corner $name $subject: $word ($detail)"
+        if {$verdict eq "0"} { lappend failures "$name $subject" }
+    }
+    ::zilk::report::write_csv [file join $audit_folder gates.csv] {gate subject verdict detail} $gate_rows
+    return [list $failures $leftout $corner]
+}
+
+proc ::zilk::audit::median_text {median} {
+    return [expr {$median eq "" ? "" : [format %.1f $median]}]
+}
+
