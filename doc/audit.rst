@@ -27,13 +27,24 @@ Three deck templates in decks/ serve every cell.
      - ``sK_v_OUT`` and ``sK_i_PIN`` (current into the cell) for state K.
    * - leakage_b.sp
      - One inlined copy of the cell a state, each terminal fed through its
-       own 0 V ammeter, and a single ``op`` for all copies.
+       own 0 V ammeter, and a single ``op`` for the copies of one deck.
      - The same names, from the ammeters.
    * - pincap.sp
      - One copy for each input pin and each vector of the other inputs, in
        one transient: a full-swing ramp up, a settling time, a ramp down.
      - The charge of each edge. Capacitance is charge over swing, and the
        written figure is the mean over the side vectors.
+
+Form B and the input-capacitance decks are split by count, with the limits
+in lib/spec.tcl. A form B deck holds at most four copies. With eight copies
+of sky130_fd_sc_hd__o2bb2ai_2 in one ``op``, ngspice's gmin and source
+stepping both failed at our tolerances, and it fell back to a transient op
+whose currents were off by five orders of magnitude. The pool now fails any
+run that prints "source stepping failed" or starts a transient op, so such a
+run never gives a value. An input-capacitance deck holds whole pins up to 32
+copies, because its run time grows faster than its copy count: on
+sg13g2_mux4_1, 32 copies took 36 s and all 192 in one deck took several
+minutes (runs of 2026-12-19).
 
 Leakage is pA, so ngspice's defaults (gmin of 1e-12 S across every junction,
 abstol of 1e-12 A, reltol of 1e-3) would be as large as the signal. The
@@ -90,13 +101,29 @@ its power. For sky130_fd_sc_hd__inv_8 with its input high that is VPB.
 Written Liberty and gates
 -------------------------
 
-``zilk audit`` writes one library a cell under build/KIT-CORNER/liberty/,
-with the shipped header's units, thresholds and conditions, the area from
-the LEF SIZE, the measured pin capacitances, the derived functions, and one
-``leakage_power`` group a state with ``cell_leakage_power`` as their mean. A
-cell that misses kit agreement keeps its findings but its leakage groups are
-left out, and it must stand in signoff/pending as
+``zilk audit`` writes one library a cell under
+build/KIT-CORNER/liberty/cells/, with the shipped header's units,
+thresholds and conditions, the area from the LEF SIZE, the measured pin
+capacitances, the derived functions, and one ``leakage_power`` group a state
+with ``cell_leakage_power`` as their mean. The same cells go, under the same
+header, into one library for the kit and corner,
+build/KIT-CORNER/liberty/zilk_KIT_CORNER.lib. That is the library that
+Yosys maps onto and that signoff reads, because ABC treats every
+``-liberty`` file as a library of its own and will not map onto a single
+cell. A cell that misses kit agreement keeps its findings but its leakage
+groups are left out, and it must stand in signoff/pending as
 ``zilk:leakage:CELL/CORNER`` with its measured median.
+
+Each kit also carries a mapping basis, buf_1 and nand2_1 of its family,
+which the specification does not name. ABC stops with "Could not match both
+phases of AIG node" or crashes on a library that has no buffer and no
+two-input NAND. The basis cells are audited, compared, written and gated
+like the others, and agreement.csv and the findings mark them as
+``mapping basis``.
+
+The audit writes into audit.new/ and liberty.new/ beside the last run's
+folders and moves them into place only when it has finished, so a failed
+or mistyped audit leaves the last results as they were.
 
 ``zilk check`` judges what the audit wrote, from the files alone.
 
@@ -112,7 +139,9 @@ left out, and it must stand in signoff/pending as
        against form B's copy of that vector, for every audited cell
    * - readback
      - 0.01 %
-     - every value of the written Liberty against states.csv and pincap.csv
+     - every value of each per-cell library and of the whole library against
+       states.csv and pincap.csv, and the whole library holding each audited
+       cell once
    * - kit-agreement
      - median 50 %
      - each cell; a miss leaves the cell's leakage out

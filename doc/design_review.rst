@@ -25,10 +25,13 @@ First review
      - serious
      - Built. ``zilk check`` reads states.csv back, parses every ``when`` on its
        own into its input vector, and compares form B's copy of that vector,
-       for every audited cell whether written or not. The fault entry itself
-       waits for o2bb2ai_2 (pending: ``zilk:unbuilt:fault-when-swap``).
-     - tests/leakage.test fresh-2 (two labels swapped fail) and fresh-5 (a
-       label that names two vectors fails).
+       for every audited cell whether written or not.
+     - Fault ``when_swap`` in signoff/sky130hd.toml: tests/faults/when_swap.patch
+       swaps the labels of the first two states of o2bb2ai_2 (0.90 and
+       11.0 pW), and ``zilk check -kit sky130`` must print their fresh-run
+       failure although the cell is left out. tests/leakage.test fresh-2 (two
+       labels swapped fail) and fresh-5 (a label that names two vectors
+       fails).
    * - R2
      - The unit fault, planted where comparison and writer share one
        conversion, would drop every sg13g2 cell and leave signoff nothing
@@ -59,10 +62,15 @@ First review
      - The NMOS-length fault relied on a "state off" finding that a 2.8 times
        rise on sg13g2_inv_8 would not raise.
      - moderate
-     - Not built. The plan plants it on XN0 of sg13g2_inv_8 through
-       ``-netlist`` and names signoff arcs (pending:
-       ``zilk:unbuilt:fault-nmos-length``).
-     - Not run yet.
+     - Built, as R12 below changed it. tests/faults/nmos_length.patch makes
+       the netlist reader double XN0's length in sg13g2_inv_8, and the fault
+       is caught by the comparison of left-out parts with signoff/pending,
+       not by signoff arcs.
+     - Fault ``nmos_length`` in signoff/ihp-sg13g2.toml (``zilk pending``
+       must name sg13g2_inv_8 as left out without a row). tests/audit.test
+       audit-16 applies the patch to a copy: both states are off and the
+       median error is 131.4 % (902 and 1344 pW against shipped 348 and
+       659 pW, a run of 2026-12-19).
    * - R5
      - sdfbbp_1 with the clock low and RESET_B asserted: the stored value and
        the clear disagree and the cell writes nothing.
@@ -137,3 +145,35 @@ Second review
      - tests/cases/review/quiet_neighbours.sp on 2026-12-19: grounded over
        coupled delay 1.206 (no driver) to 1.258 (300 ohm driver) on 1, 2
        and 4 mm, fitted factor 0.79 to 0.82, slew ratio 0.67 to 0.69.
+
+Review at the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``zilk audit -kit ihp-sg13g2 -cells sg13g2_nosuchcell`` failed with a
+       clear message but had already deleted the kit's written Liberty.
+     - serious
+     - Built. The audit writes into audit.new/ and liberty.new/ and moves
+       them into place only when it has finished.
+     - tests/audit.test audit-14 (an unknown cell) and audit-15 (a garbled
+       netlist) compare every file of the last run's audit and liberty
+       folders before and after the failed audit.
+   * - R12
+     - With XN0 of sg13g2_inv_8 at twice its length the cell is left out, so
+       signoff arcs compares no leakage of it and its pin capacitance rises
+       only 1.29 times, inside 1.35. A fault entry naming arcs would fail on
+       a clean tree.
+     - serious
+     - Built. The fault is caught by ``zilk pending``, which compares the
+       left-out parts with signoff/pending, and the findings gain two
+       "state off" rows.
+     - Fault ``nmos_length`` and tests/audit.test audit-16, as for R4.

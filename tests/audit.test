@@ -21,9 +21,9 @@ set check_status [catch {exec tclsh [file join $copy zilk] check -kit ihp-sg13g2
 set audit_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C audit]
 set liberty_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C liberty]
 
-test audit-1 {the sg13g2 audit runs and its gates pass} {
+test audit-1 {the sg13g2 audit runs and its gates pass on every state} {
     list $status $check_status [regexp {gate failed|FAIL} $check_output] [regexp -all {fresh-runs \S+ \S+: pass} $check_output]
-} {0 0 0 6}
+} {0 0 0 108}
 
 # A state's power from its pin currents, by hand, against the table
 test audit-2 {power of every state is the sum of V times I over its pins} {
@@ -41,7 +41,7 @@ test audit-2 {power of every state is the sum of V times I over its pins} {
 } 1
 
 test audit-3 {cell_leakage_power is the mean of the written states, by hand} {
-    set path [file join $liberty_folder sg13g2_xnor2_1.lib]
+    set path [file join $liberty_folder cells sg13g2_xnor2_1.lib]
     set header [::zilk::liberty::read_header $path]
     set cell [dict get [::zilk::liberty::read_cells $path $header sg13g2_xnor2_1] sg13g2_xnor2_1]
     set values [lmap group [dict get $cell leakage] {dict get $group value}]
@@ -50,7 +50,7 @@ test audit-3 {cell_leakage_power is the mean of the written states, by hand} {
 } {4 1}
 
 test audit-4 {written states are pW in a 1pW library, between 50 and 500 for sg13g2_xnor2_1} {
-    set path [file join $liberty_folder sg13g2_xnor2_1.lib]
+    set path [file join $liberty_folder cells sg13g2_xnor2_1.lib]
     set header [::zilk::liberty::read_header $path]
     set cell [dict get [::zilk::liberty::read_cells $path $header sg13g2_xnor2_1] sg13g2_xnor2_1]
     list [dict get $header units leakage_power_unit] \
@@ -80,10 +80,61 @@ test audit-11 {a check with no audit tables fails} -body {
 } -returnCodes error -match glob -result {*agreement.csv: cannot read the table*}
 test audit-12 {a narrower audit leaves no library of an earlier one} {
     exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_inv_8 2>@1
-    set libraries [lsort [lmap path [glob -directory $liberty_folder *.lib] {file tail $path}]]
+    set libraries [lsort [lmap path [glob -directory [file join $liberty_folder cells] *.lib] {file tail $path}]]
+    set whole [file join $liberty_folder zilk_ihp-sg13g2_typ_1p20V_25C.lib]
+    set held [::zilk::liberty::cell_names $whole]
     exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1
-    set libraries
-} {sg13g2_inv_8.lib}
+    list $libraries $held
+} {sg13g2_inv_8.lib sg13g2_inv_8}
+
+test audit-13 {the whole library holds every audited cell once, basis included} {
+    set whole [file join $liberty_folder zilk_ihp-sg13g2_typ_1p20V_25C.lib]
+    set roles [lmap row [::zilk::report::read_csv [file join $audit_folder agreement.csv]] {
+        list [dict get $row cell] [dict get $row role]}]
+    list [lsort [::zilk::liberty::cell_names $whole]] $roles
+} {{sg13g2_a221oi_1 sg13g2_buf_1 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} {{sg13g2_inv_8 specification} {sg13g2_xnor2_1 specification} {sg13g2_a221oi_1 specification} {sg13g2_mux4_1 specification} {sg13g2_buf_1 {mapping basis}} {sg13g2_nand2_1 {mapping basis}}}}
+
+# A failed audit leaves the last run's tables and Liberty as they were
+proc snapshot {folders} {
+    set files {}
+    foreach folder $folders {
+        foreach path [lsort [glob -nocomplain -directory $folder -type f * */*]] {
+            set channel [open $path rb]
+            lappend files [file tail [file dirname $path]]/[file tail $path] [read $channel]
+            close $channel
+        }
+    }
+    return $files
+}
+test audit-14 {an unknown cell leaves the last results in place} -body {
+    set before [snapshot [list $audit_folder $liberty_folder]]
+    catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_nosuchcell 2>@1} message
+    list [string match {*sg13g2_nosuchcell*} $message] [expr {[llength $before] > 20}] \
+        [expr {[snapshot [list $audit_folder $liberty_folder]] eq $before}]
+} -result {1 1 1}
+test audit-15 {a garbled netlist leaves the last results in place} -body {
+    set before [snapshot [list $audit_folder $liberty_folder]]
+    catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_inv_8 \
+        -netlist [file join $here cases netlist garbled.spice] 2>@1} message
+    list [string match {*has no .ends*} $message] [expr {[snapshot [list $audit_folder $liberty_folder]] eq $before}]
+} -result {1 1}
+
+# The channel-length fault's premise: with XN0 of sg13g2_inv_8 twice as
+# long, both states rise past the agreement bound and the cell is left out
+test audit-16 {the doubled NMOS length leaves sg13g2_inv_8 out with two states off} -body {
+    set faulty [file join [temporaryDirectory] zilk-nmos-copy]
+    file delete -force $faulty
+    file mkdir $faulty
+    foreach item {zilk lib decks signoff} { file copy [file join $project $item] $faulty }
+    exec patch -d $faulty -p1 -s < [file join $here faults nmos_length.patch]
+    exec tclsh [file join $faulty zilk] audit -kit ihp-sg13g2 -cells sg13g2_inv_8 2>@1
+    set folder [file join $faulty build ihp-sg13g2-typ_1p20V_25C audit]
+    set row [lindex [::zilk::report::read_csv [file join $folder agreement.csv]] 0]
+    set kinds [lmap item [::zilk::report::read_csv [file join $folder findings.csv]] {dict get $item kind}]
+    list [dict get $row leakage] [expr {[dict get $row median_error_pct] > 100}] [llength [lsearch -all $kinds "state off"]]
+} -cleanup {
+    file delete -force $faulty
+} -result {{left out} 1 2}
 
 test audit-7 {a wrong kit fails} -body {
     exec tclsh [file join $copy zilk] audit -kit nokit 2>@1
