@@ -243,13 +243,11 @@ proc ::zilk::audit::check {kitname} {
 
     # The whole library holds each audited cell once, and no other
     set held [::zilk::liberty::cell_names $library]
-    set extra [lmap name $held {expr {$name in $cells ? [continue] : $name}}]
-    set absent [lmap name $cells {expr {$name in $held ? [continue] : $name}}]
-    set twice [lsort -unique [lmap name $held {expr {[llength [lsearch -all -exact $held $name]] > 1 ? $name : [continue]}}]]
-    if {[llength $extra] || [llength $absent] || [llength $twice]} {
-        lappend gates [list readback [file tail $library] 0 \
-            "cells not audited: [join $extra {, }]; audited cells missing: [join $absent {, }]; given twice: [join $twice {, }]"]
-    } else {
+    set problems [::zilk::leakage::library_cells $held $cells]
+    foreach problem $problems {
+        lappend gates [list readback [file tail $library] 0 $problem]
+    }
+    if {![llength $problems]} {
         lappend gates [list readback [file tail $library] 1 "[llength $held] cells, each audited and given once"]
     }
 

@@ -524,6 +524,22 @@ proc ::zilk::leakage::fresh_run_gate {view rows copies} {
     return $results
 }
 
+# The cells of a whole library against the audited ones
+proc ::zilk::leakage::library_cells {held audited} {
+    set problems {}
+    foreach name [lsort -unique $held] {
+        if {$name ni $audited} {
+            lappend problems "cell $name was not audited"
+        } elseif {[llength [lsearch -all -exact $held $name]] > 1} {
+            lappend problems "cell $name is given [llength [lsearch -all -exact $held $name]] times"
+        }
+    }
+    foreach name $audited {
+        if {$name ni $held} { lappend problems "audited cell $name is missing" }
+    }
+    return $problems
+}
+
 # Read-back: every value of a written Liberty against the audit's tables
 proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area written} {
     set cell [dict get $view cell]

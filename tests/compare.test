@@ -112,6 +112,22 @@ test pincap-3 {a copy whose job printed nothing fails} -body {
         {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.4e-14}}
 } -returnCodes error -match glob -result {*demo.pincap1*}
 
+# Form B copies from several decks, by hand
+test copies-1 {each state's copy comes from its own deck} {
+    set results {
+        inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss -1e-12 s0_i_a 0}
+        inv.form_b1 {s1_i_vdd 2e-12 s1_i_vss -1e-12 s1_i_a 1e-12}
+    }
+    lmap copy [::zilk::leakage::copies [view] {inv.form_b0 inv.form_b1} $results] {
+        format %.3g [dict get $copy power]}
+} {1.2e-12 3.6e-12}
+test copies-2 {a state with no deck fails} -body {
+    ::zilk::leakage::copies [view] {inv.form_b0} {inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss 0 s0_i_a 0}}
+} -returnCodes error -result {inv: 1 form B jobs for 2 states}
+test copies-3 {a copy that its deck did not print fails} -body {
+    ::zilk::leakage::copies [view] {inv.form_b0 inv.form_b0} {inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss 0 s0_i_a 0}}
+} -returnCodes error -match glob -result {*s1_i_vdd*}
+
 # The terminal named in a state-off finding, unequal shares in both orders
 test share-1 {the supply delivers most} {
     ::zilk::leakage::largest_share {levels {VDD 1.8 VPB 1.8 A 0} currents {VDD 2e-12 VPB 1e-12 A 0} power 5.4e-12}

@@ -27,7 +27,14 @@ proc tables {} {
         {{demo_xnor2 A 5.7e-15 5.6e-15} {demo_xnor2 B 4.7e-15 4.8e-15}}
 }
 proc library {args} {
-    global folder header powers whens
+    global folder header
+    set cell [record {*}$args]
+    set path [file join $folder demo_xnor2.lib]
+    ::zilk::liberty::write $path $header zilk_demo $cell
+    return $path
+}
+proc record {args} {
+    global powers whens
     set leakage {}
     foreach when $whens power $powers {
         lappend leakage [dict create when $when power $power]
@@ -46,9 +53,7 @@ proc library {args} {
             dict set cell {*}$key $value
         }
     }
-    set path [file join $folder demo_xnor2.lib]
-    ::zilk::liberty::write $path $header zilk_demo $cell
-    return $path
+    return $cell
 }
 proc problems {path {written 1} {function "(!A&!B) | (A&B)"}} {
     global folder view
@@ -83,6 +88,26 @@ test readback-7 {a wrong area is caught} {
 test readback-8 {a missing written library fails} -body {
     problems [file join $folder no_such.lib]
 } -returnCodes error -match glob -result {*no_such.lib*}
+
+# The whole library against the audited cells
+test library-1 {each audited cell once passes} {
+    ::zilk::leakage::library_cells {inv nand2 buf} {buf inv nand2}
+} {}
+test library-2 {a cell that was not audited, a missing one, and one given twice} {
+    ::zilk::leakage::library_cells {inv inv xor} {inv nand2}
+} {{cell inv is given 2 times} {cell xor was not audited} {audited cell nand2 is missing}}
+test library-3 {an empty library misses every audited cell} {
+    ::zilk::leakage::library_cells {} {inv}
+} {{audited cell inv is missing}}
+test library-4 {the writer refuses a cell given twice} -body {
+    set cell [dict create name demo_inv area 1.0 pg_pins {} leakage {} pins {}]
+    ::zilk::liberty::write_library [file join $folder twice.lib] $header demo [list $cell $cell]
+} -returnCodes error -result {library demo: cell demo_inv is given twice}
+test library-5 {a whole library of two cells reads back cell by cell} {
+    set whole [file join $folder whole.lib]
+    ::zilk::liberty::write_library $whole $header zilk_demo [list [dict replace [record] name demo_inv] [record]]
+    list [::zilk::liberty::cell_names $whole] [problems $whole]
+} {{demo_inv demo_xnor2} {}}
 
 file delete -force $folder
 cleanupTests

@@ -83,6 +83,17 @@ test deck-5b {form B copies numbered from a given index} {
     lassign [::zilk::deck::leakage_b [demo_view] {{A 1 B 0}} [::zilk::spec::get leakage_options] 6] deck expects
     list [lindex $expects 0] [regexp -line {^VS_A_s6 A_s6_src 0 DC 1.2$} $deck]
 } {s6_i_vdd 1}
+test deck-5c {form B is split by the copy limit, each state's deck recorded} -setup {
+    package require zilk::leakage
+    set saved $::zilk::spec::form_b_copies
+    set ::zilk::spec::form_b_copies 3
+} -body {
+    lassign [::zilk::leakage::jobs [demo_view] {spiceinit "" env {} sourcepath {}}] jobs layout
+    list [lmap job $jobs {dict get $job name}] [dict get $layout form_b] \
+        [llength [dict get [lindex $jobs 2] expects]]
+} -cleanup {
+    set ::zilk::spec::form_b_copies $saved
+} -result {{demo_nand2.form_a demo_nand2.form_b0 demo_nand2.form_b1 demo_nand2.pincap0} {demo_nand2.form_b0 demo_nand2.form_b0 demo_nand2.form_b0 demo_nand2.form_b1} 5}
 test deck-6 {input capacitance has a copy for each pin and side vector} {
     lassign [::zilk::deck::pincap [demo_view]] deck expects layout
     list [llength $layout] [lmap copy $layout {dict get $copy pin}] [llength $expects]
