@@ -3,7 +3,7 @@
 # It empties build/ first, so run it in a clone.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-export OMP_NUM_THREADS=1
+export OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1
 
 measure() {
     local start end log

@@ -255,7 +255,10 @@ proc ::zilk::pool::Start {worker key} {
         }
 
         set command [concat [dict get $options -prefix] [dict get $options -command] [list $deck]]
-        set saved [Swap [dict merge [dict get $kit env] {OMP_NUM_THREADS 1}]]
+        # ngspice sets its own OpenMP thread count at circuit setup (two by
+        # default), which overrides OMP_NUM_THREADS, and the PSP models of
+        # ihp-sg13g2 then run on two threads. The thread limit holds it at one.
+        set saved [Swap [dict merge [dict get $kit env] {OMP_NUM_THREADS 1 OMP_THREAD_LIMIT 1}]]
 
         # open | starts the child in our own working folder, so we step into
         # the run folder for the open and straight back out. Stdin is

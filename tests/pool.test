@@ -360,23 +360,25 @@ test pool-4.5 {malformed jobs fail before anything runs} -body {
 
 # Run environment
 
-test pool-5.1 {a run sees OMP_NUM_THREADS=1, the kit env and the spiceinit} -setup {
+test pool-5.1 {a run sees one OpenMP thread, the kit env and the spiceinit} -setup {
     set saved [array get ::env]
     set ::env(OMP_NUM_THREADS) 4
+    set ::env(OMP_THREAD_LIMIT) 4
     unset -nocomplain ::env(ZILK_PROBE)
 } -body {
     set root [fresh probe -jobs 1]
     set spiceinit [file join $cases probe.spiceinit]
     set kit [dict create spiceinit $spiceinit env {ZILK_PROBE 42} sourcepath {}]
-    set results [zilk::pool::run [list [job probe [case probe.sp] {vout omp_num_threads zilk_probe mark} $kit]]]
+    set results [zilk::pool::run [list [job probe [case probe.sp] {vout omp_num_threads omp_thread_limit zilk_probe mark} $kit]]]
     set copy [file join $root runs w1 .spiceinit]
-    list [dict get $results probe omp_num_threads] [dict get $results probe zilk_probe] \
+    list [dict get $results probe omp_num_threads] [dict get $results probe omp_thread_limit] \
+        [dict get $results probe zilk_probe] \
         [dict get $results probe mark] [expr {[slurp $copy] eq [slurp $spiceinit]}] \
         $::env(OMP_NUM_THREADS) [info exists ::env(ZILK_PROBE)]
 } -cleanup {
     array unset ::env
     array set ::env $saved
-} -result {1 42 7 1 4 0}
+} -result {1 1 42 7 1 4 0}
 
 test pool-5.2 {without a kit spiceinit the worker folder gets an empty one} -body {
     set root [fresh nospiceinit -jobs 1]
