@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Wall time of `zilk run` on 2 workers, cold and then cached, and ngspice starts per cell.
+# Wall time of `zilk run` on 2 workers, cold and then cached, and its ngspice starts.
 # It empties build/ first, so run it in a clone.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -21,7 +21,10 @@ cells=$(tclsh <<'TCL'
 lappend auto_path lib
 package require zilk::kits
 set count 0
-foreach kit [::zilk::kits::names] { incr count [llength [dict get [::zilk::kits::get $kit] cells]] }
+foreach kit [::zilk::kits::names] {
+    set record [::zilk::kits::get $kit]
+    incr count [llength [concat [dict get $record cells] [dict get $record basis]]]
+}
 puts $count
 TCL
 )
@@ -30,4 +33,4 @@ rm -rf build
 echo "run|wall s|ngspice runs"
 measure cold
 measure cached
-echo "cells: $cells; every cell has three decks (form A, form B, pin capacitance), so a cold run starts 3 ngspice a cell"
+echo "cells: $cells; a cell has one form A deck, a form B deck for every four states and an input-capacitance deck for every 32 copies"
