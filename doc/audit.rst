@@ -87,6 +87,15 @@ its state errors is 50 % or less.
 Every finding of a state that is off names the terminal that delivers most of
 its power. For sky130_fd_sc_hd__inv_8 with its input high that is VPB.
 
+The findings end with a histogram of the errors of every compared state, as
+text, and the audit draws the same counts with gnuplot in histogram.png beside
+its tables. States of a cell whose leakage is left out are counted and drawn
+apart from the written ones. The errors are binned as states.csv gives them,
+and the bins are even in the ratio of measured to shipped (1/4, 1/2, 2/3 and
+so on up to 4, with open ends), because errors run from about -80 % to
+several hundred percent. A missing gnuplot, a gnuplot error or a missing
+picture fails the audit.
+
 Written Liberty and gates
 -------------------------
 

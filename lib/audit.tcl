@@ -121,6 +121,17 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         {cell role states_compared median_error_pct bound_pct leakage} $agreement_rows
     ::zilk::report::findings $audit_folder $kitname [dict get $kit corner] $made $findings $agreement_rows
 
+    # Histogram of every compared state
+    set errors {}
+    foreach cell $cells {
+        foreach item [dict get $comparisons $cell compared] {
+            lappend errors [list $cell [dict get $item when] [::zilk::report::pct [dict get $item error]]]
+        }
+    }
+    set omitted [lmap cell $cells {expr {[dict exists $leftout $cell/[dict get $kit corner]] ? $cell : [continue]}}]
+    ::zilk::report::histogram $audit_folder $kitname [dict get $kit corner] \
+        [::zilk::spec::get histogram_edges_pct] $errors $omitted
+
     # Written Liberty: one library a cell, and all of them in one library
     set comment "Written by zilk from its own ngspice runs ($made). It holds no shipped value."
     set records {}

@@ -108,6 +108,201 @@ proc ::zilk::report::findings {folder kit corner files findings agreement} {
     close $channel
 }
 
+# Counts of errors in each bin of ascending edges: one below the first edge,
+# one between each pair and one from the last edge up. An error on an edge is
+# counted in the bin above it.
+proc ::zilk::report::bins {edges errors} {
+    set last -Inf
+    foreach edge $edges {
+        if {![number $edge] || $edge <= $last} {
+            error "histogram edges \"$edges\" are not ascending numbers" {} {ZILK REPORT}
+        }
+        set last $edge
+    }
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach value $errors {
+        if {![number $value]} {
+            error "garbled state error \"$value\"" {} {ZILK REPORT}
+        }
+        set bin 0
+        foreach edge $edges {
+            if {$value < $edge} break
+            incr bin
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+# A number, Inf and -Inf included, but not NaN
+proc ::zilk::report::number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan} $value]}]
+}
+
+# Written and left-out counts a bin, from {cell state error} of every compared
+# state and the cells whose leakage is left out
+proc ::zilk::report::histogram_counts {edges states leftout} {
+    set written {}
+    set omitted {}
+    foreach entry $states {
+        lassign $entry cell state value
+        if {![number $value]} {
+            error "$cell state $state: garbled error \"$value\"" {} {ZILK REPORT}
+        }
+        if {$cell in $leftout} {
+            lappend omitted $value
+        } else {
+            lappend written $value
+        }
+    }
+    return [list [bins $edges $written] [bins $edges $omitted]]
+}
+
+proc ::zilk::report::bin_labels {edges} {
+    set signed [lmap edge $edges {string cat [expr {$edge > 0 ? "+" : ""}] [format %g $edge]}]
+    set labels [list "below [lindex $signed 0]"]
+    foreach low [lrange $signed 0 end-1] high [lrange $signed 1 end] {
+        lappend labels "$low to $high"
+    }
+    lappend labels "[lindex $signed end] and up"
+    return $labels
+}
+
+# A row a bin with its counts and a bar of # for written and o for left-out
+# states. Past 50 marks the bar is scaled, and each class is rounded up so
+# that no state disappears.
+proc ::zilk::report::histogram_text {edges written omitted} {
+    set labels [bin_labels $edges]
+    set largest 0
+    foreach count $written other $omitted {
+        set largest [expr {max($largest, $count + $other)}]
+    }
+    set per [expr {max(1, ($largest + 49) / 50)}]
+    set width [tcl::mathfunc::max {*}[lmap label [concat [list "Error (%)"] $labels] {string length $label}]]
+
+    set lines [list [format "%-*s  %7s  %8s" $width "Error (%)" Written "Left out"]]
+    foreach label $labels count $written other $omitted {
+        set bar [string repeat # [expr {($count + $per - 1) / $per}]][string repeat o [expr {($other + $per - 1) / $per}]]
+        lappend lines [string trimright [format "%-*s  %7d  %8d  %s" $width $label $count $other $bar]]
+    }
+    if {$per == 1} {
+        lappend lines "# a written state, o a state of a cell whose leakage is left out"
+    } else {
+        lappend lines "# written states, o states of cells whose leakage is left out, a mark for up to $per states"
+    }
+    return [join $lines \n]
+}
+
+proc ::zilk::report::find_program {name} {
+    global env
+    set path [expr {[info exists env(PATH)] ? $env(PATH) : ""}]
+    foreach folder [split $path :] {
+        if {$folder eq ""} continue
+        set program [file join $folder $name]
+        if {[file isfile $program] && [file executable $program]} {
+            return $program
+        }
+    }
+    return ""
+}
+
+# Stacked bars of the counts in FOLDER/histogram.png. gnuplot runs in FOLDER,
+# with its data and script beside the picture.
+proc ::zilk::report::histogram_plot {folder title edges written omitted} {
+    set gnuplot [find_program gnuplot]
+    if {$gnuplot eq ""} {
+        error "gnuplot is not on PATH, and the audit needs it to draw histogram.png (Debian package gnuplot-nox)" {} {ZILK REPORT}
+    }
+    set folder [file normalize $folder]
+    set picture [file join $folder histogram.png]
+    file delete $picture
+
+    set channel [open [file join $folder histogram.dat] w]
+    puts $channel "# bin written left_out"
+    foreach label [bin_labels $edges] count $written other $omitted {
+        puts $channel "\"$label\" $count $other"
+    }
+    close $channel
+
+    # Whole-state tics, and headroom above the tallest bar
+    set largest 0
+    foreach count $written other $omitted {
+        set largest [expr {max($largest, $count + $other)}]
+    }
+    set step 1
+    while {$largest > 8 * $step} {
+        set step [expr {[string index $step 0] eq "2" ? $step * 5 / 2 : $step * 2}]
+    }
+    set top [expr {$step * (($largest + $step) / $step)}]
+
+    # noenhanced keeps the underscores of corner names out of subscripts
+    set channel [open [file join $folder histogram.gp] w]
+    puts $channel [join [list \
+        "set terminal pngcairo size 960,600 noenhanced font 'sans,11'" \
+        "set output 'histogram.png'" \
+        "set title '[string map {' ''} $title]'" \
+        "set xlabel 'State error, (measured - shipped) / shipped (%)'" \
+        "set ylabel 'States'" \
+        "set yrange \[0:$top\]" \
+        "set xtics rotate by 30 right nomirror" \
+        "set ytics $step nomirror" \
+        "set grid ytics" \
+        "set key outside right top vertical" \
+        "set style data histograms" \
+        "set style histogram rowstacked" \
+        "set style fill solid 0.85 border rgb 'black'" \
+        "set boxwidth 0.8" \
+        "plot 'histogram.dat' using 2:xtic(1) title 'written' lc rgb '#3b6ea5', \\" \
+        "     '' using 3 title 'left out' lc rgb '#d1495b'"] \n]
+    close $channel
+
+    set here [pwd]
+    try {
+        cd $folder
+        set status [catch {exec $gnuplot histogram.gp < /dev/null 2>@1} output]
+    } finally {
+        cd $here
+    }
+    if {$status || $output ne ""} {
+        error "gnuplot failed on [file join $folder histogram.gp]: [string trim $output]" {} {ZILK REPORT}
+    }
+    if {![file isfile $picture] || [file size $picture] == 0} {
+        error "gnuplot left no histogram.png in $folder" {} {ZILK REPORT}
+    }
+    set channel [open $picture rb]
+    set magic [read $channel 8]
+    close $channel
+    if {$magic ne "\x89PNG\r\n\x1a\n"} {
+        error "$picture is not a PNG" {} {ZILK REPORT}
+    }
+    return $picture
+}
+
+# The histogram of state errors: a section appended to findings.md, and the
+# same counts in histogram.png. Errors are binned as states.csv gives them.
+proc ::zilk::report::histogram {folder kit corner edges states leftout} {
+    lassign [histogram_counts $edges $states $leftout] written omitted
+    set report [file join $folder findings.md]
+    if {![file isfile $report]} {
+        error "$report: no findings to append the histogram to" {} {ZILK REPORT}
+    }
+
+    set channel [open $report a]
+    puts $channel "\n## State errors\n"
+    if {![llength $states]} {
+        puts $channel "No state was compared, so every bin is empty."
+    } else {
+        puts $channel "Every compared state of the cells above, [llength $states] in all, by error.\
+            The bins are even in log(measured / shipped), and an error on an edge is\
+            counted in the bin above it. The audit draws the same counts in histogram.png\
+            beside its tables."
+    }
+    puts $channel "\n```\n[histogram_text $edges $written $omitted]\n```"
+    close $channel
+
+    histogram_plot $folder "State errors of $kit $corner, [llength $states] states" $edges $written $omitted
+}
+
 # Rows of the pending list as {key reason line}
 proc ::zilk::report::pending_rows {path} {
     if {![file readable $path]} {

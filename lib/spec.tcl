@@ -45,6 +45,13 @@ namespace eval ::zilk::spec {
     # the copy count, so a wide cell's pins are split over several decks.
     variable pincap_copies 32
 
+    # Histogram of state errors, bin edges in error percent. Errors span about
+    # -80 to +600 %, so the edges are even in log(measured / shipped): ratios
+    # 1/4 1/2 2/3 4/5 10/11 1 11/10 5/4 3/2 2 4, to one decimal as states.csv
+    # gives errors. Both ends are open, and an error on an edge is counted in
+    # the bin above it.
+    variable histogram_edges_pct {-75 -50 -33.3 -20 -9.1 0 10 25 50 100 300}
+
     # Worker count of the job pool when none is given
     variable jobs 2
 }

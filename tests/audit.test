@@ -62,6 +62,23 @@ test audit-5 {the derived functions equal the shipped ones and no function findi
     expr {"function disagrees" in $kinds}
 } 0
 
+test audit-13 {the histogram counts every compared state and is drawn} {
+    set compared 0
+    foreach row [::zilk::report::read_csv [file join $audit_folder agreement.csv]] {
+        incr compared [dict get $row states_compared]
+    }
+    set channel [open [file join $audit_folder findings.md]]
+    set text [read $channel]
+    close $channel
+    set counted 0
+    set section [string range $text [string first "## State errors" $text] end]
+    foreach {-> written omitted} [regexp -all -inline -line {^\S.* +(\d+) +(\d+)(?:  [#o]+)?$} $section] {
+        incr counted [expr {$written + $omitted}]
+    }
+    list [regexp {\n## State errors\n} $text] [expr {$counted == $compared && $compared > 0}] \
+        [expr {[file size [file join $audit_folder histogram.png]] > 0}]
+} {1 1 1}
+
 test audit-6 {a cached second run starts no ngspice} {
     set again [exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1]
     regexp {runs: 0 started, (\d+) cached} $again -> cached
