@@ -294,8 +294,8 @@ proc ::zilk::report::histogram {folder kit corner edges states leftout} {
     } else {
         puts $channel "Every compared state of the cells above, [llength $states] in all, by error.\
             The bins are even in log(measured / shipped), and an error on an edge is\
-            counted in the bin above it. The audit draws the same counts in histogram.png\
-            beside its tables."
+            counted in the bin above it. The audit draws the same counts in histogram.png,\
+            which it writes beside states.csv."
     }
     puts $channel "\n```\n[histogram_text $edges $written $omitted]\n```"
     close $channel
