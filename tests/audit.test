@@ -62,7 +62,7 @@ test audit-5 {the derived functions equal the shipped ones and no function findi
     expr {"function disagrees" in $kinds}
 } 0
 
-test audit-13 {the histogram counts every compared state and is drawn} {
+test audit-17 {the histogram counts every compared state and is drawn} {
     set compared 0
     foreach row [::zilk::report::read_csv [file join $audit_folder agreement.csv]] {
         incr compared [dict get $row states_compared]
