@@ -119,11 +119,108 @@ left out, and it must stand in signoff/pending as
    * - kit-median
      - median 50 %
      - the written states of a kit together
+   * - mapping
+     - every output proved
+     - the test design mapped by Yosys onto the combined library, against
+       the design, with the cells read from that library
 
 The median over every compared state of a kit is printed beside them and is
 not gated. ``zilk run`` also fails unless the left-out parts equal the
 ``zilk:leakage`` rows of signoff/pending, and when a row names an accuracy
 gate.
+
+Mapping gate
+------------
+
+Besides the per-cell files, the audit writes one combined library a kit and
+corner (zilk_KIT_CORNER.lib), and the mapping gate shows that a synthesis
+flow can use it and that the written functions are right. ``zilk check`` maps
+a small design onto the library with Yosys and proves the mapped netlist
+equal to the design. The design (tests/cases/mapping/mapping_design.v) is
+kit-neutral Verilog with 14 inputs and 8 outputs: an and-or-invert, an
+or-and-invert with two inverted inputs, a four-input and an inverting
+two-input multiplexer, a one-bit full adder, an exclusive-nor and some plain
+logic.
+
+The mapping script (yosys/map.tcl) runs ``synth -flatten -noabc`` and then
+``abc -liberty`` on the combined library. We differ from Yosys's defaults in
+two places, both to keep the log free of warnings. Synth's own ABC pass is
+skipped, and the ABC script is the default one without ``scorr``. Yosys hands
+ABC combinational logic only, so ``scorr`` does no work there and just prints
+"The network is combinational". Yosys's default flow (synth with its ABC
+pass, the default script, every cell offered) gave the same cells on both
+kits, with three warnings on sky130 and two on ihp-sg13g2. ABC also skips
+every cell with more than one output and warns about it, so such cells
+(sky130_fd_sc_hd__fa_1) are passed to ``abc`` with ``-dont_use`` and reported
+as unused.
+
+The proof script (yosys/prove.tcl) reads the design on one side and the mapped
+netlist on the other, with every cell built from its function in the Liberty
+(``read_liberty`` without ``-lib``). Both sides go through ``flatten``,
+``async2sync`` and ``tribuf -formal``, because Yosys's SAT solver has no model
+of the asynchronous flip-flops and ``$tribuf`` cells that ``read_liberty``
+makes of flip-flop and three-state cells. The proof is ``equiv_make``,
+``equiv_simple -seq 5``, ``equiv_induct -seq 5`` and ``equiv_status -assert``,
+with the step count taken from lib/spec.tcl.
+
+Mapping and proof are separate steps and take their library each. Note that
+mapping and proving against the same wrong library would agree with each
+other, so the tests map onto the written library and prove against a copy
+with one function changed, which must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - The gate fails when
+     - Example
+   * - the proof is not complete
+     - an unproven ``$equiv`` cell, or fewer ``$equiv`` cells than output bits
+   * - the mapped netlist holds a cell the library does not define
+     - a cell removed from the library, or a generic gate ABC left behind
+   * - a line of Yosys's log or console output says warning or error
+     - a warning of ABC about the library, or of the Verilog reader
+   * - Yosys can't run or doesn't finish
+     - yosys not on PATH, a nonzero exit, a crash, a log without its
+       "End of script" line
+   * - an input is missing
+     - no combined library, no design
+
+Every warning and error line is quoted in the gate line, and none is
+filtered. Each Yosys run has its own folder, build/runs/mapping-KIT-CORNER/map
+or .../prove, which is emptied first and keeps yosys.log, the console output
+and the mapped netlist. TMPDIR points into that folder, because Yosys caches
+its conversion of a Liberty file under TMPDIR and would map a library
+rewritten at the same path from the stale conversion.
+
+The gate line gives the proof outcome, the cells used with their instance
+counts, the unused cells and the wall-clock time of the two Yosys runs.
+audit/mapping.csv lists every cell of the library with its instance count.
+The mapping gate is an accuracy gate, so it may not stand on signoff/pending.
+
+From ``tclsh zilk run -jobs 2`` on 2026-12-19 (the tree of this section's
+commit, every ngspice result from the cache, Yosys 0.69):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cells used (instances)
+     - Cells not used
+     - Proof
+     - Yosys (map, proof)
+   * - sky130
+     - inv_8 (12), nand2_1 (19), mux2i_1 (4), o2bb2ai_2 (1)
+     - fa_1 (two outputs, kept from ABC), buf_1
+     - 8 of 8 ``$equiv`` cells proven, one for each output bit
+     - 0.42 s (0.34 s, 0.09 s)
+   * - ihp-sg13g2
+     - inv_8 (7), nand2_1 (11), xnor2_1 (5), a221oi_1 (1), mux4_1 (1)
+     - buf_1
+     - 8 of 8 ``$equiv`` cells proven, one for each output bit
+     - 0.44 s (0.35 s, 0.09 s)
+
+Neither kit used its buf_1. The buffer is in the library because ABC needs
+one before it maps at all, and in this design it placed none.
 
 Rules for parts not built yet
 -----------------------------

@@ -7,6 +7,7 @@ package require zilk::netlist
 package require zilk::pool
 package require zilk::leakage
 package require zilk::report
+package require zilk::mapping
 
 namespace eval ::zilk::audit {}
 
@@ -252,6 +253,11 @@ proc ::zilk::audit::check {kitname} {
     } else {
         lappend gates [list readback [file tail $library] 1 "[llength $held] cells, each audited and given once"]
     }
+
+    # The test design mapped onto the whole library, and proved
+    set runs [file join [file dirname $folder] runs mapping-[file tail $folder]]
+    lassign [::zilk::mapping::gate $library $runs [file join $audit_folder mapping.csv]] verdict detail
+    lappend gates [list mapping $kitname $verdict $detail]
 
     set kit_median [::zilk::leakage::kit_median $written_errors]
     if {[dict get $kit_median pass] eq "na"} {

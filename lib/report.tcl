@@ -3,7 +3,7 @@ package require csv
 
 namespace eval ::zilk::report {
     # Gates whose figures must be met; none of them may stand on the pending list
-    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback}
+    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping}
 }
 
 proc ::zilk::report::write_csv {path header rows} {

@@ -45,6 +45,9 @@ namespace eval ::zilk::spec {
     # the copy count, so a wide cell's pins are split over several decks.
     variable pincap_copies 32
 
+    # Time steps of the mapping proof (equiv_simple -seq and equiv_induct -seq)
+    variable mapping_steps 5
+
     # Worker count of the job pool when none is given
     variable jobs 2
 }

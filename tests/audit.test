@@ -13,9 +13,11 @@ set project [file normalize [file join $here ..]]
 set copy [file join [temporaryDirectory] zilk-audit-copy]
 file delete -force $copy
 file mkdir $copy
-foreach item {zilk lib decks signoff} {
+foreach item {zilk lib decks signoff yosys} {
     file copy [file join $project $item] $copy
 }
+file mkdir [file join $copy tests cases]
+file copy [file join $project tests cases mapping] [file join $copy tests cases]
 set status [catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -jobs 2 2>@1} output]
 set check_status [catch {exec tclsh [file join $copy zilk] check -kit ihp-sg13g2 2>@1} check_output]
 set audit_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C audit]

@@ -1,0 +1,249 @@
+package provide zilk::mapping 1.0
+package require zilk::spec
+package require zilk::liberty
+package require zilk::report
+package require json
+
+namespace eval ::zilk::mapping {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable command yosys
+    variable design [file join $root tests cases mapping mapping_design.v]
+    variable top mapping_design
+
+    # Any such word in Yosys's log or output fails the run, ABC's lines included
+    variable alarm {(?i)\m(warning|error)s?\M}
+}
+
+# Maps the design onto LIBRARY in FOLDER. Returns the netlist, the instance
+# count of each cell it uses, and the cells kept from ABC.
+proc ::zilk::mapping::map {library folder {design ""} {top ""}} {
+    if {$design eq ""} { set design $::zilk::mapping::design }
+    if {$top eq ""} { set top $::zilk::mapping::top }
+    set library [file normalize $library]
+    set design [file normalize $design]
+    Readable $library library
+    Readable $design design
+
+    # ABC skips a cell with more than one output and warns about it, so we
+    # keep such cells from it and report them
+    set header [::zilk::liberty::read_header $library]
+    set held [::zilk::liberty::cell_names $library]
+    set skipped {}
+    dict for {name cell} [::zilk::liberty::read_cells $library $header $held] {
+        set outputs [lmap pin [dict get $cell pins] {expr {[dict get $pin direction] eq "output" ? 1 : [continue]}}]
+        if {[llength $outputs] > 1} { lappend skipped $name }
+    }
+
+    set folder [file normalize $folder]
+    set netlist [file join $folder netlist.v]
+    set json [file join $folder netlist.json]
+    set run [Run map.tcl $folder [dict create ZILK_DESIGN $design ZILK_TOP $top \
+        ZILK_LIBERTY $library ZILK_DONT_USE $skipped ZILK_NETLIST $netlist ZILK_JSON $json]]
+    set problems [dict get $run problems]
+    set cells {}
+    set outputs 0
+    if {![llength $problems]} {
+        lassign [Netlist $json $top] cells outputs
+        dict for {type count} $cells {
+            if {$type ni $held} {
+                lappend problems "the mapped netlist holds $count of $type, which [file tail $library] does not define"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error "mapping onto $library: [join $problems {; }]" {} {ZILK MAPPING MAP}
+    }
+    return [dict create design $design top $top netlist $netlist json $json library $library \
+        cells $cells outputs $outputs skipped $skipped seconds [dict get $run seconds]]
+}
+
+# Proves the netlist of MAPPED equal to its design, with every cell built
+# from its function in LIBRARY. Returns the count of proven $equiv cells.
+proc ::zilk::mapping::prove {mapped library folder} {
+    set library [file normalize $library]
+    Readable $library library
+    Readable [dict get $mapped netlist] "mapped netlist"
+    set held [::zilk::liberty::cell_names $library]
+    set lacking {}
+    dict for {type count} [dict get $mapped cells] {
+        if {$type ni $held} { lappend lacking $type }
+    }
+    if {[llength $lacking]} {
+        error "proof against $library: the mapped netlist holds [join $lacking {, }], which the library does not define" \
+            {} {ZILK MAPPING CELL}
+    }
+
+    set run [Run prove.tcl [file normalize $folder] [dict create ZILK_DESIGN [dict get $mapped design] \
+        ZILK_TOP [dict get $mapped top] ZILK_LIBERTY $library ZILK_NETLIST [dict get $mapped netlist] \
+        ZILK_STEPS [::zilk::spec::get mapping_steps]]]
+    set text [dict get $run text]
+    set problems [concat [dict get $run problems] [proof_problems $text [dict get $mapped outputs]]]
+    if {[llength $problems]} {
+        error "proof against $library: [join $problems {; }]" {} {ZILK MAPPING PROOF}
+    }
+    regexp {Found (\d+) \$equiv cells in equiv:} $text -> proven
+    return [dict create proven $proven seconds [dict get $run seconds]]
+}
+
+# What keeps the log of equiv_status from being a complete proof of every
+# output bit
+proc ::zilk::mapping::proof_problems {text outputs} {
+    if {![regexp {Found (\d+) \$equiv cells in equiv:[ \t]*\n[ \t]*Of those cells (\d+) are proven and (\d+) are unproven\.} \
+            $text -> found proven unproven]} {
+        return [list "no equiv_status count in the log"]
+    }
+    set problems {}
+    foreach line [regexp -all -inline -line {^\s*Unproven \$equiv .*$} $text] {
+        lappend problems "\"[string trim $line]\""
+    }
+    if {$unproven > 0 || $proven != $found} {
+        lappend problems "$unproven of $found \$equiv cells unproven"
+    }
+    if {$found < $outputs} {
+        lappend problems "$found \$equiv cells for $outputs output bits"
+    }
+    return $problems
+}
+
+# Every line of a log that names a warning or an error, quoted with its number
+proc ::zilk::mapping::log_problems {text} {
+    variable alarm
+    set problems {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp $alarm $line]} {
+            lappend problems "log line $number: \"[string trim $line]\""
+        }
+    }
+    return $problems
+}
+
+# The mapping gate of one library: map, prove, and write the instance counts
+proc ::zilk::mapping::gate {library runs table} {
+    file delete -force $table
+    try {
+        set mapped [map $library [file join $runs map]]
+        set cells [dict get $mapped cells]
+        set rows [lmap name [::zilk::liberty::cell_names $library] {
+            list $name [expr {[dict exists $cells $name] ? [dict get $cells $name] : 0}]
+        }]
+        ::zilk::report::write_csv $table {cell instances} $rows
+        set proof [prove $mapped $library [file join $runs prove]]
+    } on error {message} {
+        return [list 0 $message]
+    }
+
+    set used [lmap {name count} [lsort -stride 2 -index 0 $cells] {format "%s %d" $name $count}]
+    set unused {}
+    foreach row $rows {
+        lassign $row name count
+        if {$count > 0} continue
+        lappend unused [expr {$name in [dict get $mapped skipped] ? "$name (more than one output, kept from ABC)" : $name}]
+    }
+    set seconds [expr {[dict get $mapped seconds] + [dict get $proof seconds]}]
+    return [list 1 [format "proof complete, %d of %d \$equiv cells over %d output bits; used: %s; unused: %s; Yosys %.3f s (map %.3f s, proof %.3f s)" \
+        [dict get $proof proven] [dict get $proof proven] [dict get $mapped outputs] [join $used {, }] \
+        [expr {[llength $unused] ? [join $unused {, }] : "none"}] \
+        $seconds [dict get $mapped seconds] [dict get $proof seconds]]]
+}
+
+proc ::zilk::mapping::Readable {path what} {
+    if {![file readable $path]} {
+        error "$what $path: no such file" {} {ZILK MAPPING FILE}
+    }
+}
+
+# One Yosys run of a script from yosys/, in FOLDER emptied first, with the
+# given environment. Returns the log text, the problems and the run time.
+proc ::zilk::mapping::Run {script folder variables} {
+    variable root
+    variable command
+    variable alarm
+    if {[auto_execok $command] eq ""} {
+        error "yosys is not found (command \"$command\")" {} {ZILK MAPPING TOOL}
+    }
+    if {$folder eq "" || [file normalize $folder] eq [file normalize .]} {
+        error "no run folder for yosys" {} {ZILK MAPPING FOLDER}
+    }
+
+    # Yosys keeps its conversion of a Liberty file under TMPDIR, and a
+    # rewritten library at the same path could be mapped from a stale one.
+    # Each run gets a TMPDIR of its own, emptied with the folder.
+    file delete -force $folder
+    file mkdir [file join $folder tmp]
+    set log [file join $folder yosys.log]
+    set output [file join $folder yosys.out]
+    set assignments [list TMPDIR=[file join $folder tmp]]
+    dict for {name value} $variables { lappend assignments $name=$value }
+
+    set started [clock milliseconds]
+    set status [catch {
+        exec env {*}$assignments {*}[auto_execok $command] -q -l $log -c [file join $root yosys $script] \
+            < /dev/null >& $output
+    } message details]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    set problems {}
+    if {$status} {
+        set code [dict get $details -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { lappend problems "yosys exited with status [lindex $code 2]" }
+            CHILDKILLED { lappend problems "yosys was killed by [lindex $code 2]" }
+            default { lappend problems "yosys failed: $message" }
+        }
+    }
+    set text ""
+    if {[file readable $log]} {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+    } else {
+        lappend problems "yosys wrote no log"
+    }
+    lappend problems {*}[log_problems $text]
+
+    # With -q Yosys prints only its warnings and errors, which the log holds
+    # too, but a crash can leave its last words on the output alone
+    set channel [open $output]
+    set printed [read $channel]
+    close $channel
+    set logged [join [lmap line [split $text \n] {expr {[regexp $alarm $line] ? $line : [continue]}}] \n]
+    foreach line [split $printed \n] {
+        if {[regexp $alarm $line] && [string first [string trim $line] $logged] < 0} {
+            lappend problems "output: \"[string trim $line]\""
+        }
+    }
+    if {![regexp -line {^End of script\.} $text]} {
+        lappend problems "the log does not reach the end of $script"
+    }
+    return [dict create text $text problems $problems seconds $seconds]
+}
+
+# Instance count of each cell type of the mapped top module, and its output bits
+proc ::zilk::mapping::Netlist {path top} {
+    Readable $path "netlist JSON"
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {::json::json2dict $text} netlist]} {
+        error "$path: garbled JSON: $netlist" {} {ZILK MAPPING JSON}
+    }
+    if {![dict exists $netlist modules $top]} {
+        error "$path: no module $top" {} {ZILK MAPPING JSON}
+    }
+    set module [dict get $netlist modules $top]
+    set counts [dict create]
+    if {[dict exists $module cells]} {
+        dict for {name cell} [dict get $module cells] {
+            dict incr counts [dict get $cell type]
+        }
+    }
+    set outputs 0
+    dict for {name port} [dict get $module ports] {
+        if {[dict get $port direction] eq "output"} {
+            incr outputs [llength [dict get $port bits]]
+        }
+    }
+    return [list $counts $outputs]
+}

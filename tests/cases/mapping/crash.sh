@@ -1,0 +1,3 @@
+#!/bin/sh
+# Stands in for a yosys that crashes
+kill -SEGV $$

@@ -1,0 +1,19 @@
+// Logic for the mapping gate, which the written cells of either kit can cover
+module mapping_design (
+    input        a, b, c, d, e,
+    input  [3:0] data,
+    input  [1:0] select,
+    input        x, y, carry_in,
+    output       and_or_invert, or_and_invert,
+    output       mux, mux_inverted,
+    output       sum, carry,
+    output       same, plain
+);
+    assign and_or_invert = ~((a & b) | (c & d) | e);
+    assign or_and_invert = ~((~a | ~d) & (b | e));
+    assign mux = data[select];
+    assign mux_inverted = ~(select[0] ? data[2] : data[3]);
+    assign {carry, sum} = x + y + carry_in;
+    assign same = ~(c ^ y);
+    assign plain = ~(x & e) ^ (d | ~b);
+endmodule

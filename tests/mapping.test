@@ -1,0 +1,212 @@
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
+file mkdir [::tcltest::temporaryDirectory]
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. lib]
+foreach stage {spec liberty report mapping} {
+    package require zilk::$stage
+}
+set cases [file join $here cases mapping]
+set scratch [file join [temporaryDirectory] work]
+file delete -force $scratch
+file mkdir $scratch
+set small [file join $cases small.lib]
+
+# Both kits are audited in a copy of the project. The ngspice cache of this
+# tree goes along when there is one, since its keys cover every input.
+set project [file normalize [file join $here ..]]
+set copy [file join [temporaryDirectory] zilk-mapping-copy]
+file delete -force $copy
+file mkdir [file join $copy tests cases] [file join $copy build]
+foreach item {zilk lib decks signoff yosys} {
+    file copy [file join $project $item] $copy
+}
+file copy $cases [file join $copy tests cases]
+if {[file isdirectory [file join $project build cache]]} {
+    file copy [file join $project build cache] [file join $copy build]
+}
+set audited [dict create]
+foreach kit {sky130 ihp-sg13g2} {
+    set status [catch {exec tclsh [file join $copy zilk] audit -kit $kit -jobs 2 2>@1} output]
+    set check_status [catch {exec tclsh [file join $copy zilk] check -kit $kit 2>@1} check_output]
+    dict set audited $kit [dict create status $status check_status $check_status check $check_output]
+}
+set folders {sky130 sky130-tt_025C_1v80 ihp-sg13g2 ihp-sg13g2-typ_1p20V_25C}
+proc library_of {kit} {
+    global copy folders
+    set folder [dict get $folders $kit]
+    return [glob [file join $copy build $folder liberty zilk_*.lib]]
+}
+proc used_of {kit} {
+    global copy folders
+    set rows [::zilk::report::read_csv [file join $copy build [dict get $folders $kit] audit mapping.csv]]
+    return [lmap row $rows {expr {[dict get $row instances] > 0 ? [dict get $row cell] : [continue]}}]
+}
+
+# A copy of PATH at TARGET with one text replaced, which must occur exactly once
+proc altered {path target from to} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[regexp -all ***=$from $text] != 1} {
+        error "$path: \"$from\" does not occur exactly once"
+    }
+    set channel [open $target w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $target
+}
+
+# Both kits
+test mapping-1 {the design maps onto both kits' combined libraries and is proved} {
+    set lines {}
+    dict for {kit result} $audited {
+        lappend lines [dict get $result status] [dict get $result check_status] \
+            [regexp -line "^$kit \\S+ mapping $kit: pass \\(proof complete, 8 of 8 \\\$equiv cells over 8 output bits;" \
+                [dict get $result check]]
+    }
+    set lines
+} {0 0 1 0 0 1}
+test mapping-2 {ABC uses every specification cell but the multi-output sky130 fa_1} {
+    list [lsort [used_of sky130]] [lsort [used_of ihp-sg13g2]] \
+        [regexp {unused: sky130_fd_sc_hd__fa_1 \(more than one output, kept from ABC\)} [dict get $audited sky130 check]]
+} {{sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_2} {sg13g2_a221oi_1 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} 1}
+test mapping-3 {the gate line stands in gates.csv and the logs in the run folder} {
+    set row [lsearch -inline -index 0 [lmap row [::zilk::report::read_csv \
+        [file join $copy build sky130-tt_025C_1v80 audit gates.csv]] {list [dict get $row gate] [dict get $row verdict]}] mapping]
+    set runs [file join $copy build runs mapping-sky130-tt_025C_1v80]
+    list $row [file exists [file join $runs map yosys.log]] [file exists [file join $runs prove yosys.log]] \
+        [llength [glob -nocomplain [file join $runs map tmp yosys-liberty-scl-cache-* *.scl]]]
+} {{mapping pass} 1 1 1}
+test mapping-4 {sky130: a copy with the function of the used mux2i_1 changed fails the proof} -body {
+    set mapped [::zilk::mapping::map [library_of sky130] [file join $scratch kit map]]
+    set wrong [altered [library_of sky130] [file join $scratch sky130_wrong.lib] \
+        {function : "(!A0&!S) | (!A1&S)";} {function : "(!A0&!S) | (A1&S)";}]
+    ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
+} -returnCodes error -match glob -result {proof against *sky130_wrong.lib: *"Unproven $equiv *\\mux_gold \\mux_gate"*2 of 8 $equiv cells unproven*}
+test mapping-5 {ihp-sg13g2: a copy with the function of the used xnor2_1 changed fails the proof} -body {
+    set mapped [::zilk::mapping::map [library_of ihp-sg13g2] [file join $scratch kit map]]
+    set wrong [altered [library_of ihp-sg13g2] [file join $scratch sg13g2_wrong.lib] \
+        {function : "(!A&!B) | (A&B)";} {function : "(!A&B) | (A&!B)";}]
+    ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
+} -returnCodes error -match glob -result {proof against *sg13g2_wrong.lib: *"Unproven $equiv *unproven*}
+
+# The project's own small library
+test mapping-6 {the small library maps and proves, with the multi-output cell kept from ABC} {
+    lassign [::zilk::mapping::gate $small [file join $scratch small] [file join $scratch small.csv]] verdict detail
+    list $verdict [regexp {unused: demo_buf, demo_fa \(more than one output, kept from ABC\);} $detail] \
+        [lmap row [::zilk::report::read_csv [file join $scratch small.csv]] {dict get $row instances}]
+} {1 1 {8 0 8 4 2 4 0}}
+test mapping-7 {a copy with one used function changed fails the proof} -body {
+    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    set wrong [altered $small [file join $scratch small_wrong.lib] {function : "!((A1&A2)|B1)";} {function : "!((A1|A2)&B1)";}]
+    ::zilk::mapping::prove $mapped $wrong [file join $scratch small prove]
+} -returnCodes error -match glob -result {*"Unproven $equiv *\\and_or_invert_gold \\and_or_invert_gate"*unproven*}
+test mapping-8 {a missing library fails the mapping} -body {
+    ::zilk::mapping::map [file join $cases no_such.lib] [file join $scratch small map]
+} -returnCodes error -match glob -result {library *no_such.lib: no such file}
+test mapping-9 {a missing library fails the proof} -body {
+    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    ::zilk::mapping::prove $mapped [file join $cases no_such.lib] [file join $scratch small prove]
+} -returnCodes error -match glob -result {library *no_such.lib: no such file}
+test mapping-9b {a garbled library or a missing design fails the mapping} {
+    list [catch {::zilk::mapping::map [file join $here cases liberty unbalanced_brace.lib] [file join $scratch small map]}] \
+        [catch {::zilk::mapping::map $small [file join $scratch small map] [file join $cases no_such.v] no_such} message] \
+        [string match {design *no_such.v: no such file} $message]
+} {1 1 1}
+test mapping-10 {a missing library fails the gate and leaves no table} {
+    set table [file join $scratch stale.csv]
+    ::zilk::report::write_csv $table {cell instances} {{demo_inv 1}}
+    lassign [::zilk::mapping::gate [file join $cases no_such.lib] [file join $scratch small] $table] verdict detail
+    list $verdict [string match {library *no_such.lib: no such file} $detail] [file exists $table]
+} {0 1 0}
+test mapping-11 {a mapped netlist with a cell the library lacks fails} -body {
+    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    set lacking [altered $small [file join $scratch small_lacking.lib] {cell (demo_aoi21)} {cell (demo_aoi21_other)}]
+    ::zilk::mapping::prove $mapped $lacking [file join $scratch small prove]
+} -returnCodes error -match glob -result {*the mapped netlist holds demo_aoi21, which the library does not define}
+test mapping-12 {a generic gate left in the netlist is a cell the library lacks} -body {
+    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    dict set mapped cells {$_XOR_} 1
+    ::zilk::mapping::prove $mapped $small [file join $scratch small prove]
+} -returnCodes error -match glob -result {*holds $_XOR_, which the library does not define}
+test mapping-13 {a Yosys warning on the design fails, quoted} -body {
+    ::zilk::mapping::map $small [file join $scratch small map] [file join $cases implicit_wire.v] implicit_wire
+} -returnCodes error -match glob -result {*log line *: "*implicit_wire.v:3: Warning: Identifier `\\partial' is implicitly declared."*}
+test mapping-14 {ABC's warning on a multi-output cell offered to it fails the run} -body {
+    set folder [file join $scratch small offered]
+    set run [::zilk::mapping::Run map.tcl $folder [dict create ZILK_DESIGN $::zilk::mapping::design \
+        ZILK_TOP $::zilk::mapping::top ZILK_LIBERTY $small ZILK_DONT_USE {} \
+        ZILK_NETLIST [file join $folder netlist.v] ZILK_JSON [file join $folder netlist.json]]]
+    dict get $run problems
+} -match glob -result {{log line *: "ABC: Warning: Detected 1 multi-output cells (for example, "demo_fa")."}}
+test mapping-15 {a missing yosys fails} -body {
+    set ::zilk::mapping::command [file join $scratch no_yosys]
+    ::zilk::mapping::map $small [file join $scratch small map]
+} -cleanup {
+    set ::zilk::mapping::command yosys
+} -returnCodes error -match glob -result {yosys is not found (command "*no_yosys")}
+test mapping-16 {a yosys that crashes fails} -body {
+    set ::zilk::mapping::command [file join $cases crash.sh]
+    ::zilk::mapping::map $small [file join $scratch small map]
+} -cleanup {
+    set ::zilk::mapping::command yosys
+} -returnCodes error -match glob -result {*yosys was killed by SIGSEGV; yosys wrote no log; the log does not reach the end of map.tcl}
+test mapping-17 {a yosys that exits 0 with no log fails} -body {
+    set ::zilk::mapping::command [file join $cases silent.sh]
+    ::zilk::mapping::map $small [file join $scratch small map]
+} -cleanup {
+    set ::zilk::mapping::command yosys
+} -returnCodes error -match glob -result {*: yosys wrote no log; the log does not reach the end of map.tcl}
+test mapping-18 {a library rewritten at the same path is mapped from its new text} {
+    set path [file join $scratch rewritten.lib]
+    file copy -force $small $path
+    set first [dict get [::zilk::mapping::map $path [file join $scratch rewritten map]] cells]
+    altered $small $path {function : "!(A^B)";} {function : "A^B";}
+    set mapped [::zilk::mapping::map $path [file join $scratch rewritten map]]
+    set proof [::zilk::mapping::prove $mapped $path [file join $scratch rewritten prove]]
+    list [dict get $first demo_xnor2] [dict get $proof proven]
+} {4 8}
+
+# Reading the logs
+test mapping-19 {warning and error lines are quoted with their numbers, other lines are not} {
+    ::zilk::mapping::log_problems "Found and reported 0 problems.\nABC: Warning: Templates are not defined.\nerror_count_wire\nERROR: Module `\\x' is not part of the design.\nWarnings: 1 unique messages, 1 total"
+} {{log line 2: "ABC: Warning: Templates are not defined."} {log line 4: "ERROR: Module `\x' is not part of the design."} {log line 5: "Warnings: 1 unique messages, 1 total"}}
+proc status_text {found proven unproven} {
+    return "18. Executing EQUIV_STATUS pass.\nFound $found \$equiv cells in equiv:\n  Of those cells $proven are proven and $unproven are unproven.\n"
+}
+test mapping-20 {a complete proof of every output bit has no problem} {
+    ::zilk::mapping::proof_problems [status_text 8 8 0] 8
+} {}
+test mapping-21 {one unproven $equiv cell fails} {
+    ::zilk::mapping::proof_problems "[status_text 8 7 1]  Unproven \$equiv \$auto\$1: \\mux_gold \\mux_gate\n" 8
+} {{"Unproven $equiv $auto$1: \mux_gold \mux_gate"} {1 of 8 $equiv cells unproven}}
+test mapping-22 {one $equiv cell fewer than the output bits fails, as many passes} {
+    list [::zilk::mapping::proof_problems [status_text 7 7 0] 8] [::zilk::mapping::proof_problems [status_text 8 8 0] 8]
+} {{{7 $equiv cells for 8 output bits}} {}}
+test mapping-23 {no $equiv cell at all fails} {
+    ::zilk::mapping::proof_problems [status_text 0 0 0] 8
+} {{0 $equiv cells for 8 output bits}}
+test mapping-24 {a log without the equiv_status count, or a garbled one, fails} {
+    list [::zilk::mapping::proof_problems "End of script.\n" 8] \
+        [::zilk::mapping::proof_problems [string map {"8 are proven" "some are proven"} [status_text 8 8 0]] 8]
+} {{{no equiv_status count in the log}} {{no equiv_status count in the log}}}
+test mapping-25 {a garbled netlist JSON fails} -body {
+    set path [file join $scratch garbled.json]
+    set channel [open $path w]
+    puts $channel "\{\"modules\": \{\"mapping_design\": "
+    close $channel
+    ::zilk::mapping::Netlist $path mapping_design
+} -returnCodes error -match glob -result {*garbled.json: garbled JSON*}
+
+# The pending list
+test mapping-26 {the mapping gate may not stand on signoff/pending} {
+    set path [file join $scratch pending]
+    set channel [open $path w]
+    puts $channel "zilk:mapping:sky130 not proved yet"
+    close $channel
+    ::zilk::report::pending_check $path {} tt_025C_1v80
+} [list "[file join $scratch pending]:1: the accuracy gate mapping may not stand on the pending list"]
+
+cleanupTests

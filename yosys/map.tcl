@@ -1,0 +1,16 @@
+# Maps ZILK_DESIGN onto the cells of ZILK_LIBERTY
+yosys read_verilog $::env(ZILK_DESIGN)
+yosys synth -top $::env(ZILK_TOP) -flatten -noabc
+
+# ABC's default script minus scorr, which only warns that the network is
+# combinational: Yosys hands ABC combinational logic alone, so it never works
+set avoid {}
+foreach cell $::env(ZILK_DONT_USE) {
+    lappend avoid -dont_use $cell
+}
+yosys abc -liberty $::env(ZILK_LIBERTY) {*}$avoid \
+    -script "+strash;&get,-n;&fraig,-x;&put;dc2;dretime;strash;&get,-n;&dch,-f;&nf;&put"
+yosys opt_clean
+
+yosys write_verilog -noattr $::env(ZILK_NETLIST)
+yosys write_json $::env(ZILK_JSON)

@@ -20,7 +20,7 @@ The commands behind them can be run alone:
 | Command | What it does |
 |---|---|
 | `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings and per-cell Liberty under build/KIT-CORNER/ |
-| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median |
+| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping |
 | `tclsh zilk run [-jobs N]` | audit and check of every kit and every cell built so far, then the pending comparison |
 | `tclsh zilk pending` | the pending comparison alone, on the last run's tables |
 
@@ -65,8 +65,9 @@ took 1.1 s with none.
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, leakage, report |
+| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, leakage, report, mapping |
 | decks/ | SPICE deck templates |
+| yosys/ | the Yosys scripts of the mapping gate |
 | signoff/ | the signoff configurations, their faults, and the pending list |
 | tests/ | tcltest files; cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
 | doc/ | design notes, the design review table, and findings reports |
