@@ -52,6 +52,9 @@ namespace eval ::zilk::spec {
     # the bin above it.
     variable histogram_edges_pct {-75 -50 -33.3 -20 -9.1 0 10 25 50 100 300}
 
+    # Time steps of the mapping proof (equiv_simple -seq and equiv_induct -seq)
+    variable mapping_steps 5
+
     # Worker count of the job pool when none is given
     variable jobs 2
 }
