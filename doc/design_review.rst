@@ -158,6 +158,33 @@ Review at the first landing
      - Severity
      - Fix
      - Covered by
+   * - M1
+     - ``abc -liberty`` on a library without a buffer and a two-input NAND
+       stops with "Could not match both phases of AIG node" or crashes, and
+       it refuses a file with fewer than three cell classes, so neither the
+       per-cell files nor the cells of the specification alone can be mapped.
+     - serious
+     - Built. Each kit's library carries buf_1 and nand2_1 as a mapping
+       basis, audited like every other cell, and the audit writes one whole
+       library for each kit and corner. The mapping gate of ``zilk check``
+       maps tests/cases/mapping/mapping_design.v onto it with ``abc -liberty``
+       and proves the result equal to the design with ``equiv_make``,
+       ``equiv_simple -seq``, ``equiv_induct`` and ``equiv_status -assert``.
+       ABC's multi-output warning would fail the gate on sky130, so cells
+       with more than one output (sky130_fd_sc_hd__fa_1) are passed to ABC
+       as ``-dont_use`` and reported as unused.
+     - The mapping gate on both kits, and tests/mapping.test: a copy of the
+       library with the function of a used cell changed fails the proof
+       (sky130 mux2i_1, sg13g2 xnor2_1), and a missing library fails.
+   * - M2
+     - Yosys caches its conversion of a Liberty file under $TMPDIR, so a
+       library rewritten at the same path can be mapped from a stale
+       conversion.
+     - moderate
+     - Built. Every Yosys run has its own folder under build/runs/, emptied
+       first, with TMPDIR inside it.
+     - tests/mapping.test maps a library rewritten at the same path from its
+       new text. The stale conversion itself was not reproduced.
    * - D1
      - ``zilk audit -kit ihp-sg13g2 -cells sg13g2_nosuchcell`` failed with a
        clear message but had already deleted the kit's written Liberty.
