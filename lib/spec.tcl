@@ -41,6 +41,17 @@ namespace eval ::zilk::spec {
     # Doubling the settling time must move no pin capacitance by more than this
     variable pincap_settle_pct 1.0
 
+    # Pin capacitance finding: a measured rise or fall capacitance beyond this
+    # error against the shipped one
+    variable pincap_pct 10.0
+
+    # Second figure of a pin capacitance: a small-signal AC run at this
+    # frequency, at this many biases from 0 to the supply, integrated by the
+    # trapezoid rule. It must agree with the transient within pincap_ac_pct.
+    variable pincap_ac_frequency_hz 1e6
+    variable pincap_ac_points 121
+    variable pincap_ac_pct 5.0
+
     # Copies in one input-capacitance transient. Run time grows faster than
     # the copy count, so a wide cell's pins are split over several decks.
     variable pincap_copies 32
