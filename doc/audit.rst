@@ -49,6 +49,27 @@ of its own. On sg13g2_a221oi_1 (a run of its input-capacitance deck on
 moves no figure of sg13g2_xnor2_1 or sky130_fd_sc_hd__inv_8 by more than
 1 %.
 
+The transient's figure is checked against a second simulation of another
+kind, a small-signal AC run (decks/pincap_ac.sp). The pin is biased at 121
+evenly spaced levels from 0 to the supply with ``alter``, the other inputs
+are held at one side vector, and one ``ac`` point at 1 MHz gives the pin
+current at each level. Its imaginary part over 2 pi f is C(V), and the
+trapezoid integral of C(V) over the swing is the charge between the same two
+DC states that the transient settles between. For a quasi-static model the
+two must agree, and a test requires them to do so within 5 % on both edges
+for the A pin of both inv_8 cells and of both nand2_1 cells (with B high).
+In a run of those decks on 2026-12-19 the transient landed within 0.06 % of
+the AC figure on every one of them, for example 24.55 and 24.54 fF (rise and
+fall) against 24.54 fF on sg13g2_inv_8 and 16.44 and 16.45 fF against
+16.45 fF on sky130_fd_sc_hd__inv_8. On those four pins, dropping every
+other bias point moved the AC figure by 0.18 % at most, and a tenth or ten
+times the frequency moved it by less than 0.01 %.
+
+Note that a pin behind a node that settles slowly is not quasi-static at
+1 MHz. On sg13g2_mux4_1 A0 with every other input low, in a run on the same
+day, the AC figure moved by +1.6 % at 100 kHz and -2.1 % at 10 MHz, and the
+falling edge of the transient was 2.1 % below it.
+
 An output within 10 % of a rail is that logic value. Any other output voltage
 fails the run. The function of each output is the minimised sum of products
 of its column of the state table, and it is compared with the shipped
@@ -83,9 +104,21 @@ its state errors is 50 % or less.
    * - cell_leakage_power inconsistent
      - the shipped figure is not the mean of the shipped states within 1 %,
        or misses the measured mean by more than the agreement bound
+   * - pin capacitance off
+     - an input pin's measured rise or fall capacitance misses the shipped
+       one by more than 10 %, or the shipped pin gives no capacitance for
+       that edge
 
 Every finding of a state that is off names the terminal that delivers most of
 its power. For sky130_fd_sc_hd__inv_8 with its input high that is VPB.
+
+Each input pin's measured rise and fall capacitance is compared with the
+shipped ``rise_capacitance`` and ``fall_capacitance``, and with the plain
+``capacitance`` where the shipped pin gives no figure for that edge. The
+error is (measured - shipped) / shipped, as for leakage, and pincap.csv
+keeps the shipped figure, the attribute it came from and the error of every
+pin and edge. The findings table gives leakage in pW and capacitance in fF,
+with the unit on each row.
 
 Written Liberty and gates
 -------------------------

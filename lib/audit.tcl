@@ -61,11 +61,12 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         set copies [::zilk::leakage::copies $view [dict get $layouts $cell form_b] $results]
         set caps [::zilk::leakage::pincaps $view [dict get $layouts $cell pincap] $results]
         set comparison [::zilk::leakage::compare $view $table $header [dict get $shipped $cell]]
+        set pin_comparison [::zilk::leakage::compare_pincaps $view $header [dict get $shipped $cell] $caps]
         dict set tables $cell $table
         dict set comparisons $cell $comparison
         dict set caps_of $cell $caps
         dict set copies_of $cell $copies
-        lappend findings {*}[dict get $comparison findings]
+        lappend findings {*}[dict get $comparison findings] {*}[dict get $pin_comparison findings]
 
         set byindex [dict create]
         foreach item [dict get $comparison compared] {
@@ -92,8 +93,22 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
             lappend copy_rows [list $cell [::zilk::report::pairs [dict get $copy inputs]] \
                 [format %.10g [dict get $copy power]] [::zilk::report::pairs [dict get $copy currents]]]
         }
-        dict for {pin cap} $caps {
-            lappend cap_rows [list $cell $pin [format %.6g [dict get $cap rise]] [format %.6g [dict get $cap fall]]]
+        foreach row [dict get $pin_comparison rows] {
+            set fields [list $cell [dict get $row pin]]
+            foreach edge {rise fall} {
+                lappend fields [format %.6g [dict get $row $edge measured]]
+            }
+            foreach edge {rise fall} {
+                set figure [dict get $row $edge shipped]
+                lappend fields [expr {$figure eq "" ? "" : [format %.6g $figure]}]
+            }
+            foreach edge {rise fall} {
+                lappend fields [dict get $row $edge from]
+            }
+            foreach edge {rise fall} {
+                lappend fields [::zilk::report::pct [dict get $row $edge error]]
+            }
+            lappend cap_rows $fields
         }
     }
     ::zilk::report::write_csv [file join $audit_folder states.csv] \
@@ -101,7 +116,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     ::zilk::report::write_csv [file join $audit_folder form_b.csv] \
         {cell inputs power_w pin_currents_a} $copy_rows
     ::zilk::report::write_csv [file join $audit_folder pincap.csv] \
-        {cell pin rise_f fall_f} $cap_rows
+        {cell pin rise_f fall_f shipped_rise_f shipped_fall_f shipped_rise_from shipped_fall_from rise_error_pct fall_error_pct} $cap_rows
     set made "zilk audit -kit $kitname -cells [join $cells], from [file tail [dict get $kit liberty]] and [file tail $source]"
 
     # Kit agreement decides which cells keep their leakage groups

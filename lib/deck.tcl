@@ -147,8 +147,9 @@ proc ::zilk::deck::leakage_b {view states options {first 0}} {
 
 # Input capacitance: one copy for each of PINS and each vector of the other
 # inputs, all in one transient, numbered from FIRST. Returns the deck, the
-# promised names and, for each copy, its pin and side vector.
-proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0}} {
+# promised names and, for each copy, its pin and side vector. With SIDE, a
+# level for every other input, each pin gets that one vector alone.
+proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""}} {
     if {$pins eq ""} { set pins [dict get $view inputs] }
     set ramp [::zilk::spec::get pincap_ramp_s]
     if {$settle eq ""} { set settle [::zilk::spec::get pincap_settle_s] }
@@ -176,7 +177,12 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0}} {
             error "[dict get $view cell] has no input $pin" {} {ZILK DECK}
         }
         set others [lsearch -all -inline -not -exact $inputs $pin]
-        foreach side [::zilk::deck::side_vectors $others] {
+        if {$side eq ""} {
+            set vectors [side_vectors $others]
+        } else {
+            set vectors [list [side_of $view $pin $side]]
+        }
+        foreach vector $vectors {
             set suffix c$index
             set nodes {}
             foreach port [dict get $view netlist ports] {
@@ -185,7 +191,7 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0}} {
                 } elseif {$port eq $pin} {
                     lappend nodes ${port}_$suffix
                 } elseif {$port in $others} {
-                    lappend nodes [expr {[dict get $side $port] ? "zilk_high" : "0"}]
+                    lappend nodes [expr {[dict get $vector $port] ? "zilk_high" : "0"}]
                 } else {
                     lappend nodes ${port}_$suffix
                 }
@@ -200,7 +206,7 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0}} {
             lappend measures "meas tran $fall integ vin_$suffix#branch from=[number [expr {$fall_at - $ramp}]] to=[number $stop]"
             lappend measures "print $rise $fall"
             lappend expects $rise $fall
-            lappend layout [dict create pin $pin side $side rise $rise fall $fall]
+            lappend layout [dict create pin $pin side $vector rise $rise fall $fall]
             incr index
         }
     }
@@ -210,6 +216,78 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0}} {
         MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
         SUPPLIES [join $supplies \n] COPIES [join $copies \n] MEASURES [join $measures \n] \
         STEP [number [::zilk::spec::get pincap_step_s]] STOP [number $stop]]]
+    return [list $deck $expects $layout]
+}
+
+# The levels of the inputs other than PIN, from SIDE, which must give each
+# of them as 0 or 1 and nothing else
+proc ::zilk::deck::side_of {view pin side} {
+    set others [lsearch -all -inline -not -exact [dict get $view inputs] $pin]
+    if {[catch {dict size $side}]} {
+        error "[dict get $view cell] pin $pin: side vector \"$side\" is not a dict" {} {ZILK DECK}
+    }
+    set vector [dict create]
+    foreach name $others {
+        if {![dict exists $side $name]} {
+            error "[dict get $view cell] pin $pin: the side vector gives no level for $name" {} {ZILK DECK}
+        }
+        set bit [dict get $side $name]
+        if {$bit ni {0 1}} {
+            error "[dict get $view cell] pin $pin: side level $name=$bit is not 0 or 1" {} {ZILK DECK}
+        }
+        dict set vector $name $bit
+    }
+    foreach name [dict keys $side] {
+        if {$name ni $others} {
+            error "[dict get $view cell] pin $pin: the side vector names $name, which is not another input" {} {ZILK DECK}
+        }
+    }
+    return $vector
+}
+
+# Input capacitance by AC: the cell once, PIN biased at evenly spaced levels
+# from 0 to the supply with alter, the other inputs held at SIDE, and one ac
+# point at each level. Returns the deck, the promised names and the bias of each.
+proc ::zilk::deck::pincap_ac {view pin side} {
+    if {$pin ni [dict get $view inputs]} {
+        error "[dict get $view cell] has no input $pin" {} {ZILK DECK}
+    }
+    set vector [side_of $view $pin $side]
+    set count [::zilk::spec::get pincap_ac_points]
+    if {![string is integer -strict $count] || $count < 2} {
+        error "pincap_ac_points must be an integer of 2 or more, not \"$count\"" {} {ZILK DECK}
+    }
+    set frequency [number [::zilk::spec::get pincap_ac_frequency_hz]]
+    set high [dict get $view high]
+
+    set sources {}
+    dict for {name volts} [dict get $view supplies] {
+        lappend sources "V_$name $name 0 DC [number $volts]"
+    }
+    dict for {name bit} $vector {
+        lappend sources "V_$name $name 0 DC [number [level $view $name $bit]]"
+    }
+    lappend sources "V_$pin $pin 0 DC 0 AC 1"
+
+    set lines {}
+    set expects {}
+    set layout {}
+    for {set index 0} {$index < $count} {incr index} {
+        set volts [expr {$high * $index / ($count - 1.0)}]
+        set name [result_name k$index im]
+        lappend lines "alter v_$pin dc = [number $volts]"
+        lappend lines "ac lin 1 $frequency $frequency"
+        lappend lines "let $name = imag(v_$pin#branch)"
+        lappend lines "print $name"
+        lappend expects $name
+        lappend layout [dict create volts $volts name $name]
+    }
+
+    set deck [fill [template pincap_ac] [dict create \
+        CELL [dict get $view cell] PIN $pin CORNER [dict get $view corner] TEMP [dict get $view temp] \
+        MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
+        PORTS [join [dict get $view netlist ports]] SOURCES [join $sources \n] \
+        POINTS [join $lines \n]]]
     return [list $deck $expects $layout]
 }
 

@@ -228,6 +228,68 @@ proc ::zilk::leakage::pincaps {view layout results} {
     return $caps
 }
 
+# Charge over swing from an AC run of one pin: at each bias the capacitance
+# is Im(I) / (2 pi f) of the current into the pin, and its integral over the
+# bias is the charge between the DC states at 0 and the supply
+proc ::zilk::leakage::ac_capacitance {view layout results frequency} {
+    set cell [dict get $view cell]
+    set points {}
+    foreach point $layout {
+        set name [dict get $point name]
+        if {![dict exists $results $name]} {
+            error "$cell: the AC run printed no $name" {} {ZILK AUDIT}
+        }
+        set value [dict get $results $name]
+        if {![finite $value]} {
+            error "$cell: AC current $name \"$value\" is not a number" {} {ZILK AUDIT}
+        }
+        # The source's branch current is the negative of the current into the pin
+        lappend points [list [dict get $point volts] [expr {-$value / (2.0 * acos(-1) * $frequency)}]]
+    }
+    set charge [trapezoid $points]
+    if {$charge <= 0} {
+        error "$cell: the AC charge over the swing is not positive ($charge C)" {} {ZILK AUDIT}
+    }
+    set swing [expr {[lindex $points end 0] - [lindex $points 0 0]}]
+    return [expr {$charge / $swing}]
+}
+
+# A number that is neither infinite nor NaN
+proc ::zilk::leakage::finite {value} {
+    if {![string is double -strict $value]} { return 0 }
+    if {[catch {expr {abs($value) < Inf}} less]} { return 0 }
+    return $less
+}
+
+# Integral of a table of {x y} points, x rising, by the trapezoid rule
+proc ::zilk::leakage::trapezoid {points} {
+    if {[llength $points] < 2} {
+        error "the trapezoid rule needs two points or more, not [llength $points]" {} {ZILK AUDIT}
+    }
+    set sum 0.0
+    set previous ""
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "point \"$point\" is not a pair" {} {ZILK AUDIT}
+        }
+        lassign $point x y
+        foreach value [list $x $y] {
+            if {![finite $value]} {
+                error "point \"$point\": \"$value\" is not a number" {} {ZILK AUDIT}
+            }
+        }
+        if {$previous ne ""} {
+            lassign $previous x0 y0
+            if {$x <= $x0} {
+                error "point \"$point\" does not follow $x0" {} {ZILK AUDIT}
+            }
+            set sum [expr {$sum + ($x - $x0) * ($y + $y0) / 2.0}]
+        }
+        set previous $point
+    }
+    return $sum
+}
+
 proc ::zilk::leakage::mean {values} {
     if {![llength $values]} { error "mean of no values" {} {ZILK AUDIT} }
     return [expr {[::tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
@@ -405,6 +467,60 @@ proc ::zilk::leakage::compare {view table header shipped} {
         median $median mean $measured_mean]
 }
 
+# Measured pin capacitances against the shipped pins, rise and fall. Where a
+# shipped pin gives no rise or fall figure its plain capacitance stands in.
+proc ::zilk::leakage::compare_pincaps {view header shipped caps} {
+    set cell [dict get $view cell]
+    set bound [::zilk::spec::get pincap_pct]
+    set rows {}
+    set findings {}
+    set seen {}
+    foreach pin [dict get $shipped pins] {
+        if {[dict get $pin direction] ne "input"} continue
+        set name [dict get $pin name]
+        lappend seen $name
+        if {![dict exists $caps $name]} {
+            error "$cell pin $name has no measured capacitance" {} {ZILK AUDIT}
+        }
+        set row [dict create pin $name]
+        foreach edge {rise fall} {
+            if {![dict exists $caps $name $edge]} {
+                error "$cell pin $name has no measured $edge capacitance" {} {ZILK AUDIT}
+            }
+            set measured [dict get $caps $name $edge]
+            if {![finite $measured] || $measured <= 0} {
+                error "$cell pin $name: measured $edge capacitance \"$measured\" is not a positive number" {} {ZILK AUDIT}
+            }
+            set from ${edge}_capacitance
+            set value [expr {[dict exists $pin $from] ? [dict get $pin $from] : ""}]
+            if {$value eq ""} {
+                set from capacitance
+                set value [expr {[dict exists $pin $from] ? [dict get $pin $from] : ""}]
+            }
+            if {$value eq ""} {
+                dict set row $edge [dict create from "" shipped "" measured $measured error ""]
+                lappend findings [finding $cell "pin capacitance off" "$name $edge" "" $measured "" \
+                    "the shipped pin gives no capacitance for this edge" capacitance]
+                continue
+            }
+            set farads [::zilk::liberty::si $header capacitance $value]
+            set error [error_pct $farads $measured]
+            dict set row $edge [dict create from $from shipped $farads measured $measured error $error]
+            if {abs($error) > $bound} {
+                lappend findings [finding $cell "pin capacitance off" "$name $edge" $farads $measured $error \
+                    "shipped as $from, bound $bound %" capacitance]
+            }
+        }
+        lappend rows $row
+    }
+    foreach name [dict keys $caps] {
+        if {$name ni $seen} {
+            error "$cell: measured pin $name is no shipped input" {} {ZILK AUDIT}
+        }
+    }
+    return [dict create rows $rows findings $findings]
+}
+
 # The terminal that delivers most of a state's power, for the findings
 proc ::zilk::leakage::largest_share {row} {
     set best ""
@@ -434,9 +550,10 @@ proc ::zilk::leakage::output_text {outputs} {
     return [join $parts " "]
 }
 
-proc ::zilk::leakage::finding {cell kind state shipped measured error note} {
+# QUANTITY (power or capacitance) sets the unit of the figures in the report
+proc ::zilk::leakage::finding {cell kind state shipped measured error note {quantity power}} {
     return [dict create cell $cell kind $kind state $state shipped $shipped measured $measured \
-        error $error note $note]
+        error $error note $note quantity $quantity]
 }
 
 # Kit agreement of one cell: its median state error within the bound

@@ -64,6 +64,22 @@ proc ::zilk::report::unpairs {text} {
     return $values
 }
 
+# Report unit and scale of each quantity a finding can carry
+proc ::zilk::report::unit {quantity} {
+    switch -- $quantity {
+        power { return {pW 1e12} }
+        capacitance { return {fF 1e15} }
+    }
+    error "no report unit for quantity \"$quantity\"" {} {ZILK REPORT}
+}
+
+# A figure in watts or farads, in the report unit with four digits
+proc ::zilk::report::figure {quantity value} {
+    if {$value eq ""} { return "" }
+    lassign [unit $quantity] name scale
+    return [format %.4g [expr {$value * $scale}]]
+}
+
 # A power in watts, as pW with four digits
 proc ::zilk::report::pw {watts} {
     if {$watts eq ""} { return "" }
@@ -79,15 +95,18 @@ proc ::zilk::report::pct {value} {
 proc ::zilk::report::findings {folder kit corner files findings agreement} {
     set rows {}
     foreach item $findings {
+        set quantity [dict get $item quantity]
+        set shipped [figure $quantity [dict get $item shipped]]
+        set measured [figure $quantity [dict get $item measured]]
+        set unit [expr {"$shipped$measured" eq "" ? "" : [lindex [unit $quantity] 0]}]
         lappend rows [list [dict get $item cell] [dict get $item kind] [dict get $item state] \
-            [pw [dict get $item shipped]] [pw [dict get $item measured]] [pct [dict get $item error]] \
-            [dict get $item note]]
+            $shipped $measured $unit [pct [dict get $item error]] [dict get $item note]]
     }
-    set header {cell kind state shipped_pw measured_pw error_pct note}
+    set header {cell kind state shipped measured unit error_pct note}
     write_csv [file join $folder findings.csv] $header $rows
 
     set channel [open [file join $folder findings.md] w]
-    puts $channel "# Leakage findings, $kit $corner\n"
+    puts $channel "# Leakage and pin capacitance findings, $kit $corner\n"
     puts $channel "Made by `$files`. Errors are (measured - shipped) / shipped.\n"
     puts $channel "## Kit agreement\n"
     puts $channel "| Cell | Named by | States compared | Median error (%) | Bound (%) | Leakage |"
@@ -99,8 +118,8 @@ proc ::zilk::report::findings {folder kit corner files findings agreement} {
     if {![llength $rows]} {
         puts $channel "No findings."
     } else {
-        puts $channel "| Cell | Kind | State | Shipped (pW) | Measured (pW) | Error (%) | Note |"
-        puts $channel "|---|---|---|---|---|---|---|"
+        puts $channel "| Cell | Kind | State | Shipped | Measured | Unit | Error (%) | Note |"
+        puts $channel "|---|---|---|---|---|---|---|---|"
         foreach row $rows {
             puts $channel "| [join [lmap field $row {string map {| \\|} $field}] { | }] |"
         }
