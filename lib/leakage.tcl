@@ -503,7 +503,9 @@ proc ::zilk::leakage::compare_pincaps {view header shipped caps} {
                     "the shipped pin gives no capacitance for this edge" capacitance]
                 continue
             }
-            set farads [::zilk::liberty::si $header capacitance $value]
+            if {[catch {::zilk::liberty::si $header capacitance $value} farads]} {
+                error "$cell pin $name $from: $farads" {} {ZILK AUDIT}
+            }
             set error [error_pct $farads $measured]
             dict set row $edge [dict create from $from shipped $farads measured $measured error $error]
             if {abs($error) > $bound} {

@@ -62,6 +62,20 @@ test audit-5 {the derived functions equal the shipped ones and no function findi
     expr {"function disagrees" in $kinds}
 } 0
 
+test audit-13 {pincap.csv sets the shipped figure and its error beside each measured one} {
+    set rows [::zilk::report::read_csv [file join $audit_folder pincap.csv]]
+    set row [lindex [lmap row $rows {expr {[dict get $row cell] eq "sg13g2_inv_8" ? $row : [continue]}}] 0]
+    set hand [format %+.1f [expr {100.0 * ([dict get $row rise_f] - 0.0228521e-12) / 0.0228521e-12}]]
+    list [dict get $row shipped_rise_f] [dict get $row shipped_rise_from] [expr {$hand eq [dict get $row rise_error_pct]}]
+} {2.28521e-14 rise_capacitance 1}
+test audit-14 {every pin capacitance finding is in fF} {
+    set units {}
+    foreach row [::zilk::report::read_csv [file join $audit_folder findings.csv]] {
+        if {[dict get $row kind] eq "pin capacitance off"} { lappend units [dict get $row unit] }
+    }
+    list [expr {[llength $units] > 0}] [lsort -unique $units]
+} {1 fF}
+
 test audit-6 {a cached second run starts no ngspice} {
     set again [exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1]
     regexp {runs: 0 started, (\d+) cached} $again -> cached

@@ -74,7 +74,7 @@ test pincmp-12 {a shipped pin with no capacitance is a finding on each edge} {
 
 test pincmp-13 {a garbled shipped figure fails} -body {
     kinds [pin A rise_capacitance 0.002 fall_capacitance 0.00x4] [caps 2.0 4.0]
-} -returnCodes error -match glob -result {*"0.00x4" is not a number*}
+} -returnCodes error -match glob -result {*pin A fall_capacitance: "0.00x4" is not a number*}
 test pincmp-14 {a pin without a measured figure fails} -body {
     kinds $a [dict remove [caps 2.0 4.0] A]
 } -returnCodes error -match glob -result {*pin A has no measured capacitance*}
