@@ -8,8 +8,10 @@ foreach stage {spec kits liberty lef netlist deck pool logic leakage report} {
     package require zilk::$stage
 }
 
-# The audit of sg13g2 runs once into a copy of the project, with its own cache
+# The audit of sg13g2 runs once into a copy of the project, with the ngspice
+# cache that every test of this tree shares
 set project [file normalize [file join $here ..]]
+set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-audit-copy]
 file delete -force $copy
 file mkdir $copy
@@ -99,6 +101,10 @@ test audit-6 {a cached second run starts no ngspice} {
     regexp {runs: 0 started, (\d+) cached} $again -> cached
     expr {$cached > 0}
 } 1
+test audit-20 {ZILK_CACHE holds the cache, and the copy's build has none} {
+    list [expr {[llength [glob -nocomplain -directory $::env(ZILK_CACHE) *]] > 0}] \
+        [file exists [file join $copy build cache]]
+} {1 0}
 
 # Failing inputs
 test audit-11 {a check with no audit tables fails} -body {
@@ -211,7 +217,7 @@ proc tolerance_moves {kitname cell} {
     }
     return $worst
 }
-::zilk::pool::configure -jobs 2 -root [file join $copy build] -progress 0
+::zilk::pool::configure -jobs 2 -root [file join $copy build] -cache $::env(ZILK_CACHE) -progress 0
 test tolerance-1 {sg13g2_xnor2_1 (R9)} {
     expr {[tolerance_moves ihp-sg13g2 sg13g2_xnor2_1] <= [::zilk::spec::get tolerance_share]}
 } 1

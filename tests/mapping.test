@@ -13,9 +13,10 @@ file delete -force $scratch
 file mkdir $scratch
 set small [file join $cases small.lib]
 
-# Both kits are audited in a copy of the project. The ngspice cache of this
-# tree goes along when there is one, since its keys cover every input.
+# Both kits are audited in a copy of the project, with the ngspice cache
+# that every test of this tree shares
 set project [file normalize [file join $here ..]]
+set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-mapping-copy]
 file delete -force $copy
 file mkdir [file join $copy tests cases] [file join $copy build]
@@ -23,9 +24,6 @@ foreach item {zilk lib decks signoff yosys} {
     file copy [file join $project $item] $copy
 }
 file copy $cases [file join $copy tests cases]
-if {[file isdirectory [file join $project build cache]]} {
-    file copy [file join $project build cache] [file join $copy build]
-}
 set audited [dict create]
 foreach kit {sky130 ihp-sg13g2} {
     set status [catch {exec tclsh [file join $copy zilk] audit -kit $kit -jobs 2 2>@1} output]

@@ -184,7 +184,7 @@ proc both_figures {kitname cell pin side} {
     }
     return $worst
 }
-::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] -progress 0
+::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] -cache [file normalize [file join [file dirname [info script]] .. build tests cache]] -progress 0
 test second-1 {sg13g2_inv_8 A} {
     expr {[both_figures ihp-sg13g2 sg13g2_inv_8 A {}] <= [::zilk::spec::get pincap_ac_pct]}
 } 1
