@@ -229,10 +229,13 @@ proc ::zilk::audit::check {kitname} {
                 "audit [::zilk::report::pw [dict get $result audit]] pW, form B [::zilk::report::pw [dict get $result fresh]] pW, bound [::zilk::report::pw [dict get $result bound]] pW[string trimright " [dict get $result note]"]"]
         }
 
-        # Kit agreement, again from the table's errors
+        # Kit agreement, again from the table
         set errors {}
         foreach state $rows {
-            if {[dict get $state error_pct] ne ""} { lappend errors [expr {abs([dict get $state error_pct])}] }
+            # from the full figures, not the rounded error column
+            if {[dict get $state shipped_w] ne ""} {
+                lappend errors [expr {abs([::zilk::leakage::error_pct [dict get $state shipped_w] [dict get $state power_w]])}]
+            }
         }
         set median [expr {[llength $errors] ? [::zilk::leakage::median $errors] : ""}]
         set agrees [::zilk::leakage::agrees [dict create median $median]]
