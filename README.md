@@ -92,10 +92,15 @@ pin capacitance comparison and the histogram of state errors, are in doc/.
 signoff gave SIGNOFF PASS on both configurations in the same run, with
 every fault caught.
 
-From `bench/run.sh` on 2026-12-19 (2 workers, on a machine of 8 cores that
-was running CI at the same time): a cold `zilk run` took 380 s with 70
-ngspice starts, and the cached run took 7.8 s with none. The whole `.ci/run`
-took 16 min 24 s.
+From `bench/run.sh` on 2026-12-19 (2 workers, on a machine of 8 cores with
+nothing else running): a cold `zilk run` took 354 s with 70 ngspice starts
+(23 for sky130 and 47 for ihp-sg13g2), and the cached run took 8.7 s with
+none. The six input-capacitance decks of sg13g2_mux4_1 (192 copies in
+groups of 32) dominate. With the decks of each kit run one at a time on the
+same day (the two kits side by side, while CI ran too), they took 348 s of
+the 699 s that the 70 decks took together. The 23 sky130 decks took 274 s,
+and one of two states took 8.7 s, nearly all of it the model load. The
+whole `.ci/run` on a fresh clone took 14 min 52 s.
 
 ## Layout
 
