@@ -46,24 +46,45 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     }
     set results [::zilk::pool::run $jobs]
 
+    # A three-state output's capacitance is measured where form A found it Z,
+    # so these decks follow the first ones
+    set tables [dict create]
+    set zcap_jobs {}
+    foreach cell $cells {
+        set view [dict get $views $cell]
+        set table [::zilk::leakage::table $view [dict get $results $cell.form_a] $cell.form_a]
+        dict set tables $cell $table
+        lassign [::zilk::leakage::zcap_jobs $view $table $context] cell_jobs layout
+        lappend zcap_jobs {*}$cell_jobs
+        dict set layouts $cell zcap $layout
+    }
+    if {[llength $zcap_jobs]} {
+        set results [dict merge $results [::zilk::pool::run $zcap_jobs]]
+    }
+
     # Tables and findings
     set state_rows {}
     set copy_rows {}
     set cap_rows {}
     set agreement_rows {}
     set findings {}
+    set disabled_rows {}
+    set zcap_rows {}
     set comparisons [dict create]
-    set tables [dict create]
     set caps_of [dict create]
     set copies_of [dict create]
     foreach cell $cells {
         set view [dict get $views $cell]
-        set table [::zilk::leakage::table $view [dict get $results $cell.form_a] $cell.form_a]
+        set table [dict get $tables $cell]
         set copies [::zilk::leakage::copies $view [dict get $layouts $cell form_b] $results]
-        set caps [::zilk::leakage::pincaps $view [dict get $layouts $cell pincap] $results]
+        set zcap_layout [dict get $layouts $cell zcap]
+        set caps [::zilk::leakage::pincaps $view [concat [dict get $layouts $cell pincap] $zcap_layout] $results]
+        foreach figure [::zilk::leakage::zcap_vectors $view $zcap_layout $results] {
+            lappend zcap_rows [list $cell [dict get $figure pin] [::zilk::report::pairs [dict get $figure side]] \
+                [format %.6g [dict get $figure rise]] [format %.6g [dict get $figure fall]]]
+        }
         set comparison [::zilk::leakage::compare $view $table $header [dict get $shipped $cell]]
         set pin_comparison [::zilk::leakage::compare_pincaps $view $header [dict get $shipped $cell] $caps]
-        dict set tables $cell $table
         dict set comparisons $cell $comparison
         dict set caps_of $cell $caps
         dict set copies_of $cell $copies
@@ -83,16 +104,31 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
                 set shipped_power [dict get $item shipped]
                 set error [::zilk::report::pct [dict get $item error]]
             }
+            set held [expr {[dict exists $row held] ? [dict get $row held] : {}}]
             lappend state_rows [list $cell [dict get $row index] [dict get $row when] \
                 [::zilk::report::pairs [dict get $row inputs]] [dict get $view high] \
                 [::zilk::report::pairs [dict get $row outputs]] [::zilk::report::pairs [dict get $row volts]] \
                 [format %.10g [dict get $row power]] $shipped_when \
                 [expr {$shipped_power eq "" ? "" : [format %.10g $shipped_power]}] $error \
-                [::zilk::report::pairs [dict get $row levels]] [::zilk::report::pairs [dict get $row currents]]]
+                [::zilk::report::pairs [dict get $row levels]] [::zilk::report::pairs [dict get $row currents]] \
+                [dict get $row hold] {*}[lmap hold {open high low} {
+                    expr {[dict exists $held $hold] ? [format %.10g [dict get $held $hold]] : ""}}]]
+
+            # Disabled states: the output open, held at the supply and at ground
+            if {[dict get $row hold] eq "high"} {
+                set fields [list $cell [dict get $row when] {*}[lmap hold {open high low} {format %.6g [dict get $held $hold]}] \
+                    $shipped_when [expr {$shipped_power eq "" ? "" : [format %.6g $shipped_power]}]]
+                foreach hold {open high low} {
+                    lappend fields [expr {$shipped_power eq "" ? "" : [::zilk::report::pct \
+                        [::zilk::leakage::error_pct $shipped_power [dict get $held $hold]]]}]
+                }
+                lappend disabled_rows $fields
+            }
         }
         foreach copy $copies {
-            lappend copy_rows [list $cell [::zilk::report::pairs [dict get $copy inputs]] \
-                [format %.10g [dict get $copy power]] [::zilk::report::pairs [dict get $copy currents]]]
+            lappend copy_rows [list $cell [::zilk::report::pairs [dict get $copy inputs]] [dict get $copy hold] \
+                [format %.10g [dict get $copy power]] [::zilk::report::pairs [dict get $copy currents]] \
+                [::zilk::report::pairs [dict get $copy volts]]]
         }
         foreach row [dict get $pin_comparison rows] {
             set fields [list $cell [dict get $row pin]]
@@ -113,9 +149,13 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         }
     }
     ::zilk::report::write_csv [file join $audit_folder states.csv] \
-        {cell state when inputs supply_v outputs output_volts power_w shipped_when shipped_w error_pct pin_volts pin_currents_a} $state_rows
+        {cell state when inputs supply_v outputs output_volts power_w shipped_when shipped_w error_pct pin_volts pin_currents_a output_hold open_w held_high_w held_low_w} $state_rows
     ::zilk::report::write_csv [file join $audit_folder form_b.csv] \
-        {cell inputs power_w pin_currents_a} $copy_rows
+        {cell inputs hold power_w pin_currents_a output_volts} $copy_rows
+    ::zilk::report::write_csv [file join $audit_folder disabled.csv] \
+        {cell when open_w held_high_w held_low_w shipped_when shipped_w open_error_pct held_high_error_pct held_low_error_pct} $disabled_rows
+    ::zilk::report::write_csv [file join $audit_folder zcap.csv] \
+        {cell pin inputs rise_f fall_f} $zcap_rows
     ::zilk::report::write_csv [file join $audit_folder pincap.csv] \
         {cell pin rise_f fall_f shipped_rise_f shipped_fall_f shipped_rise_from shipped_fall_from rise_error_pct fall_error_pct} $cap_rows
     set made "zilk audit -kit $kitname -cells [join $cells], from [file tail [dict get $kit liberty]] and [file tail $source]"
@@ -135,7 +175,8 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     }
     ::zilk::report::write_csv [file join $audit_folder agreement.csv] \
         {cell role states_compared median_error_pct bound_pct leakage} $agreement_rows
-    ::zilk::report::findings $audit_folder $kitname [dict get $kit corner] $made $findings $agreement_rows
+    ::zilk::report::findings $audit_folder $kitname [dict get $kit corner] $made $findings $agreement_rows \
+        $disabled_rows $zcap_rows
 
     # Histogram of every compared state
     set errors {}
@@ -156,7 +197,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         set written [expr {![dict exists $leftout $cell/[dict get $kit corner]]}]
         set record [::zilk::leakage::liberty_cell $view [dict get $shipped $cell] [dict get $tables $cell] \
             [dict get $comparisons $cell functions] [dict get $caps_of $cell] \
-            [::zilk::lef::area [dict get $sizes $cell]] $written]
+            [::zilk::lef::area [dict get $sizes $cell]] $written [dict get $comparisons $cell three_states]]
         dict set record comment $comment
         ::zilk::liberty::write [file join $liberty_folder cells $cell.lib] $header \
             "zilk_${cell}_[dict get $kit corner]" $record
@@ -213,17 +254,29 @@ proc ::zilk::audit::check {kitname} {
         set cell [dict get $row cell]
         set rows [lmap state $states {expr {[dict get $state cell] eq $cell ? $state : [continue]}}]
         set copies [lmap copy $fresh {expr {[dict get $copy cell] eq $cell ? [dict create \
-            inputs [::zilk::report::unpairs [dict get $copy inputs]] power [dict get $copy power_w]] : [continue]}}]
+            inputs [::zilk::report::unpairs [dict get $copy inputs]] hold [dict get $copy hold] \
+            power [dict get $copy power_w] currents [::zilk::report::unpairs [dict get $copy pin_currents_a]] \
+            volts [::zilk::report::unpairs [dict get $copy output_volts]]] : [continue]}}]
         if {![llength $rows] || ![llength $copies]} {
             error "$audit_folder: $cell has no rows in states.csv or form_b.csv" {} {ZILK CHECK}
         }
         set inputs [dict keys [dict get [lindex $copies 0] inputs]]
         set outputs [dict keys [::zilk::report::unpairs [dict get [lindex $rows 0] outputs]]]
         set high [dict get [lindex $rows 0] supply_v]
-        set view [dict create cell $cell inputs $inputs outputs $outputs high $high]
+
+        # Form B's own three-state outputs: those its held copies meter
+        set tristate {}
+        foreach copy $copies {
+            if {[dict get $copy hold] eq "open"} continue
+            foreach pin $outputs {
+                if {[dict exists $copy currents $pin] && $pin ni $tristate} { lappend tristate $pin }
+            }
+        }
+        set view [dict create cell $cell inputs $inputs outputs $outputs tristate $tristate high $high]
 
         # Fresh runs: every label parsed on its own, against form B
-        set labelled [lmap state $rows {dict create when [dict get $state when] power [dict get $state power_w]}]
+        set labelled [lmap state $rows {dict create when [dict get $state when] power [dict get $state power_w] \
+            outputs [::zilk::report::unpairs [dict get $state outputs]]}]
         foreach result [::zilk::leakage::fresh_run_gate $view $labelled $copies] {
             lappend gates [list fresh-runs "$cell [dict get $result when]" [dict get $result pass] \
                 "audit [::zilk::report::pw [dict get $result audit]] pW, form B [::zilk::report::pw [dict get $result fresh]] pW, bound [::zilk::report::pw [dict get $result bound]] pW[string trimright " [dict get $result note]"]"]
@@ -257,11 +310,12 @@ proc ::zilk::audit::check {kitname} {
         set table [lmap state $rows {dict create inputs [::zilk::report::unpairs [dict get $state inputs]] \
             outputs [::zilk::report::unpairs [dict get $state outputs]]}]
         set functions [::zilk::leakage::functions $view $table]
+        set conditions [::zilk::leakage::three_states $view $table]
         foreach path [list [file join $liberty_folder cells $cell.lib] $library] \
                 subject [list $cell "$cell in [file tail $library]"] {
             set problems [::zilk::leakage::readback $path $view \
                 [file join $audit_folder states.csv] [file join $audit_folder pincap.csv] \
-                $functions [::zilk::lef::area [dict get $sizes $cell]] $decided]
+                $functions [::zilk::lef::area [dict get $sizes $cell]] $decided $conditions]
             foreach problem $problems {
                 lappend gates [list readback $subject 0 $problem]
             }

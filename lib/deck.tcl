@@ -55,10 +55,13 @@ proc ::zilk::deck::level {view pin bit} {
 
 proc ::zilk::deck::options {options} {
     return [dict create GMIN [dict get $options gmin] ABSTOL [dict get $options abstol] \
-        VNTOL [dict get $options vntol] RELTOL [dict get $options reltol]]
+        VNTOL [dict get $options vntol] RELTOL [dict get $options reltol] \
+        ITERATIONS [::zilk::spec::get leakage_iterations]]
 }
 
-# Form A: the cell once, every input vector through alter and op
+# Form A: the cell once, every input vector through alter and op. A cell
+# with three-state outputs gets two more copies, with those outputs held
+# at the supply (high) and at ground (low), altered in step with the first.
 proc ::zilk::deck::leakage_a {view states options} {
     set sources {}
     dict for {pin volts} [dict get $view supplies] {
@@ -69,12 +72,34 @@ proc ::zilk::deck::leakage_a {view states options} {
         lappend sources "V_$pin $pin 0 DC [number [level $view $pin [dict get $first $pin]]]"
     }
 
+    # Held copies
+    set tristate [held_outputs $view]
+    set holds [expr {[llength $tristate] ? {high low} : {}}]
+    set held {}
+    foreach hold $holds {
+        set rail [expr {$hold eq "high" ? [dict get $view high] : 0.0}]
+        lappend held "* three-state outputs held $hold"
+        lappend held "X_$hold [join [lmap port [dict get $view netlist ports] {string cat $port _ $hold}]] [dict get $view cell]"
+        dict for {pin volts} [dict get $view supplies] {
+            lappend held "V_${hold}_$pin ${pin}_$hold 0 DC [number $volts]"
+        }
+        foreach pin [dict get $view inputs] {
+            lappend held "V_${hold}_$pin ${pin}_$hold 0 DC [number [level $view $pin [dict get $first $pin]]]"
+        }
+        foreach pin $tristate {
+            lappend held "V_${hold}_$pin ${pin}_$hold 0 DC [number $rail]"
+        }
+    }
+
     set lines {}
     set expects {}
     set index 0
     foreach state $states {
         foreach pin [dict get $view inputs] {
             lappend lines "alter v_$pin dc = [number [level $view $pin [dict get $state $pin]]]"
+            foreach hold $holds {
+                lappend lines "alter v_${hold}_$pin dc = [number [level $view $pin [dict get $state $pin]]]"
+            }
         }
         lappend lines op
         set names {}
@@ -89,6 +114,13 @@ proc ::zilk::deck::leakage_a {view states options} {
             lappend lines "let $name = -v_$pin#branch"
             lappend names $name
         }
+        foreach hold $holds {
+            foreach pin [concat [dict keys [dict get $view supplies]] [dict get $view inputs] $tristate] {
+                set name [result_name s$index $hold i $pin]
+                lappend lines "let $name = -v_${hold}_$pin#branch"
+                lappend names $name
+            }
+        }
         lappend lines "print [join $names]"
         lappend expects {*}$names
         incr index
@@ -98,28 +130,52 @@ proc ::zilk::deck::leakage_a {view states options} {
         CELL [dict get $view cell] CORNER [dict get $view corner] TEMP [dict get $view temp] \
         MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
         PORTS [join [dict get $view netlist ports]] SOURCES [join $sources \n] \
-        STATES [join $lines \n]]]]
+        HELD [join $held \n] STATES [join $lines \n]]]]
     return [list $deck $expects]
 }
 
+# The outputs that are tested for Z
+proc ::zilk::deck::held_outputs {view} {
+    if {![dict exists $view tristate]} { return {} }
+    return [dict get $view tristate]
+}
+
 # Form B: one inlined copy a state, each terminal fed through its own 0 V
-# ammeter, the copies numbered from FIRST
-proc ::zilk::deck::leakage_b {view states options {first 0}} {
+# ammeter, the copies numbered from FIRST. HOLDS gives for each state how
+# its three-state outputs are met: open, or held high or low by a source
+# that is metered like a supply.
+proc ::zilk::deck::leakage_b {view states options {first 0} {holds ""}} {
+    if {$holds eq ""} { set holds [lrepeat [llength $states] open] }
+    if {[llength $holds] != [llength $states]} {
+        error "[llength $holds] holds for [llength $states] form B states" {} {ZILK DECK}
+    }
+    set tristate [held_outputs $view]
     set copies {}
     set prints {}
     set expects {}
     set index $first
-    foreach state $states {
-        set suffix s$index
+    foreach state $states hold $holds {
+        if {$hold ni {open high low}} {
+            error "form B hold \"$hold\" is not open, high or low" {} {ZILK DECK}
+        }
+        if {$hold ne "open" && ![llength $tristate]} {
+            error "[dict get $view cell] has no three-state output to hold $hold" {} {ZILK DECK}
+        }
+        set suffix [expr {$hold eq "open" ? "s$index" : "s${index}_$hold"}]
         set portmap {}
         foreach pin [dict get $view netlist ports] {
             dict set portmap $pin "${pin}_$suffix"
         }
-        lappend copies "* state $index"
+        lappend copies [expr {$hold eq "open" ? "* state $index" : "* state $index, three-state outputs held $hold"}]
         lappend copies [::zilk::netlist::inline [dict get $view netlist] $suffix $portmap]
         set driven [dict get $view supplies]
         foreach pin [dict get $view inputs] {
             dict set driven $pin [level $view $pin [dict get $state $pin]]
+        }
+        if {$hold ne "open"} {
+            foreach pin $tristate {
+                dict set driven $pin [expr {$hold eq "high" ? [dict get $view high] : 0.0}]
+            }
         }
         set names {}
         dict for {pin volts} $driven {
@@ -130,6 +186,7 @@ proc ::zilk::deck::leakage_b {view states options {first 0}} {
             lappend names $name
         }
         foreach pin [dict get $view outputs] {
+            if {[dict exists $driven $pin]} continue
             set name [result_name $suffix v $pin]
             lappend prints "let $name = v(${pin}_$suffix)"
             lappend names $name

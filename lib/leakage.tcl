@@ -34,12 +34,19 @@ proc ::zilk::leakage::view {kit header shipped netlist} {
         error "$cell has no primary_power supply" {} {ZILK AUDIT}
     }
 
+    # An output with a three_state attribute is tested for Z in every state
     set inputs {}
     set outputs {}
+    set tristate {}
     foreach pin [dict get $shipped pins] {
         switch -- [dict get $pin direction] {
             input { lappend inputs [dict get $pin name] }
-            output { lappend outputs [dict get $pin name] }
+            output {
+                lappend outputs [dict get $pin name]
+                if {[dict exists $pin three_state] && [dict get $pin three_state] ne ""} {
+                    lappend tristate [dict get $pin name]
+                }
+            }
             default {
                 error "[dict get $header file]:[dict get $pin line]: pin [dict get $pin name] of $cell has direction [dict get $pin direction], which the audit does not handle yet" {} {ZILK AUDIT}
             }
@@ -60,7 +67,7 @@ proc ::zilk::leakage::view {kit header shipped netlist} {
     return [dict create cell $cell kit [dict get $kit name] corner [dict get $kit corner] \
         temp [dict get $condition temperature] models [::zilk::deck::models_line $kit] \
         netlist $netlist supplies $supplies power $power high [dict get $supplies $power] \
-        inputs $inputs outputs $outputs]
+        inputs $inputs outputs $outputs tristate $tristate]
 }
 
 proc ::zilk::leakage::states {view} {
@@ -77,15 +84,30 @@ proc ::zilk::leakage::jobs {view context {options ""}} {
 
     # Form B in groups: with more copies in one op, Newton fails at these
     # tolerances on sky130_fd_sc_hd__o2bb2ai_2 and ngspice falls back to a
-    # transient op
+    # transient op. A state of a three-state cell is three copies, its
+    # outputs open, held high and held low.
+    set holds [expr {[llength [::zilk::deck::held_outputs $view]] ? {open high low} : {open}}]
+    set entries {}
+    set index 0
+    foreach state $states {
+        foreach hold $holds {
+            lappend entries [dict create state $index inputs $state hold $hold]
+        }
+        incr index
+    }
     set form_b {}
     set size [::zilk::spec::get form_b_copies]
-    for {set first 0} {$first < [llength $states]} {incr first $size} {
-        set group [lrange $states $first [expr {$first + $size - 1}]]
+    for {set first 0} {$first < [llength $entries]} {incr first $size} {
+        set group [lrange $entries $first [expr {$first + $size - 1}]]
         set name $cell.form_b[expr {$first / $size}]
-        lassign [::zilk::deck::leakage_b $view $group $options $first] deck expects
+        lassign [::zilk::deck::leakage_b $view [lmap entry $group {dict get $entry inputs}] $options $first \
+            [lmap entry $group {dict get $entry hold}]] deck expects
         lappend jobs [dict create name $name deck $deck expects $expects kit $context]
-        foreach state $group { lappend form_b $name }
+        set copy $first
+        foreach entry $group {
+            lappend form_b [dict merge $entry [dict create job $name copy $copy]]
+            incr copy
+        }
     }
 
     set pincap {}
@@ -131,74 +153,177 @@ proc ::zilk::leakage::label {inputs state} {
     return [::zilk::logic::when $inputs $state]
 }
 
-# State table from the form A run
+# State table from the form A run. A state whose three-state output is Z
+# takes its power from the copy held at the supply, and keeps the open and
+# the ground-held figures beside it.
 proc ::zilk::leakage::table {view results deckname} {
     set table {}
     set index 0
     set inputs [dict get $view inputs]
+    set tristate [::zilk::deck::held_outputs $view]
+    set high [dict get $view high]
     foreach state [states $view] {
-        set levels [driven $view $state]
+        set figures [dict create]
+        foreach hold [expr {[llength $tristate] ? {open high low} : {open}}] {
+            set prefix [expr {$hold eq "open" ? "s$index" : "s${index}_$hold"}]
+            set levels [held_levels $view $state $hold]
+            set currents [dict create]
+            dict for {pin level} $levels {
+                dict set currents $pin [dict get $results [::zilk::deck::result_name $prefix i $pin]]
+            }
+            dict set figures $hold [dict create levels $levels currents $currents \
+                power [power_of $levels $currents]]
+        }
+
         set outputs [dict create]
         set volts [dict create]
+        set disabled 0
         foreach pin [dict get $view outputs] {
             set value [dict get $results [::zilk::deck::result_name s$index v $pin]]
-            set bit [logic_value $value [dict get $view high]]
-            if {$bit eq ""} {
-                error "[dict get $view cell] state [label $inputs $state]: output $pin settles at [format %.4g $value] V, within [expr {100 * [::zilk::spec::get rail_share]}] % of neither rail ($deckname)" {} {ZILK AUDIT}
+            if {$pin in $tristate} {
+                lassign [tristate_value $value [dict get $figures high currents $pin] \
+                    [dict get $figures low currents $pin] $high] bit reason
+                if {$bit eq ""} {
+                    error "[dict get $view cell] state [label $inputs $state]: three-state output $pin $reason ($deckname)" {} {ZILK AUDIT}
+                }
+                if {$bit eq "Z"} { set disabled 1 }
+            } else {
+                set bit [logic_value $value $high]
+                if {$bit eq ""} {
+                    error "[dict get $view cell] state [label $inputs $state]: output $pin settles at [format %.4g $value] V, within [expr {100 * [::zilk::spec::get rail_share]}] % of neither rail ($deckname)" {} {ZILK AUDIT}
+                }
             }
             dict set outputs $pin $bit
             dict set volts $pin $value
         }
-        set currents [dict create]
-        dict for {pin level} $levels {
-            dict set currents $pin [dict get $results [::zilk::deck::result_name s$index i $pin]]
+
+        set hold [expr {$disabled ? "high" : "open"}]
+        set row [dict create index $index inputs $state when [label $inputs $state] \
+            outputs $outputs volts $volts hold $hold \
+            currents [dict get $figures $hold currents] levels [dict get $figures $hold levels] \
+            power [dict get $figures $hold power]]
+        if {[llength $tristate]} {
+            dict set row held [dict map {name figure} $figures {dict get $figure power}]
+            dict set row output_currents [dict create high [dict filter [dict get $figures high currents] key {*}$tristate] \
+                low [dict filter [dict get $figures low currents] key {*}$tristate]]
         }
-        lappend table [dict create index $index inputs $state when [label $inputs $state] \
-            outputs $outputs volts $volts currents $currents levels $levels \
-            power [power_of $levels $currents]]
+        lappend table $row
         incr index
     }
     return $table
 }
 
-# Form B copies keyed by their input vector, which the deck builder set.
-# JOBS names the job of each state in order, and RESULTS holds each job's
-# results under its name.
-proc ::zilk::leakage::copies {view jobs results} {
-    set copies {}
-    set index 0
-    set states [states $view]
-    if {[llength $jobs] != [llength $states]} {
-        error "[dict get $view cell]: [llength $jobs] form B jobs for [llength $states] states" {} {ZILK AUDIT}
+# Form B copies, from the layout of the jobs: for each copy its state,
+# hold, job and number. RESULTS holds each job's results under its name.
+proc ::zilk::leakage::copies {view layout results} {
+    set cell [dict get $view cell]
+    set states [llength [states $view]]
+    set holds [expr {[llength [::zilk::deck::held_outputs $view]] ? 3 : 1}]
+    if {[llength $layout] != $states * $holds} {
+        error "$cell: [llength $layout] form B copies for $states states" {} {ZILK AUDIT}
     }
-    foreach state $states job $jobs {
-        set printed [dict get $results $job]
-        set levels [driven $view $state]
+    set copies {}
+    foreach entry $layout {
+        set printed [dict get $results [dict get $entry job]]
+        set hold [dict get $entry hold]
+        set number [dict get $entry copy]
+        set suffix [expr {$hold eq "open" ? "s$number" : "s${number}_$hold"}]
+        set levels [held_levels $view [dict get $entry inputs] $hold]
         set currents [dict create]
         dict for {pin level} $levels {
-            dict set currents $pin [dict get $printed [::zilk::deck::result_name s$index i $pin]]
+            dict set currents $pin [dict get $printed [::zilk::deck::result_name $suffix i $pin]]
         }
-        lappend copies [dict create inputs $state levels $levels currents $currents \
-            power [power_of $levels $currents]]
-        incr index
+        set volts [dict create]
+        foreach pin [dict get $view outputs] {
+            if {![dict exists $levels $pin]} {
+                dict set volts $pin [dict get $printed [::zilk::deck::result_name $suffix v $pin]]
+            }
+        }
+        lappend copies [dict create inputs [dict get $entry inputs] hold $hold levels $levels \
+            currents $currents volts $volts power [power_of $levels $currents]]
     }
     return $copies
 }
 
-# Minimised sum of products of each output column
+# Levels of every driven terminal of a copy, the held outputs among them
+proc ::zilk::leakage::held_levels {view state hold} {
+    set levels [driven $view $state]
+    if {$hold ne "open"} {
+        foreach pin [::zilk::deck::held_outputs $view] {
+            dict set levels $pin [expr {$hold eq "high" ? [dict get $view high] : 0.0}]
+        }
+    }
+    return $levels
+}
+
+# Value of a three-state output: Z when the current into it stays within
+# the bound with the node held at either rail, else the voltage rule on the
+# open node, whose level the output must also hold with no more current.
+# Returns the value, or "" and the reason.
+proc ::zilk::leakage::tristate_value {volts high_current low_current high} {
+    set bound [::zilk::spec::get z_current_a]
+    foreach value [list $volts $high_current $low_current] {
+        if {![finite $value]} {
+            return [list "" "\"$value\" is not a number"]
+        }
+    }
+    set high_held [expr {abs($high_current) <= $bound}]
+    set low_held [expr {abs($low_current) <= $bound}]
+    if {$high_held && $low_held} {
+        return [list Z ""]
+    }
+    set bit [logic_value $volts $high]
+    set currents [format "%.3g A held at the supply and %.3g A held at ground" $high_current $low_current]
+    if {$bit eq ""} {
+        return [list "" "floats at [format %.4g $volts] V, within [expr {100 * [::zilk::spec::get rail_share]}] % of neither rail, but draws $currents, so it is not Z"]
+    }
+    if {($bit && !$high_held) || (!$bit && !$low_held)} {
+        return [list "" "reads $bit at [format %.4g $volts] V open, but draws $currents"]
+    }
+    return [list $bit ""]
+}
+
+# Minimised sum of products of each output column, with the rows where
+# the output is Z as don't-cares
 proc ::zilk::leakage::functions {view table} {
     set functions [dict create]
     set inputs [dict get $view inputs]
     foreach pin [dict get $view outputs] {
-        set onset {}
-        foreach row $table {
-            if {[dict get $row outputs $pin]} {
-                lappend onset [::zilk::logic::index $inputs [dict get $row inputs]]
-            }
-        }
-        dict set functions $pin [::zilk::logic::minimise $inputs $onset {}]
+        lassign [columns $inputs $table $pin] onset disabled
+        dict set functions $pin [::zilk::logic::minimise $inputs $onset $disabled]
     }
     return $functions
+}
+
+# The three_state condition of each three-state output: the minimised sum
+# of products of its Z rows, or "" where it is never Z
+proc ::zilk::leakage::three_states {view table} {
+    set conditions [dict create]
+    set inputs [dict get $view inputs]
+    foreach pin [::zilk::deck::held_outputs $view] {
+        lassign [columns $inputs $table $pin] onset disabled
+        dict set conditions $pin [expr {[llength $disabled] ? [::zilk::logic::minimise $inputs $disabled {}] : ""}]
+    }
+    return $conditions
+}
+
+# Input codes of the rows where PIN is 1, and of those where it is Z
+proc ::zilk::leakage::columns {inputs table pin} {
+    set onset {}
+    set disabled {}
+    foreach row $table {
+        set value [dict get $row outputs $pin]
+        set code [::zilk::logic::index $inputs [dict get $row inputs]]
+        switch -- $value {
+            1 { lappend onset $code }
+            Z { lappend disabled $code }
+            0 {}
+            default {
+                error "output $pin is \"$value\" in [dict get $row when], not 0, 1 or Z" {} {ZILK AUDIT}
+            }
+        }
+    }
+    return [list $onset $disabled]
 }
 
 # Charge over swing for each pin, the mean over the vectors of the other
@@ -356,8 +481,11 @@ proc ::zilk::leakage::compare {view table header shipped} {
         set covered {}
         set contradicted {}
         foreach row $table {
-            set values [dict merge [dict get $row inputs] [dict get $row outputs]]
-            if {[::zilk::logic::evaluate $tree $values]} {
+            # A when that names the level of an output that is Z contradicts it
+            set levels [dict filter [dict get $row outputs] value {[01]}]
+            set values [dict merge [dict get $row inputs] $levels]
+            set floating [lmap name $names {expr {[dict exists $row outputs $name] && ![dict exists $levels $name] ? $name : [continue]}}]
+            if {![llength $floating] && [::zilk::logic::evaluate $tree $values]} {
                 lappend covered [dict get $row index]
             } elseif {[satisfiable_with_outputs $tree [dict get $row inputs] $outputs]} {
                 lappend contradicted [dict get $row index]
@@ -401,8 +529,17 @@ proc ::zilk::leakage::compare {view table header shipped} {
         lappend compared [dict create index $index when [dict get $row when] shipped_when $when \
             shipped $watts measured $measured error $error]
         if {abs($error) > $bound} {
-            lappend findings [finding $cell "state off" [dict get $row when] $watts $measured $error \
-                "shipped as \"$when\"; [largest_share $row]"]
+            if {[dict exists $row hold] && [dict get $row hold] eq "high"} {
+                set others [lmap {hold label} {open open low "held at ground"} {
+                    set figure [dict get $row held $hold]
+                    format "%s %.4g W (%+.1f %%)" $label $figure [error_pct $watts $figure]
+                }]
+                lappend findings [finding $cell "disabled-state leakage" [dict get $row when] $watts $measured $error \
+                    "shipped as \"$when\"; output held at the supply, [join $others {, }]"]
+            } else {
+                lappend findings [finding $cell "state off" [dict get $row when] $watts $measured $error \
+                    "shipped as \"$when\"; [largest_share $row]"]
+            }
         }
     }
 
@@ -442,29 +579,45 @@ proc ::zilk::leakage::compare {view table header shipped} {
         }
     }
 
-    # Functions by truth table
+    # Functions by truth table, the Z rows don't-cares, and three_state
     set functions [functions $view $table]
+    set conditions [three_states $view $table]
     foreach pin [dict get $shipped pins] {
         if {[dict get $pin direction] ne "output"} continue
         set name [dict get $pin name]
         set derived [dict get $functions $name]
+        lassign [columns $inputs $table $name] onset disabled
         if {[dict get $pin function] eq ""} {
             lappend findings [finding $cell "function disagrees" $name "" "" "" \
                 "no shipped function; the netlist gives \"$derived\""]
+        } else {
+            set differ [::zilk::logic::differences [dict get $pin function] $derived $inputs $disabled]
+            if {[llength $differ]} {
+                set vectors [lmap code $differ {::zilk::logic::when $inputs [::zilk::logic::vector $inputs $code]}]
+                lappend findings [finding $cell "function disagrees" $name "" "" "" \
+                    "shipped \"[dict get $pin function]\", netlist \"$derived\", differ at [join $vectors {, }]"]
+            }
+        }
+        if {![dict exists $conditions $name]} continue
+        set claimed [expr {[dict exists $pin three_state] ? [dict get $pin three_state] : ""}]
+        set condition [dict get $conditions $name]
+        if {$condition eq ""} {
+            lappend findings [finding $cell "function disagrees" "$name three_state" "" "" "" \
+                "shipped three_state \"$claimed\", but the output is Z in no state"]
             continue
         }
-        set differ [::zilk::logic::differences [dict get $pin function] $derived $inputs]
+        set differ [::zilk::logic::differences $claimed $condition $inputs]
         if {[llength $differ]} {
             set vectors [lmap code $differ {::zilk::logic::when $inputs [::zilk::logic::vector $inputs $code]}]
-            lappend findings [finding $cell "function disagrees" $name "" "" "" \
-                "shipped \"[dict get $pin function]\", netlist \"$derived\", differ at [join $vectors {, }]"]
+            lappend findings [finding $cell "function disagrees" "$name three_state" "" "" "" \
+                "shipped three_state \"$claimed\", netlist \"$condition\", differ at [join $vectors {, }]"]
         }
     }
 
     set errors [lmap item $compared {expr {abs([dict get $item error])}}]
     set median [expr {[llength $errors] ? [median $errors] : ""}]
     return [dict create compared $compared findings $findings functions $functions \
-        median $median mean $measured_mean]
+        three_states $conditions median $median mean $measured_mean]
 }
 
 # Measured pin capacitances against the shipped pins, rise and fall. Where a
@@ -476,8 +629,13 @@ proc ::zilk::leakage::compare_pincaps {view header shipped caps} {
     set findings {}
     set seen {}
     foreach pin [dict get $shipped pins] {
-        if {[dict get $pin direction] ne "input"} continue
         set name [dict get $pin name]
+        set kind "pin capacitance off"
+        if {[dict get $pin direction] ne "input"} {
+            # A three-state output has a capacitance where it is Z
+            if {$name ni [::zilk::deck::held_outputs $view] || ![dict exists $caps $name]} continue
+            set kind "Z capacitance"
+        }
         lappend seen $name
         if {![dict exists $caps $name]} {
             error "$cell pin $name has no measured capacitance" {} {ZILK AUDIT}
@@ -499,7 +657,7 @@ proc ::zilk::leakage::compare_pincaps {view header shipped caps} {
             }
             if {$value eq ""} {
                 dict set row $edge [dict create from "" shipped "" measured $measured error ""]
-                lappend findings [finding $cell "pin capacitance off" "$name $edge" "" $measured "" \
+                lappend findings [finding $cell $kind "$name $edge" "" $measured "" \
                     "the shipped pin gives no capacitance for this edge" capacitance]
                 continue
             }
@@ -509,7 +667,7 @@ proc ::zilk::leakage::compare_pincaps {view header shipped caps} {
             set error [error_pct $farads $measured]
             dict set row $edge [dict create from $from shipped $farads measured $measured error $error]
             if {abs($error) > $bound} {
-                lappend findings [finding $cell "pin capacitance off" "$name $edge" $farads $measured $error \
+                lappend findings [finding $cell $kind "$name $edge" $farads $measured $error \
                     "shipped as $from, bound $bound %" capacitance]
             }
         }
@@ -517,7 +675,7 @@ proc ::zilk::leakage::compare_pincaps {view header shipped caps} {
     }
     foreach name [dict keys $caps] {
         if {$name ni $seen} {
-            error "$cell: measured pin $name is no shipped input" {} {ZILK AUDIT}
+            error "$cell: measured pin $name is no shipped input or three-state output" {} {ZILK AUDIT}
         }
     }
     return [dict create rows $rows findings $findings]
@@ -575,7 +733,7 @@ proc ::zilk::leakage::kit_median {errors} {
 }
 
 # The dict the Liberty writer takes
-proc ::zilk::leakage::liberty_cell {view shipped table functions caps area written} {
+proc ::zilk::leakage::liberty_cell {view shipped table functions caps area written {conditions {}}} {
     set shipped_pg [dict get $shipped pg_pins]
     set power_pin ""
     set ground_pin ""
@@ -593,9 +751,17 @@ proc ::zilk::leakage::liberty_cell {view shipped table functions caps area writt
             function "" three_state "" related_power_pin $power_pin related_ground_pin $ground_pin]
     }
     foreach pin [dict get $view outputs] {
-        lappend pins [dict create name $pin direction output capacitance "" rise_capacitance "" \
+        set entry [dict create name $pin direction output capacitance "" rise_capacitance "" \
             fall_capacitance "" function [dict get $functions $pin] three_state "" \
             related_power_pin $power_pin related_ground_pin $ground_pin]
+        if {[dict exists $conditions $pin] && [dict get $conditions $pin] ne ""} {
+            set cap [dict get $caps $pin]
+            dict set entry three_state [dict get $conditions $pin]
+            dict set entry capacitance [dict get $cap mean]
+            dict set entry rise_capacitance [dict get $cap rise]
+            dict set entry fall_capacitance [dict get $cap fall]
+        }
+        lappend pins $entry
     }
     set leakage {}
     set total ""
@@ -610,14 +776,23 @@ proc ::zilk::leakage::liberty_cell {view shipped table functions caps area writt
 }
 
 # Fresh-run gate: each when of the audit table parsed on its own, its vector
-# found, and form B's copy of that vector compared
+# found, and form B's copies of that vector compared. Form B's own output
+# values (Z from its held copies, then the voltage rule) must equal the
+# table's, and its power is the copy held at the supply where an output is Z.
 proc ::zilk::leakage::fresh_run_gate {view rows copies} {
     set inputs [dict get $view inputs]
-    set floor [expr {[::zilk::spec::get fresh_run_floor_a] * [dict get $view high]}]
+    set high [dict get $view high]
+    set tristate [::zilk::deck::held_outputs $view]
+    set floor [expr {[::zilk::spec::get fresh_run_floor_a] * $high}]
     set share [expr {[::zilk::spec::get fresh_run_pct] / 100.0}]
     set byvector [dict create]
     foreach copy $copies {
-        dict set byvector [::zilk::logic::index $inputs [dict get $copy inputs]] [dict get $copy power]
+        set code [::zilk::logic::index $inputs [dict get $copy inputs]]
+        set hold [dict get $copy hold]
+        if {[dict exists $byvector $code $hold]} {
+            error "[dict get $view cell]: two form B copies of [::zilk::logic::when $inputs [dict get $copy inputs]] held $hold" {} {ZILK AUDIT}
+        }
+        dict set byvector $code $hold $copy
     }
     set results {}
     foreach row $rows {
@@ -629,18 +804,65 @@ proc ::zilk::leakage::fresh_run_gate {view rows copies} {
                 lappend hits [::zilk::logic::index $inputs $vector]
             }
         }
+        set audit [dict get $row power]
         if {[llength $hits] != 1} {
-            lappend results [dict create when $when audit [dict get $row power] fresh "" \
+            lappend results [dict create when $when audit $audit fresh "" \
                 bound "" pass 0 note "the label names [llength $hits] input vectors, not one"]
             continue
         }
-        set fresh [dict get $byvector [lindex $hits 0]]
-        set audit [dict get $row power]
+        lassign [fresh_outputs $view [expr {[dict exists $byvector $hits] ? [dict get $byvector $hits] : {}}]] values hold problem
+        if {$problem eq "" && [dict exists $row outputs]} {
+            foreach pin [dict get $view outputs] {
+                set claimed [expr {[dict exists $row outputs $pin] ? [dict get $row outputs $pin] : "nothing"}]
+                if {$claimed ne [dict get $values $pin]} {
+                    set problem "form B gives $pin=[dict get $values $pin], the audit table $pin=$claimed"
+                }
+            }
+        }
+        if {$problem ne ""} {
+            lappend results [dict create when $when audit $audit fresh "" bound "" pass 0 note $problem]
+            continue
+        }
+        set fresh [dict get $byvector $hits $hold power]
         set bound [expr {max($share * abs($fresh), $floor)}]
         lappend results [dict create when $when audit $audit fresh $fresh bound $bound \
-            pass [expr {abs($audit - $fresh) <= $bound}] note ""]
+            pass [expr {abs($audit - $fresh) <= $bound}] \
+            note [expr {$hold eq "high" ? "output held at the supply" : ""}]]
     }
     return $results
+}
+
+# Output values of one vector from its form B copies (a dict by hold), the
+# hold whose power stands for the state, and a problem or ""
+proc ::zilk::leakage::fresh_outputs {view copies} {
+    set high [dict get $view high]
+    set tristate [::zilk::deck::held_outputs $view]
+    set needed [expr {[llength $tristate] ? {open high low} : {open}}]
+    foreach hold $needed {
+        if {![dict exists $copies $hold]} {
+            return [list {} "" "form B has no copy held $hold"]
+        }
+    }
+    set values [dict create]
+    set disabled 0
+    foreach pin [dict get $view outputs] {
+        set volts [dict get $copies open volts $pin]
+        if {$pin in $tristate} {
+            lassign [tristate_value $volts [dict get $copies high currents $pin] \
+                [dict get $copies low currents $pin] $high] bit reason
+            if {$bit eq ""} {
+                return [list {} "" "form B output $pin $reason"]
+            }
+            if {$bit eq "Z"} { set disabled 1 }
+        } else {
+            set bit [logic_value $volts $high]
+            if {$bit eq ""} {
+                return [list {} "" "form B output $pin settles at [format %.4g $volts] V, near neither rail"]
+            }
+        }
+        dict set values $pin $bit
+    }
+    return [list $values [expr {$disabled ? "high" : "open"}] ""]
 }
 
 # The cells of a whole library against the audited ones
@@ -660,7 +882,7 @@ proc ::zilk::leakage::library_cells {held audited} {
 }
 
 # Read-back: every value of a written Liberty against the audit's tables
-proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area written} {
+proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area written {conditions {}}} {
     set cell [dict get $view cell]
     set inputs [dict get $view inputs]
     set share [expr {[::zilk::spec::get readback_pct] / 100.0}]
@@ -729,12 +951,15 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
     }
     foreach pin [dict get $record pins] {
         set name [dict get $pin name]
-        switch -- [dict get $pin direction] {
-            input {
-                if {![dict exists $caps $name]} {
-                    lappend problems "pin $name has no measured capacitance"
-                    continue
-                }
+        set condition [expr {[dict exists $conditions $name] ? [dict get $conditions $name] : ""}]
+        set direction [dict get $pin direction]
+        if {$direction eq "output"} {
+            set problems [concat $problems [readback_disabled $pin $condition $inputs]]
+        }
+        if {$direction eq "input" || ($direction eq "output" && $condition ne "")} {
+            if {![dict exists $caps $name]} {
+                lappend problems "pin $name has no measured capacitance"
+            } else {
                 foreach edge {rise fall} {
                     set written_value [dict get $pin ${edge}_capacitance]
                     set measured [dict get $caps $name ${edge}_f]
@@ -745,13 +970,62 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
                     }
                 }
             }
-            output {
-                set differ [::zilk::logic::differences [dict get $pin function] [dict get $functions $name] $inputs]
-                if {[llength $differ]} {
-                    lappend problems "pin $name function \"[dict get $pin function]\" differs from the state table"
-                }
+        }
+        if {$direction eq "output"} {
+            set disabled {}
+            if {$condition ne ""} {
+                set tree [::zilk::logic::parse $condition]
+                set disabled [lmap vector [::zilk::logic::vectors $inputs] {
+                    expr {[::zilk::logic::evaluate $tree $vector] ? [::zilk::logic::index $inputs $vector] : [continue]}}]
+            }
+            set differ [::zilk::logic::differences [dict get $pin function] [dict get $functions $name] $inputs $disabled]
+            if {[llength $differ]} {
+                lappend problems "pin $name function \"[dict get $pin function]\" differs from the state table"
             }
         }
     }
     return $problems
+}
+
+# A written three-state output against its derived three_state
+proc ::zilk::leakage::readback_disabled {pin condition inputs} {
+    set name [dict get $pin name]
+    set written [expr {[dict exists $pin three_state] ? [dict get $pin three_state] : ""}]
+    if {$condition eq ""} {
+        if {$written ne ""} {
+            return [list "pin $name has three_state \"$written\", but the state table has no Z row"]
+        }
+        return {}
+    }
+    if {$written eq ""} {
+        return [list "pin $name has no three_state, the state table gives \"$condition\""]
+    }
+    if {[llength [::zilk::logic::differences $written $condition $inputs]]} {
+        return [list "pin $name three_state \"$written\" differs from the state table's \"$condition\""]
+    }
+    return {}
+}
+
+# Decks of the output capacitance of each three-state output, at the input
+# vectors where the state table has it Z, as pool jobs and their copies
+proc ::zilk::leakage::zcap_jobs {view table context} {
+    set cell [dict get $view cell]
+    set jobs {}
+    set layout {}
+    set first 0
+    set part 0
+    set limit [::zilk::spec::get pincap_copies]
+    foreach pin [::zilk::deck::held_outputs $view] {
+        set vectors [lmap row $table {expr {[dict get $row outputs $pin] eq "Z" ? [dict get $row inputs] : [continue]}}]
+        for {set start 0} {$start < [llength $vectors]} {incr start $limit} {
+            set group [lrange $vectors $start [expr {$start + $limit - 1}]]
+            lassign [::zilk::deck::zcap $view $pin $group $first] deck expects copies
+            set name $cell.zcap$part
+            lappend jobs [dict create name $name deck $deck expects $expects kit $context]
+            foreach copy $copies { lappend layout [dict merge $copy [dict create job $name]] }
+            incr first [llength $copies]
+            incr part
+        }
+    }
+    return [list $jobs $layout]
 }

@@ -92,7 +92,7 @@ proc ::zilk::report::pct {value} {
     return [format %+.1f $value]
 }
 
-proc ::zilk::report::findings {folder kit corner files findings agreement} {
+proc ::zilk::report::findings {folder kit corner files findings agreement {disabled {}} {zcaps {}}} {
     set rows {}
     foreach item $findings {
         set quantity [dict get $item quantity]
@@ -113,6 +113,27 @@ proc ::zilk::report::findings {folder kit corner files findings agreement} {
     puts $channel "|---|---|---|---|---|---|"
     foreach row $agreement {
         puts $channel "| [join $row { | }] |"
+    }
+    if {[llength $disabled]} {
+        puts $channel "\n## Disabled states\n"
+        puts $channel "Leakage of each state whose three-state output is Z, with the output left open, held at the supply (the written figure) and held at ground.\n"
+        puts $channel "| Cell | State | Open (pW) | Held at supply (pW) | Held at ground (pW) | Shipped when | Shipped (pW) | Open error (%) | Supply error (%) | Ground error (%) |"
+        puts $channel "|---|---|---|---|---|---|---|---|---|---|"
+        foreach row $disabled {
+            lassign $row cell when open high low shipped_when shipped open_error high_error low_error
+            puts $channel "| [join [list $cell $when [pw $open] [pw $high] [pw $low] $shipped_when \
+                [expr {$shipped eq "" ? "" : [pw $shipped]}] $open_error $high_error $low_error] { | }] |"
+        }
+    }
+    if {[llength $zcaps]} {
+        puts $channel "\n## Output capacitance with the driver off\n"
+        puts $channel "Charge over swing from a ramp on the output at each input vector where it is Z. The written figure is the mean over the vectors.\n"
+        puts $channel "| Cell | Pin | Inputs | Rise (fF) | Fall (fF) |"
+        puts $channel "|---|---|---|---|---|"
+        foreach row $zcaps {
+            lassign $row cell pin inputs rise fall
+            puts $channel "| $cell | $pin | $inputs | [figure capacitance $rise] | [figure capacitance $fall] |"
+        }
     }
     puts $channel "\n## Findings\n"
     if {![llength $rows]} {

@@ -6,6 +6,11 @@ namespace eval ::zilk::spec {
     # junction, abstol 1e-12 A, reltol 1e-3) would be larger than the signal.
     variable leakage_options {gmin 1e-15 abstol 1e-15 vntol 1e-9 reltol 1e-6}
 
+    # Newton iterations of a leakage op (ngspice's itl1, 100 by default).
+    # sky130_fd_sc_hd__ebufn_4 with its output held against the driver
+    # needs gmin stepping at 500 and none at 2000.
+    variable leakage_iterations 2000
+
     # Tightening all four by this factor must move no state by more than
     # tolerance_share of the fresh-run bound.
     variable tolerance_factor 10.0
@@ -13,6 +18,11 @@ namespace eval ::zilk::spec {
 
     # Output classification: within this share of the swing from a rail
     variable rail_share 0.10
+
+    # A three-state output is Z when the current into it, held at either
+    # rail, stays within this bound. Disabled ebufn outputs draw 0.5 to 77 pA
+    # and enabled ones 0.2 to 0.7 mA against the opposite rail.
+    variable z_current_a 1e-7
 
     # Copies in one form B op. With 8 copies of sky130_fd_sc_hd__o2bb2ai_2,
     # gmin and source stepping both fail at the tolerances above.
