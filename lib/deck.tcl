@@ -151,20 +151,7 @@ proc ::zilk::deck::leakage_b {view states options {first 0}} {
 # level for every other input, each pin gets that one vector alone.
 proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""}} {
     if {$pins eq ""} { set pins [dict get $view inputs] }
-    set ramp [::zilk::spec::get pincap_ramp_s]
-    if {$settle eq ""} { set settle [::zilk::spec::get pincap_settle_s] }
-    set high [dict get $view high]
-    set rise_at [::zilk::spec::get pincap_lead_s]
-    set rise_end [expr {$rise_at + $ramp}]
-    set fall_at [expr {$rise_end + $settle}]
-    set fall_end [expr {$fall_at + $ramp}]
-    set stop [expr {$fall_end + $settle}]
-
-    set supplies {}
-    dict for {pin volts} [dict get $view supplies] {
-        lappend supplies "V_$pin supply_$pin 0 DC [number $volts]"
-    }
-    lappend supplies "V_HIGH zilk_high 0 DC [number $high]"
+    set times [ramp_times $settle]
 
     set copies {}
     set measures {}
@@ -183,30 +170,11 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""}} {
             set vectors [list [side_of $view $pin $side]]
         }
         foreach vector $vectors {
-            set suffix c$index
-            set nodes {}
-            foreach port [dict get $view netlist ports] {
-                if {[dict exists $view supplies $port]} {
-                    lappend nodes supply_$port
-                } elseif {$port eq $pin} {
-                    lappend nodes ${port}_$suffix
-                } elseif {$port in $others} {
-                    lappend nodes [expr {[dict get $vector $port] ? "zilk_high" : "0"}]
-                } else {
-                    lappend nodes ${port}_$suffix
-                }
-            }
-            lappend copies "X$suffix [join $nodes] [dict get $view cell]"
-            lappend copies "VIN_$suffix ${pin}_$suffix 0 PWL(0 0 [number $rise_at] 0\
-                [number $rise_end] [number $high] [number $fall_at] [number $high]\
-                [number $fall_end] 0)"
-            set rise [result_name $suffix qrise]
-            set fall [result_name $suffix qfall]
-            lappend measures "meas tran $rise integ vin_$suffix#branch from=[number [expr {$rise_at - $ramp}]] to=[number $fall_at]"
-            lappend measures "meas tran $fall integ vin_$suffix#branch from=[number [expr {$fall_at - $ramp}]] to=[number $stop]"
-            lappend measures "print $rise $fall"
-            lappend expects $rise $fall
-            lappend layout [dict create pin $pin side $vector rise $rise fall $fall]
+            set copy [ramp_copy $view $pin $vector c$index VIN $times]
+            lappend copies {*}[dict get $copy lines]
+            lappend measures {*}[dict get $copy measures]
+            lappend expects [dict get $copy rise] [dict get $copy fall]
+            lappend layout [dict create pin $pin side $vector rise [dict get $copy rise] fall [dict get $copy fall]]
             incr index
         }
     }
@@ -214,9 +182,109 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""}} {
     set deck [fill [template pincap] [dict create \
         CELL [dict get $view cell] CORNER [dict get $view corner] TEMP [dict get $view temp] \
         MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
-        SUPPLIES [join $supplies \n] COPIES [join $copies \n] MEASURES [join $measures \n] \
-        STEP [number [::zilk::spec::get pincap_step_s]] STOP [number $stop]]]
+        SUPPLIES [join [ramp_supplies $view] \n] COPIES [join $copies \n] MEASURES [join $measures \n] \
+        STEP [number [::zilk::spec::get pincap_step_s]] STOP [number [dict get $times stop]]]]
     return [list $deck $expects $layout]
+}
+
+# Output capacitance with the driver off: one copy for each of VECTORS, each
+# a level for every input, with PIN ramped as pincap ramps an input. The
+# caller must pick vectors that leave PIN in Z. Nothing here checks that, and
+# a driven PIN fights the ramp.
+proc ::zilk::deck::zcap {view pin vectors {first 0} {settle ""}} {
+    set cell [dict get $view cell]
+    if {$pin ni [dict get $view outputs]} {
+        error "$cell has no output $pin" {} {ZILK DECK}
+    }
+    if {![llength $vectors]} {
+        error "$cell pin $pin: no input vector to measure" {} {ZILK DECK}
+    }
+    set times [ramp_times $settle]
+
+    set copies {}
+    set measures {}
+    set expects {}
+    set layout {}
+    set index $first
+    foreach given $vectors {
+        set vector [side_of $view $pin $given]
+        set copy [ramp_copy $view $pin $vector z$index VOUT $times]
+        lappend copies "* vector $index: [label $vector]"
+        lappend copies {*}[dict get $copy lines]
+        lappend measures {*}[dict get $copy measures]
+        lappend expects [dict get $copy rise] [dict get $copy fall]
+        lappend layout [dict create pin $pin side $vector rise [dict get $copy rise] fall [dict get $copy fall]]
+        incr index
+    }
+
+    set deck [fill [template zcap] [dict create \
+        CELL $cell PIN $pin CORNER [dict get $view corner] TEMP [dict get $view temp] \
+        MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
+        SUPPLIES [join [ramp_supplies $view] \n] COPIES [join $copies \n] MEASURES [join $measures \n] \
+        STEP [number [::zilk::spec::get pincap_step_s]] STOP [number [dict get $times stop]]]]
+    return [list $deck $expects $layout]
+}
+
+# A=0 TE_B=1
+proc ::zilk::deck::label {vector} {
+    set parts {}
+    dict for {name bit} $vector { lappend parts $name=$bit }
+    return [join $parts " "]
+}
+
+# Edges of the pin ramp: the lead, the ramp up, the settling time, the ramp
+# down and the settling time again
+proc ::zilk::deck::ramp_times {settle} {
+    set ramp [::zilk::spec::get pincap_ramp_s]
+    if {$settle eq ""} { set settle [::zilk::spec::get pincap_settle_s] }
+    set rise_at [::zilk::spec::get pincap_lead_s]
+    set rise_end [expr {$rise_at + $ramp}]
+    set fall_at [expr {$rise_end + $settle}]
+    set fall_end [expr {$fall_at + $ramp}]
+    set stop [expr {$fall_end + $settle}]
+    return [dict create ramp $ramp rise_at $rise_at rise_end $rise_end fall_at $fall_at \
+        fall_end $fall_end stop $stop]
+}
+
+proc ::zilk::deck::ramp_supplies {view} {
+    set supplies {}
+    dict for {pin volts} [dict get $view supplies] {
+        lappend supplies "V_$pin supply_$pin 0 DC [number $volts]"
+    }
+    lappend supplies "V_HIGH zilk_high 0 DC [number [dict get $view high]]"
+    return $supplies
+}
+
+# One copy with PIN on the ramp source SOURCE_SUFFIX, the inputs in VECTOR
+# tied to a rail and every other port on a node of its own. The charge of
+# each edge is integrated from one ramp length before the edge, so that the
+# whole ramp is inside the window.
+proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
+    dict with times {}
+    set high [dict get $view high]
+    set nodes {}
+    foreach port [dict get $view netlist ports] {
+        if {[dict exists $view supplies $port]} {
+            lappend nodes supply_$port
+        } elseif {$port ne $pin && [dict exists $vector $port]} {
+            lappend nodes [expr {[dict get $vector $port] ? "zilk_high" : "0"}]
+        } else {
+            lappend nodes ${port}_$suffix
+        }
+    }
+    set lines {}
+    lappend lines "X$suffix [join $nodes] [dict get $view cell]"
+    lappend lines "${source}_$suffix ${pin}_$suffix 0 PWL(0 0 [number $rise_at] 0\
+        [number $rise_end] [number $high] [number $fall_at] [number $high]\
+        [number $fall_end] 0)"
+    set branch [string tolower $source]_$suffix#branch
+    set rise [result_name $suffix qrise]
+    set fall [result_name $suffix qfall]
+    set measures {}
+    lappend measures "meas tran $rise integ $branch from=[number [expr {$rise_at - $ramp}]] to=[number $fall_at]"
+    lappend measures "meas tran $fall integ $branch from=[number [expr {$fall_at - $ramp}]] to=[number $stop]"
+    lappend measures "print $rise $fall"
+    return [dict create lines $lines measures $measures rise $rise fall $fall]
 }
 
 # The levels of the inputs other than PIN, from SIDE, which must give each
@@ -237,27 +305,35 @@ proc ::zilk::deck::side_of {view pin side} {
         }
         dict set vector $name $bit
     }
+    set kind [expr {$pin in [dict get $view inputs] ? "another input" : "an input"}]
     foreach name [dict keys $side] {
         if {$name ni $others} {
-            error "[dict get $view cell] pin $pin: the side vector names $name, which is not another input" {} {ZILK DECK}
+            error "[dict get $view cell] pin $pin: the side vector names $name, which is not $kind" {} {ZILK DECK}
         }
     }
     return $vector
 }
 
-# Input capacitance by AC: the cell once, PIN biased at evenly spaced levels
+# Pin capacitance by AC: the cell once, PIN biased at evenly spaced levels
 # from 0 to the supply with alter, the other inputs held at SIDE, and one ac
 # point at each level. Returns the deck, the promised names and the bias of each.
-proc ::zilk::deck::pincap_ac {view pin side} {
-    if {$pin ni [dict get $view inputs]} {
-        error "[dict get $view cell] has no input $pin" {} {ZILK DECK}
+# PIN can be an output, with SIDE giving every input, for the capacitance of
+# a three-state output with its driver off. FREQUENCY defaults to
+# pincap_ac_frequency_hz.
+proc ::zilk::deck::pincap_ac {view pin side {frequency ""}} {
+    if {$pin ni [dict get $view inputs] && $pin ni [dict get $view outputs]} {
+        error "[dict get $view cell] has no input or output $pin" {} {ZILK DECK}
     }
     set vector [side_of $view $pin $side]
     set count [::zilk::spec::get pincap_ac_points]
     if {![string is integer -strict $count] || $count < 2} {
         error "pincap_ac_points must be an integer of 2 or more, not \"$count\"" {} {ZILK DECK}
     }
-    set frequency [number [::zilk::spec::get pincap_ac_frequency_hz]]
+    if {$frequency eq ""} { set frequency [::zilk::spec::get pincap_ac_frequency_hz] }
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "AC frequency \"$frequency\" is not a positive number" {} {ZILK DECK}
+    }
+    set frequency [number $frequency]
     set high [dict get $view high]
 
     set sources {}

@@ -755,3 +755,40 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
     }
     return $problems
 }
+
+# Output capacitance with the driver off, each vector's own figure in layout
+# order. pincaps gives the mean over the vectors from the same layout.
+proc ::zilk::leakage::zcap_vectors {view layout results} {
+    set cell [dict get $view cell]
+    set high [dict get $view high]
+    if {![llength $layout]} {
+        error "$cell: no vector to give a figure for" {} {ZILK AUDIT}
+    }
+    set figures {}
+    foreach copy $layout {
+        set pin [dict get $copy pin]
+        set job [dict get $copy job]
+        if {![dict exists $results $job]} {
+            error "$cell pin $pin: no results from $job" {} {ZILK AUDIT}
+        }
+        set figure [dict create pin $pin side [dict get $copy side]]
+        foreach edge {rise fall} sense {-1.0 1.0} {
+            set name [dict get $copy $edge]
+            if {![dict exists $results $job $name]} {
+                error "$cell pin $pin: $job printed no $name" {} {ZILK AUDIT}
+            }
+            set charge [dict get $results $job $name]
+            if {![finite $charge]} {
+                error "$cell pin $pin: $edge charge $name \"$charge\" is not a number" {} {ZILK AUDIT}
+            }
+            # The source's branch current is negative while it charges the pin
+            set value [expr {$sense * $charge / $high}]
+            if {$value <= 0} {
+                error "$cell pin $pin [::zilk::deck::label [dict get $copy side]]: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
+            }
+            dict set figure $edge $value
+        }
+        lappend figures $figure
+    }
+    return $figures
+}

@@ -1,0 +1,26 @@
+* ZILK input capacitance: sg13g2_nand2_1 at typ_1p20V_25C, charge over swing on a ramp, rise then fall
+.lib "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
+
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+XN1 net1 B VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XN0 Y A net1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+.ends
+
+V_VDD supply_VDD 0 DC 1.2
+V_VSS supply_VSS 0 DC 0
+V_HIGH zilk_high 0 DC 1.2
+Xc5 Y_c5 zilk_high B_c5 supply_VDD supply_VSS sg13g2_nand2_1
+VIN_c5 B_c5 0 PWL(0 0 2e-10 0 3e-10 1.2 4.3e-09 1.2 4.4e-09 0)
+
+.temp 25
+
+.control
+set numdgt=12
+tran 2e-12 8.4e-09
+meas tran c5_qrise integ vin_c5#branch from=1e-10 to=4.3e-09
+meas tran c5_qfall integ vin_c5#branch from=4.2e-09 to=8.4e-09
+print c5_qrise c5_qfall
+.endc
+.end
