@@ -330,7 +330,7 @@ proc ::zilk::leakage::columns {inputs table pin} {
 # inputs. RESULTS holds each job's results under the job's name.
 proc ::zilk::leakage::pincaps {view layout results} {
     set high [dict get $view high]
-    set sums [dict create]
+    set figures [dict create]
     foreach copy $layout {
         set pin [dict get $copy pin]
         set printed [dict get $results [dict get $copy job]]
@@ -341,14 +341,16 @@ proc ::zilk::leakage::pincaps {view layout results} {
             if {$value <= 0} {
                 error "[dict get $view cell] pin $pin: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
             }
-            dict lappend sums $pin $edge $value
+            dict lappend figures [list $pin $edge] $value
         }
     }
     set caps [dict create]
-    dict for {pin edges} $sums {
-        set rise [mean [dict get $edges rise]]
-        set fall [mean [dict get $edges fall]]
-        dict set caps $pin [dict create rise $rise fall $fall mean [expr {($rise + $fall) / 2.0}]]
+    foreach key [dict keys $figures] {
+        lassign $key pin edge
+        dict set caps $pin $edge [mean [dict get $figures $key]]
+    }
+    dict for {pin edges} $caps {
+        dict set caps $pin mean [expr {([dict get $edges rise] + [dict get $edges fall]) / 2.0}]
     }
     return $caps
 }
@@ -1028,4 +1030,41 @@ proc ::zilk::leakage::zcap_jobs {view table context} {
         }
     }
     return [list $jobs $layout]
+}
+
+# Output capacitance with the driver off, each vector's own figure in layout
+# order. pincaps gives the mean over the vectors from the same layout.
+proc ::zilk::leakage::zcap_vectors {view layout results} {
+    set cell [dict get $view cell]
+    set high [dict get $view high]
+    if {![llength $layout]} {
+        error "$cell: no vector to give a figure for" {} {ZILK AUDIT}
+    }
+    set figures {}
+    foreach copy $layout {
+        set pin [dict get $copy pin]
+        set job [dict get $copy job]
+        if {![dict exists $results $job]} {
+            error "$cell pin $pin: no results from $job" {} {ZILK AUDIT}
+        }
+        set figure [dict create pin $pin side [dict get $copy side]]
+        foreach edge {rise fall} sense {-1.0 1.0} {
+            set name [dict get $copy $edge]
+            if {![dict exists $results $job $name]} {
+                error "$cell pin $pin: $job printed no $name" {} {ZILK AUDIT}
+            }
+            set charge [dict get $results $job $name]
+            if {![finite $charge]} {
+                error "$cell pin $pin: $edge charge $name \"$charge\" is not a number" {} {ZILK AUDIT}
+            }
+            # The source's branch current is negative while it charges the pin
+            set value [expr {$sense * $charge / $high}]
+            if {$value <= 0} {
+                error "$cell pin $pin [::zilk::deck::label [dict get $copy side]]: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
+            }
+            dict set figure $edge $value
+        }
+        lappend figures $figure
+    }
+    return $figures
 }
