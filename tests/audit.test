@@ -27,7 +27,7 @@ set liberty_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C liberty]
 
 test audit-1 {the sg13g2 audit runs and its gates pass on every state} {
     list $status $check_status [regexp {gate failed|FAIL} $check_output] [regexp -all {fresh-runs \S+ \S+: pass} $check_output]
-} {0 0 0 108}
+} {0 0 0 112}
 
 # A state's power from its pin currents, by hand, against the table
 test audit-2 {power of every state is the sum of V times I over its pins} {

@@ -113,19 +113,28 @@ test pincap-3 {a copy whose job printed nothing fails} -body {
 } -returnCodes error -match glob -result {*demo.pincap1*}
 
 # Form B copies from several decks, by hand
+proc layout {args} {
+    set entries {}
+    set copy 0
+    foreach {state job} $args {
+        lappend entries [dict create state $state inputs [dict create A $state] hold open job $job copy $copy]
+        incr copy
+    }
+    return $entries
+}
 test copies-1 {each state's copy comes from its own deck} {
     set results {
-        inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss -1e-12 s0_i_a 0}
-        inv.form_b1 {s1_i_vdd 2e-12 s1_i_vss -1e-12 s1_i_a 1e-12}
+        inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss -1e-12 s0_i_a 0 s0_v_y 1.2}
+        inv.form_b1 {s1_i_vdd 2e-12 s1_i_vss -1e-12 s1_i_a 1e-12 s1_v_y 0}
     }
-    lmap copy [::zilk::leakage::copies [view] {inv.form_b0 inv.form_b1} $results] {
-        format %.3g [dict get $copy power]}
-} {1.2e-12 3.6e-12}
-test copies-2 {a state with no deck fails} -body {
-    ::zilk::leakage::copies [view] {inv.form_b0} {inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss 0 s0_i_a 0}}
-} -returnCodes error -result {inv: 1 form B jobs for 2 states}
+    lmap copy [::zilk::leakage::copies [view] [layout 0 inv.form_b0 1 inv.form_b1] $results] {
+        list [format %.3g [dict get $copy power]] [dict get $copy volts]}
+} {{1.2e-12 {Y 1.2}} {3.6e-12 {Y 0}}}
+test copies-2 {a state with no copy fails} -body {
+    ::zilk::leakage::copies [view] [layout 0 inv.form_b0] {inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss 0 s0_i_a 0 s0_v_y 1.2}}
+} -returnCodes error -result {inv: 1 form B copies for 2 states}
 test copies-3 {a copy that its deck did not print fails} -body {
-    ::zilk::leakage::copies [view] {inv.form_b0 inv.form_b0} {inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss 0 s0_i_a 0}}
+    ::zilk::leakage::copies [view] [layout 0 inv.form_b0 1 inv.form_b0] {inv.form_b0 {s0_i_vdd 1e-12 s0_i_vss 0 s0_i_a 0 s0_v_y 1.2}}
 } -returnCodes error -match glob -result {*s1_i_vdd*}
 
 # The terminal named in a state-off finding, unequal shares in both orders

@@ -89,7 +89,7 @@ test deck-5c {form B is split by the copy limit, each state's deck recorded} -se
     set ::zilk::spec::form_b_copies 3
 } -body {
     lassign [::zilk::leakage::jobs [demo_view] {spiceinit "" env {} sourcepath {}}] jobs layout
-    list [lmap job $jobs {dict get $job name}] [dict get $layout form_b] \
+    list [lmap job $jobs {dict get $job name}] [lmap entry [dict get $layout form_b] {dict get $entry job}] \
         [llength [dict get [lindex $jobs 2] expects]]
 } -cleanup {
     set ::zilk::spec::form_b_copies $saved
