@@ -13,7 +13,8 @@ the voltage and current of every terminal, so the split is never lost.
 Decks
 -----
 
-Three deck templates in decks/ serve every cell.
+Four deck templates in decks/ serve every cell, and two more give the second
+figures of pin capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +35,19 @@ Three deck templates in decks/ serve every cell.
        one transient: a full-swing ramp up, a settling time, a ramp down.
      - The charge of each edge. Capacitance is charge over swing, and the
        written figure is the mean over the side vectors.
+   * - zcap.sp
+     - One copy for each vector where a three-state output is Z, the ramp on
+       the output.
+     - The charge of each edge, as pincap.sp.
+   * - pincap_ac.sp
+     - The cell once, one pin biased at 121 levels, one AC point at each.
+     - The imaginary part of the pin current at each level.
+
+Up to the audit of 2026-12-19 the written input capacitance of a pin with
+more than one side vector was the figure of its last side vector, not the
+mean, because the sums were kept in a flat list whose repeated keys read back
+as the last one. The figures of 2026-12-20 on are means, and the
+pin-capacitance findings moved with them.
 
 Form B and the input-capacitance decks are split by count, with the limits
 in lib/spec.tcl. A form B deck holds at most four copies. With eight copies
@@ -86,6 +100,118 @@ fails the run. The function of each output is the minimised sum of products
 of its column of the state table, and it is compared with the shipped
 function by truth table.
 
+Three-state outputs
+-------------------
+
+An output pin that the shipped Liberty gives a ``three_state`` attribute is
+tested for Z before its voltage is read. Form A then instantiates the cell
+three times, with the output left open, held at the supply and held at
+ground, and ``alter`` sets the inputs of all three copies in step. Form B
+solves the same three copies for every state, in its groups of four. The
+output is Z when the current into it stays within 100 nA (z_current_a in
+lib/spec.tcl) at both rails. Otherwise the voltage rule applies to the open
+copy, and the output must also hold its own rail with no more than that
+current, or the run fails. A state whose output floats between the rails
+fails too, whatever its currents.
+
+The order matters because a disabled output can float close to a rail. The
+open output of sg13g2_ebufn_2 with A and TE_B high settles at 1.08 V, within
+10 % of its 1.2 V supply, so the voltage rule alone would read it as a 1 and
+derive ``!A&TE_B`` as its three_state. Held at either rail it draws 43 to 77
+pA, against 0.22 to 0.37 mA for an enabled output held at the other rail, and
+on sky130_fd_sc_hd__ebufn_4 the figures are 0.5 to 6 pA and 0.24 to 0.70 mA
+(audit runs of 2026-12-20).
+
+The leakage written for a Z state is the one with the output held at the
+supply, and it includes the power that the holding source delivers. The
+figures with the output open and held at ground are kept beside it in
+states.csv and in disabled.csv, and the findings list all three. The fresh-run
+gate classifies form B's copies on its own and fails a state whose outputs
+differ from the audit table's, so a planted Z state that drives a rail, or an
+enabled state that floats, fails it.
+
+The function of a three-state output takes its Z rows as don't-cares, both
+when it is minimised and when it is compared with the shipped function, so
+an ebufn derives ``A`` and not ``A&!TE_B``. Its ``three_state`` is the
+minimised sum of products of the Z rows, compared with the shipped one by
+truth table. A difference in either is a "function disagrees" finding.
+
+The output capacitance with the driver off is charge over swing from a ramp
+on the output pin, at every input vector where the state table has it Z
+(decks/zcap.sp). These decks are built from form A's table, so they run after
+the other decks. The written rise and fall capacitances are the means over
+those vectors, and zcap.csv keeps the figure of each vector, because it moves
+with A. A small-signal AC run on the output checks the transient within 5 %
+at one vector of each kit.
+
+Convergence needed one more setting. Form A of sky130_fd_sc_hd__ebufn_4, with
+its output held against the enabled driver, failed gmin and source stepping
+within ngspice's default 100 Newton iterations and fell back to a transient
+op. It needed gmin stepping at 500 iterations and converged directly at 2000,
+so every leakage deck sets itl1 from lib/spec.tcl (leakage_iterations, a
+count).
+
+From ``tclsh zilk audit`` on each kit on 2026-12-20 (pW, errors against the
+shipped state):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - State
+     - Open
+     - Held at supply (written)
+     - Held at ground
+     - Shipped
+   * - sg13g2_ebufn_2
+     - !A&TE_B
+     - 129.2 (-6.6 %)
+     - 139.7 (+0.9 %)
+     - 185.1 (+33.7 %)
+     - 138.4
+   * - sg13g2_ebufn_2
+     - A&TE_B
+     - 178.8 (-4.3 %)
+     - 192.5 (+3.1 %)
+     - 233.2 (+24.8 %)
+     - 186.8
+   * - sky130_fd_sc_hd__ebufn_4
+     - !A&TE_B
+     - 3.33 (-45.1 %)
+     - 3.82 (-37.0 %)
+     - 13.86 (+128.4 %)
+     - 6.07
+   * - sky130_fd_sc_hd__ebufn_4
+     - A&TE_B
+     - 5.69 (-23.7 %)
+     - 5.70 (-23.5 %)
+     - 6.17 (-17.2 %)
+     - 7.45
+
+The shipped sg13g2_ebufn_2 disabled states match the output held at the
+supply within 1 to 3 %, so that is how the kit characterised them. The sky130
+figures sit below every one of ours except the ground-held !A&TE_B, and no
+single hold reproduces them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Z with A low (rise, fall)
+     - Z with A high (rise, fall)
+     - Written (rise, fall)
+     - Shipped
+   * - sg13g2_ebufn_2
+     - 4.49, 4.49 fF
+     - 5.72, 5.26 fF
+     - 5.11, 4.88 fF
+     - rise 4.50, fall 7.40 fF (+13.5 %, -34.1 %)
+   * - sky130_fd_sc_hd__ebufn_4
+     - 5.13, 5.12 fF
+     - 6.35, 6.02 fF
+     - 5.74, 5.57 fF
+     - 5.20 fF, one figure (+10.2 %, +7.1 %)
+
 Comparison with the shipped Liberty
 -----------------------------------
 
@@ -119,6 +245,12 @@ its state errors is 50 % or less.
      - an input pin's measured rise or fall capacitance misses the shipped
        one by more than 10 %, or the shipped pin gives no capacitance for
        that edge
+   * - disabled-state leakage
+     - a state whose three-state output is Z misses the shipped figure by
+       more than the agreement bound (in place of state off)
+   * - Z capacitance
+     - a three-state output's capacitance with the driver off misses the
+       shipped one by more than 10 %, as for an input pin
 
 Every finding of a state that is off names the terminal that delivers most of
 its power. For sky130_fd_sc_hd__inv_8 with its input high that is VPB.

@@ -95,11 +95,15 @@ First review
      - For ebufn the derived function A&!TE_B differs from the shipped A on
        rows where the output is Z.
      - moderate
-     - The minimiser and the truth-table comparison take a don't-care set,
-       and Z rows are to be passed as don't-cares. The three-state audit is
-       not built (pending: ``zilk:unbuilt:three-state``).
-     - tests/logic.test minimises {A TE_B} with the TE_B rows as don't-cares
-       to "A". No ebufn run yet.
+     - Built. The rows where an output is Z are don't-cares when its
+       function is minimised, when it is compared with the shipped function
+       and when the written Liberty is read back.
+     - tests/threestate.test function-1 (the ebufn table against the
+       shipped "A" and "TE_B" gives no finding), function-2 (a real
+       difference gives one) and function-3 (a difference only on Z rows
+       gives none). Both ebufn audits derive "A" and "TE_B" and raise no
+       function finding (tests/audit.test audit-21, and the sky130 run in
+       tests/threestate.test real-1).
    * - R9
      - ngspice's abstol equals the 1 pA floor and reltol moves a stack node by
        1.8 mV, so two deck forms could differ by solver noise.
@@ -204,3 +208,19 @@ Review at the first landing
        left-out parts with signoff/pending, and the findings gain two
        "state off" rows.
      - Fault ``nmos_length`` and tests/audit.test audit-16, as for R4.
+   * - R14
+     - sg13g2_ebufn_2 with TE_B and A high, its output open, settles at
+       1.08 V, within 10 % of VDD, so the voltage rule alone reads a 1 and
+       derives three_state ``!A&TE_B``. The disabled figure also depends on
+       where Z sits.
+     - serious
+     - Built. A three-state output is tested for Z first, by the current
+       into it held at each rail in copies of the cell in both deck forms
+       (bound z_current_a, 100 nA). The written Z-state leakage is the one
+       held at the supply, and the open and ground-held figures stand beside
+       it in states.csv, disabled.csv and the findings.
+     - tests/threestate.test: zvalue-4 (the 1.08 V case is Z), table-3 and
+       fresh-3 (a planted Z state that drives a rail fails form A and the
+       fresh-run gate), table-4 and fresh-4 (a planted enabled state that
+       floats fails both), real-1 (sky130 derives "TE_B"), and
+       tests/audit.test audit-21 (sg13g2_ebufn_2 derives "TE_B").

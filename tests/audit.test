@@ -96,6 +96,27 @@ test audit-19 {every pin capacitance finding is in fF} {
     list [expr {[llength $units] > 0}] [lsort -unique $units]
 } {1 fF}
 
+test audit-21 {sg13g2_ebufn_2 is written with function A, three_state TE_B and its Z capacitance (R8, R14)} {
+    set path [file join $liberty_folder cells sg13g2_ebufn_2.lib]
+    set header [::zilk::liberty::read_header $path]
+    set cell [dict get [::zilk::liberty::read_cells $path $header sg13g2_ebufn_2] sg13g2_ebufn_2]
+    set z [lindex [lmap pin [dict get $cell pins] {expr {[dict get $pin name] eq "Z" ? $pin : [continue]}}] 0]
+    set figures [lmap row [::zilk::report::read_csv [file join $audit_folder zcap.csv]] {
+        expr {[dict get $row cell] eq "sg13g2_ebufn_2" ? [dict get $row rise_f] : [continue]}}]
+    set hand [expr {([lindex $figures 0] + [lindex $figures 1]) / 2.0}]
+    set kinds [lmap row [::zilk::report::read_csv [file join $audit_folder findings.csv]] {
+        expr {[dict get $row cell] eq "sg13g2_ebufn_2" ? [dict get $row kind] : [continue]}}]
+    list [dict get $z function] [dict get $z three_state] [llength $figures] \
+        [expr {abs([dict get $z rise_capacitance] * 1e-12 - $hand) < 1e-6 * $hand}] [expr {"function disagrees" in $kinds}]
+} {A TE_B 2 1 0}
+
+test audit-22 {the disabled states written held at the supply, with the open and ground figures beside them} {
+    lmap row [::zilk::report::read_csv [file join $audit_folder disabled.csv]] {
+        list [dict get $row when] [expr {[dict get $row held_low_w] > [dict get $row held_high_w] && [dict get $row held_high_w] > [dict get $row open_w]}] \
+            [expr {abs([dict get $row held_high_error_pct]) < abs([dict get $row open_error_pct])}]
+    }
+} {{!A&TE_B 1 1} {A&TE_B 1 1}}
+
 test audit-6 {a cached second run starts no ngspice} {
     set again [exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1]
     regexp {runs: 0 started, (\d+) cached} $again -> cached
@@ -130,7 +151,7 @@ test audit-13 {the whole library holds every audited cell once, basis included} 
     set roles [lmap row [::zilk::report::read_csv [file join $audit_folder agreement.csv]] {
         list [dict get $row cell] [dict get $row role]}]
     list [lsort [::zilk::liberty::cell_names $whole]] $roles
-} {{sg13g2_a221oi_1 sg13g2_buf_1 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} {{sg13g2_inv_8 specification} {sg13g2_xnor2_1 specification} {sg13g2_a221oi_1 specification} {sg13g2_mux4_1 specification} {sg13g2_buf_1 {mapping basis}} {sg13g2_nand2_1 {mapping basis}}}}
+} {{sg13g2_a221oi_1 sg13g2_buf_1 sg13g2_ebufn_2 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} {{sg13g2_inv_8 specification} {sg13g2_xnor2_1 specification} {sg13g2_a221oi_1 specification} {sg13g2_mux4_1 specification} {sg13g2_ebufn_2 specification} {sg13g2_buf_1 {mapping basis}} {sg13g2_nand2_1 {mapping basis}}}}
 
 # A failed audit leaves the last run's tables and Liberty as they were
 proc snapshot {folders} {

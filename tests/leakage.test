@@ -65,7 +65,8 @@ proc view2 {} {
 proc copies2 {powers} {
     set copies {}
     foreach code {0 1 2 3} power $powers {
-        lappend copies [dict create inputs [::zilk::logic::vector {A B} $code] power $power]
+        lappend copies [dict create inputs [::zilk::logic::vector {A B} $code] hold open power $power \
+            currents {VDD 1e-10} volts [dict create Y [expr {$code == 3 ? 0.0 : 1.2}]]]
     }
     return $copies
 }
@@ -91,6 +92,17 @@ test fresh-5 {a label that names two vectors fails} {
     set rows5 [lreplace $rows 0 0 {when A power 100e-12}]
     dict get [lindex [::zilk::leakage::fresh_run_gate [view2] $rows5 [copies2 $powers]] 0] pass
 } 0
+test fresh-7 {form B outputs that differ from the table fail} {
+    set rows7 [lmap row $rows value {1 1 1 1} {dict set row outputs [dict create Y $value]}]
+    lmap result [::zilk::leakage::fresh_run_gate [view2] $rows7 [copies2 $powers]] {list [dict get $result pass] [dict get $result note]}
+} {{1 {}} {1 {}} {1 {}} {0 {form B gives Y=0, the audit table Y=1}}}
+test fresh-8 {a form B output between the rails fails} {
+    set copies [copies2 $powers]
+    set first [lindex $copies 0]
+    dict set first volts {Y 0.6}
+    lset copies 0 $first
+    dict get [lindex [::zilk::leakage::fresh_run_gate [view2] $rows $copies] 0] note
+} {form B output Y settles at 0.6 V, near neither rail}
 test fresh-6 {a garbled label fails} -body {
     ::zilk::leakage::fresh_run_gate [view2] {{when A&&!B power 1e-12}} [copies2 $powers]
 } -returnCodes error -match glob -result {*A&&!B*}

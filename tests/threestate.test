@@ -317,4 +317,38 @@ test readback-4 {a three_state where the table has no Z row fails} {
     ::zilk::leakage::readback_disabled [written TE_B] "" {A TE_B}
 } {{pin Z has three_state "TE_B", but the state table has no Z row}}
 
+# sky130_fd_sc_hd__ebufn_4 in both forms, with the ngspice cache that every
+# test of this tree shares
+set ::env(ZILK_CACHE) [file normalize [file join $here .. build tests cache]]
+proc real_view {kitname cell} {
+    set kit [::zilk::kits::get $kitname]
+    set header [::zilk::liberty::read_header [dict get $kit liberty]]
+    set shipped [dict get [::zilk::liberty::read_cells [dict get $kit liberty] $header [list $cell]] $cell]
+    set view [::zilk::leakage::view $kit $header $shipped [::zilk::netlist::read [dict get $kit netlist] $cell]]
+    return [list $kit $view]
+}
+lassign [real_view sky130 sky130_fd_sc_hd__ebufn_4] kit view
+lassign [::zilk::leakage::jobs $view [::zilk::kits::run_context $kit]] jobs layout
+set jobs [lmap job $jobs {expr {[string match *pincap* [dict get $job name]] ? [continue] : $job}}]
+set results [::zilk::pool::run $jobs]
+set real_table [::zilk::leakage::table $view [dict get $results sky130_fd_sc_hd__ebufn_4.form_a] form_a]
+set real_copies [::zilk::leakage::copies $view [dict get $layout form_b] $results]
+
+test real-1 {sky130_fd_sc_hd__ebufn_4 derives function A and three_state TE_B (R8, R14)} {
+    list [lmap row $real_table {dict get $row outputs Z}] [::zilk::leakage::functions $view $real_table] \
+        [::zilk::leakage::three_states $view $real_table]
+} {{0 Z 1 Z} {Z A} {Z TE_B}}
+test real-2 {form B agrees on every state, Z states held at the supply} {
+    set rows [lmap row $real_table {dict create when [dict get $row when] power [dict get $row power] outputs [dict get $row outputs]}]
+    lmap result [::zilk::leakage::fresh_run_gate $view $rows $real_copies] {list [dict get $result pass] [dict get $result note]}
+} {{1 {}} {1 {output held at the supply}} {1 {}} {1 {output held at the supply}}}
+test real-3 {disabled currents are pA and enabled ones against the other rail tenths of a mA} {
+    lmap row $real_table {
+        set high [expr {abs([dict get $row output_currents high Z])}]
+        set low [expr {abs([dict get $row output_currents low Z])}]
+        list [expr {$high < 1e-10 ? "pA" : ($high > 1e-4 ? "mA" : "between")}] \
+            [expr {$low < 1e-10 ? "pA" : ($low > 1e-4 ? "mA" : "between")}]
+    }
+} {{mA pA} {pA pA} {pA mA} {pA pA}}
+
 cleanupTests
