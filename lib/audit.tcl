@@ -283,7 +283,8 @@ proc ::zilk::audit::check {kitname} {
 
     # The test design mapped onto the whole library, and proved
     set runs [file join [file dirname $folder] runs mapping-[file tail $folder]]
-    lassign [::zilk::mapping::gate $library $runs [file join $audit_folder mapping.csv]] verdict detail
+    lassign [::zilk::mapping::gate $library [::zilk::mapping::kit $kitname] $runs \
+        [file join $audit_folder mapping.csv]] verdict detail
     lappend gates [list mapping $kitname $verdict $detail]
 
     set kit_median [::zilk::leakage::kit_median $written_errors]

@@ -7,38 +7,70 @@ package require json
 namespace eval ::zilk::mapping {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable command yosys
-    variable design [file join $root tests cases mapping mapping_design.v]
+    variable cases [file join $root tests cases mapping]
+    variable design [file join $cases mapping_design.v]
     variable top mapping_design
+    variable models [file join $cases models.v]
+
+    # Cells the design instantiates on each kit, and the file that does it
+    variable kits [dict create \
+        sky130 [dict create verilog [file join $cases instances_sky130.v] cells sky130_fd_sc_hd__ebufn_4] \
+        ihp-sg13g2 [dict create verilog [file join $cases instances_ihp-sg13g2.v] cells sg13g2_ebufn_2]]
 
     # Any such word in Yosys's log or output fails the run, ABC's lines included
     variable alarm {(?i)\m(warning|error)s?\M}
 }
 
-# Maps the design onto LIBRARY in FOLDER. Returns the netlist, the instance
-# count of each cell it uses, and the cells kept from ABC.
-proc ::zilk::mapping::map {library folder {design ""} {top ""}} {
+# The instantiated cells of kit NAME, for map and gate
+proc ::zilk::mapping::kit {name} {
+    variable kits
+    if {![dict exists $kits $name]} {
+        error "the mapping gate has no instantiated cells for kit $name (it has them for [join [dict keys $kits] { and }])" \
+            {} {ZILK MAPPING KIT}
+    }
+    return [dict get $kits $name]
+}
+
+# Maps the design onto LIBRARY in FOLDER, with the cells of KIT instantiated.
+# Returns the netlist, the instance count of each cell it uses, and the
+# cells kept from ABC with the reason.
+proc ::zilk::mapping::map {library kit folder {design ""} {top ""}} {
     if {$design eq ""} { set design $::zilk::mapping::design }
     if {$top eq ""} { set top $::zilk::mapping::top }
     set library [file normalize $library]
     set design [file normalize $design]
+    set placed [file normalize [dict get $kit verilog]]
     Readable $library library
     Readable $design design
+    Readable $placed "instantiated cells"
 
-    # ABC skips a cell with more than one output and warns about it, so we
-    # keep such cells from it and report them
     set header [::zilk::liberty::read_header $library]
     set held [::zilk::liberty::cell_names $library]
-    set skipped {}
+    foreach name [dict get $kit cells] {
+        if {$name ni $held} {
+            error "mapping onto $library: the design instantiates $name, which [file tail $library] does not define" \
+                {} {ZILK MAPPING CELL}
+        }
+    }
+
+    # ABC skips a cell with more than one output and warns about it, and it
+    # skips a three-state cell without a word. We keep both kinds from it and
+    # report them.
+    set skipped [dict create]
     dict for {name cell} [::zilk::liberty::read_cells $library $header $held] {
-        set outputs [lmap pin [dict get $cell pins] {expr {[dict get $pin direction] eq "output" ? 1 : [continue]}}]
-        if {[llength $outputs] > 1} { lappend skipped $name }
+        set outputs [lmap pin [dict get $cell pins] {expr {[dict get $pin direction] eq "output" ? $pin : [continue]}}]
+        if {[llength $outputs] > 1} {
+            dict set skipped $name "more than one output"
+        } elseif {[llength [lmap pin $outputs {expr {[dict get $pin three_state] ne "" ? 1 : [continue]}}]]} {
+            dict set skipped $name "three-state output"
+        }
     }
 
     set folder [file normalize $folder]
     set netlist [file join $folder netlist.v]
     set json [file join $folder netlist.json]
-    set run [Run map.tcl $folder [dict create ZILK_DESIGN $design ZILK_TOP $top \
-        ZILK_LIBERTY $library ZILK_DONT_USE $skipped ZILK_NETLIST $netlist ZILK_JSON $json]]
+    set run [Run map.tcl $folder [dict create ZILK_DESIGN $design ZILK_PLACED $placed ZILK_TOP $top \
+        ZILK_LIBERTY $library ZILK_DONT_USE [dict keys $skipped] ZILK_NETLIST $netlist ZILK_JSON $json]]
     set problems [dict get $run problems]
     set cells {}
     set outputs 0
@@ -49,20 +81,31 @@ proc ::zilk::mapping::map {library folder {design ""} {top ""}} {
                 lappend problems "the mapped netlist holds $count of $type, which [file tail $library] does not define"
             }
         }
+        foreach name [dict get $kit cells] {
+            if {![dict exists $cells $name]} {
+                lappend problems "the mapped netlist holds no $name, which [file tail $placed] should instantiate"
+            }
+        }
     }
     if {[llength $problems]} {
         error "mapping onto $library: [join $problems {; }]" {} {ZILK MAPPING MAP}
     }
-    return [dict create design $design top $top netlist $netlist json $json library $library \
-        cells $cells outputs $outputs skipped $skipped seconds [dict get $run seconds]]
+    return [dict create design $design top $top placed $placed instantiated [dict get $kit cells] \
+        netlist $netlist json $json library $library cells $cells outputs $outputs skipped $skipped \
+        seconds [dict get $run seconds]]
 }
 
 # Proves the netlist of MAPPED equal to its design, with every cell built
-# from its function in LIBRARY. Returns the count of proven $equiv cells.
+# from its function in LIBRARY and every instantiated cell on the design's
+# side from its reference model. A floating output is taken as 0 in one
+# proof and as 1 in a second, so together they tell it from a driven one.
+# Returns the count of proven $equiv cells and the run time of each proof.
 proc ::zilk::mapping::prove {mapped library folder} {
+    variable models
     set library [file normalize $library]
     Readable $library library
     Readable [dict get $mapped netlist] "mapped netlist"
+    Readable $models "reference models"
     set held [::zilk::liberty::cell_names $library]
     set lacking {}
     dict for {type count} [dict get $mapped cells] {
@@ -73,16 +116,34 @@ proc ::zilk::mapping::prove {mapped library folder} {
             {} {ZILK MAPPING CELL}
     }
 
-    set run [Run prove.tcl [file normalize $folder] [dict create ZILK_DESIGN [dict get $mapped design] \
-        ZILK_TOP [dict get $mapped top] ZILK_LIBERTY $library ZILK_NETLIST [dict get $mapped netlist] \
-        ZILK_STEPS [::zilk::spec::get mapping_steps]]]
-    set text [dict get $run text]
-    set problems [concat [dict get $run problems] [proof_problems $text [dict get $mapped outputs]]]
+    # One folder a proof, under FOLDER emptied first
+    if {$folder eq "" || [file normalize $folder] eq [file normalize .]} {
+        error "no run folder for yosys" {} {ZILK MAPPING FOLDER}
+    }
+    set folder [file normalize $folder]
+    file delete -force $folder
+
+    set problems {}
+    set proven {}
+    set seconds {}
+    foreach float {0 1} {
+        set run [Run prove.tcl [file join $folder z$float] [dict create \
+            ZILK_DESIGN [dict get $mapped design] ZILK_PLACED [dict get $mapped placed] ZILK_MODELS $models \
+            ZILK_TOP [dict get $mapped top] ZILK_LIBERTY $library ZILK_NETLIST [dict get $mapped netlist] \
+            ZILK_FLOAT $float ZILK_STEPS [::zilk::spec::get mapping_steps]]]
+        set text [dict get $run text]
+        foreach problem [concat [dict get $run problems] [proof_problems $text [dict get $mapped outputs]]] {
+            lappend problems "z taken as $float: $problem"
+        }
+        set count 0
+        regexp {Found (\d+) \$equiv cells in equiv:} $text -> count
+        lappend proven $count
+        lappend seconds [dict get $run seconds]
+    }
     if {[llength $problems]} {
         error "proof against $library: [join $problems {; }]" {} {ZILK MAPPING PROOF}
     }
-    regexp {Found (\d+) \$equiv cells in equiv:} $text -> proven
-    return [dict create proven $proven seconds [dict get $run seconds]]
+    return [dict create proven $proven seconds $seconds]
 }
 
 # What keeps the log of equiv_status from being a complete proof of every
@@ -119,11 +180,12 @@ proc ::zilk::mapping::log_problems {text} {
     return $problems
 }
 
-# The mapping gate of one library: map, prove, and write the instance counts
-proc ::zilk::mapping::gate {library runs table} {
+# The mapping gate of one library, with the instantiated cells of KIT: map,
+# prove, and write the instance counts
+proc ::zilk::mapping::gate {library kit runs table} {
     file delete -force $table
     try {
-        set mapped [map $library [file join $runs map]]
+        set mapped [map $library $kit [file join $runs map]]
         set cells [dict get $mapped cells]
         set rows [lmap name [::zilk::liberty::cell_names $library] {
             list $name [expr {[dict exists $cells $name] ? [dict get $cells $name] : 0}]
@@ -134,18 +196,27 @@ proc ::zilk::mapping::gate {library runs table} {
         return [list 0 $message]
     }
 
-    set used [lmap {name count} [lsort -stride 2 -index 0 $cells] {format "%s %d" $name $count}]
+    set skipped [dict get $mapped skipped]
+    set used {}
+    foreach {name count} [lsort -stride 2 -index 0 $cells] {
+        set notes {}
+        if {$name in [dict get $mapped instantiated]} { lappend notes "instantiated by the design" }
+        if {[dict exists $skipped $name]} { lappend notes "[dict get $skipped $name], kept from ABC" }
+        lappend used [expr {[llength $notes] ? "$name $count ([join $notes {, }])" : "$name $count"}]
+    }
     set unused {}
     foreach row $rows {
         lassign $row name count
         if {$count > 0} continue
-        lappend unused [expr {$name in [dict get $mapped skipped] ? "$name (more than one output, kept from ABC)" : $name}]
+        lappend unused [expr {[dict exists $skipped $name] ? "$name ([dict get $skipped $name], kept from ABC)" : $name}]
     }
-    set seconds [expr {[dict get $mapped seconds] + [dict get $proof seconds]}]
-    return [list 1 [format "proof complete, %d of %d \$equiv cells over %d output bits; used: %s; unused: %s; Yosys %.3f s (map %.3f s, proof %.3f s)" \
-        [dict get $proof proven] [dict get $proof proven] [dict get $mapped outputs] [join $used {, }] \
+    lassign [dict get $proof proven] low high
+    lassign [dict get $proof seconds] low_seconds high_seconds
+    set seconds [expr {[dict get $mapped seconds] + $low_seconds + $high_seconds}]
+    return [list 1 [format "proof complete, %d of %d \$equiv cells over %d output bits with z taken as 0 and %d of %d with z taken as 1; used: %s; unused: %s; Yosys %.3f s (map %.3f s, proofs %.3f s and %.3f s)" \
+        $low $low [dict get $mapped outputs] $high $high [join $used {, }] \
         [expr {[llength $unused] ? [join $unused {, }] : "none"}] \
-        $seconds [dict get $mapped seconds] [dict get $proof seconds]]]
+        $seconds [dict get $mapped seconds] $low_seconds $high_seconds]]
 }
 
 proc ::zilk::mapping::Readable {path what} {

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 file mkdir [::tcltest::temporaryDirectory]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-foreach stage {spec liberty report mapping} {
+foreach stage {spec kits lef liberty report mapping} {
     package require zilk::$stage
 }
 set cases [file join $here cases mapping]
@@ -12,6 +12,7 @@ set scratch [file join [temporaryDirectory] work]
 file delete -force $scratch
 file mkdir $scratch
 set small [file join $cases small.lib]
+set demo [dict create verilog [file join $cases instances_demo.v] cells demo_ebufn]
 
 # Both kits are audited in a copy of the project, with the ngspice cache
 # that every test of this tree shares
@@ -36,11 +37,6 @@ proc library_of {kit} {
     set folder [dict get $folders $kit]
     return [glob [file join $copy build $folder liberty zilk_*.lib]]
 }
-proc used_of {kit} {
-    global copy folders
-    set rows [::zilk::report::read_csv [file join $copy build [dict get $folders $kit] audit mapping.csv]]
-    return [lmap row $rows {expr {[dict get $row instances] > 0 ? [dict get $row cell] : [continue]}}]
-}
 
 # A copy of PATH at TARGET with one text replaced, which must occur exactly once
 proc altered {path target from to} {
@@ -56,116 +52,239 @@ proc altered {path target from to} {
     return $target
 }
 
+# Interim, until the audit writes each kit's three-state driver: a copy of the
+# written library with a hand-written ebufn group appended, pins and logic
+# only, its area from the kit's LEF. Once the written library holds the ebufn
+# it is used as it stands.
+proc with_ebufn {kit} {
+    global scratch
+    set library [library_of $kit]
+    set cell [dict get [::zilk::mapping::kit $kit] cells]
+    if {$cell in [::zilk::liberty::cell_names $library]} {
+        return $library
+    }
+    set size [dict get [::zilk::lef::sizes [dict get [::zilk::kits::get $kit] lef] [list $cell]] $cell]
+    set group [join [list \
+        "  cell (\"$cell\") \{" \
+        "    area : [format %.6g [::zilk::lef::area $size]];" \
+        "    pin (\"A\") \{" "      direction : input;" "    \}" \
+        "    pin (\"TE_B\") \{" "      direction : input;" "    \}" \
+        "    pin (\"Z\") \{" "      direction : output;" "      function : \"A\";" \
+        "      three_state : \"TE_B\";" "    \}" \
+        "  \}" "\}" ""] \n]
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    set copy [file join $scratch interim_[file tail $library]]
+    set channel [open $copy w]
+    puts -nonewline $channel "[string range $text 0 [string last \} $text]-1]$group"
+    close $channel
+    return $copy
+}
+
+# The gate on each kit's library with its ebufn, run once
+set kit_gates [dict create]
+proc kit_gate {kit} {
+    global kit_gates scratch
+    if {![dict exists $kit_gates $kit]} {
+        lassign [::zilk::mapping::gate [with_ebufn $kit] [::zilk::mapping::kit $kit] [file join $scratch gate-$kit] \
+            [file join $scratch gate-$kit.csv]] verdict detail
+        set rows [::zilk::report::read_csv [file join $scratch gate-$kit.csv]]
+        set used [lmap row $rows {expr {[dict get $row instances] > 0 ? [dict get $row cell] : [continue]}}]
+        dict set kit_gates $kit [dict create verdict $verdict detail $detail used $used]
+    }
+    return [dict get $kit_gates $kit]
+}
+
 # Both kits
 test mapping-1 {the design maps onto both kits' combined libraries and is proved} {
     set lines {}
     dict for {kit result} $audited {
         lappend lines [dict get $result status] [dict get $result check_status] \
-            [regexp -line "^$kit \\S+ mapping $kit: pass \\(proof complete, 8 of 8 \\\$equiv cells over 8 output bits;" \
+            [regexp -line "^$kit \\S+ mapping $kit: pass \\(proof complete, 15 of 15 \\\$equiv cells over 9 output bits with z taken as 0 and 15 of 15 with z taken as 1;" \
                 [dict get $result check]]
     }
     set lines
 } {0 0 1 0 0 1}
-test mapping-2 {ABC uses every specification cell but the multi-output sky130 fa_1} {
-    list [lsort [used_of sky130]] [lsort [used_of ihp-sg13g2]] \
-        [regexp {unused: sky130_fd_sc_hd__fa_1 \(more than one output, kept from ABC\)} [dict get $audited sky130 check]]
-} {{sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_2} {sg13g2_a221oi_1 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} 1}
+test mapping-1b {the design with each kit's ebufn instantiated is proved on the kit's library} {
+    lmap kit {sky130 ihp-sg13g2} {
+        regexp {^proof complete, 15 of 15 \$equiv cells over 9 output bits with z taken as 0 and 15 of 15 with z taken as 1;} \
+            [dict get [kit_gate $kit] detail]
+    }
+} {1 1}
+test mapping-2 {ABC uses every specification cell but the multi-output sky130 fa_1, and the design instantiates the ebufn} {
+    list [lsort [dict get [kit_gate sky130] used]] [lsort [dict get [kit_gate ihp-sg13g2] used]] \
+        [regexp {unused: sky130_fd_sc_hd__fa_1 \(more than one output, kept from ABC\)} [dict get [kit_gate sky130] detail]] \
+        [regexp {used: [^;]*sky130_fd_sc_hd__ebufn_4 1 \(instantiated by the design, three-state output, kept from ABC\)} \
+            [dict get [kit_gate sky130] detail]] \
+        [regexp {used: [^;]*sg13g2_ebufn_2 1 \(instantiated by the design, three-state output, kept from ABC\)} \
+            [dict get [kit_gate ihp-sg13g2] detail]]
+} {{sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_2} {sg13g2_a221oi_1 sg13g2_ebufn_2 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} 1 1 1}
 test mapping-3 {the gate line stands in gates.csv and the logs in the run folder} {
     set row [lsearch -inline -index 0 [lmap row [::zilk::report::read_csv \
         [file join $copy build sky130-tt_025C_1v80 audit gates.csv]] {list [dict get $row gate] [dict get $row verdict]}] mapping]
     set runs [file join $copy build runs mapping-sky130-tt_025C_1v80]
-    list $row [file exists [file join $runs map yosys.log]] [file exists [file join $runs prove yosys.log]] \
+    list $row [file exists [file join $runs map yosys.log]] [file exists [file join $runs prove z0 yosys.log]] \
+        [file exists [file join $runs prove z1 yosys.log]] \
         [llength [glob -nocomplain [file join $runs map tmp yosys-liberty-scl-cache-* *.scl]]]
-} {{mapping pass} 1 1 1}
+} {{mapping pass} 1 1 1 1}
 test mapping-4 {sky130: a copy with the function of the used mux2i_1 changed fails the proof} -body {
-    set mapped [::zilk::mapping::map [library_of sky130] [file join $scratch kit map]]
-    set wrong [altered [library_of sky130] [file join $scratch sky130_wrong.lib] \
+    set mapped [::zilk::mapping::map [with_ebufn sky130] [::zilk::mapping::kit sky130] [file join $scratch kit map]]
+    set wrong [altered [with_ebufn sky130] [file join $scratch sky130_wrong.lib] \
         {function : "(!A0&!S) | (!A1&S)";} {function : "(!A0&!S) | (A1&S)";}]
     ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
-} -returnCodes error -match glob -result {proof against *sky130_wrong.lib: *"Unproven $equiv *\\mux_gold \\mux_gate"*2 of 8 $equiv cells unproven*}
+} -returnCodes error -match glob -result {proof against *sky130_wrong.lib: z taken as 0: *"Unproven $equiv *\\mux_gold \\mux_gate"*2 of 15 $equiv cells unproven; z taken as 1: *2 of 15 $equiv cells unproven}
 test mapping-5 {ihp-sg13g2: a copy with the function of the used xnor2_1 changed fails the proof} -body {
-    set mapped [::zilk::mapping::map [library_of ihp-sg13g2] [file join $scratch kit map]]
-    set wrong [altered [library_of ihp-sg13g2] [file join $scratch sg13g2_wrong.lib] \
+    set mapped [::zilk::mapping::map [with_ebufn ihp-sg13g2] [::zilk::mapping::kit ihp-sg13g2] [file join $scratch kit map]]
+    set wrong [altered [with_ebufn ihp-sg13g2] [file join $scratch sg13g2_wrong.lib] \
         {function : "(!A&!B) | (A&B)";} {function : "(!A&B) | (A&!B)";}]
     ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
-} -returnCodes error -match glob -result {proof against *sg13g2_wrong.lib: *"Unproven $equiv *unproven*}
+} -returnCodes error -match glob -result {proof against *sg13g2_wrong.lib: z taken as 0: *"Unproven $equiv *unproven; z taken as 1: *unproven}
+foreach kit {sky130 ihp-sg13g2} {
+    test mapping-5b-$kit "$kit: a copy with the ebufn enabled by a high TE_B, or inverting, fails the proof" {
+        set mapped [::zilk::mapping::map [with_ebufn $kit] [::zilk::mapping::kit $kit] [file join $scratch kit map]]
+        set changes [list enable {three_state : "TE_B";} {three_state : "!TE_B";} \
+            data "function : \"A\";\n      three_state" "function : \"!A\";\n      three_state"]
+        lmap {name from to} $changes {
+            set wrong [altered [with_ebufn $kit] [file join $scratch ${kit}_ebufn_$name.lib] $from $to]
+            catch {::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]} message
+            list [string match "*z taken as 0: *\"Unproven \$equiv *\\\\bus_gold \\\\bus_gate\"*z taken as 1: *\"Unproven \$equiv *\\\\bus_gold \\\\bus_gate\"*" $message] \
+                [regexp -all {Unproven \$equiv [^"]*\\(?!bus_|kit\.)} $message]
+        }
+    } {{1 0} {1 0}}
+}
+test mapping-5c {a library without the kit's ebufn fails the gate, naming the cell} {
+    set library [altered [with_ebufn sky130] [file join $scratch sky130_no_ebufn.lib] \
+        {cell ("sky130_fd_sc_hd__ebufn_4")} {cell ("sky130_fd_sc_hd__ebufn_4_other")}]
+    set table [file join $scratch no_ebufn.csv]
+    lassign [::zilk::mapping::gate $library [::zilk::mapping::kit sky130] [file join $scratch no_ebufn] $table] verdict detail
+    list $verdict $detail [file exists $table]
+} [list 0 "mapping onto [file join $scratch sky130_no_ebufn.lib]: the design instantiates sky130_fd_sc_hd__ebufn_4, which sky130_no_ebufn.lib does not define" 0]
+test mapping-5d {each kit's instantiated cells, and a made-up kit that fails} -body {
+    list [dict get [::zilk::mapping::kit sky130] cells] [dict get [::zilk::mapping::kit ihp-sg13g2] cells] \
+        [file exists [dict get [::zilk::mapping::kit sky130] verilog]] [file exists [dict get [::zilk::mapping::kit ihp-sg13g2] verilog]] \
+        [catch {::zilk::mapping::kit nokit} message] $message
+} -result {sky130_fd_sc_hd__ebufn_4 sg13g2_ebufn_2 1 1 1 {the mapping gate has no instantiated cells for kit nokit (it has them for sky130 and ihp-sg13g2)}}
 
-# The project's own small library
+# The project's own small libraries
 test mapping-6 {the small library maps and proves, with the multi-output cell kept from ABC} {
-    lassign [::zilk::mapping::gate $small [file join $scratch small] [file join $scratch small.csv]] verdict detail
+    lassign [::zilk::mapping::gate $small $demo [file join $scratch small] [file join $scratch small.csv]] verdict detail
     list $verdict [regexp {unused: demo_buf, demo_fa \(more than one output, kept from ABC\);} $detail] \
-        [lmap row [::zilk::report::read_csv [file join $scratch small.csv]] {dict get $row instances}]
-} {1 1 {8 0 8 4 2 4 0}}
+        [regexp {used: [^;]*demo_ebufn 1 \(instantiated by the design, three-state output, kept from ABC\),} $detail] \
+        [lmap row [::zilk::report::read_csv [file join $scratch small.csv]] {list [dict get $row cell] [dict get $row instances]}]
+} {1 1 1 {{demo_inv 9} {demo_buf 0} {demo_nand2 8} {demo_xnor2 5} {demo_aoi21 2} {demo_mux2 4} {demo_fa 0} {demo_ebufn 1}}}
+test mapping-6b {the three-state library of an inverter, a buffer, a NAND and an ebufn maps and proves} {
+    lassign [::zilk::mapping::gate [file join $cases tribuf.lib] $demo [file join $scratch tribuf] [file join $scratch tribuf.csv]] verdict detail
+    list $verdict [regexp {^proof complete, 15 of 15 \$equiv cells over 9 output bits with z taken as 0 and 15 of 15 with z taken as 1; used: demo_ebufn 1 \(instantiated by the design, three-state output, kept from ABC\), demo_inv \d+, demo_nand2 \d+; unused: demo_buf;} $detail]
+} {1 1}
+test mapping-6c {each wrong ebufn of the three-state library fails the proof, with z taken as 0, as 1 or both} {
+    set mapped [::zilk::mapping::map [file join $cases tribuf.lib] $demo [file join $scratch tribuf map]]
+    lmap name {high_enable inverted_data float_low float_high} {
+        set status [catch {::zilk::mapping::prove $mapped [file join $cases tribuf_$name.lib] [file join $scratch tribuf prove]} message]
+        list $name $status [regexp {z taken as 0: [^;]*"Unproven \$equiv [^"]*\\bus_gold \\bus_gate"} $message] \
+            [regexp {z taken as 1: [^;]*"Unproven \$equiv [^"]*\\bus_gold \\bus_gate"} $message]
+    }
+} {{high_enable 1 1 1} {inverted_data 1 1 1} {float_low 1 0 1} {float_high 1 1 0}}
+test mapping-6d {the three-state library without its ebufn fails the gate, naming the cell} {
+    set table [file join $scratch tribuf.csv]
+    lassign [::zilk::mapping::gate [file join $cases tribuf_no_ebufn.lib] $demo [file join $scratch tribuf] $table] verdict detail
+    list $verdict [string match {mapping onto *tribuf_no_ebufn.lib: the design instantiates demo_ebufn, which tribuf_no_ebufn.lib does not define} $detail] \
+        [file exists $table]
+} {0 1 0}
+test mapping-6e {a cell listed as instantiated that the design does not instantiate fails} -body {
+    ::zilk::mapping::map $small [dict create verilog [file join $cases instances_demo.v] cells {demo_ebufn demo_buf}] \
+        [file join $scratch small map]
+} -returnCodes error -match glob -result {mapping onto *small.lib: the mapped netlist holds no demo_buf, which instances_demo.v should instantiate}
+test mapping-6f {a missing or garbled file of instantiated cells fails the mapping} {
+    list [catch {::zilk::mapping::map $small [dict create verilog [file join $cases no_such.v] cells demo_ebufn] \
+            [file join $scratch small map]} message] [string match {instantiated cells *no_such.v: no such file} $message] \
+        [catch {::zilk::mapping::map $small [dict create verilog [file join $cases instances_garbled.v] cells demo_ebufn] \
+            [file join $scratch small map]} message] [string match {*log line *: "*instances_garbled.v:4: ERROR: syntax error*} $message]
+} {1 1 1 1}
+test mapping-6g {missing reference models fail the proof} -body {
+    set mapped [::zilk::mapping::map $small $demo [file join $scratch small map]]
+    set ::zilk::mapping::models [file join $cases no_such.v]
+    ::zilk::mapping::prove $mapped $small [file join $scratch small prove]
+} -cleanup {
+    set ::zilk::mapping::models [file join $cases models.v]
+} -returnCodes error -match glob -result {reference models *no_such.v: no such file}
 test mapping-7 {a copy with one used function changed fails the proof} -body {
-    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    set mapped [::zilk::mapping::map $small $demo [file join $scratch small map]]
     set wrong [altered $small [file join $scratch small_wrong.lib] {function : "!((A1&A2)|B1)";} {function : "!((A1|A2)&B1)";}]
     ::zilk::mapping::prove $mapped $wrong [file join $scratch small prove]
 } -returnCodes error -match glob -result {*"Unproven $equiv *\\and_or_invert_gold \\and_or_invert_gate"*unproven*}
 test mapping-8 {a missing library fails the mapping} -body {
-    ::zilk::mapping::map [file join $cases no_such.lib] [file join $scratch small map]
+    ::zilk::mapping::map [file join $cases no_such.lib] $demo [file join $scratch small map]
 } -returnCodes error -match glob -result {library *no_such.lib: no such file}
 test mapping-9 {a missing library fails the proof} -body {
-    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    set mapped [::zilk::mapping::map $small $demo [file join $scratch small map]]
     ::zilk::mapping::prove $mapped [file join $cases no_such.lib] [file join $scratch small prove]
 } -returnCodes error -match glob -result {library *no_such.lib: no such file}
 test mapping-9b {a garbled library or a missing design fails the mapping} {
-    list [catch {::zilk::mapping::map [file join $here cases liberty unbalanced_brace.lib] [file join $scratch small map]}] \
-        [catch {::zilk::mapping::map $small [file join $scratch small map] [file join $cases no_such.v] no_such} message] \
+    list [catch {::zilk::mapping::map [file join $here cases liberty unbalanced_brace.lib] $demo [file join $scratch small map]}] \
+        [catch {::zilk::mapping::map $small $demo [file join $scratch small map] [file join $cases no_such.v] no_such} message] \
         [string match {design *no_such.v: no such file} $message]
 } {1 1 1}
 test mapping-10 {a missing library fails the gate and leaves no table} {
     set table [file join $scratch stale.csv]
     ::zilk::report::write_csv $table {cell instances} {{demo_inv 1}}
-    lassign [::zilk::mapping::gate [file join $cases no_such.lib] [file join $scratch small] $table] verdict detail
+    lassign [::zilk::mapping::gate [file join $cases no_such.lib] $demo [file join $scratch small] $table] verdict detail
     list $verdict [string match {library *no_such.lib: no such file} $detail] [file exists $table]
 } {0 1 0}
 test mapping-11 {a mapped netlist with a cell the library lacks fails} -body {
-    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    set mapped [::zilk::mapping::map $small $demo [file join $scratch small map]]
     set lacking [altered $small [file join $scratch small_lacking.lib] {cell (demo_aoi21)} {cell (demo_aoi21_other)}]
     ::zilk::mapping::prove $mapped $lacking [file join $scratch small prove]
 } -returnCodes error -match glob -result {*the mapped netlist holds demo_aoi21, which the library does not define}
 test mapping-12 {a generic gate left in the netlist is a cell the library lacks} -body {
-    set mapped [::zilk::mapping::map $small [file join $scratch small map]]
+    set mapped [::zilk::mapping::map $small $demo [file join $scratch small map]]
     dict set mapped cells {$_XOR_} 1
     ::zilk::mapping::prove $mapped $small [file join $scratch small prove]
 } -returnCodes error -match glob -result {*holds $_XOR_, which the library does not define}
 test mapping-13 {a Yosys warning on the design fails, quoted} -body {
-    ::zilk::mapping::map $small [file join $scratch small map] [file join $cases implicit_wire.v] implicit_wire
+    ::zilk::mapping::map $small $demo [file join $scratch small map] [file join $cases implicit_wire.v] implicit_wire
 } -returnCodes error -match glob -result {*log line *: "*implicit_wire.v:3: Warning: Identifier `\\partial' is implicitly declared."*}
+proc offered {library} {
+    global scratch
+    set folder [file join $scratch offered]
+    return [::zilk::mapping::Run map.tcl $folder [dict create ZILK_DESIGN $::zilk::mapping::design \
+        ZILK_PLACED [file join $::cases instances_demo.v] ZILK_TOP $::zilk::mapping::top ZILK_LIBERTY $library \
+        ZILK_DONT_USE {} ZILK_NETLIST [file join $folder netlist.v] ZILK_JSON [file join $folder netlist.json]]]
+}
 test mapping-14 {ABC's warning on a multi-output cell offered to it fails the run} -body {
-    set folder [file join $scratch small offered]
-    set run [::zilk::mapping::Run map.tcl $folder [dict create ZILK_DESIGN $::zilk::mapping::design \
-        ZILK_TOP $::zilk::mapping::top ZILK_LIBERTY $small ZILK_DONT_USE {} \
-        ZILK_NETLIST [file join $folder netlist.v] ZILK_JSON [file join $folder netlist.json]]]
-    dict get $run problems
+    dict get [offered $small] problems
 } -match glob -result {{log line *: "ABC: Warning: Detected 1 multi-output cells (for example, "demo_fa")."}}
+test mapping-14b {ABC offered the three-state cell says nothing about it} {
+    set run [offered [file join $cases tribuf.lib]]
+    list [dict get $run problems] [regexp -nocase -line {^ABC:.*(ebufn|tri-?state|three-state)} [dict get $run text]]
+} {{} 0}
 test mapping-15 {a missing yosys fails} -body {
     set ::zilk::mapping::command [file join $scratch no_yosys]
-    ::zilk::mapping::map $small [file join $scratch small map]
+    ::zilk::mapping::map $small $demo [file join $scratch small map]
 } -cleanup {
     set ::zilk::mapping::command yosys
 } -returnCodes error -match glob -result {yosys is not found (command "*no_yosys")}
 test mapping-16 {a yosys that crashes fails} -body {
     set ::zilk::mapping::command [file join $cases crash.sh]
-    ::zilk::mapping::map $small [file join $scratch small map]
+    ::zilk::mapping::map $small $demo [file join $scratch small map]
 } -cleanup {
     set ::zilk::mapping::command yosys
 } -returnCodes error -match glob -result {*yosys was killed by SIGSEGV; yosys wrote no log; the log does not reach the end of map.tcl}
 test mapping-17 {a yosys that exits 0 with no log fails} -body {
     set ::zilk::mapping::command [file join $cases silent.sh]
-    ::zilk::mapping::map $small [file join $scratch small map]
+    ::zilk::mapping::map $small $demo [file join $scratch small map]
 } -cleanup {
     set ::zilk::mapping::command yosys
 } -returnCodes error -match glob -result {*: yosys wrote no log; the log does not reach the end of map.tcl}
 test mapping-18 {a library rewritten at the same path is mapped from its new text} {
     set path [file join $scratch rewritten.lib]
     file copy -force $small $path
-    set first [dict get [::zilk::mapping::map $path [file join $scratch rewritten map]] cells]
+    set first [dict get [::zilk::mapping::map $path $demo [file join $scratch rewritten map]] cells]
     altered $small $path {function : "!(A^B)";} {function : "A^B";}
-    set mapped [::zilk::mapping::map $path [file join $scratch rewritten map]]
+    set mapped [::zilk::mapping::map $path $demo [file join $scratch rewritten map]]
     set proof [::zilk::mapping::prove $mapped $path [file join $scratch rewritten prove]]
     list [dict get $first demo_xnor2] [dict get $proof proven]
-} {4 8}
+} {5 {15 15}}
 
 # Reading the logs
 test mapping-19 {warning and error lines are quoted with their numbers, other lines are not} {

@@ -1,5 +1,7 @@
-# Maps ZILK_DESIGN onto the cells of ZILK_LIBERTY
-yosys read_verilog $::env(ZILK_DESIGN)
+# Maps ZILK_DESIGN onto the cells of ZILK_LIBERTY, with the cells that
+# ZILK_PLACED instantiates taken from the library as they stand
+yosys read_liberty -lib $::env(ZILK_LIBERTY)
+yosys read_verilog $::env(ZILK_DESIGN) $::env(ZILK_PLACED)
 yosys synth -top $::env(ZILK_TOP) -flatten -noabc
 
 # ABC's default script minus scorr, which only warns that the network is
@@ -11,6 +13,9 @@ foreach cell $::env(ZILK_DONT_USE) {
 yosys abc -liberty $::env(ZILK_LIBERTY) {*}$avoid \
     -script "+strash;&get,-n;&fraig,-x;&put;dc2;dretime;strash;&get,-n;&dch,-f;&nf;&put"
 yosys opt_clean
+
+# Scope markers of the flattened kit_instances, which are no cells
+yosys delete {t:$scopeinfo}
 
 yosys write_verilog -noattr $::env(ZILK_NETLIST)
 yosys write_json $::env(ZILK_JSON)

@@ -1,12 +1,41 @@
 # Proves ZILK_NETLIST equal to ZILK_DESIGN, with the cells built from ZILK_LIBERTY
+# and the design's instantiated cells from the reference models of ZILK_MODELS
+
+# Three-state drivers as multiplexers
+# The SAT solver has no model of a three-state driver, and tribuf -formal
+# turns a lone driver into a plain wire, so its enable would go unchecked.
+# We map every driver to a multiplexer that gives the constant ZILK_FLOAT
+# when disabled, and the gate proves once with 0 and once with 1. Two drivers
+# on one net then fail check -assert, in place of the assertion tribuf -formal
+# would have added.
+set float_map [file join $::env(TMPDIR) float.v]
+set channel [open $float_map w]
+puts $channel {module \$tribuf (A, EN, Y);
+    parameter WIDTH = 1;
+    input [WIDTH-1:0] A;
+    input EN;
+    output [WIDTH-1:0] Y;
+    localparam [0:0] FLOAT = `FLOAT;
+    assign Y = EN ? A : {WIDTH{FLOAT}};
+endmodule
+
+module \$_TBUF_ (A, E, Y);
+    input A, E;
+    output Y;
+    localparam [0:0] FLOAT = `FLOAT;
+    assign Y = E ? A : FLOAT;
+endmodule}
+close $channel
 
 # Design
-yosys read_verilog $::env(ZILK_DESIGN)
+yosys read_verilog $::env(ZILK_DESIGN) $::env(ZILK_PLACED) $::env(ZILK_MODELS)
 yosys hierarchy -check -top $::env(ZILK_TOP)
 yosys proc
 yosys flatten
 yosys async2sync
-yosys tribuf -formal
+yosys tribuf
+yosys techmap -map $float_map -D FLOAT=$::env(ZILK_FLOAT)
+yosys check -assert
 yosys rename $::env(ZILK_TOP) gold
 yosys design -stash gold
 
@@ -17,7 +46,9 @@ yosys hierarchy -check -top $::env(ZILK_TOP)
 yosys proc
 yosys flatten
 yosys async2sync
-yosys tribuf -formal
+yosys tribuf
+yosys techmap -map $float_map -D FLOAT=$::env(ZILK_FLOAT)
+yosys check -assert
 yosys rename $::env(ZILK_TOP) gate
 yosys design -stash gate
 

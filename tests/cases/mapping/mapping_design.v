@@ -4,10 +4,12 @@ module mapping_design (
     input  [3:0] data,
     input  [1:0] select,
     input        x, y, carry_in,
+    input        enable_n,
     output       and_or_invert, or_and_invert,
     output       mux, mux_inverted,
     output       sum, carry,
-    output       same, plain
+    output       same, plain,
+    output       bus
 );
     assign and_or_invert = ~((a & b) | (c & d) | e);
     assign or_and_invert = ~((~a | ~d) & (b | e));
@@ -16,4 +18,7 @@ module mapping_design (
     assign {carry, sum} = x + y + carry_in;
     assign same = ~(c ^ y);
     assign plain = ~(x & e) ^ (d | ~b);
+
+    // Cells ABC cannot map, placed from the kit's own file
+    kit_instances kit (.data(a ^ data[0]), .enable_n(enable_n), .bus(bus));
 endmodule

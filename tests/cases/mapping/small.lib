@@ -138,4 +138,20 @@ library (demo_mapping) {
       function : "A^B^CI";
     }
   }
+  cell (demo_ebufn) {
+    area : 4.0;
+    pin (A) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (TE_B) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      three_state : "TE_B";
+    }
+  }
 }
