@@ -24,7 +24,8 @@ figures of pin capacitance.
      - Prints
    * - leakage_a.sp
      - The cell once; every vector by ``alter`` and ``op`` in one control
-       block, so the models load once a cell.
+       block, so the models load once a cell. A cell with a three-state
+       output gets two more copies, the output held at each rail.
      - ``sK_v_OUT`` and ``sK_i_PIN`` (current into the cell) for state K.
    * - leakage_b.sp
      - One inlined copy of the cell a state, each terminal fed through its
@@ -142,7 +143,13 @@ on the output pin, at every input vector where the state table has it Z
 the other decks. The written rise and fall capacitances are the means over
 those vectors, and zcap.csv keeps the figure of each vector, because it moves
 with A. A small-signal AC run on the output checks the transient within 5 %
-at one vector of each kit.
+with A low on each kit (tests/zcap.test). With A high on sg13g2_ebufn_2 the
+fall figure is 5.3 % below the AC one, a listed miss of that test. The off
+output is not quasi-static there: its AC figure falls about 3 % a decade of
+frequency, from 5.70 fF at 100 kHz to 5.39 fF at 10 MHz, and the rising
+and falling transients differ by 8 %. The node between the two off
+transistors of the output stack, which follows the output only through
+leakage, is the likely cause, though we have not shown it.
 
 Convergence needed one more setting. Form A of sky130_fd_sc_hd__ebufn_4, with
 its output held against the enabled driver, failed gmin and source stepping
@@ -339,11 +346,11 @@ Besides the per-cell files, the audit writes one combined library a kit and
 corner (zilk_KIT_CORNER.lib), and the mapping gate shows that a synthesis
 flow can use it and that the written functions are right. ``zilk check`` maps
 a small design onto the library with Yosys and proves the mapped netlist
-equal to the design. The design (tests/cases/mapping/mapping_design.v) is
-kit-neutral Verilog with 14 inputs and 8 outputs: an and-or-invert, an
-or-and-invert with two inverted inputs, a four-input and an inverting
-two-input multiplexer, a one-bit full adder, an exclusive-nor and some plain
-logic.
+equal to the design. The design (tests/cases/mapping/mapping_design.v) has
+15 inputs and 9 outputs: an and-or-invert, an or-and-invert with two
+inverted inputs, a four-input and an inverting two-input multiplexer, a
+one-bit full adder, an exclusive-nor, some plain logic, and a bus output
+driven by the kit's three-state driver.
 
 The mapping script (yosys/map.tcl) runs ``synth -flatten -noabc`` and then
 ``abc -liberty`` on the combined library. We differ from Yosys's defaults in
@@ -359,12 +366,32 @@ as unused.
 
 The proof script (yosys/prove.tcl) reads the design on one side and the mapped
 netlist on the other, with every cell built from its function in the Liberty
-(``read_liberty`` without ``-lib``). Both sides go through ``flatten``,
-``async2sync`` and ``tribuf -formal``, because Yosys's SAT solver has no model
-of the asynchronous flip-flops and ``$tribuf`` cells that ``read_liberty``
-makes of flip-flop and three-state cells. The proof is ``equiv_make``,
-``equiv_simple -seq 5``, ``equiv_induct -seq 5`` and ``equiv_status -assert``,
-with the step count taken from lib/spec.tcl.
+(``read_liberty`` without ``-lib``). Both sides go through ``flatten`` and
+``async2sync``, because Yosys's SAT solver has no model of the asynchronous
+flip-flops that ``read_liberty`` makes of flip-flops with clear and preset.
+The proof is ``equiv_make``, ``equiv_simple -seq 5``, ``equiv_induct -seq 5``
+and ``equiv_status -assert``, with the step count taken from lib/spec.tcl.
+
+ABC maps neither three-state drivers nor flip-flops, so the design places
+them by hand. It instantiates a module ``kit_instances``, which each kit
+defines in its own file (tests/cases/mapping/instances_KIT.v, chosen by
+``::zilk::mapping::kit``), and the mapping reads the library with
+``read_liberty -lib`` so that those cells stay as they are. The three-state
+driver is also offered to ABC as ``-dont_use``. ABC skips it anyway and
+prints nothing, and the report names it as instantiated. On the gold side
+of the proof the placed cells come from reference models written without
+our Liberty (tests/cases/mapping/models.v, the ``bufif0`` primitive for each
+ebufn), so the proof compares the written ``function`` and ``three_state``
+with an independent description.
+
+Yosys's SAT solver has no model of a three-state driver either, and
+``tribuf -formal`` turns a lone driver into a plain wire, so a written
+``three_state`` of ``!TE_B`` was proved equal in a trial run. Every driver is
+therefore mapped to a multiplexer that gives a constant while it is
+disabled, and the gate runs the proof twice, with the constant 0 and with 1.
+Both must be complete. A ``three_state`` of ``TE_B&A`` passes with 0 and fails
+with 1, and ``TE_B&!A`` the other way round, which the tests show. Two drivers
+on one net fail ``check -assert`` on either side.
 
 Mapping and proof are separate steps and take their library each. Note that
 mapping and proving against the same wrong library would agree with each
@@ -400,8 +427,8 @@ counts, the unused cells and the wall-clock time of the two Yosys runs.
 audit/mapping.csv lists every cell of the library with its instance count.
 The mapping gate is an accuracy gate, so it may not stand on signoff/pending.
 
-From ``tclsh zilk run -jobs 2`` on 2026-12-19 (the tree of this section's
-commit, every ngspice result from the cache, Yosys 0.69):
+From ``tclsh zilk run -jobs 2`` on 2026-12-20 (every ngspice result from
+the cache, Yosys 0.69):
 
 .. list-table::
    :header-rows: 1
@@ -409,21 +436,25 @@ commit, every ngspice result from the cache, Yosys 0.69):
    * - Kit
      - Cells used (instances)
      - Cells not used
-     - Proof
-     - Yosys (map, proof)
+     - Proof, with z as 0 and as 1
+     - Yosys (map, proofs)
    * - sky130
-     - inv_8 (12), nand2_1 (19), mux2i_1 (4), o2bb2ai_2 (1)
+     - inv_8 (14), nand2_1 (22), mux2i_1 (4), o2bb2ai_2 (1), ebufn_4 (1,
+       placed)
      - fa_1 (two outputs, kept from ABC), buf_1
-     - 8 of 8 ``$equiv`` cells proven, one for each output bit
-     - 0.42 s (0.34 s, 0.09 s)
+     - 15 of 15 ``$equiv`` cells over 9 output bits, each time
+     - 0.53 s (0.33 s, 0.10 s and 0.10 s)
    * - ihp-sg13g2
-     - inv_8 (7), nand2_1 (11), xnor2_1 (5), a221oi_1 (1), mux4_1 (1)
+     - inv_8 (8), nand2_1 (11), xnor2_1 (6), a221oi_1 (1), mux4_1 (1),
+       ebufn_2 (1, placed)
      - buf_1
-     - 8 of 8 ``$equiv`` cells proven, one for each output bit
-     - 0.44 s (0.35 s, 0.09 s)
+     - 15 of 15 ``$equiv`` cells over 9 output bits, each time
+     - 0.54 s (0.35 s, 0.10 s and 0.10 s)
 
 Neither kit used its buf_1. The buffer is in the library because ABC needs
-one before it maps at all, and in this design it placed none.
+one before it maps at all, and in this design it placed none. The six
+``$equiv`` cells beyond the output bits are the port wires of
+``kit_instances`` and the driver's.
 
 Rules for parts not built yet
 -----------------------------

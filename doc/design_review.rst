@@ -208,6 +208,24 @@ Review at the first landing
        left-out parts with signoff/pending, and the findings gain two
        "state off" rows.
      - Fault ``nmos_length`` and tests/audit.test audit-16, as for R4.
+   * - R13
+     - ``read_liberty`` makes ebufn a ``$tribuf`` and sdfbbp_1 an
+       asynchronous flip-flop, and ``equiv_simple`` has no SAT model for
+       either, so the mapping proof can't run with them instantiated.
+     - serious
+     - Built for the three-state drivers. The plan's ``tribuf -formal`` did
+       not hold as written: it turns a lone driver into a wire, and a trial
+       run proved a library whose ebufn had ``three_state`` ``!TE_B``. Each
+       driver is mapped to a multiplexer that gives a constant while it is
+       disabled, and the proof runs once with 0 and once with 1. The design
+       places each kit's ebufn, and the gold side reads a ``bufif0`` model
+       of it. Both sides keep ``async2sync``. The flip-flops are not built
+       (pending: ``zilk:unbuilt:sequential``).
+     - The mapping gate on both kits (15 of 15 ``$equiv`` cells with z as 0
+       and as 1). tests/mapping.test mapping-5b (a copy of each kit's library
+       with ``three_state`` ``!TE_B`` or function ``!A`` fails), mapping-6c
+       (``TE_B&A`` fails only with z as 1, ``TE_B&!A`` only with z as 0),
+       mapping-5c and mapping-6d (a library without the ebufn fails).
    * - R14
      - sg13g2_ebufn_2 with TE_B and A high, its output open, settles at
        1.08 V, within 10 % of VDD, so the voltage rule alone reads a 1 and

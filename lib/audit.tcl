@@ -275,11 +275,17 @@ proc ::zilk::audit::check {kitname} {
         set view [dict create cell $cell inputs $inputs outputs $outputs tristate $tristate high $high]
 
         # Fresh runs: every label parsed on its own, against form B
-        set labelled [lmap state $rows {dict create when [dict get $state when] power [dict get $state power_w] \
-            outputs [::zilk::report::unpairs [dict get $state outputs]]}]
+        set labelled [lmap state $rows {
+            set label [dict create when [dict get $state when] power [dict get $state power_w] \
+                outputs [::zilk::report::unpairs [dict get $state outputs]]]
+            if {[dict get $state output_hold] eq "high"} {
+                dict set label held [dict create open [dict get $state open_w] low [dict get $state held_low_w]]
+            }
+            set label
+        }]
         foreach result [::zilk::leakage::fresh_run_gate $view $labelled $copies] {
             lappend gates [list fresh-runs "$cell [dict get $result when]" [dict get $result pass] \
-                "audit [::zilk::report::pw [dict get $result audit]] pW, form B [::zilk::report::pw [dict get $result fresh]] pW, bound [::zilk::report::pw [dict get $result bound]] pW[string trimright " [dict get $result note]"]"]
+                "audit [::zilk::report::pw [dict get $result audit]] pW, form B [::zilk::report::pw [dict get $result fresh]] pW, bound [::zilk::report::pw [dict get $result bound]] pW[expr {[dict get $result note] eq "" ? "" : "; [dict get $result note]"}]"]
         }
 
         # Kit agreement, again from the table

@@ -827,9 +827,21 @@ proc ::zilk::leakage::fresh_run_gate {view rows copies} {
         }
         set fresh [dict get $byvector $hits $hold power]
         set bound [expr {max($share * abs($fresh), $floor)}]
-        lappend results [dict create when $when audit $audit fresh $fresh bound $bound \
-            pass [expr {abs($audit - $fresh) <= $bound}] \
-            note [expr {$hold eq "high" ? "output held at the supply" : ""}]]
+        set pass [expr {abs($audit - $fresh) <= $bound}]
+        set note [expr {$hold eq "high" ? "output held at the supply" : ""}]
+
+        # The open and ground-held figures that a Z state keeps beside it
+        if {$hold eq "high" && [dict exists $row held]} {
+            foreach other {open low} {
+                set figure [dict get $row held $other]
+                set copy [dict get $byvector $hits $other power]
+                if {abs($figure - $copy) > max($share * abs($copy), $floor)} {
+                    set pass 0
+                    append note [format "; held %s %.4g W, form B %.4g W" $other $figure $copy]
+                }
+            }
+        }
+        lappend results [dict create when $when audit $audit fresh $fresh bound $bound pass $pass note $note]
     }
     return $results
 }

@@ -20,8 +20,9 @@ namespace eval ::zilk::spec {
     variable rail_share 0.10
 
     # A three-state output is Z when the current into it, held at either
-    # rail, stays within this bound. Disabled ebufn outputs draw 0.5 to 77 pA
-    # and enabled ones 0.2 to 0.7 mA against the opposite rail.
+    # rail, stays within this bound. In the audits of 2026-12-20 disabled
+    # ebufn outputs drew 0.5 to 77 pA and enabled ones 0.2 to 0.7 mA held at
+    # the other rail.
     variable z_current_a 1e-7
 
     # Copies in one form B op. With 8 copies of sky130_fd_sc_hd__o2bb2ai_2,

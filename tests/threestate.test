@@ -232,6 +232,16 @@ test fresh-4 {a planted enabled state that floats in form B fails} {
 test fresh-5 {an audit table that calls a Z state driven fails} {
     lindex [gate [rows {100e-12 201e-12 102e-12 203e-12} {0 1 1 Z}] [copies]] 1
 } {0 {form B gives Z=Z, the audit table Z=1}}
+test fresh-8 {the open and ground-held figures of a Z state are compared too} {
+    set rows [rows]
+    set row [lindex $rows 1]
+    dict set row held {open 101e-12 low 150e-12}
+    lset rows 1 $row
+    set good [lindex [gate $rows [copies]] 1 0]
+    dict set row held {open 101e-12 low 153.1e-12}
+    lset rows 1 $row
+    list $good [lindex [gate $rows [copies]] 1]
+} {1 {0 {output held at the supply; held low 1.531e-10 W, form B 1.5e-10 W}}}
 test fresh-6 {a vector without its held copies fails} {
     set copies [lsearch -all -inline -not -glob [copies] {*TE_B 1\} hold low*}]
     lmap item [gate [rows] $copies] {lindex $item 0}

@@ -1,8 +1,8 @@
 # ZILK
 
 ZILK re-measures what the shipped Liberty of two open standard-cell libraries,
-sky130_fd_sc_hd and sg13g2_stdcell, claims about leakage and input pin
-capacitance. It runs the kits' own SPICE subcircuits in ngspice with the
+sky130_fd_sc_hd and sg13g2_stdcell, claims about leakage and pin
+capacitance, three-state outputs included. It runs the kits' own SPICE subcircuits in ngspice with the
 kits' device models, compares every state and pin with the shipped value,
 writes its own per-cell Liberty and one whole library for each kit, maps a
 design onto that library with Yosys, and prints findings that a PDK
@@ -35,6 +35,7 @@ kit record names its cells.
 | Complex gate | sky130_fd_sc_hd__o2bb2ai_2 | sg13g2_a221oi_1 |
 | Multiplexer | sky130_fd_sc_hd__mux2i_1 | sg13g2_mux4_1 |
 | Arithmetic | sky130_fd_sc_hd__fa_1 | sg13g2_xnor2_1 |
+| Three-state driver | sky130_fd_sc_hd__ebufn_4 | sg13g2_ebufn_2 |
 | Mapping basis (not in the specification) | sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1 | sg13g2_buf_1, sg13g2_nand2_1 |
 
 The mapping basis is there because ABC will not map onto a library without a
@@ -58,9 +59,9 @@ which CI prints.
 
 ## Results
 
-From `.ci/run` on a fresh clone on 2026-12-19 (2 workers, on a machine of
-8 cores). Error is (measured - shipped) / shipped, and the kit agreement
-bound is a median error of 50 %.
+From `tclsh zilk run -jobs 2` on 2026-12-20, on the tree of the commit that
+added the three-state drivers. Error is (measured - shipped) / shipped, and
+the kit agreement bound is a median error of 50 %.
 
 | Kit | Cell | States | Median state error | Leakage in the written Liberty |
 |---|---|---|---|---|
@@ -68,39 +69,47 @@ bound is a median error of 50 %.
 | sky130 | sky130_fd_sc_hd__o2bb2ai_2 | 16 | 155.7 % | left out, listed in signoff/pending |
 | sky130 | sky130_fd_sc_hd__mux2i_1 | 8 | 35.2 % | written |
 | sky130 | sky130_fd_sc_hd__fa_1 | 8 | 28.3 % | written |
+| sky130 | sky130_fd_sc_hd__ebufn_4 | 4 | 35.5 % | written |
 | sky130 | sky130_fd_sc_hd__buf_1 (basis) | 2 | 136.3 % | left out, listed in signoff/pending |
 | sky130 | sky130_fd_sc_hd__nand2_1 (basis) | 4 | 25.4 % | written |
 | ihp-sg13g2 | sg13g2_inv_8 | 2 | 5.3 % | written |
 | ihp-sg13g2 | sg13g2_xnor2_1 | 4 | 5.0 % | written |
 | ihp-sg13g2 | sg13g2_a221oi_1 | 32 | 1.7 % | written |
 | ihp-sg13g2 | sg13g2_mux4_1 | 64 | 6.5 % | written |
+| ihp-sg13g2 | sg13g2_ebufn_2 | 4 | 3.2 % | written |
 | ihp-sg13g2 | sg13g2_buf_1 (basis) | 2 | 5.2 % | written |
 | ihp-sg13g2 | sg13g2_nand2_1 (basis) | 4 | 4.0 % | written |
 
-The written states of sky130 have a median error of 25.4 % (20 states) and
-those of ihp-sg13g2 6.3 % (108 states). Over every compared state the
-medians are 67.4 % (40 states) and 6.3 %. Most of what the shipped sky130
+The written states of sky130 have a median error of 32.6 % (24 states) and
+those of ihp-sg13g2 6.3 % (112 states). Over every compared state the
+medians are 62.9 % (44 states) and 6.3 %. Most of what the shipped sky130
 figures lack is current into VPB: the sky130 inv_8 draws 21.8 pW with its
 input high, all of it through VPB, where the shipped figure is 8.28 pW.
 
-The mapping gate proved the mapped test design equal to the design on both
-kits (8 of 8 output bits). ABC used inv_8, nand2_1, mux2i_1 and o2bb2ai_2 of
-sky130, and inv_8, nand2_1, xnor2_1, a221oi_1 and mux4_1 of ihp-sg13g2. It
-used no buf_1, and sky130_fd_sc_hd__fa_1 is kept from ABC because it has two
-outputs. Yosys took 0.39 s for each kit. The findings of each kit, with the
-pin capacitance comparison and the histogram of state errors, are in doc/.
-signoff gave SIGNOFF PASS on both configurations in the same run, with
-every fault caught.
+A disabled ebufn state is written with its output held at the supply. The
+shipped sg13g2_ebufn_2 disabled states match that figure within 0.9 and
+3.1 %, against -6.6 and -4.3 % with the output open and +33.7 and +24.8 %
+held at ground. The shipped sky130_fd_sc_hd__ebufn_4 disabled states lie
+23 to 37 % above ours held at the supply. Both cells derive function A and
+three_state TE_B, as shipped. Their output capacitance with the driver off
+is 5.11 and 4.88 fF (rise, fall) on sg13g2_ebufn_2, against a shipped 4.50
+and 7.40 fF, and 5.74 and 5.57 fF on sky130_fd_sc_hd__ebufn_4 against one
+shipped 5.20 fF. doc/audit.rst gives each state and vector.
 
-From `bench/run.sh` on 2026-12-19 (2 workers, on a machine of 8 cores with
-nothing else running): a cold `zilk run` took 354 s with 70 ngspice starts
-(23 for sky130 and 47 for ihp-sg13g2), and the cached run took 8.7 s with
-none. The six input-capacitance decks of sg13g2_mux4_1 (192 copies in
-groups of 32) dominate. With the decks of each kit run one at a time on the
-same day (the two kits side by side, while CI ran too), they took 348 s of
-the 699 s that the 70 decks took together. The 23 sky130 decks took 274 s,
-and one of two states took 8.7 s, nearly all of it the model load. The
-whole `.ci/run` on a fresh clone took 14 min 52 s.
+Input pin capacitances up to the runs of 2026-12-19 were the figure of each
+pin's last side vector and not the mean over the side vectors. From
+2026-12-20 they are means, and the pin-capacitance findings changed with
+them (39 now, 30 of them on sky130).
+
+The mapping gate proved the mapped test design equal to the design on both
+kits, 15 of 15 `$equiv` cells over 9 output bits, once with a disabled
+three-state output taken as 0 and once as 1. ABC used inv_8, nand2_1,
+mux2i_1 and o2bb2ai_2 of sky130, and inv_8, nand2_1, xnor2_1, a221oi_1 and
+mux4_1 of ihp-sg13g2. The design places each kit's ebufn itself. ABC used
+no buf_1, and sky130_fd_sc_hd__fa_1 is kept from ABC because it has two
+outputs. Yosys took 0.53 and 0.54 s. The findings of each kit, with the
+disabled states, pin capacitances and the histogram of state errors, are in
+doc/.
 
 ## Layout
 
