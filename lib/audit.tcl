@@ -119,8 +119,11 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
                 set fields [list $cell [dict get $row when] {*}[lmap hold {open high low} {format %.6g [dict get $held $hold]}] \
                     $shipped_when [expr {$shipped_power eq "" ? "" : [format %.6g $shipped_power]}]]
                 foreach hold {open high low} {
-                    lappend fields [expr {$shipped_power eq "" ? "" : [::zilk::report::pct \
-                        [::zilk::leakage::error_pct $shipped_power [dict get $held $hold]]]}]
+                    if {$shipped_power eq ""} {
+                        lappend fields ""
+                    } else {
+                        lappend fields [::zilk::report::pct [::zilk::leakage::error_pct $shipped_power [dict get $held $hold]]]
+                    }
                 }
                 lappend disabled_rows $fields
             }

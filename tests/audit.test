@@ -113,9 +113,10 @@ test audit-21 {sg13g2_ebufn_2 is written with function A, three_state TE_B and i
 test audit-22 {the disabled states written held at the supply, with the open and ground figures beside them} {
     lmap row [::zilk::report::read_csv [file join $audit_folder disabled.csv]] {
         list [dict get $row when] [expr {[dict get $row held_low_w] > [dict get $row held_high_w] && [dict get $row held_high_w] > [dict get $row open_w]}] \
-            [expr {abs([dict get $row held_high_error_pct]) < abs([dict get $row open_error_pct])}]
+            [expr {abs([dict get $row held_high_error_pct]) < abs([dict get $row open_error_pct])}] \
+            [regexp {^[+-][0-9]+\.[0-9]$} [dict get $row held_low_error_pct]]
     }
-} {{!A&TE_B 1 1} {A&TE_B 1 1}}
+} {{!A&TE_B 1 1 1} {A&TE_B 1 1 1}}
 
 test audit-6 {a cached second run starts no ngspice} {
     set again [exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1]
