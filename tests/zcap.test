@@ -15,11 +15,12 @@ proc kit_view {kitname cell} {
     set view [::zilk::leakage::view $kit $header $shipped [::zilk::netlist::read [dict get $kit netlist] $cell]]
     return [list $view [::zilk::kits::run_context $kit]]
 }
+# A deck written before the ramp code was shared, with the kit root as {{PDK_ROOT}}
 proc read_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    return $text
+    return [string map [list "{{PDK_ROOT}}" [::zilk::kits::pdk_root]] $text]
 }
 
 lassign [kit_view ihp-sg13g2 sg13g2_ebufn_2] ihp

@@ -1,5 +1,5 @@
 * ZILK input capacitance: sg13g2_nand2_1 at typ_1p20V_25C, charge over swing on a ramp, rise then fall
-.lib "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
+.lib "{{PDK_ROOT}}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
 
 .subckt sg13g2_nand2_1 Y A B VDD VSS
 XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1

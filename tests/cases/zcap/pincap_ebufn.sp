@@ -1,5 +1,5 @@
 * ZILK input capacitance: sky130_fd_sc_hd__ebufn_4 at tt_025C_1v80, charge over swing on a ramp, rise then fall
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "{{PDK_ROOT}}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 
 .subckt sky130_fd_sc_hd__ebufn_4 A TE_B VGND VNB VPB VPWR Z
 X0 a_393_47# a_214_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
