@@ -111,6 +111,10 @@ outputs. Yosys took 0.53 and 0.54 s. The findings of each kit, with the
 disabled states, pin capacitances and the histogram of state errors, are in
 doc/.
 
+signoff gave SIGNOFF PASS on both configurations in `.ci/run` on a fresh
+clone of the tree before this README edit, with every fault caught. That
+whole run took 12 min 38 s.
+
 From `bench/run.sh` on 2026-12-20 (2 workers, on a machine of 8 cores with
 nothing else running): a cold `zilk run` took 308 s with 82 ngspice starts,
 and the cached run took 6.8 s with none. The three-state cells add 12
