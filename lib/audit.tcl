@@ -79,7 +79,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         set copies [::zilk::leakage::copies $view [dict get $layouts $cell form_b] $results]
         set zcap_layout [dict get $layouts $cell zcap]
         set caps [::zilk::leakage::pincaps $view [concat [dict get $layouts $cell pincap] $zcap_layout] $results]
-        foreach figure [expr {[llength $zcap_layout] ? [::zilk::leakage::zcap_vectors $view $zcap_layout $results] : {}}] {
+        foreach figure [expr {[llength $zcap_layout] ? [::zilk::leakage::vector_caps $view $zcap_layout $results] : {}}] {
             lappend zcap_rows [list $cell [dict get $figure pin] [::zilk::report::pairs [dict get $figure side]] \
                 [format %.6g [dict get $figure rise]] [format %.6g [dict get $figure fall]]]
         }

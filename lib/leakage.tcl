@@ -329,19 +329,12 @@ proc ::zilk::leakage::columns {inputs table pin} {
 # Charge over swing for each pin, the mean over the vectors of the other
 # inputs. RESULTS holds each job's results under the job's name.
 proc ::zilk::leakage::pincaps {view layout results} {
-    set high [dict get $view high]
     set figures [dict create]
-    foreach copy $layout {
-        set pin [dict get $copy pin]
-        set printed [dict get $results [dict get $copy job]]
-        # The source's branch current is negative while it charges the pin
-        set rise [expr {-[dict get $printed [dict get $copy rise]] / $high}]
-        set fall [expr {[dict get $printed [dict get $copy fall]] / $high}]
-        foreach {edge value} [list rise $rise fall $fall] {
-            if {$value <= 0} {
-                error "[dict get $view cell] pin $pin: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
+    if {[llength $layout]} {
+        foreach figure [vector_caps $view $layout $results] {
+            foreach edge {rise fall} {
+                dict lappend figures [list [dict get $figure pin] $edge] [dict get $figure $edge]
             }
-            dict lappend figures [list $pin $edge] $value
         }
     }
     set caps [dict create]
@@ -784,7 +777,6 @@ proc ::zilk::leakage::liberty_cell {view shipped table functions caps area writt
 proc ::zilk::leakage::fresh_run_gate {view rows copies} {
     set inputs [dict get $view inputs]
     set high [dict get $view high]
-    set tristate [::zilk::deck::held_outputs $view]
     set floor [expr {[::zilk::spec::get fresh_run_floor_a] * $high}]
     set share [expr {[::zilk::spec::get fresh_run_pct] / 100.0}]
     set byvector [dict create]
@@ -1044,9 +1036,9 @@ proc ::zilk::leakage::zcap_jobs {view table context} {
     return [list $jobs $layout]
 }
 
-# Output capacitance with the driver off, each vector's own figure in layout
-# order. pincaps gives the mean over the vectors from the same layout.
-proc ::zilk::leakage::zcap_vectors {view layout results} {
+# Charge over swing of each copy of a capacitance deck, input or output
+# pin, in layout order. pincaps takes the mean over the vectors of a pin.
+proc ::zilk::leakage::vector_caps {view layout results} {
     set cell [dict get $view cell]
     set high [dict get $view high]
     if {![llength $layout]} {
@@ -1072,7 +1064,7 @@ proc ::zilk::leakage::zcap_vectors {view layout results} {
             # The source's branch current is negative while it charges the pin
             set value [expr {$sense * $charge / $high}]
             if {$value <= 0} {
-                error "$cell pin $pin [::zilk::deck::label [dict get $copy side]]: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
+                error "$cell pin $pin[string trimright " [::zilk::deck::label [dict get $copy side]]"]: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
             }
             dict set figure $edge $value
         }

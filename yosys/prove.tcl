@@ -27,30 +27,27 @@ module \$_TBUF_ (A, E, Y);
 endmodule}
 close $channel
 
+# Both sides alike, flattened, with drivers as multiplexers, stashed as SIDE
+proc prepare {side float_map} {
+    yosys hierarchy -check -top $::env(ZILK_TOP)
+    yosys proc
+    yosys flatten
+    yosys async2sync
+    yosys tribuf
+    yosys techmap -map $float_map -D FLOAT=$::env(ZILK_FLOAT)
+    yosys check -assert
+    yosys rename $::env(ZILK_TOP) $side
+    yosys design -stash $side
+}
+
 # Design
 yosys read_verilog $::env(ZILK_DESIGN) $::env(ZILK_PLACED) $::env(ZILK_MODELS)
-yosys hierarchy -check -top $::env(ZILK_TOP)
-yosys proc
-yosys flatten
-yosys async2sync
-yosys tribuf
-yosys techmap -map $float_map -D FLOAT=$::env(ZILK_FLOAT)
-yosys check -assert
-yosys rename $::env(ZILK_TOP) gold
-yosys design -stash gold
+prepare gold $float_map
 
 # Mapped netlist, each cell from its Liberty function
 yosys read_liberty $::env(ZILK_LIBERTY)
 yosys read_verilog $::env(ZILK_NETLIST)
-yosys hierarchy -check -top $::env(ZILK_TOP)
-yosys proc
-yosys flatten
-yosys async2sync
-yosys tribuf
-yosys techmap -map $float_map -D FLOAT=$::env(ZILK_FLOAT)
-yosys check -assert
-yosys rename $::env(ZILK_TOP) gate
-yosys design -stash gate
+prepare gate $float_map
 
 # Proof
 yosys design -copy-from gold -as gold gold
