@@ -125,7 +125,7 @@ starts, among them the output-capacitance decks, which wait for form A.
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, leakage, report, mapping, audit |
+| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, leakage, report, mapping, audit, storage |
 | decks/ | SPICE deck templates |
 | yosys/ | the Yosys scripts of the mapping gate |
 | signoff/ | the signoff configurations, their faults, and the pending list |
