@@ -6,6 +6,8 @@ package require zilk::lef
 package require zilk::netlist
 package require zilk::pool
 package require zilk::leakage
+package require zilk::storage
+package require zilk::sequential
 package require zilk::report
 package require zilk::mapping
 
@@ -39,8 +41,16 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     foreach cell $cells {
         set netlist [::zilk::netlist::read $source $cell]
         set view [::zilk::leakage::view $kit $header [dict get $shipped $cell] $netlist]
+
+        # A cell that ships an ff group is audited by its storage loops,
+        # which the netlist must have
+        if {[dict get $shipped $cell ff] ne ""} {
+            dict set view storage [::zilk::storage::analyse $view]
+            lassign [::zilk::sequential::jobs $view $context] cell_jobs layout
+        } else {
+            lassign [::zilk::leakage::jobs $view $context] cell_jobs layout
+        }
         dict set views $cell $view
-        lassign [::zilk::leakage::jobs $view $context] cell_jobs layout
         lappend jobs {*}$cell_jobs
         dict set layouts $cell $layout
     }
@@ -52,7 +62,12 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     set zcap_jobs {}
     foreach cell $cells {
         set view [dict get $views $cell]
-        set table [::zilk::leakage::table $view [dict get $results $cell.form_a] $cell.form_a]
+        if {[dict exists $view storage]} {
+            set table [::zilk::sequential::table $view [dict get $layouts $cell states] \
+                [dict get $results $cell.form_a] $cell.form_a]
+        } else {
+            set table [::zilk::leakage::table $view [dict get $results $cell.form_a] $cell.form_a]
+        }
         dict set tables $cell $table
         lassign [::zilk::leakage::zcap_jobs $view $table $context] cell_jobs layout
         lappend zcap_jobs {*}$cell_jobs
@@ -70,13 +85,25 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     set findings {}
     set disabled_rows {}
     set zcap_rows {}
+    set ff_rows {}
+    set groups [dict create]
     set comparisons [dict create]
     set caps_of [dict create]
     set copies_of [dict create]
     foreach cell $cells {
         set view [dict get $views $cell]
         set table [dict get $tables $cell]
-        set copies [::zilk::leakage::copies $view [dict get $layouts $cell form_b] $results]
+        if {[dict exists $view storage]} {
+            set copies [::zilk::sequential::copies $view [dict get $layouts $cell form_b] $results]
+            set group [::zilk::sequential::ff $view $table [dict get $layouts $cell capture] $results]
+            dict set groups $cell $group
+            lassign [::zilk::sequential::compare_ff $view $group [dict get $shipped $cell]] rows ff_findings
+            lappend ff_rows {*}$rows
+            lappend findings {*}$ff_findings
+        } else {
+            set copies [::zilk::leakage::copies $view [dict get $layouts $cell form_b] $results]
+            dict set groups $cell ""
+        }
         set zcap_layout [dict get $layouts $cell zcap]
         set caps [::zilk::leakage::pincaps $view [concat [dict get $layouts $cell pincap] $zcap_layout] $results]
         foreach figure [expr {[llength $zcap_layout] ? [::zilk::leakage::vector_caps $view $zcap_layout $results] : {}}] {
@@ -112,7 +139,8 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
                 [expr {$shipped_power eq "" ? "" : [format %.10g $shipped_power]}] $error \
                 [::zilk::report::pairs [dict get $row levels]] [::zilk::report::pairs [dict get $row currents]] \
                 [dict get $row hold] {*}[lmap hold {open high low} {
-                    expr {[dict exists $held $hold] ? [format %.10g [dict get $held $hold]] : ""}}]]
+                    expr {[dict exists $held $hold] ? [format %.10g [dict get $held $hold]] : ""}}] \
+                [expr {[dict exists $row stored] ? [dict get $row stored] : ""}]]
 
             # Disabled states: the output open, held at the supply and at ground
             if {[dict get $row hold] eq "high"} {
@@ -131,7 +159,9 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         foreach copy $copies {
             lappend copy_rows [list $cell [::zilk::report::pairs [dict get $copy inputs]] [dict get $copy hold] \
                 [format %.10g [dict get $copy power]] [::zilk::report::pairs [dict get $copy currents]] \
-                [::zilk::report::pairs [dict get $copy volts]]]
+                [::zilk::report::pairs [dict get $copy volts]] \
+                [expr {[dict exists $copy stored] ? [dict get $copy stored] : ""}] \
+                [expr {[dict exists $copy expect] ? [::zilk::report::pairs [dict get $copy expect]] : ""}]]
         }
         foreach row [dict get $pin_comparison rows] {
             set fields [list $cell [dict get $row pin]]
@@ -152,9 +182,11 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         }
     }
     ::zilk::report::write_csv [file join $audit_folder states.csv] \
-        {cell state when inputs supply_v outputs output_volts power_w shipped_when shipped_w error_pct pin_volts pin_currents_a output_hold open_w held_high_w held_low_w} $state_rows
+        {cell state when inputs supply_v outputs output_volts power_w shipped_when shipped_w error_pct pin_volts pin_currents_a output_hold open_w held_high_w held_low_w stored} $state_rows
     ::zilk::report::write_csv [file join $audit_folder form_b.csv] \
-        {cell inputs hold power_w pin_currents_a output_volts} $copy_rows
+        {cell inputs hold power_w pin_currents_a output_volts stored stored_outputs} $copy_rows
+    ::zilk::report::write_csv [file join $audit_folder ff.csv] \
+        {cell item derived shipped verdict} $ff_rows
     ::zilk::report::write_csv [file join $audit_folder disabled.csv] \
         {cell when open_w held_high_w held_low_w shipped_when shipped_w open_error_pct held_high_error_pct held_low_error_pct} $disabled_rows
     ::zilk::report::write_csv [file join $audit_folder zcap.csv] \
@@ -179,7 +211,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     ::zilk::report::write_csv [file join $audit_folder agreement.csv] \
         {cell role states_compared median_error_pct bound_pct leakage} $agreement_rows
     ::zilk::report::findings $audit_folder $kitname [dict get $kit corner] $made $findings $agreement_rows \
-        $disabled_rows $zcap_rows
+        $disabled_rows $zcap_rows $ff_rows
 
     # Histogram of every compared state
     set errors {}
@@ -200,7 +232,8 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         set written [expr {![dict exists $leftout $cell/[dict get $kit corner]]}]
         set record [::zilk::leakage::liberty_cell $view [dict get $shipped $cell] [dict get $tables $cell] \
             [dict get $comparisons $cell functions] [dict get $caps_of $cell] \
-            [::zilk::lef::area [dict get $sizes $cell]] $written [dict get $comparisons $cell three_states]]
+            [::zilk::lef::area [dict get $sizes $cell]] $written [dict get $comparisons $cell three_states] \
+            [dict get $groups $cell]]
         dict set record comment $comment
         ::zilk::liberty::write [file join $liberty_folder cells $cell.lib] $header \
             "zilk_${cell}_[dict get $kit corner]" $record
@@ -242,6 +275,7 @@ proc ::zilk::audit::check {kitname} {
     set agreement [::zilk::report::read_csv [file join $audit_folder agreement.csv]]
     set states [::zilk::report::read_csv [file join $audit_folder states.csv]]
     set fresh [::zilk::report::read_csv [file join $audit_folder form_b.csv]]
+    set ff_rows [::zilk::report::read_csv [file join $audit_folder ff.csv]]
     set cells [lmap row $agreement {dict get $row cell}]
     if {![llength $cells]} {
         error "[file join $audit_folder agreement.csv]: no audited cell" {} {ZILK CHECK}
@@ -259,7 +293,8 @@ proc ::zilk::audit::check {kitname} {
         set copies [lmap copy $fresh {expr {[dict get $copy cell] eq $cell ? [dict create \
             inputs [::zilk::report::unpairs [dict get $copy inputs]] hold [dict get $copy hold] \
             power [dict get $copy power_w] currents [::zilk::report::unpairs [dict get $copy pin_currents_a]] \
-            volts [::zilk::report::unpairs [dict get $copy output_volts]]] : [continue]}}]
+            volts [::zilk::report::unpairs [dict get $copy output_volts]] stored [dict get $copy stored] \
+            expect [::zilk::report::unpairs [dict get $copy stored_outputs]]] : [continue]}}]
         if {![llength $rows] || ![llength $copies]} {
             error "$audit_folder: $cell has no rows in states.csv or form_b.csv" {} {ZILK CHECK}
         }
@@ -277,6 +312,16 @@ proc ::zilk::audit::check {kitname} {
         }
         set view [dict create cell $cell inputs $inputs outputs $outputs tristate $tristate high $high]
 
+        # A storage cell: its rows carry the stored bit, and its derived
+        # ff group stands in ff.csv
+        set sequential [expr {[lsearch -exact [lmap state $rows {dict get $state stored}] ""] < 0}]
+        set group ""
+        if {$sequential} {
+            set group [::zilk::audit::ff_group $cell $ff_rows]
+            dict set view ff $group
+            dict set view when_names [concat $inputs $outputs]
+        }
+
         # Fresh runs: every label parsed on its own, against form B
         set labelled [lmap state $rows {
             set label [dict create when [dict get $state when] power [dict get $state power_w] \
@@ -286,7 +331,8 @@ proc ::zilk::audit::check {kitname} {
             }
             set label
         }]
-        foreach result [::zilk::leakage::fresh_run_gate $view $labelled $copies] {
+        set gate [expr {$sequential ? "::zilk::sequential::fresh_run_gate" : "::zilk::leakage::fresh_run_gate"}]
+        foreach result [$gate $view $labelled $copies] {
             lappend gates [list fresh-runs "$cell [dict get $result when]" [dict get $result pass] \
                 "audit [::zilk::report::pw [dict get $result audit]] pW, form B [::zilk::report::pw [dict get $result fresh]] pW, bound [::zilk::report::pw [dict get $result bound]] pW[expr {[dict get $result note] eq "" ? "" : "; [dict get $result note]"}]"]
         }
@@ -318,8 +364,13 @@ proc ::zilk::audit::check {kitname} {
         # Read-back of the written Liberty
         set table [lmap state $rows {dict create inputs [::zilk::report::unpairs [dict get $state inputs]] \
             outputs [::zilk::report::unpairs [dict get $state outputs]]}]
-        set functions [::zilk::leakage::functions $view $table]
-        set conditions [::zilk::leakage::three_states $view $table]
+        if {$sequential} {
+            set functions [dict get $group functions]
+            set conditions {}
+        } else {
+            set functions [::zilk::leakage::functions $view $table]
+            set conditions [::zilk::leakage::three_states $view $table]
+        }
         foreach path [list [file join $liberty_folder cells $cell.lib] $library] \
                 subject [list $cell "$cell in [file tail $library]"] {
             set problems [::zilk::leakage::readback $path $view \
@@ -373,6 +424,29 @@ proc ::zilk::audit::check {kitname} {
     }
     ::zilk::report::write_csv [file join $audit_folder gates.csv] {gate subject verdict detail} $gate_rows
     return [list $failures $leftout $corner]
+}
+
+# The derived ff group of CELL and its output functions from ff.csv
+proc ::zilk::audit::ff_group {cell rows} {
+    set group [dict create variables {IQ IQN} functions {}]
+    foreach row $rows {
+        if {[dict get $row cell] ne $cell} continue
+        set item [dict get $row item]
+        if {[regexp {^(\S+) function$} $item -> pin]} {
+            dict set group functions $pin [dict get $row derived]
+        } else {
+            dict set group $item [dict get $row derived]
+        }
+    }
+    foreach item {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
+        if {![dict exists $group $item]} {
+            error "ff.csv has no $item for $cell" {} {ZILK CHECK}
+        }
+    }
+    if {![dict size [dict get $group functions]]} {
+        error "ff.csv has no output function for $cell" {} {ZILK CHECK}
+    }
+    return $group
 }
 
 proc ::zilk::audit::median_text {median} {

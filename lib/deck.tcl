@@ -144,8 +144,12 @@ proc ::zilk::deck::held_outputs {view} {
 # ammeter, the copies numbered from FIRST. HOLDS gives for each state how
 # its three-state outputs are met: open, or held high or low by a source
 # that is metered like a supply.
-proc ::zilk::deck::leakage_b {view states options {first 0} {holds ""}} {
+proc ::zilk::deck::leakage_b {view states options {first 0} {holds ""} {nodesets ""}} {
     if {$holds eq ""} { set holds [lrepeat [llength $states] open] }
+    if {$nodesets eq ""} { set nodesets [lrepeat [llength $states] {}] }
+    if {[llength $nodesets] != [llength $states]} {
+        error "[llength $nodesets] nodeset lists for [llength $states] form B states" {} {ZILK DECK}
+    }
     if {[llength $holds] != [llength $states]} {
         error "[llength $holds] holds for [llength $states] form B states" {} {ZILK DECK}
     }
@@ -154,7 +158,7 @@ proc ::zilk::deck::leakage_b {view states options {first 0} {holds ""}} {
     set prints {}
     set expects {}
     set index $first
-    foreach state $states hold $holds {
+    foreach state $states hold $holds nodes $nodesets {
         if {$hold ni {open high low}} {
             error "form B hold \"$hold\" is not open, high or low" {} {ZILK DECK}
         }
@@ -168,6 +172,12 @@ proc ::zilk::deck::leakage_b {view states options {first 0} {holds ""}} {
         }
         lappend copies [expr {$hold eq "open" ? "* state $index" : "* state $index, three-state outputs held $hold"}]
         lappend copies [::zilk::netlist::inline [dict get $view netlist] $suffix $portmap]
+        dict for {node bit} $nodes {
+            if {$bit ni {0 1}} {
+                error "[dict get $view cell] node $node: nodeset level \"$bit\" is not 0 or 1" {} {ZILK DECK}
+            }
+            lappend copies ".nodeset v(${node}_$suffix)=[number [expr {$bit ? [dict get $view high] : 0.0}]]"
+        }
         set driven [dict get $view supplies]
         foreach pin [dict get $view inputs] {
             dict set driven $pin [level $view $pin [dict get $state $pin]]
@@ -205,8 +215,9 @@ proc ::zilk::deck::leakage_b {view states options {first 0} {holds ""}} {
 # Input capacitance: one copy for each of PINS and each vector of the other
 # inputs, all in one transient, numbered from FIRST. Returns the deck, the
 # promised names and, for each copy, its pin and side vector. With SIDE, a
-# level for every other input, each pin gets that one vector alone.
-proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""}} {
+# level for every other input, each pin gets that one vector alone. KEEP
+# drops the side vectors in which an input it names is at the other level.
+proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""} {keep {}}} {
     if {$pins eq ""} { set pins [dict get $view inputs] }
     set times [ramp_times $settle]
 
@@ -222,7 +233,14 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""}} {
         }
         set others [lsearch -all -inline -not -exact $inputs $pin]
         if {$side eq ""} {
-            set vectors [side_vectors $others]
+            # KEEP holds some inputs at one level, each where it is not PIN
+            set vectors {}
+            foreach vector [side_vectors $others] {
+                set held [dict filter $keep key {*}$others]
+                if {[dict size [dict filter $vector script {name bit} {
+                        expr {[dict exists $held $name] && [dict get $held $name] != $bit}}]]} continue
+                lappend vectors $vector
+            }
         } else {
             set vectors [list [side_of $view $pin $side]]
         }
@@ -455,4 +473,162 @@ proc ::zilk::deck::pincap_groups {inputs limit} {
     }
     if {[llength $group]} { lappend groups $group }
     return $groups
+}
+
+# Form A of a storage cell: the cell once, every terminal level and every
+# nodeset a parameter, and each state set by alterparam and reset. STATES
+# are dicts of inputs and nodes (a level for every node of NODES).
+proc ::zilk::deck::leakage_seq_a {view states options nodes} {
+    set cell [dict get $view cell]
+    if {![llength $states]} {
+        error "$cell: no state for form A" {} {ZILK DECK}
+    }
+    set inputs [dict get $view inputs]
+    set first [lindex $states 0]
+
+    set params {}
+    set sources {}
+    dict for {pin volts} [dict get $view supplies] {
+        lappend sources "V_$pin $pin 0 DC [number $volts]"
+    }
+    set index 0
+    foreach pin $inputs {
+        lappend params ".param zilk_in$index = [number [level $view $pin [dict get $first inputs $pin]]]"
+        lappend sources "V_$pin $pin 0 DC {zilk_in$index}"
+        incr index
+    }
+    set nodesets {}
+    set index 0
+    foreach node $nodes {
+        lappend params ".param zilk_ns$index = [number [nodeset_level $view $first $node]]"
+        lappend nodesets ".nodeset v(x1.$node)={zilk_ns$index}"
+        incr index
+    }
+
+    set lines {}
+    set expects {}
+    set number 0
+    foreach state $states {
+        set index 0
+        foreach pin $inputs {
+            lappend lines "alterparam zilk_in$index = [number [level $view $pin [dict get $state inputs $pin]]]"
+            incr index
+        }
+        set index 0
+        foreach node $nodes {
+            lappend lines "alterparam zilk_ns$index = [number [nodeset_level $view $state $node]]"
+            incr index
+        }
+        lappend lines reset op
+        set names {}
+        foreach pin [dict get $view outputs] {
+            set name [result_name s$number v $pin]
+            lappend lines "let $name = v($pin)"
+            lappend names $name
+        }
+        foreach pin [concat [dict keys [dict get $view supplies]] $inputs] {
+            set name [result_name s$number i $pin]
+            lappend lines "let $name = -v_$pin#branch"
+            lappend names $name
+        }
+        lappend lines "print [join $names]"
+        lappend expects {*}$names
+        incr number
+    }
+
+    set deck [fill [template leakage_seq_a] [dict merge [options $options] [dict create \
+        CELL $cell CORNER [dict get $view corner] TEMP [dict get $view temp] \
+        MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
+        PARAMS [join $params \n] PORTS [join [dict get $view netlist ports]] \
+        SOURCES [join $sources \n] NODESETS [join $nodesets \n] STATES [join $lines \n]]]]
+    return [list $deck $expects]
+}
+
+# The voltage of a node's nodeset in STATE
+proc ::zilk::deck::nodeset_level {view state node} {
+    if {![dict exists $state nodes $node]} {
+        error "[dict get $view cell] [label [dict get $state inputs]]: no nodeset level for node $node" {} {ZILK DECK}
+    }
+    set bit [dict get $state nodes $node]
+    if {$bit ni {0 1}} {
+        error "[dict get $view cell] node $node: nodeset level \"$bit\" is not 0 or 1" {} {ZILK DECK}
+    }
+    return [expr {$bit ? [dict get $view high] : 0.0}]
+}
+
+# Capture of a storage cell: one copy for each of COPIES (dicts of inputs,
+# every input but the clock, and nodes), the clock rising and then falling,
+# and every output found before the rise, before the fall and at the end
+proc ::zilk::deck::capture {view clock copies} {
+    set cell [dict get $view cell]
+    if {$clock ni [dict get $view inputs]} {
+        error "$cell has no input $clock to clock" {} {ZILK DECK}
+    }
+    if {![llength $copies]} {
+        error "$cell: no copy to capture" {} {ZILK DECK}
+    }
+    set high [dict get $view high]
+    set ramp [::zilk::spec::get capture_ramp_s]
+    set settle [::zilk::spec::get capture_settle_s]
+    set rise [expr {$settle}]
+    set fall [expr {$rise + $ramp + $settle}]
+    set stop [expr {$fall + $ramp + $settle}]
+    set times [dict create before_rise [expr {$rise - $ramp}] before_fall [expr {$fall - $ramp}] end [expr {$stop - $ramp}]]
+    set wave [join [lmap value [list 0 0 $rise 0 [expr {$rise + $ramp}] $high $fall $high \
+        [expr {$fall + $ramp}] 0] {number $value}]]
+
+    set lines {}
+    set nodesets {}
+    set measures {}
+    set expects {}
+    set layout {}
+    set index 0
+    foreach copy $copies {
+        set suffix c$index
+        set nodes {}
+        foreach port [dict get $view netlist ports] {
+            if {[dict exists $view supplies $port]} {
+                lappend nodes supply_$port
+            } elseif {$port eq $clock} {
+                lappend nodes zilk_clock
+            } elseif {$port in [dict get $view inputs]} {
+                if {![dict exists $copy inputs $port]} {
+                    error "$cell copy $index: no level for input $port" {} {ZILK DECK}
+                }
+                lappend nodes [expr {[dict get $copy inputs $port] ? "zilk_high" : "0"}]
+            } else {
+                lappend nodes ${port}_$suffix
+            }
+        }
+        lappend lines "* copy $index: [label [dict get $copy inputs]], stored [dict get $copy stored]"
+        lappend lines "X$suffix [join $nodes] $cell"
+        dict for {node bit} [dict get $copy nodes] {
+            lappend nodesets ".nodeset v(x$suffix.$node)=[number [expr {$bit ? $high : 0.0}]]"
+        }
+        set names [dict create]
+        foreach pin [dict get $view outputs] {
+            dict for {moment time} $times {
+                set name [result_name $suffix $pin $moment]
+                lappend measures "meas tran $name find v(${pin}_$suffix) at=[number $time]"
+                lappend measures "print $name"
+                lappend expects $name
+                dict set names $pin $moment $name
+            }
+        }
+        lappend layout [dict merge $copy [dict create names $names]]
+        incr index
+    }
+
+    set supplies {}
+    dict for {pin volts} [dict get $view supplies] {
+        lappend supplies "V_$pin supply_$pin 0 DC [number $volts]"
+    }
+    lappend supplies "V_HIGH zilk_high 0 DC [number $high]"
+    set deck [fill [template capture] [dict create \
+        CELL $cell CORNER [dict get $view corner] TEMP [dict get $view temp] \
+        MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
+        SUPPLIES [join $supplies \n] CLOCK $wave COPIES [join $lines \n] \
+        NODESETS [join $nodesets \n] MEASURES [join $measures \n] \
+        STEP [number [::zilk::spec::get capture_step_s]] STOP [number $stop]]]
+    return [list $deck $expects $layout]
 }

@@ -4,6 +4,7 @@ package require zilk::logic
 package require zilk::deck
 package require zilk::liberty
 package require zilk::report
+package require zilk::sequential
 
 namespace eval ::zilk::leakage {}
 
@@ -574,11 +575,18 @@ proc ::zilk::leakage::compare {view table header shipped} {
         }
     }
 
-    # Functions by truth table, the Z rows don't-cares, and three_state
-    set functions [functions $view $table]
-    set conditions [three_states $view $table]
+    # Functions by truth table, the Z rows don't-cares, and three_state.
+    # A storage cell's outputs give its state variables, compared with the
+    # ff group elsewhere.
+    if {[dict exists $view storage]} {
+        set functions [::zilk::sequential::functions $view]
+        set conditions {}
+    } else {
+        set functions [functions $view $table]
+        set conditions [three_states $view $table]
+    }
     foreach pin [dict get $shipped pins] {
-        if {[dict get $pin direction] ne "output"} continue
+        if {[dict get $pin direction] ne "output" || [dict exists $view storage]} continue
         set name [dict get $pin name]
         set derived [dict get $functions $name]
         lassign [columns $inputs $table $name] onset disabled
@@ -728,7 +736,7 @@ proc ::zilk::leakage::kit_median {errors} {
 }
 
 # The dict the Liberty writer takes
-proc ::zilk::leakage::liberty_cell {view shipped table functions caps area written {conditions {}}} {
+proc ::zilk::leakage::liberty_cell {view shipped table functions caps area written {conditions {}} {ff ""}} {
     set shipped_pg [dict get $shipped pg_pins]
     set power_pin ""
     set ground_pin ""
@@ -767,7 +775,7 @@ proc ::zilk::leakage::liberty_cell {view shipped table functions caps area writt
         set total [mean [lmap row $table {dict get $row power}]]
     }
     return [dict create name [dict get $view cell] area $area pg_pins $shipped_pg pins $pins \
-        leakage $leakage cell_leakage_power $total]
+        leakage $leakage cell_leakage_power $total ff $ff]
 }
 
 # Fresh-run gate: each when of the audit table parsed on its own, its vector
@@ -891,6 +899,7 @@ proc ::zilk::leakage::library_cells {held audited} {
 proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area written {conditions {}}} {
     set cell [dict get $view cell]
     set inputs [dict get $view inputs]
+    set names [expr {[dict exists $view when_names] ? [dict get $view when_names] : $inputs}]
     set share [expr {[::zilk::spec::get readback_pct] / 100.0}]
     set problems {}
     set header [::zilk::liberty::read_header $path]
@@ -911,9 +920,9 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
         set byvector [dict create]
         foreach group $groups {
             set tree [::zilk::logic::parse [dict get $group when]]
-            foreach vector [::zilk::logic::vectors $inputs] {
+            foreach vector [::zilk::logic::vectors $names] {
                 if {[::zilk::logic::evaluate $tree $vector]} {
-                    dict lappend byvector [::zilk::logic::index $inputs $vector] \
+                    dict lappend byvector [::zilk::logic::index $names $vector] \
                         [::zilk::liberty::si $header leakage_power [dict get $group value]]
                 }
             }
@@ -923,8 +932,8 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
             set tree [::zilk::logic::parse [dict get $row when]]
             set power [dict get $row power_w]
             lappend powers $power
-            set hits [lmap vector [::zilk::logic::vectors $inputs] {
-                expr {[::zilk::logic::evaluate $tree $vector] ? [::zilk::logic::index $inputs $vector] : [continue]}}]
+            set hits [lmap vector [::zilk::logic::vectors $names] {
+                expr {[::zilk::logic::evaluate $tree $vector] ? [::zilk::logic::index $names $vector] : [continue]}}]
             if {[llength $hits] != 1 || ![dict exists $byvector [lindex $hits 0]]} {
                 lappend problems "no single written state for [dict get $row when]"
                 continue
@@ -977,7 +986,11 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
                 }
             }
         }
-        if {$direction eq "output"} {
+        if {$direction eq "output" && [dict exists $view ff]} {
+            if {[llength [::zilk::sequential::truth_differences $inputs [dict get $functions $name] [dict get $pin function] {IQ IQN}]]} {
+                lappend problems "pin $name function \"[dict get $pin function]\" is not the derived \"[dict get $functions $name]\""
+            }
+        } elseif {$direction eq "output"} {
             set disabled {}
             if {$condition ne ""} {
                 set tree [::zilk::logic::parse $condition]
@@ -988,6 +1001,29 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
             if {[llength $differ]} {
                 lappend problems "pin $name function \"[dict get $pin function]\" differs from the state table"
             }
+        }
+    }
+    if {[dict exists $view ff]} {
+        set problems [concat $problems [readback_ff [dict get $record ff] [dict get $view ff]]]
+    } elseif {[dict get $record ff] ne ""} {
+        lappend problems "an ff group is written for a cell without storage"
+    }
+    return $problems
+}
+
+# A written ff group against the derived one
+proc ::zilk::leakage::readback_ff {written derived} {
+    if {$written eq ""} {
+        return [list "no ff group is written"]
+    }
+    set problems {}
+    if {[dict get $written variables] ne [dict get $derived variables]} {
+        lappend problems "ff variables [dict get $written variables], derived [dict get $derived variables]"
+    }
+    foreach item {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
+        set value [expr {[dict exists $written $item] ? [string trim [dict get $written $item] {"}] : ""}]
+        if {$value ne [dict get $derived $item]} {
+            lappend problems "ff $item is \"$value\", derived \"[dict get $derived $item]\""
         }
     }
     return $problems

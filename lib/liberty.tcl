@@ -913,6 +913,21 @@ proc ::zilk::liberty::CellLines {header cell} {
             lappend lines "    \}"
         }
     }
+    set ff [Get $cell ff]
+    if {$ff ne ""} {
+        lappend lines "    ff ([join [lmap variable [dict get $ff variables] {Quote $variable}] ,]) \{"
+        foreach key {clocked_on next_state clear preset} {
+            if {[Get $ff $key] ne ""} {
+                lappend lines "      $key : [Quote [dict get $ff $key]];"
+            }
+        }
+        foreach key {clear_preset_var1 clear_preset_var2} {
+            if {[Get $ff $key] ne ""} {
+                lappend lines "      $key : [dict get $ff $key];"
+            }
+        }
+        lappend lines "    \}"
+    }
     foreach pin [dict get $cell pg_pins] {
         lappend lines "    pg_pin ([Quote [dict get $pin name]]) \{"
         lappend lines "      pg_type : [dict get $pin pg_type];"

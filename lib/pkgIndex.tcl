@@ -1,3 +1,3 @@
-foreach stage {spec kits liberty lef netlist deck cache pool logic leakage report mapping audit storage} {
+foreach stage {spec kits liberty lef netlist deck cache pool logic storage sequential leakage report mapping audit} {
     package ifneeded zilk::$stage 1.0 [list source [file join $dir $stage.tcl]]
 }

@@ -134,6 +134,13 @@ proc ::zilk::pool::run {jobs} {
             }
         }
         dict set wanted $name $expects
+        if {[dict exists $job forbid]} {
+            foreach pattern [dict get $job forbid] {
+                if {[catch {regexp -nocase -- $pattern ""} problem]} {
+                    error "job $name: forbidden pattern \"$pattern\": $problem" {} {ZILK POOL JOB}
+                }
+            }
+        }
         set kit [dict get $job kit]
         foreach field {spiceinit env sourcepath} {
             if {[catch {dict exists $kit $field} present] || !$present} {
@@ -156,7 +163,10 @@ proc ::zilk::pool::run {jobs} {
         }
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create deck [dict get $job deck] \
-                kit [dict get $job kit] expects {} names {}]
+                kit [dict get $job kit] expects {} names {} forbid {}]
+        }
+        if {[dict exists $job forbid]} {
+            dict set groups $key forbid [lsort -unique [concat [dict get $groups $key forbid] [dict get $job forbid]]]
         }
         dict set groups $key names [linsert [dict get $groups $key names] end $name]
         set expects [dict get $groups $key expects]
@@ -324,7 +334,7 @@ proc ::zilk::pool::Finish {run text status} {
     variable groups
     Write [file join [dict get $run folder] deck.log] $text
     set key [dict get $run key]
-    set verdict [Verdict $text [dict get $groups $key expects] $status]
+    set verdict [Verdict $text [dict get $groups $key expects] $status [dict get $groups $key forbid]]
     if {[lindex $verdict 0] eq "failed"} {
         Fail $key [dict get $run deck] [lindex $verdict 1]
         return
@@ -334,11 +344,12 @@ proc ::zilk::pool::Finish {run text status} {
 }
 
 # {ok RESULTS} or {failed REASON} for one run's output and exit status
-proc ::zilk::pool::Verdict {text expects status} {
+# FORBID adds patterns of the job's own.
+proc ::zilk::pool::Verdict {text expects status {forbid {}}} {
     variable error_patterns
     set first ""
     foreach line [split $text \n] {
-        foreach pattern $error_patterns {
+        foreach pattern [concat $error_patterns $forbid] {
             if {[regexp -nocase -- $pattern $line]} {
                 set first [string trim $line]
                 break

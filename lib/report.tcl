@@ -92,7 +92,7 @@ proc ::zilk::report::pct {value} {
     return [format %+.1f $value]
 }
 
-proc ::zilk::report::findings {folder kit corner files findings agreement {disabled {}} {zcaps {}}} {
+proc ::zilk::report::findings {folder kit corner files findings agreement {disabled {}} {zcaps {}} {groups {}}} {
     set rows {}
     foreach item $findings {
         set quantity [dict get $item quantity]
@@ -123,6 +123,15 @@ proc ::zilk::report::findings {folder kit corner files findings agreement {disab
             lassign $row cell when open high low shipped_when shipped open_error high_error low_error
             puts $channel "| [join [list $cell $when [pw $open] [pw $high] [pw $low] $shipped_when \
                 [expr {$shipped eq "" ? "" : [pw $shipped]}] $open_error $high_error $low_error] { | }] |"
+        }
+    }
+    if {[llength $groups]} {
+        puts $channel "\n## Flip-flops\n"
+        puts $channel "The ff group and output functions derived from the netlist (next_state and clocked_on from a transient capture, clear and preset from the forced states) against the shipped ones, compared by truth table over the inputs and the stored bit.\n"
+        puts $channel "| Cell | Item | Derived | Shipped | Verdict |"
+        puts $channel "|---|---|---|---|---|"
+        foreach row $groups {
+            puts $channel "| [join [lmap field $row {string map {| \\|} $field}] { | }] |"
         }
     }
     if {[llength $zcaps]} {

@@ -29,6 +29,22 @@ namespace eval ::zilk::spec {
     # gmin and source stepping both fail at the tolerances above.
     variable form_b_copies 4
 
+    # Copies of a storage cell in one form B op. With 32 or more, ngspice
+    # falls back to gmin stepping and drops the nodesets that set each
+    # stored bit.
+    variable storage_copies 8
+
+    # A deck that sets a stored bit by nodesets fails on any of these lines,
+    # because a stepped operating point no longer starts from the nodesets
+    variable stepping_patterns {{gmin stepping} {source stepping} {transient op}}
+
+    # Capture of next_state: the clock ramps up after a settling time, stays
+    # high for another, ramps down, and the outputs are read just before each
+    # edge and at the end
+    variable capture_ramp_s 100e-12
+    variable capture_settle_s 2e-9
+    variable capture_step_s 10e-12
+
     # Fresh-run gate: 2 % or the power of 1 pA at the supply, whichever is larger
     variable fresh_run_pct 2.0
     variable fresh_run_floor_a 1e-12

@@ -1,6 +1,7 @@
 package require tcltest; namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require zilk::pool
+package require zilk::spec
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases pool]
@@ -310,6 +311,22 @@ test pool-3.8 {every error pattern fails an otherwise good output} -body {
         [zilk::pool::Verdict "Note: No compatibility mode selected!\nvout = 1.0\n" {vout} 0] \
         [zilk::pool::Verdict "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\nvout = 1.0\n" {vout} 0]
 } -result {14 14 {} {ok {vout 1.0}} {ok {vout 1.0}}}
+
+test pool-3.10 {a job's own patterns fail a stepped operating point that the common ones pass} -body {
+    set stepped "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nvout = 1.0\n"
+    set forbid [::zilk::spec::get stepping_patterns]
+    list [zilk::pool::Verdict $stepped {vout} 0] [zilk::pool::Verdict $stepped {vout} 0 $forbid] \
+        [zilk::pool::Verdict "Note: Starting source stepping\nvout = 1.0\n" {vout} 0 $forbid] \
+        [zilk::pool::Verdict "vout = 1.0\n" {vout} 0 $forbid]
+} -result {{ok {vout 1.0}} {failed {error line "Note: Starting dynamic gmin stepping"}} {failed {error line "Note: Starting source stepping"}} {ok {vout 1.0}}}
+
+test pool-3.11 {a job with a garbled pattern is refused} -body {
+    fresh garbled
+    set job [lindex $dividers 0]
+    dict set job name bad
+    dict set job forbid {{gmin (}}
+    lindex [failure {zilk::pool::run [list $job]}] 1
+} -match glob -result {job bad: forbidden pattern "gmin (": *}
 
 test pool-3.9 {the first error line is the one quoted} -body {
     zilk::pool::Verdict "fine\nError: first\nError: second\n" {vout} 0
