@@ -104,11 +104,11 @@ proc ::zilk::sequential::jobs {view context {options ""}} {
     return [list $jobs [dict create form_b $form_b pincap $pincap capture $capture states $states]]
 }
 
-# Input pins in groups of whole pins, at most pincap_copies copies in a
-# group, where KEEP holds some inputs at one level
+# Input pins in groups of whole pins, at most storage_pincap_copies copies
+# in a group, where KEEP holds some inputs at one level
 proc ::zilk::sequential::pincap_groups {view keep} {
     set inputs [dict get $view inputs]
-    set limit [::zilk::spec::get pincap_copies]
+    set limit [::zilk::spec::get storage_pincap_copies]
     set groups {}
     set group {}
     set count 0

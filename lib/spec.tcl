@@ -83,6 +83,11 @@ namespace eval ::zilk::spec {
     # the copy count, so a wide cell's pins are split over several decks.
     variable pincap_copies 32
 
+    # The same for a storage cell. One transient of 32 copies of
+    # sky130_fd_sc_hd__sdfxtp_1 took 96 s and one of 8 took 14 s with its
+    # 6.5 s model load, on 2026-12-20.
+    variable storage_pincap_copies 8
+
     # Histogram of state errors, bin edges in error percent. Errors span about
     # -80 to +600 %, so the edges are even in log(measured / shipped): ratios
     # 1/4 1/2 2/3 4/5 10/11 1 11/10 5/4 3/2 2 4, to one decimal as states.csv
