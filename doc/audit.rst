@@ -219,6 +219,81 @@ single hold reproduces them.
      - 5.74, 5.57 fF
      - 5.20 fF, one figure (+10.2 %, +7.1 %)
 
+Flip-flops
+----------
+
+A flip-flop is audited when the shipped cell has an ff group, and its netlist
+must then hold two storage loops. We find them at transistor level. A signal
+node (a gate or a port) is an inverting function of another when it reaches
+the supply through a channel path with a PMOS gated by the other, and ground
+through one with an NMOS gated by it. A loop is a pair of signal nodes, each
+an inverting function of the other. From each output we trace back through
+inverting functions and pass gates to the first loop (the slave) and from
+there to the next (the master), so that every loop node knows its polarity
+against the stored bit. The loops of the two cells are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Master (polarity)
+     - Slave (polarity)
+     - Outputs
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - a_1092_183# (1), a_933_413# (0)
+     - a_1349_413# (1), a_1520_315# (0)
+     - Q (1)
+   * - sg13g2_sdfbbp_1
+     - DbLatchM (1), DbbTG (0)
+     - pre_q (1), DbbLatch2 (0)
+     - Q (1), Q_N (0)
+
+A switch-level evaluation of the netlist then gives, for every input vector
+and stored bit, the level of each node that settles, with the loops seeded
+from the stored bit. The asynchronous pins are the inputs that force the
+outputs at one level in every vector, whatever the seed (RESET_B and SET_B,
+both active low). The clock is the one other input that decides which loop
+keeps its seed. Where no asynchronous pin is asserted, each vector is audited
+once for each stored bit. Where one is, the outputs are forced and the vector
+is one state, keyed by the Q and Q_N that the run gives. sg13g2_sdfbbp_1 has
+32 stored and 48 forced states, and sky130_fd_sc_hd__sdfxtp_1 has 32 stored.
+
+ngspice starts each operating point from ``.nodeset`` values, one for every
+node that the switch-level evaluation settles. Loop nodes alone are not
+enough: with only those set, sg13g2_sdfbbp_1 with CLK and D high, SCD and SCE
+low and a stored 1 fell back to gmin stepping and landed on 0, and setting
+the scan multiplexer's output Db as well held the 1. Form A instantiates the
+cell once with every input level and every nodeset a ``.param``, and each
+state is set by ``alterparam`` and ``reset``, which does not load the models
+again (a sky130 form A of 32 states took 11 s). Form B inlines eight copies
+to a deck (storage_copies), because with 32 or more copies in one ``op``
+ngspice steps gmin and drops the nodesets. A deck with nodesets fails on any
+line that reports gmin stepping, source stepping or a transient operating
+point (stepping_patterns). A stored state passes only if its outputs hold
+the stored bit at the clock level of its vector, and the fresh-run gate
+parses each ``when`` over the inputs and outputs, finds the form B copy of
+that vector and stored bit, and checks its outputs as well as its power.
+
+The ff group comes from the runs. A transient with one copy for each vector
+of the data inputs (D, SCD, SCE) and each stored bit starts with the clock
+low from the same nodesets, raises the clock and lowers it again, and reads
+the outputs before each edge and at the end. The edge after which both
+stored bits give the same output is ``clocked_on`` (CLK for a rising edge,
+!CLK for a falling one), and the captured bits, minimised, are
+``next_state``. Each asynchronous pin asserted alone must force one level
+in every vector, which makes it a clear or a preset, and the forced outputs
+with a clear and a preset both asserted give ``clear_preset_var1`` and
+``clear_preset_var2``. The derived group must then predict every forced
+state, or the audit fails. It is compared with the shipped group by truth
+table over the inputs and the stored bit, so ``(SCE*SCD)+(!SCE*D)`` and
+``(D&!SCE) | (SCD&SCE)`` agree, and ff.csv and the findings list each item.
+The outputs are written with functions ``IQ`` and ``IQN``.
+
+Input capacitance of a flip-flop is the mean over the vectors of the other
+inputs in which no other asynchronous pin is asserted, eight copies to a
+transient. A transient of 32 copies of sky130_fd_sc_hd__sdfxtp_1 took 96 s
+against 14 s for eight.
+
 Comparison with the shipped Liberty
 -----------------------------------
 

@@ -75,9 +75,19 @@ First review
      - sdfbbp_1 with the clock low and RESET_B asserted: the stored value and
        the clear disagree and the cell writes nothing.
      - serious
-     - Not built (pending: ``zilk:unbuilt:sequential``). Stored values are to be
-       enumerated only where the asynchronous pins are inactive.
-     - Not run yet.
+     - Built. A vector is audited once for each stored bit only where no
+       asynchronous pin is asserted, which the switch-level evaluation of the
+       netlist decides. Where one is, the vector is one state keyed by the Q
+       and Q_N that the run gives, and the clear, preset and
+       clear_preset_var derived from those states must predict every one of
+       them at both clock levels, or the audit fails.
+     - tests/flipflop.test flipflop-1 (the 80 states of sg13g2_sdfbbp_1, 32
+       stored and 48 forced, each clean in form A and form B) and
+       flipflop-6 and flipflop-7 (a nodeset planted on the wrong bit fails
+       form A, and form B at the fresh-run gate). tests/sequential.test
+       forcing-2 to forcing-4 and forcing-6 (forced outputs that hang on a
+       data input, a clear that forces both outputs low, a group that does
+       not predict a forced state, a stored state with a pin asserted).
    * - R6
      - A coupled met1 wire took the LEF's lone-wire C plus the RCX coupling
        (34 % high), and Metal1 of ihp-sg13g2 has no coupling column.
@@ -120,6 +130,24 @@ First review
        sg13g2_xnor2_1 only.
      - The scope of this issue. A cold ``zilk run`` took 10.7 s
        (bench/run.sh, 2026-12-19).
+   * - R11
+     - With 32 or more flip-flop copies in one ``op``, ngspice falls back to
+       gmin stepping and drops the nodesets, so stored states land on the
+       wrong value, and in CLK-high states the two stored values differ in
+       power by too little for the fresh-run gate to see.
+     - serious
+     - Built. Form B solves eight copies of a storage cell to a deck
+       (storage_copies in lib/spec.tcl), every deck with nodesets fails on
+       any gmin stepping, source stepping or transient operating point, and
+       the fresh-run gate checks each copy's outputs against its parsed
+       ``when`` as well as its power. Every node that the switch-level
+       evaluation settles gets a nodeset, not only the loop nodes, because
+       one state of sg13g2_sdfbbp_1 stepped and landed wrong with the loops
+       alone.
+     - tests/sequential.test fresh-2 (a copy that lands on the other bit
+       fails), jobs-2 (every deck with nodesets carries the stepping
+       patterns), tests/pool.test pool-3.10 (a stepped run fails only with
+       them), and tests/flipflop.test flipflop-1 and flipflop-7.
 
 Second review
 -------------
