@@ -347,10 +347,12 @@ corner (zilk_KIT_CORNER.lib), and the mapping gate shows that a synthesis
 flow can use it and that the written functions are right. ``zilk check`` maps
 a small design onto the library with Yosys and proves the mapped netlist
 equal to the design. The design (tests/cases/mapping/mapping_design.v) has
-15 inputs and 9 outputs: an and-or-invert, an or-and-invert with two
+21 inputs and 11 outputs: an and-or-invert, an or-and-invert with two
 inverted inputs, a four-input and an inverting two-input multiplexer, a
-one-bit full adder, an exclusive-nor, some plain logic, and a bus output
-driven by the kit's three-state driver.
+one-bit full adder, an exclusive-nor, some plain logic, a bus output
+driven by the kit's three-state driver, and the kit's scan flip-flop with
+its outputs q and q_n. The flip-flop's D input comes through a NAND and an
+exclusive-or of the design, so mapped cells feed it.
 
 The mapping script (yosys/map.tcl) runs ``synth -flatten -noabc`` and then
 ``abc -liberty`` on the combined library. We differ from Yosys's defaults in
@@ -367,22 +369,48 @@ as unused.
 The proof script (yosys/prove.tcl) reads the design on one side and the mapped
 netlist on the other, with every cell built from its function in the Liberty
 (``read_liberty`` without ``-lib``). Both sides go through ``flatten`` and
-``async2sync``, because Yosys's SAT solver has no model of the asynchronous
-flip-flops that ``read_liberty`` makes of flip-flops with clear and preset.
-The proof is ``equiv_make``, ``equiv_simple -seq 5``, ``equiv_induct -seq 5``
-and ``equiv_status -assert``, with the step count taken from lib/spec.tcl.
+``clk2fflogic``, because Yosys's SAT solver has no model of the asynchronous
+flip-flops that ``read_liberty`` makes of flip-flops with clear and preset
+("No SAT model available for async FF cell", it says without the step). We
+do not use ``async2sync`` there. It leaves flip-flops whose SAT model steps
+on one implicit clock and ignores the clock pin, and a trial run proved a
+library whose flip-flops had ``clocked_on`` ``"!CLK"``. ``clk2fflogic``
+samples the clock and builds each edge from two samples, so the clock edge
+is part of the proof. The proof is ``equiv_make``, ``equiv_simple -seq 5``,
+``equiv_induct -seq 5`` and ``equiv_status -assert``, with the step count
+taken from lib/spec.tcl.
 
 ABC maps neither three-state drivers nor flip-flops, so the design places
 them by hand. It instantiates a module ``kit_instances``, which each kit
 defines in its own file (tests/cases/mapping/instances_KIT.v, chosen by
 ``::zilk::mapping::kit``), and the mapping reads the library with
 ``read_liberty -lib`` so that those cells stay as they are. The three-state
-driver is also offered to ABC as ``-dont_use``. ABC skips it anyway and
-prints nothing, and the report names it as instantiated. On the gold side
-of the proof the placed cells come from reference models written without
-our Liberty (tests/cases/mapping/models.v, the ``bufif0`` primitive for each
-ebufn), so the proof compares the written ``function`` and ``three_state``
-with an independent description.
+driver and the flip-flop are also offered to ABC as ``-dont_use``. ABC
+skips them anyway and prints nothing, and the report names them as
+instantiated. On the gold side of the proof the placed cells come from
+reference models written without our Liberty (tests/cases/mapping/models.v),
+so the proof compares the written ``function``, ``three_state`` and ``ff``
+group with an independent description. Each ebufn is the ``bufif0``
+primitive. A scan flip-flop takes SCD on the rising clock edge while SCE is
+high and D while it is low.
+
+The sg13g2_sdfbbp_1 model has an active-low asynchronous reset and set, and
+set wins when both are asserted (Q high, Q_N low). Written as one always
+block with both controls, it makes Yosys warn "Complex async reset", which
+would fail the gate. The model is therefore an instance of Yosys's own
+``$_DFFSR_PNN_`` cell, whose reset wins, with its reset held off while set
+is asserted, and prove.tcl reads models.v with ``read_verilog -icells``.
+``read_liberty`` builds a written ff group in the same way, with clear held
+off by preset when ``clear_preset_var1`` is H.
+
+The port list of ``kit_instances`` is the same on every kit, because the
+design instantiates one module. The sky130 scan flip-flop
+(sky130_fd_sc_hd__sdfxtp_1) has neither reset nor set nor an inverted
+output, so on sky130 reset_n and set_n are left unconnected and q_n comes
+from an inverter on Q that ABC maps with the rest of the logic. The demo
+libraries of the tests carry a demo_sdfbbp with the pins of the sg13g2
+cell. Until the audit writes the scan flip-flops, the gate fails on the
+written libraries, because the design places a cell they do not define.
 
 Yosys's SAT solver has no model of a three-state driver either, and
 ``tribuf -formal`` turns a lone driver into a plain wire, so a written

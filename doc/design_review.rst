@@ -219,13 +219,23 @@ Review at the first landing
        driver is mapped to a multiplexer that gives a constant while it is
        disabled, and the proof runs once with 0 and once with 1. The design
        places each kit's ebufn, and the gold side reads a ``bufif0`` model
-       of it. Both sides keep ``async2sync``. The flip-flops are not built
-       (pending: ``zilk:unbuilt:sequential``).
+       of it. The design also places each kit's scan flip-flop, and the
+       gold side reads a model built from ``$_DFFSR_PNN_``. Both sides go
+       through ``clk2fflogic``, because with ``async2sync`` a trial run
+       proved flip-flops with ``clocked_on`` ``"!CLK"``. The audit does not
+       write the flip-flops yet (pending: ``zilk:unbuilt:sequential``), so
+       the gate on a written library fails until it does.
      - The mapping gate on both kits (15 of 15 ``$equiv`` cells with z as 0
-       and as 1). tests/mapping.test mapping-5b (a copy of each kit's library
-       with ``three_state`` ``!TE_B`` or function ``!A`` fails), mapping-6c
-       (``TE_B&A`` fails only with z as 1, ``TE_B&!A`` only with z as 0),
-       mapping-5c and mapping-6d (a library without the ebufn fails).
+       and as 1, before the flip-flops were placed). tests/mapping.test
+       mapping-5b (a copy of each kit's library with ``three_state``
+       ``!TE_B`` or function ``!A`` fails), mapping-6c (``TE_B&A`` fails
+       only with z as 1, ``TE_B&!A`` only with z as 0), mapping-5c and
+       mapping-6d (a library without the ebufn fails). On the scan test
+       library, mapping-30 to mapping-37: correct ff groups pass with each
+       kit's placed cells, and a wrong ``next_state``, swapped ``clear`` and
+       ``preset``, ``clocked_on`` ``"!CLK"``, reset winning over set, a
+       missing flip-flop, a missing ``next_state`` and a model with two
+       asynchronous controls in one always block fail.
    * - R14
      - sg13g2_ebufn_2 with TE_B and A high, its output open, settles at
        1.08 V, within 10 % of VDD, so the voltage rule alone reads a 1 and

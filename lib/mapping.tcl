@@ -14,8 +14,10 @@ namespace eval ::zilk::mapping {
 
     # Cells the design instantiates on each kit, and the file that does it
     variable kits [dict create \
-        sky130 [dict create verilog [file join $cases instances_sky130.v] cells sky130_fd_sc_hd__ebufn_4] \
-        ihp-sg13g2 [dict create verilog [file join $cases instances_ihp-sg13g2.v] cells sg13g2_ebufn_2]]
+        sky130 [dict create verilog [file join $cases instances_sky130.v] \
+            cells {sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__sdfxtp_1}] \
+        ihp-sg13g2 [dict create verilog [file join $cases instances_ihp-sg13g2.v] \
+            cells {sg13g2_ebufn_2 sg13g2_sdfbbp_1}]]
 
     # Any such word in Yosys's log or output fails the run, ABC's lines included
     variable alarm {(?i)\m(warning|error)s?\M}
@@ -54,12 +56,14 @@ proc ::zilk::mapping::map {library kit folder {design ""} {top ""}} {
     }
 
     # ABC skips a cell with more than one output and warns about it, and it
-    # skips a three-state cell without a word. We keep both kinds from it and
-    # report them.
+    # skips a three-state cell or a flip-flop without a word. We keep all
+    # three kinds from it and report them.
     set skipped [dict create]
     dict for {name cell} [::zilk::liberty::read_cells $library $header $held] {
         set outputs [lmap pin [dict get $cell pins] {expr {[dict get $pin direction] eq "output" ? $pin : [continue]}}]
-        if {[llength $outputs] > 1} {
+        if {[dict get $cell ff] ne ""} {
+            dict set skipped $name "flip-flop"
+        } elseif {[llength $outputs] > 1} {
             dict set skipped $name "more than one output"
         } elseif {[llength [lmap pin $outputs {expr {[dict get $pin three_state] ne "" ? 1 : [continue]}}]]} {
             dict set skipped $name "three-state output"

@@ -12,7 +12,7 @@ set scratch [file join [temporaryDirectory] work]
 file delete -force $scratch
 file mkdir $scratch
 set small [file join $cases small.lib]
-set demo [dict create verilog [file join $cases instances_demo.v] cells demo_ebufn]
+set demo [dict create verilog [file join $cases instances_demo.v] cells {demo_ebufn demo_sdfbbp}]
 
 # Both kits are audited in a copy of the project, with the ngspice cache
 # that every test of this tree shares
@@ -52,42 +52,72 @@ proc altered {path target from to} {
     return $target
 }
 
-# Interim, until the audit writes each kit's three-state driver: a copy of the
-# written library with a hand-written ebufn group appended, pins and logic
-# only, its area from the kit's LEF. Once the written library holds the ebufn
-# it is used as it stands.
-proc with_ebufn {kit} {
+# Interim, until the audit writes each kit's placed cells: a copy of the
+# written library with a hand-written group appended for each placed cell it
+# lacks, pins and logic only, its area from the kit's LEF. Once the written
+# library holds them all it is used as it stands.
+set placed_groups {
+    sky130_fd_sc_hd__ebufn_4 {inputs {A TE_B} outputs {Z {"A" "TE_B"}}}
+    sg13g2_ebufn_2 {inputs {A TE_B} outputs {Z {"A" "TE_B"}}}
+    sky130_fd_sc_hd__sdfxtp_1 {
+        ff {clocked_on "CLK" next_state "(D&!SCE)|(SCD&SCE)"}
+        inputs {CLK D SCD SCE} outputs {Q {"IQ" ""}}
+    }
+    sg13g2_sdfbbp_1 {
+        ff {clocked_on "CLK" next_state "(D&!SCE)|(SCD&SCE)" clear "!RESET_B" preset "!SET_B"
+            clear_preset_var1 H clear_preset_var2 L}
+        inputs {CLK D RESET_B SCD SCE SET_B} outputs {Q {"IQ" ""} Q_N {"IQN" ""}}
+    }
+}
+proc placed_group {cell area} {
+    global placed_groups
+    set group [dict get $placed_groups $cell]
+    set lines [list "  cell (\"$cell\") \{" "    area : [format %.6g $area];"]
+    if {[dict exists $group ff]} {
+        lappend lines "    ff (\"IQ\",\"IQN\") \{"
+        dict for {name value} [dict get $group ff] {
+            lappend lines [expr {$name in {clear_preset_var1 clear_preset_var2} ? "      $name : $value;" : "      $name : \"$value\";"}]
+        }
+        lappend lines "    \}"
+    }
+    foreach pin [dict get $group inputs] {
+        lappend lines "    pin (\"$pin\") \{" "      direction : input;" "    \}"
+    }
+    dict for {pin logic} [dict get $group outputs] {
+        lassign $logic function enable
+        lappend lines "    pin (\"$pin\") \{" "      direction : output;" "      function : \"$function\";"
+        if {$enable ne ""} { lappend lines "      three_state : \"$enable\";" }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return [join $lines \n]
+}
+proc with_placed {kit} {
     global scratch
     set library [library_of $kit]
-    set cell [dict get [::zilk::mapping::kit $kit] cells]
-    if {$cell in [::zilk::liberty::cell_names $library]} {
+    set held [::zilk::liberty::cell_names $library]
+    set lacking [lmap cell [dict get [::zilk::mapping::kit $kit] cells] {expr {$cell in $held ? [continue] : $cell}}]
+    if {![llength $lacking]} {
         return $library
     }
-    set size [dict get [::zilk::lef::sizes [dict get [::zilk::kits::get $kit] lef] [list $cell]] $cell]
-    set group [join [list \
-        "  cell (\"$cell\") \{" \
-        "    area : [format %.6g [::zilk::lef::area $size]];" \
-        "    pin (\"A\") \{" "      direction : input;" "    \}" \
-        "    pin (\"TE_B\") \{" "      direction : input;" "    \}" \
-        "    pin (\"Z\") \{" "      direction : output;" "      function : \"A\";" \
-        "      three_state : \"TE_B\";" "    \}" \
-        "  \}" "\}" ""] \n]
+    set sizes [::zilk::lef::sizes [dict get [::zilk::kits::get $kit] lef] $lacking]
+    set groups [lmap cell $lacking {placed_group $cell [::zilk::lef::area [dict get $sizes $cell]]}]
     set channel [open $library]
     set text [read $channel]
     close $channel
     set copy [file join $scratch interim_[file tail $library]]
     set channel [open $copy w]
-    puts -nonewline $channel "[string range $text 0 [string last \} $text]-1]$group"
+    puts -nonewline $channel "[string range $text 0 [string last \} $text]-1][join $groups \n]\n\}\n"
     close $channel
     return $copy
 }
 
-# The gate on each kit's library with its ebufn, run once
+# The gate on each kit's library with its placed cells, run once
 set kit_gates [dict create]
 proc kit_gate {kit} {
     global kit_gates scratch
     if {![dict exists $kit_gates $kit]} {
-        lassign [::zilk::mapping::gate [with_ebufn $kit] [::zilk::mapping::kit $kit] [file join $scratch gate-$kit] \
+        lassign [::zilk::mapping::gate [with_placed $kit] [::zilk::mapping::kit $kit] [file join $scratch gate-$kit] \
             [file join $scratch gate-$kit.csv]] verdict detail
         set rows [::zilk::report::read_csv [file join $scratch gate-$kit.csv]]
         set used [lmap row $rows {expr {[dict get $row instances] > 0 ? [dict get $row cell] : [continue]}}]
@@ -97,29 +127,36 @@ proc kit_gate {kit} {
 }
 
 # Both kits
+set equiv_counts {sky130 30 ihp-sg13g2 33}
 test mapping-1 {the design maps onto both kits' combined libraries and is proved} {
     set lines {}
     dict for {kit result} $audited {
+        set count [dict get $equiv_counts $kit]
         lappend lines [dict get $result status] [dict get $result check_status] \
-            [regexp -line "^$kit \\S+ mapping $kit: pass \\(proof complete, 15 of 15 \\\$equiv cells over 9 output bits with z taken as 0 and 15 of 15 with z taken as 1;" \
+            [regexp -line "^$kit \\S+ mapping $kit: pass \\(proof complete, $count of $count \\\$equiv cells over 11 output bits with z taken as 0 and $count of $count with z taken as 1;" \
                 [dict get $result check]]
     }
     set lines
 } {0 0 1 0 0 1}
-test mapping-1b {the design with each kit's ebufn instantiated is proved on the kit's library} {
+test mapping-1b {the design with each kit's ebufn and scan flip-flop placed is proved on the kit's library} {
     lmap kit {sky130 ihp-sg13g2} {
-        regexp {^proof complete, 15 of 15 \$equiv cells over 9 output bits with z taken as 0 and 15 of 15 with z taken as 1;} \
+        set count [dict get $equiv_counts $kit]
+        regexp "^proof complete, $count of $count \\\$equiv cells over 11 output bits with z taken as 0 and $count of $count with z taken as 1;" \
             [dict get [kit_gate $kit] detail]
     }
 } {1 1}
-test mapping-2 {ABC uses every specification cell but the multi-output sky130 fa_1, and the design instantiates the ebufn} {
+test mapping-2 {ABC uses every specification cell but the multi-output sky130 fa_1, and the design places the ebufn and the flip-flop} {
     list [lsort [dict get [kit_gate sky130] used]] [lsort [dict get [kit_gate ihp-sg13g2] used]] \
         [regexp {unused: sky130_fd_sc_hd__fa_1 \(more than one output, kept from ABC\)} [dict get [kit_gate sky130] detail]] \
         [regexp {used: [^;]*sky130_fd_sc_hd__ebufn_4 1 \(instantiated by the design, three-state output, kept from ABC\)} \
             [dict get [kit_gate sky130] detail]] \
         [regexp {used: [^;]*sg13g2_ebufn_2 1 \(instantiated by the design, three-state output, kept from ABC\)} \
+            [dict get [kit_gate ihp-sg13g2] detail]] \
+        [regexp {used: [^;]*sky130_fd_sc_hd__sdfxtp_1 1 \(instantiated by the design, flip-flop, kept from ABC\)} \
+            [dict get [kit_gate sky130] detail]] \
+        [regexp {used: [^;]*sg13g2_sdfbbp_1 1 \(instantiated by the design, flip-flop, kept from ABC\)} \
             [dict get [kit_gate ihp-sg13g2] detail]]
-} {{sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_2} {sg13g2_a221oi_1 sg13g2_ebufn_2 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} 1 1 1}
+} {{sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_2 sky130_fd_sc_hd__sdfxtp_1} {sg13g2_a221oi_1 sg13g2_ebufn_2 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_sdfbbp_1 sg13g2_xnor2_1} 1 1 1 1 1}
 test mapping-3 {the gate line stands in gates.csv and the logs in the run folder} {
     set row [lsearch -inline -index 0 [lmap row [::zilk::report::read_csv \
         [file join $copy build sky130-tt_025C_1v80 audit gates.csv]] {list [dict get $row gate] [dict get $row verdict]}] mapping]
@@ -129,24 +166,24 @@ test mapping-3 {the gate line stands in gates.csv and the logs in the run folder
         [llength [glob -nocomplain [file join $runs map tmp yosys-liberty-scl-cache-* *.scl]]]
 } {{mapping pass} 1 1 1 1}
 test mapping-4 {sky130: a copy with the function of the used mux2i_1 changed fails the proof} -body {
-    set mapped [::zilk::mapping::map [with_ebufn sky130] [::zilk::mapping::kit sky130] [file join $scratch kit map]]
-    set wrong [altered [with_ebufn sky130] [file join $scratch sky130_wrong.lib] \
+    set mapped [::zilk::mapping::map [with_placed sky130] [::zilk::mapping::kit sky130] [file join $scratch kit map]]
+    set wrong [altered [with_placed sky130] [file join $scratch sky130_wrong.lib] \
         {function : "(!A0&!S) | (!A1&S)";} {function : "(!A0&!S) | (A1&S)";}]
     ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
-} -returnCodes error -match glob -result {proof against *sky130_wrong.lib: z taken as 0: *"Unproven $equiv *\\mux_gold \\mux_gate"*2 of 15 $equiv cells unproven; z taken as 1: *2 of 15 $equiv cells unproven}
+} -returnCodes error -match glob -result {proof against *sky130_wrong.lib: z taken as 0: *"Unproven $equiv *\\mux_gold \\mux_gate"*2 of 30 $equiv cells unproven; z taken as 1: *2 of 30 $equiv cells unproven}
 test mapping-5 {ihp-sg13g2: a copy with the function of the used xnor2_1 changed fails the proof} -body {
-    set mapped [::zilk::mapping::map [with_ebufn ihp-sg13g2] [::zilk::mapping::kit ihp-sg13g2] [file join $scratch kit map]]
-    set wrong [altered [with_ebufn ihp-sg13g2] [file join $scratch sg13g2_wrong.lib] \
+    set mapped [::zilk::mapping::map [with_placed ihp-sg13g2] [::zilk::mapping::kit ihp-sg13g2] [file join $scratch kit map]]
+    set wrong [altered [with_placed ihp-sg13g2] [file join $scratch sg13g2_wrong.lib] \
         {function : "(!A&!B) | (A&B)";} {function : "(!A&B) | (A&!B)";}]
     ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
 } -returnCodes error -match glob -result {proof against *sg13g2_wrong.lib: z taken as 0: *"Unproven $equiv *unproven; z taken as 1: *unproven}
 foreach kit {sky130 ihp-sg13g2} {
     test mapping-5b-$kit "$kit: a copy with the ebufn enabled by a high TE_B, or inverting, fails the proof" {
-        set mapped [::zilk::mapping::map [with_ebufn $kit] [::zilk::mapping::kit $kit] [file join $scratch kit map]]
+        set mapped [::zilk::mapping::map [with_placed $kit] [::zilk::mapping::kit $kit] [file join $scratch kit map]]
         set changes [list enable {three_state : "TE_B";} {three_state : "!TE_B";} \
             data "function : \"A\";\n      three_state" "function : \"!A\";\n      three_state"]
         lmap {name from to} $changes {
-            set wrong [altered [with_ebufn $kit] [file join $scratch ${kit}_ebufn_$name.lib] $from $to]
+            set wrong [altered [with_placed $kit] [file join $scratch ${kit}_ebufn_$name.lib] $from $to]
             catch {::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]} message
             list [string match "*z taken as 0: *\"Unproven \$equiv *\\\\bus_gold \\\\bus_gate\"*z taken as 1: *\"Unproven \$equiv *\\\\bus_gold \\\\bus_gate\"*" $message] \
                 [regexp -all {Unproven \$equiv [^"]*\\(?!bus_|kit\.)} $message]
@@ -154,7 +191,7 @@ foreach kit {sky130 ihp-sg13g2} {
     } {{1 0} {1 0}}
 }
 test mapping-5c {a library without the kit's ebufn fails the gate, naming the cell} {
-    set library [altered [with_ebufn sky130] [file join $scratch sky130_no_ebufn.lib] \
+    set library [altered [with_placed sky130] [file join $scratch sky130_no_ebufn.lib] \
         {cell ("sky130_fd_sc_hd__ebufn_4")} {cell ("sky130_fd_sc_hd__ebufn_4_other")}]
     set table [file join $scratch no_ebufn.csv]
     lassign [::zilk::mapping::gate $library [::zilk::mapping::kit sky130] [file join $scratch no_ebufn] $table] verdict detail
@@ -164,7 +201,7 @@ test mapping-5d {each kit's instantiated cells, and a made-up kit that fails} -b
     list [dict get [::zilk::mapping::kit sky130] cells] [dict get [::zilk::mapping::kit ihp-sg13g2] cells] \
         [file exists [dict get [::zilk::mapping::kit sky130] verilog]] [file exists [dict get [::zilk::mapping::kit ihp-sg13g2] verilog]] \
         [catch {::zilk::mapping::kit nokit} message] $message
-} -result {sky130_fd_sc_hd__ebufn_4 sg13g2_ebufn_2 1 1 1 {the mapping gate has no instantiated cells for kit nokit (it has them for sky130 and ihp-sg13g2)}}
+} -result {{sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__sdfxtp_1} {sg13g2_ebufn_2 sg13g2_sdfbbp_1} 1 1 1 {the mapping gate has no instantiated cells for kit nokit (it has them for sky130 and ihp-sg13g2)}}
 
 # The project's own small libraries
 test mapping-6 {the small library maps and proves, with the multi-output cell kept from ABC} {
@@ -172,10 +209,10 @@ test mapping-6 {the small library maps and proves, with the multi-output cell ke
     list $verdict [regexp {unused: demo_buf, demo_fa \(more than one output, kept from ABC\);} $detail] \
         [regexp {used: [^;]*demo_ebufn 1 \(instantiated by the design, three-state output, kept from ABC\),} $detail] \
         [lmap row [::zilk::report::read_csv [file join $scratch small.csv]] {list [dict get $row cell] [dict get $row instances]}]
-} {1 1 1 {{demo_inv 9} {demo_buf 0} {demo_nand2 8} {demo_xnor2 5} {demo_aoi21 2} {demo_mux2 4} {demo_fa 0} {demo_ebufn 1}}}
-test mapping-6b {the three-state library of an inverter, a buffer, a NAND and an ebufn maps and proves} {
+} {1 1 1 {{demo_inv 10} {demo_buf 0} {demo_nand2 9} {demo_xnor2 6} {demo_aoi21 2} {demo_mux2 4} {demo_fa 0} {demo_ebufn 1} {demo_sdfbbp 1}}}
+test mapping-6b {the three-state library of an inverter, a buffer, a NAND, an ebufn and a flip-flop maps and proves} {
     lassign [::zilk::mapping::gate [file join $cases tribuf.lib] $demo [file join $scratch tribuf] [file join $scratch tribuf.csv]] verdict detail
-    list $verdict [regexp {^proof complete, 15 of 15 \$equiv cells over 9 output bits with z taken as 0 and 15 of 15 with z taken as 1; used: demo_ebufn 1 \(instantiated by the design, three-state output, kept from ABC\), demo_inv \d+, demo_nand2 \d+; unused: demo_buf;} $detail]
+    list $verdict [regexp {^proof complete, 33 of 33 \$equiv cells over 11 output bits with z taken as 0 and 33 of 33 with z taken as 1; used: demo_ebufn 1 \(instantiated by the design, three-state output, kept from ABC\), demo_inv \d+, demo_nand2 \d+, demo_sdfbbp 1 \(instantiated by the design, flip-flop, kept from ABC\); unused: demo_buf;} $detail]
 } {1 1}
 test mapping-6c {each wrong ebufn of the three-state library fails the proof, with z taken as 0, as 1 or both} {
     set mapped [::zilk::mapping::map [file join $cases tribuf.lib] $demo [file join $scratch tribuf map]]
@@ -284,7 +321,98 @@ test mapping-18 {a library rewritten at the same path is mapped from its new tex
     set mapped [::zilk::mapping::map $path $demo [file join $scratch rewritten map]]
     set proof [::zilk::mapping::prove $mapped $path [file join $scratch rewritten prove]]
     list [dict get $first demo_xnor2] [dict get $proof proven]
-} {5 {15 15}}
+} {6 {33 33}}
+
+# Scan flip-flops, on the scan test library that holds the placed cells of
+# both kits
+set scan [file join $cases scan.lib]
+set flops {sky130 sky130_fd_sc_hd__sdfxtp_1 ihp-sg13g2 sg13g2_sdfbbp_1}
+
+# The wires of the unproven $equiv cells in a failed proof, with z taken as FLOAT
+proc unproven {message float} {
+    set wires {}
+    set pattern [string map [list FLOAT $float] {z taken as FLOAT: "Unproven \$equiv \S+ \\(\S+)_gold }]
+    foreach {-> wire} [regexp -all -inline $pattern $message] {
+        lappend wires $wire
+    }
+    return [lsort -unique $wires]
+}
+set flop_wires {
+    sky130 {kit.flop.Q kit.q q}
+    ihp-sg13g2 {kit.flop.Q kit.flop.Q_N kit.q kit.q_n q q_n}
+}
+
+# Gate on a scan library with KIT's placed cells: the verdict, the line of
+# equiv_status -assert and the flip-flop wires left unproven with z as 0 and 1
+proc scan_gate {library kit} {
+    global scratch flop_wires
+    lassign [::zilk::mapping::gate $library [::zilk::mapping::kit $kit] [file join $scratch scan] \
+        [file join $scratch scan.csv]] verdict detail
+    set status [regexp -inline {ERROR: Found \d+ unproven \$equiv cells in 'equiv_status -assert'\.} $detail]
+    set low [unproven $detail 0]
+    set high [unproven $detail 1]
+    return [list $verdict $status [expr {$low eq [dict get $flop_wires $kit]}] [expr {$high eq [dict get $flop_wires $kit]}]]
+}
+
+foreach {kit flop} $flops {
+    test mapping-30-$kit "$kit: the scan test library with correct ff groups passes, the flip-flop placed" {
+        lassign [::zilk::mapping::gate $scan [::zilk::mapping::kit $kit] [file join $scratch scan] \
+            [file join $scratch scan.csv]] verdict detail
+        list $verdict [regexp {^proof complete, (\d+) of \1 \$equiv cells over 11 output bits with z taken as 0 and \1 of \1 with z taken as 1;} $detail] \
+            [regexp "used: \[^;\]*$flop 1 \\(instantiated by the design, flip-flop, kept from ABC\\)" $detail]
+    } {1 1 1}
+}
+test mapping-31 {a next_state with SCE the wrong way round fails on both kits, at the flip-flop only} {
+    lmap kit {sky130 ihp-sg13g2} {
+        scan_gate [file join $cases scan_next_state.lib] $kit
+    }
+} [list [list 0 {{ERROR: Found 3 unproven $equiv cells in 'equiv_status -assert'.}} 1 1] \
+    [list 0 {{ERROR: Found 6 unproven $equiv cells in 'equiv_status -assert'.}} 1 1]]
+test mapping-32 {clear and preset swapped fail on sg13g2, and sky130, whose flip-flop has neither, passes} {
+    lmap kit {sky130 ihp-sg13g2} {
+        scan_gate [file join $cases scan_swapped.lib] $kit
+    }
+} [list {1 {} 0 0} [list 0 {{ERROR: Found 6 unproven $equiv cells in 'equiv_status -assert'.}} 1 1]]
+test mapping-33 {a flip-flop clocked on the falling edge fails on both kits} {
+    lmap kit {sky130 ihp-sg13g2} {
+        scan_gate [file join $cases scan_falling_edge.lib] $kit
+    }
+} [list [list 0 {{ERROR: Found 3 unproven $equiv cells in 'equiv_status -assert'.}} 1 1] \
+    [list 0 {{ERROR: Found 6 unproven $equiv cells in 'equiv_status -assert'.}} 1 1]]
+test mapping-34 {reset winning over set fails on sg13g2} {
+    scan_gate [file join $cases scan_reset_wins.lib] ihp-sg13g2
+} {0 {{ERROR: Found 6 unproven $equiv cells in 'equiv_status -assert'.}} 1 1}
+test mapping-35 {a library without the flip-flops fails the gate naming the cell, and Yosys can't read the instance} {
+    set library [file join $cases scan_no_flop.lib]
+    lmap {kit flop} $flops {
+        set table [file join $scratch no_flop.csv]
+        lassign [::zilk::mapping::gate $library [::zilk::mapping::kit $kit] [file join $scratch no_flop] $table] verdict detail
+        set ebufn_only [dict replace [::zilk::mapping::kit $kit] cells [lindex [dict get [::zilk::mapping::kit $kit] cells] 0]]
+        catch {::zilk::mapping::map $library $ebufn_only [file join $scratch no_flop map]} message
+        list $verdict [expr {$detail eq "mapping onto $library: the design instantiates $flop, which scan_no_flop.lib does not define"}] \
+            [file exists $table] \
+            [string match "*log line *: \"ERROR: Module `\\\\$flop' referenced in module `\\\\kit_instances' in cell `\\\\flop' is not part of the design.\"*" $message]
+    }
+} {{0 1 0 1} {0 1 0 1}}
+test mapping-35b {a netlist with the flip-flop proved against a library without it fails} {
+    lmap {kit flop} $flops {
+        set mapped [::zilk::mapping::map $scan [::zilk::mapping::kit $kit] [file join $scratch scan map]]
+        catch {::zilk::mapping::prove $mapped [file join $cases scan_no_flop.lib] [file join $scratch scan prove]} message
+        string match "*the mapped netlist holds $flop, which the library does not define" $message
+    }
+} {1 1}
+test mapping-36 {an ff group without next_state fails the proof with read_liberty's error} {
+    lassign [::zilk::mapping::gate [file join $cases scan_no_next_state.lib] [::zilk::mapping::kit ihp-sg13g2] \
+        [file join $scratch scan] [file join $scratch scan.csv]] verdict detail
+    list $verdict [string match {proof against *scan_no_next_state.lib: z taken as 0: yosys exited with status 1; z taken as 0: log line *: "ERROR: FF cell sky130_fd_sc_hd__sdfxtp_1 has no next_state and/or clocked_on attribute."*} $detail]
+} {0 1}
+test mapping-37 {a reference model with two asynchronous controls in one always block fails on Yosys's warning} -body {
+    set mapped [::zilk::mapping::map $small $demo [file join $scratch small map]]
+    set ::zilk::mapping::models [file join $cases models_complex_reset.v]
+    ::zilk::mapping::prove $mapped $small [file join $scratch small prove]
+} -cleanup {
+    set ::zilk::mapping::models [file join $cases models.v]
+} -returnCodes error -match glob -result {proof against *small.lib: z taken as 0: log line *: "Warning: Complex async reset for dff `\\Q'."*}
 
 # Reading the logs
 test mapping-19 {warning and error lines are quoted with their numbers, other lines are not} {

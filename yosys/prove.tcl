@@ -28,11 +28,17 @@ endmodule}
 close $channel
 
 # Both sides alike, flattened, with drivers as multiplexers, stashed as SIDE
+#
+# We use clk2fflogic rather than async2sync. The SAT models that async2sync
+# leaves behind step every flip-flop on one implicit clock and ignore the
+# clock pin, so a written clocked_on of "!CLK" was proved equal to a rising
+# edge in a trial run. clk2fflogic samples the clock itself and builds the
+# edge from two samples, and it turns clear and preset into logic too.
 proc prepare {side float_map} {
     yosys hierarchy -check -top $::env(ZILK_TOP)
     yosys proc
     yosys flatten
-    yosys async2sync
+    yosys clk2fflogic
     yosys tribuf
     yosys techmap -map $float_map -D FLOAT=$::env(ZILK_FLOAT)
     yosys check -assert
@@ -41,7 +47,11 @@ proc prepare {side float_map} {
 }
 
 # Design
-yosys read_verilog $::env(ZILK_DESIGN) $::env(ZILK_PLACED) $::env(ZILK_MODELS)
+# The models are read with -icells because the flip-flop with both reset and
+# set is built from Yosys's own $_DFFSR_ cell, which an always block with two
+# asynchronous controls would only give with a warning.
+yosys read_verilog $::env(ZILK_DESIGN) $::env(ZILK_PLACED)
+yosys read_verilog -icells $::env(ZILK_MODELS)
 prepare gold $float_map
 
 # Mapped netlist, each cell from its Liberty function

@@ -5,11 +5,13 @@ module mapping_design (
     input  [1:0] select,
     input        x, y, carry_in,
     input        enable_n,
+    input        clock, flop_data, scan_data, scan_enable, reset_n, set_n,
     output       and_or_invert, or_and_invert,
     output       mux, mux_inverted,
     output       sum, carry,
     output       same, plain,
-    output       bus
+    output       bus,
+    output       q, q_n
 );
     assign and_or_invert = ~((a & b) | (c & d) | e);
     assign or_and_invert = ~((~a | ~d) & (b | e));
@@ -20,5 +22,9 @@ module mapping_design (
     assign plain = ~(x & e) ^ (d | ~b);
 
     // Cells ABC cannot map, placed from the kit's own file
-    kit_instances kit (.data(a ^ data[0]), .enable_n(enable_n), .bus(bus));
+    kit_instances kit (
+        .data(a ^ data[0]), .enable_n(enable_n), .bus(bus),
+        .clock(clock), .flop_data(~(flop_data & b) ^ c), .scan_data(scan_data), .scan_enable(scan_enable),
+        .reset_n(reset_n), .set_n(set_n), .q(q), .q_n(q_n)
+    );
 endmodule

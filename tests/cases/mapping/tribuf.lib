@@ -78,4 +78,47 @@ library (demo_tribuf) {
       three_state : "TE_B";
     }
   }
+  cell (demo_sdfbbp) {
+    area : 12.0;
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "(D&!SCE)|(SCD&SCE)";
+      clear : "!RESET_B";
+      preset : "!SET_B";
+      clear_preset_var1 : H;
+      clear_preset_var2 : L;
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (SCD) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (SCE) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (SET_B) {
+      direction : input;
+      capacitance : 1;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+    }
+  }
 }
