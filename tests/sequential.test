@@ -373,7 +373,7 @@ test jobs-2 {every deck with nodesets fails on stepping, and the input capacitan
             [regexp {\.nodeset} [dict get $job deck]]
     }
 } [list {*}[lmap name {form_a form_b0 form_b1 form_b2 form_b3 form_b4 form_b5 form_b6 form_b7 form_b8 form_b9 capture} {
-    list sg13g2_sdfbbp_1.$name 1 1}] {sg13g2_sdfbbp_1.pincap0 0 0} {sg13g2_sdfbbp_1.pincap1 0 0}]
+    list sg13g2_sdfbbp_1.$name 1 1}] {*}[lmap part {0 1 2 3 4 5} {list sg13g2_sdfbbp_1.pincap$part 0 0}]]
 
 test jobs-3 {form A sets every state by alterparam and reset, and each loop node has a nodeset} {
     set deck [dict get [lindex $flop_jobs 0] deck]
