@@ -241,7 +241,7 @@ Review at the first landing
        asynchronous flip-flop, and ``equiv_simple`` has no SAT model for
        either, so the mapping proof can't run with them instantiated.
      - serious
-     - Built for the three-state drivers. The plan's ``tribuf -formal`` did
+     - Built. The plan's ``tribuf -formal`` did
        not hold as written: it turns a lone driver into a wire, and a trial
        run proved a library whose ebufn had ``three_state`` ``!TE_B``. Each
        driver is mapped to a multiplexer that gives a constant while it is
@@ -250,11 +250,11 @@ Review at the first landing
        of it. The design also places each kit's scan flip-flop, and the
        gold side reads a model built from ``$_DFFSR_PNN_``. Both sides go
        through ``clk2fflogic``, because with ``async2sync`` a trial run
-       proved flip-flops with ``clocked_on`` ``"!CLK"``. The audit does not
-       write the flip-flops yet (pending: ``zilk:unbuilt:sequential``), so
-       the gate on a written library fails until it does.
-     - The mapping gate on both kits (15 of 15 ``$equiv`` cells with z as 0
-       and as 1, before the flip-flops were placed). tests/mapping.test
+       proved flip-flops with ``clocked_on`` ``"!CLK"``, where the plan
+       named ``async2sync``.
+     - The mapping gate on both kits with the ff groups that the audit
+       derives (33 of 33 ``$equiv`` cells with z as 0 and as 1 on
+       ihp-sg13g2, 2026-12-20). tests/mapping.test
        mapping-5b (a copy of each kit's library with ``three_state``
        ``!TE_B`` or function ``!A`` fails), mapping-6c (``TE_B&A`` fails
        only with z as 1, ``TE_B&!A`` only with z as 0), mapping-5c and

@@ -27,7 +27,7 @@ set liberty_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C liberty]
 
 test audit-1 {the sg13g2 audit runs and its gates pass on every state} {
     list $status $check_status [regexp {gate failed|FAIL} $check_output] [regexp -all {fresh-runs \S+ \S+: pass} $check_output]
-} {0 0 0 112}
+} {0 0 0 192}
 
 # A state's power from its pin currents, by hand, against the table
 test audit-2 {power of every state is the sum of V times I over its pins} {
@@ -152,7 +152,7 @@ test audit-13 {the whole library holds every audited cell once, basis included} 
     set roles [lmap row [::zilk::report::read_csv [file join $audit_folder agreement.csv]] {
         list [dict get $row cell] [dict get $row role]}]
     list [lsort [::zilk::liberty::cell_names $whole]] $roles
-} {{sg13g2_a221oi_1 sg13g2_buf_1 sg13g2_ebufn_2 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_xnor2_1} {{sg13g2_inv_8 specification} {sg13g2_xnor2_1 specification} {sg13g2_a221oi_1 specification} {sg13g2_mux4_1 specification} {sg13g2_ebufn_2 specification} {sg13g2_buf_1 {mapping basis}} {sg13g2_nand2_1 {mapping basis}}}}
+} {{sg13g2_a221oi_1 sg13g2_buf_1 sg13g2_ebufn_2 sg13g2_inv_8 sg13g2_mux4_1 sg13g2_nand2_1 sg13g2_sdfbbp_1 sg13g2_xnor2_1} {{sg13g2_inv_8 specification} {sg13g2_xnor2_1 specification} {sg13g2_a221oi_1 specification} {sg13g2_mux4_1 specification} {sg13g2_ebufn_2 specification} {sg13g2_sdfbbp_1 specification} {sg13g2_buf_1 {mapping basis}} {sg13g2_nand2_1 {mapping basis}}}}
 
 # A failed audit leaves the last run's tables and Liberty as they were
 proc snapshot {folders} {

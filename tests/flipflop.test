@@ -116,7 +116,9 @@ test flipflop-8 {a netlist with the slave loop broken fails, naming the cell} {
     puts $channel [join [lsearch -all -inline -not -regexp [split [dict get $text text] \n] {^XN17 }] \n]
     close $channel
     lassign [audit [copy_project broken] -netlist $broken] status output
-    list $status [regexp {sg13g2_sdfbbp_1: no storage loop pair behind output Q} $output]
+
+    # Q now reaches the master loop first, which leaves no loop behind it
+    list $status [regexp {sg13g2_sdfbbp_1: no master storage loop behind the slave loop DbLatchM DbbTG} $output]
 } {1 1}
 
 cleanupTests

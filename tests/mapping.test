@@ -52,72 +52,12 @@ proc altered {path target from to} {
     return $target
 }
 
-# Interim, until the audit writes each kit's placed cells: a copy of the
-# written library with a hand-written group appended for each placed cell it
-# lacks, pins and logic only, its area from the kit's LEF. Once the written
-# library holds them all it is used as it stands.
-set placed_groups {
-    sky130_fd_sc_hd__ebufn_4 {inputs {A TE_B} outputs {Z {"A" "TE_B"}}}
-    sg13g2_ebufn_2 {inputs {A TE_B} outputs {Z {"A" "TE_B"}}}
-    sky130_fd_sc_hd__sdfxtp_1 {
-        ff {clocked_on "CLK" next_state "(D&!SCE)|(SCD&SCE)"}
-        inputs {CLK D SCD SCE} outputs {Q {"IQ" ""}}
-    }
-    sg13g2_sdfbbp_1 {
-        ff {clocked_on "CLK" next_state "(D&!SCE)|(SCD&SCE)" clear "!RESET_B" preset "!SET_B"
-            clear_preset_var1 H clear_preset_var2 L}
-        inputs {CLK D RESET_B SCD SCE SET_B} outputs {Q {"IQ" ""} Q_N {"IQN" ""}}
-    }
-}
-proc placed_group {cell area} {
-    global placed_groups
-    set group [dict get $placed_groups $cell]
-    set lines [list "  cell (\"$cell\") \{" "    area : [format %.6g $area];"]
-    if {[dict exists $group ff]} {
-        lappend lines "    ff (\"IQ\",\"IQN\") \{"
-        dict for {name value} [dict get $group ff] {
-            lappend lines [expr {$name in {clear_preset_var1 clear_preset_var2} ? "      $name : $value;" : "      $name : \"$value\";"}]
-        }
-        lappend lines "    \}"
-    }
-    foreach pin [dict get $group inputs] {
-        lappend lines "    pin (\"$pin\") \{" "      direction : input;" "    \}"
-    }
-    dict for {pin logic} [dict get $group outputs] {
-        lassign $logic function enable
-        lappend lines "    pin (\"$pin\") \{" "      direction : output;" "      function : \"$function\";"
-        if {$enable ne ""} { lappend lines "      three_state : \"$enable\";" }
-        lappend lines "    \}"
-    }
-    lappend lines "  \}"
-    return [join $lines \n]
-}
-proc with_placed {kit} {
-    global scratch
-    set library [library_of $kit]
-    set held [::zilk::liberty::cell_names $library]
-    set lacking [lmap cell [dict get [::zilk::mapping::kit $kit] cells] {expr {$cell in $held ? [continue] : $cell}}]
-    if {![llength $lacking]} {
-        return $library
-    }
-    set sizes [::zilk::lef::sizes [dict get [::zilk::kits::get $kit] lef] $lacking]
-    set groups [lmap cell $lacking {placed_group $cell [::zilk::lef::area [dict get $sizes $cell]]}]
-    set channel [open $library]
-    set text [read $channel]
-    close $channel
-    set copy [file join $scratch interim_[file tail $library]]
-    set channel [open $copy w]
-    puts -nonewline $channel "[string range $text 0 [string last \} $text]-1][join $groups \n]\n\}\n"
-    close $channel
-    return $copy
-}
-
 # The gate on each kit's library with its placed cells, run once
 set kit_gates [dict create]
 proc kit_gate {kit} {
     global kit_gates scratch
     if {![dict exists $kit_gates $kit]} {
-        lassign [::zilk::mapping::gate [with_placed $kit] [::zilk::mapping::kit $kit] [file join $scratch gate-$kit] \
+        lassign [::zilk::mapping::gate [library_of $kit] [::zilk::mapping::kit $kit] [file join $scratch gate-$kit] \
             [file join $scratch gate-$kit.csv]] verdict detail
         set rows [::zilk::report::read_csv [file join $scratch gate-$kit.csv]]
         set used [lmap row $rows {expr {[dict get $row instances] > 0 ? [dict get $row cell] : [continue]}}]
@@ -166,24 +106,24 @@ test mapping-3 {the gate line stands in gates.csv and the logs in the run folder
         [llength [glob -nocomplain [file join $runs map tmp yosys-liberty-scl-cache-* *.scl]]]
 } {{mapping pass} 1 1 1 1}
 test mapping-4 {sky130: a copy with the function of the used mux2i_1 changed fails the proof} -body {
-    set mapped [::zilk::mapping::map [with_placed sky130] [::zilk::mapping::kit sky130] [file join $scratch kit map]]
-    set wrong [altered [with_placed sky130] [file join $scratch sky130_wrong.lib] \
+    set mapped [::zilk::mapping::map [library_of sky130] [::zilk::mapping::kit sky130] [file join $scratch kit map]]
+    set wrong [altered [library_of sky130] [file join $scratch sky130_wrong.lib] \
         {function : "(!A0&!S) | (!A1&S)";} {function : "(!A0&!S) | (A1&S)";}]
     ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
 } -returnCodes error -match glob -result {proof against *sky130_wrong.lib: z taken as 0: *"Unproven $equiv *\\mux_gold \\mux_gate"*2 of 30 $equiv cells unproven; z taken as 1: *2 of 30 $equiv cells unproven}
 test mapping-5 {ihp-sg13g2: a copy with the function of the used xnor2_1 changed fails the proof} -body {
-    set mapped [::zilk::mapping::map [with_placed ihp-sg13g2] [::zilk::mapping::kit ihp-sg13g2] [file join $scratch kit map]]
-    set wrong [altered [with_placed ihp-sg13g2] [file join $scratch sg13g2_wrong.lib] \
+    set mapped [::zilk::mapping::map [library_of ihp-sg13g2] [::zilk::mapping::kit ihp-sg13g2] [file join $scratch kit map]]
+    set wrong [altered [library_of ihp-sg13g2] [file join $scratch sg13g2_wrong.lib] \
         {function : "(!A&!B) | (A&B)";} {function : "(!A&B) | (A&!B)";}]
     ::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]
 } -returnCodes error -match glob -result {proof against *sg13g2_wrong.lib: z taken as 0: *"Unproven $equiv *unproven; z taken as 1: *unproven}
 foreach kit {sky130 ihp-sg13g2} {
     test mapping-5b-$kit "$kit: a copy with the ebufn enabled by a high TE_B, or inverting, fails the proof" {
-        set mapped [::zilk::mapping::map [with_placed $kit] [::zilk::mapping::kit $kit] [file join $scratch kit map]]
+        set mapped [::zilk::mapping::map [library_of $kit] [::zilk::mapping::kit $kit] [file join $scratch kit map]]
         set changes [list enable {three_state : "TE_B";} {three_state : "!TE_B";} \
             data "function : \"A\";\n      three_state" "function : \"!A\";\n      three_state"]
         lmap {name from to} $changes {
-            set wrong [altered [with_placed $kit] [file join $scratch ${kit}_ebufn_$name.lib] $from $to]
+            set wrong [altered [library_of $kit] [file join $scratch ${kit}_ebufn_$name.lib] $from $to]
             catch {::zilk::mapping::prove $mapped $wrong [file join $scratch kit prove]} message
             list [string match "*z taken as 0: *\"Unproven \$equiv *\\\\bus_gold \\\\bus_gate\"*z taken as 1: *\"Unproven \$equiv *\\\\bus_gold \\\\bus_gate\"*" $message] \
                 [regexp -all {Unproven \$equiv [^"]*\\(?!bus_|kit\.)} $message]
@@ -191,7 +131,7 @@ foreach kit {sky130 ihp-sg13g2} {
     } {{1 0} {1 0}}
 }
 test mapping-5c {a library without the kit's ebufn fails the gate, naming the cell} {
-    set library [altered [with_placed sky130] [file join $scratch sky130_no_ebufn.lib] \
+    set library [altered [library_of sky130] [file join $scratch sky130_no_ebufn.lib] \
         {cell ("sky130_fd_sc_hd__ebufn_4")} {cell ("sky130_fd_sc_hd__ebufn_4_other")}]
     set table [file join $scratch no_ebufn.csv]
     lassign [::zilk::mapping::gate $library [::zilk::mapping::kit sky130] [file join $scratch no_ebufn] $table] verdict detail

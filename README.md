@@ -1,9 +1,10 @@
 # ZILK
 
 ZILK re-measures what the shipped Liberty of two open standard-cell libraries,
-sky130_fd_sc_hd and sg13g2_stdcell, claims about leakage and pin
-capacitance, three-state outputs included. It runs the kits' own SPICE subcircuits in ngspice with the
-kits' device models, compares every state and pin with the shipped value,
+sky130_fd_sc_hd and sg13g2_stdcell, claims about leakage, pin capacitance
+and logic, three-state outputs and scan flip-flops included. It runs the
+kits' own SPICE subcircuits in ngspice with the kits' device models,
+compares every state, pin and function with the shipped one,
 writes its own per-cell Liberty and one whole library for each kit, maps a
 design onto that library with Yosys, and prints findings that a PDK
 maintainer can act on. It is a Tcl tool run from tclsh.
@@ -36,6 +37,7 @@ kit record names its cells.
 | Multiplexer | sky130_fd_sc_hd__mux2i_1 | sg13g2_mux4_1 |
 | Arithmetic | sky130_fd_sc_hd__fa_1 | sg13g2_xnor2_1 |
 | Three-state driver | sky130_fd_sc_hd__ebufn_4 | sg13g2_ebufn_2 |
+| Scan flip-flop | sky130_fd_sc_hd__sdfxtp_1 | sg13g2_sdfbbp_1 |
 | Mapping basis (not in the specification) | sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1 | sg13g2_buf_1, sg13g2_nand2_1 |
 
 The mapping basis is there because ABC will not map onto a library without a
@@ -60,8 +62,9 @@ which CI prints.
 ## Results
 
 From `tclsh zilk run -jobs 2` on 2026-12-20, on the tree of the commit that
-added the three-state drivers. Error is (measured - shipped) / shipped, and
-the kit agreement bound is a median error of 50 %.
+added the scan flip-flops. Error is (measured - shipped) / shipped, and
+the kit agreement bound is a median error of 50 %. States counts the states
+that a shipped `when` covers.
 
 | Kit | Cell | States | Median state error | Leakage in the written Liberty |
 |---|---|---|---|---|
@@ -70,6 +73,7 @@ the kit agreement bound is a median error of 50 %.
 | sky130 | sky130_fd_sc_hd__mux2i_1 | 8 | 35.2 % | written |
 | sky130 | sky130_fd_sc_hd__fa_1 | 8 | 28.3 % | written |
 | sky130 | sky130_fd_sc_hd__ebufn_4 | 4 | 35.5 % | written |
+| sky130 | sky130_fd_sc_hd__sdfxtp_1 | 32 | 71.6 % | left out, listed in signoff/pending |
 | sky130 | sky130_fd_sc_hd__buf_1 (basis) | 2 | 136.3 % | left out, listed in signoff/pending |
 | sky130 | sky130_fd_sc_hd__nand2_1 (basis) | 4 | 25.4 % | written |
 | ihp-sg13g2 | sg13g2_inv_8 | 2 | 5.3 % | written |
@@ -77,12 +81,13 @@ the kit agreement bound is a median error of 50 %.
 | ihp-sg13g2 | sg13g2_a221oi_1 | 32 | 1.7 % | written |
 | ihp-sg13g2 | sg13g2_mux4_1 | 64 | 6.5 % | written |
 | ihp-sg13g2 | sg13g2_ebufn_2 | 4 | 3.2 % | written |
+| ihp-sg13g2 | sg13g2_sdfbbp_1 | 20 | 6.2 % | written |
 | ihp-sg13g2 | sg13g2_buf_1 (basis) | 2 | 5.2 % | written |
 | ihp-sg13g2 | sg13g2_nand2_1 (basis) | 4 | 4.0 % | written |
 
 The written states of sky130 have a median error of 32.6 % (24 states) and
-those of ihp-sg13g2 6.3 % (112 states). Over every compared state the
-medians are 62.9 % (44 states) and 6.3 %. Most of what the shipped sky130
+those of ihp-sg13g2 6.3 % (132 states). Over every compared state the
+medians are 67.4 % (76 states) and 6.3 %. Most of what the shipped sky130
 figures lack is current into VPB: the sky130 inv_8 draws 21.8 pW with its
 input high, all of it through VPB, where the shipped figure is 8.28 pW.
 
@@ -96,18 +101,32 @@ is 5.11 and 4.88 fF (rise, fall) on sg13g2_ebufn_2, against a shipped 4.50
 and 7.40 fF, and 5.74 and 5.57 fF on sky130_fd_sc_hd__ebufn_4 against one
 shipped 5.20 fF. doc/audit.rst gives each state and vector.
 
+Each flip-flop is audited in every input vector, once for each stored bit
+where no asynchronous pin is asserted and once where one is: 32 stored
+states for sky130_fd_sc_hd__sdfxtp_1, and 32 stored and 48 forced states for
+sg13g2_sdfbbp_1, whose shipped Liberty lists 21. Its ff group comes from the
+runs, and on both cells it agrees with the shipped one by truth table
+(`next_state` `(D&!SCE) | (SCD&SCE)` clocked on CLK, and for sg13g2_sdfbbp_1
+clear `!RESET_B`, preset `!SET_B` and the pair H, L). One shipped sg13g2_sdfbbp_1
+state names Q high while RESET_B alone is asserted, where the netlist gives
+Q low, and 60 of its 80 states have no shipped `when`. The sky130 flip-flop
+misses kit agreement for the reason its inverter does: 91 to 97 % of each
+state's power enters through VPB. doc/audit.rst describes the method.
+
 Input pin capacitances up to the runs of 2026-12-19 were the figure of each
 pin's last side vector and not the mean over the side vectors. From
 2026-12-20 they are means, and the pin-capacitance findings changed with
 them (39 now, 30 of them on sky130).
 
 The mapping gate proved the mapped test design equal to the design on both
-kits, 15 of 15 `$equiv` cells over 9 output bits, once with a disabled
-three-state output taken as 0 and once as 1. ABC used inv_8, nand2_1,
-mux2i_1 and o2bb2ai_2 of sky130, and inv_8, nand2_1, xnor2_1, a221oi_1 and
-mux4_1 of ihp-sg13g2. The design places each kit's ebufn itself. ABC used
-no buf_1, and sky130_fd_sc_hd__fa_1 is kept from ABC because it has two
-outputs. Yosys took 0.53 and 0.54 s. The findings of each kit, with the
+kits, once with a disabled three-state output taken as 0 and once as 1: 30
+of 30 `$equiv` cells over 11 output bits on sky130 and 33 of 33 on
+ihp-sg13g2. ABC used inv_8, nand2_1, mux2i_1 and o2bb2ai_2 of sky130, and
+inv_8, nand2_1, xnor2_1, a221oi_1 and mux4_1 of ihp-sg13g2. The design
+places each kit's ebufn and scan flip-flop itself, and the proof runs
+through `clk2fflogic`, so the clock edge and the asynchronous pins of the
+written ff group are proved as well. ABC used no buf_1, and
+sky130_fd_sc_hd__fa_1 is kept from ABC because it has two outputs. The findings of each kit, with the
 disabled states, pin capacitances and the histogram of state errors, are in
 doc/.
 
@@ -125,7 +144,7 @@ starts, among them the output-capacitance decks, which wait for form A.
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, leakage, report, mapping, audit, storage |
+| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, storage, sequential, leakage, report, mapping, audit |
 | decks/ | SPICE deck templates |
 | yosys/ | the Yosys scripts of the mapping gate |
 | signoff/ | the signoff configurations, their faults, and the pending list |
