@@ -456,13 +456,15 @@ proc ::zilk::deck::side_vectors {names} {
 }
 
 # Input pins in groups of whole pins, each group at most LIMIT copies (one
-# copy a side vector), so that no transient grows past that size
-proc ::zilk::deck::pincap_groups {inputs limit} {
+# copy a side vector), so that no transient grows past that size. KEEP
+# holds some inputs at one level, as pincap takes it.
+proc ::zilk::deck::pincap_groups {inputs limit {keep {}}} {
     set groups {}
     set group {}
     set count 0
-    set copies [expr {1 << ([llength $inputs] - 1)}]
     foreach pin $inputs {
+        set held [llength [lsearch -all -inline -not -exact [dict keys $keep] $pin]]
+        set copies [expr {1 << ([llength $inputs] - 1 - $held)}]
         if {[llength $group] && $count + $copies > $limit} {
             lappend groups $group
             set group {}

@@ -93,7 +93,7 @@ proc ::zilk::sequential::jobs {view context {options ""}} {
     set pincap {}
     set first 0
     set part 0
-    foreach pins [pincap_groups $view $keep] {
+    foreach pins [::zilk::deck::pincap_groups [dict get $view inputs] [::zilk::spec::get storage_pincap_copies] $keep] {
         lassign [::zilk::deck::pincap $view $pins "" $first "" $keep] deck expects copies
         set name $cell.pincap$part
         lappend jobs [dict create name $name deck $deck expects $expects kit $context]
@@ -102,29 +102,6 @@ proc ::zilk::sequential::jobs {view context {options ""}} {
         incr part
     }
     return [list $jobs [dict create form_b $form_b pincap $pincap capture $capture states $states]]
-}
-
-# Input pins in groups of whole pins, at most storage_pincap_copies copies
-# in a group, where KEEP holds some inputs at one level
-proc ::zilk::sequential::pincap_groups {view keep} {
-    set inputs [dict get $view inputs]
-    set limit [::zilk::spec::get storage_pincap_copies]
-    set groups {}
-    set group {}
-    set count 0
-    foreach pin $inputs {
-        set free [expr {[llength $inputs] - 1 - [llength [lmap name [dict keys $keep] {expr {$name eq $pin ? [continue] : $name}}]]}]
-        set copies [expr {1 << $free}]
-        if {[llength $group] && $count + $copies > $limit} {
-            lappend groups $group
-            set group {}
-            set count 0
-        }
-        lappend group $pin
-        incr count $copies
-    }
-    if {[llength $group]} { lappend groups $group }
-    return $groups
 }
 
 # Data inputs: every input but the clock and the asynchronous pins

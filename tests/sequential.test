@@ -419,4 +419,25 @@ test deck-4 {a capture of a pin that is no input fails} -body {
     ::zilk::deck::capture $flop Q [dict get $flop_layout capture]
 } -returnCodes error -result {sg13g2_sdfbbp_1 has no input Q to clock}
 
+# Read-back of a written ff group against the derived one
+test readback-1 {a written group equal to the derived one gives no problem} {
+    ::zilk::leakage::readback_ff [dict merge $derived {clear_preset_var1 {"H"}}] $derived
+} {}
+
+test readback-2 {a written next_state or pair that differs, and a missing group, are problems} {
+    list [::zilk::leakage::readback_ff [dict merge $derived {next_state D}] $derived] \
+        [::zilk::leakage::readback_ff [dict remove $derived clear_preset_var2] $derived] \
+        [::zilk::leakage::readback_ff "" $derived]
+} {{{ff next_state is "D", derived "D&!SCE"}} {{ff clear_preset_var2 is "", derived "L"}} {{no ff group is written}}}
+
+test readback-3 {ff.csv gives the derived group, and an item missing from it fails} -body {
+    package require zilk::audit
+    set rows [lmap {item value} {clocked_on CLK next_state D clear "" preset "" clear_preset_var1 "" clear_preset_var2 "" {Q function} IQ} {
+        dict create cell demo item $item derived $value shipped "" verdict agrees}]
+    set group [::zilk::audit::ff_group demo $rows]
+    list [dict get $group next_state] [dict get $group functions] \
+        [catch {::zilk::audit::ff_group demo [lrange $rows 1 end]} message] $message \
+        [catch {::zilk::audit::ff_group other $rows} message] $message
+} -result {D {Q IQ} 1 {ff.csv has no clocked_on for demo} 1 {ff.csv has no clocked_on for other}}
+
 cleanupTests
