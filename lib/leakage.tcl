@@ -919,21 +919,15 @@ proc ::zilk::leakage::readback {path view states_csv pincap_csv functions area w
     } else {
         set byvector [dict create]
         foreach group $groups {
-            set tree [::zilk::logic::parse [dict get $group when]]
-            foreach vector [::zilk::logic::vectors $names] {
-                if {[::zilk::logic::evaluate $tree $vector]} {
-                    dict lappend byvector [::zilk::logic::index $names $vector] \
-                        [::zilk::liberty::si $header leakage_power [dict get $group value]]
-                }
+            foreach code [hits $names [dict get $group when]] {
+                dict lappend byvector $code [::zilk::liberty::si $header leakage_power [dict get $group value]]
             }
         }
         set powers {}
         foreach row $rows {
-            set tree [::zilk::logic::parse [dict get $row when]]
             set power [dict get $row power_w]
             lappend powers $power
-            set hits [lmap vector [::zilk::logic::vectors $names] {
-                expr {[::zilk::logic::evaluate $tree $vector] ? [::zilk::logic::index $names $vector] : [continue]}}]
+            set hits [hits $names [dict get $row when]]
             if {[llength $hits] != 1 || ![dict exists $byvector [lindex $hits 0]]} {
                 lappend problems "no single written state for [dict get $row when]"
                 continue
@@ -1027,6 +1021,20 @@ proc ::zilk::leakage::readback_ff {written derived} {
         }
     }
     return $problems
+}
+
+# Codes of the vectors of NAMES that WHEN holds for, kept for the next call
+# with the same two, because a flip-flop's whens span 256 vectors and the
+# read-back parses each several times
+proc ::zilk::leakage::hits {names when} {
+    variable hit_memo
+    set key [list $names $when]
+    if {![info exists hit_memo($key)]} {
+        set tree [::zilk::logic::parse $when]
+        set hit_memo($key) [lmap vector [::zilk::logic::vectors $names] {
+            expr {[::zilk::logic::evaluate $tree $vector] ? [::zilk::logic::index $names $vector] : [continue]}}]
+    }
+    return $hit_memo($key)
 }
 
 # A written three-state output against its derived three_state

@@ -116,7 +116,7 @@ state's power enters through VPB. doc/audit.rst describes the method.
 Input pin capacitances up to the runs of 2026-12-19 were the figure of each
 pin's last side vector and not the mean over the side vectors. From
 2026-12-20 they are means, and the pin-capacitance findings changed with
-them (39 now, 30 of them on sky130).
+them (55 now, 38 of them on sky130, and 8 on each flip-flop).
 
 The mapping gate proved the mapped test design equal to the design on both
 kits, once with a disabled three-state output taken as 0 and once as 1: 30
@@ -134,10 +134,15 @@ signoff gave SIGNOFF PASS on both configurations in `.ci/run` on a fresh
 clone of the tree before this README edit, with every fault caught. That
 whole run took 12 min 38 s.
 
-From `bench/run.sh` on 2026-12-20 (2 workers, on a machine of 8 cores with
-nothing else running): a cold `zilk run` took 308 s with 82 ngspice starts,
-and the cached run took 6.8 s with none. The three-state cells add 12
-starts, among them the output-capacitance decks, which wait for form A.
+From `bench/run.sh` on 2026-12-20 (2 workers, on a machine of 8 cores, with
+test runs of two more ngspice processes sharing it for part of the time): a
+cold `zilk run` took 620 s with 110 ngspice starts, and the cached run took
+16.6 s with none. The two flip-flops add 28 starts: form A, a form B deck
+for every eight states, the capture and the input-capacitance decks of
+eight copies. Input capacitance is the slowest of them, about 22 s a deck of
+sg13g2_sdfbbp_1 and 14 s of sky130_fd_sc_hd__sdfxtp_1. The cached run spends
+about 6 s of its time in the gates of ihp-sg13g2, which parse each of the 80
+flip-flop `when`s over the 256 vectors of its inputs and outputs.
 
 ## Layout
 
