@@ -137,12 +137,13 @@ whole run took 12 min 38 s.
 From `bench/run.sh` on 2026-12-20 (2 workers, on a machine of 8 cores, with
 test runs of two more ngspice processes sharing it for part of the time): a
 cold `zilk run` took 620 s with 110 ngspice starts, and the cached run took
-16.6 s with none. The two flip-flops add 28 starts: form A, a form B deck
+16.6 s with none (11.9 s once the read-back parsed each `when` only once). The two flip-flops add 28 starts: form A, a form B deck
 for every eight states, the capture and the input-capacitance decks of
 eight copies. Input capacitance is the slowest of them, about 22 s a deck of
-sg13g2_sdfbbp_1 and 14 s of sky130_fd_sc_hd__sdfxtp_1. The cached run spends
-about 6 s of its time in the gates of ihp-sg13g2, which parse each of the 80
-flip-flop `when`s over the 256 vectors of its inputs and outputs.
+sg13g2_sdfbbp_1 and 14 s of sky130_fd_sc_hd__sdfxtp_1. Of the cached run,
+`zilk check -kit ihp-sg13g2` takes 3.2 s, 1.2 s of it in the read-back,
+which parses each of the 80 flip-flop `when`s over the 256 vectors of its
+inputs and outputs.
 
 ## Layout
 
