@@ -441,6 +441,15 @@ every cell with more than one output and warns about it, so such cells
 (sky130_fd_sc_hd__fa_1) are passed to ``abc`` with ``-dont_use`` and reported
 as unused.
 
+ABC is started through a two-line shell wrapper that the script writes into
+its TMPDIR and names with ``abc -exe``. Yosys 0.69 keeps yosys-abc running and
+feeds it commands over a pipe, and in one CI run of 2026-12-20 the two sat
+waiting on each other for more than ten minutes, as in the
+OpenROAD-flow-scripts report "yosys-abc deadlocks on Ubuntu 24.04 (glibc
+2.39) when invoked via pipe". Yosys keeps that process only for its own
+yosys-abc, and with the wrapper it was seen to start ABC for each call with
+its script on the command line. tests/mapping.test mapping-3b checks the log for that form.
+
 The proof script (yosys/prove.tcl) reads the design on one side and the mapped
 netlist on the other, with every cell built from its function in the Liberty
 (``read_liberty`` without ``-lib``). Both sides go through ``flatten`` and

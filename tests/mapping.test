@@ -105,6 +105,14 @@ test mapping-3 {the gate line stands in gates.csv and the logs in the run folder
         [file exists [file join $runs prove z1 yosys.log]] \
         [llength [glob -nocomplain [file join $runs map tmp yosys-liberty-scl-cache-* *.scl]]]
 } {{mapping pass} 1 1 1 1}
+test mapping-3b {ABC runs afresh from its script, not as the process that Yosys keeps over a pipe} {
+    set log [file join $copy build runs mapping-sky130-tt_025C_1v80 map yosys.log]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    list [regexp {ABC: =+ ABC command line "source <abc-temp-dir>/abc.script"} $text] [regexp {ABC: abc \d+>} $text]
+} {1 0}
+
 test mapping-4 {sky130: a copy with the function of the used mux2i_1 changed fails the proof} -body {
     set mapped [::zilk::mapping::map [library_of sky130] [::zilk::mapping::kit sky130] [file join $scratch kit map]]
     set wrong [altered [library_of sky130] [file join $scratch sky130_wrong.lib] \

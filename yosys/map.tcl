@@ -10,7 +10,22 @@ set avoid {}
 foreach cell $::env(ZILK_DONT_USE) {
     lappend avoid -dont_use $cell
 }
-yosys abc -liberty $::env(ZILK_LIBERTY) {*}$avoid \
+
+# ABC through a wrapper. Yosys keeps yosys-abc running and talks to it over
+# a pipe, and in one CI run on 2026-12-20 both sat waiting on each other for
+# over ten minutes. Given any other executable, Yosys starts ABC afresh with
+# its script on the command line, as it used to.
+set abc [lindex [auto_execok yosys-abc] 0]
+if {$abc eq ""} {
+    error "no yosys-abc on PATH"
+}
+set wrapper [file join $::env(TMPDIR) abc]
+set channel [open $wrapper w]
+puts $channel "#!/bin/sh\nexec '$abc' \"\$@\""
+close $channel
+file attributes $wrapper -permissions 0755
+
+yosys abc -exe $wrapper -liberty $::env(ZILK_LIBERTY) {*}$avoid \
     -script "+strash;&get,-n;&fraig,-x;&put;dc2;dretime;strash;&get,-n;&dch,-f;&nf;&put"
 yosys opt_clean
 
