@@ -131,8 +131,11 @@ disabled states, pin capacitances and the histogram of state errors, are in
 doc/.
 
 signoff gave SIGNOFF PASS on both configurations in `.ci/run` on a fresh
-clone of the tree before this README edit, with every fault caught. That
-whole run took 12 min 38 s.
+clone of the tree before this README edit (0232b91), with every fault
+caught: liberty 28/28, arcs 35/35 and 53/53, logic 9/9 and faults 2/2 and 3/3
+on sky130 and ihp-sg13g2. On each flip-flop the logic check drove the
+written ff group through its vectors and states. That whole run took
+24 min 20 s.
 
 From `bench/run.sh` on 2026-12-20 (2 workers, on a machine of 8 cores, with
 test runs of two more ngspice processes sharing it for part of the time): a
