@@ -10,6 +10,7 @@ package require zilk::storage
 package require zilk::sequential
 package require zilk::report
 package require zilk::mapping
+package require zilk::timing
 
 namespace eval ::zilk::audit {}
 
@@ -227,6 +228,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     # Written Liberty: one library a cell, and all of them in one library
     set comment "Written by zilk from its own ngspice runs ($made). It holds no shipped value."
     set records {}
+    set timed [::zilk::timing::measured $kit]
     foreach cell $cells {
         set view [dict get $views $cell]
         set written [expr {![dict exists $leftout $cell/[dict get $kit corner]]}]
@@ -234,6 +236,9 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
             [dict get $comparisons $cell functions] [dict get $caps_of $cell] \
             [::zilk::lef::area [dict get $sizes $cell]] $written [dict get $comparisons $cell three_states] \
             [dict get $groups $cell]]
+
+        # Timing groups of the arcs that the last timing run wrote
+        set record [::zilk::timing::attach $record $view $timed [dict get $comparisons $cell functions]]
         dict set record comment $comment
         ::zilk::liberty::write [file join $liberty_folder cells $cell.lib] $header \
             "zilk_${cell}_[dict get $kit corner]" $record
@@ -242,26 +247,12 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     ::zilk::liberty::write_library [file join $liberty_folder [library_name $kit].lib] $header \
         [library_name $kit] $records $comment
 
-    install $folder {audit liberty}
+    ::zilk::report::install $folder {audit liberty}
     return [list $leftout [dict get $kit corner]]
 }
 
 proc ::zilk::audit::library_name {kit} {
     return "zilk_[dict get $kit name]_[dict get $kit corner]"
-}
-
-# Each NAME.new under FOLDER takes the place of NAME
-proc ::zilk::audit::install {folder names} {
-    foreach name $names {
-        file delete -force [file join $folder $name.old]
-        if {[file exists [file join $folder $name]]} {
-            file rename [file join $folder $name] [file join $folder $name.old]
-        }
-    }
-    foreach name $names {
-        file rename [file join $folder $name.new] [file join $folder $name]
-        file delete -force [file join $folder $name.old]
-    }
 }
 
 # The gates, from what the audit wrote: its tables and the written Liberty
@@ -285,6 +276,7 @@ proc ::zilk::audit::check {kitname} {
 
     set gates {}
     set leftout [dict create]
+    set derived [dict create]
     set written_errors {}
     set all_errors {}
     foreach row $agreement {
@@ -371,6 +363,7 @@ proc ::zilk::audit::check {kitname} {
             set functions [::zilk::leakage::functions $view $table]
             set conditions [::zilk::leakage::three_states $view $table]
         }
+        dict set derived $cell [dict create inputs $inputs functions $functions]
         foreach path [list [file join $liberty_folder cells $cell.lib] $library] \
                 subject [list $cell "$cell in [file tail $library]"] {
             set problems [::zilk::leakage::readback $path $view \
@@ -401,6 +394,10 @@ proc ::zilk::audit::check {kitname} {
         [file join $audit_folder mapping.csv]] verdict detail
     lappend gates [list mapping $kitname $verdict $detail]
 
+    # Timing tables, their written groups and the timed path
+    lassign [::zilk::timing::check $kitname $derived] timing_gates arcs_leftout
+    lappend gates {*}$timing_gates
+
     set kit_median [::zilk::leakage::kit_median $written_errors]
     if {[dict get $kit_median pass] eq "na"} {
         lappend gates [list kit-median "$kitname written states" na "not judged: no written states, every audited cell was left out"]
@@ -423,7 +420,7 @@ proc ::zilk::audit::check {kitname} {
         if {$verdict eq "0"} { lappend failures "$name $subject" }
     }
     ::zilk::report::write_csv [file join $audit_folder gates.csv] {gate subject verdict detail} $gate_rows
-    return [list $failures $leftout $corner]
+    return [list $failures $leftout $corner $arcs_leftout]
 }
 
 # The derived ff group of CELL and its output functions from ff.csv

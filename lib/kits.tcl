@@ -27,6 +27,7 @@ dict set ::zilk::kits::records sky130 {
     cells {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__o2bb2ai_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4
         sky130_fd_sc_hd__sdfxtp_1}
     basis {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1}
+    timed {sky130_fd_sc_hd__inv_8}
 }
 
 # sg13g2_stdcell at typ_1p20V_25C. Its Liberty has no pg_pin groups, so the
@@ -45,6 +46,7 @@ dict set ::zilk::kits::records ihp-sg13g2 {
     supplies {VDD {pg_type primary_power level vdd} VSS {pg_type primary_ground level 0}}
     cells {sg13g2_inv_8 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_ebufn_2 sg13g2_sdfbbp_1}
     basis {sg13g2_buf_1 sg13g2_nand2_1}
+    timed {sg13g2_inv_8}
 }
 
 proc ::zilk::kits::names {} {

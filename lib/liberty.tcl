@@ -4,8 +4,8 @@ package require Tcl 8.6
 package provide zilk::liberty 1.0
 
 namespace eval ::zilk::liberty {
-    namespace export read_header read_cells cell_names write write_library si unit_scale leakage_in_unit \
-        cap_in_unit
+    namespace export read_header read_cells cell_names write write_library si unit_scale \
+        leakage_in_unit cap_in_unit table_si
 
     # One match per token. Comments and backslash-newline continuations are
     # matched so they can be dropped. The short forms of a comment and a
@@ -34,6 +34,24 @@ namespace eval ::zilk::liberty {
         slew_derate_from_library
     }
     variable NomNames {nom_process nom_temperature nom_voltage}
+
+    # Table kinds of a timing group that are read and written, in the
+    # order they are written
+    variable TableKinds {cell_rise rise_transition cell_fall fall_transition}
+
+    # Template variables and the quantity each one indexes. A
+    # normalized_voltage index is a share of the supply and has no unit.
+    variable Variables {
+        input_net_transition time
+        related_pin_transition time
+        constrained_pin_transition time
+        total_output_net_capacitance capacitance
+        normalized_voltage {}
+    }
+
+    # A number of a table as Liberty writes it. Tcl alone would also take
+    # hex, Inf and NaN.
+    variable Decimal {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # Statements that belong inside a cell; one of them at library level
     # after a cell means a brace closed that cell too early.
@@ -248,7 +266,9 @@ proc ::zilk::liberty::Peek {} {
 
 # Statements until a closing brace or the end of the text. A node is
 # {kind name value line children}: kind attr has a raw value, kind complex
-# and group have an argument list.
+# and group have an argument list. A complex node holds the line of each
+# argument in place of children, because a values row often sits on a
+# continuation line.
 proc ::zilk::liberty::ParseBody {} {
     set nodes {}
     while 1 {
@@ -294,6 +314,7 @@ proc ::zilk::liberty::ParseStatement {} {
     }
 
     set arguments {}
+    set argumentLines {}
     set expectValue 1
     while 1 {
         lassign [Next statement $start] kind value at
@@ -302,6 +323,7 @@ proc ::zilk::liberty::ParseStatement {} {
         }
         if {$kind in {W S} && $expectValue} {
             lappend arguments $value
+            lappend argumentLines [LineAt $at]
             set expectValue 0
         } elseif {$kind eq "P" && $value eq "," && !$expectValue} {
             set expectValue 1
@@ -312,7 +334,7 @@ proc ::zilk::liberty::ParseStatement {} {
 
     lassign [Next statement $start] kind value at
     if {$kind eq "P" && $value eq ";"} {
-        return [list complex $name $arguments $line {}]
+        return [list complex $name $arguments $line $argumentLines]
     }
     if {$kind ne "P" || $value ne "\{"} {
         Fail $start "missing ';' after $name ([join $arguments {, }])"
@@ -466,6 +488,7 @@ proc ::zilk::liberty::read_header {file} {
     set conditions {}
     set voltageMap {}
     set capacitiveUnit ""
+    set templates {}
     foreach node $body {
         lassign $node kind name value nodeLine children
         switch -- $kind {
@@ -489,6 +512,17 @@ proc ::zilk::liberty::read_header {file} {
                 }
             }
             group {
+                if {$name eq "lu_table_template"} {
+                    set template [Template $file $node]
+                    set templateName [lindex $value 0]
+                    if {[dict exists $templates $templateName]} {
+                        error "$file:$nodeLine: lu_table_template ($templateName) is defined twice,\
+                            first on line [dict get $templates $templateName line]" {} \
+                            {ZILK LIBERTY TEMPLATE}
+                    }
+                    dict set templates $templateName $template
+                    continue
+                }
                 if {$name ne "operating_conditions"} continue
                 if {[llength $value] != 1} {
                     error "$file:$nodeLine: operating_conditions needs one name" {} \
@@ -580,6 +614,7 @@ proc ::zilk::liberty::read_header {file} {
     dict set header default_max_transition \
         [RequiredNumber $attributes $lines default_max_transition $file $line $library]
     dict set header delay_model [Get $attributes delay_model]
+    dict set header templates $templates
 
     set other {}
     set taken [concat $UnitNames $Thresholds $NomNames \
@@ -591,6 +626,74 @@ proc ::zilk::liberty::read_header {file} {
     }
     dict set header other $other
     return $header
+}
+
+# One lu_table_template group: its variables and any index it gives, in
+# library units
+proc ::zilk::liberty::Template {file node} {
+    variable Variables
+
+    lassign $node - - arguments line children
+    if {[llength $arguments] != 1} {
+        error "$file:$line: lu_table_template needs one name, found ([join $arguments {, }])" {} \
+            {ZILK LIBERTY TEMPLATE}
+    }
+    set name [lindex $arguments 0]
+    set template [dict create variable_1 "" variable_2 "" index_1 {} index_2 {} line $line]
+    set given {}
+    foreach child $children {
+        lassign $child childKind childName childValue childLine
+        switch -glob -- $childKind/$childName {
+            attr/variable_1 - attr/variable_2 {
+                if {![dict exists $Variables $childValue]} {
+                    error "$file:$childLine: lu_table_template ($name) has an unknown $childName\
+                        \"$childValue\"" {} {ZILK LIBERTY TEMPLATE}
+                }
+                dict set template $childName $childValue
+            }
+            attr/variable_* - complex/index_* {
+                if {$childName ni {index_1 index_2}} {
+                    error "$file:$childLine: lu_table_template ($name) has $childName, only tables\
+                        on one or two variables are read" {} {ZILK LIBERTY TEMPLATE}
+                }
+                if {$childName in $given} {
+                    error "$file:$childLine: lu_table_template ($name) gives $childName twice" {} \
+                        {ZILK LIBERTY TEMPLATE}
+                }
+                lappend given $childName
+                dict set template $childName \
+                    [Numbers $file $childLine "lu_table_template ($name) $childName" $childValue]
+            }
+        }
+    }
+    if {[dict get $template variable_1] eq ""} {
+        error "$file:$line: lu_table_template ($name) has no variable_1" {} {ZILK LIBERTY TEMPLATE}
+    }
+    foreach number {1 2} {
+        if {[llength [dict get $template index_$number]]
+                && [dict get $template variable_$number] eq ""} {
+            error "$file:$line: lu_table_template ($name) gives index_$number but no\
+                variable_$number" {} {ZILK LIBERTY TEMPLATE}
+        }
+    }
+    return $template
+}
+
+# The numbers of the strings of an index or a values row, as written
+proc ::zilk::liberty::Numbers {file line what strings} {
+    variable Decimal
+    set numbers {}
+    foreach item [split [join $strings ,] ,] {
+        set item [string trim $item]
+        if {$item eq ""} {
+            error "$file:$line: $what has an empty entry" {} {ZILK LIBERTY NUMBER}
+        }
+        if {![regexp $Decimal $item]} {
+            error "$file:$line: $what holds \"$item\", which is not a number" {} {ZILK LIBERTY NUMBER}
+        }
+        lappend numbers $item
+    }
+    return $numbers
 }
 
 proc ::zilk::liberty::RequiredNumber {attributes lines name file line library} {
@@ -654,10 +757,12 @@ proc ::zilk::liberty::read_cells {file header cells} {
         set previous $at
     }
 
+    set templates [Get $header templates]
     set result {}
     dict for {name at} $places {
         set guess [expr {[dict exists $ends $at] ? [dict get $ends $at] - $at + 256 : 65536}]
-        dict set result $name [ReadCell $file $text $at [dict get $lineOf $name] $name $guess]
+        dict set result $name [ReadCell $file $text $at [dict get $lineOf $name] $name $guess \
+            $templates]
     }
     return $result
 }
@@ -669,7 +774,7 @@ proc ::zilk::liberty::cell_names {file} {
     return [lmap {name at} [CellStarts $text] {set name}]
 }
 
-proc ::zilk::liberty::ReadCell {file text at line name size} {
+proc ::zilk::liberty::ReadCell {file text at line name size templates} {
     variable CellBody
 
     set length [string length $text]
@@ -707,7 +812,7 @@ proc ::zilk::liberty::ReadCell {file text at line name size} {
             UnclosedMessage "at the end of the file"
         }
     }
-    return [CellFromNode $file $node]
+    return [CellFromNode $file $node $templates]
 }
 
 # A value or "" without going through expr, which would rewrite the number
@@ -741,7 +846,7 @@ proc ::zilk::liberty::Pick {attributes names {numbers {}} {file ""} {line 0}} {
     return $picked
 }
 
-proc ::zilk::liberty::CellFromNode {file node} {
+proc ::zilk::liberty::CellFromNode {file node templates} {
     lassign $node kind - arguments line children
     set name [lindex $arguments 0]
     set attributes [Attributes $children]
@@ -778,12 +883,21 @@ proc ::zilk::liberty::CellFromNode {file node} {
                 }
             }
             pin {
-                set numbers {capacitance rise_capacitance fall_capacitance}
+                set numbers {capacitance rise_capacitance fall_capacitance max_capacitance
+                    min_capacitance max_transition}
+                set timing {}
+                foreach grandchild $grandchildren {
+                    if {[lindex $grandchild 0] eq "group" && [lindex $grandchild 1] eq "timing"} {
+                        lappend timing [Timing $file $grandchild $templates \
+                            "pin [join $childArguments {, }] of cell $name"]
+                    }
+                }
                 foreach pinName $childArguments {
                     set entry [dict create name $pinName]
                     set entry [dict merge $entry [Pick $childAttributes \
                         [concat {direction function three_state} $numbers] $numbers $file $childLine]]
                     dict set entry line $childLine
+                    dict set entry timing $timing
                     lappend pins $entry
                 }
             }
@@ -801,6 +915,181 @@ proc ::zilk::liberty::CellFromNode {file node} {
     dict set cell pins $pins
     dict set cell ff $ff
     return $cell
+}
+
+# Timing
+
+# One timing group with the tables of the kinds that are read
+proc ::zilk::liberty::Timing {file node templates where} {
+    variable TableKinds
+
+    lassign $node - - - line children
+    set attributes [Attributes $children]
+    if {[Get $attributes related_pin] eq ""} {
+        error "$file:$line: timing group of $where has no related_pin" {} {ZILK LIBERTY TIMING}
+    }
+    set timing [Pick $attributes {related_pin timing_sense timing_type when}]
+    dict set timing line $line
+    set tables {}
+    foreach child $children {
+        lassign $child kind kindName - childLine
+        if {$kind ne "group" || $kindName ni $TableKinds} continue
+        if {[dict exists $tables $kindName]} {
+            error "$file:$childLine: timing group of $where has a second $kindName, the first\
+                on line [dict get $tables $kindName line]" {} {ZILK LIBERTY TIMING}
+        }
+        dict set tables $kindName [Table $file $child $templates $where]
+    }
+    dict set timing tables $tables
+    return $timing
+}
+
+# One table in library units. Where the table gives no index, its
+# template's applies. The predefined template scalar holds one value, read
+# as no index and one row of one value.
+proc ::zilk::liberty::Table {file node templates where} {
+    lassign $node - kind arguments line children
+    if {[llength $arguments] != 1} {
+        error "$file:$line: $kind of $where needs one template name, found\
+            ([join $arguments {, }])" {} {ZILK LIBERTY TABLE}
+    }
+    set name [lindex $arguments 0]
+    if {[dict exists $templates $name]} {
+        set template [dict get $templates $name]
+    } elseif {$name eq "scalar"} {
+        set template {variable_1 "" variable_2 "" index_1 {} index_2 {}}
+    } else {
+        error "$file:$line: $kind of $where uses template $name, which the library does\
+            not define" {} {ZILK LIBERTY TABLE}
+    }
+    set what "$kind ($name) of $where"
+    set table [dict create template $name index_1 [dict get $template index_1] \
+        index_2 [dict get $template index_2]]
+    set given {}
+    set rows {}
+    set rowLines {}
+    foreach child $children {
+        lassign $child childKind childName childArguments childLine argumentLines
+        if {$childKind ne "complex" || $childName ni {index_1 index_2 index_3 values}} continue
+        if {$childName in $given} {
+            error "$file:$childLine: $what gives $childName twice" {} {ZILK LIBERTY TABLE}
+        }
+        lappend given $childName
+        switch -- $childName {
+            index_3 {
+                error "$file:$childLine: $what has index_3, only tables on one or two variables\
+                    are read" {} {ZILK LIBERTY TABLE}
+            }
+            values {
+                set valuesLine $childLine
+                foreach argument $childArguments argumentLine $argumentLines {
+                    lappend rows [Numbers $file $argumentLine \
+                        "$what values row [expr {[llength $rows] + 1}]" [list $argument]]
+                    lappend rowLines $argumentLine
+                }
+            }
+            default {
+                dict set table $childName \
+                    [Numbers $file $childLine "$what $childName" $childArguments]
+            }
+        }
+    }
+    if {"values" ni $given} {
+        error "$file:$line: $what has no values" {} {ZILK LIBERTY TABLE}
+    }
+
+    # Shape against the template's variables
+    set variables 0
+    foreach number {1 2} {
+        set index [dict get $table index_$number]
+        if {[dict get $template variable_$number] eq ""} {
+            if {[llength $index]} {
+                error "$file:$line: $what has index_$number, but its template has no\
+                    variable_$number" {} {ZILK LIBERTY TABLE}
+            }
+            continue
+        }
+        incr variables
+        if {![llength $index]} {
+            error "$file:$line: $what has no index_$number, and its template gives none" {} \
+                {ZILK LIBERTY TABLE}
+        }
+    }
+    switch -- $variables {
+        0 { set shape {1 1} }
+        1 { set shape [list 1 [llength [dict get $table index_1]]] }
+        2 { set shape [list [llength [dict get $table index_1]] [llength [dict get $table index_2]]] }
+    }
+    lassign $shape rowCount rowLength
+    if {[llength $rows] != $rowCount} {
+        error "$file:$valuesLine: $what has [llength $rows] values rows,\
+            [ShapeText $variables $rowCount $rowLength]" {} {ZILK LIBERTY TABLE}
+    }
+    set number 0
+    foreach row $rows rowLine $rowLines {
+        incr number
+        if {[llength $row] != $rowLength} {
+            error "$file:$rowLine: $what values row $number has [llength $row] values,\
+                [ShapeText $variables $rowCount $rowLength]" {} {ZILK LIBERTY TABLE}
+        }
+    }
+    dict set table values $rows
+    dict set table line $line
+    return $table
+}
+
+proc ::zilk::liberty::ShapeText {variables rowCount rowLength} {
+    switch -- $variables {
+        0 { return "a scalar table takes one row of one value" }
+        1 { return "a table on one variable takes one row of $rowLength (index_1)" }
+        2 { return "the index takes $rowCount rows (index_1) of $rowLength (index_2)" }
+    }
+}
+
+# A table read from the library with index and values in SI, and its
+# template's variables
+proc ::zilk::liberty::table_si {header table kind} {
+    variable TableKinds
+    variable Variables
+
+    if {$kind ni $TableKinds} {
+        error "unknown table kind \"$kind\": expected one of [join $TableKinds {, }]" {} \
+            {ZILK LIBERTY TABLE}
+    }
+    set name [dict get $table template]
+    set templates [Get $header templates]
+    if {[dict exists $templates $name]} {
+        set template [dict get $templates $name]
+    } elseif {$name eq "scalar"} {
+        set template {variable_1 "" variable_2 ""}
+    } else {
+        error "[dict get $header file]:[dict get $table line]: $kind uses template $name, which\
+            library [dict get $header library] does not define" {} {ZILK LIBERTY TABLE}
+    }
+    set variables {}
+    foreach number {1 2} {
+        set variable [dict get $template variable_$number]
+        set index [dict get $table index_$number]
+        if {$variable eq ""} {
+            if {[llength $index]} {
+                error "[dict get $header file]:[dict get $table line]: $kind ($name) has\
+                    index_$number, but its template has no variable_$number" {} {ZILK LIBERTY TABLE}
+            }
+            continue
+        }
+        lappend variables $variable
+        set quantity [expr {[dict exists $Variables $variable] ? [dict get $Variables $variable] : ""}]
+        if {$quantity eq ""} {
+            error "[dict get $header file]:[dict get $table line]: $kind ($name) is indexed by\
+                $variable, which has no SI conversion" {} {ZILK LIBERTY TABLE}
+        }
+        dict set table index_$number [lmap value $index {si $header $quantity $value}]
+    }
+    dict set table values [lmap row [dict get $table values] {
+        lmap value $row {si $header time $value}
+    }]
+    dict set table variables $variables
+    return $table
 }
 
 # Writer
@@ -841,6 +1130,7 @@ proc ::zilk::liberty::write_library {file header libname cells {comment ""}} {
             }
         }
     }
+    set templates [Templates $header $cells]
 
     set lines {}
     if {$comment ne ""} {
@@ -878,6 +1168,19 @@ proc ::zilk::liberty::write_library {file header libname cells {comment ""}} {
     }
     lappend lines "  default_operating_conditions :\
         [Quote [dict get $header default_operating_conditions]];"
+    dict for {name template} $templates {
+        lappend lines "  lu_table_template ([Quote $name]) \{"
+        set number 0
+        foreach variable [dict get $template variables] {
+            lappend lines "    variable_[incr number] : $variable;"
+        }
+        foreach key {index_1 index_2} {
+            if {[llength [dict get $template $key]]} {
+                lappend lines "    $key ([Quote [join [dict get $template $key] {, }]]);"
+            }
+        }
+        lappend lines "  \}"
+    }
 
     foreach cell $cells {
         lappend lines {*}[CellLines $header $cell]
@@ -947,8 +1250,212 @@ proc ::zilk::liberty::CellLines {header cell} {
             }
             lappend lines "      $key : $value;"
         }
+        foreach timing [Get $pin timing] {
+            lappend lines {*}[TimingLines $header $timing]
+        }
         lappend lines "    \}"
     }
     lappend lines "  \}"
     return $lines
+}
+
+proc ::zilk::liberty::TimingLines {header timing} {
+    variable TableKinds
+    set lines {}
+    lappend lines "      timing () \{"
+    lappend lines "        related_pin : [Quote [dict get $timing related_pin]];"
+    foreach key {timing_sense timing_type} {
+        if {[Get $timing $key] ne ""} {
+            lappend lines "        $key : [dict get $timing $key];"
+        }
+    }
+    if {[Get $timing when] ne ""} {
+        lappend lines "        when : [Quote [dict get $timing when]];"
+    }
+    set tables [dict get $timing tables]
+    foreach kind $TableKinds {
+        if {![dict exists $tables $kind]} continue
+        set table [LibraryTable $header [dict get $tables $kind] $kind $kind]
+        lappend lines "        $kind ([Quote [dict get $table template]]) \{"
+        foreach key {index_1 index_2} {
+            if {[llength [dict get $table $key]]} {
+                lappend lines "          $key ([Quote [join [dict get $table $key] {, }]]);"
+            }
+        }
+        set rows [lmap row [dict get $table values] {Quote [join $row {, }]}]
+        if {[llength $rows] == 1} {
+            lappend lines "          values ([lindex $rows 0]);"
+        } else {
+            lappend lines "          values ([lindex $rows 0], \\"
+            foreach row [lrange $rows 1 end-1] {
+                lappend lines "            $row, \\"
+            }
+            lappend lines "            [lindex $rows end]);"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# Check every timing group of CELLS and gather one template for each name
+# a table uses, with the index of the first table that names it
+proc ::zilk::liberty::Templates {header cells} {
+    variable TableKinds
+    set templates {}
+    foreach cell $cells {
+        set cellName [dict get $cell name]
+        set pinNames [lmap pin [dict get $cell pins] {dict get $pin name}]
+        foreach pin [dict get $cell pins] {
+            foreach timing [Get $pin timing] {
+                set where "cell $cellName pin [dict get $pin name] timing"
+                set related [Get $timing related_pin]
+                if {$related eq ""} {
+                    error "$where: no related_pin" {} {ZILK LIBERTY WRITE}
+                }
+                append where " from $related"
+                foreach name [regexp -all -inline {\S+} $related] {
+                    if {$name ni $pinNames} {
+                        error "$where: related_pin $name is not a pin of the cell" {} \
+                            {ZILK LIBERTY WRITE}
+                    }
+                }
+                set sense [Get $timing timing_sense]
+                if {$sense ni {"" positive_unate negative_unate non_unate}} {
+                    error "$where: timing_sense \"$sense\" is not positive_unate, negative_unate\
+                        or non_unate" {} {ZILK LIBERTY WRITE}
+                }
+                if {![regexp {^[a-z_]*$} [Get $timing timing_type]]} {
+                    error "$where: timing_type \"[dict get $timing timing_type]\" is not a Liberty\
+                        word" {} {ZILK LIBERTY WRITE}
+                }
+                set tables [Get $timing tables]
+                if {![dict size $tables]} {
+                    error "$where: no tables" {} {ZILK LIBERTY WRITE}
+                }
+                foreach kind [dict keys $tables] {
+                    if {$kind ni $TableKinds} {
+                        error "$where: unknown table kind \"$kind\", expected one of\
+                            [join $TableKinds {, }]" {} {ZILK LIBERTY WRITE}
+                    }
+                }
+                foreach kind $TableKinds {
+                    if {![dict exists $tables $kind]} continue
+                    set table [LibraryTable $header [dict get $tables $kind] $kind "$where $kind"]
+                    set name [dict get $table template]
+                    if {![dict exists $templates $name]} {
+                        dict set templates $name [dict merge [dict filter $table key variables \
+                            index_1 index_2] [dict create where "$where $kind"]]
+                    } elseif {[dict get $templates $name variables] ne [dict get $table variables]} {
+                        error "$where $kind: template $name has the variables\
+                            [join [dict get $table variables] {, }], but\
+                            [dict get $templates $name where] gave it\
+                            [join [dict get $templates $name variables] {, }]" {} {ZILK LIBERTY WRITE}
+                    }
+                }
+
+                # OpenSTA warns of a delay table without its transition
+                # table and of a transition table alone
+                foreach edge {rise fall} {
+                    set delay [dict exists $tables cell_$edge]
+                    if {$delay != [dict exists $tables ${edge}_transition]} {
+                        lassign [expr {$delay ? [list cell_$edge ${edge}_transition] :
+                            [list ${edge}_transition cell_$edge]}] present missing
+                        error "$where: $present without $missing" {} {ZILK LIBERTY WRITE}
+                    }
+                }
+            }
+        }
+    }
+    return $templates
+}
+
+# An SI table checked and converted to the header's units, each number
+# formatted for writing
+proc ::zilk::liberty::LibraryTable {header table kind where} {
+    variable Variables
+    variable Decimal
+
+    foreach key {template variables index_1 values} {
+        if {![dict exists $table $key]} {
+            error "$where: the table has no $key" {} {ZILK LIBERTY WRITE}
+        }
+    }
+    set name [dict get $table template]
+    if {$name eq "" || $name eq "scalar"} {
+        error "$where: the table needs a template name other than \"$name\"" {} \
+            {ZILK LIBERTY WRITE}
+    }
+    set variables [dict get $table variables]
+    if {[llength $variables] ni {1 2}} {
+        error "$where: the table has [llength $variables] variables, one or two are written" {} \
+            {ZILK LIBERTY WRITE}
+    }
+    if {[llength $variables] == 2 && [lindex $variables 0] eq [lindex $variables 1]} {
+        error "$where: both variables are [lindex $variables 0]" {} {ZILK LIBERTY WRITE}
+    }
+    set out [dict create template $name variables $variables index_1 {} index_2 {}]
+    foreach number {1 2} {
+        set key index_$number
+        set index [Get $table $key]
+        if {$number > [llength $variables]} {
+            if {[llength $index]} {
+                error "$where: $key is given for a table on one variable" {} {ZILK LIBERTY WRITE}
+            }
+            continue
+        }
+        set variable [lindex $variables $number-1]
+        if {![dict exists $Variables $variable] || [dict get $Variables $variable] eq ""} {
+            error "$where: variable \"$variable\" has no unit to write" {} {ZILK LIBERTY WRITE}
+        }
+        if {![llength $index]} {
+            error "$where: $key is empty" {} {ZILK LIBERTY WRITE}
+        }
+        set scale [dict get $header scale [dict get $Variables $variable]]
+
+        # Rising is checked on the written figures, which two close points
+        # can share
+        set previous ""
+        foreach point $index {
+            if {![regexp $Decimal $point]} {
+                error "$where: $key point \"$point\" is not a number" {} {ZILK LIBERTY WRITE}
+            }
+            set written [Number [expr {$point / $scale}]]
+            if {$previous ne "" && $written <= $previous} {
+                error "$where: $key does not rise at $point" {} {ZILK LIBERTY WRITE}
+            }
+            dict lappend out $key $written
+            set previous $written
+        }
+    }
+
+    set rows [dict get $table values]
+    if {[llength $variables] == 1} {
+        set rowCount 1
+        set rowLength [llength [dict get $out index_1]]
+    } else {
+        set rowCount [llength [dict get $out index_1]]
+        set rowLength [llength [dict get $out index_2]]
+    }
+    if {[llength $rows] != $rowCount} {
+        error "$where: [llength $rows] values rows,\
+            [ShapeText [llength $variables] $rowCount $rowLength]" {} {ZILK LIBERTY WRITE}
+    }
+    set scale [dict get $header scale time]
+    set number 0
+    foreach row $rows {
+        incr number
+        if {[llength $row] != $rowLength} {
+            error "$where: values row $number has [llength $row] values,\
+                [ShapeText [llength $variables] $rowCount $rowLength]" {} {ZILK LIBERTY WRITE}
+        }
+        foreach value $row {
+            if {![regexp $Decimal $value]} {
+                error "$where: values row $number holds \"$value\", which is not a number" {} \
+                    {ZILK LIBERTY WRITE}
+            }
+        }
+        dict lappend out values [lmap value $row {Number [expr {$value / $scale}]}]
+    }
+    return $out
 }

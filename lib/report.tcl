@@ -379,14 +379,24 @@ proc ::zilk::report::pending_rows {path} {
 
 # The pending list against the parts the audit left out: equal sets, each row
 # with the measured error, and no accuracy gate on the list
-proc ::zilk::report::pending_check {path leftout corners} {
+proc ::zilk::report::pending_check {path leftout corners {arcs {}}} {
     variable accuracy_gates
     set problems {}
     set listed [dict create]
+    set listed_arcs [dict create]
     foreach row [pending_rows $path] {
         lassign [split [dict get $row key] :] name check item
         if {$check in $accuracy_gates} {
             lappend problems "$path:[dict get $row line]: the accuracy gate $check may not stand on the pending list"
+        }
+        if {$name eq "zilk" && $check eq "timing"} {
+            if {![regexp {^(.+)/([^/]+)/([^/]+-[^/]+)$} $item -> cell corner arc]} {
+                lappend problems "$path:[dict get $row line]: timing row item \"$item\" is not CELL/CORNER/INPUT-OUTPUT"
+                continue
+            }
+            if {$corner in $corners} {
+                dict set listed_arcs $item $row
+            }
         }
         if {$name eq "zilk" && $check eq "leakage"} {
             if {![regexp {^(.+)/([^/]+)$} $item -> cell corner]} {
@@ -414,5 +424,37 @@ proc ::zilk::report::pending_check {path leftout corners} {
             lappend problems "$path:[dict get $row line]: $part is listed, but its leakage now agrees and is written: remove the row"
         }
     }
+
+    # Timing arcs left out by the unseen points, each with its worst error
+    dict for {part figure} $arcs {
+        if {![dict exists $listed_arcs $part]} {
+            lappend problems "the arc $part missed the unseen points and was left out of the written Liberty (worst error [format %.1f $figure] %) but has no row zilk:timing:$part"
+            continue
+        }
+        set row [dict get $listed_arcs $part]
+        set text [format %.1f $figure]
+        if {![regexp "(^|\[^0-9.\])$text %" [dict get $row reason]]} {
+            lappend problems "$path:[dict get $row line]: the row for $part must give its worst error, $text %"
+        }
+    }
+    dict for {part row} $listed_arcs {
+        if {![dict exists $arcs $part]} {
+            lappend problems "$path:[dict get $row line]: the arc $part is listed, but it holds the unseen points and is written: remove the row"
+        }
+    }
     return $problems
+}
+
+# Each NAME.new under FOLDER takes the place of NAME
+proc ::zilk::report::install {folder names} {
+    foreach name $names {
+        file delete -force [file join $folder $name.old]
+        if {[file exists [file join $folder $name]]} {
+            file rename [file join $folder $name] [file join $folder $name.old]
+        }
+    }
+    foreach name $names {
+        file rename [file join $folder $name.new] [file join $folder $name]
+        file delete -force [file join $folder $name.old]
+    }
 }

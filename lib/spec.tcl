@@ -88,6 +88,54 @@ namespace eval ::zilk::spec {
     # 6.5 s model load, on 2026-12-20.
     variable storage_pincap_copies 8
 
+    # NLDM tables of a timing arc: points on each axis, log-spaced over the
+    # range of the kit's own tables of that arc. In timing runs of
+    # 2026-12-20 the cell_fall table of sky130_fd_sc_hd__inv_8 missed the
+    # unseen points at 11 points (1.52 of the bound at 1.17 ns and 15.5 fF,
+    # where the delay crosses zero) and at 13 (1.12), and held at 15 (0.87).
+    variable timing_points 15
+
+    # Each point's transient: a lead, the input ramp up, a settling window,
+    # the ramp down and the window again. The window is the larger of the
+    # floor and this resistance times the load, which is 6 or more time
+    # constants of either inv_8 (1.5 kohm or less at its output in a
+    # planning run).
+    variable timing_lead_s 0.05e-9
+    variable timing_settle_floor_s 0.3e-9
+    variable timing_settle_ohm 10e3
+
+    # The output must sit within this share of the swing from its rail at
+    # the start and at the end of each window
+    variable timing_settle_share 0.01
+
+    # Steps across one edge (its ramp and window): the transient's largest
+    # step is that length over this count. With 2000 steps and reltol 1e-3
+    # every figure of a 5 by 5 sg13g2_inv_8 sweep was within 0.12 % or
+    # 0.8 ps of a run at 2000 steps and reltol 1e-5, and with 500 steps
+    # within 0.41 % or 2.5 ps.
+    variable timing_steps 1000
+    variable timing_options {reltol 1e-4 itl4 20}
+
+    # Tightening both (steps doubled, reltol tenfold) must move no figure by
+    # more than tolerance_share of the unseen-points bound
+
+    # Unseen points: bilinear interpolation of a written table, as OpenSTA
+    # does it, against a direct run, within 5 % or 2 ps, whichever is larger
+    variable unseen_pct 5.0
+    variable unseen_floor_s 2e-12
+
+    # Timed path: a ramp driving a chain of the cell into a capacitor, timed
+    # by OpenSTA with the written Liberty and by ngspice. Both edges within
+    # timed_path_pct.
+    variable chain_stages 2
+    variable chain_slew_s 0.1e-9
+    variable chain_load_f 0.1e-12
+    variable timed_path_pct 10.0
+
+    # OpenSTA on that chain against a lookup by hand in the same written
+    # tables, which it interpolates as we do
+    variable path_lookup_pct 0.1
+
     # Histogram of state errors, bin edges in error percent. Errors span about
     # -80 to +600 %, so the edges are even in log(measured / shipped): ratios
     # 1/4 1/2 2/3 4/5 10/11 1 11/10 5/4 3/2 2 4, to one decimal as states.csv

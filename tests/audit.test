@@ -15,11 +15,12 @@ set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-audit-copy]
 file delete -force $copy
 file mkdir $copy
-foreach item {zilk lib decks signoff yosys} {
+foreach item {zilk lib decks signoff yosys sta} {
     file copy [file join $project $item] $copy
 }
 file mkdir [file join $copy tests cases]
 file copy [file join $project tests cases mapping] [file join $copy tests cases]
+set timing_status [catch {exec tclsh [file join $copy zilk] timing -kit ihp-sg13g2 -jobs 2 2>@1} timing_output]
 set status [catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -jobs 2 2>@1} output]
 set check_status [catch {exec tclsh [file join $copy zilk] check -kit ihp-sg13g2 2>@1} check_output]
 set audit_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C audit]
@@ -28,6 +29,35 @@ set liberty_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C liberty]
 test audit-1 {the sg13g2 audit runs and its gates pass on every state} {
     list $status $check_status [regexp {gate failed|FAIL} $check_output] [regexp -all {fresh-runs \S+ \S+: pass} $check_output]
 } {0 0 0 192}
+
+test audit-30 {the timing run of sg13g2_inv_8 passes its gates: unseen points, read-back, timed path and its lookup by hand} {
+    list $timing_status \
+        [regexp -all -line {^ihp-sg13g2 \S+ unseen-points sg13g2_inv_8 A-Y (cell|rise_|fall_)\S+: pass} $check_output] \
+        [regexp -all -line {^ihp-sg13g2 \S+ readback sg13g2_inv_8 A-Y( in \S+)?: pass \(the timing group equals the timing tables\)} $check_output] \
+        [regexp -all -line {^ihp-sg13g2 \S+ timed-paths sg13g2_inv_8 A-Y (rise|fall): pass} $check_output] \
+        [regexp -all -line {^ihp-sg13g2 \S+ timed-paths sg13g2_inv_8 A-Y (rise|fall) by hand: pass} $check_output]
+} {0 4 2 2 2}
+
+test audit-31 {the written inv_8 carries its arc, with a template in the header, and no other cell has timing} {
+    set results {}
+    foreach path [list [file join $liberty_folder cells sg13g2_inv_8.lib] [file join $liberty_folder zilk_ihp-sg13g2_typ_1p20V_25C.lib]] {
+        set header [::zilk::liberty::read_header $path]
+        set cells [::zilk::liberty::read_cells $path $header [::zilk::liberty::cell_names $path]]
+        set timed {}
+        dict for {name cell} $cells {
+            foreach pin [dict get $cell pins] {
+                foreach group [dict get $pin timing] {
+                    lappend timed $name [dict get $pin name] [dict get $group related_pin] [dict get $group timing_sense] \
+                        [dict get $group timing_type] [lsort [dict keys [dict get $group tables]]]
+                    set table [dict get $group tables cell_rise]
+                    lappend timed [dict get $table template] [llength [dict get $table index_1]] [llength [dict get $table index_2]]
+                }
+            }
+        }
+        lappend results $timed [dict keys [dict get $header templates]]
+    }
+    set results
+} {{sg13g2_inv_8 Y A negative_unate combinational {cell_fall cell_rise fall_transition rise_transition} zilk_delay_15x15 15 15} zilk_delay_15x15 {sg13g2_inv_8 Y A negative_unate combinational {cell_fall cell_rise fall_transition rise_transition} zilk_delay_15x15 15 15} zilk_delay_15x15}
 
 # A state's power from its pin currents, by hand, against the table
 test audit-2 {power of every state is the sum of V times I over its pins} {

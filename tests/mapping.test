@@ -21,15 +21,16 @@ set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-mapping-copy]
 file delete -force $copy
 file mkdir [file join $copy tests cases] [file join $copy build]
-foreach item {zilk lib decks signoff yosys} {
+foreach item {zilk lib decks signoff yosys sta} {
     file copy [file join $project $item] $copy
 }
 file copy $cases [file join $copy tests cases]
 set audited [dict create]
 foreach kit {sky130 ihp-sg13g2} {
+    set timing_status [catch {exec tclsh [file join $copy zilk] timing -kit $kit -jobs 2 2>@1} output]
     set status [catch {exec tclsh [file join $copy zilk] audit -kit $kit -jobs 2 2>@1} output]
     set check_status [catch {exec tclsh [file join $copy zilk] check -kit $kit 2>@1} check_output]
-    dict set audited $kit [dict create status $status check_status $check_status check $check_output]
+    dict set audited $kit [dict create status [expr {$timing_status || $status}] check_status $check_status check $check_output]
 }
 set folders {sky130 sky130-tt_025C_1v80 ihp-sg13g2 ihp-sg13g2-typ_1p20V_25C}
 proc library_of {kit} {
