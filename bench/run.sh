@@ -33,4 +33,4 @@ rm -rf build
 echo "run|wall s|ngspice runs"
 measure cold
 measure cached
-echo "cells: $cells; a cell has one form A deck, a form B deck for every four copies (three a state where an output is three-state), an input-capacitance deck for every 32 copies, and a three-state output one more deck for its capacitance; a flip-flop has one form A deck, a form B deck for every eight states, a capture deck and an input-capacitance deck for every eight copies"
+echo "cells: $cells; a cell has one form A deck, a form B deck for every four copies (three a state where an output is three-state), an input-capacitance deck for every 32 copies, and a three-state output one more deck for its capacitance; a flip-flop has one form A deck, a form B deck for every eight states, a capture deck and an input-capacitance deck for every eight copies; each timed inv_8 has a grid deck, an unseen-points deck and a chain deck"

@@ -9,6 +9,7 @@ package require zilk::logic
 package require zilk::leakage
 package require zilk::report
 package require zilk::table
+package require sha256
 
 namespace eval ::zilk::timing {
     variable kinds {cell_rise rise_transition cell_fall fall_transition}
@@ -142,12 +143,7 @@ proc ::zilk::timing::arcs {view shipped header} {
         if {[dict get $pin direction] ne "output"} continue
         set output [dict get $pin name]
         set sense [sense [dict get $pin function] $input $inputs]
-        set groups [lmap group [expr {[dict exists $pin timing] ? [dict get $pin timing] : {}}] {
-            expr {[dict get $group related_pin] eq $input ? $group : [continue]}}]
-        if {[llength $groups] != 1} {
-            error "$cell pin $output: [llength $groups] shipped timing groups from $input, the range needs one" {} {ZILK TIMING}
-        }
-        set tables [dict get [lindex $groups 0] tables]
+        set tables [dict get [shipped_group $shipped $input $output] tables]
         if {![dict exists $tables cell_rise]} {
             error "$cell pin $output: the shipped arc from $input has no cell_rise table" {} {ZILK TIMING}
         }
@@ -160,6 +156,21 @@ proc ::zilk::timing::arcs {view shipped header} {
         error "$cell has no output to time" {} {ZILK TIMING}
     }
     return $arcs
+}
+
+# The one shipped timing group of OUTPUT from INPUT
+proc ::zilk::timing::shipped_group {shipped input output} {
+    set groups {}
+    foreach pin [dict get $shipped pins] {
+        if {[dict get $pin name] ne $output} continue
+        foreach group [dict get $pin timing] {
+            if {[dict get $group related_pin] eq $input} { lappend groups $group }
+        }
+    }
+    if {[llength $groups] != 1} {
+        error "[dict get $shipped name] pin $output: [llength $groups] shipped timing groups from $input, the range needs one" {} {ZILK TIMING}
+    }
+    return [lindex $groups 0]
 }
 
 proc ::zilk::timing::arc_name {arc} {
@@ -505,7 +516,6 @@ proc ::zilk::timing::chain_figures {view layout results deckname} {
 }
 
 proc ::zilk::timing::text_hash {text} {
-    package require sha256
     return [::sha2::sha256 -hex $text]
 }
 
@@ -562,6 +572,7 @@ proc ::zilk::timing::run {kitname cells} {
     set table_rows {}
     set unseen_rows {}
     set arc_rows {}
+    set misses {}
     set chain_rows {}
     set shipped_rows {}
     foreach study $studies {
@@ -571,9 +582,7 @@ proc ::zilk::timing::run {kitname cells} {
         set tables [tables $slews $loads $figures]
         set direct [figures $view $arc $header $unseen [dict get $results $base.unseen] $base.unseen]
         set hash [text_hash [dict get $view netlist text]]
-        set shipped_arc [lindex [lmap group [lindex [lmap pin [dict get $shipped $cell pins] {
-            expr {[dict get $pin name] eq [dict get $arc output] ? [dict get $pin timing] : [continue]}}] 0] {
-            expr {[dict get $group related_pin] eq [dict get $arc input] ? $group : [continue]}}] 0]
+        set shipped_arc [shipped_group [dict get $shipped $cell] [dict get $arc input] [dict get $arc output]]
 
         # The arc is written only when every one of its tables holds the bound
         set verdicts [dict create]
@@ -623,7 +632,9 @@ proc ::zilk::timing::run {kitname cells} {
                     [format %.6g [dict get $worst_seen slew]] [format %.6g [dict get $worst_seen load]]]
             }
         }
-        set written [expr {[llength [lmap kind $kinds {expr {[dict get $verdicts $kind pass] ? [continue] : $kind}}]] == 0}]
+        set missed [lmap kind $kinds {expr {[dict get $verdicts $kind pass] ? [continue] : $kind}}]
+        set written [expr {![llength $missed]}]
+        foreach kind $missed { lappend misses "$cell $name $kind" }
         foreach kind $kinds {
             set worst [dict get $verdicts $kind worst]
             lappend arc_rows [list $cell [dict get $arc input] [dict get $arc output] [dict get $arc sense] $kind \
@@ -654,7 +665,7 @@ proc ::zilk::timing::run {kitname cells} {
     set made "zilk timing -kit $kitname -cells [join $cells], from [file tail [dict get $kit liberty]] and [file tail $source]"
     report [file join $timing_folder report.md] $kitname [dict get $kit corner] $made $header $arc_rows $shipped_rows $chain_rows
     ::zilk::report::install $folder timing
-    return [lmap row $arc_rows {expr {[lindex $row 11] eq "pass" ? [continue] : "[lindex $row 0] [lindex $row 1]-[lindex $row 2] [lindex $row 4]"}}]
+    return $misses
 }
 
 # The study's short report, in the library's time and capacitance units

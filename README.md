@@ -2,12 +2,13 @@
 
 ZILK re-measures what the shipped Liberty of two open standard-cell libraries,
 sky130_fd_sc_hd and sg13g2_stdcell, claims about leakage, pin capacitance
-and logic, three-state outputs and scan flip-flops included. It runs the
-kits' own SPICE subcircuits in ngspice with the kits' device models,
-compares every state, pin and function with the shipped one,
-writes its own per-cell Liberty and one whole library for each kit, maps a
-design onto that library with Yosys, and prints findings that a PDK
-maintainer can act on. It is a Tcl tool run from tclsh.
+and logic, three-state outputs and scan flip-flops included, and the timing
+of each kit's inv_8. It runs the kits' own SPICE subcircuits in ngspice with
+the kits' device models, compares every state, pin, function and timing
+table with the shipped one, writes its own per-cell Liberty and one whole
+library for each kit, maps a design onto that library with Yosys, times a
+path through it in OpenSTA, and prints findings that a PDK maintainer can act
+on. It is a Tcl tool run from tclsh.
 
 ## Set-up and use
 
@@ -22,9 +23,10 @@ The commands behind them can be run alone:
 
 | Command | What it does |
 |---|---|
-| `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, histogram, per-cell Liberty and whole library under build/KIT-CORNER/ |
-| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping |
-| `tclsh zilk run [-jobs N]` | audit and check of every kit and every cell built so far, then the pending comparison |
+| `tclsh zilk timing -kit KIT [-cells CELL ...] [-jobs N]` | runs the timing decks of the kit's timed cells (its inv_8) and writes their tables, unseen points, chain and report under build/KIT-CORNER/timing/ |
+| `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, histogram, per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
+| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths |
+| `tclsh zilk run [-jobs N]` | timing, audit and check of every kit and every cell built so far, then the pending comparison |
 | `tclsh zilk pending` | the pending comparison alone, on the last run's tables |
 
 Kits are `sky130` (tt_025C_1v80) and `ihp-sg13g2` (typ_1p20V_25C), and each
@@ -148,13 +150,58 @@ sg13g2_sdfbbp_1 and 14 s of sky130_fd_sc_hd__sdfxtp_1. Of the cached run,
 which parses each of the 80 flip-flop `when`s over the 256 vectors of its
 inputs and outputs.
 
+## Timing
+
+From `tclsh zilk timing` on 2026-12-20, on the tree of the commit that added
+the timing tables. Each inv_8 has a 15 by 15 grid over its kit's own range,
+and 196 unseen points at the middle of every grid cell. The unseen-points
+bound is 5 % or 2 ps, whichever is larger, and the worst point of each table
+is given as a share of it.
+
+| Kit | Table | Unseen points, worst | Share of the bound | Our table at the shipped grid, median and worst error | Shipped table at our unseen points, median and worst |
+|---|---|---|---|---|---|
+| sky130 | cell_rise | -1.2 % (-9.7 ps) | 0.24 | 12.1 %, -34.4 % | 12.1 %, +48.5 % |
+| sky130 | rise_transition | +1.2 % (8.4 ps) | 0.24 | 11.5 %, -44.1 % | 14.1 %, +76.9 % |
+| sky130 | cell_fall | -8.3 % (-1.7 ps) | 0.86 | 12.9 %, +560 % | 12.8 %, +7729 % |
+| sky130 | fall_transition | +1.3 % (3.5 ps) | 0.25 | 11.8 %, -41.4 % | 14.0 %, +59.7 % |
+| ihp-sg13g2 | cell_rise | -1.6 % (-14.1 ps) | 0.32 | 6.4 %, -20.4 % | 7.0 %, -23.3 % |
+| ihp-sg13g2 | rise_transition | +1.3 % (12.9 ps) | 0.26 | 5.3 %, -18.7 % | 6.4 %, +25.1 % |
+| ihp-sg13g2 | cell_fall | -1.5 % (-13.1 ps) | 0.31 | 7.7 %, -15.2 % | 7.4 %, -22.1 % |
+| ihp-sg13g2 | fall_transition | +1.5 % (12.1 ps) | 0.30 | 7.2 %, -23.6 % | 8.7 %, +31.9 % |
+
+Every table holds its bound, so both arcs are written. The sky130 cell_fall
+table comes closest, where a slow input makes the delay cross zero into a
+small load, and the errors in percent against the shipped table are largest
+there for the same reason. Our sky130 tables lie about 12 % below the shipped
+ones at the median. The shipped sg13g2_inv_8 tables, interpolated inside their
+first load interval (0.001 to 0.1872 pF), fall 22 to 23 % below our direct
+runs at 2.1 ns of input slew into 0.037 pF, which points at a grid too coarse
+there. doc/timing-KIT-CORNER.md gives each table.
+
+Two inv_8 in a chain from a ramp of 0.1 ns slew into 0.1 pF, timed by
+OpenSTA with the written Liberty against ngspice:
+
+| Kit | Input edge | OpenSTA | ngspice | Error |
+|---|---|---|---|---|
+| sky130 | rise | 0.15102 ns | 0.14849 ns | +1.7 % |
+| sky130 | fall | 0.12852 ns | 0.12845 ns | +0.1 % |
+| ihp-sg13g2 | rise | 0.10144 ns | 0.096725 ns | +4.9 % |
+| ihp-sg13g2 | fall | 0.098172 ns | 0.094977 ns | +3.4 % |
+
+signoff's reference check put the median error of our tables against the
+kit's at 11.9 % on sky130 and 7.1 % on ihp-sg13g2 (900 entries each), against
+its bound of 25 %, and its arcs check passed every table, in
+`signoff run --only liberty,arcs,reference` on the same build.
+doc/timing.rst describes the method.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, storage, sequential, leakage, report, mapping, audit |
+| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, pool, logic, storage, sequential, leakage, report, mapping, table, sta, timing, audit |
 | decks/ | SPICE deck templates |
+| sta/ | the OpenSTA script of the timed path |
 | yosys/ | the Yosys scripts of the mapping gate |
 | signoff/ | the signoff configurations, their faults, and the pending list |
 | tests/ | tcltest files; cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
