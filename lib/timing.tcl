@@ -102,6 +102,19 @@ proc ::zilk::timing::window {load} {
     return [expr {max([::zilk::spec::get timing_settle_floor_s], [::zilk::spec::get timing_settle_ohm] * $load)}]
 }
 
+# Times of one transient for both edges: the ramp up from t1 to t2, the ramp
+# down from t3 to t4, a window of SETTLE after each, and the largest step
+proc ::zilk::timing::edge_times {shares slew settle} {
+    set up [ramp $shares rise $slew]
+    set down [ramp $shares fall $slew]
+    set t1 [::zilk::spec::get timing_lead_s]
+    set t2 [expr {$t1 + $up}]
+    set t3 [expr {$t2 + $settle}]
+    set t4 [expr {$t3 + $down}]
+    return [dict create t1 $t1 t2 $t2 t3 $t3 t4 $t4 stop [expr {$t4 + $settle}] \
+        step [expr {(max($up, $down) + $settle) / [::zilk::spec::get timing_steps]}]]
+}
+
 # COUNT points from LOW to HIGH, evenly spaced in log, each rounded to four
 # significant digits in UNIT (the library's) but for the two ends
 proc ::zilk::timing::axis {low high count unit} {
@@ -210,15 +223,9 @@ proc ::zilk::timing::sweep {view arc header points} {
         if {!($slew > 0) || !($load > 0)} {
             error "$cell: point {$point} needs a positive slew and load" {} {ZILK TIMING}
         }
-        set up [ramp $shares rise $slew]
-        set down [ramp $shares fall $slew]
         set settle [window $load]
-        set t1 [::zilk::spec::get timing_lead_s]
-        set t2 [expr {$t1 + $up}]
-        set t3 [expr {$t2 + $settle}]
-        set t4 [expr {$t3 + $down}]
-        set stop [expr {$t4 + $settle}]
-        set step [expr {max($up + $settle, $down + $settle) / [::zilk::spec::get timing_steps]}]
+        set times [edge_times $shares $slew $settle]
+        dict with times {}
         foreach name {t1 t2 t3 t4} {
             lappend lines "alterparam zilk_$name = [$number [set $name]]"
         }
@@ -452,15 +459,9 @@ proc ::zilk::timing::chain {view arc header} {
         lappend supplies "V_$pin supply_$pin 0 DC [$number $volts]"
     }
 
-    set up [ramp $shares rise $slew]
-    set down [ramp $shares fall $slew]
     set settle [expr {[window $load] + ($stages - 1) * [::zilk::spec::get timing_settle_floor_s]}]
-    set t1 [::zilk::spec::get timing_lead_s]
-    set t2 [expr {$t1 + $up}]
-    set t3 [expr {$t2 + $settle}]
-    set t4 [expr {$t3 + $down}]
-    set stop [expr {$t4 + $settle}]
-    set step [expr {max($up + $settle, $down + $settle) / [::zilk::spec::get timing_steps]}]
+    set times [edge_times $shares $slew $settle]
+    dict with times {}
     set wave [join [lmap value [list 0 0 $t1 0 $t2 $high $t3 $high $t4 0] {$number $value}]]
 
     set measures {}
