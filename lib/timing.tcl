@@ -907,7 +907,9 @@ proc ::zilk::timing::check {kitname derived} {
         # Read-back of the per-cell file and the whole library
         foreach path [list [file join $folder liberty cells $cell.lib] $library] \
                 subject [list $name "$name in [file tail $library]"] {
-            set problems [readback $path $arc $derived]
+            if {[catch {readback $path $arc $derived} problems]} {
+                set problems [list $problems]
+            }
             foreach problem $problems {
                 lappend gates [list readback $subject 0 $problem]
             }
