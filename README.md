@@ -173,10 +173,15 @@ Every table holds its bound, so both arcs are written. The sky130 cell_fall
 table comes closest, where a slow input makes the delay cross zero into a
 small load, and the errors in percent against the shipped table are largest
 there for the same reason. Our sky130 tables lie about 12 % below the shipped
-ones at the median. The shipped sg13g2_inv_8 tables, interpolated inside their
-first load interval (0.001 to 0.1872 pF), fall 22 to 23 % below our direct
-runs at 2.1 ns of input slew into 0.037 pF, which points at a grid too coarse
-there. doc/timing-KIT-CORNER.md gives each table.
+ones at the median. The shipped sg13g2_inv_8 delay tables, interpolated inside
+their first load interval (0.001 to 0.1872 pF), fall 22 to 23 % below our
+direct runs at 2.1 ns of input slew into 0.037 pF. At every slew from 0.5 ns
+up, the error of cell_rise runs across that interval from +12 to +18 % at
+1.3 fF, through -22 % at 37 fF, to about 0 at 0.2 pF, which is the mark of a
+grid too coarse for a curved delay rather than of a model offset. At 0.74 ns
+into 65 fF, the unseen point nearest to the 0.74 ns and 0.08 pF of a planning
+run, it is -19.6 % (cell_rise) and -19.5 % (cell_fall), against the planning
+run's 17 to 18 %. doc/timing-KIT-CORNER.md gives each table.
 
 Two inv_8 in a chain from a ramp of 0.1 ns slew into 0.1 pF, timed by
 OpenSTA with the written Liberty against ngspice:
