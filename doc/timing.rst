@@ -137,4 +137,6 @@ Second figures
    * - OpenSTA's path
      - The lookup by hand in the written tables, in every ``zilk check``.
    * - The ngspice chain
-     - The sum of two direct stages within 10 % (timingrun-7).
+     - The sum of two direct stages of sky130_fd_sc_hd__inv_8 within 5 % on
+       each edge, where the two edges differ by 15 %, so a swapped edge
+       shows (timingrun-7).

@@ -104,22 +104,45 @@ test timingrun-6 {a cell with side inputs is not timed yet, and says so} {
     set message
 } {sg13g2_nand2_1 has 2 inputs: arcs with side inputs are not built}
 
-test timingrun-7 {the chain of two inverters: output edges follow the input, and its delay is the sum of two stages within 10 %} {
-    lassign [::zilk::timing::chain $view $arc $header] deck expects layout
-    set path [::zilk::timing::chain_figures $view $layout \
-        [dict get [::zilk::pool::run [list [dict create name chain deck $deck expects $expects kit $context]]] chain] chain]
+# The chain on sky130, whose edges differ by some 15 %, so a swapped edge
+# shows. The inner load is the input capacitance that the audit measured on
+# sky130_fd_sc_hd__inv_8 in its run of 2026-12-20 (16.44 fF rise and fall).
+test timingrun-7 {the chain of two inverters is the sum of its two stages within 5 % on each edge} {
+    set sky [::zilk::kits::get sky130]
+    set sky_header [::zilk::liberty::read_header [dict get $sky liberty]]
+    set cell sky130_fd_sc_hd__inv_8
+    set sky_shipped [dict get [::zilk::liberty::read_cells [dict get $sky liberty] $sky_header $cell] $cell]
+    set sky_view [::zilk::leakage::view $sky $sky_header $sky_shipped [::zilk::netlist::read [dict get $sky netlist] $cell]]
+    set sky_arc [lindex [::zilk::timing::arcs $sky_view $sky_shipped $sky_header] 0]
+    set sky_context [::zilk::kits::run_context $sky]
+    set run {{name points} {
+        upvar sky_view sky_view sky_arc sky_arc sky_header sky_header sky_context sky_context
+        lassign [::zilk::timing::sweep $sky_view $sky_arc $sky_header $points] deck expects layout
+        set results [::zilk::pool::run [list [dict create name $name deck $deck expects $expects kit $sky_context]]]
+        lmap figure [::zilk::timing::figures $sky_view $sky_arc $sky_header $layout [dict get $results $name] $name] {
+            dict get $figure values}
+    }}
 
-    # By hand from two direct points: the first stage into the second's
-    # input (about 17 fF of gate) and the second into the load
-    set load [::zilk::spec::get chain_load_f]
+    lassign [::zilk::timing::chain $sky_view $sky_arc $sky_header] deck expects layout
+    set path [::zilk::timing::chain_figures $sky_view $layout \
+        [dict get [::zilk::pool::run [list [dict create name chain deck $deck expects $expects kit $sky_context]]] chain] chain]
+
     set slew [::zilk::spec::get chain_slew_s]
-    set first [dict get [lindex [sweep first [list [list $slew 17e-15]]] 0] values]
-    set second_rise [dict get [lindex [sweep second [list [list [dict get $first fall_transition] $load]]] 0] values]
-    set hand [expr {[dict get $first cell_fall] + [dict get $second_rise cell_rise]}]
-    list [dict get $path rise edge] [dict get $path fall edge] \
-        [expr {abs([dict get $path rise seconds] - $hand) <= 0.1 * $hand}]
-} {rise fall 1}
-
+    set load [::zilk::spec::get chain_load_f]
+    set inner 16.44e-15
+    set first [lindex [apply $run first [list [list $slew $inner]]] 0]
+    lassign [apply $run second [list [list [dict get $first fall_transition] $load] \
+        [list [dict get $first rise_transition] $load]]] after_fall after_rise
+    set hand [dict create rise [expr {[dict get $first cell_fall] + [dict get $after_fall cell_rise]}] \
+        fall [expr {[dict get $first cell_rise] + [dict get $after_rise cell_fall]}]]
+    set results [list [dict get $path rise edge] [dict get $path fall edge]]
+    foreach edge {rise fall} other {fall rise} {
+        set chained [dict get $path $edge seconds]
+        lappend results [expr {abs($chained - [dict get $hand $edge]) <= 0.05 * $chained}] \
+            [expr {abs($chained - [dict get $hand $other]) > 0.05 * $chained}]
+    }
+    set results
+} {rise fall 1 1 1 1}
 
 # The gates of a left-out arc, in a copy whose unseen-points bound is
 # tightened until every table misses. The decks are those of the other
