@@ -1239,11 +1239,11 @@ proc ::zilk::liberty::CellLines {header cell} {
     }
     foreach pin [dict get $cell pins] {
         lappend lines "    pin ([Quote [dict get $pin name]]) \{"
-        foreach key {direction capacitance rise_capacitance fall_capacitance function three_state
-                related_power_pin related_ground_pin} {
+        foreach key {direction capacitance rise_capacitance fall_capacitance max_capacitance function
+                three_state related_power_pin related_ground_pin} {
             set value [Get $pin $key]
             if {$value eq ""} continue
-            if {$key in {capacitance rise_capacitance fall_capacitance}} {
+            if {$key in {capacitance rise_capacitance fall_capacitance max_capacitance}} {
                 set value [Number [cap_in_unit $header $value]]
             } elseif {$key ne "direction"} {
                 set value [Quote $value]

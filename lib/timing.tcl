@@ -817,11 +817,14 @@ proc ::zilk::timing::attach {record view arcs functions} {
         }
         set group [dict create related_pin [dict get $arc input] timing_sense $derived \
             timing_type combinational tables $tables]
+        # OpenSTA extrapolates past a table without a word, so the output's
+        # max_capacitance is the table's last load
         set found 0
         set index 0
         foreach pin $pins {
             if {[dict get $pin name] eq $output} {
                 dict lappend pin timing $group
+                dict set pin max_capacitance [lindex [dict get $tables cell_rise index_2] end]
                 lset pins $index $pin
                 set found 1
             }
@@ -953,6 +956,11 @@ proc ::zilk::timing::readback {path arc derived} {
             lappend problems "a timing group from [dict get $arc input] is written for an arc that is left out"
         }
         return $problems
+    }
+    set limit [dict get [lindex $pins 0] max_capacitance]
+    set last [lindex [dict get $arc tables cell_rise index_2] end]
+    if {$limit eq "" || ![Same [list [::zilk::liberty::si $header capacitance $limit]] [list $last] 1e-6 0]} {
+        lappend problems "max_capacitance of [dict get $arc output] is \"$limit\", the tables end at $last F"
     }
     if {[llength $groups] != 1} {
         return [list "[llength $groups] timing groups from [dict get $arc input], the arc is written"]

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 file mkdir [::tcltest::temporaryDirectory]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-foreach stage {spec kits liberty lef netlist deck pool logic leakage report} {
+foreach stage {spec kits liberty lef netlist deck pool logic leakage report timing} {
     package require zilk::$stage
 }
 
@@ -147,6 +147,40 @@ test audit-22 {the disabled states written held at the supply, with the open and
             [regexp {^[+-][0-9]+\.[0-9]$} [dict get $row held_low_error_pct]]
     }
 } {{!A&TE_B 1 1 1} {A&TE_B 1 1 1}}
+
+# The read-back of the timing group, on copies of the written file with one thing changed
+proc altered_copy {path from to} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set target [file join [temporaryDirectory] altered.lib]
+    set channel [open $target w]
+    puts -nonewline $channel [regsub $from $text $to]
+    close $channel
+    return $target
+}
+test audit-32 {the timing read-back fails on a changed value, sense, max_capacitance or a missing table} {
+    set here_now [pwd]
+    cd $copy
+    try {
+        set arc [lindex [::zilk::timing::measured [::zilk::kits::get ihp-sg13g2]] 0]
+    } finally {
+        cd $here_now
+    }
+    set derived [dict create sg13g2_inv_8 [dict create inputs A functions [dict create Y !A]]]
+    set path [file join $liberty_folder cells sg13g2_inv_8.lib]
+    set results [list [::zilk::timing::readback $path $arc $derived]]
+    foreach {from to} {
+        {(cell_fall \("zilk_delay_15x15"\) \{[^v]*values \(")0\.} {\10.1}
+        {timing_sense : negative_unate} {timing_sense : positive_unate}
+        {max_capacitance : 2\.4;} {max_capacitance : 2.5;}
+        {cell_rise \(} {cell_rose (}
+    } {
+        lappend results [::zilk::timing::readback [altered_copy $path $from $to] $arc $derived]
+    }
+    file delete [file join [temporaryDirectory] altered.lib]
+    set results
+} {{} {{cell_fall values differ from the timing tables by more than 0.01 %}} {{timing_sense is "positive_unate", the derived function gives negative_unate}} {{max_capacitance of Y is "2.5", the tables end at 2.4e-12 F}} {{no cell_rise table}}}
 
 test audit-6 {a cached second run starts no ngspice} {
     set again [exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 2>@1]
