@@ -199,6 +199,11 @@ its bound of 25 %, and its arcs check passed every table, in
 `signoff run --only liberty,arcs,reference` on the same build.
 doc/timing.rst describes the method.
 
+`tclsh zilk timing -jobs 2` in a clone of the commit that added the tables,
+with the test suite running on other cores of a machine of 8, took 97 s cold
+on sky130 and 28 s on ihp-sg13g2, three ngspice starts each (grid, unseen
+points, chain), and 1.6 and 1.0 s cached.
+
 ## Layout
 
 | Path | Contents |
