@@ -261,12 +261,7 @@ proc ::zilk::mapping::Run {script folder variables} {
 
     set problems {}
     if {$status} {
-        set code [dict get $details -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS { lappend problems "yosys exited with status [lindex $code 2]" }
-            CHILDKILLED { lappend problems "yosys was killed by [lindex $code 2]" }
-            default { lappend problems "yosys failed: $message" }
-        }
+        lappend problems [::zilk::report::exit_problem yosys $message $details]
     }
     set text ""
     if {[file readable $log]} {

@@ -458,3 +458,13 @@ proc ::zilk::report::install {folder names} {
         file delete -force [file join $folder $name.old]
     }
 }
+
+# Why a program run by exec failed, from the error code that exec left
+proc ::zilk::report::exit_problem {program message details} {
+    set code [dict get $details -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS { return "$program exited with status [lindex $code 2]" }
+        CHILDKILLED { return "$program was killed by [lindex $code 2]" }
+    }
+    return "$program failed: $message"
+}

@@ -1,4 +1,5 @@
 package provide zilk::sta 1.0
+package require zilk::report
 
 namespace eval ::zilk::sta {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -79,12 +80,7 @@ proc ::zilk::sta::chain {liberty cell input output stages slew_s load_f folder} 
 
     set problems {}
     if {$status} {
-        set code [dict get $details -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS { lappend problems "OpenSTA exited with status [lindex $code 2]" }
-            CHILDKILLED { lappend problems "OpenSTA was killed by [lindex $code 2]" }
-            default { lappend problems "OpenSTA failed: $message" }
-        }
+        lappend problems [::zilk::report::exit_problem OpenSTA $message $details]
     }
     set text ""
     if {[file readable $log]} {
