@@ -133,11 +133,17 @@ disabled states, pin capacitances and the histogram of state errors, are in
 doc/.
 
 signoff gave SIGNOFF PASS on both configurations in `.ci/run` on a fresh
-clone of the tree before this README edit (0232b91), with every fault
-caught: liberty 28/28, arcs 35/35 and 53/53, logic 9/9 and faults 2/2 and 3/3
-on sky130 and ihp-sg13g2. On each flip-flop the logic check drove the
-written ff group through its vectors and states. That whole run took
-24 min 20 s.
+clone of the tree of the timing tables before the last README edits
+(bddcb7f), with every fault caught: liberty 28/28, arcs 43/43 and 61/61,
+logic 9/9, and faults 2/2 and 5/5 on sky130 and ihp-sg13g2. On each
+flip-flop the logic check drove the written ff group through its vectors
+and states (162 steps on sky130_fd_sc_hd__sdfxtp_1 Q, 179 on each output of
+sg13g2_sdfbbp_1). Its arcs check
+re-simulated two points of each inv_8 table, on the grid and between
+points, and its reference check put our tables 11.9 % (sky130) and 7.1 %
+(ihp-sg13g2) from the kits' at the median. The tests gave 682 passed and
+the one listed miss, the fresh `zilk run` started 116 ngspice runs, and the
+whole run took 30 min 31 s.
 
 From `bench/run.sh` on 2026-12-20 (2 workers, on a machine of 8 cores, with
 test runs of two more ngspice processes sharing it for part of the time): a
