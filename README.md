@@ -145,10 +145,14 @@ points, and its reference check put our tables 11.9 % (sky130) and 7.1 %
 the one listed miss, the fresh `zilk run` started 116 ngspice runs, and the
 whole run took 30 min 31 s.
 
-From `bench/run.sh` on 2026-12-20 (2 workers, on a machine of 8 cores, with
-test runs of two more ngspice processes sharing it for part of the time): a
-cold `zilk run` took 620 s with 110 ngspice starts, and the cached run took
-16.6 s with none (11.9 s once the read-back parsed each `when` only once). The two flip-flops add 28 starts: form A, a form B deck
+From `bench/run.sh` on 2026-12-20, in a clone of the tree of the timing
+tables (2 workers, on an otherwise idle machine of 8 cores): a cold `zilk run`
+took 776 s with 116 ngspice starts, and the cached run took 17.6 s with none.
+On the flip-flop tree, with other runs sharing the machine for part of the
+time, the figures were 620 s with 110 starts and 11.9 s cached. The timing
+tables add 6 starts, and most of the 156 s is the sky130 grid and
+unseen-points decks, which run side by side on the two workers while nothing
+else is queued. The two flip-flops add 28 starts: form A, a form B deck
 for every eight states, the capture and the input-capacitance decks of
 eight copies. Input capacitance is the slowest of them, about 22 s a deck of
 sg13g2_sdfbbp_1 and 14 s of sky130_fd_sc_hd__sdfxtp_1. Of the cached run,
