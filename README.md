@@ -150,9 +150,9 @@ tables (2 workers, on an otherwise idle machine of 8 cores): a cold `zilk run`
 took 776 s with 116 ngspice starts, and the cached run took 17.6 s with none.
 On the flip-flop tree, with other runs sharing the machine for part of the
 time, the figures were 620 s with 110 starts and 11.9 s cached. The timing
-tables add 6 starts, and most of the 156 s is the sky130 grid and
-unseen-points decks, which run side by side on the two workers while nothing
-else is queued. The two flip-flops add 28 starts: form A, a form B deck
+tables add 6 starts. Their sky130 grid and unseen-points decks run side by
+side on the two workers for about 100 s with nothing else queued (see
+Timing). The two flip-flops add 28 starts: form A, a form B deck
 for every eight states, the capture and the input-capacitance decks of
 eight copies. Input capacitance is the slowest of them, about 22 s a deck of
 sg13g2_sdfbbp_1 and 14 s of sky130_fd_sc_hd__sdfxtp_1. Of the cached run,
