@@ -20,7 +20,7 @@ namespace eval ::zilk::mapping {
             cells {sg13g2_ebufn_2 sg13g2_sdfbbp_1}]]
 
     # Any such word in Yosys's log or output fails the run, ABC's lines included
-    variable alarm {(?i)\m(warning|error)s?\M}
+    variable alarm $::zilk::report::alarm
 }
 
 # The instantiated cells of kit NAME, for map and gate
@@ -170,20 +170,6 @@ proc ::zilk::mapping::proof_problems {text outputs} {
     return $problems
 }
 
-# Every line of a log that names a warning or an error, quoted with its number
-proc ::zilk::mapping::log_problems {text} {
-    variable alarm
-    set problems {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp $alarm $line]} {
-            lappend problems "log line $number: \"[string trim $line]\""
-        }
-    }
-    return $problems
-}
-
 # The mapping gate of one library, with the instantiated cells of KIT: map,
 # prove, and write the instance counts
 proc ::zilk::mapping::gate {library kit runs table} {
@@ -271,7 +257,7 @@ proc ::zilk::mapping::Run {script folder variables} {
     } else {
         lappend problems "yosys wrote no log"
     }
-    lappend problems {*}[log_problems $text]
+    lappend problems {*}[::zilk::report::alarm_lines $text]
 
     # With -q Yosys prints only its warnings and errors, which the log holds
     # too, but a crash can leave its last words on the output alone

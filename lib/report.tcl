@@ -4,6 +4,9 @@ package require csv
 namespace eval ::zilk::report {
     # Gates whose figures must be met; none of them may stand on the pending list
     variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping}
+
+    # A line of a tool's log that holds one of these words fails its run
+    variable alarm {(?i)\m(warning|error)s?\M}
 }
 
 proc ::zilk::report::write_csv {path header rows} {
@@ -457,6 +460,20 @@ proc ::zilk::report::install {folder names} {
         file rename [file join $folder $name.new] [file join $folder $name]
         file delete -force [file join $folder $name.old]
     }
+}
+
+# Every line of a log that names a warning or an error, quoted with its number
+proc ::zilk::report::alarm_lines {text} {
+    variable alarm
+    set problems {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp $alarm $line]} {
+            lappend problems "log line $number: \"[string trim $line]\""
+        }
+    }
+    return $problems
 }
 
 # Why a program run by exec failed, from the error code that exec left

@@ -6,9 +6,6 @@ namespace eval ::zilk::sta {
     variable command sta
     variable script [file join $root sta chain.tcl]
     variable top zilk_chain
-
-    # Any such word in OpenSTA's output fails the run
-    variable alarm {(?i)\m(warning|error)s?\M}
 }
 
 # Writes to PATH a Verilog module of STAGES instances of CELL in a chain,
@@ -88,7 +85,7 @@ proc ::zilk::sta::chain {liberty cell input output stages slew_s load_f folder} 
         set text [read $channel]
         close $channel
     }
-    set alarms [log_problems $text]
+    set alarms [::zilk::report::alarm_lines $text]
     if {[llength $alarms]} {
         set first [lindex $alarms 0]
         set more [expr {[llength $alarms] - 1}]
@@ -107,20 +104,6 @@ proc ::zilk::sta::Stages {stages} {
     if {![string is integer -strict $stages] || $stages < 1} {
         error "a chain needs 1 or more stages, not \"$stages\"" {} {ZILK STA}
     }
-}
-
-# Every line of a log that names a warning or an error, quoted with its number
-proc ::zilk::sta::log_problems {text} {
-    variable alarm
-    set problems {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp $alarm $line]} {
-            lappend problems "log line $number: \"[string trim $line]\""
-        }
-    }
-    return $problems
 }
 
 # The result lines of the chain script, as a dict keyed by the input edge of

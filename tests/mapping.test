@@ -365,7 +365,7 @@ test mapping-37 {a reference model with two asynchronous controls in one always 
 
 # Reading the logs
 test mapping-19 {warning and error lines are quoted with their numbers, other lines are not} {
-    ::zilk::mapping::log_problems "Found and reported 0 problems.\nABC: Warning: Templates are not defined.\nerror_count_wire\nERROR: Module `\\x' is not part of the design.\nWarnings: 1 unique messages, 1 total"
+    ::zilk::report::alarm_lines "Found and reported 0 problems.\nABC: Warning: Templates are not defined.\nerror_count_wire\nERROR: Module `\\x' is not part of the design.\nWarnings: 1 unique messages, 1 total"
 } {{log line 2: "ABC: Warning: Templates are not defined."} {log line 4: "ERROR: Module `\x' is not part of the design."} {log line 5: "Warnings: 1 unique messages, 1 total"}}
 proc status_text {found proven unproven} {
     return "18. Executing EQUIV_STATUS pass.\nFound $found \$equiv cells in equiv:\n  Of those cells $proven are proven and $unproven are unproven.\n"

@@ -228,7 +228,7 @@ test sta-17 {an edge other than rise or fall fails} -body {
     ::zilk::sta::results [string map {"from_rise_edge = rise" "from_rise_edge = ^"} $printed]
 } -returnCodes error -errorCode {ZILK STA} -result {from_rise_edge "^" is neither rise nor fall}
 test sta-18 {warning and error lines are quoted with their numbers, other lines are not} {
-    ::zilk::sta::log_problems "from_rise_ns = 0.1\nWarning 198: chain.v line 6, module x not found.\nerror_slew\nError: cannot read file x.lib."
+    ::zilk::report::alarm_lines "from_rise_ns = 0.1\nWarning 198: chain.v line 6, module x not found.\nerror_slew\nError: cannot read file x.lib."
 } {{log line 2: "Warning 198: chain.v line 6, module x not found."} {log line 4: "Error: cannot read file x.lib."}}
 
 file delete -force $scratch
