@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
-foreach stage {spec kits liberty netlist deck pool logic leakage storage sequential} {
+foreach stage {spec kits liberty netlist deck pool logic leakage capacitance storage sequential} {
     package require zilk::$stage
 }
 
@@ -140,7 +140,7 @@ proc ::study::cap_jobs {view context table factor} {
         set caps [lmap job $jobs {expr {[regexp {\.pincap\d+$} [dict get $job name]] ? $job : [continue]}}]
         set copies [dict get $layout pincap]
         if {$table ne ""} {
-            lassign [::zilk::leakage::zcap_jobs $view $table $context] zcap_jobs zcap_copies
+            lassign [::zilk::capacitance::zcap_jobs $view $table $context] zcap_jobs zcap_copies
             lappend caps {*}$zcap_jobs
             lappend copies {*}$zcap_copies
         }
@@ -171,8 +171,8 @@ proc ::study::pct {a b} {
 # Rows of pin figures (the mean over the vectors, as pincaps gives them) and of single vectors
 proc ::study::compare {view copies today grid} {
     set pins {}
-    set a [::zilk::leakage::pincaps $view $copies $today]
-    set b [::zilk::leakage::pincaps $view $copies $grid]
+    set a [::zilk::capacitance::pincaps $view $copies $today]
+    set b [::zilk::capacitance::pincaps $view $copies $grid]
     dict for {pin edges} $a {
         foreach edge {rise fall} {
             lappend pins [list $pin $edge [dict get $edges $edge] [dict get $b $pin $edge] \
@@ -180,7 +180,7 @@ proc ::study::compare {view copies today grid} {
         }
     }
     set vectors {}
-    foreach x [::zilk::leakage::vector_caps $view $copies $today] y [::zilk::leakage::vector_caps $view $copies $grid] {
+    foreach x [::zilk::capacitance::vector_caps $view $copies $today] y [::zilk::capacitance::vector_caps $view $copies $grid] {
         foreach edge {rise fall} {
             lappend vectors [list [dict get $x pin] [dict get $x side] $edge [pct [dict get $x $edge] [dict get $y $edge]]]
         }

@@ -605,6 +605,39 @@ one before it maps at all, and in this design it placed none. The six
 ``$equiv`` cells beyond the output bits are the port wires of
 ``kit_instances`` and the driver's.
 
+Code
+----
+
+The audit's packages under lib/ each hold one concern. ``zilk audit`` in
+lib/audit.tcl runs them in this order and writes the tables and Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Package
+     - What it holds
+   * - zilk::leakage
+     - the audit's view of a cell, the leakage decks of form A and form B as
+       pool jobs, the state table and form B copies from their results, the
+       logic value of an output, and the functions and ``three_state``
+       conditions derived from the table
+   * - zilk::storage, zilk::sequential
+     - the storage loops of a flip-flop, and the states, decks, capture and
+       ff group of a sequential cell
+   * - zilk::capacitance
+     - the input and output capacitance decks as pool jobs, charge over swing
+       of each copy, the mean over the side vectors, and the AC figure
+   * - zilk::comparison
+     - each state, pin and function against the shipped Liberty, the
+       findings, and kit agreement
+   * - zilk::selfcheck
+     - the fresh-run gate of a combinational cell and the read-back of the
+       written Liberty
+   * - zilk::statistics
+     - mean, median, the worst and best of a list, the error in percent of a
+       shipped figure, finite numbers and the trapezoid rule, which the timing
+       tables use as well
+
 Rules for parts not built yet
 -----------------------------
 

@@ -6,6 +6,10 @@ package require zilk::lef
 package require zilk::netlist
 package require zilk::pool
 package require zilk::leakage
+package require zilk::capacitance
+package require zilk::comparison
+package require zilk::selfcheck
+package require zilk::statistics
 package require zilk::storage
 package require zilk::sequential
 package require zilk::report
@@ -70,7 +74,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
             set table [::zilk::leakage::table $view [dict get $results $cell.form_a] $cell.form_a]
         }
         dict set tables $cell $table
-        lassign [::zilk::leakage::zcap_jobs $view $table $context] cell_jobs layout
+        lassign [::zilk::capacitance::zcap_jobs $view $table $context] cell_jobs layout
         lappend zcap_jobs {*}$cell_jobs
         dict set layouts $cell zcap $layout
     }
@@ -106,13 +110,13 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
             dict set groups $cell ""
         }
         set zcap_layout [dict get $layouts $cell zcap]
-        set caps [::zilk::leakage::pincaps $view [concat [dict get $layouts $cell pincap] $zcap_layout] $results]
-        foreach figure [expr {[llength $zcap_layout] ? [::zilk::leakage::vector_caps $view $zcap_layout $results] : {}}] {
+        set caps [::zilk::capacitance::pincaps $view [concat [dict get $layouts $cell pincap] $zcap_layout] $results]
+        foreach figure [expr {[llength $zcap_layout] ? [::zilk::capacitance::vector_caps $view $zcap_layout $results] : {}}] {
             lappend zcap_rows [list $cell [dict get $figure pin] [::zilk::report::pairs [dict get $figure side]] \
                 [format %.6g [dict get $figure rise]] [format %.6g [dict get $figure fall]]]
         }
-        set comparison [::zilk::leakage::compare $view $table $header [dict get $shipped $cell]]
-        set pin_comparison [::zilk::leakage::compare_pincaps $view $header [dict get $shipped $cell] $caps]
+        set comparison [::zilk::comparison::compare $view $table $header [dict get $shipped $cell]]
+        set pin_comparison [::zilk::comparison::compare_pincaps $view $header [dict get $shipped $cell] $caps]
         dict set comparisons $cell $comparison
         dict set caps_of $cell $caps
         dict set copies_of $cell $copies
@@ -151,7 +155,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
                     if {$shipped_power eq ""} {
                         lappend fields ""
                     } else {
-                        lappend fields [::zilk::report::pct [::zilk::leakage::error_pct $shipped_power [dict get $held $hold]]]
+                        lappend fields [::zilk::report::pct [::zilk::statistics::error_pct $shipped_power [dict get $held $hold]]]
                     }
                 }
                 lappend disabled_rows $fields
@@ -201,7 +205,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     foreach cell $cells {
         set comparison [dict get $comparisons $cell]
         set errors [lmap item [dict get $comparison compared] {expr {abs([dict get $item error])}}]
-        set agrees [::zilk::leakage::agrees $comparison]
+        set agrees [::zilk::comparison::agrees $comparison]
         if {!$agrees} {
             dict set leftout $cell/[dict get $kit corner] [expr {[dict get $comparison median] eq "" ? Inf : [dict get $comparison median]}]
         }
@@ -232,7 +236,7 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     foreach cell $cells {
         set view [dict get $views $cell]
         set written [expr {![dict exists $leftout $cell/[dict get $kit corner]]}]
-        set record [::zilk::leakage::liberty_cell $view [dict get $shipped $cell] [dict get $tables $cell] \
+        set record [::zilk::audit::liberty_cell $view [dict get $shipped $cell] [dict get $tables $cell] \
             [dict get $comparisons $cell functions] [dict get $caps_of $cell] \
             [::zilk::lef::area [dict get $sizes $cell]] $written [dict get $comparisons $cell three_states] \
             [dict get $groups $cell]]
@@ -249,6 +253,49 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
 
     ::zilk::report::install $folder {audit liberty}
     return [list $leftout [dict get $kit corner]]
+}
+
+# The dict the Liberty writer takes
+proc ::zilk::audit::liberty_cell {view shipped table functions caps area written {conditions {}} {ff ""}} {
+    set shipped_pg [dict get $shipped pg_pins]
+    set power_pin ""
+    set ground_pin ""
+    foreach pg $shipped_pg {
+        switch -- [dict get $pg pg_type] {
+            primary_power { set power_pin [dict get $pg name] }
+            primary_ground { set ground_pin [dict get $pg name] }
+        }
+    }
+    set pins {}
+    foreach pin [dict get $view inputs] {
+        set cap [dict get $caps $pin]
+        lappend pins [dict create name $pin direction input capacitance [dict get $cap mean] \
+            rise_capacitance [dict get $cap rise] fall_capacitance [dict get $cap fall] \
+            function "" three_state "" related_power_pin $power_pin related_ground_pin $ground_pin]
+    }
+    foreach pin [dict get $view outputs] {
+        set entry [dict create name $pin direction output capacitance "" rise_capacitance "" \
+            fall_capacitance "" function [dict get $functions $pin] three_state "" \
+            related_power_pin $power_pin related_ground_pin $ground_pin]
+        if {[dict exists $conditions $pin] && [dict get $conditions $pin] ne ""} {
+            set cap [dict get $caps $pin]
+            dict set entry three_state [dict get $conditions $pin]
+            dict set entry capacitance [dict get $cap mean]
+            dict set entry rise_capacitance [dict get $cap rise]
+            dict set entry fall_capacitance [dict get $cap fall]
+        }
+        lappend pins $entry
+    }
+    set leakage {}
+    set total ""
+    if {$written} {
+        foreach row $table {
+            lappend leakage [dict create when [dict get $row when] power [dict get $row power]]
+        }
+        set total [::zilk::statistics::mean [lmap row $table {dict get $row power}]]
+    }
+    return [dict create name [dict get $view cell] area $area pg_pins $shipped_pg pins $pins \
+        leakage $leakage cell_leakage_power $total ff $ff]
 }
 
 proc ::zilk::audit::library_name {kit} {
@@ -323,7 +370,7 @@ proc ::zilk::audit::check {kitname} {
             }
             set label
         }]
-        set gate [expr {$sequential ? "::zilk::sequential::fresh_run_gate" : "::zilk::leakage::fresh_run_gate"}]
+        set gate [expr {$sequential ? "::zilk::sequential::fresh_run_gate" : "::zilk::selfcheck::fresh_run_gate"}]
         foreach result [$gate $view $labelled $copies] {
             lappend gates [list fresh-runs "$cell [dict get $result when]" [dict get $result pass] \
                 "audit [::zilk::report::pw [dict get $result audit]] pW, form B [::zilk::report::pw [dict get $result fresh]] pW, bound [::zilk::report::pw [dict get $result bound]] pW[expr {[dict get $result note] eq "" ? "" : "; [dict get $result note]"}]"]
@@ -334,11 +381,11 @@ proc ::zilk::audit::check {kitname} {
         foreach state $rows {
             # from the full figures, not the rounded error column
             if {[dict get $state shipped_w] ne ""} {
-                lappend errors [expr {abs([::zilk::leakage::error_pct [dict get $state shipped_w] [dict get $state power_w]])}]
+                lappend errors [expr {abs([::zilk::statistics::error_pct [dict get $state shipped_w] [dict get $state power_w]])}]
             }
         }
-        set median [expr {[llength $errors] ? [::zilk::leakage::median $errors] : ""}]
-        set agrees [::zilk::leakage::agrees [dict create median $median]]
+        set median [expr {[llength $errors] ? [::zilk::statistics::median $errors] : ""}]
+        set agrees [::zilk::comparison::agrees [dict create median $median]]
         lappend all_errors {*}$errors
         if {$agrees} {
             lappend written_errors {*}$errors
@@ -366,7 +413,7 @@ proc ::zilk::audit::check {kitname} {
         dict set derived $cell [dict create inputs $inputs functions $functions]
         foreach path [list [file join $liberty_folder cells $cell.lib] $library] \
                 subject [list $cell "$cell in [file tail $library]"] {
-            set problems [::zilk::leakage::readback $path $view \
+            set problems [::zilk::selfcheck::readback $path $view \
                 [file join $audit_folder states.csv] [file join $audit_folder pincap.csv] \
                 $functions [::zilk::lef::area [dict get $sizes $cell]] $decided $conditions]
             foreach problem $problems {
@@ -380,7 +427,7 @@ proc ::zilk::audit::check {kitname} {
 
     # The whole library holds each audited cell once, and no other
     set held [::zilk::liberty::cell_names $library]
-    set problems [::zilk::leakage::library_cells $held $cells]
+    set problems [::zilk::selfcheck::library_cells $held $cells]
     foreach problem $problems {
         lappend gates [list readback [file tail $library] 0 $problem]
     }
@@ -398,7 +445,7 @@ proc ::zilk::audit::check {kitname} {
     lassign [::zilk::timing::check $kitname $derived] timing_gates arcs_leftout
     lappend gates {*}$timing_gates
 
-    set kit_median [::zilk::leakage::kit_median $written_errors]
+    set kit_median [::zilk::comparison::kit_median $written_errors]
     if {[dict get $kit_median pass] eq "na"} {
         lappend gates [list kit-median "$kitname written states" na "not judged: no written states, every audited cell was left out"]
     } else {
@@ -407,7 +454,7 @@ proc ::zilk::audit::check {kitname} {
     }
     if {[llength $all_errors]} {
         lappend gates [list all-states "$kitname" na \
-            "median error [format %.1f [::zilk::leakage::median $all_errors]] % over all [llength $all_errors] compared states (reported, not gated)"]
+            "median error [format %.1f [::zilk::statistics::median $all_errors]] % over all [llength $all_errors] compared states (reported, not gated)"]
     }
 
     set failures {}

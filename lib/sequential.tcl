@@ -4,6 +4,8 @@ package require zilk::logic
 package require zilk::deck
 package require zilk::storage
 package require zilk::leakage
+package require zilk::capacitance
+package require zilk::comparison
 
 namespace eval ::zilk::sequential {}
 
@@ -90,17 +92,8 @@ proc ::zilk::sequential::jobs {view context {options ""}} {
     # forced cell is not how the pin is driven in use, and because every
     # flip-flop copy costs transient time
     set keep [dict map {pin active} [dict get $view storage async] {expr {!$active}}]
-    set pincap {}
-    set first 0
-    set part 0
-    foreach pins [::zilk::deck::pincap_groups [dict get $view inputs] [::zilk::spec::get storage_pincap_copies] $keep] {
-        lassign [::zilk::deck::pincap $view $pins "" $first "" $keep] deck expects copies
-        set name $cell.pincap$part
-        lappend jobs [dict create name $name deck $deck expects $expects kit $context]
-        foreach copy $copies { lappend pincap [dict merge $copy [dict create job $name]] }
-        incr first [llength $copies]
-        incr part
-    }
+    lassign [::zilk::capacitance::pincap_jobs $view $context [::zilk::spec::get storage_pincap_copies] $keep] pincap_jobs pincap
+    lappend jobs {*}$pincap_jobs
     return [list $jobs [dict create form_b $form_b pincap $pincap capture $capture states $states]]
 }
 
@@ -443,7 +436,7 @@ proc ::zilk::sequential::compare_ff {view derived shipped} {
     set rows {}
     set findings {}
     if {$theirs eq ""} {
-        lappend findings [::zilk::leakage::finding $cell "function disagrees" ff "" "" "" \
+        lappend findings [::zilk::comparison::finding $cell "function disagrees" ff "" "" "" \
             "no shipped ff group; the netlist gives one clocked on \"[dict get $derived clocked_on]\""]
         foreach item {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
             lappend rows [list $cell $item [dict get $derived $item] "" differs]
@@ -469,7 +462,7 @@ proc ::zilk::sequential::compare_ff {view derived shipped} {
         set verdict [expr {[llength $differ] ? "differs" : "agrees"}]
         lappend rows [list $cell $item $ours $given $verdict]
         if {[llength $differ]} {
-            lappend findings [::zilk::leakage::finding $cell "function disagrees" "ff $item" "" "" "" \
+            lappend findings [::zilk::comparison::finding $cell "function disagrees" "ff $item" "" "" "" \
                 "shipped \"$given\", netlist \"$ours\", differ at [join [lrange $differ 0 3] {, }][expr {[llength $differ] > 4 ? " and [expr {[llength $differ] - 4}] more" : ""}]"]
         }
     }
@@ -479,7 +472,7 @@ proc ::zilk::sequential::compare_ff {view derived shipped} {
         set verdict [expr {$ours eq $given ? "agrees" : "differs"}]
         lappend rows [list $cell $item $ours $given $verdict]
         if {$ours ne $given} {
-            lappend findings [::zilk::leakage::finding $cell "function disagrees" "ff $item" "" "" "" \
+            lappend findings [::zilk::comparison::finding $cell "function disagrees" "ff $item" "" "" "" \
                 "shipped \"$given\", netlist \"$ours\""]
         }
     }

@@ -1,4 +1,5 @@
 package provide zilk::table 1.0
+package require zilk::statistics
 
 namespace eval ::zilk::table {}
 
@@ -17,7 +18,7 @@ proc ::zilk::table::check {table} {
         }
         set previous ""
         foreach point $axis {
-            if {![Finite $point]} {
+            if {![::zilk::statistics::finite $point]} {
                 error "$key point \"$point\" is not a number" {} {ZILK TABLE}
             }
             if {$previous ne "" && $point <= $previous} {
@@ -37,16 +38,12 @@ proc ::zilk::table::check {table} {
             error "row $number has [llength $row] values for [llength [dict get $table index_2]] index_2 points" {} {ZILK TABLE}
         }
         foreach value $row {
-            if {![Finite $value]} {
+            if {![::zilk::statistics::finite $value]} {
                 error "row $number: value \"$value\" is not a number" {} {ZILK TABLE}
             }
         }
     }
     return $table
-}
-
-proc ::zilk::table::Finite {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}]
 }
 
 # Bilinear interpolation as OpenSTA does it inside a table: linear in each
@@ -67,7 +64,7 @@ proc ::zilk::table::bilinear {table x y} {
 
 # The interval of AXIS that holds VALUE and the share of the way across it
 proc ::zilk::table::Interval {axis value name} {
-    if {![Finite $value]} {
+    if {![::zilk::statistics::finite $value]} {
         error "$name point \"$value\" is not a number" {} {ZILK TABLE}
     }
     set first [lindex $axis 0]

@@ -7,6 +7,7 @@ package require zilk::deck
 package require zilk::pool
 package require zilk::logic
 package require zilk::leakage
+package require zilk::statistics
 package require zilk::report
 package require zilk::table
 package require sha256
@@ -298,7 +299,7 @@ proc ::zilk::timing::figures {view arc header layout results deckname} {
                 error "$deckname: no value for $name ($where)" {} {ZILK TIMING}
             }
             set value [dict get $results $name]
-            if {![string is double -strict $value] || $value != $value} {
+            if {![::zilk::statistics::finite $value]} {
                 error "$deckname: $name is \"$value\" ($where)" {} {ZILK TIMING}
             }
             dict set values $item $value
@@ -372,14 +373,9 @@ proc ::zilk::timing::worst {rows} {
     if {![llength $rows]} {
         error "worst of no points" {} {ZILK TIMING}
     }
-    set worst ""
-    foreach row $rows {
-        set share [expr {abs([dict get $row error]) / [dict get $row bound]}]
-        if {$worst eq "" || $share > [dict get $worst share]} {
-            set worst [dict merge $row [dict create share $share]]
-        }
-    }
-    return $worst
+    set shares [lmap row $rows {expr {abs([dict get $row error]) / [dict get $row bound]}}]
+    set index [lindex [::zilk::statistics::extremes $shares] 0]
+    return [dict merge [lindex $rows $index] [dict create share [lindex $shares $index]]]
 }
 
 # A table's unseen points against the bound: pass 1 or 0, and the worst
@@ -396,7 +392,7 @@ proc ::zilk::timing::against_shipped {ours shipped} {
         foreach load [dict get $shipped index_2] value $row {
             set measured [::zilk::table::bilinear $ours $slew $load]
             lappend errors [dict create slew $slew load $load shipped $value measured $measured \
-                pct [::zilk::leakage::error_pct $value $measured]]
+                pct [::zilk::statistics::error_pct $value $measured]]
         }
     }
     return $errors
@@ -408,13 +404,8 @@ proc ::zilk::timing::summary {errors} {
         error "summary of no errors" {} {ZILK TIMING}
     }
     set sizes [lmap entry $errors {expr {abs([dict get $entry pct])}}]
-    set worst 0
-    set index 0
-    foreach size $sizes {
-        if {$size > [lindex $sizes $worst]} { set worst $index }
-        incr index
-    }
-    return [dict create median [::zilk::leakage::median $sizes] worst [lindex $errors $worst]]
+    set worst [lindex [::zilk::statistics::extremes $sizes] 0]
+    return [dict create median [::zilk::statistics::median $sizes] worst [lindex $errors $worst]]
 }
 
 # The timed path: STAGES copies of the cell in a chain from a ramp into a
@@ -499,7 +490,7 @@ proc ::zilk::timing::chain_figures {view layout results deckname} {
     set margin [expr {[::zilk::spec::get timing_settle_share] * [dict get $view high]}]
     set values [dict create]
     dict for {item name} [dict get $layout names] {
-        if {![dict exists $results $name] || ![string is double -strict [dict get $results $name]]} {
+        if {![dict exists $results $name] || ![::zilk::statistics::finite [dict get $results $name]]} {
             error "$deckname: no number for $name" {} {ZILK TIMING}
         }
         dict set values $item [dict get $results $name]
@@ -608,7 +599,7 @@ proc ::zilk::timing::run {kitname cells} {
                 set shipped_pct ""
                 if {$theirs ne ""} {
                     set shipped_value [::zilk::table::bilinear $theirs [dict get $error slew] [dict get $error load]]
-                    set shipped_pct [::zilk::report::pct [::zilk::leakage::error_pct [dict get $error direct] $shipped_value]]
+                    set shipped_pct [::zilk::report::pct [::zilk::statistics::error_pct [dict get $error direct] $shipped_value]]
                     set shipped_value [format %.6g $shipped_value]
                 }
                 lappend unseen_rows [list $cell [dict get $arc input] [dict get $arc output] $kind \
@@ -622,7 +613,7 @@ proc ::zilk::timing::run {kitname cells} {
                 set seen [summary [lmap error $errors {
                     set value [::zilk::table::bilinear $theirs [dict get $error slew] [dict get $error load]]
                     dict create slew [dict get $error slew] load [dict get $error load] \
-                        pct [::zilk::leakage::error_pct [dict get $error direct] $value]}]]
+                        pct [::zilk::statistics::error_pct [dict get $error direct] $value]}]]
                 set worst [dict get $against worst]
                 set worst_seen [dict get $seen worst]
                 lappend shipped_rows [list $cell [dict get $arc input] [dict get $arc output] $kind \
@@ -1032,7 +1023,7 @@ proc ::zilk::timing::timed_path {liberty arc rows folder} {
         set hand ""
     }
     foreach edge [expr {$hand eq "" ? {} : {rise fall}}] {
-        set pct [::zilk::leakage::error_pct [dict get $hand $edge seconds] [dict get $sta $edge seconds]]
+        set pct [::zilk::statistics::error_pct [dict get $hand $edge seconds] [dict get $sta $edge seconds]]
         set text "OpenSTA [format %.6g [expr {[dict get $sta $edge seconds] * 1e9}]] ns, by hand [format %.6g [expr {[dict get $hand $edge seconds] * 1e9}]] ns to [dict get $hand $edge edge], [::zilk::report::pct $pct] %, bound [::zilk::spec::get path_lookup_pct] %"
         lappend results [list "$edge by hand" [expr {abs($pct) <= [::zilk::spec::get path_lookup_pct]
             && [dict get $hand $edge edge] eq [dict get $sta $edge edge]}] $text]
@@ -1041,7 +1032,7 @@ proc ::zilk::timing::timed_path {liberty arc rows folder} {
         set row [dict get $byedge $edge]
         set spice [dict get $row ngspice_s]
         set timed [dict get $sta $edge seconds]
-        set pct [::zilk::leakage::error_pct $spice $timed]
+        set pct [::zilk::statistics::error_pct $spice $timed]
         set text "OpenSTA [format %.5g [expr {$timed * 1e9}]] ns to [dict get $sta $edge edge], ngspice [format %.5g [expr {$spice * 1e9}]] ns to [dict get $row output_edge], [::zilk::report::pct $pct] %, bound $bound %"
         if {[dict get $sta $edge edge] ne [dict get $row output_edge]} {
             lappend results [list $edge 0 "output edges differ: $text"]

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 file mkdir [::tcltest::temporaryDirectory]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-foreach stage {spec kits liberty lef netlist deck pool logic leakage report timing} {
+foreach stage {spec kits liberty lef netlist deck pool logic leakage capacitance report timing} {
     package require zilk::$stage
 }
 
@@ -326,8 +326,8 @@ proc settle_moves {kitname cell} {
         [dict create name $cell.long deck $long_deck expects $long_expects kit $context]]]
     set layout [lmap copy $layout {dict merge $copy [list job $cell.settle]}]
     set long_layout [lmap copy $long_layout {dict merge $copy [list job $cell.long]}]
-    set normal [::zilk::leakage::pincaps $view $layout $results]
-    set long [::zilk::leakage::pincaps $view $long_layout $results]
+    set normal [::zilk::capacitance::pincaps $view $layout $results]
+    set long [::zilk::capacitance::pincaps $view $long_layout $results]
     set worst 0.0
     dict for {pin cap} $normal {
         foreach edge {rise fall} {

@@ -2,6 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require zilk::leakage
+package require zilk::capacitance
+package require zilk::comparison
 
 # An inverter with measured powers in pW for input low and input high
 proc view {} {
@@ -30,7 +32,7 @@ proc shipped {groups {total ""} {function "!A"}} {
                    [dict create name A direction input function "" line 6]]]
 }
 proc kinds {groups low high {total ""} {function "!A"}} {
-    set result [::zilk::leakage::compare [view] [table $low $high] [header] [shipped $groups $total $function]]
+    set result [::zilk::comparison::compare [view] [table $low $high] [header] [shipped $groups $total $function]]
     return [lmap item [dict get $result findings] {string cat [dict get $item kind] ": " [dict get $item state]}]
 }
 
@@ -64,7 +66,7 @@ test compare-9 {state just inside the bound} {
     kinds {!A 2.0 A 4.0} 2.99 4.0
 } {}
 test compare-10 {median error of the cell} {
-    format %.1f [dict get [::zilk::leakage::compare [view] [table 3.0 5.0] [header] [shipped {!A 2.0 A 4.0}]] median]
+    format %.1f [dict get [::zilk::comparison::compare [view] [table 3.0 5.0] [header] [shipped {!A 2.0 A 4.0}]] median]
 } 37.5
 
 # Worst and best, unequal values in both orders
@@ -99,16 +101,16 @@ test table-2 {a promised value missing fails} -body {
 } -returnCodes error -match glob -result {*s0_i_*}
 test pincap-1 {charge over swing, rise and fall, by hand} {
     set layout {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap0}}
-    set caps [::zilk::leakage::pincaps [view] $layout {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.64e-14}}]
+    set caps [::zilk::capacitance::pincaps [view] $layout {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.64e-14}}]
     list [format %.3g [dict get $caps A rise]] [format %.3g [dict get $caps A fall]]
 } {2e-14 2.2e-14}
 test pincap-2 {a charge of the wrong sign fails} -body {
-    ::zilk::leakage::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap0}} \
+    ::zilk::capacitance::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap0}} \
         {demo.pincap0 {c0_qrise 2.4e-14 c0_qfall 2.4e-14}}
 } -returnCodes error -match glob -result {*rise charge has the wrong sign*}
 
 test pincap-3 {a copy whose job printed nothing fails} -body {
-    ::zilk::leakage::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap1}} \
+    ::zilk::capacitance::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap1}} \
         {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.4e-14}}
 } -returnCodes error -match glob -result {*demo.pincap1*}
 
@@ -139,10 +141,20 @@ test copies-3 {a copy that its deck did not print fails} -body {
 
 # The terminal named in a state-off finding, unequal shares in both orders
 test share-1 {the supply delivers most} {
-    ::zilk::leakage::largest_share {levels {VDD 1.8 VPB 1.8 A 0} currents {VDD 2e-12 VPB 1e-12 A 0} power 5.4e-12}
+    ::zilk::comparison::largest_share {levels {VDD 1.8 VPB 1.8 A 0} currents {VDD 2e-12 VPB 1e-12 A 0} power 5.4e-12}
 } {67 % of it enters through VDD}
 test share-2 {the well delivers most} {
-    ::zilk::leakage::largest_share {levels {VDD 1.8 VPB 1.8 A 0} currents {VDD 1e-12 VPB 2e-12 A 0} power 5.4e-12}
+    ::zilk::comparison::largest_share {levels {VDD 1.8 VPB 1.8 A 0} currents {VDD 1e-12 VPB 2e-12 A 0} power 5.4e-12}
 } {67 % of it enters through VPB}
+
+# Kit agreement of a cell, just past the bound
+test agree-1 {just inside} {::zilk::comparison::agrees {median 49.9}} 1
+test agree-2 {just past} {::zilk::comparison::agrees {median 50.1}} 0
+test agree-3 {nothing compared cannot agree} {::zilk::comparison::agrees {median {}}} 0
+
+# Kit median of the written states
+test kit-median-1 {just inside} {dict get [::zilk::comparison::kit_median {10 49.9 80}] pass} 1
+test kit-median-2 {just past} {dict get [::zilk::comparison::kit_median {10 50.1 80}] pass} 0
+test kit-median-3 {nothing written is not judged, and says so} {dict get [::zilk::comparison::kit_median {}] pass} na
 
 cleanupTests

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 ::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
 file mkdir [::tcltest::temporaryDirectory]
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
-foreach stage {spec kits liberty netlist deck pool leakage report} {
+foreach stage {spec kits liberty netlist deck pool leakage capacitance comparison report} {
     package require zilk::$stage
 }
 
@@ -27,7 +27,7 @@ proc caps {a_rise a_fall {b_rise 2.0} {b_fall 2.0}} {
         B [dict create rise [expr {$b_rise * 1e-15}] fall [expr {$b_fall * 1e-15}]]]
 }
 proc kinds {a caps} {
-    set result [::zilk::leakage::compare_pincaps [view] [header] \
+    set result [::zilk::comparison::compare_pincaps [view] [header] \
         [shipped [list $a [pin B capacitance 0.002]]] $caps]
     return [lmap item [dict get $result findings] {string cat [dict get $item kind] ": " [dict get $item state]}]
 }
@@ -49,7 +49,7 @@ test pincmp-9 {rise against rise_capacitance and fall against fall_capacitance} 
 } {{pin capacitance off: A rise} {pin capacitance off: A fall}}
 
 test pincmp-10 {figures, errors and the shipped attribute of each edge} {
-    set result [::zilk::leakage::compare_pincaps [view] [header] \
+    set result [::zilk::comparison::compare_pincaps [view] [header] \
         [shipped [list $a [pin B capacitance 0.002]]] [caps 2.1 3.0 1.9 2.0]]
     lmap row [dict get $result rows] {
         list [dict get $row pin] {*}[lmap edge {rise fall} {
@@ -59,13 +59,13 @@ test pincmp-10 {figures, errors and the shipped attribute of each edge} {
 } {{A {rise_capacitance 2e-15 5.0} {fall_capacitance 4e-15 -25.0}} {B {capacitance 2e-15 -5.0} {capacitance 2e-15 0.0}}}
 
 test pincmp-11 {the plain capacitance stands in for the edge that has no figure} {
-    set result [::zilk::leakage::compare_pincaps [view] [header] \
+    set result [::zilk::comparison::compare_pincaps [view] [header] \
         [shipped [list [pin A capacitance 0.003 rise_capacitance 0.002] [pin B capacitance 0.002]]] [caps 2.0 3.0]]
     lmap edge {rise fall} {dict get [lindex [dict get $result rows] 0] $edge from}
 } {rise_capacitance capacitance}
 
 test pincmp-12 {a shipped pin with no capacitance is a finding on each edge} {
-    set result [::zilk::leakage::compare_pincaps [view] [header] \
+    set result [::zilk::comparison::compare_pincaps [view] [header] \
         [shipped [list [pin A] [pin B capacitance 0.002]]] [caps 2.0 3.0]]
     lmap item [dict get $result findings] {
         list [dict get $item state] [dict get $item shipped] [format %.3g [dict get $item measured]] [dict get $item note]
@@ -91,32 +91,19 @@ test pincmp-16 {a measured pin the shipped cell lacks fails} -body {
 test pinreport-1 {leakage in pW and capacitance in fF} {
     set folder [file join [temporaryDirectory] report]
     set findings [list \
-        [::zilk::leakage::finding nand "state off" "A&B" 4e-12 7e-12 75.0 "shipped as A&B"] \
-        [::zilk::leakage::finding nand "pin capacitance off" "A rise" 2e-15 2.5e-15 25.0 "shipped as rise_capacitance" capacitance] \
-        [::zilk::leakage::finding nand "function disagrees" Y "" "" "" "differ"]]
+        [::zilk::comparison::finding nand "state off" "A&B" 4e-12 7e-12 75.0 "shipped as A&B"] \
+        [::zilk::comparison::finding nand "pin capacitance off" "A rise" 2e-15 2.5e-15 25.0 "shipped as rise_capacitance" capacitance] \
+        [::zilk::comparison::finding nand "function disagrees" Y "" "" "" "differ"]]
     ::zilk::report::findings $folder demo corner "made by hand" $findings {}
     set rows [::zilk::report::read_csv [file join $folder findings.csv]]
     lmap row $rows {list [dict get $row shipped] [dict get $row measured] [dict get $row unit] [dict get $row error_pct]}
 } {{4 7 pW +75.0} {2 2.5 fF +25.0} {{} {} {} {}}}
 test pinreport-2 {a finding of an unknown quantity fails} -body {
     ::zilk::report::findings [file join [temporaryDirectory] report] demo corner "made by hand" \
-        [list [::zilk::leakage::finding nand "state off" "A" 1e-12 2e-12 100.0 "" energy]] {}
+        [list [::zilk::comparison::finding nand "state off" "A" 1e-12 2e-12 100.0 "" energy]] {}
 } -returnCodes error -match glob -result {*no report unit for quantity "energy"*}
 
-# Trapezoid rule and the AC figure, by hand
-test trapezoid-1 {a small table} {
-    ::zilk::leakage::trapezoid {{0 1} {1 3} {3 3}}
-} 8.0
-test trapezoid-2 {a garbled value fails} -body {
-    ::zilk::leakage::trapezoid {{0 1} {1 3x} {3 3}}
-} -returnCodes error -match glob -result {*"3x" is not a number*}
-test trapezoid-3 {a bias that does not rise fails} -body {
-    ::zilk::leakage::trapezoid {{0 1} {1 3} {1 3}}
-} -returnCodes error -match glob -result {*does not follow 1*}
-test trapezoid-4 {one point fails} -body {
-    ::zilk::leakage::trapezoid {{0 1}}
-} -returnCodes error -match glob -result {*needs two points or more, not 1*}
-
+# AC figure, by hand
 # C(V) of 2, 4 and 3 fF at 0, 0.6 and 1.2 V: 1.8 + 2.1 = 3.9 fF V over 1.2 V
 proc ac_results {c0 c1 c2} {
     set scale [expr {-2.0 * acos(-1) * 1e6 * 1e-15}]
@@ -124,16 +111,16 @@ proc ac_results {c0 c1 c2} {
 }
 set ac_layout {{volts 0.0 name k0_im} {volts 0.6 name k1_im} {volts 1.2 name k2_im}}
 test ac-1 {charge over swing from C(V), by hand} {
-    format %.4g [::zilk::leakage::ac_capacitance [view] $ac_layout [ac_results 2 4 3] 1e6]
+    format %.4g [::zilk::capacitance::ac_capacitance [view] $ac_layout [ac_results 2 4 3] 1e6]
 } 3.25e-15
 test ac-2 {a garbled current fails} -body {
-    ::zilk::leakage::ac_capacitance [view] $ac_layout [dict replace [ac_results 2 4 3] k1_im 1.2.3] 1e6
+    ::zilk::capacitance::ac_capacitance [view] $ac_layout [dict replace [ac_results 2 4 3] k1_im 1.2.3] 1e6
 } -returnCodes error -match glob -result {*AC current k1_im "1.2.3" is not a number*}
 test ac-3 {a bias the run did not print fails} -body {
-    ::zilk::leakage::ac_capacitance [view] $ac_layout [dict remove [ac_results 2 4 3] k2_im] 1e6
+    ::zilk::capacitance::ac_capacitance [view] $ac_layout [dict remove [ac_results 2 4 3] k2_im] 1e6
 } -returnCodes error -match glob -result {*the AC run printed no k2_im*}
 test ac-4 {a charge that is not positive fails} -body {
-    ::zilk::leakage::ac_capacitance [view] $ac_layout [ac_results -2 -4 -3] 1e6
+    ::zilk::capacitance::ac_capacitance [view] $ac_layout [ac_results -2 -4 -3] 1e6
 } -returnCodes error -match glob -result {*not positive*}
 
 # Both simulations of one pin at one side vector, on each kit
@@ -175,12 +162,12 @@ proc both_figures {kitname cell pin side} {
         [dict create name $cell.tran deck $deck expects $expects kit $context] \
         [dict create name $cell.ac deck $ac_deck expects $ac_expects kit $context]]]
     set layout [lmap copy $layout {dict merge $copy [list job $cell.tran]}]
-    set caps [::zilk::leakage::pincaps $view $layout $results]
-    set ac [::zilk::leakage::ac_capacitance $view $ac_layout [dict get $results $cell.ac] \
+    set caps [::zilk::capacitance::pincaps $view $layout $results]
+    set ac [::zilk::capacitance::ac_capacitance $view $ac_layout [dict get $results $cell.ac] \
         [::zilk::spec::get pincap_ac_frequency_hz]]
     set worst 0.0
     foreach edge {rise fall} {
-        set worst [expr {max($worst, abs([::zilk::leakage::error_pct $ac [dict get $caps $pin $edge]]))}]
+        set worst [expr {max($worst, abs([::zilk::statistics::error_pct $ac [dict get $caps $pin $edge]]))}]
     }
     return $worst
 }

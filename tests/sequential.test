@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-foreach stage {spec kits liberty netlist logic deck leakage storage sequential report} {
+foreach stage {spec kits liberty netlist logic deck leakage storage sequential comparison selfcheck report} {
     package require zilk::$stage
 }
 
@@ -336,7 +336,7 @@ proc sequential_rows {first second} {
 }
 
 test states-1 {a shipped when with Q high under the clear alone contradicts the netlist} {
-    set comparison [::zilk::leakage::compare $view [sequential_rows 10 20] [header] [shipped_states {
+    set comparison [::zilk::comparison::compare $view [sequential_rows 10 20] [header] [shipped_states {
         !CLK&!D&!SCE&RN&SN&!Q&QN 10 !CLK&!D&!SCE&RN&SN&Q&!QN 20 !CLK&!D&!SCE&!RN&SN&Q&!QN 5}]]
     lmap finding [dict get $comparison findings] {list [dict get $finding kind] [dict get $finding state]}
 } {{{state disagrees with netlist} !CLK&!D&!SCE&!RN&SN&Q&!QN} {{missing state} !CLK&!D&!SCE&!RN&SN&!Q&QN}}
@@ -344,7 +344,7 @@ test states-1 {a shipped when with Q high under the clear alone contradicts the 
 test states-2 {worst and best of stored states, unequal values in both orders} {
     set out {}
     foreach {first second} {10 20 20 10} {
-        set comparison [::zilk::leakage::compare $view [sequential_rows $first $second] [header] [shipped_states [list \
+        set comparison [::zilk::comparison::compare $view [sequential_rows $first $second] [header] [shipped_states [list \
             !CLK&!D&!SCE&RN&SN&!Q&QN $second !CLK&!D&!SCE&RN&SN&Q&!QN $first !CLK&!D&!SCE&!RN&SN&!Q&QN 15]]]
         lappend out [lmap finding [dict get $comparison findings] {
             expr {[string match "* state differs" [dict get $finding kind]] ? [list [dict get $finding kind] [dict get $finding state]] : [continue]}}]
@@ -421,13 +421,13 @@ test deck-4 {a capture of a pin that is no input fails} -body {
 
 # Read-back of a written ff group against the derived one
 test readback-1 {a written group equal to the derived one gives no problem} {
-    ::zilk::leakage::readback_ff [dict merge $derived {clear_preset_var1 {"H"}}] $derived
+    ::zilk::selfcheck::readback_ff [dict merge $derived {clear_preset_var1 {"H"}}] $derived
 } {}
 
 test readback-2 {a written next_state or pair that differs, and a missing group, are problems} {
-    list [::zilk::leakage::readback_ff [dict merge $derived {next_state D}] $derived] \
-        [::zilk::leakage::readback_ff [dict remove $derived clear_preset_var2] $derived] \
-        [::zilk::leakage::readback_ff "" $derived]
+    list [::zilk::selfcheck::readback_ff [dict merge $derived {next_state D}] $derived] \
+        [::zilk::selfcheck::readback_ff [dict remove $derived clear_preset_var2] $derived] \
+        [::zilk::selfcheck::readback_ff "" $derived]
 } {{{ff next_state is "D", derived "D&!SCE"}} {{ff clear_preset_var2 is "", derived "L"}} {{no ff group is written}}}
 
 test readback-3 {ff.csv gives the derived group, and an item missing from it fails} -body {

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 file mkdir [::tcltest::temporaryDirectory]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-foreach stage {spec kits liberty lef netlist deck pool logic leakage report} {
+foreach stage {spec kits liberty lef netlist deck pool logic leakage comparison selfcheck report} {
     package require zilk::$stage
 }
 set bound [::zilk::spec::get z_current_a]
@@ -142,7 +142,7 @@ proc shipped {function three_state {values {125 200 140 205}}} {
         [dict create name Z direction output function $function three_state $three_state line 6]]]
 }
 proc findings {shipped} {
-    set comparison [::zilk::leakage::compare [view] $::table [header] $shipped]
+    set comparison [::zilk::comparison::compare [view] $::table [header] $shipped]
     lmap item [dict get $comparison findings] {list [dict get $item kind] [dict get $item state]}
 }
 test function-1 {the shipped ebufn function and three_state give no finding (R8)} {
@@ -162,13 +162,13 @@ test function-5 {a three_state naming A high too is a finding (the R14 misreadin
 } {{{function disagrees} {Z three_state}}}
 test function-6 {a shipped three_state on an output that is never Z is a finding} {
     set enabled [lmap row $::table {dict set row outputs Z [dict get $row inputs A]; dict set row hold open; set row}]
-    set comparison [::zilk::leakage::compare [view] $enabled [header] [shipped A TE_B]]
+    set comparison [::zilk::comparison::compare [view] $enabled [header] [shipped A TE_B]]
     lmap item [dict get $comparison findings] {dict get $item note}
 } {{shipped three_state "TE_B", but the output is Z in no state}}
 
 # Disabled-state leakage against the shipped figure, 50 % each side
 test disabled-1 {just past the bound above, with the open and ground figures in the note} {
-    set comparison [::zilk::leakage::compare [view] $::table [header] [shipped A TE_B {120 123.9 132 132.1}]]
+    set comparison [::zilk::comparison::compare [view] $::table [header] [shipped A TE_B {120 123.9 132 132.1}]]
     lmap item [dict get $comparison findings] {
         list [dict get $item kind] [dict get $item state] [string match "*output held at the supply, open 1.26e-10 W (+1.7 %), held at ground 1.38e-10 W (+11.4 %)" [dict get $item note]]
     }
@@ -213,7 +213,7 @@ proc rows {{powers {100e-12 201e-12 102e-12 203e-12}} {values {0 Z 1 Z}}} {
     return $rows
 }
 proc gate {rows copies} {
-    lmap result [::zilk::leakage::fresh_run_gate [view] $rows $copies] {
+    lmap result [::zilk::selfcheck::fresh_run_gate [view] $rows $copies] {
         list [dict get $result pass] [dict get $result note]
     }
 }
@@ -297,7 +297,7 @@ proc zfindings {caps} {
     set pins [lmap pin [dict get $shipped pins] {dict merge $pin {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}}]
     set pins [lreplace $pins 2 2 [dict merge [lindex $pins 2] {capacitance 0.005 rise_capacitance 0.0045 fall_capacitance 0.0074}]]
     dict set shipped pins $pins
-    set result [::zilk::leakage::compare_pincaps [view] [header] $shipped $caps]
+    set result [::zilk::comparison::compare_pincaps [view] [header] $shipped $caps]
     lmap item [dict get $result findings] {list [dict get $item kind] [dict get $item state]}
 }
 test zcapcmp-1 {rise just past 10 % above and fall just inside below} {
@@ -315,16 +315,16 @@ proc written {three_state {function A}} {
     return [dict create name Z direction output function $function three_state $three_state]
 }
 test readback-1 {the derived three_state written} {
-    ::zilk::leakage::readback_disabled [written TE_B] TE_B {A TE_B}
+    ::zilk::selfcheck::readback_disabled [written TE_B] TE_B {A TE_B}
 } {}
 test readback-2 {an inverted three_state fails} {
-    ::zilk::leakage::readback_disabled [written !TE_B] TE_B {A TE_B}
+    ::zilk::selfcheck::readback_disabled [written !TE_B] TE_B {A TE_B}
 } {{pin Z three_state "!TE_B" differs from the state table's "TE_B"}}
 test readback-3 {a missing three_state fails} {
-    ::zilk::leakage::readback_disabled [written ""] TE_B {A TE_B}
+    ::zilk::selfcheck::readback_disabled [written ""] TE_B {A TE_B}
 } {{pin Z has no three_state, the state table gives "TE_B"}}
 test readback-4 {a three_state where the table has no Z row fails} {
-    ::zilk::leakage::readback_disabled [written TE_B] "" {A TE_B}
+    ::zilk::selfcheck::readback_disabled [written TE_B] "" {A TE_B}
 } {{pin Z has three_state "TE_B", but the state table has no Z row}}
 
 # sky130_fd_sc_hd__ebufn_4 in both forms, with the ngspice cache that every
@@ -350,7 +350,7 @@ test real-1 {sky130_fd_sc_hd__ebufn_4 derives function A and three_state TE_B (R
 } {{0 Z 1 Z} {Z A} {Z TE_B}}
 test real-2 {form B agrees on every state, Z states held at the supply} {
     set rows [lmap row $real_table {dict create when [dict get $row when] power [dict get $row power] outputs [dict get $row outputs]}]
-    lmap result [::zilk::leakage::fresh_run_gate $view $rows $real_copies] {list [dict get $result pass] [dict get $result note]}
+    lmap result [::zilk::selfcheck::fresh_run_gate $view $rows $real_copies] {list [dict get $result pass] [dict get $result note]}
 } {{1 {}} {1 {output held at the supply}} {1 {}} {1 {output held at the supply}}}
 test real-3 {disabled currents are pA and enabled ones against the other rail tenths of a mA} {
     lmap row $real_table {

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 file mkdir [::tcltest::temporaryDirectory]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-foreach stage {spec kits liberty netlist deck pool leakage report} {
+foreach stage {spec kits liberty netlist deck pool leakage capacitance report} {
     package require zilk::$stage
 }
 
@@ -191,47 +191,47 @@ proc femto_mean {caps} {
 }
 
 test zvec-1 {each vector keeps its own figure, A low first} {
-    femto [::zilk::leakage::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 4.5 6.0 5.0]]
+    femto [::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 4.5 6.0 5.0]]
 } {{{A 0 TE_B 1} 4 4.5} {{A 1 TE_B 1} 6 5}}
 test zvec-2 {each vector keeps its own figure, A high first} {
-    femto [::zilk::leakage::vector_caps [made_view] [made_layout 1 0] [made_results 4.0 4.5 6.0 5.0]]
+    femto [::zilk::capacitance::vector_caps [made_view] [made_layout 1 0] [made_results 4.0 4.5 6.0 5.0]]
 } {{{A 1 TE_B 1} 6 5} {{A 0 TE_B 1} 4 4.5}}
 test zvec-3 {the mean of the two vectors, A low first} {
-    femto_mean [::zilk::leakage::pincaps [made_view] [made_layout 0 1] [made_results 4.0 4.5 6.0 5.0]]
+    femto_mean [::zilk::capacitance::pincaps [made_view] [made_layout 0 1] [made_results 4.0 4.5 6.0 5.0]]
 } {5 4.75 4.875}
 test zvec-4 {the mean of the two vectors, A high first} {
-    femto_mean [::zilk::leakage::pincaps [made_view] [made_layout 1 0] [made_results 4.0 4.5 6.0 5.0]]
+    femto_mean [::zilk::capacitance::pincaps [made_view] [made_layout 1 0] [made_results 4.0 4.5 6.0 5.0]]
 } {5 4.75 4.875}
 test zvec-5 {a rise charge of the wrong sign fails} -body {
-    ::zilk::leakage::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 4.5 -6.0 5.0]
+    ::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 4.5 -6.0 5.0]
 } -returnCodes error -match glob -result {ebuf pin Z A=1 TE_B=1: rise charge has the wrong sign*}
 test zvec-6 {a fall charge of the wrong sign fails} -body {
-    ::zilk::leakage::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 -4.5 6.0 5.0]
+    ::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 -4.5 6.0 5.0]
 } -returnCodes error -match glob -result {ebuf pin Z A=0 TE_B=1: fall charge has the wrong sign*}
 test zvec-7 {a charge of zero fails, one just above zero passes} -body {
-    set small [femto [::zilk::leakage::vector_caps [made_view] [made_layout 0] [made_results 1e-9 4.5 6.0 5.0]]]
-    list $small [catch {::zilk::leakage::vector_caps [made_view] [made_layout 0] [made_results 0.0 4.5 6.0 5.0]} message] $message
+    set small [femto [::zilk::capacitance::vector_caps [made_view] [made_layout 0] [made_results 1e-9 4.5 6.0 5.0]]]
+    list $small [catch {::zilk::capacitance::vector_caps [made_view] [made_layout 0] [made_results 0.0 4.5 6.0 5.0]} message] $message
 } -result {{{{A 0 TE_B 1} 1e-09 4.5}} 1 {ebuf pin Z A=0 TE_B=1: rise charge has the wrong sign (0.0 F)}}
 test zvec-8 {a charge the run did not print fails} -body {
     set results [made_results 4.0 4.5 6.0 5.0]
     dict unset results ebuf.zcap z1_qfall
-    ::zilk::leakage::vector_caps [made_view] [made_layout 0 1] $results
+    ::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] $results
 } -returnCodes error -result {ebuf pin Z: ebuf.zcap printed no z1_qfall}
 test zvec-9 {a job with no results fails} -body {
-    ::zilk::leakage::vector_caps [made_view] [made_layout 0 1] {}
+    ::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] {}
 } -returnCodes error -result {ebuf pin Z: no results from ebuf.zcap}
 test zvec-10 {a garbled charge fails} -body {
     set results [made_results 4.0 4.5 6.0 5.0]
     dict set results ebuf.zcap z0_qrise 1.2.3
-    ::zilk::leakage::vector_caps [made_view] [made_layout 0 1] $results
+    ::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] $results
 } -returnCodes error -result {ebuf pin Z: rise charge z0_qrise "1.2.3" is not a number}
 test zvec-11 {a charge of nan fails} -body {
     set results [made_results 4.0 4.5 6.0 5.0]
     dict set results ebuf.zcap z1_qrise nan
-    ::zilk::leakage::vector_caps [made_view] [made_layout 0 1] $results
+    ::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] $results
 } -returnCodes error -result {ebuf pin Z: rise charge z1_qrise "nan" is not a number}
 test zvec-12 {no vector fails} -body {
-    ::zilk::leakage::vector_caps [made_view] {} [made_results 4.0 4.5 6.0 5.0]
+    ::zilk::capacitance::vector_caps [made_view] {} [made_results 4.0 4.5 6.0 5.0]
 } -returnCodes error -result {ebuf: no vector to give a figure for}
 
 # Real runs: the transient of both vectors at the normal and at twice the
@@ -266,13 +266,13 @@ proc run_all {} {
     dict for {cell item} $plan {
         set view [dict get $item view]
         foreach kind {normal long} {
-            foreach figure [::zilk::leakage::vector_caps $view [dict get $item $kind] $results] {
+            foreach figure [::zilk::capacitance::vector_caps $view [dict get $item $kind] $results] {
                 dict set figures $cell $kind [dict get $figure side A] $figure
             }
         }
         dict for {bit ac} [dict get $item ac] {
             lassign $ac name ac_layout
-            dict set figures $cell ac $bit [::zilk::leakage::ac_capacitance $view $ac_layout \
+            dict set figures $cell ac $bit [::zilk::capacitance::ac_capacitance $view $ac_layout \
                 [dict get $results $name] [::zilk::spec::get pincap_ac_frequency_hz]]
         }
     }
@@ -285,7 +285,7 @@ proc ac_error {cell bit} {
     set ac [dict get $::figures $cell ac $bit]
     set worst 0.0
     foreach edge {rise fall} {
-        set error [::zilk::leakage::error_pct $ac [dict get $::figures $cell normal $bit $edge]]
+        set error [::zilk::statistics::error_pct $ac [dict get $::figures $cell normal $bit $edge]]
         set worst [expr {max($worst, abs($error))}]
     }
     return $worst

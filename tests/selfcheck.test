@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 file mkdir [::tcltest::temporaryDirectory]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-foreach stage {kits liberty leakage report} { package require zilk::$stage }
+foreach stage {kits liberty logic leakage selfcheck report} { package require zilk::$stage }
 
 # A written sg13g2-style library of a two-input cell, with the audit tables it
 # came from, in a folder of its own
@@ -40,7 +40,7 @@ proc record {args} {
         lappend leakage [dict create when $when power $power]
     }
     set cell [dict create name demo_xnor2 area 14.5152 pg_pins {} leakage $leakage \
-        cell_leakage_power [::zilk::leakage::mean $powers] comment "readback test" pins [list \
+        cell_leakage_power [::zilk::statistics::mean $powers] comment "readback test" pins [list \
         [dict create name A direction input capacitance 5.65e-15 rise_capacitance 5.7e-15 fall_capacitance 5.6e-15] \
         [dict create name B direction input capacitance 4.75e-15 rise_capacitance 4.7e-15 fall_capacitance 4.8e-15] \
         [dict create name Y direction output function "(!A&!B) | (A&B)"]]]
@@ -58,7 +58,7 @@ proc record {args} {
 proc problems {path {written 1} {function "(!A&!B) | (A&B)"}} {
     global folder view
     tables
-    ::zilk::leakage::readback $path $view [file join $folder states.csv] [file join $folder pincap.csv] \
+    ::zilk::selfcheck::readback $path $view [file join $folder states.csv] [file join $folder pincap.csv] \
         [dict create Y $function] 14.5152 $written
 }
 
@@ -91,13 +91,13 @@ test readback-8 {a missing written library fails} -body {
 
 # The whole library against the audited cells
 test library-1 {each audited cell once passes} {
-    ::zilk::leakage::library_cells {inv nand2 buf} {buf inv nand2}
+    ::zilk::selfcheck::library_cells {inv nand2 buf} {buf inv nand2}
 } {}
 test library-2 {a cell that was not audited, a missing one, and one given twice} {
-    ::zilk::leakage::library_cells {inv inv xor} {inv nand2}
+    ::zilk::selfcheck::library_cells {inv inv xor} {inv nand2}
 } {{cell inv is given 2 times} {cell xor was not audited} {audited cell nand2 is missing}}
 test library-3 {an empty library misses every audited cell} {
-    ::zilk::leakage::library_cells {} {inv}
+    ::zilk::selfcheck::library_cells {} {inv}
 } {{audited cell inv is missing}}
 test library-4 {the writer refuses a cell given twice} -body {
     set cell [dict create name demo_inv area 1.0 pg_pins {} leakage {} pins {}]
@@ -110,4 +110,54 @@ test library-5 {a whole library of two cells reads back cell by cell} {
 } {{demo_inv demo_xnor2} {}}
 
 file delete -force $folder
+
+# Fresh-run gate on a two-input cell
+proc view2 {} {
+    return {cell demo inputs {A B} outputs Y supplies {VDD 1.2 VSS 0} high 1.2}
+}
+proc copies2 {powers} {
+    set copies {}
+    foreach code {0 1 2 3} power $powers {
+        lappend copies [dict create inputs [::zilk::logic::vector {A B} $code] hold open power $power \
+            currents {VDD 1e-10} volts [dict create Y [expr {$code == 3 ? 0.0 : 1.2}]]]
+    }
+    return $copies
+}
+set powers {100e-12 200e-12 300e-12 400e-12}
+set rows {{when !A&!B power 100e-12} {when !A&B power 200e-12} {when A&!B power 300e-12} {when A&B power 400e-12}}
+test fresh-1 {labels in order pass} {
+    lmap result [::zilk::selfcheck::fresh_run_gate [view2] $rows [copies2 $powers]] {dict get $result pass}
+} {1 1 1 1}
+test fresh-2 {two labels swapped fail the gate (R1)} {
+    set swapped [lreplace $rows 1 2 {when A&!B power 200e-12} {when !A&B power 300e-12}]
+    lmap result [::zilk::selfcheck::fresh_run_gate [view2] $swapped [copies2 $powers]] {dict get $result pass}
+} {1 0 0 1}
+test fresh-3 {just inside and just past 2 %} {
+    set rows3 {{when !A&!B power 101.99e-12} {when !A&B power 204.01e-12} {when A&!B power 300e-12} {when A&B power 400e-12}}
+    lmap result [::zilk::selfcheck::fresh_run_gate [view2] $rows3 [copies2 $powers]] {dict get $result pass}
+} {1 0 1 1}
+test fresh-4 {below 60 pW the floor of 1 pA at 1.2 V holds} {
+    set small {1e-13 2e-13 3e-13 4e-13}
+    set rows4 {{when !A&!B power 1.29e-12} {when !A&B power 1.41e-12} {when A&!B power 3e-13} {when A&B power 4e-13}}
+    lmap result [::zilk::selfcheck::fresh_run_gate [view2] $rows4 [copies2 $small]] {dict get $result pass}
+} {1 0 1 1}
+test fresh-5 {a label that names two vectors fails} {
+    set rows5 [lreplace $rows 0 0 {when A power 100e-12}]
+    dict get [lindex [::zilk::selfcheck::fresh_run_gate [view2] $rows5 [copies2 $powers]] 0] pass
+} 0
+test fresh-7 {form B outputs that differ from the table fail} {
+    set rows7 [lmap row $rows value {1 1 1 1} {dict set row outputs [dict create Y $value]}]
+    lmap result [::zilk::selfcheck::fresh_run_gate [view2] $rows7 [copies2 $powers]] {list [dict get $result pass] [dict get $result note]}
+} {{1 {}} {1 {}} {1 {}} {0 {form B gives Y=0, the audit table Y=1}}}
+test fresh-8 {a form B output between the rails fails} {
+    set copies [copies2 $powers]
+    set first [lindex $copies 0]
+    dict set first volts {Y 0.6}
+    lset copies 0 $first
+    dict get [lindex [::zilk::selfcheck::fresh_run_gate [view2] $rows $copies] 0] note
+} {form B output Y settles at 0.6 V, near neither rail}
+test fresh-6 {a garbled label fails} -body {
+    ::zilk::selfcheck::fresh_run_gate [view2] {{when A&&!B power 1e-12}} [copies2 $powers]
+} -returnCodes error -match glob -result {*A&&!B*}
+
 cleanupTests

@@ -228,7 +228,7 @@ points, chain), and 1.6 and 1.0 s cached.
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a stage: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, storage, sequential, leakage, report, mapping, table, sta, timing, audit |
+| lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, timing, audit (doc/audit.rst, Code) |
 | decks/ | SPICE deck templates |
 | sta/ | the OpenSTA script of the timed path |
 | yosys/ | the Yosys scripts of the mapping gate |
