@@ -103,7 +103,7 @@ proc ::study::views {kitname cells} {
     foreach cell $cells {
         set netlist [::zilk::netlist::read [dict get $kit netlist] $cell]
         set view [::zilk::leakage::view $kit $header [dict get $shipped $cell] $netlist]
-        if {[dict get $shipped $cell ff] ne ""} {
+        if {[llength [::zilk::storage::loops $view]]} {
             dict set view storage [::zilk::storage::analyse $view]
         }
         dict set views $cell $view

@@ -259,12 +259,19 @@ single hold reproduces them.
 Flip-flops
 ----------
 
-A flip-flop is audited when the shipped cell has an ff group, and its netlist
-must then hold two storage loops. We find them at transistor level. A signal
-node (a gate or a port) is an inverting function of another when it reaches
-the supply through a channel path with a PMOS gated by the other, and ground
-through one with an NMOS gated by it. A loop is a pair of signal nodes, each
-an inverting function of the other. From each output we trace back through
+A cell is audited as sequential when its netlist holds a storage loop, and as
+combinational when it holds none, whatever its shipped Liberty says. Where the
+shipped cell has an ff group and the netlist no loop, or the netlist a loop and
+the shipped cell no ff group, the audit goes on with the netlist's kind and
+the findings gain a row of kind ``sequential kind disagrees``. A netlist with
+a loop must then give the whole capture described below. A latch, or a
+flip-flop with a broken loop, fails the audit with the reason.
+
+We find the loops at transistor level. A signal node (a gate or a port) is an
+inverting function of another when it reaches the supply through a channel
+path with a PMOS gated by the other, and ground through one with an NMOS gated
+by it. A loop is a pair of signal nodes, each an inverting function of the
+other, so a ring of three inverters holds none. From each output we trace back through
 inverting functions and pass gates to the first loop (the slave) and from
 there to the next (the master), so that every loop node knows its polarity
 against the stored bit. The loops of the two cells are these.
@@ -622,13 +629,13 @@ lib/audit.tcl runs them in this order and writes the tables and Liberty.
        logic value of an output, and the functions and ``three_state``
        conditions derived from the table
    * - zilk::storage, zilk::sequential
-     - the storage loops of a flip-flop, and the states, decks, capture and
-       ff group of a sequential cell
+     - the storage loops that decide a cell's kind, and the states, decks,
+       capture and ff group of a sequential cell
    * - zilk::capacitance
      - the input and output capacitance decks as pool jobs, charge over swing
        of each copy, the mean over the side vectors, and the AC figure
    * - zilk::comparison
-     - each state, pin and function against the shipped Liberty, the
+     - each state, pin, function and kind against the shipped Liberty, the
        findings, and kit agreement
    * - zilk::selfcheck
      - the fresh-run gate of a combinational cell and the read-back of the

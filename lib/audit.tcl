@@ -19,8 +19,9 @@ package require zilk::timing
 namespace eval ::zilk::audit {}
 
 # Audit some cells of one kit: run, compare, write, gate. Returns the gate
-# failures and the parts left out of the written Liberty.
-proc ::zilk::audit::run {kitname cells netlist_file} {
+# failures and the parts left out of the written Liberty. NETLIST_FILE and
+# LIBERTY_FILE, where given, stand in for the kit's own files.
+proc ::zilk::audit::run {kitname cells netlist_file {liberty_file ""}} {
     set kit [::zilk::kits::get $kitname]
     if {![llength $cells]} { set cells [concat [dict get $kit cells] [dict get $kit basis]] }
     set folder [::zilk::kits::build_dir $kit]
@@ -33,6 +34,9 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
     file delete -force $audit_folder $liberty_folder
     file mkdir $audit_folder [file join $liberty_folder cells]
 
+    if {$liberty_file ne ""} {
+        dict set kit liberty [file normalize $liberty_file]
+    }
     set header [::zilk::liberty::read_header [dict get $kit liberty]]
     set shipped [::zilk::liberty::read_cells [dict get $kit liberty] $header $cells]
     set sizes [::zilk::lef::sizes [dict get $kit lef] $cells]
@@ -47,9 +51,9 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         set netlist [::zilk::netlist::read $source $cell]
         set view [::zilk::leakage::view $kit $header [dict get $shipped $cell] $netlist]
 
-        # A cell that ships an ff group is audited by its storage loops,
-        # which the netlist must have
-        if {[dict get $shipped $cell ff] ne ""} {
+        # A netlist with a storage loop is audited as sequential, whatever
+        # the shipped Liberty says, and its loops must then give a capture
+        if {[llength [::zilk::storage::loops $view]]} {
             dict set view storage [::zilk::storage::analyse $view]
             lassign [::zilk::sequential::jobs $view $context] cell_jobs layout
         } else {
@@ -120,7 +124,8 @@ proc ::zilk::audit::run {kitname cells netlist_file} {
         dict set comparisons $cell $comparison
         dict set caps_of $cell $caps
         dict set copies_of $cell $copies
-        lappend findings {*}[dict get $comparison findings] {*}[dict get $pin_comparison findings]
+        lappend findings {*}[::zilk::comparison::kind $view [dict get $shipped $cell]] \
+            {*}[dict get $comparison findings] {*}[dict get $pin_comparison findings]
 
         set byindex [dict create]
         foreach item [dict get $comparison compared] {

@@ -185,6 +185,25 @@ proc ::zilk::comparison::compare {view table header shipped} {
         three_states $conditions median $median mean $measured_mean]
 }
 
+# The netlist's kind against the shipped one: a finding where a netlist
+# with storage loops ships no ff group, or one without ships an ff group
+proc ::zilk::comparison::kind {view shipped} {
+    set cell [dict get $view cell]
+    set sequential [dict exists $view storage]
+    set claimed [expr {[dict get $shipped ff] ne ""}]
+    if {$sequential == $claimed} {
+        return {}
+    }
+    if {$sequential} {
+        set loops [lmap pair [list [dict get $view storage master] [dict get $view storage slave]] {
+            join [dict keys $pair] /}]
+        set note "the netlist stores a bit in loops [join $loops { and }], but the shipped cell has no ff group"
+    } else {
+        set note "the shipped cell has an ff group on [join [dict get $shipped ff variables] {, }], but the netlist has no storage loop"
+    }
+    return [list [finding $cell "sequential kind disagrees" "" "" "" "" $note]]
+}
+
 # Measured pin capacitances against the shipped pins, rise and fall. Where a
 # shipped pin gives no rise or fall figure its plain capacitance stands in.
 proc ::zilk::comparison::compare_pincaps {view header shipped caps} {

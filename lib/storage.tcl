@@ -129,8 +129,9 @@ proc ::zilk::storage::Bit {loop values} {
     return [expr {[llength $bits] == 1 ? $bits : ""}]
 }
 
-# Private keys for levels: devices {name kind drain gate source}, rails {pin 0|1}, nodes
-proc ::zilk::storage::analyse {view} {
+# Transistors, channel graph, inverting functions, pass devices and the
+# loop pairs of a cell's netlist, with the nodes that levels evaluates
+proc ::zilk::storage::Graph {view} {
     set cell [dict get $view cell]
     set netlist [dict get $view netlist]
     set rails [rails $view]
@@ -188,7 +189,26 @@ proc ::zilk::storage::analyse {view} {
             }
         }
     }
-    set graph [dict create inverting $inverting passes $passes pairs $pairs]
+    return [dict create devices $devices rails $rails nodes $nodes \
+        graph [dict create inverting $inverting passes $passes pairs $pairs]]
+}
+
+# Loop pairs of the netlist, each two nodes that invert each other. A cell
+# with none is combinational, whatever its shipped Liberty says.
+proc ::zilk::storage::loops {view} {
+    set pairs {}
+    dict for {node found} [dict get [Graph $view] graph pairs] {
+        lappend pairs {*}$found
+    }
+    return [lsort -unique $pairs]
+}
+
+# Private keys for levels: devices {name kind drain gate source}, rails {pin 0|1}, nodes
+proc ::zilk::storage::analyse {view} {
+    set cell [dict get $view cell]
+    set inputs [dict get $view inputs]
+    set parts [Graph $view]
+    set graph [dict get $parts graph]
 
     # Slave from every output, master behind the slave
     set traced {}
@@ -216,8 +236,7 @@ proc ::zilk::storage::analyse {view} {
         Fail "$cell: no master storage loop behind the slave loop [join [dict keys $slave]]"
     }
 
-    set analysis [dict create master $master slave $slave outputs $outputs \
-        devices $devices rails $rails nodes $nodes]
+    set analysis [dict merge [dict create master $master slave $slave outputs $outputs] [dict remove $parts graph]]
     set kinds [dict create]
     foreach vector [::zilk::logic::vectors $inputs] {
         if {[catch {classify $view $analysis $vector} kind options]} {

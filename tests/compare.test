@@ -157,4 +157,23 @@ test kit-median-1 {just inside} {dict get [::zilk::comparison::kit_median {10 49
 test kit-median-2 {just past} {dict get [::zilk::comparison::kit_median {10 50.1 80}] pass} 0
 test kit-median-3 {nothing written is not judged, and says so} {dict get [::zilk::comparison::kit_median {}] pass} na
 
+# Sequential kind from the netlist against the shipped ff group
+set storage {master {m1 1 m2 0} slave {s1 0 s2 1}}
+set shipped_ff {variables {IQ IQN} clocked_on CLK next_state D}
+test kind-1 {storage loops without a shipped ff group are a finding} {
+    set finding [lindex [::zilk::comparison::kind [dict create cell dff storage $storage] {ff {}}] 0]
+    list [dict get $finding kind] [dict get $finding note]
+} {{sequential kind disagrees} {the netlist stores a bit in loops m1/m2 and s1/s2, but the shipped cell has no ff group}}
+test kind-2 {an ff group on a netlist without loops is a finding} {
+    set finding [lindex [::zilk::comparison::kind {cell nand} [dict create ff $shipped_ff]] 0]
+    list [dict get $finding kind] [dict get $finding note]
+} {{sequential kind disagrees} {the shipped cell has an ff group on IQ, IQN, but the netlist has no storage loop}}
+test kind-3 {kinds that agree give nothing, either way} {
+    list [::zilk::comparison::kind [dict create cell dff storage $storage] [dict create ff $shipped_ff]] \
+        [::zilk::comparison::kind {cell nand} {ff {}}]
+} {{} {}}
+test kind-4 {a shipped cell read without its ff key fails} -body {
+    ::zilk::comparison::kind {cell nand} {name nand}
+} -returnCodes error -match glob -result {*ff*}
+
 cleanupTests

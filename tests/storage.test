@@ -157,6 +157,35 @@ test storage-fail-6 {two latches open on the same clock level have no clock} -bo
     ::zilk::storage::analyse [hand_view dff.spice demo_latch2 {CLK D} Q]
 } -returnCodes error -result {demo_latch2: 0 inputs decide which loop holds (), not exactly one}
 
+# Storage loops decide a cell's kind
+test storage-loops-1 {every combinational cell of both kits has no loop pair} {
+    set found {}
+    foreach kitname {sky130 ihp-sg13g2} {
+        set kit [::zilk::kits::get $kitname]
+        foreach cell [concat [dict get $kit cells] [dict get $kit basis]] {
+            if {[string match *sdf* $cell]} continue
+            if {[llength [::zilk::storage::loops [kit_view $kitname $cell]]]} { lappend found $cell }
+        }
+    }
+    set found
+} {}
+test storage-loops-2 {both kit flip-flops have exactly their master and slave pairs} {
+    lmap {view analysis} [list $sky130 $sky130_analysis $sg13 $sg13_analysis] {
+        set expected [lsort [lmap role {master slave} {lsort [dict keys [dict get $analysis $role]]}]]
+        expr {[::zilk::storage::loops $view] eq $expected}
+    }
+} {1 1}
+test storage-loops-3 {an inverter and a ring of three inverters have none} {
+    list [::zilk::storage::loops [hand_view combinational.spice demo_inv A Y]] \
+        [::zilk::storage::loops [hand_view combinational.spice demo_ring {} Q]]
+} {{} {}}
+test storage-loops-4 {two latches have loops, although no capture follows from them} {
+    ::zilk::storage::loops [hand_view dff.spice demo_latch2 {CLK D} Q]
+} {{m1 m2} {s1 s2}}
+test storage-loops-5 {a device of no known kind fails} -body {
+    ::zilk::storage::loops [hand_view combinational.spice demo_block_buf A Y]
+} -returnCodes error -result {demo_block_buf: device X1 at line 21 is no transistor (model demo_block)}
+
 # Garbled vectors and seeds
 test storage-vector-1 {a missing input fails} -body {
     ::zilk::storage::levels $dff $dff_analysis {CLK 0} {master 0 slave 0}

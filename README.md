@@ -24,7 +24,7 @@ The commands behind them can be run alone:
 | Command | What it does |
 |---|---|
 | `tclsh zilk timing -kit KIT [-cells CELL ...] [-jobs N]` | runs the timing decks of the kit's timed cells (its inv_8) and writes their tables, unseen points, chain and report under build/KIT-CORNER/timing/ |
-| `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, histogram, per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
+| `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-liberty FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, histogram, per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
 | `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths |
 | `tclsh zilk run [-jobs N]` | timing, audit and check of every kit and every cell built so far, then the pending comparison |
 | `tclsh zilk pending` | the pending comparison alone, on the last run's tables |
@@ -45,7 +45,11 @@ kit record names its cells.
 The mapping basis is there because ABC will not map onto a library without a
 buffer and a two-input NAND. Its cells are audited and reported like the
 others and marked as such. With `-netlist` the audit simulates that file's
-subcircuit of the cell (an extracted one, say) in place of the kit's. A
+subcircuit of the cell (an extracted one, say) in place of the kit's, and
+with `-liberty` it compares against that file's cells (a candidate fix of the
+shipped Liberty, say) in place of the kit's. A cell is audited as sequential
+when its netlist holds a storage loop and as combinational when it holds none,
+and where the Liberty's ff group says otherwise the findings say so. A
 progress line on stderr counts the ngspice runs started, cached and
 finished. A deck includes only the model files that its cell's devices
 need, found by following the kit's model section (doc/audit.rst, Model
