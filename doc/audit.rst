@@ -389,14 +389,42 @@ keeps the shipped figure, the attribute it came from and the error of every
 pin and edge. The findings table gives leakage in pW and capacitance in fF,
 with the unit on each row.
 
-The findings end with a histogram of the errors of every compared state, as
-text, and the audit draws the same counts with gnuplot in histogram.png beside
-its tables. States of a cell whose leakage is left out are counted and drawn
-apart from the written ones. The errors are binned as states.csv gives them,
-and the bins are even in the ratio of measured to shipped (1/4, 1/2, 2/3 and
-so on up to 4, with open ends), because errors run from about -80 % to
-several hundred percent. A missing gnuplot, a gnuplot error or a missing
-picture fails the audit.
+The findings end with two histograms of the errors of every compared state,
+as text, and the audit draws each with gnuplot beside its tables. Both bin
+the errors as states.csv gives them, with bins even in log(measured /
+shipped) and open at both ends, and an error on an edge is counted in the bin
+above it. States of a cell whose leakage is left out are counted and drawn
+apart from the written ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section of the findings
+     - Picture
+     - Bins
+   * - Overview of state errors
+     - histogram-overview.png
+     - edges shared by both kits, at ratios 1/4, 1/2, 2/3 and so on up to 4
+   * - State errors
+     - histogram.png
+     - eight bins over the kit's own spread, from its least error to just
+       past its greatest
+
+The shared edges let the two kits be set side by side, because sky130 errors
+run from about -80 % to several hundred percent. They say little about
+ihp-sg13g2, though, where 123 of the 132 states fall between -9.1 % and 0.
+The kit's own bins follow its spread instead. Their edges are printed with the
+fewest decimals that resolve a tenth of the narrowest bin, the first rounded
+down and the last up, and the states are binned on the printed edges, so the
+labels and counts always agree. For ihp-sg13g2, whose errors run from -18.5 %
+to +10.2 %, the edges are -18.5, -15.4, -12.1, -8.7, -5.2, -1.5, +2.3, +6.2
+and +10.3 %. A measured zero (-100 %) and a shipped zero (an infinite error)
+have no log, so they are kept out of the spread and counted in the open bins
+below and above it. When every error is the same, one bin of 0.1 % holds them.
+
+A missing gnuplot, a gnuplot error or a missing picture fails the audit, and
+so does a bin count in the specification that is not a whole number of 1 or
+more.
 
 Written Liberty and gates
 -------------------------

@@ -1,4 +1,5 @@
 package provide zilk::report 1.0
+package require zilk::spec
 package require csv
 
 namespace eval ::zilk::report {
@@ -210,14 +211,108 @@ proc ::zilk::report::histogram_counts {edges states leftout} {
     return [list [bins $edges $written] [bins $edges $omitted]]
 }
 
+# An edge as it is binned, with + on positive ones
+proc ::zilk::report::signed {edge} {
+    set edge [string trimleft $edge +]
+    if {$edge > 0} {
+        return +$edge
+    }
+    return $edge
+}
+
 proc ::zilk::report::bin_labels {edges} {
-    set signed [lmap edge $edges {string cat [expr {$edge > 0 ? "+" : ""}] [format %g $edge]}]
+    set signed [lmap edge $edges {signed $edge}]
     set labels [list "below [lindex $signed 0]"]
     foreach low [lrange $signed 0 end-1] high [lrange $signed 1 end] {
         lappend labels "$low to $high"
     }
     lappend labels "[lindex $signed end] and up"
     return $labels
+}
+
+# Least and greatest error that has a log(measured / shipped), or nothing.
+# An error of -100 % or below (measured zero or negative) and an infinite one
+# (shipped zero) have none.
+proc ::zilk::report::spread {errors} {
+    set finite {}
+    foreach value $errors {
+        if {![number $value]} {
+            error "garbled state error \"$value\"" {} {ZILK REPORT}
+        }
+        if {$value > -100 && $value < Inf} {
+            lappend finite $value
+        }
+    }
+    if {![llength $finite]} {
+        return {}
+    }
+    return [list [tcl::mathfunc::min {*}$finite] [tcl::mathfunc::max {*}$finite]]
+}
+
+# COUNT units of 10^-DIGITS as decimal text
+proc ::zilk::report::decimal {count digits} {
+    return [format %.*f $digits [expr {$count / double(10**$digits)}]]
+}
+
+# Edges of a kit's own bins as they are printed: COUNT bins even in
+# log(measured / shipped) from the least error to just past the greatest.
+# The states are binned on the printed edges, so the labels and counts agree.
+# The first edge is rounded down and the last one up, strictly past the
+# greatest so that it stays out of the open top bin. Errors without a log fall
+# in the open end bins, and with none left the edge is 0.
+proc ::zilk::report::kit_edges {errors count} {
+    if {![string is entier -strict $count] || $count < 1} {
+        error "histogram bin count \"$count\" is not a whole number of 1 or more" {} {ZILK REPORT}
+    }
+    set range [spread $errors]
+    if {![llength $range]} {
+        return 0
+    }
+    lassign $range least greatest
+
+    # Print steps of at most a tenth of the narrowest bin, which is the lowest.
+    # Six decimals are the most, far below the 0.1 % that states.csv
+    # resolves, and edges that still round together are merged. Equal errors
+    # get one bin of 0.1 %.
+    if {$least == $greatest} {
+        set digits 1
+    } else {
+        set bottom [expr {log(1 + $least / 100.0)}]
+        set top [expr {log(1 + $greatest / 100.0)}]
+        set narrowest [expr {(100 + $least) * (exp(($top - $bottom) / $count) - 1)}]
+        set digits [expr {$narrowest > 0 ? max(0, min(6, int(ceil(1 - log10($narrowest))))) : 6}]
+    }
+
+    # First edge, with more decimals while rounding down would reach -100 %
+    while 1 {
+        set low [expr {entier(floor($least * 10**$digits))}]
+        while {[decimal $low $digits] > $least} {
+            incr low -1
+        }
+        if {[decimal $low $digits] > -100} break
+        if {[incr digits] > 12} {
+            error "state error $least is too close to -100 % to bin" {} {ZILK REPORT}
+        }
+    }
+    set high [expr {entier(floor($greatest * 10**$digits)) + 1}]
+    while {[decimal $high $digits] <= $greatest} {
+        incr high
+    }
+    set first [decimal $low $digits]
+    set last [decimal $high $digits]
+
+    set bottom [expr {log(1 + $first / 100.0)}]
+    set top [expr {log(1 + $last / 100.0)}]
+    set edges [list $first]
+    for {set index 1} {$index < $count} {incr index} {
+        set value [expr {100 * (exp($bottom + $index * ($top - $bottom) / $count) - 1)}]
+        set edge [decimal [expr {round($value * 10**$digits)}] $digits]
+        if {$edge > [lindex $edges end] && $edge < $last} {
+            lappend edges $edge
+        }
+    }
+    lappend edges $last
+    return $edges
 }
 
 # A row a bin with its counts and a bar of # for written and o for left-out
@@ -258,18 +353,18 @@ proc ::zilk::report::find_program {name} {
     return ""
 }
 
-# Stacked bars of the counts in FOLDER/histogram.png. gnuplot runs in FOLDER,
-# with its data and script beside the picture.
-proc ::zilk::report::histogram_plot {folder title edges written omitted} {
+# Stacked bars of the counts in FOLDER/NAME.png. gnuplot runs in FOLDER, with
+# its data and script beside the picture.
+proc ::zilk::report::histogram_plot {folder title edges written omitted {name histogram}} {
     set gnuplot [find_program gnuplot]
     if {$gnuplot eq ""} {
-        error "gnuplot is not on PATH, and the audit needs it to draw histogram.png (Debian package gnuplot-nox)" {} {ZILK REPORT}
+        error "gnuplot is not on PATH, and the audit needs it to draw $name.png (Debian package gnuplot-nox)" {} {ZILK REPORT}
     }
     set folder [file normalize $folder]
-    set picture [file join $folder histogram.png]
+    set picture [file join $folder $name.png]
     file delete $picture
 
-    set channel [open [file join $folder histogram.dat] w]
+    set channel [open [file join $folder $name.dat] w]
     puts $channel "# bin written left_out"
     foreach label [bin_labels $edges] count $written other $omitted {
         puts $channel "\"$label\" $count $other"
@@ -288,10 +383,10 @@ proc ::zilk::report::histogram_plot {folder title edges written omitted} {
     set top [expr {$step * (($largest + $step) / $step)}]
 
     # noenhanced keeps the underscores of corner names out of subscripts
-    set channel [open [file join $folder histogram.gp] w]
+    set channel [open [file join $folder $name.gp] w]
     puts $channel [join [list \
         "set terminal pngcairo size 960,600 noenhanced font 'sans,11'" \
-        "set output 'histogram.png'" \
+        "set output '$name.png'" \
         "set title '[string map {' ''} $title]'" \
         "set xlabel 'State error, (measured - shipped) / shipped (%)'" \
         "set ylabel 'States'" \
@@ -304,22 +399,22 @@ proc ::zilk::report::histogram_plot {folder title edges written omitted} {
         "set style histogram rowstacked" \
         "set style fill solid 0.85 border rgb 'black'" \
         "set boxwidth 0.8" \
-        "plot 'histogram.dat' using 2:xtic(1) title 'written' lc rgb '#3b6ea5', \\" \
+        "plot '$name.dat' using 2:xtic(1) title 'written' lc rgb '#3b6ea5', \\" \
         "     '' using 3 title 'left out' lc rgb '#d1495b'"] \n]
     close $channel
 
     set here [pwd]
     try {
         cd $folder
-        set status [catch {exec $gnuplot histogram.gp < /dev/null 2>@1} output]
+        set status [catch {exec $gnuplot $name.gp < /dev/null 2>@1} output]
     } finally {
         cd $here
     }
     if {$status || $output ne ""} {
-        error "gnuplot failed on [file join $folder histogram.gp]: [string trim $output]" {} {ZILK REPORT}
+        error "gnuplot failed on [file join $folder $name.gp]: [string trim $output]" {} {ZILK REPORT}
     }
     if {![file isfile $picture] || [file size $picture] == 0} {
-        error "gnuplot left no histogram.png in $folder" {} {ZILK REPORT}
+        error "gnuplot left no $name.png in $folder" {} {ZILK REPORT}
     }
     set channel [open $picture rb]
     set magic [read $channel 8]
@@ -330,29 +425,80 @@ proc ::zilk::report::histogram_plot {folder title edges written omitted} {
     return $picture
 }
 
-# The histogram of state errors: a section appended to findings.md, and the
-# same counts in histogram.png. Errors are binned as states.csv gives them.
+# How the kit's own bins were chosen, for the findings
+proc ::zilk::report::kit_bins_text {errors edges count} {
+    set range [spread $errors]
+    set shown [lmap edge $edges {signed $edge}]
+    if {![llength $errors]} {
+        return "No state was compared, so there is no spread to divide, and the bins below and above 0 % are empty."
+    }
+    if {![llength $range]} {
+        return "No state has an error above -100 % and below infinity, so there is no spread to divide, and the bins split at 0 %."
+    }
+    lassign $range least greatest
+    set bins [expr {[llength $edges] - 1}]
+    set decimals [string length [lindex [split [lindex $edges 0] .] 1]]
+    set rounding [expr {$decimals ? "$decimals decimal[expr {$decimals > 1 ? "s" : ""}]" : "whole percent"}]
+
+    if {$least == $greatest} {
+        set lead "Every error with a log(measured / shipped) is [pct $least] %, so there is no spread to divide, and one bin from [lindex $shown 0] % to [lindex $shown 1] % holds them."
+    } else {
+        set lead "This kit's own spread, from its least error ([pct $least] %) to its greatest ([pct $greatest] %),\
+            is divided into $bins bin[expr {$bins > 1 ? "s" : ""}] even in log(measured / shipped).\
+            The edges ([join [lrange $shown 0 end-1] {, }] and [lindex $shown end] %) are rounded to $rounding,\
+            the first down and the last up past the greatest, and the states are binned on the printed edges."
+        if {$bins < $count} {
+            append lead " Bins whose edges round to the same figure are merged, so $bins of $count remain."
+        }
+    }
+    return "$lead A measured zero (-100 %) is counted below the first edge and a shipped zero (an infinite error) from the last edge up."
+}
+
+# The histograms of state errors, appended to findings.md: every state on the
+# shared edges, drawn in histogram-overview.png, and then on bins over this
+# kit's own spread, drawn in histogram.png. Errors are binned as states.csv
+# gives them. The kit's section keeps the heading "State errors" and comes
+# last, because the audit test counts the states from that heading to the end
+# of the report.
 proc ::zilk::report::histogram {folder kit corner edges states leftout} {
     lassign [histogram_counts $edges $states $leftout] written omitted
+    set errors [lmap entry $states {lindex $entry 2}]
+    set count [::zilk::spec::get histogram_kit_bins]
+    set spans [kit_edges $errors $count]
+    lassign [histogram_counts $spans $states $leftout] kit_written kit_omitted
     set report [file join $folder findings.md]
     if {![file isfile $report]} {
         error "$report: no findings to append the histogram to" {} {ZILK REPORT}
     }
 
     set channel [open $report a]
-    puts $channel "\n## State errors\n"
+    puts $channel "\n## Overview of state errors\n"
     if {![llength $states]} {
         puts $channel "No state was compared, so every bin is empty."
     } else {
-        puts $channel "Every compared state of the cells above, [llength $states] in all, by error.\
-            The bins are even in log(measured / shipped), and an error on an edge is\
-            counted in the bin above it. The audit draws the same counts in histogram.png,\
+        puts $channel "Every compared state of the cells above, [llength $states] in all, by error,\
+            on the bins that both kits share. These bins are even in log(measured / shipped)\
+            from [signed [lindex $edges 0]] % to [signed [lindex $edges end]] %, with open ends,\
+            and an error on an edge is counted in the bin above it. The audit draws the same counts in histogram-overview.png,\
             which it writes beside states.csv."
     }
     puts $channel "\n```\n[histogram_text $edges $written $omitted]\n```"
+
+    puts $channel "\n## State errors\n"
+    if {[llength $states]} {
+        puts $channel "The same states on bins of this kit alone, drawn in histogram.png.\
+            [kit_bins_text $errors $spans $count] An error on an edge is counted in the bin above it."
+    } else {
+        puts $channel [kit_bins_text $errors $spans $count]
+    }
+    puts $channel "\n```\n[histogram_text $spans $kit_written $kit_omitted]\n```"
     close $channel
 
-    histogram_plot $folder "State errors of $kit $corner, [llength $states] states" $edges $written $omitted
+    set title "State errors of $kit $corner, [llength $states] states"
+    set bins [expr {[llength $spans] - 1}]
+    set caption [expr {$bins ? "$bins bin[expr {$bins > 1 ? "s" : ""}] over the kit's spread" : "no spread to divide"}]
+    histogram_plot $folder "$title, $caption" $spans $kit_written $kit_omitted
+    histogram_plot $folder "$title, bins shared by both kits" $edges $written $omitted histogram-overview
 }
 
 # Rows of the pending list as {key reason line}

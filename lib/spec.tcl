@@ -155,6 +155,11 @@ namespace eval ::zilk::spec {
     # the bin above it.
     variable histogram_edges_pct {-75 -50 -33.3 -20 -9.1 0 10 25 50 100 300}
 
+    # Bins of each kit's own histogram, even in log(measured / shipped) from
+    # its least error to just past its greatest, with open ends as above. On
+    # the shared edges 123 of the 132 ihp-sg13g2 states fell in one bin.
+    variable histogram_kit_bins 8
+
     # Time steps of the mapping proof (equiv_simple -seq and equiv_induct -seq)
     variable mapping_steps 5
 

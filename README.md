@@ -24,7 +24,7 @@ The commands behind them can be run alone:
 | Command | What it does |
 |---|---|
 | `tclsh zilk timing -kit KIT [-cells CELL ...] [-jobs N]` | runs the timing decks of the kit's timed cells (its inv_8) and writes their tables, unseen points, chain and report under build/KIT-CORNER/timing/ |
-| `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-liberty FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, histogram, per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
+| `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-liberty FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, two histograms of state errors (histogram-overview.png on the edges both kits share, histogram.png on the kit's own bins), per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
 | `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths |
 | `tclsh zilk run [-jobs N]` | timing, audit and check of every kit and every cell built so far, then the pending comparison |
 | `tclsh zilk pending` | the pending comparison alone, on the last run's tables |
@@ -134,9 +134,10 @@ inv_8, nand2_1, xnor2_1, a221oi_1 and mux4_1 of ihp-sg13g2. The design
 places each kit's ebufn and scan flip-flop itself, and the proof runs
 through `clk2fflogic`, so the clock edge and the asynchronous pins of the
 written ff group are proved as well. ABC used no buf_1, and
-sky130_fd_sc_hd__fa_1 is kept from ABC because it has two outputs. The findings of each kit, with the
-disabled states, pin capacitances and the histogram of state errors, are in
-doc/.
+sky130_fd_sc_hd__fa_1 is kept from ABC because it has two outputs. The
+findings of each kit, with the disabled states, pin capacitances and the two
+histograms of state errors (on the edges both kits share, and on bins even in
+log(measured / shipped) over the kit's own spread), are in doc/.
 
 signoff gave SIGNOFF PASS on both configurations in `.ci/run` on a fresh
 clone of the tree with model files by need (8a48da6), with every fault
