@@ -38,11 +38,16 @@ namespace eval ::zilk::pool {
     variable results [dict create]
     variable tally [dict create]
     variable wake 0
+
+    # Progress display (off, terminal or log) and the tenths a log has shown
+    variable display off
+    variable tenths 0
 }
 
 proc ::zilk::pool::configure {args} {
     variable options
     variable counters
+    variable display
     if {[llength $args] % 2} {
         error "pool options come in pairs: $args" {} {ZILK POOL OPTION}
     }
@@ -59,8 +64,9 @@ proc ::zilk::pool::configure {args} {
     if {![regexp {^[1-9][0-9]*$} $jobs]} {
         error "-jobs must be a positive integer, not \"$jobs\"" {} {ZILK POOL OPTION}
     }
-    if {[dict get $given -progress] ni {0 1}} {
-        error "-progress must be 0 or 1, not \"[dict get $given -progress]\"" {} {ZILK POOL OPTION}
+    set progress [dict get $given -progress]
+    if {$progress ni {0 1 terminal log}} {
+        error "-progress must be 0, 1, terminal or log, not \"$progress\"" {} {ZILK POOL OPTION}
     }
     foreach option {-prefix -command} {
         if {![string is list [dict get $given $option]]} {
@@ -81,6 +87,11 @@ proc ::zilk::pool::configure {args} {
 
     set options $given
     set counters [dict create started 0 cached 0 finished 0 failed 0]
+    switch -- $progress {
+        0 { set display off }
+        1 { set display [expr {[Terminal stderr] ? "terminal" : "log"}] }
+        default { set display $progress }
+    }
     return $options
 }
 
@@ -183,7 +194,7 @@ proc ::zilk::pool::run {jobs} {
     set failures {}
     set queue {}
     array unset output
-    set tally [dict create started 0 cached 0 finished 0 total [llength $jobs]]
+    Tally [llength $jobs]
     dict for {key group} $groups {
         set record [::zilk::cache::get $key]
         set complete [expr {$record ne ""}]
@@ -434,17 +445,50 @@ proc ::zilk::pool::Count {name} {
     }
 }
 
-proc ::zilk::pool::Progress {{last 0}} {
-    variable options
+# Counts of one call to run, for the progress line
+proc ::zilk::pool::Tally {total} {
     variable tally
-    if {![dict get $options -progress]} return
-    puts -nonewline stderr [format "\rruns: %d started, %d cached, %d finished of %d" \
+    variable tenths
+    set tally [dict create started 0 cached 0 finished 0 total $total]
+    set tenths 0
+}
+
+# On a terminal the line is redrawn in place. In a log a line is written
+# each time another tenth of the jobs is done (cached or finished), and a
+# last one at the end, so a run of any size writes at most ten lines.
+proc ::zilk::pool::Progress {{last 0}} {
+    variable display
+    variable tally
+    variable tenths
+    if {$display eq "off"} return
+    set line [format "runs: %d started, %d cached, %d finished of %d" \
         [dict get $tally started] [dict get $tally cached] \
         [dict get $tally finished] [dict get $tally total]]
-    if {$last} {
-        puts stderr ""
+
+    if {$display eq "terminal"} {
+        puts -nonewline stderr \r$line
+        if {$last} {
+            puts stderr ""
+        }
+    } else {
+        set total [dict get $tally total]
+        set done [expr {[dict get $tally cached] + [dict get $tally finished]}]
+        set tenth [expr {$total ? 10 * $done / $total : 0}]
+        if {$last || ($tenth > $tenths && $done < $total)} {
+            puts stderr $line
+            set tenths $tenth
+        }
     }
     flush stderr
+}
+
+# Tcl has no isatty. A channel on a terminal is a serial one, and only a
+# serial channel reports -mode among its options.
+proc ::zilk::pool::Terminal {channel} {
+    if {[catch {fconfigure $channel} settings]} {
+        return 0
+    }
+    return [dict exists $settings -mode]
 }
 
 # Sets the given environment variables and returns what Restore needs

@@ -103,6 +103,44 @@ namespace eval capture {
     namespace ensemble create
 }
 
+# Stderr of a script, and the progress of TOTAL jobs stepped by hand
+proc logged {script} {
+    set capture::text ""
+    chan push stderr capture
+    try {
+        uplevel 1 $script
+    } finally {
+        chan pop stderr
+    }
+    return $capture::text
+}
+
+proc stepped {display total finished {cached 0}} {
+    fresh stepped -progress $display
+    zilk::pool::Tally $total
+    return [logged {
+        for {set i 0} {$i < $cached} {incr i} {
+            zilk::pool::Count cached
+            zilk::pool::Progress
+        }
+        for {set i 0} {$i < $finished} {incr i} {
+            zilk::pool::Count started
+            zilk::pool::Count finished
+            zilk::pool::Progress
+        }
+    }]
+}
+
+# A stand-in for ngspice that prints its deck, so progress tests run no
+# simulator. Each deck prints the value it promises.
+set standin [file join $scratch standin.sh]
+spit $standin "#!/bin/sh\nif \[ \"\$1\" = -v \]; then echo ngspice-45-standin; exit 0; fi\ncat \"\$2\"\n"
+file attributes $standin -permissions 0755
+set echoes {}
+for {set index 1} {$index <= 20} {incr index} {
+    lappend echoes [job echo$index "* echo $index\nvout = $index\n.end\n" {vout}]
+}
+
 # Pool runs
 
 test pool-1.1 {two workers run five dividers to their hand figures} -body {
@@ -127,8 +165,8 @@ test pool-1.3 {two jobs with the same deck share one run} -body {
         [near [dict get $results right supply] -2e-4] [zilk::pool::counters]
 } -result {1 vout 1 {started 1 cached 1 finished 1 failed 0}}
 
-test pool-1.4 {the progress line is rewritten and ends with a newline} -body {
-    fresh progress -progress 1
+test pool-1.4 {on a terminal the progress line is rewritten and ends with a newline} -body {
+    fresh progress -progress terminal
     set capture::text ""
     chan push stderr capture
     try {
@@ -367,6 +405,18 @@ test pool-4.3 {an unknown option or a bad -progress fails} -body {
         [lindex [failure {zilk::pool::configure -jobs}] 0]
 } -result {{1 {unknown pool option "-threads" (known: -jobs -root -cache -prefix -command -progress)} {ZILK POOL OPTION}} 1 1 1}
 
+test pool-4.6 {-progress takes 0, 1, terminal or log and nothing else} -body {
+    set outcome {}
+    foreach value {0 1 terminal log} {
+        lappend outcome [dict get [zilk::pool::configure -progress $value] -progress]
+    }
+    foreach value {2 yes auto tty Terminal {}} {
+        lappend outcome [lrange [failure {zilk::pool::configure -progress $value}] 0 1]
+    }
+    zilk::pool::configure -progress 0
+    set outcome
+} -result {0 1 terminal log {1 {-progress must be 0, 1, terminal or log, not "2"}} {1 {-progress must be 0, 1, terminal or log, not "yes"}} {1 {-progress must be 0, 1, terminal or log, not "auto"}} {1 {-progress must be 0, 1, terminal or log, not "tty"}} {1 {-progress must be 0, 1, terminal or log, not "Terminal"}} {1 {-progress must be 0, 1, terminal or log, not ""}}}
+
 test pool-4.4 {the defaults} -body {
     set options [zilk::pool::configure]
     list [dict get $options -jobs] [dict get $options -prefix] [dict get $options -command] \
@@ -440,6 +490,62 @@ test pool-6.3 {a bad key or a value that is not a number is refused} -body {
         [lindex [failure {zilk::cache::put [string repeat ef 32] {}}] 2] \
         [zilk::cache::get [string repeat ef 32]]
 } -result {{ZILK CACHE KEY} {ZILK CACHE RECORD} {ZILK CACHE RECORD} {}}
+
+# Progress
+
+test pool-8.1 {on a terminal 1000 runs redraw one line, with a newline only at the end} -body {
+    set text [stepped terminal 1000 1000]
+    append text [logged {zilk::pool::Progress 1}]
+    list [regexp -all \r $text] [regexp -all \n $text] [string index $text end] \
+        [lindex [split $text \r] end]
+} -result [list 1001 1 \n "runs: 1000 started, 0 cached, 1000 finished of 1000\n"]
+
+test pool-8.2 {in a log 1000 runs write nine plain lines and a last one with the counts} -body {
+    set text [stepped log 1000 1000]
+    append text [logged {zilk::pool::Progress 1}]
+    set lines [split [string trimright $text \n] \n]
+    list [regexp -all \r $text] [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -result {0 10 {runs: 100 started, 0 cached, 100 finished of 1000} {runs: 1000 started, 0 cached, 1000 finished of 1000}}
+
+test pool-8.3 {a log line comes at the 100th of 1000 runs done and not at the 99th} -body {
+    list [stepped log 1000 99] [stepped log 1000 100] [stepped log 1000 40 59] [stepped log 1000 40 60]
+} -result [list {} "runs: 100 started, 0 cached, 100 finished of 1000\n" {} "runs: 40 started, 60 cached, 40 finished of 1000\n"]
+
+test pool-8.4 {in a log a pool run writes one line a tenth, cached or run, without a carriage return} -body {
+    set root [fresh standin -jobs 2 -command [list $standin -b] -progress log]
+    set first [logged {zilk::pool::run $echoes}]
+    zilk::pool::configure -root $root -command [list $standin -b] -progress log
+    set second [logged {zilk::pool::run $echoes}]
+    set outcome {}
+    foreach text [list $first $second] {
+        set lines [split [string trimright $text \n] \n]
+        lappend outcome [regexp -all \r $text] [llength $lines] [lindex $lines end]
+    }
+    lappend outcome [zilk::pool::counters]
+} -result {0 10 {runs: 20 started, 0 cached, 20 finished of 20} 0 10 {runs: 0 started, 20 cached, 0 finished of 20} {started 0 cached 20 finished 0 failed 0}}
+
+test pool-8.5 {on a terminal a pool run redraws its line and ends it once} -body {
+    fresh terminal -jobs 2 -command [list $standin -b] -progress terminal
+    set text [logged {zilk::pool::run $echoes}]
+    list [string index $text 0] [regexp -all \n $text] [lindex [split $text \r] end]
+} -result [list \r 1 "runs: 20 started, 0 cached, 20 finished of 20\n"]
+
+test pool-8.6 {-progress 1 redraws on a terminal and writes a log elsewhere} -body {
+    set probe [file join $scratch display.tcl]
+    spit $probe [string map [list @lib [file join [file dirname $here] lib] @root [file join $scratch display]] {
+        lappend auto_path {@lib}
+        package require zilk::pool
+        foreach value {1 0 terminal log} {
+            zilk::pool::configure -root {@root} -progress $value
+            lappend shown $::zilk::pool::display
+        }
+        puts $shown
+    }]
+    set file [file join $scratch display.err]
+    list [string trim [exec script -qec "[info nameofexecutable] $probe" /dev/null < /dev/null]] \
+        [exec [info nameofexecutable] $probe 2> $file] \
+        [exec [info nameofexecutable] $probe 2>@1]
+} -result {{terminal off terminal log} {log off terminal log} {log off terminal log}}
 
 # Real kits
 

@@ -51,9 +51,12 @@ shipped Liberty, say) in place of the kit's. A cell is audited as sequential
 when its netlist holds a storage loop and as combinational when it holds none,
 and where the Liberty's ff group says otherwise the findings say so. A
 progress line on stderr counts the ngspice runs started, cached and
-finished. A deck includes only the model files that its cell's devices
-need, found by following the kit's model section (doc/audit.rst, Model
-files). Results are cached under build/cache/ (or the folder that
+finished. On a terminal it is redrawn in place, and in a log (as in CI) a
+plain line is written at each tenth of the runs done and once more at the
+end. `zilk check` and `zilk pending` on a kit with no audit or timing run yet
+fail and name the command that makes one. A deck includes only the model
+files that its cell's devices need, found by following the kit's model
+section (doc/audit.rst, Model files). Results are cached under build/cache/ (or the folder that
 `ZILK_CACHE` names) by a SHA-256 key over the deck, every model file it
 reaches, the .spiceinit and its OSDI files, and the ngspice version, so a
 second run starts no ngspice. A failed audit leaves the last run's results
