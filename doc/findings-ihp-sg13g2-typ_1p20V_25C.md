@@ -46,21 +46,21 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 
 | Cell | Pin | Inputs | Rise (fF) | Fall (fF) |
 |---|---|---|---|---|
-| sg13g2_ebufn_2 | Z | A=0 TE_B=1 | 4.493 | 4.489 |
-| sg13g2_ebufn_2 | Z | A=1 TE_B=1 | 5.722 | 5.265 |
+| sg13g2_ebufn_2 | Z | A=0 TE_B=1 | 4.491 | 4.485 |
+| sg13g2_ebufn_2 | Z | A=1 TE_B=1 | 5.713 | 5.263 |
 
 ## Findings
 
 | Cell | Kind | State | Shipped | Measured | Unit | Error (%) | Note |
 |---|---|---|---|---|---|---|---|
 | sg13g2_inv_8 | pin capacitance off | A fall | 22.05 | 24.54 | fF | +11.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_a221oi_1 | pin capacitance off | C1 fall | 2.778 | 3.093 | fF | +11.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_mux4_1 | pin capacitance off | S0 rise | 9.831 | 7.2 | fF | -26.8 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_mux4_1 | pin capacitance off | S0 fall | 6.667 | 7.372 | fF | +10.6 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_ebufn_2 | Z capacitance | Z rise | 4.499 | 5.107 | fF | +13.5 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_ebufn_2 | Z capacitance | Z fall | 7.404 | 4.877 | fF | -34.1 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_ebufn_2 | pin capacitance off | A rise | 2.655 | 3.3 | fF | +24.3 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_ebufn_2 | pin capacitance off | A fall | 2.578 | 3.3 | fF | +28.0 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_a221oi_1 | pin capacitance off | C1 fall | 2.778 | 3.092 | fF | +11.3 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_mux4_1 | pin capacitance off | S0 rise | 9.831 | 7.191 | fF | -26.8 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_mux4_1 | pin capacitance off | S0 fall | 6.667 | 7.367 | fF | +10.5 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_ebufn_2 | Z capacitance | Z rise | 4.499 | 5.102 | fF | +13.4 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_ebufn_2 | Z capacitance | Z fall | 7.404 | 4.874 | fF | -34.2 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_ebufn_2 | pin capacitance off | A rise | 2.655 | 3.296 | fF | +24.1 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_ebufn_2 | pin capacitance off | A fall | 2.578 | 3.297 | fF | +27.9 | shipped as fall_capacitance, bound 10.0 % |
 | sg13g2_sdfbbp_1 | state disagrees with netlist | !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N | 717 | 670.7 | pW |  | the netlist gives Q=0 Q_N=1 for !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N |
 | sg13g2_sdfbbp_1 | missing state | !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N |  | 670.7 | pW |  | no shipped when covers it |
 | sg13g2_sdfbbp_1 | missing state | !CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N |  | 598.1 | pW |  | no shipped when covers it |
@@ -122,21 +122,21 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 | sg13g2_sdfbbp_1 | missing state | CLK&D&RESET_B&SCD&SCE&!SET_B&Q&!Q_N |  | 709.9 | pW |  | no shipped when covers it |
 | sg13g2_sdfbbp_1 | missing state | CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N |  | 856.1 | pW |  | no shipped when covers it |
 | sg13g2_sdfbbp_1 | missing state | CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N |  | 771.2 | pW |  | no shipped when covers it |
-| sg13g2_sdfbbp_1 | pin capacitance off | CLK rise | 3.063 | 3.748 | fF | +22.4 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | CLK fall | 2.969 | 3.749 | fF | +26.3 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | CLK rise | 3.063 | 3.744 | fF | +22.2 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | CLK fall | 2.969 | 3.748 | fF | +26.3 | shipped as fall_capacitance, bound 10.0 % |
 | sg13g2_sdfbbp_1 | pin capacitance off | D rise | 2.009 | 1.685 | fF | -16.1 | shipped as rise_capacitance, bound 10.0 % |
 | sg13g2_sdfbbp_1 | pin capacitance off | D fall | 1.948 | 1.694 | fF | -13.0 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | RESET_B rise | 1.739 | 2.132 | fF | +22.6 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | RESET_B fall | 1.739 | 2.133 | fF | +22.6 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | RESET_B rise | 1.739 | 2.131 | fF | +22.6 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | RESET_B fall | 1.739 | 2.132 | fF | +22.6 | shipped as fall_capacitance, bound 10.0 % |
 | sg13g2_sdfbbp_1 | pin capacitance off | SCD fall | 1.957 | 1.755 | fF | -10.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | SCE fall | 3.17 | 3.644 | fF | +15.0 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_buf_1 | pin capacitance off | A rise | 2.293 | 2.798 | fF | +22.0 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_buf_1 | pin capacitance off | A fall | 2.234 | 2.799 | fF | +25.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_nand2_1 | pin capacitance off | B fall | 2.86 | 3.202 | fF | +12.0 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | SCE fall | 3.17 | 3.642 | fF | +14.9 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_buf_1 | pin capacitance off | A rise | 2.293 | 2.794 | fF | +21.9 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_buf_1 | pin capacitance off | A fall | 2.234 | 2.798 | fF | +25.3 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_nand2_1 | pin capacitance off | B fall | 2.86 | 3.2 | fF | +11.9 | shipped as fall_capacitance, bound 10.0 % |
 
-## State errors
+## Overview of state errors
 
-Every compared state of the cells above, 132 in all, by error. The bins are even in log(measured / shipped), and an error on an edge is counted in the bin above it. The audit draws the same counts in histogram.png, which it writes beside states.csv.
+Every compared state of the cells above, 132 in all, by error, on the bins that both kits share. These bins are even in log(measured / shipped) from -75 % to +300 %, with open ends, and an error on an edge is counted in the bin above it. The audit draws the same counts in histogram-overview.png, which it writes beside states.csv.
 
 ```
 Error (%)     Written  Left out
@@ -153,4 +153,23 @@ below -75           0         0
 +100 to +300        0         0
 +300 and up         0         0
 # written states, o states of cells whose leakage is left out, a mark for up to 3 states
+```
+
+## State errors
+
+The same states on bins of this kit alone, drawn in histogram.png. This kit's own spread, from its least error (-18.5 %) to its greatest (+10.2 %), is divided into 8 bins even in log(measured / shipped). The edges (-18.5, -15.4, -12.1, -8.7, -5.2, -1.5, +2.3, +6.2 and +10.3 %) are rounded to 1 decimal, the first down and the last up past the greatest, and the states are binned on the printed edges. A measured zero (-100 %) is counted below the first edge and a shipped zero (an infinite error) from the last edge up. An error on an edge is counted in the bin above it.
+
+```
+Error (%)       Written  Left out
+below -18.5           0         0
+-18.5 to -15.4        2         0  #
+-15.4 to -12.1        1         0  #
+-12.1 to -8.7         2         0  #
+-8.7 to -5.2         89         0  #############################################
+-5.2 to -1.5         28         0  ##############
+-1.5 to +2.3          7         0  ####
++2.3 to +6.2          2         0  #
++6.2 to +10.3         1         0  #
++10.3 and up          0         0
+# written states, o states of cells whose leakage is left out, a mark for up to 2 states
 ```
