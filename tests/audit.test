@@ -201,7 +201,7 @@ test audit-11 {a check with no audit tables fails} -body {
     exec tclsh [file join $empty zilk] check -kit ihp-sg13g2 2>@1
 } -cleanup {
     file delete -force $empty
-} -returnCodes error -match glob -result {*agreement.csv: cannot read the table*}
+} -returnCodes error -match glob -result {*ihp-sg13g2 has no audit yet*Make one with tclsh zilk audit -kit ihp-sg13g2*Nothing was checked.*}
 test audit-12 {a narrower audit leaves no library of an earlier one} {
     exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -cells sg13g2_inv_8 2>@1
     set libraries [lsort [lmap path [glob -directory [file join $liberty_folder cells] *.lib] {file tail $path}]]
