@@ -267,6 +267,37 @@ the findings gain a row of kind ``sequential kind disagrees``. A netlist with
 a loop must then give the whole capture described below. A latch, or a
 flip-flop with a broken loop, fails the audit with the reason.
 
+bench/kinds.tcl looks for the loops in every cell of both kits. On
+2026-12-20 every cell it could read agreed with its shipped group except the
+latches, which hold a loop and ship a ``latch`` group in place of an ff group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Combinational, no loop
+     - ff group, loop
+     - latch group, loop
+     - Not read
+   * - sky130
+     - 355
+     - 45
+     - 18
+     - 10
+   * - ihp-sg13g2
+     - 62
+     - 9
+     - 5
+     - 8
+
+The cells that were not read are the clock gates and the signal holder,
+whose internal and inout pins the audit's view does not take, the fillers,
+the antenna and diode cells, the spare-cell macro, whose instances are other
+cells, and two that the model index refuses. sky130_fd_sc_hd__conb_1 keeps
+the resistor models, whose ``mrrdl`` uses parameter ``rrdl``, and of the
+rescap files only res_high__cap_low.spice defines it, which section tt does
+not include. sky130_fd_sc_hd__lpflow_bleeder_1 would drop ``.option scale``.
+
 We find the loops at transistor level. A signal node (a gate or a port) is an
 inverting function of another when it reaches the supply through a channel
 path with a PMOS gated by the other, and ground through one with an NMOS gated
