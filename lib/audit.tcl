@@ -15,6 +15,7 @@ package require zilk::sequential
 package require zilk::report
 package require zilk::mapping
 package require zilk::timing
+package require zilk::wires
 
 namespace eval ::zilk::audit {}
 
@@ -449,6 +450,9 @@ proc ::zilk::audit::check {kitname} {
     # Timing tables, their written groups and the timed path
     lassign [::zilk::timing::check $kitname $derived] timing_gates arcs_leftout
     lappend gates {*}$timing_gates
+
+    # Lone wires: slew-bounded lengths and the ladder
+    lappend gates {*}[::zilk::wires::check $kitname]
 
     set kit_median [::zilk::comparison::kit_median $written_errors]
     if {[dict get $kit_median pass] eq "na"} {

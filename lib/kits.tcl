@@ -19,6 +19,7 @@ dict set ::zilk::kits::records sky130 {
     liberty sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
     netlist sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     lef sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+    techlef sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
     models {file sky130A/libs.tech/combined/sky130.lib.spice section tt}
     spiceinit sky130A/libs.tech/combined/spinit
     env {}
@@ -39,6 +40,7 @@ dict set ::zilk::kits::records ihp-sg13g2 {
     liberty ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
     netlist ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
     lef ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+    techlef ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     models {file ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib section mos_tt}
     spiceinit ihp-sg13g2/libs.tech/ngspice/.spiceinit
     env {PDK ihp-sg13g2}
@@ -63,7 +65,7 @@ proc ::zilk::kits::get {name} {
     set root [pdk_root]
     set record [dict get $records $name]
     dict set record name $name
-    foreach key {liberty netlist lef spiceinit} {
+    foreach key {liberty netlist lef techlef spiceinit} {
         dict set record $key [file join $root [dict get $record $key]]
     }
     dict set record models file [file join $root [dict get $record models file]]
@@ -72,7 +74,7 @@ proc ::zilk::kits::get {name} {
         lappend folders [file join $root $folder]
     }
     dict set record sourcepath $folders
-    foreach key {liberty netlist lef spiceinit} {
+    foreach key {liberty netlist lef techlef spiceinit} {
         set path [dict get $record $key]
         if {![file readable $path]} {
             error "kit $name: $key file $path is not readable" {} {ZILK KIT}

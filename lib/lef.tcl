@@ -48,3 +48,246 @@ proc ::zilk::lef::area {size} {
     lassign $size width height
     return [expr {$width * $height}]
 }
+
+# Routing layers of a tech LEF
+proc ::zilk::lef::layers {file} {
+    if {![file readable $file]} {
+        error "$file: cannot read the LEF" {} {ZILK LEF}
+    }
+    set tokens [tokens $file]
+    set count [llength $tokens]
+
+    set layers {}
+    set names {}
+    set index 0
+    while {$index < $count} {
+        lassign [lindex $tokens $index] line word
+        set keyword [string toupper $word]
+        set name [lindex $tokens [expr {$index + 1}] 1]
+        switch -- $keyword {
+            LAYER {
+                incr index 2
+                set body [block $file $tokens index $line "LAYER $name" $name]
+                set layer [routing $file $line $name $body]
+                if {[dict size $layer] == 0} continue
+                if {$name in $names} {
+                    error "$file:$line: second routing LAYER $name" {} {ZILK LEF}
+                }
+                lappend names $name
+                lappend layers $layer
+            }
+            UNITS {
+                incr index
+                units $file [block $file $tokens index $line UNITS UNITS]
+            }
+            PROPERTYDEFINITIONS - SPACING {
+                incr index
+                skip $file $tokens index $line $keyword $keyword
+            }
+            VIA - VIARULE - SITE - MACRO - NONDEFAULTRULE - ARRAY {
+                incr index 2
+                skip $file $tokens index $line "$keyword $name" $name
+            }
+            BEGINEXT {
+                while {$index < $count && [string toupper [lindex $tokens $index 1]] ne "ENDEXT"} {
+                    incr index
+                }
+                incr index
+            }
+            END {
+                if {[string toupper $name] eq "LIBRARY"} break
+                incr index 2
+            }
+            default {
+                statement $tokens index
+            }
+        }
+    }
+
+    if {[llength $layers] == 0} {
+        error "$file: no ROUTING layer" {} {ZILK LEF}
+    }
+    return $layers
+}
+
+proc ::zilk::lef::layer {layers name} {
+    foreach layer $layers {
+        if {[dict get $layer layer] eq $name} {
+            return $layer
+        }
+    }
+    set names [lmap layer $layers {dict get $layer layer}]
+    error "no routing layer $name, only [join $names {, }]" {} {ZILK LEF}
+}
+
+# Words of the file as {line word} pairs, comments dropped. A quoted string is
+# one word because LEF58 properties carry semicolons inside their quotes.
+proc ::zilk::lef::tokens {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+
+    set tokens {}
+    set line 1
+    set position 0
+    foreach span [regexp -all -indices -inline {"[^"]*"|#[^\n]*|;|"|[^\s;#"]+} $text] {
+        lassign $span first last
+        incr line [regexp -all {\n} [string range $text $position [expr {$first - 1}]]]
+        set position $first
+        set word [string range $text $first $last]
+        if {[string index $word 0] eq "#"} continue
+        if {$word eq "\""} {
+            error "$file:$line: quoted string without its closing quote" {} {ZILK LEF}
+        }
+        lappend tokens [list $line $word]
+    }
+    return $tokens
+}
+
+# Next statement as {line words}, without its semicolon. END takes no
+# semicolon, so its statement is END and the one word after it.
+proc ::zilk::lef::statement {tokens indexVariable} {
+    upvar 1 $indexVariable index
+    set count [llength $tokens]
+    if {$index >= $count} {
+        return {}
+    }
+    set line [lindex $tokens $index 0]
+    if {[string toupper [lindex $tokens $index 1]] eq "END"} {
+        set words [list END [lindex $tokens [expr {$index + 1}] 1]]
+        incr index 2
+        return [list $line $words]
+    }
+    set words {}
+    while {$index < $count} {
+        set word [lindex $tokens $index 1]
+        incr index
+        if {$word eq ";"} break
+        lappend words $word
+    }
+    return [list $line $words]
+}
+
+# Statements of a block up to its END
+proc ::zilk::lef::block {file tokens indexVariable line title closing} {
+    upvar 1 $indexVariable index
+    set body {}
+    while 1 {
+        set statement [statement $tokens index]
+        if {[llength $statement] == 0} {
+            error "$file:$line: $title has no END $closing" {} {ZILK LEF}
+        }
+        lassign $statement at words
+        set keyword [string toupper [lindex $words 0]]
+        if {$keyword eq "END"} {
+            if {[lindex $words 1] ne $closing} {
+                error "$file:$at: END [lindex $words 1] inside $title" {} {ZILK LEF}
+            }
+            return $body
+        }
+        if {$keyword eq "LAYER" && [string match "LAYER *" $title]} {
+            error "$file:$line: $title has no END $closing before line $at" {} {ZILK LEF}
+        }
+        lappend body $statement
+    }
+}
+
+# Step over a block whose contents are not read
+proc ::zilk::lef::skip {file tokens indexVariable line title closing} {
+    upvar 1 $indexVariable index
+    set count [llength $tokens]
+    while {$index < $count} {
+        set word [lindex $tokens $index 1]
+        incr index
+        if {[string toupper $word] eq "END" && [lindex $tokens $index 1] eq $closing} {
+            incr index
+            return
+        }
+    }
+    error "$file:$line: $title has no END $closing" {} {ZILK LEF}
+}
+
+proc ::zilk::lef::number {word} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
+}
+
+# Only picofarads and ohms at a factor of 1 are read
+proc ::zilk::lef::units {file body} {
+    foreach statement $body {
+        lassign $statement at words
+        set label [string toupper [lrange $words 0 1]]
+        if {$label ni {{CAPACITANCE PICOFARADS} {RESISTANCE OHMS}}} continue
+        set factor [lrange $words 2 end]
+        if {[llength $factor] != 1 || ![number [lindex $factor 0]]} {
+            error "$file:$at: garbled UNITS $label \"[join $factor]\"" {} {ZILK LEF}
+        }
+        set factor [lindex $factor 0]
+        if {$factor != 1} {
+            error "$file:$at: UNITS $label $factor is not handled, only 1 is" {} {ZILK LEF}
+        }
+    }
+}
+
+# Wire values of one LAYER block, or an empty dict when it is not ROUTING.
+# Only a WIDTH statement with one value is the layer's width, because the
+# rows of a SPACINGTABLE also begin with WIDTH.
+proc ::zilk::lef::routing {file line name body} {
+    set keys {
+        width_um        WIDTH
+        rpersq          {RESISTANCE RPERSQ}
+        cpersqdist      {CAPACITANCE CPERSQDIST}
+        edgecapacitance EDGECAPACITANCE
+    }
+
+    set type ""
+    set found {}
+    foreach statement $body {
+        lassign $statement at words
+        if {[string toupper [lindex $words 0]] eq "TYPE"} {
+            set type [string toupper [lindex $words 1]]
+            continue
+        }
+        dict for {key label} $keys {
+            set size [llength $label]
+            if {[string toupper [lrange $words 0 [expr {$size - 1}]]] ne $label} continue
+            set value [lrange $words $size end]
+            if {$key eq "width_um" && [llength $value] != 1} continue
+            lappend found [list $key $label $at $value]
+        }
+    }
+    if {$type ne "ROUTING"} {
+        return {}
+    }
+
+    # Values
+    set values [dict create]
+    foreach entry $found {
+        lassign $entry key label at value
+        if {[dict exists $values $key]} {
+            error "$file:$at: second $label in LAYER $name" {} {ZILK LEF}
+        }
+        if {[llength $value] != 1 || ![number [lindex $value 0]]} {
+            error "$file:$at: garbled $label \"[join $value]\" in LAYER $name" {} {ZILK LEF}
+        }
+        dict set values $key [expr {double([lindex $value 0])}]
+    }
+    dict for {key label} $keys {
+        if {![dict exists $values $key]} {
+            error "$file:$line: routing LAYER $name has no $label" {} {ZILK LEF}
+        }
+    }
+    set width [dict get $values width_um]
+    if {$width <= 0} {
+        error "$file:$line: WIDTH of LAYER $name is not above zero" {} {ZILK LEF}
+    }
+
+    # Per micrometre of wire, pF to F
+    set layer [dict create layer $name line $line]
+    dict for {key label} $keys {
+        dict set layer $key [dict get $values $key]
+    }
+    dict set layer r_ohm_per_um [expr {[dict get $values rpersq] / $width}]
+    dict set layer c_f_per_um [expr {([dict get $values cpersqdist] * $width
+        + 2 * [dict get $values edgecapacitance]) * 1e-12}]
+    return $layer
+}

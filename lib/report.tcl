@@ -4,7 +4,7 @@ package require csv
 
 namespace eval ::zilk::report {
     # Gates whose figures must be met; none of them may stand on the pending list
-    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping}
+    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping slew-bound segments}
 
     # A line of a tool's log that holds one of these words fails its run
     variable alarm {(?i)\m(warning|error)s?\M}

@@ -148,6 +148,41 @@ namespace eval ::zilk::spec {
     # tables, which it interpolates as we do
     variable path_lookup_pct 0.1
 
+    # Wire benchmark: the driver's input ramp, by the library's slew
+    # thresholds, and the pi segments of every ladder
+    variable wire_slew_s 0.1e-9
+    variable wire_segments 32
+
+    # Doubling the segments on the longest wire of the most resistive layer
+    # must move no path or wire delay by more than this
+    variable wire_segments_pct 1.0
+
+    # Slew-bounded length: a search from no wire to this many times the
+    # length at which r c L^2 equals the bound, halved this many times. A
+    # bare line driven by a step takes about 0.57 r c L^2 from 20 to 80 %,
+    # so the long end is over the bound whatever the driver. Each halving
+    # took about 0.6 s on sky130 li1 in the runs of 2026-12-20.
+    variable wire_bracket_factor 2.0
+    variable wire_halvings 12
+
+    # Wires tested, as fractions of the slew-bounded length, and the length
+    # that must be over the bound
+    variable wire_fractions {0.25 0.5 1}
+    variable wire_over_factor 1.01
+
+    # Settling window of a wire: this many Elmore constants of the whole
+    # path, with a driver resistance that the measured R0 of each edge must
+    # not exceed
+    variable wire_settle_elmores 8
+    variable wire_driver_ohm 1.5e3
+
+    # The driver's R0 from its delays into these two capacitors
+    variable wire_r0_loads_f {100e-15 400e-15}
+
+    # Second figure of the energy: the formula against the energy that
+    # ngspice integrates from the driver's supplies over one full cycle
+    variable wire_energy_pct 10.0
+
     # Histogram of state errors, bin edges in error percent. Errors span about
     # -80 to +600 %, so the edges are even in log(measured / shipped): ratios
     # 1/4 1/2 2/3 4/5 10/11 1 11/10 5/4 3/2 2 4, to one decimal as states.csv

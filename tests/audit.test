@@ -8,8 +8,8 @@ foreach stage {spec kits liberty lef netlist deck pool logic leakage capacitance
     package require zilk::$stage
 }
 
-# The audit of sg13g2 runs once into a copy of the project, with the ngspice
-# cache that every test of this tree shares
+# The timing, audit and wires of sg13g2 run once into a copy of the project,
+# with the ngspice cache that every test of this tree shares
 set project [file normalize [file join $here ..]]
 set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-audit-copy]
@@ -22,6 +22,7 @@ file mkdir [file join $copy tests cases]
 file copy [file join $project tests cases mapping] [file join $copy tests cases]
 set timing_status [catch {exec tclsh [file join $copy zilk] timing -kit ihp-sg13g2 -jobs 2 2>@1} timing_output]
 set status [catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -jobs 2 2>@1} output]
+set wires_status [catch {exec tclsh [file join $copy zilk] wires -kit ihp-sg13g2 -jobs 2 2>@1} wires_output]
 set check_status [catch {exec tclsh [file join $copy zilk] check -kit ihp-sg13g2 2>@1} check_output]
 set audit_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C audit]
 set liberty_folder [file join $copy build ihp-sg13g2-typ_1p20V_25C liberty]

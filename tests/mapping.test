@@ -14,8 +14,8 @@ file mkdir $scratch
 set small [file join $cases small.lib]
 set demo [dict create verilog [file join $cases instances_demo.v] cells {demo_ebufn demo_sdfbbp}]
 
-# Both kits are audited in a copy of the project, with the ngspice cache
-# that every test of this tree shares
+# Both kits are timed, audited and run over their wires in a copy of the
+# project, with the ngspice cache that every test of this tree shares
 set project [file normalize [file join $here ..]]
 set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-mapping-copy]
@@ -29,8 +29,9 @@ set audited [dict create]
 foreach kit {sky130 ihp-sg13g2} {
     set timing_status [catch {exec tclsh [file join $copy zilk] timing -kit $kit -jobs 2 2>@1} output]
     set status [catch {exec tclsh [file join $copy zilk] audit -kit $kit -jobs 2 2>@1} output]
+    set wires_status [catch {exec tclsh [file join $copy zilk] wires -kit $kit -jobs 2 2>@1} output]
     set check_status [catch {exec tclsh [file join $copy zilk] check -kit $kit 2>@1} check_output]
-    dict set audited $kit [dict create status [expr {$timing_status || $status}] check_status $check_status check $check_output]
+    dict set audited $kit [dict create status [expr {$timing_status || $status || $wires_status}] check_status $check_status check $check_output]
 }
 set folders {sky130 sky130-tt_025C_1v80 ihp-sg13g2 ihp-sg13g2-typ_1p20V_25C}
 proc library_of {kit} {

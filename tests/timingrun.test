@@ -165,6 +165,7 @@ close $channel
 set ::env(ZILK_CACHE) [file join $project build tests cache]
 set tight_timing [catch {exec tclsh [file join $copy zilk] timing -kit ihp-sg13g2 -jobs 2 2>@1} tight_timing_output]
 set tight_audit [catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -jobs 2 2>@1} tight_audit_output]
+set tight_wires [catch {exec tclsh [file join $copy zilk] wires -kit ihp-sg13g2 -jobs 2 2>@1} tight_wires_output]
 set tight_check [catch {exec tclsh [file join $copy zilk] check -kit ihp-sg13g2 2>@1} tight_check_output]
 
 test timingrun-8 {an arc whose tables miss the unseen points is left out, and its other gates say why} {

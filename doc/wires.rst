@@ -1,0 +1,268 @@
+Lone wires
+==========
+
+The lone-wire benchmark drives one wire of each routing layer with the kit's
+inv_8 and ends it at the input of a second inv_8, which is the single-stage
+circuit of the thesis "Optimization of the BEOL Interconnect Stack for
+Advanced Semiconductor Technology Nodes" (P. P. Shah, M.S. thesis, Chapter 3,
+section 3.3). For each layer we find the longest wire whose far-end slew
+meets the library's default_max_transition, run wires at fractions of that
+length, and set their delays and energy beside Elmore and the thesis's energy
+formula. ``tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]`` runs
+every routing layer of the kit or the ones named. ``zilk run`` runs it after
+each kit's audit, which gives the load pin capacitance and the driver's
+leakage.
+
+Layer resistance and capacitance
+--------------------------------
+
+R and C per micrometre come from the kit's tech LEF at the layer's WIDTH,
+from sky130_fd_sc_hd__nom.tlef for sky130 and sg13g2_tech.lef for
+ihp-sg13g2. R is RPERSQ / WIDTH, and C is CPERSQDIST × WIDTH +
+2 × EDGECAPACITANCE, the capacitance of a wire with no neighbours.
+
+We take a value only inside a LAYER block of TYPE ROUTING, so cut layers and
+the layers named inside VIA, VIARULE and NONDEFAULTRULE blocks are passed
+over. A statement ends at its semicolon, so the WIDTH rows of a SPACINGTABLE
+belong to that statement and are not taken for the layer's width. A quoted
+string is one word, because LEF58 properties carry semicolons inside their
+quotes. A routing layer that lacks one of the four values, gives one twice
+or gives one that is not a number stops the run with the file and line.
+UNITS of CAPACITANCE PICOFARADS or RESISTANCE OHMS with a factor other than
+1 are refused, and without them pF and ohm hold, as in sg13g2_tech.lef.
+layers.csv holds one row a layer.
+
+=============================  ==============================================
+Columns                        Content
+=============================  ==============================================
+layer, lef_line                The LAYER name and the line its block begins
+width_um, rpersq_ohm           The LEF's WIDTH and RPERSQ
+cpersqdist_pf_per_um2          The LEF's CPERSQDIST
+edgecapacitance_pf_per_um      The LEF's EDGECAPACITANCE
+r_ohm_per_um, c_ff_per_um      R and C per micrometre of wire
+slew_bounded_um, halvings      The found length and the number of halvings
+search_high_um                 The bracket's high end after the last halving
+limit_ns, search_edge          The bound, and the search's slower edge there
+found_edge, found_far_slew_ns  The slower edge and its far-end slew in the
+                               direct run at the found length
+over_um                        wire_over_factor times the found length
+over_edge, over_far_slew_ns    The slower edge and its far-end slew there
+=============================  ==============================================
+
+The circuit
+-----------
+
+Each deck (decks/wire.sp) holds one layer's ladder and runs a transient for
+each length, with the lead, ramps and settling windows of the timing sweep
+(Timing tables, The sweep). Lengths are set by ``alterparam`` and ``reset``
+in one control block, so the models load once a deck.
+
+========  ==================================================================
+Part      How it is set
+========  ==================================================================
+Input     A ramp up and then down with a slew of wire_slew_s (0.1 ns) by the
+          library's slew thresholds
+Driver    The kit's inv_8, the cell its timing tables are made for
+Wire      wire_segments (32) pi segments, each r L / N in series with half of
+          c L / N at either end
+Load      The A pin of a second inv_8, whose output is left open
+Supplies  Separate sources for the driver's and the load's supply pins, so
+          the driver's energy is integrated alone
+========  ==================================================================
+
+A segment's resistance is never under 1 milliohm. A wire of no length would
+have resistors of 0 ohm, which ngspice replaces by 1e-12 ohm, and that
+spoils the operating point of the ladder. The length is a count of quanta,
+zilk_index × zilk_quantum, because a search computes each length in the
+control language and ngspice writes a vector into a command with six
+significant digits only. A count up to 2^19 (524288) goes through whole,
+which is why wire_halvings may not exceed 19. A sweep deck, whose lengths Tcl
+writes in full, alters zilk_index to the length itself with a quantum of 1.
+
+The slew-bounded length
+-----------------------
+
+The slew-bounded length is the longest wire whose far-end slew on the
+slower edge is within the library's default_max_transition (1.5 ns on sky130
+and 2.5074 ns on ihp-sg13g2). One deck for each layer finds it by bisection
+in the control language. It runs both ends of the bracket and then
+wire_halvings (12) halvings, every step with the window of the long end. At
+each step the deck takes the middle count, runs both edges, picks the slower
+far-end slew (a tie goes to rise) and moves the low or the high end.
+
+The short end is no wire at all. The long end is wire_bracket_factor (2)
+times sqrt(limit / (r c)), where r c L^2 is four times the bound. A bare
+distributed line driven by an ideal step takes about 0.57 r c L^2 to pass
+from 20 to 80 % at its open end, so there the wire alone has a slew of about
+2.3 times the bound. A real driver adds resistance in front, a pin at the far
+end and a ramp at the input, and each only slows the far end, so that end
+lies over the bound for any driver.
+
+Every step prints its count and both slews, and Tcl replays the search from
+them, picking the slower edge again. The run fails when the driver misses the
+bound with no wire at all, when the long end is within the bound (the
+bracket does not hold), when a step ran away from the middle of the bracket,
+when the deck's last low and high ends differ from the replay's, or when
+every step missed the bound. The found length lies within one quantum (a
+4096th of the long end) below the bound.
+
+As a second figure the layer's wire deck runs the found length again and
+wire_over_factor (1.01) times it, both with the search's window. The window
+sets the transient's step, and a length found within 0.05 % of the bound
+could land either side of it by the step alone. In the run of 2026-12-20
+sky130 li1 was found at 435.466 um with a falling far-end slew of
+1.49983 ns, and the same wire with a window of its own gave 1.50005 ns.
+
+Wires and their figures
+-----------------------
+
+Each layer runs wires at wire_fractions (0.25, 0.5 and 1) of its
+slew-bounded length, each with a window of its own, and the list must hold
+1. The driver inverts, so an input rise gives a falling wire. We name each
+edge at the load pin, and the input edge is the other one.
+
+=========================  ==================================================
+Figure                     Definition, for each wire and edge
+=========================  ==================================================
+Path delay                 Driver input to load pin, by the delay thresholds
+Wire delay                 Driver output (the near end) to load pin
+Far-end and near-end slew  By the slew thresholds, over the derate
+=========================  ==================================================
+
+The settling window is wire_settle_elmores (8) times the Elmore constant of
+the whole path with a driver of wire_driver_ohm (1.5 kohm) in front and the
+larger load pin capacitance, and never under timing_settle_floor_s. The run
+stops when the measured R0 of either edge exceeds wire_driver_ohm. The far
+end must sit within timing_settle_share of its rail at the start, after the
+first edge and at the end, in every run and search step, or the deck fails
+with the wire named.
+
+Elmore and the driver's resistance
+----------------------------------
+
+The Elmore delay at the far end is the sum of C_k R_ik over the ladder
+(thesis, Chapter 2, section 2.1), where R_ik on a ladder is the resistance
+from the source to node k. On our pi ladder with a load pin C_L it is
+r c L^2 / 2 + r L C_L whatever the number of segments, because the half
+capacitances at the ends make the sum exact. C_L is the audit's pin
+capacitance of the edge at the load pin. We set the Elmore delay from the
+driver's pin against the wire delay.
+
+R0 comes from the timing sweep deck on the driver at an input slew of
+wire_slew_s and the two loads of wire_r0_loads_f (100 and 400 fF), as
+R0 = Δt50 / (ln 2 × ΔC) for each output edge. The run of 2026-12-20 gave
+1334 ohm rising and 580 ohm falling on sky130_fd_sc_hd__inv_8, and 499 and
+399 ohm on sg13g2_inv_8. Elmore with R0 adds R0 (c L + C_L) and is set
+against the path delay. On a lumped load it exceeds the 50 % delay by about
+1/ln 2 (44 %), because a resistor into a capacitor reaches 50 % at ln 2 R C
+while Elmore gives R C, and R0 was itself taken from the ln 2 form. The long
+top-metal wires, nearly lumped beside R0, were 40 to 60 % over in that run.
+
+Energy and EDP
+--------------
+
+We use the delay and power form of Song et al. (thesis, Chapter 2,
+section 2.5), with the mean of the rise and fall path delays as the period t.
+
+.. code-block:: text
+
+   P = (Cpin + Cwire) Vdd^2 / t + Ilkg Vdd,   E = P t,   EDP = P t^2
+
+Cpin is the load pin's rising capacitance, because the supply charges the
+wire and the pin on the rising edge. Ilkg is the audit's mean leakage power
+over the driver's states divided by the supply voltage. The sky130 inv_8's
+leakage is left out of the written Liberty because it misses kit agreement,
+but its measured figure is used here, and driver.csv says which holds.
+
+Beside the energy of each wire stands the energy that ngspice integrates
+from the driver's powered sources over the whole transient, one rise and one
+fall. The formula falls short of it because the driver's own output
+capacitance and its short-circuit current are not in the formula. The
+shortfall is nearly fixed a cycle (about 19 fJ on every sky130 li1 wire in
+that run), so it weighs most on short resistive wires, where
+Cwire is smallest. The quarter-length li1 wire came out 18.7 % short,
+against 9.8 % at the whole length. The two are reported side by side and
+not gated.
+
+Gates
+-----
+
+==========  ================================================================
+Gate        Holds when
+==========  ================================================================
+slew-bound  For each layer, the direct run at the found length is within the
+            bound, the run at wire_over_factor times it is over, and
+            wires.csv holds both edges of every fraction
+segments    The longest wire of the most resistive layer, run again with
+            twice wire_segments and the same window, moves no path or wire
+            delay by more than wire_segments_pct (1 %)
+==========  ================================================================
+
+``zilk check`` judges both from the tables. They are accuracy gates, so
+neither may stand on signoff/pending. With
+``-layers`` the segment check takes the most resistive of the layers run.
+
+Second figures
+--------------
+
+The tests hold each kind of figure to a hand calculation or a second
+simulation at one point. Those that run ngspice are in tests/wiresrun.test.
+
+==========================  ==================================================
+Figure                      Held against
+==========================  ==================================================
+R and C per micrometre      Hand calculations of sky130 met1 and li1 and
+                            sg13g2 Metal1 and TopMetal2
+Slew-bounded length         Direct runs at it and 1 % over it, on the most
+                            resistive layer of each kit
+Path and wire delay, slews  A deck written by hand (8 segments, crossings by
+and energy                  ``when``, one source for the driver's supplies) on
+                            1000 um of sky130 met1, within 1 %
+Path delay                  The timing deck's capacitor of the same total, on
+                            a wire of no resistance, within 5 %
+R0                          Two lengths of a wire of no resistance in the wire
+                            deck, against the timing deck, within 2 %
+Elmore                      The closed form of the pi ladder, at 1, 7 and 64
+                            segments
+Energy and EDP              A hand calculation of the formula, and the
+                            integrated energy on one met1 wire of each kit
+                            within wire_energy_pct (10 %)
+==========================  ==================================================
+
+Reports
+-------
+
+The run writes build/KIT-CORNER/wires/ and puts it in place only when it is
+complete, so a failed run leaves the last run's tables. ``make reports``
+copies report.md to doc/ as wires-KIT-CORNER.md.
+
+============  ==============================================================
+File          Content
+============  ==============================================================
+layers.csv    One row a layer, as above
+wires.csv     One row a wire and edge, with the figures above, the wire's R
+              and C, C_L and R0
+energy.csv    One row a wire, with the formula's terms and results, the
+              integrated energy and the formula's error against it
+segments.csv  The segment check, one row an edge and delay
+driver.csv    One row an output edge, with R0, its loads and delays, Cpin,
+              Ilkg and whether the leakage is written
+report.md     The driver, each layer's slew-bounded wire, every wire and the
+              segment check
+============  ==============================================================
+
+Results
+-------
+
+The figures quoted here are from ``tclsh zilk wires`` on 2026-12-20, on the
+tree of the commit that added the benchmark. ``make reports`` copied that
+run's report of each kit to doc/wires-sky130-tt_025C_1v80.md and
+doc/wires-ihp-sg13g2-typ_1p20V_25C.md, and the README's Wires section sums
+them up.
+
+Not built yet
+-------------
+
+The second part of the benchmark, a SPEF of each wire with OpenSTA timing
+its path and writing an SDF, is not built yet, and neither are coupled
+neighbours and repeaters.

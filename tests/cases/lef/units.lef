@@ -1,0 +1,16 @@
+VERSION 5.7 ;
+
+UNITS
+  CAPACITANCE PICOFARADS 10 ;
+  RESISTANCE OHMS 1 ;
+END UNITS
+
+LAYER met1
+  TYPE ROUTING ;
+  WIDTH 0.14 ;
+  RESISTANCE RPERSQ 0.125 ;
+  CAPACITANCE CPERSQDIST 25.7784E-6 ;
+  EDGECAPACITANCE 40.567E-6 ;
+END met1
+
+END LIBRARY

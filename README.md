@@ -8,7 +8,9 @@ the kits' device models, compares every state, pin, function and timing
 table with the shipped one, writes its own per-cell Liberty and one whole
 library for each kit, maps a design onto that library with Yosys, times a
 path through it in OpenSTA, and prints findings that a PDK maintainer can act
-on. It is a Tcl tool run from tclsh.
+on. It also drives a lone wire of every routing layer with the inv_8 and
+measures the longest wire that keeps the library's slew bound, with its
+delays beside Elmore and its energy. It is a Tcl tool run from tclsh.
 
 ## Set-up and use
 
@@ -25,8 +27,9 @@ The commands behind them can be run alone:
 |---|---|
 | `tclsh zilk timing -kit KIT [-cells CELL ...] [-jobs N]` | runs the timing decks of the kit's timed cells (its inv_8) and writes their tables, unseen points, chain and report under build/KIT-CORNER/timing/ |
 | `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-liberty FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, two histograms of state errors (histogram-overview.png on the edges both kits share, histogram.png on the kit's own bins), per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
-| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths |
-| `tclsh zilk run [-jobs N]` | timing, audit and check of every kit and every cell built so far, then the pending comparison |
+| `tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]` | drives a lone wire of each routing layer of the kit's tech LEF with its inv_8 and writes the slew-bounded lengths, the wires' delays, Elmore, energy and report under build/KIT-CORNER/wires/, from the figures of the kit's last audit |
+| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths, slew-bounded lengths and wire segments |
+| `tclsh zilk run [-jobs N]` | timing, audit, wires and check of every kit and every cell built so far, then the pending comparison |
 | `tclsh zilk pending` | the pending comparison alone, on the last run's tables |
 
 Kits are `sky130` (tt_025C_1v80) and `ihp-sg13g2` (typ_1p20V_25C), and each
@@ -231,12 +234,66 @@ with the test suite running on other cores of a machine of 8, took 97 s cold
 on sky130 and 28 s on ihp-sg13g2, three ngspice starts each (grid, unseen
 points, chain), and 1.6 and 1.0 s cached.
 
+## Wires
+
+From `tclsh zilk wires` on 2026-12-20, on the tree of the commit that added
+the lone-wire benchmark, with the load pin and leakage of each inv_8 from the
+audit of the same tree. An inv_8 drives a ladder of 32 pi segments into the
+input of a second inv_8, from a ramp of 0.1 ns. R and C are the tech LEF's at
+the layer's width, and the slew-bounded length is the longest wire whose
+far-end slew on the slower edge is within default_max_transition (1.5 ns on
+sky130, 2.5074 ns on ihp-sg13g2). Delays, Elmore and energy are those of
+that wire, named by the edge at the load pin. Elmore runs from the driver pin
+and is set against the ngspice wire delay from the same pin, and the energy
+error is the formula's (P = (Cpin + Cwire) Vdd^2 / t + Ilkg Vdd, times t)
+against the energy integrated from the driver's supplies over one cycle.
+
+| Kit | Layer | R (ohm/um) | C (fF/um) | Slew-bounded length (um) | Path delay, rise (ns) | Path delay, fall (ns) | Elmore over ngspice, rise | Elmore over ngspice, fall | EDP (fJ ns) | Energy error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130 | li1 | 75.29 | 0.08768 | 435 | 1.051 | 0.827 | +16.4 % | +44.3 % | 166 | -9.8 % |
+| sky130 | met1 | 0.8929 | 0.08474 | 5070 | 1.126 | 0.899 | +5.1 % | +25.0 % | 1463 | -1.7 % |
+| sky130 | met2 | 0.8929 | 0.07789 | 5311 | 1.125 | 0.904 | +5.9 % | +25.5 % | 1414 | -1.7 % |
+| sky130 | met3 | 0.1567 | 0.08569 | 9595 | 1.166 | 0.711 | -8.8 % | +8.8 % | 2550 | -1.0 % |
+| sky130 | met4 | 0.1567 | 0.07588 | 10482 | 1.164 | 0.728 | -8.8 % | +10.4 % | 2489 | -1.0 % |
+| sky130 | met5 | 0.01781 | 0.08782 | 12293 | 1.128 | 0.533 | -4.6 % | -1.2 % | 2949 | -0.9 % |
+| ihp-sg13g2 | Metal1 | 0.8438 | 0.06878 | 8078 | 1.731 | 1.700 | +23.6 % | +25.5 % | 1433 | -2.2 % |
+| ihp-sg13g2 | Metal2 | 0.515 | 0.09302 | 8891 | 1.742 | 1.685 | +20.5 % | +24.1 % | 2102 | -1.6 % |
+| ihp-sg13g2 | Metal3 | 0.515 | 0.092 | 8941 | 1.742 | 1.685 | +20.5 % | +24.2 % | 2090 | -1.6 % |
+| ihp-sg13g2 | Metal4 | 0.515 | 0.09179 | 8954 | 1.743 | 1.686 | +20.5 % | +24.2 % | 2090 | -1.6 % |
+| ihp-sg13g2 | Metal5 | 0.515 | 0.08883 | 9103 | 1.742 | 1.686 | +20.7 % | +24.2 % | 2056 | -1.6 % |
+| ihp-sg13g2 | TopMetal1 | 0.0128 | 0.1109 | 35196 | 1.856 | 1.539 | -7.7 % | -5.7 % | 9597 | -0.4 % |
+| ihp-sg13g2 | TopMetal2 | 0.00725 | 0.09006 | 46326 | 1.848 | 1.520 | -6.1 % | -5.2 % | 10180 | -0.4 % |
+
+The driver's R0, from its 50 % delays into 100 and 400 fF (the rise in delay
+over ln 2 times the rise in load), is 1334 ohm rising and 580 ohm falling on
+sky130_fd_sc_hd__inv_8, and 499 and 399 ohm on sg13g2_inv_8. The weak
+rising edge of the sky130 inv_8 sets the bound on every sky130 metal layer.
+Elmore reads 5 to 44 % over the ngspice wire delay on the resistive layers
+(sky130 li1, met1 and met2, and sg13g2 Metal1 to Metal5). On sky130 met3 to
+met5 and the sg13g2 top metals it lies between -8.8 and +10.4 %, because
+there the wire's own RC is small against the driver and the slow edge at the
+driver pin sets the wire delay. The energy formula lies 0.4 to 2.2 % under the integrated
+energy on every wire at its slew-bounded length but sky130 li1 (-9.8 %),
+because the driver's own output capacitance and short-circuit current are
+not in it. That shortfall is nearly fixed a cycle (about 19 fJ on sky130),
+so the quarter-length li1 wire is 18.7 % short. The sky130 inv_8 leakage in
+the formula is the measured one, although it is left out of the written
+Liberty. Each wire at its length and at 1.01 times it held the slew bound
+and was over it, and 64 segments moved no delay of the longest li1 and
+Metal1 wire by more than 0.013 %. doc/wires.rst describes the method and
+doc/wires-KIT-CORNER.md gives every wire.
+
+The benchmark started 14 ngspice runs on sky130 and 16 on ihp-sg13g2, one
+search deck and one wire deck a layer, the driver's R0 deck and the doubled
+ladder. Their ngspice time was about 66 s on sky130 (8 s a search deck of 14
+transients) and 28 s on ihp-sg13g2.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, timing, audit (doc/audit.rst, Code) |
+| lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, timing, wires, audit (doc/audit.rst, Code) |
 | decks/ | SPICE deck templates |
 | sta/ | the OpenSTA script of the timed path |
 | yosys/ | the Yosys scripts of the mapping gate |
