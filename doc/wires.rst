@@ -107,9 +107,11 @@ every step missed the bound. The found length lies within one quantum (a
 4096th of the long end) below the bound.
 
 As a second figure the layer's wire deck runs the found length again and
-wire_over_factor (1.01) times it, both with the search's window. The window
-sets the transient's step, and a length found within 0.05 % of the bound
-could land either side of it by the step alone. In the run of 2026-12-20
+wire_over_factor (1.01) times it, both with the search's window, and the
+found length as the same count of the same quantum, so that it repeats the
+search's last step under the bound exactly. The window sets the transient's
+step, and a length found within a quantum of the bound (under 0.07 % on every
+layer of both kits) could land either side of it by the step alone. In the run of 2026-12-20
 sky130 li1 was found at 435.466 um with a falling far-end slew of
 1.49983 ns, and the same wire with a window of its own gave 1.50005 ns.
 

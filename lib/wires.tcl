@@ -257,8 +257,9 @@ proc ::zilk::wires::search {view header layer cpin} {
 }
 
 # One deck of wires of a layer at LENGTHS, all figures and the driver's
-# charge. A length is given alone, to run with its own window, or as
-# {length window}.
+# charge. A length is given alone, to run with its own window, as
+# {length window}, or as {length window quantum} to run as a whole count of
+# that quantum, as a search does.
 proc ::zilk::wires::sweep {view header layer cpin lengths {segments ""}} {
     if {$segments eq ""} { set segments [::zilk::spec::get wire_segments] }
     if {![llength $lengths]} {
@@ -272,7 +273,7 @@ proc ::zilk::wires::sweep {view header layer cpin lengths {segments ""}} {
     set expects {}
     set index 0
     foreach entry $lengths {
-        lassign $entry length window
+        lassign $entry length window quantum
         if {![string is double -strict $length] || $length < 0} {
             error "layer [dict get $layer layer]: length \"$length\" is not 0 or more" {} {ZILK WIRES}
         }
@@ -281,8 +282,20 @@ proc ::zilk::wires::sweep {view header layer cpin lengths {segments ""}} {
         } elseif {![string is double -strict $window] || $window <= 0} {
             error "layer [dict get $layer layer]: window \"$window\" is not a positive number" {} {ZILK WIRES}
         }
+        if {$quantum eq ""} {
+            set counted [list 1 [$number $length]]
+        } elseif {![string is double -strict $quantum] || $quantum <= 0} {
+            error "layer [dict get $layer layer]: quantum \"$quantum\" is not a positive number" {} {ZILK WIRES}
+        } else {
+            set count [expr {round($length / $quantum)}]
+            if {abs($count * $quantum - $length) > 1e-9 * $length} {
+                error "layer [dict get $layer layer]: length $length um is not a whole count of $quantum um" {} {ZILK WIRES}
+            }
+            set counted [list [$number $quantum] $count]
+        }
         set times [times $shares $window]
-        lappend lines "alterparam zilk_index = [$number $length]" {*}[set_times $times] reset \
+        lappend lines "alterparam zilk_quantum = [lindex $counted 0]" "alterparam zilk_index = [lindex $counted 1]" \
+            {*}[set_times $times] reset \
             "tran [$number [dict get $times step]] [$number [dict get $times stop]] 0 [$number [dict get $times step]]"
         lassign [measures $view $shares $circuit $times p$index] measured names
         lappend lines {*}$measured "destroy all"
@@ -387,7 +400,7 @@ proc ::zilk::wires::found {view layout results deckname} {
     if {$low == 0} {
         error "layer $layer: every step of the search missed the bound, so no length is found; more halvings or a shorter long end are needed" {} {ZILK WIRES}
     }
-    return [dict create length [expr {$low * $quantum}] high [expr {$high * $quantum}] \
+    return [dict create length [expr {$low * $quantum}] high [expr {$high * $quantum}] quantum $quantum \
         slews [dict get $at slews] edge [dict get $at edge] \
         halvings [llength [dict get $layout steps]] limit $limit window [dict get $layout window]]
 }
@@ -635,12 +648,13 @@ proc ::zilk::wires::run {kitname {names {}}} {
         set lengths [lmap fraction $fractions {expr {$fraction * $length}}]
 
         # The direct runs at the found length and just over it keep the
-        # search's window, so that the first repeats the search's last step
-        # under the bound exactly. With a window of its own, a length found
-        # within 0.05 % of the bound can land either side of it by the
-        # solver's step alone.
+        # search's window, and the first its count of quanta, so that it
+        # repeats the search's last step under the bound exactly. With a
+        # window of its own, a length found within a quantum of the bound
+        # (under 0.07 % on every layer of both kits) can land either side of
+        # it by the solver's step alone.
         set window [dict get $bounded $name window]
-        lappend lengths [list $length $window] [list [expr {$over * $length}] $window]
+        lappend lengths [list $length $window [dict get $bounded $name quantum]] [list [expr {$over * $length}] $window]
         lassign [sweep $view $header $layer $cpin $lengths] deck expects layout
         lappend jobs [dict create name $cell.$name.wires deck $deck expects $expects kit $context]
         dict set sweeps $name $layout

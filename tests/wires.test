@@ -497,6 +497,15 @@ test wires-9.7 {a sweep point given with a window runs with it, and a window of 
         [regexp -line "^alterparam zilk_t3 = [::zilk::deck::number [dict get $given t3]]$" $deck] $zero
 } {1 1 1 {{ZILK WIRES} {layer demo: window "0" is not a positive number}}}
 
+test wires-9.7.1 {a sweep point given with a quantum runs as a whole count of it, the others with a quantum of 1, and a length off the count or a garbled quantum fails} {
+    offline {
+        lassign [::zilk::wires::sweep $ihp_view $ihp_header $demo_layer 5e-15 {100 {250 4e-9 0.125}}] deck expects layout
+        set off [failure {::zilk::wires::sweep $ihp_view $ihp_header $demo_layer 5e-15 {{250.1 4e-9 0.125}}}]
+        set garbled [failure {::zilk::wires::sweep $ihp_view $ihp_header $demo_layer 5e-15 {{250 4e-9 0.1x}}}]
+    }
+    list [regexp -all -inline -line {^alterparam zilk_(quantum|index) = .*$} $deck] $off $garbled
+} {{{alterparam zilk_quantum = 1} quantum {alterparam zilk_index = 100} index {alterparam zilk_quantum = 0.125} quantum {alterparam zilk_index = 2000} index} {{ZILK WIRES} {layer demo: length 250.1 um is not a whole count of 0.125 um}} {{ZILK WIRES} {layer demo: quantum "0.1x" is not a positive number}}}
+
 test wires-9.8 {a search deck has wire_halvings steps, each at the middle count of the bracket so far} {
     offline {
         lassign [::zilk::wires::search $ihp_view $ihp_header $demo_layer 5e-15] deck expects layout

@@ -89,10 +89,10 @@ foreach kitname {sky130 ihp-sg13g2} {
     set bound [search $kitname $kitname.search [resistive $kitname]]
     dict set found $kitname $bound
 
-    test wiresrun-1.$kitname "$kitname [dict get $layer layer]: a direct run at the slew-bounded length with the search's window is within the bound, one [::zilk::spec::get wire_over_factor] times longer is over it" {
+    test wiresrun-1.$kitname "$kitname [dict get $layer layer]: a direct run at the slew-bounded length with the search's window and quantum is within the bound, one [::zilk::spec::get wire_over_factor] times longer is over it" {
         set length [dict get $bound length]
         set window [dict get $bound window]
-        lassign [sweep $kitname $kitname.bound $layer [list [list $length $window] \
+        lassign [sweep $kitname $kitname.bound $layer [list [list $length $window [dict get $bound quantum]] \
             [list [expr {[::zilk::spec::get wire_over_factor] * $length}] $window]]] at over
         set limit [::zilk::wires::limit [part $kitname header]]
         list [expr {[slowest $at] <= $limit}] [expr {[slowest $over] > $limit}]
