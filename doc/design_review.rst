@@ -284,10 +284,10 @@ Review at the first landing
 Review of the wire benchmark plan
 ---------------------------------
 
-Rows W1 to W4 belong to the wire benchmark, which is not built yet (pending:
-``zilk:unbuilt:wire-benchmark`` and ``zilk:unbuilt:coupled-wires``). Row C1
-is the cost of a run, which every wire sweep would pay again, so it was built
-first.
+Rows W2 and W4 belong to the lone wires' timed paths, which are built. Rows
+W1 and W3 belong to the coupled step, which is not built yet (pending:
+``zilk:unbuilt:coupled-wires``). Row C1 is the cost of a run, which every
+wire sweep would pay again, so it was built first.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,66 @@ first.
        (sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__sdfxtp_1 agree to every
        printed digit, 2026-12-20). tests/models.test runs the index on a
        section of level-1 devices in tests/cases/models.
+   * - W1
+     - 2 mm of sky130 met1 with 210 fF to each of two neighbours:
+       ``read_spef -coupling_reduction_factor`` gives the same path delay
+       at 1.0 and 1.4 (0.7127 ns), because OpenSTA grounds the coupling at
+       factor 1 unless ``-keep_capacitive_coupling`` is given, and warns
+       about nothing. Neighbour nets missing from the Verilog give warning
+       1650 once for each coupling capacitor.
+     - serious
+     - The coupled step's, not built yet. Coupled SPEFs are to be read with
+       ``-keep_capacitive_coupling -coupling_reduction_factor F``, and the
+       netlist is to hold the neighbours with their drivers and loads.
+     - To come with the coupled step: OpenSTA at F against the same SPEF
+       with F times the coupling grounded, within 0.5 %.
+   * - W2
+     - The plan both failed CI on a missed timed path and left a missed
+       wire out of the written SPEF set, while every wire needs a SPEF.
+       sky130 li1 at 480 um with the shipped inv_8 was -8.6 % rising and
+       +3.9 % falling in the review's probe.
+     - serious
+     - Built. Every wire gets its netlist, SPEF and SDF. A wire that misses
+       keeps them and its rows in wires.csv and the report, is marked
+       ``miss``, and stands on signoff/pending as
+       ``zilk:wire:KIT/CORNER/LAYER/LENGTH/EDGE`` with its error. ``zilk
+       run`` and ``zilk pending`` fail on a miss without its row, on a row
+       whose error differs and on a row for a wire that passes. No bound
+       was widened. In the run of 2026-12-20 three sky130 li1 wires missed
+       with our Liberty (+14.2 %, -14.7 % and -15.4 %) and stand on the
+       list; the shipped Liberty gave -10.0 % rising at 435.466 um.
+     - tests/wires.test wires-14.1 (a path just past 10 % on either side
+       is left out and named with its error, one just inside passes),
+       14.2 (a recorded verdict that disagrees fails) and 14.8; and
+       tests/report.test pending-9 to pending-14 (a missed wire without
+       its row, a row for a wire that passes, a row with another error or
+       sign, a garbled item, another corner). CI's ``zilk run`` compares
+       the three li1 rows with the fresh run.
+   * - W3
+     - ihp-sg13g2 Metal1 has coupling 0 at every spacing and 0.1333 fF/um
+       to ground at 0.18 um. Taking ground from that row and the rise again
+       as coupling counts it twice. The rules' no-neighbour rows are also
+       about half the LEF's C on every layer read, so the columns may be
+       for one edge.
+     - serious
+     - The coupled step's, not built yet. Where the coupling column is
+       zero, ground is to come from the no-neighbour row and the whole rise
+       is to be coupling, and one OpenRCX extraction of a lone wire and a
+       three-wire pattern is to settle the per-edge reading first.
+     - To come with the coupled step: the extraction run, and a hand
+       calculation of one coupled wire in the settled reading.
+   * - W4
+     - The rise-fall fault assumed edges 30 % apart. The review measured
+       29 % on 4.5 mm of met1 and 25 % on 480 um of li1, so a swapped path
+       misses by 17 to 22 %.
+     - minor
+     - Built. The fault takes the arrival at the load pin from the other
+       edge in sta/wires.tcl, as a patch to a copy. In our run of
+       2026-12-20 the swapped paths missed by +17.1 % and -21.5 % on met1
+       at 5069.92 um and by -19.2 % rising on li1 at 435.466 um, against
+       the 10 % gate.
+     - The ``[[fault]]`` entry wire_edges in signoff/sky130hd.toml
+       (tests/faults/wire_edges.patch): signoff applies it to a copy, runs
+       ``zilk wires -kit sky130`` and ``zilk pending``, which must name the
+       met1 wire at 5069.92 um rising as a miss without its row.
+

@@ -186,23 +186,82 @@ Cwire is smallest. The quarter-length li1 wire came out 18.7 % short,
 against 9.8 % at the whole length. The two are reported side by side and
 not gated.
 
+Timed paths
+-----------
+
+After ngspice, the run writes for every wire a Verilog netlist, a SPEF
+(IEEE 1481) of its ladder and, from OpenSTA, an SDF, all in
+build/KIT-CORNER/wires/sta/ under the stem LAYER_LENGTH. The netlist holds
+the driver from port ``in``, the net ``w`` and the load, whose output goes
+to port ``out``. The SPEF's net ``w`` runs from ``driver:Y`` through the
+inner nodes ``w:1`` to ``w:31`` to ``load:A``, with the deck's resistors in
+``*RES`` and its capacitances, half a segment at each end, in ``*CAP``. The
+load pin's own capacitance comes from the Liberty, as it does in any
+extracted design. The units of the header are those of our Liberty of the
+kit's inv_8 (ns, pF and kohm for both kits).
+
+sta/wires.tcl times every wire of a kit in one OpenSTA session. It reads the
+Liberty, then for each wire the netlist and the SPEF, sets the input
+transition to wire_slew_s and no load on ``out``, and reports for each edge
+the arrival at ``load/A`` and at ``driver/Y`` and the slew at ``load/A``,
+first with arnoldi and then with dmp_ceff_elmore. The path is the arrival at
+the load pin, and the wire arc is the difference of the two arrivals.
+OpenSTA's pin properties are stale until a path search has run, and reading
+one before it crashes OpenSTA 3.1.0, so the script finds both paths to
+``out`` first. It then writes the SDF with wire_sdf_digits (6) decimals of a
+nanosecond, links the netlist again, which drops the parasitics, reads the
+SDF alone and reports the arrivals once more, with OpenSTA's count of
+annotated delay arcs.
+
+The session runs twice, once with our Liberty of the inv_8 and once with the
+kit's shipped Liberty, which audits the kit's own driving claims. Any
+Warning or Error line in either log, a path that does not end on the input's
+own edge after the two inverting stages, or a result line that can't be
+read stops the run with the log named.
+
+The timed-path gate holds OpenSTA with our Liberty and dmp_ceff_elmore
+within timed_path_pct (10 %) of the ngspice path delay, on every wire and
+edge of both kits. arnoldi and the shipped Liberty are reported beside it
+and not gated. A wire that misses keeps its SPEF and its rows, is marked
+``miss`` in wires.csv, and must stand on signoff/pending as
+``zilk:wire:KIT/CORNER/LAYER/LENGTH/EDGE`` with its error, the edge being
+the one at the load pin. ``zilk run`` and ``zilk pending`` fail on a missed
+wire without its row, on a row whose error differs, and on a row for a wire
+that passes.
+
+In the run of 2026-12-20 on the tree of this step every ihp-sg13g2 wire
+passed, the worst being -7.2 % (Metal1 at 8078.2 um, rising). Three sky130
+li1 wires missed: +14.2 % falling at 108.867 um, -14.7 % rising at
+217.733 um and -15.4 % rising at 435.466 um. The shipped Liberty gave
++19.8 %, -6.7 % and -10.0 % on the same three. On li1 the wire's resistance
+(8.2 to 33 kohm) is 6 to 57 times the driver's R0 of either edge, and on
+every other sky130 layer OpenSTA came within 7.3 %.
+
 Gates
 -----
 
-==========  ================================================================
-Gate        Holds when
-==========  ================================================================
-slew-bound  For each layer, the direct run at the found length is within the
-            bound, the run at wire_over_factor times it is over, and
-            wires.csv holds both edges of every fraction
-segments    The longest wire of the most resistive layer, run again with
-            twice wire_segments and the same window, moves no path or wire
-            delay by more than wire_segments_pct (1 %)
-==========  ================================================================
+=============  ==============================================================
+Gate           Holds when
+=============  ==============================================================
+slew-bound     For each layer, the direct run at the found length is within
+               the bound, the run at wire_over_factor times it is over, and
+               wires.csv holds both edges of every fraction
+segments       The longest wire of the most resistive layer, run again with
+               twice wire_segments and the same window, moves no path or wire
+               delay by more than wire_segments_pct (1 %)
+timed-paths    OpenSTA's path within timed_path_pct (10 %) of ngspice, for
+               every wire and edge; a miss is left out and listed instead
+sdf-readback   Every delay arc of the SDF annotated, and the path from the
+               SDF alone within wire_sdf_floor_s (10 fs) of the path it was
+               written from
+spef           Each SPEF, read back by our own reader, holds net w alone with
+               wire_segments resistors, one capacitor more, and R, C and its
+               ``*D_NET`` total within wire_spef_pct (0.1 %) of the ladder
+=============  ==============================================================
 
-``zilk check`` judges both from the tables. They are accuracy gates, so
-neither may stand on signoff/pending. With
-``-layers`` the segment check takes the most resistive of the layers run.
+``zilk check`` judges them from the tables and the files in sta/. They are
+accuracy gates, so none may stand on signoff/pending. With ``-layers`` the
+segment check takes the most resistive of the layers run.
 
 Second figures
 --------------
@@ -229,6 +288,17 @@ Elmore                      The closed form of the pi ladder, at 1, 7 and 64
 Energy and EDP              A hand calculation of the formula, and the
                             integrated energy on one met1 wire of each kit
                             within wire_energy_pct (10 %)
+SPEF                        A SPEF written by hand for a ladder of two
+                            unequal segments (tests/spef.test), and every
+                            wire's SPEF read back against its ladder (gate
+                            spef)
+OpenSTA path                ngspice on every wire and edge (gate
+                            timed-paths), and the made-up inverter's table
+                            looked up by hand on a wire of 30 fF and 2 mohm,
+                            within 0.5 % (tests/sta.test)
+arnoldi, shipped Liberty    ngspice on every wire and edge, reported
+SDF                         The path from the SDF alone on the bare netlist,
+                            on every wire (gate sdf-readback)
 ==========================  ==================================================
 
 Reports
@@ -243,14 +313,19 @@ File          Content
 ============  ==============================================================
 layers.csv    One row a layer, as above
 wires.csv     One row a wire and edge, with the figures above, the wire's R
-              and C, C_L and R0
+              and C, C_L and R0, and OpenSTA's path (sta_path_ns,
+              sta_error_pct), wire arc and slew at the load pin, arnoldi's
+              and the shipped Liberty's paths and errors, the path from the
+              SDF with its arc counts, and the verdict (timed_path)
 energy.csv    One row a wire, with the formula's terms and results, the
               integrated energy and the formula's error against it
 segments.csv  The segment check, one row an edge and delay
 driver.csv    One row an output edge, with R0, its loads and delays, Cpin,
               Ilkg and whether the leakage is written
-report.md     The driver, each layer's slew-bounded wire, every wire and the
-              segment check
+report.md     The driver, each layer's slew-bounded wire, every wire, OpenSTA's
+              errors with both Liberty files and the segment check
+sta/          Each wire's netlist, SPEF and SDF, the SDFs of the shipped
+              Liberty in shipped/, and each session's list and log
 ============  ==============================================================
 
 Results
@@ -265,6 +340,4 @@ them up.
 Not built yet
 -------------
 
-The second part of the benchmark, a SPEF of each wire with OpenSTA timing
-its path and writing an SDF, is not built yet, and neither are coupled
-neighbours and repeaters.
+Coupled neighbours and repeaters are not built yet.

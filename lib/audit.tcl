@@ -452,7 +452,8 @@ proc ::zilk::audit::check {kitname} {
     lappend gates {*}$timing_gates
 
     # Lone wires: slew-bounded lengths and the ladder
-    lappend gates {*}[::zilk::wires::check $kitname]
+    lassign [::zilk::wires::check $kitname] wire_gates wires_missed
+    lappend gates {*}$wire_gates
 
     set kit_median [::zilk::comparison::kit_median $written_errors]
     if {[dict get $kit_median pass] eq "na"} {
@@ -476,7 +477,7 @@ proc ::zilk::audit::check {kitname} {
         if {$verdict eq "0"} { lappend failures "$name $subject" }
     }
     ::zilk::report::write_csv [file join $audit_folder gates.csv] {gate subject verdict detail} $gate_rows
-    return [list $failures $leftout $corner $arcs_leftout]
+    return [list $failures $leftout $corner $arcs_leftout $wires_missed]
 }
 
 # The derived ff group of CELL and its output functions from ff.csv

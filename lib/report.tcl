@@ -4,7 +4,7 @@ package require csv
 
 namespace eval ::zilk::report {
     # Gates whose figures must be met; none of them may stand on the pending list
-    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping slew-bound segments}
+    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping slew-bound segments spef sdf-readback}
 
     # A line of a tool's log that holds one of these words fails its run
     variable alarm {(?i)\m(warning|error)s?\M}
@@ -526,13 +526,15 @@ proc ::zilk::report::pending_rows {path} {
     return $rows
 }
 
-# The pending list against the parts the audit left out: equal sets, each row
-# with the measured error, and no accuracy gate on the list
-proc ::zilk::report::pending_check {path leftout corners {arcs {}}} {
+# The pending list against the parts the audit left out, the timing arcs
+# and the wires that missed: equal sets, each row with the measured error,
+# and no accuracy gate on the list
+proc ::zilk::report::pending_check {path leftout corners {arcs {}} {wires {}}} {
     variable accuracy_gates
     set problems {}
     set listed [dict create]
     set listed_arcs [dict create]
+    set listed_wires [dict create]
     foreach row [pending_rows $path] {
         lassign [split [dict get $row key] :] name check item
         if {$check in $accuracy_gates} {
@@ -545,6 +547,15 @@ proc ::zilk::report::pending_check {path leftout corners {arcs {}}} {
             }
             if {$corner in $corners} {
                 dict set listed_arcs $item $row
+            }
+        }
+        if {$name eq "zilk" && $check eq "wire"} {
+            if {![regexp {^([^/]+)/([^/]+)/([^/]+)/([^/]+)/(rise|fall)$} $item -> kit corner layer length edge]} {
+                lappend problems "$path:[dict get $row line]: wire row item \"$item\" is not KIT/CORNER/LAYER/LENGTH/EDGE"
+                continue
+            }
+            if {$corner in $corners} {
+                dict set listed_wires $item $row
             }
         }
         if {$name eq "zilk" && $check eq "leakage"} {
@@ -564,7 +575,7 @@ proc ::zilk::report::pending_check {path leftout corners {arcs {}}} {
         }
         set row [dict get $listed $part]
         set text [format %.0f $figure]
-        if {![regexp "(^|\[^0-9.\])$text %" [dict get $row reason]]} {
+        if {![Quotes [dict get $row reason] $text]} {
             lappend problems "$path:[dict get $row line]: the row for $part must give its measured median error, $text %"
         }
     }
@@ -582,7 +593,7 @@ proc ::zilk::report::pending_check {path leftout corners {arcs {}}} {
         }
         set row [dict get $listed_arcs $part]
         set text [format %.1f $figure]
-        if {![regexp "(^|\[^0-9.\])$text %" [dict get $row reason]]} {
+        if {![Quotes [dict get $row reason] $text]} {
             lappend problems "$path:[dict get $row line]: the row for $part must give its worst error, $text %"
         }
     }
@@ -591,7 +602,36 @@ proc ::zilk::report::pending_check {path leftout corners {arcs {}}} {
             lappend problems "$path:[dict get $row line]: the arc $part is listed, but it holds the unseen points and is written: remove the row"
         }
     }
+
+    # Wires whose timed path missed, each with its error
+    dict for {part figure} $wires {
+        if {![dict exists $listed_wires $part]} {
+            lappend problems "the wire $part missed the timed path (OpenSTA [format %+.1f $figure] % against ngspice) but has no row zilk:wire:$part"
+            continue
+        }
+        set row [dict get $listed_wires $part]
+        set text [format %+.1f $figure]
+        if {![Quotes [dict get $row reason] $text]} {
+            lappend problems "$path:[dict get $row line]: the row for $part must give its error, $text %"
+        }
+    }
+    dict for {part row} $listed_wires {
+        if {![dict exists $wires $part]} {
+            lappend problems "$path:[dict get $row line]: the wire $part is listed, but its timed path holds the bound: remove the row"
+        }
+    }
     return $problems
+}
+
+# Whether REASON gives the figure TEXT, a signed or unsigned decimal,
+# followed by " %", and not inside a longer number. No reason can give a
+# figure that is not a decimal (Inf).
+proc ::zilk::report::Quotes {reason text} {
+    if {![regexp {^[-+]?[0-9]+(\.[0-9]+)?$} $text]} {
+        return 0
+    }
+    set pattern "(^|\[^0-9.+-\])[string map {. \\. + \\+} $text] %"
+    return [regexp $pattern $reason]
 }
 
 # Each NAME.new under FOLDER takes the place of NAME

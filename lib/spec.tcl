@@ -153,6 +153,13 @@ namespace eval ::zilk::spec {
     variable wire_slew_s 0.1e-9
     variable wire_segments 32
 
+    # Each wire's SPEF read back: its R and C against the ladder's, and its
+    # SDF, written with wire_sdf_digits decimals of a nanosecond, against
+    # the path it was written from
+    variable wire_spef_pct 0.1
+    variable wire_sdf_digits 6
+    variable wire_sdf_floor_s 1e-14
+
     # Doubling the segments on the longest wire of the most resistive layer
     # must move no path or wire delay by more than this
     variable wire_segments_pct 1.0

@@ -10,6 +10,8 @@ package require zilk::leakage
 package require zilk::statistics
 package require zilk::report
 package require zilk::timing
+package require zilk::spef
+package require zilk::sta
 
 namespace eval ::zilk::wires {
     # The edge at the load pin after each driver input edge, through one inverting driver
@@ -579,6 +581,142 @@ proc ::zilk::wires::audit_figures {kit cell input} {
     return $figures
 }
 
+# File stem of a wire, and the name OpenSTA's log gives it
+proc ::zilk::wires::stem {layer length} {
+    return "${layer}_[format %.6g $length]"
+}
+
+proc ::zilk::wires::Ns {seconds} {
+    return [format %.6g [expr {$seconds * 1e9}]]
+}
+
+# OpenSTA's path delay against ngspice's, both in seconds, within the
+# timed-path bound
+proc ::zilk::wires::timed_verdict {spice sta} {
+    foreach {what value} [list ngspice $spice OpenSTA $sta] {
+        if {![::zilk::statistics::finite $value] || $value <= 0} {
+            error "the $what path delay \"$value\" is not a positive number" {} {ZILK WIRES}
+        }
+    }
+    set error [::zilk::statistics::error_pct $spice $sta]
+    return [dict create pass [expr {abs($error) <= [::zilk::spec::get timed_path_pct]}] error $error]
+}
+
+# The pair {name value} of PAIRS whose value is the largest in magnitude;
+# the first of equals
+proc ::zilk::wires::worst {pairs} {
+    if {![llength $pairs]} {
+        error "no figure to pick the worst from" {} {ZILK WIRES}
+    }
+    set found ""
+    foreach pair $pairs {
+        lassign $pair name value
+        if {![::zilk::statistics::finite $value]} {
+            error "figure \"$value\" of $name is not a number" {} {ZILK WIRES}
+        }
+        if {$found eq "" || abs($value) > abs([lindex $found 1])} {
+            set found $pair
+        }
+    }
+    return $found
+}
+
+# A row of wires.csv with the timing step's columns added, from the
+# figures of one wire (TIMED) at the load pin EDGE, the ngspice path
+# SPICE in seconds
+proc ::zilk::wires::timed_columns {row timed edge spice} {
+    set shipped [dict get $timed shipped $edge dmp_ceff_elmore load]
+    set shipped_columns [list [Ns $shipped] [::zilk::report::pct [::zilk::statistics::error_pct $spice $shipped]]]
+    if {![dict exists $timed ours]} {
+        return [concat $row {{} {} {} {} {} {}} $shipped_columns {{} {} {} {not timed}}]
+    }
+    set ours [dict get $timed ours $edge]
+    set path [dict get $ours dmp_ceff_elmore load]
+    set verdict [timed_verdict $spice $path]
+    set arnoldi [dict get $ours arnoldi load]
+    return [concat $row [list [Ns $path] [::zilk::report::pct [dict get $verdict error]] \
+        [Ns [expr {$path - [dict get $ours dmp_ceff_elmore driver]}]] [Ns [dict get $ours dmp_ceff_elmore slew]] \
+        [Ns $arnoldi] [::zilk::report::pct [::zilk::statistics::error_pct $spice $arnoldi]] \
+        {*}$shipped_columns [Ns [dict get $ours sdf load]] \
+        [dict get $timed annotation total] [dict get $timed annotation left] \
+        [expr {[dict get $verdict pass] ? "pass" : "miss"}]]]
+}
+
+# The SPEF and netlist of each of WIRES ({layer length}, the layer a record
+# of the tech LEF) in FOLDER, timed in OpenSTA with our Liberty of the
+# kit's driver and with the kit's shipped one. Returns for each wire's stem
+# the figures of each model (ours, shipped) by load pin edge and label
+# (arnoldi, dmp_ceff_elmore, sdf) in seconds, and the SDF's counts of our
+# model (annotation). Without the driver's arc in our Liberty the stems
+# hold the shipped model alone.
+proc ::zilk::wires::timed {kit view wires folder} {
+    set cell [dict get $view cell]
+    set input [lindex [dict get $view inputs] 0]
+    set output [lindex [dict get $view outputs] 0]
+    set ours [file join [::zilk::kits::build_dir $kit] liberty cells $cell.lib]
+    if {![file readable $ours]} {
+        error "$ours: no Liberty of $cell to time the wires with. Make one with tclsh zilk audit -kit [dict get $kit name]." {} {ZILK WIRES}
+    }
+    set header [::zilk::liberty::read_header $ours]
+    set segments [::zilk::spec::get wire_segments]
+    file mkdir [file join $folder shipped]
+
+    # A driver arc left out of our Liberty by the unseen points can't be
+    # timed with it, so only the shipped Liberty times the wires then
+    set models {ours shipped}
+    set libraries [list $ours [dict get $kit liberty]]
+    set record [dict get [::zilk::liberty::read_cells $ours $header [list $cell]] $cell]
+    set groups {}
+    foreach pin [dict get $record pins] {
+        if {[dict get $pin name] ne $output} continue
+        foreach group [dict get $pin timing] {
+            if {[dict get $group related_pin] eq $input} { lappend groups $group }
+        }
+    }
+    if {![llength $groups]} {
+        set models {shipped}
+        set libraries [list [dict get $kit liberty]]
+    }
+
+    set entries [dict create ours {} shipped {}]
+    set count 0
+    foreach wire $wires {
+        lassign $wire layer length
+        set stem [stem [dict get $layer layer] $length]
+        set top zilk_wire_[incr count]
+        set netlist [::zilk::spef::netlist [file join $folder $stem.v] $top $cell $input $output]
+        lassign [ladder $layer $length $segments 0.0] resistances capacitances
+        set spef [::zilk::spef::write [file join $folder $stem.spef] $top $input $output $resistances $capacitances $header]
+        foreach model {ours shipped} sdf [list [file join $folder $stem.sdf] [file join $folder shipped $stem.sdf]] {
+            dict lappend entries $model [dict create name $stem top $top netlist $netlist spef $spef sdf $sdf]
+        }
+    }
+
+    set slew [::zilk::spec::get wire_slew_s]
+    set timed [dict create]
+    foreach model $models liberty $libraries {
+        set results [::zilk::sta::wires $liberty [dict get $entries $model] $slew \
+            [::zilk::spec::get wire_sdf_digits] [file join $folder $model]]
+        dict for {stem labels} $results {
+            foreach label $::zilk::sta::labels {
+                foreach from {rise fall} {
+                    set edge [dict get $labels $label out $from]
+                    if {$edge ne $from} {
+                        error "OpenSTA with $liberty: wire $stem ($label) ends $edge after an input $from, so its two stages of $cell do not both invert" {} {ZILK WIRES}
+                    }
+                }
+                foreach edge {rise fall} {
+                    dict set timed $stem $model $edge $label [dict get $labels $label pins $edge]
+                }
+            }
+            if {$model eq "ours"} {
+                dict set timed $stem annotation [dict get $labels annotation]
+            }
+        }
+    }
+    return $timed
+}
+
 # The benchmark of a kit's lone wires: the slew-bounded length of every
 # routing layer, then the wires at fixed fractions of it, the length just
 # over it, the ladder doubled on the most resistive layer, and the driver's
@@ -670,6 +808,7 @@ proc ::zilk::wires::run {kitname {names {}}} {
     set layer_rows {}
     set wire_rows {}
     set energy_rows {}
+    set timed_wires {}
     foreach layer $layers {
         set name [dict get $layer layer]
         set figures [figures $view $header [dict get $sweeps $name] [dict get $results $cell.$name.wires] $cell.$name.wires]
@@ -693,6 +832,7 @@ proc ::zilk::wires::run {kitname {names {}}} {
 
         foreach figure [lrange $figures 0 end-2] fraction $fractions {
             set wire_length [dict get $figure length]
+            lappend timed_wires [list $layer $wire_length]
             set cwire [expr {[dict get $layer c_f_per_um] * $wire_length}]
             set rwire [expr {[dict get $layer r_ohm_per_um] * $wire_length}]
             foreach input_edge {rise fall} {
@@ -726,6 +866,13 @@ proc ::zilk::wires::run {kitname {names {}}} {
         }
     }
 
+    # Every wire's SPEF and netlist, timed in OpenSTA with our Liberty and the kit's
+    set timed [timed $kit $view $timed_wires [file join $wires_folder sta]]
+    set wire_rows [lmap row $wire_rows {
+        lassign $row name length - edge - path
+        timed_columns $row [dict get $timed [stem $name $length]] $edge [expr {$path * 1e-9}]
+    }]
+
     # The ladder doubled, against the wire at the whole length with its own window
     set name [dict get $resistive layer]
     set single [lindex [figures $view $header [dict get $sweeps $name] [dict get $results $cell.$name.wires] $cell.$name.wires] [lsearch -real $fractions 1]]
@@ -754,7 +901,7 @@ proc ::zilk::wires::run {kitname {names {}}} {
     ::zilk::report::write_csv [file join $wires_folder layers.csv] \
         {layer width_um r_ohm_per_um c_ff_per_um slew_bounded_um rpersq_ohm cpersqdist_pf_per_um2 edgecapacitance_pf_per_um lef_line search_high_um halvings limit_ns search_edge found_edge found_far_slew_ns over_um over_edge over_far_slew_ns} $layer_rows
     ::zilk::report::write_csv [file join $wires_folder wires.csv] \
-        {layer length_um fraction edge input_edge ngspice_path_ns ngspice_wire_ns elmore_ns elmore_over_pct elmore_r0_ns elmore_r0_over_pct far_slew_ns near_slew_ns r_wire_ohm c_wire_ff c_pin_ff r0_ohm} $wire_rows
+        {layer length_um fraction edge input_edge ngspice_path_ns ngspice_wire_ns elmore_ns elmore_over_pct elmore_r0_ns elmore_r0_over_pct far_slew_ns near_slew_ns r_wire_ohm c_wire_ff c_pin_ff r0_ohm sta_path_ns sta_error_pct sta_wire_ns sta_far_slew_ns arnoldi_path_ns arnoldi_error_pct shipped_path_ns shipped_error_pct sdf_path_ns sdf_arcs sdf_not_annotated timed_path} $wire_rows
     ::zilk::report::write_csv [file join $wires_folder energy.csv] \
         {layer length_um fraction delay_ns c_wire_ff c_pin_ff vdd_v leakage_a power_w energy_fj edp_fj_ns integrated_fj energy_error_pct} $energy_rows
     ::zilk::report::write_csv [file join $wires_folder segments.csv] \
@@ -818,6 +965,35 @@ proc ::zilk::wires::report {path kit corner made cell driver layer_rows wire_row
         lassign $row name length - edge - delay wire elmore over with_r0 over_r0 far
         lappend lines "| $name | $length | $edge | $delay | $wire | $elmore | $over % | $with_r0 | $over_r0 % | $far |"
     }
+    lappend lines "" "## OpenSTA" ""
+    lappend lines "OpenSTA reads each wire's netlist and SPEF (the same ladder) with our Liberty of $cell, and again with the kit's shipped\
+        Liberty, the input transition being the ramp's. The path runs from the input port to the load pin. The gate holds OpenSTA\
+        with our Liberty and dmp_ceff_elmore within [::zilk::spec::get timed_path_pct] % of ngspice on every wire and edge. The\
+        arnoldi calculator and the shipped Liberty are reported beside it, without a gate. A miss is marked and stays in the tables." ""
+    lappend lines "| Model | Delay calculator | Worst error, rise | Worst error, fall |"
+    lappend lines "|---|---|---|---|"
+    foreach {model calculator column} {ours dmp_ceff_elmore 18 ours arnoldi 22 shipped dmp_ceff_elmore 24} {
+        set cells {}
+        foreach edge {rise fall} {
+            set pairs [lmap row $wire_rows {expr {[lindex $row 3] eq $edge && [lindex $row $column] ne "" ?
+                [list "[lindex $row 0] [lindex $row 1] um" [lindex $row $column]] : [continue]}}]
+            if {![llength $pairs]} {
+                lappend cells "not timed"
+                continue
+            }
+            lassign [worst $pairs] where value
+            lappend cells "$value % ($where)"
+        }
+        lappend lines "| [dict get {ours "zilk" shipped "shipped"} $model] | $calculator | [join $cells { | }] |"
+    }
+    lappend lines ""
+    lappend lines "| Layer | Length (um) | Edge | ngspice path (ns) | OpenSTA (ns) | Error | Verdict | arnoldi (ns) | Error | Shipped Liberty (ns) | Error | ngspice wire (ns) | OpenSTA wire (ns) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach row $wire_rows {
+        lassign $row name length - edge - delay wire
+        lassign [lrange $row 17 28] sta error sta_wire - arnoldi arnoldi_error shipped shipped_error - - - verdict
+        lappend lines "| $name | $length | $edge | $delay | $sta | $error % | $verdict | $arnoldi | $arnoldi_error % | $shipped | $shipped_error % | $wire | $sta_wire |"
+    }
     lappend lines "" "## Segments" ""
     lappend lines "The longest wire of the most resistive layer with the ladder doubled. The bound is [::zilk::spec::get wire_segments_pct] %." ""
     lappend lines "| Layer | Length (um) | Edge | Delay | [::zilk::spec::get wire_segments] segments (ns) | [expr {2 * [::zilk::spec::get wire_segments]}] segments (ns) | Change |"
@@ -837,13 +1013,13 @@ proc ::zilk::wires::check {kitname} {
     set kit [::zilk::kits::get $kitname]
     set folder [file join [::zilk::kits::build_dir $kit] wires]
     if {![file isdirectory $folder]} {
-        return [list [list slew-bound $kitname 0 "no wires run in $folder: run tclsh zilk wires -kit $kitname"]]
+        return [list [list [list slew-bound $kitname 0 "no wires run in $folder: run tclsh zilk wires -kit $kitname"]] {}]
     }
     set gates {}
     set layers [::zilk::report::read_csv [file join $folder layers.csv]]
     set wires [::zilk::report::read_csv [file join $folder wires.csv]]
     if {![llength $layers]} {
-        return [list [list slew-bound $kitname 0 "[file join $folder layers.csv] holds no layer"]]
+        return [list [list [list slew-bound $kitname 0 "[file join $folder layers.csv] holds no layer"]] {}]
     }
     set over [::zilk::spec::get wire_over_factor]
     set fractions [::zilk::spec::get wire_fractions]
@@ -888,5 +1064,133 @@ proc ::zilk::wires::check {kitname} {
         lappend gates [list segments $subject [dict get $verdict pass] \
             "[dict get $row segments] segments [format %.6g $first] ns, [dict get $row doubled] segments [format %.6g $second] ns, [::zilk::report::pct [dict get $verdict error]] %, bound [::zilk::spec::get wire_segments_pct] % at [dict get $row length_um] um"]
     }
-    return $gates
+    lassign [timed_gates $kit $folder $wires] timed_gates missed
+    return [list [concat $gates $timed_gates] $missed]
+}
+
+# The timed-path gate of every wire and edge, the SDF read back and each
+# wire's SPEF against its ladder, from the wires' table and files in
+# FOLDER. Returns the gates, and the wires that missed by
+# KIT/CORNER/LAYER/LENGTH/EDGE with their error.
+proc ::zilk::wires::timed_gates {kit folder wires} {
+    set kitname [dict get $kit name]
+    set corner [dict get $kit corner]
+    set missed [dict create]
+    set gates {}
+    set columns {sta_path_ns sta_error_pct arnoldi_error_pct shipped_error_pct sdf_path_ns sdf_arcs sdf_not_annotated timed_path}
+    if {![llength $wires]} {
+        return [list [list [list timed-paths $kitname 0 "[file join $folder wires.csv] holds no wire"]] $missed]
+    }
+    foreach column $columns {
+        if {![dict exists [lindex $wires 0] $column]} {
+            return [list [list [list timed-paths $kitname 0 "[file join $folder wires.csv] has no column $column: run tclsh zilk wires -kit $kitname"]] $missed]
+        }
+    }
+    set bound [::zilk::spec::get timed_path_pct]
+    set floor [::zilk::spec::get wire_sdf_floor_s]
+    set stems [dict create]
+    set driver [lindex [dict get $kit timed] 0]
+    foreach row $wires {
+        dict with row {}
+        set subject "$layer $length_um um $edge"
+        dict set stems [stem $layer $length_um] $row
+        if {$timed_path eq "not timed"} {
+            set arcs [lsearch -all -inline -glob [dict keys [::zilk::timing::leftout $kit]] $driver/$corner/*]
+            if {[llength $arcs]} {
+                set reason "not timed: the arc [lindex [split [lindex $arcs 0] /] end] of $driver is left out of the written Liberty (shipped Liberty $shipped_error_pct %)"
+                lappend gates [list timed-paths $subject na $reason] [list sdf-readback $subject na $reason]
+            } else {
+                lappend gates [list timed-paths $subject 0 "wires.csv says not timed, but the last timing run left no arc of $driver out"]
+            }
+            continue
+        }
+        set garbled [lmap column {ngspice_path_ns sta_path_ns} {
+            expr {[::zilk::statistics::finite [set $column]] ? [continue] : "$column \"[set $column]\""}}]
+        if {[llength $garbled]} {
+            lappend gates [list timed-paths $subject 0 "wires.csv gives [join $garbled { and }], not a number"]
+        } elseif {[catch {timed_verdict [expr {$ngspice_path_ns * 1e-9}] [expr {$sta_path_ns * 1e-9}]} verdict]} {
+            lappend gates [list timed-paths $subject 0 "wires.csv: $verdict"]
+        } else {
+            set error [dict get $verdict error]
+            set text "OpenSTA $sta_path_ns ns, ngspice $ngspice_path_ns ns, [::zilk::report::pct $error] %, bound $bound %\
+                (arnoldi $arnoldi_error_pct %, shipped Liberty $shipped_error_pct %)"
+            set pass [dict get $verdict pass]
+            if {$timed_path ne [expr {$pass ? "pass" : "miss"}]} {
+                lappend gates [list timed-paths $subject 0 "wires.csv says $timed_path, the figures give $text"]
+            } elseif {$pass} {
+                lappend gates [list timed-paths $subject 1 $text]
+            } else {
+                lappend gates [list timed-paths $subject leftout $text]
+                dict set missed $kitname/$corner/$layer/$length_um/$edge $error
+            }
+        }
+
+        # The SDF alone, on the bare netlist, gives the same path
+        set stem [stem $layer $length_um]
+        set sdf [file join $folder sta $stem.sdf]
+        if {![file readable $sdf]} {
+            lappend gates [list sdf-readback $subject 0 "$sdf: no SDF"]
+        } elseif {![string is digit -strict $sdf_arcs] || ![string is digit -strict $sdf_not_annotated] || $sdf_arcs == 0
+                || ![::zilk::statistics::finite $sdf_path_ns] || ![::zilk::statistics::finite $sta_path_ns]} {
+            lappend gates [list sdf-readback $subject 0 "wires.csv gives \"$sdf_arcs\" arcs, \"$sdf_not_annotated\" not annotated and paths of \"$sdf_path_ns\" ns from the SDF and \"$sta_path_ns\" ns"]
+        } else {
+            set difference [expr {abs($sdf_path_ns - $sta_path_ns) * 1e-9}]
+            lappend gates [list sdf-readback $subject [expr {$sdf_not_annotated == 0 && $difference <= $floor}] \
+                "[expr {$sdf_arcs - $sdf_not_annotated}] of $sdf_arcs delay arcs annotated, path $sdf_path_ns ns from the SDF against $sta_path_ns ns, bound [format %.3g [expr {$floor * 1e12}]] ps"]
+        }
+    }
+
+    # Each SPEF read back against its ladder
+    set share [::zilk::spec::get wire_spef_pct]
+    set segments [::zilk::spec::get wire_segments]
+    dict for {stem row} $stems {
+        set subject "[dict get $row layer] [dict get $row length_um] um"
+        set path [file join $folder sta $stem.spef]
+        if {[catch {::zilk::spef::read $path} nets]} {
+            lappend gates [list spef $subject 0 $nets]
+            continue
+        }
+        if {[dict keys $nets] ne "w"} {
+            lappend gates [list spef $subject 0 "$path holds the nets {[dict keys $nets]}, not w alone"]
+            continue
+        }
+        set net [dict get $nets w]
+        set problems {}
+        set lost [::zilk::spef::unreached $net]
+        if {[llength $lost]} {
+            lappend problems "not joined to the driving pin by resistors: [join $lost {, }]"
+        }
+        if {[dict get $net resistors] != $segments || [dict get $net capacitors] != $segments + 1} {
+            lappend problems "[dict get $net resistors] resistors and [dict get $net capacitors] capacitors, not $segments and [expr {$segments + 1}]"
+        }
+        set figures {}
+        foreach {what written ladder} [list R [dict get $net resistance] [dict get $row r_wire_ohm] \
+                C [dict get $net capacitance] [expr {[dict get $row c_wire_ff] * 1e-15}] \
+                "*D_NET total" [dict get $net total] [dict get $net capacitance]] {
+            if {[catch {within $written $ladder $share} verdict]} {
+                lappend problems "$what: $verdict"
+                continue
+            }
+            if {![dict get $verdict pass]} {
+                lappend problems "$what [format %.6g $written] against [format %.6g $ladder], [::zilk::report::pct [dict get $verdict error]] %"
+            }
+            lappend figures "$what [::zilk::report::pct [dict get $verdict error]] %"
+        }
+        lappend gates [list spef $subject [expr {![llength $problems]}] \
+            [expr {[llength $problems] ? [join $problems {; }] : "[join $figures {, }] against the ladder, bound $share %"}]]
+    }
+    return [list $gates $missed]
+}
+
+# The wires of the kit's last run whose timed path missed, by
+# KIT/CORNER/LAYER/LENGTH/EDGE with their error
+proc ::zilk::wires::missed {kit} {
+    set folder [file join [::zilk::kits::build_dir $kit] wires]
+    lassign [timed_gates $kit $folder [::zilk::report::read_csv [file join $folder wires.csv]]] gates missed
+    foreach gate $gates {
+        if {[lindex $gate 0] eq "timed-paths" && [lindex $gate 2] eq "0"} {
+            error "[dict get $kit name]: [lindex $gate 1]: [lindex $gate 3]" {} {ZILK WIRES}
+        }
+    }
+    return $missed
 }

@@ -58,6 +58,11 @@ proc no_timing {kit} {
     return "zilk: $kit has no timing run yet ($path is missing). Make one with tclsh zilk timing -kit $kit, or with tclsh zilk run for every kit."
 }
 
+proc no_wires {kit} {
+    set path [file join [::zilk::kits::build_dir [::zilk::kits::get $kit]] wires]
+    return "zilk: $kit has no wires run yet ($path is missing). Make one with tclsh zilk wires -kit $kit, or with tclsh zilk run for every kit."
+}
+
 set nothing "zilk: pending compares the runs of every kit, so nothing was compared."
 
 # Before any run
@@ -69,11 +74,12 @@ test messages-1.1 {check before any audit names the kit and the audit command, a
 } -result [list [list 1 [list "[no_audit sky130] Nothing was checked."]] \
     [list 1 [list "[no_audit ihp-sg13g2] Nothing was checked."]]]
 
-test messages-1.2 {pending before any run names each kit's missing audit and timing run, and fails} -setup {
+test messages-1.2 {pending before any run names each kit's missing audit, timing and wires run, and fails} -setup {
     file delete -force [file join $copy build]
 } -body {
     zilk pending
-} -result [list 1 [list [no_audit sky130] [no_timing sky130] [no_audit ihp-sg13g2] [no_timing ihp-sg13g2] $nothing]]
+} -result [list 1 [list [no_audit sky130] [no_timing sky130] [no_wires sky130] \
+    [no_audit ihp-sg13g2] [no_timing ihp-sg13g2] [no_wires ihp-sg13g2] $nothing]]
 
 test messages-1.3 {a kit that is not a kit fails with the kits' own message} -setup {
     file delete -force [file join $copy build]
@@ -83,21 +89,22 @@ test messages-1.3 {a kit that is not a kit fails with the kits' own message} -se
 
 # Part of a build
 
-test messages-2.1 {pending with the audits and no timing run names the timing runs alone} -setup {
+test messages-2.1 {pending with the audits and no timing or wires run names those runs alone} -setup {
     file delete -force [file join $copy build]
     folder sky130 audit
     folder ihp-sg13g2 audit
 } -body {
     zilk pending
-} -result [list 1 [list [no_timing sky130] [no_timing ihp-sg13g2] $nothing]]
+} -result [list 1 [list [no_timing sky130] [no_wires sky130] [no_timing ihp-sg13g2] [no_wires ihp-sg13g2] $nothing]]
 
 test messages-2.2 {pending with one kit built names only the other} -setup {
     file delete -force [file join $copy build]
     folder sky130 audit
     folder sky130 timing
+    folder sky130 wires
 } -body {
     zilk pending
-} -result [list 1 [list [no_audit ihp-sg13g2] [no_timing ihp-sg13g2] $nothing]]
+} -result [list 1 [list [no_audit ihp-sg13g2] [no_timing ihp-sg13g2] [no_wires ihp-sg13g2] $nothing]]
 
 # Garbled or missing tables in an audit folder fail on the table
 
@@ -122,6 +129,7 @@ test messages-3.2 {pending on a garbled agreement.csv fails on that table} -setu
         folder $kit audit
         spit [file join [folder $kit timing] arcs.csv] "cell,input,output,sense,arc,netlist_sha256,table,verdict,worst_error_pct\n"
         spit [file join [folder $kit timing] tables.csv] "cell,input,output,table,slew_s,load_f,value_s\n"
+        folder $kit wires
     }
 } -body {
     spit [file join [folder sky130 audit] agreement.csv] "cell,leakage,median_error_pct\nsky130_fd_sc_hd__inv_8,left out\n"

@@ -6,12 +6,14 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require zilk::sta
 package require zilk::table
+package require zilk::spef
 set cases [file join $here cases sta]
 set scratch [file join [temporaryDirectory] work]
 file delete -force $scratch
 file mkdir $scratch
 set inverter [file join $cases inverter.lib]
 set chain_script $::zilk::sta::script
+set wire_script $::zilk::sta::wire_script
 
 # Tables and pin capacitances of the made-up inverter, as the file gives them
 proc inverter_data {path} {
@@ -230,6 +232,191 @@ test sta-17 {an edge other than rise or fall fails} -body {
 test sta-18 {warning and error lines are quoted with their numbers, other lines are not} {
     ::zilk::report::alarm_lines "from_rise_ns = 0.1\nWarning 198: chain.v line 6, module x not found.\nerror_slew\nError: cannot read file x.lib."
 } {{log line 2: "Warning 198: chain.v line 6, module x not found."} {log line 4: "Error: cannot read file x.lib."}}
+
+# Reading the results of the wire script: a made-up log of two wires
+set wire_log {Startpoint: in
+zilk_out short arnoldi rise rise
+zilk_out short arnoldi fall fall
+zilk_pin short arnoldi rise 0.112017 0.112017 0.151483
+zilk_pin short arnoldi fall 0.086600 0.086600 0.119067
+zilk_out short dmp_ceff_elmore rise rise
+zilk_out short dmp_ceff_elmore fall fall
+zilk_pin short dmp_ceff_elmore rise 0.112017 0.112017 0.151483
+zilk_pin short dmp_ceff_elmore fall 0.086600 0.086600 0.119067
+zilk_out short sdf rise rise
+zilk_out short sdf fall fall
+zilk_pin short sdf rise 0.112017 0.112017 0.053600
+zilk_pin short sdf fall 0.086600 0.086600 0.047467
+zilk_sdf short 5 5 0
+zilk_out long arnoldi rise rise
+zilk_out long arnoldi fall fall
+zilk_pin long arnoldi rise 0.071653 0.065524 0.079488
+zilk_pin long arnoldi fall 0.060402 0.053155 0.068642
+zilk_out long dmp_ceff_elmore rise rise
+zilk_out long dmp_ceff_elmore fall fall
+zilk_pin long dmp_ceff_elmore rise 0.071333 0.065185 0.074006
+zilk_pin long dmp_ceff_elmore fall 0.060557 0.053250 0.061368
+zilk_out long sdf rise rise
+zilk_out long sdf fall fall
+zilk_pin long sdf rise 0.071333 0.065185 0.053600
+zilk_pin long sdf fall 0.060558 0.053250 0.047467
+zilk_sdf long 5 4 1
+}
+test sta-19 {a log of two wires gives edges, seconds and counts, other lines are passed over} {
+    set found [::zilk::sta::wire_results $wire_log {short long}]
+    list [lsort [dict keys $found]] [dict get $found short sdf out fall] \
+        [lmap item {load driver slew} {format %.6g [dict get $found long dmp_ceff_elmore pins fall $item]}] \
+        [format %.6g [dict get $found short arnoldi pins rise slew]] [dict get $found long annotation]
+} {{long short} fall {6.0557e-11 5.325e-11 6.1368e-11} 1.51483e-10 {total 5 annotated 4 left 1}}
+test sta-19b {a missing line fails, naming what it lacks} {
+    lmap line {{zilk_pin long arnoldi fall 0.060402 0.053155 0.068642} {zilk_out short sdf rise rise} {zilk_sdf long 5 4 1}} {
+        catch {::zilk::sta::wire_results [string map [list $line\n ""] $wire_log] {short long}} message options
+        list [dict get $options -errorcode] $message
+    }
+} {{{ZILK STA} {the log gives no arrival at the load pin's fall of wire long (arnoldi)}} {{ZILK STA} {the log gives no output edge from the input rise of wire short (sdf)}} {{ZILK STA} {the log gives no annotated delay count of wire long}}}
+test sta-19c {a line twice fails, even with the same value} -body {
+    ::zilk::sta::wire_results "${wire_log}zilk_sdf short 5 5 0\n" {short long}
+} -returnCodes error -errorCode {ZILK STA} -result {log line 28: short annotation is given twice}
+test sta-19d {a line naming a wire that was not timed fails} -body {
+    ::zilk::sta::wire_results $wire_log {short}
+} -returnCodes error -errorCode {ZILK STA} -result {log line 15: "zilk_out long arnoldi rise rise" names no wire that was timed}
+test sta-19e {a garbled number in a zilk_pin line fails; an empty one leaves the line short} {
+    lmap value {abc 1e999 0x10 {}} {
+        catch {::zilk::sta::wire_results [string map [list "0.053155 0.068642" "0.053155 $value"] $wire_log] {short long}} message options
+        list [dict get $options -errorcode] $message
+    }
+} {{{ZILK STA} {log line 18: slew "abc" is not a number}} {{ZILK STA} {log line 18: slew "1e999" is not a number}} {{ZILK STA} {log line 18: slew "0x10" is not a number}} {{ZILK STA} {log line 18: cannot read "zilk_pin long arnoldi fall 0.060402 0.053155 "}}}
+test sta-19f {an edge other than rise or fall, a label or a kind unknown fails} {
+    lmap {from to} {"dmp_ceff_elmore fall fall" "dmp_ceff_elmore fall ^" "zilk_out short sdf" "zilk_out short ccs" "zilk_sdf long" "zilk_slew long"} {
+        catch {::zilk::sta::wire_results [string map [list $from $to] $wire_log] {short long}} message options
+        list [dict get $options -errorcode] $message
+    }
+} {{{ZILK STA} {log line 7: cannot read "zilk_out short dmp_ceff_elmore fall ^"}} {{ZILK STA} {log line 10: cannot read "zilk_out short ccs rise rise"}} {{ZILK STA} {log line 27: cannot read "zilk_slew long 5 4 1"}}}
+
+# Two wires of the made-up inverter timed in OpenSTA: a near-lumped one of
+# 30 fF and 2 mohm, and one with a real RC. The slew is off the grid.
+set header [::zilk::liberty::read_header $inverter]
+set wires [file join $scratch wires]
+file mkdir $wires
+set ladders {near {{1e-3 1e-3} {10e-15 10e-15 10e-15}} rc {{200 600} {5e-15 10e-15 20e-15}}}
+set entries {}
+dict for {name ladder} $ladders {
+    set top top_$name
+    lappend entries [dict create name $name top $top \
+        netlist [::zilk::spef::netlist [file join $wires $name.v] $top demo_inv A Y] \
+        spef [::zilk::spef::write [file join $wires $name.spef] $top A Y {*}$ladder $header] \
+        sdf [file join $wires $name.sdf]]
+}
+set timed [::zilk::sta::wires $inverter $entries [expr {$slew * 1e-9}] 6 [file join $wires run]]
+
+# The arrival at the load pin in ns by hand: the driver's table of the load
+# pin's EDGE at SLEW ns, into the wire's WIRE pF and the load pin's
+# capacitance. OpenSTA takes the load pin's capacitance of its own edge
+# (rise_capacitance for a rising load pin): with the other edge's the
+# figure is 5.1 % (rise) and 4.6 % (fall) off, against 0.0 % with its own.
+# With SWAP set, the table and the pin capacitance are of the other edge.
+proc wire_by_hand {data edge slew wire {swap 0}} {
+    set edge [expr {$swap ? [opposite $edge] : $edge}]
+    ::zilk::table::bilinear [dict get $data cell_$edge] $slew [expr {$wire + [dict get $data ${edge}_capacitance]}]
+}
+test sta-20 {near-lumped wire: dmp_ceff_elmore's arrival at the load pin is the driver's table into wire and load pin within 0.5 %} {
+    lmap edge {rise fall} {
+        expr {[deviation [dict get $timed near dmp_ceff_elmore pins $edge load] [wire_by_hand $data $edge $slew 0.030]] < 0.005}
+    }
+} {1 1}
+test sta-20a {with the other edge's load pin capacitance the figure is more than 4 % off, so the test tells which OpenSTA takes} {
+    lmap edge {rise fall} {
+        set other [expr {0.030 + [dict get $data [opposite $edge]_capacitance]}]
+        expr {[deviation [dict get $timed near dmp_ceff_elmore pins $edge load] \
+            [::zilk::table::bilinear [dict get $data cell_$edge] $slew $other]] > 0.04}
+    }
+} {1 1}
+test sta-20b {the hand figure with the edges swapped is more than 5 % off, so the test can tell} {
+    lmap edge {rise fall} {
+        expr {[deviation [dict get $timed near dmp_ceff_elmore pins $edge load] [wire_by_hand $data $edge $slew 0.030 1]] > 0.05}
+    }
+} {1 1}
+test sta-20c {the output edge is the input edge through two inverters, for each wire and label} {
+    lsort -unique [lmap {name label from} [concat {*}[lmap name {near rc} {concat {*}[lmap label $::zilk::sta::labels {concat {*}[lmap from {rise fall} {list $name $label $from}]}]}]] {
+        expr {[dict get $timed $name $label out $from] eq $from}
+    }]
+} 1
+test sta-20d {the SDF is written and annotates every arc, and the SDF arrivals are dmp_ceff_elmore's within 1e-14 s} {
+    lmap name {near rc} {
+        set annotation [dict get $timed $name annotation]
+        list [file exists [file join $wires $name.sdf]] [dict get $annotation left] \
+            [expr {[dict get $annotation total] > 0 && [dict get $annotation annotated] == [dict get $annotation total]}] \
+            {*}[lmap edge {rise fall} {
+                expr {abs([dict get $timed $name sdf pins $edge load] - [dict get $timed $name dmp_ceff_elmore pins $edge load]) < 1e-14}
+            }]
+    }
+} {{1 0 1 1 1} {1 0 1 1 1}}
+test sta-20e {the RC wire delays the load pin after the driver pin on both edges} {
+    lmap edge {rise fall} {
+        expr {[dict get $timed rc dmp_ceff_elmore pins $edge load] > [dict get $timed rc dmp_ceff_elmore pins $edge driver] + 1e-12}
+    }
+} {1 1}
+
+# Wire runs that fail
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc wire_entry {name spef} {
+    global wires
+    dict create name $name top top_rc netlist [file join $wires rc.v] spef $spef sdf [file join $wires $name.sdf]
+}
+proc spef_variant {name from to} {
+    global wires
+    set text [string map [list $from $to] [slurp [file join $wires rc.spef]]]
+    set path [file join $wires $name.spef]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+test sta-21 {a *RES line naming a pin the load lacks fails, quoting OpenSTA's warning} -body {
+    set spef [spef_variant bad_pin "w:1 load:A" "w:1 load:B"]
+    ::zilk::sta::wires $inverter [list [wire_entry bad_pin $spef]] 70e-12 6 [file join $scratch bad_pin]
+} -returnCodes error -errorCode {ZILK STA} -match glob \
+    -result {OpenSTA on 1 wires from *inverter.lib: log line 1: "Warning 1652: *bad_pin.spef line 27, pin load:B not found." (log *sta.log)}
+test sta-21b {a SPEF with no *SPEF line fails on OpenSTA's exit status and its error} -body {
+    set spef [spef_variant no_spef_line "*SPEF \"IEEE 1481-1998\"\n" ""]
+    ::zilk::sta::wires $inverter [list [wire_entry no_spef_line $spef]] 70e-12 6 [file join $scratch no_spef_line]
+} -returnCodes error -errorCode {ZILK STA} -match glob \
+    -result {OpenSTA on 1 wires from *: OpenSTA exited with status 1; log line 1: "Error: 1670 *no_spef_line.spef line 1, syntax error" (log *)}
+test sta-21c {a *D_NET naming a net the netlist lacks fails, quoting OpenSTA's warning} -body {
+    set spef [spef_variant other_net "*D_NET w " "*D_NET v "]
+    ::zilk::sta::wires $inverter [list [wire_entry other_net $spef]] 70e-12 6 [file join $scratch other_net]
+} -returnCodes error -errorCode {ZILK STA} -match glob \
+    -result {OpenSTA on 1 wires from *: log line 1: "Warning 1650: *other_net.spef line 16, net v not found." (log *)}
+test sta-22 {a missing library, no entries, a missing SPEF fail before OpenSTA} {
+    set rc [wire_entry rc [file join $wires rc.spef]]
+    lmap {liberty entries} [list [file join $cases no_such.lib] [list $rc] $inverter {} \
+            $inverter [list [wire_entry gone [file join $wires gone.spef]]]] {
+        catch {::zilk::sta::wires $liberty $entries 70e-12 6 [file join $scratch refused]} message options
+        list [dict get $options -errorcode] [string map [list $wires WIRES $cases CASES] $message]
+    }
+} {{{ZILK STA} {library CASES/no_such.lib: not a readable file}} {{ZILK STA} {no wire to time}} {{ZILK STA} {wire gone: cannot read its spef WIRES/gone.spef}}}
+test sta-22c {an entry without its sdf fails before OpenSTA} -body {
+    ::zilk::sta::wires $inverter [list [dict create name a top t netlist n spef s]] 0.1e-9 6 [file join $scratch no_key]
+} -returnCodes error -errorCode {ZILK STA} -result {wire entry "name a top t netlist n spef s" has no sdf}
+test sta-22b {a slew of 0 or less or garbled, or digits other than a count of 1 or more, fail} {
+    set rc [list [wire_entry rc [file join $wires rc.spef]]]
+    lmap {slew_s digits} {0 6 -1e-12 6 fast 6 NaN 6 70e-12 0 70e-12 six 70e-12 1.5 70e-12 {}} {
+        catch {::zilk::sta::wires $inverter $rc $slew_s $digits [file join $scratch refused]} message options
+        list [dict get $options -errorcode] $message
+    }
+} {{{ZILK STA} {input slew "0" is no positive number}} {{ZILK STA} {input slew "-1e-12" is no positive number}} {{ZILK STA} {input slew "fast" is no positive number}} {{ZILK STA} {input slew "NaN" is no positive number}} {{ZILK STA} {SDF digits "0" is no count of 1 or more}} {{ZILK STA} {SDF digits "six" is no count of 1 or more}} {{ZILK STA} {SDF digits "1.5" is no count of 1 or more}} {{ZILK STA} {SDF digits "" is no count of 1 or more}}}
+test sta-23 {a wire script that prints no result line fails} -body {
+    set ::zilk::sta::wire_script [file join $cases no_wire_result.tcl]
+    ::zilk::sta::wires $inverter [list [wire_entry rc [file join $wires rc.spef]]] 70e-12 6 [file join $scratch no_wire_result]
+} -cleanup {
+    set ::zilk::sta::wire_script $wire_script
+} -returnCodes error -errorCode {ZILK STA} -match glob \
+    -result {OpenSTA on 1 wires from *: the log gives no output edge from the input rise of wire rc (arnoldi) (log *)}
 
 file delete -force $scratch
 cleanupTests

@@ -16,6 +16,7 @@ library (demo_timing_ps) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 500;
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.8;

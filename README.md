@@ -10,7 +10,9 @@ library for each kit, maps a design onto that library with Yosys, times a
 path through it in OpenSTA, and prints findings that a PDK maintainer can act
 on. It also drives a lone wire of every routing layer with the inv_8 and
 measures the longest wire that keeps the library's slew bound, with its
-delays beside Elmore and its energy. It is a Tcl tool run from tclsh.
+delays beside Elmore and its energy, and times every such wire in OpenSTA
+from a SPEF of its ladder, with our Liberty and the kit's. It is a Tcl tool
+run from tclsh.
 
 ## Set-up and use
 
@@ -27,10 +29,10 @@ The commands behind them can be run alone:
 |---|---|
 | `tclsh zilk timing -kit KIT [-cells CELL ...] [-jobs N]` | runs the timing decks of the kit's timed cells (its inv_8) and writes their tables, unseen points, chain and report under build/KIT-CORNER/timing/ |
 | `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-liberty FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, two histograms of state errors (histogram-overview.png on the edges both kits share, histogram.png on the kit's own bins), per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
-| `tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]` | drives a lone wire of each routing layer of the kit's tech LEF with its inv_8 and writes the slew-bounded lengths, the wires' delays, Elmore, energy and report under build/KIT-CORNER/wires/, from the figures of the kit's last audit |
-| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths, slew-bounded lengths and wire segments |
+| `tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]` | drives a lone wire of each routing layer of the kit's tech LEF with its inv_8 and writes the slew-bounded lengths, the wires' delays, Elmore, energy, each wire's netlist, SPEF and SDF, OpenSTA's timed paths with our and the shipped inv_8 Liberty, and the report under build/KIT-CORNER/wires/, from the figures and the Liberty of the kit's last audit |
+| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths of the chain and of every wire, SDF read-back, SPEF against the ladder, slew-bounded lengths and wire segments |
 | `tclsh zilk run [-jobs N]` | timing, audit, wires and check of every kit and every cell built so far, then the pending comparison |
-| `tclsh zilk pending` | the pending comparison alone, on the last run's tables |
+| `tclsh zilk pending` | the pending comparison alone, on the last run's tables: left-out cells and arcs, and wires whose timed path missed |
 
 Kits are `sky130` (tt_025C_1v80) and `ihp-sg13g2` (typ_1p20V_25C), and each
 kit record names its cells.
@@ -283,6 +285,27 @@ and was over it, and 64 segments moved no delay of the longest li1 and
 Metal1 wire by more than 0.013 %. doc/wires.rst describes the method and
 doc/wires-KIT-CORNER.md gives every wire.
 
+Each wire then has its netlist, SPEF and SDF, and OpenSTA times it from the
+input port to the load pin with our Liberty of the inv_8 (dmp_ceff_elmore,
+the gated figure, and arnoldi) and with the kit's shipped Liberty. From
+`tclsh zilk run` on 2026-12-20, on the tree of the commit that added the
+timed paths, the worst errors against ngspice over every wire were:
+
+| Kit | Liberty | Delay calculator | Worst, rising load pin | Worst, falling load pin | Wires over 10 % |
+|---|---|---|---|---|---|
+| sky130 | zilk | dmp_ceff_elmore | -15.4 % (li1, 435 um) | +14.2 % (li1, 109 um) | 3 of 36 (li1) |
+| sky130 | zilk | arnoldi | -9.8 % (li1, 218 um) | +28.5 % (li1, 109 um) | reported |
+| sky130 | shipped | dmp_ceff_elmore | -10.0 % (li1, 435 um) | +19.8 % (li1, 109 um) | reported |
+| ihp-sg13g2 | zilk | dmp_ceff_elmore | -7.2 % (Metal1, 8078 um) | -7.0 % (Metal1, 8078 um) | 0 of 42 |
+| ihp-sg13g2 | zilk | arnoldi | +7.7 % (Metal1, 2020 um) | +18.5 % (TopMetal1, 35196 um) | reported |
+| ihp-sg13g2 | shipped | dmp_ceff_elmore | -6.7 % (Metal1, 8078 um) | +7.4 % (TopMetal1, 8799 um) | reported |
+
+Every sky130 wire but the three li1 misses came within 7.3 %. The three
+stand on signoff/pending by name with their errors (doc/wires.rst, Timed
+paths). Every SDF, read alone on the bare netlist, gave the same paths, and
+every SPEF held its ladder's R and C. The OpenSTA sessions took under 1 s a
+kit.
+
 The benchmark started 14 ngspice runs on sky130 and 16 on ihp-sg13g2, one
 search deck and one wire deck a layer, the driver's R0 deck and the doubled
 ladder. Their ngspice time was about 66 s on sky130 (8 s a search deck of 14
@@ -293,9 +316,9 @@ transients) and 28 s on ihp-sg13g2.
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, timing, wires, audit (doc/audit.rst, Code) |
+| lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, spef, timing, wires, audit (doc/audit.rst, Code) |
 | decks/ | SPICE deck templates |
-| sta/ | the OpenSTA script of the timed path |
+| sta/ | the OpenSTA scripts of the chain's timed path (chain.tcl) and of the wires (wires.tcl) |
 | yosys/ | the Yosys scripts of the mapping gate |
 | signoff/ | the signoff configurations, their faults, and the pending list |
 | tests/ | tcltest files; cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
