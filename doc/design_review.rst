@@ -284,10 +284,10 @@ Review at the first landing
 Review of the wire benchmark plan
 ---------------------------------
 
-Rows W2 and W4 belong to the lone wires' timed paths, which are built. Rows
-W1 and W3 belong to the coupled step, which is not built yet (pending:
-``zilk:unbuilt:coupled-wires``). Row C1 is the cost of a run, which every
-wire sweep would pay again, so it was built first.
+Rows W2 and W4 belong to the lone wires' timed paths, and rows W1 and W3
+to the first part of the coupled step, the grounded and Miller forms. All
+four are built. Row C1 is the cost of a run, which every wire sweep would pay
+again, so it was built first.
 
 .. list-table::
    :header-rows: 1
@@ -328,11 +328,24 @@ wire sweep would pay again, so it was built first.
        about nothing. Neighbour nets missing from the Verilog give warning
        1650 once for each coupling capacitor.
      - serious
-     - The coupled step's, not built yet. Coupled SPEFs are to be read with
-       ``-keep_capacitive_coupling -coupling_reduction_factor F``, and the
-       netlist is to hold the neighbours with their drivers and loads.
-     - To come with the coupled step: OpenSTA at F against the same SPEF
-       with F times the coupling grounded, within 0.5 %.
+     - Built. sta/wires.tcl reads every coupled SPEF with
+       ``-keep_capacitive_coupling -coupling_reduction_factor F``, at 1 for
+       the grounded form and at the Miller factor for the Miller form. The
+       netlist holds both neighbour nets, each with an inv_8 driver and
+       load of its own, and the spef gate fails a coupling capacitor whose
+       far net the netlist lacks. With a neighbour net missing, OpenSTA
+       3.1.0 warns of each capacitor and then crashes (SIGSEGV).
+     - The coupling-read gate on every Miller wire and edge of both kits:
+       OpenSTA on the coupled SPEF at 1.4 against the same wire written as
+       one line with 1.4 times its coupling grounded, within 0.5 % (largest
+       difference 0.0023 % in the run of 2026-12-20). The ``[[fault]]``
+       entry coupling_keep in signoff/sky130hd.toml
+       (tests/faults/coupling_keep.patch) drops the option from a copy,
+       and the coupling read then fails on every Miller wire (7.8 to
+       25.2 % under the flat copy in a run on a copy). tests/sta.test
+       sta-24 to sta-24d (a near-lumped coupled wire of the made-up
+       inverter at 1 and 1.4 against its table by hand, the flat copy,
+       the missing neighbours) and tests/wires.test wires-16.1 to 18.5.
    * - W2
      - The plan both failed CI on a missed timed path and left a missed
        wire out of the written SPEF set, while every wire needs a SPEF.
@@ -342,7 +355,7 @@ wire sweep would pay again, so it was built first.
      - Built. Every wire gets its netlist, SPEF and SDF. A wire that misses
        keeps them and its rows in wires.csv and the report, is marked
        ``miss``, and stands on signoff/pending as
-       ``zilk:wire:KIT/CORNER/LAYER/LENGTH/EDGE`` with its error. ``zilk
+       ``zilk:wire:KIT/CORNER/LAYER/FORM/LENGTH/EDGE`` with its error. ``zilk
        run`` and ``zilk pending`` fail on a miss without its row, on a row
        whose error differs and on a row for a wire that passes. No bound
        was widened. In the run of 2026-12-20 three sky130 li1 wires missed
@@ -362,12 +375,21 @@ wire sweep would pay again, so it was built first.
        about half the LEF's C on every layer read, so the columns may be
        for one edge.
      - serious
-     - The coupled step's, not built yet. Where the coupling column is
-       zero, ground is to come from the no-neighbour row and the whole rise
-       is to be coupling, and one OpenRCX extraction of a lone wire and a
-       three-wire pattern is to settle the per-edge reading first.
-     - To come with the coupled step: the extraction run, and a hand
-       calculation of one coupled wire in the settled reading.
+     - Built. One OpenRCX extraction for each kit (lib/rcx.tcl) of a lone
+       wire and three wires at minimum width and spacing on every routing
+       layer settles the reading: each row holds one edge of the wire, so a
+       wire's ground is twice the row's fringe and its coupling to each
+       neighbour the row's coupling. On ihp-sg13g2 Metal1 the extraction
+       gives no coupling either, so the layer is marked folded. Its ground
+       is the lone wire's extracted C (0.0857 fF/um) and half the rise of
+       the middle wire's ground over it is Cc (0.0905 fF/um), so the
+       grounded form holds 0.2666 fF/um, the 0.224 and 0.133 of the review
+       being neither.
+     - The rcx-rules gate on every layer of both kits: the rules' rows in
+       the edge reading against the extraction within 1 % (0.0 % on every
+       layer in the run of 2026-12-20). tests/rcx.test holds sky130 met1's
+       rules row and its extraction to figures by hand and the folding of
+       ihp-sg13g2 Metal1.
    * - W4
      - The rise-fall fault assumed edges 30 % apart. The review measured
        29 % on 4.5 mm of met1 and 25 % on 480 um of li1, so a swapped path
@@ -383,3 +405,71 @@ wire sweep would pay again, so it was built first.
        ``zilk wires -kit sky130`` and ``zilk pending``, which must name the
        met1 wire at 5069.92 um rising as a miss without its row.
 
+Review of the coupled, repeater and cross-kit plan
+--------------------------------------------------
+
+These rows belong to steps 6a, 6b and 7. The first part of 6a, the
+extraction and the grounded and Miller forms, is built. Each row names the
+step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Step
+   * - X1
+     - One repeater deck a layer with every k side by side would hold 825
+       sky130 inv_8 on met1, about 12 GB, because each costs about 14.5 MB.
+     - serious
+     - One deck for each k through the pool, a count limit of inv_8 a deck
+       in lib/spec.tcl, and a fixed CI sample of layers.
+     - 6b (repeaters, pending: ``zilk:unbuilt:repeaters``)
+   * - X2
+     - In a coupled chain of three lines each neighbour couples only to the
+       victim, so it is lighter and runs ahead, and the least k measures
+       that drift.
+     - serious
+     - The against and with forms are a ring of four lines with a skew
+       check against a bound in lib/spec.tcl.
+     - 6a, part two (pending: ``zilk:unbuilt:driven-neighbours``)
+   * - X3
+     - Putting the against chain under the timed-path gate, while OpenSTA
+       has no crosstalk model, would pass only by its own fitted factor.
+     - serious
+     - The grounded and Miller chains are gated, and the against chain is
+       reported with its fitted factor.
+     - 6b (pending: ``zilk:unbuilt:repeaters``)
+   * - X4
+     - Tukey fences over both kits together name almost nothing in the
+       leakage column and half the stack in the length column.
+     - serious
+     - Each kit's columns are fenced on their own, with a fenced column of
+       the ratio between the kits, and a column of fewer than four values
+       gets no fence.
+     - 7 (pending: ``zilk:unbuilt:cross-kit``)
+   * - X5
+     - The fitted-factor search had no bracket, and a factor under
+       -Cg / (2 Cc) makes a capacitance negative.
+     - minor
+     - The bracket runs from that factor to a top in lib/spec.tcl, and a
+       delay outside it is an error naming the wire and form.
+     - 6a, part two (pending: ``zilk:unbuilt:driven-neighbours``)
+   * - X6
+     - The second figures listed only EDP and Elmore.
+     - minor
+     - Each kind of reported figure has one hand calculation or second
+       run. For the first part of 6a: Cg and Cc against the rules' rows
+       (gate rcx-rules, tests/rcx.test), each form's line by hand
+       (tests/wires.test wires-15.1), the coupled SPEF against its ladder
+       (gate spef) and OpenSTA's coupled read against its flat copy (gate
+       coupling-read).
+     - 6a, then 6b and 7 for their own figures
+   * - X7
+     - The global role paired sky130 met4 with TopMetal1.
+     - minor
+     - Layer roles follow the LEF's width and RPERSQ classes.
+     - 7 (pending: ``zilk:unbuilt:cross-kit``)

@@ -1,17 +1,20 @@
-Lone wires
-==========
+Wires
+=====
 
-The lone-wire benchmark drives one wire of each routing layer with the kit's
+The wire benchmark drives one wire of each routing layer with the kit's
 inv_8 and ends it at the input of a second inv_8, which is the single-stage
 circuit of the thesis "Optimization of the BEOL Interconnect Stack for
 Advanced Semiconductor Technology Nodes" (P. P. Shah, M.S. thesis, Chapter 3,
-section 3.3). For each layer we find the longest wire whose far-end slew
-meets the library's default_max_transition, run wires at fractions of that
-length, and set their delays and energy beside Elmore and the thesis's energy
-formula. ``tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]`` runs
-every routing layer of the kit or the ones named. ``zilk run`` runs it after
-each kit's audit, which gives the load pin capacitance and the driver's
-leakage.
+section 3.3). Each layer's line is run in three forms: lone, with the LEF's
+C, and with neighbours at minimum spacing whose coupling is written to
+ground at factor 1 (grounded) or at the Miller factor (miller). For each
+form we find the longest wire whose far-end slew meets the library's
+default_max_transition, run wires at fractions of that length, and set their
+delays beside Elmore, the lone wires' energy beside the thesis's energy
+formula, and OpenSTA beside ngspice. ``tclsh zilk wires -kit KIT [-layers
+LAYER ...] [-jobs N]`` runs every routing layer of the kit or the ones
+named. ``zilk run`` runs it after each kit's audit, which gives the load pin
+capacitance and the driver's leakage.
 
 Layer resistance and capacitance
 --------------------------------
@@ -29,17 +32,22 @@ string is one word, because LEF58 properties carry semicolons inside their
 quotes. A routing layer that lacks one of the four values, gives one twice
 or gives one that is not a number stops the run with the file and line.
 UNITS of CAPACITANCE PICOFARADS or RESISTANCE OHMS with a factor other than
-1 are refused, and without them pF and ohm hold, as in sg13g2_tech.lef.
-layers.csv holds one row a layer.
+1 are refused, and without them pF and ohm hold, as in sg13g2_tech.lef. The
+minimum spacing is the larger of a plain SPACING statement and the last
+column of a SPACINGTABLE's first WIDTH row, the spacing of two
+minimum-width wires on a long parallel run. layers.csv holds one row a layer
+and form.
 
 =============================  ==============================================
 Columns                        Content
 =============================  ==============================================
 layer, lef_line                The LAYER name and the line its block begins
+form, factor                   lone, grounded (factor 1) or miller (factor
+                               miller_factor), and the factor of the coupling
 width_um, rpersq_ohm           The LEF's WIDTH and RPERSQ
 cpersqdist_pf_per_um2          The LEF's CPERSQDIST
 edgecapacitance_pf_per_um      The LEF's EDGECAPACITANCE
-r_ohm_per_um, c_ff_per_um      R and C per micrometre of wire
+r_ohm_per_um, c_ff_per_um      R and C per micrometre of the form's line
 slew_bounded_um, halvings      The found length and the number of halvings
 search_high_um                 The bracket's high end after the last halving
 limit_ns, search_edge          The bound, and the search's slower edge there
@@ -47,7 +55,68 @@ found_edge, found_far_slew_ns  The slower edge and its far-end slew in the
                                direct run at the found length
 over_um                        wire_over_factor times the found length
 over_edge, over_far_slew_ns    The slower edge and its far-end slew there
+spacing_um                     The layer's minimum spacing
+cg_ff_per_um, cc_ff_per_um     Ground and coupling to each neighbour, from the
+                               extraction
+lone_rcx_ff_per_um,            The lone wire's C and R from the extraction
+rcx_r_ohm_per_um
+folded                         1 where the extraction gives no coupling
+rules_reading,                 The reading of the rules that the extraction
+rules_cg_ff_per_um, ...        supports, and the rules' Cg, Cc and lone C in
+                               it
 =============================  ==============================================
+
+Coupling from the kit's extractor
+---------------------------------
+
+The tech LEF gives no coupling, so the coupled forms take Cg and Cc from the
+kit's own OpenRCX rules (rules.openrcx.sky130A.nom.calibre for sky130 and
+the flow's IHP_rcx_patterns.rules for ihp-sg13g2). A row of a rules table
+gives, at one spacing to the neighbour, a coupling, a fringe to ground and a
+resistance per micrometre. The rules do not say whether a row is the whole
+wire or one of its two edges, and the no-neighbour rows are about half the
+LEF's C, so we settle it with the extractor itself.
+
+lib/rcx.tcl writes a small DEF (build/KIT-CORNER/rcx/design.def). On every
+routing layer it lays a lone wire and three parallel wires of
+rcx_length_um (100 um) at the layer's minimum width and spacing, along its
+preferred direction with no end extension, the lone wire rcx_lone_um
+(50 um) from the three, which is beyond the largest distance of every
+table. Each net has a pin at its start, so that OpenRCX does not warn, and
+each layer's wires sit in a region of their own, so that no wire lies over
+another layer's and only the tables over the substrate (``Metal N OVER
+0``, N being the layer's place among the routing layers) apply. OpenROAD
+reads the tech LEF and the DEF, runs ``extract_parasitics`` with the rules
+and ``-coupling_threshold 0`` (the default of 0.1 fF would ground small
+coupling capacitors), and writes a SPEF, which our own reader takes apart
+net by net. The extraction is a job of the pool like a deck, keyed on the
+DEF, the rules, the tech LEF and OpenROAD's version, and its log fails on
+any ERROR or WARNING line. The lone wire must pick up no coupling and the
+middle wire's two couplings must agree.
+
+The middle wire's ground over its length is Cg and its coupling to each
+neighbour is Cc. In the run of 2026-12-20 the extraction gave exactly the
+rules read one way: each row holds one edge. A wire's ground is twice the
+row's fringe at the minimum spacing, its coupling to each neighbour is the
+row's coupling, and a lone wire is twice the no-neighbour row. The
+other reading, a row as the whole wire, would halve Cg and the lone C. On
+sky130 met1 (Metal 2 in the rules, 0.14 um) the row is 0.105491 fF/um of
+coupling and 0.00952417 fF/um of fringe, so Cg is 0.0190483 fF/um and Cc
+0.105491 fF/um, and the extraction agrees to every printed digit. The
+extracted lone C is 0.0933 fF/um against the LEF's 0.0847.
+
+ihp-sg13g2 Metal1 has coupling 0 at every spacing in its rules, and the
+extraction gives none either, while the middle wire's ground rises from
+0.0857 fF/um (lone) to 0.2666 fF/um at 0.18 um. Such a layer is marked
+folded. Its Cg is the lone wire's extracted C and half the rise is Cc
+(0.0905 fF/um), so that the grounded form keeps the whole 0.2666 fF/um and
+the Miller form counts the rise as coupling. The rules read in the same way
+are the second figure on every layer (gate rcx-rules).
+
+The extracted resistance is reported beside the LEF's but not used. The
+rules give sky130 met1 and met2 1.24 ohm/um against the LEF's 0.89, and
+ihp-sg13g2 Metal1 0.69 against 0.84, so a flow that extracts with these
+rules times its wires with other resistances than the LEF's.
 
 The circuit
 -----------
@@ -114,6 +183,18 @@ step, and a length found within a quantum of the bound (under 0.07 % on every
 layer of both kits) could land either side of it by the step alone. In the run of 2026-12-20
 sky130 li1 was found at 435.466 um with a falling far-end slew of
 1.49983 ns, and the same wire with a window of its own gave 1.50005 ns.
+
+Coupled forms
+-------------
+
+Each form is one line, so one deck per layer and form runs its search and
+another its wires, as for the lone wire. The grounded form has
+Cg + 2 Cc per micrometre, and the Miller form Cg + 2 F Cc with F the
+miller_factor of lib/spec.tcl (1.4, the thesis's Chapter 3 value, section
+3.3.1). Each gets its own slew-bounded length by the same bisection and its
+wires at the same fractions of it. The resistance is the LEF's in every
+form. The energy is reported for the lone wires only, and the ladder is
+doubled on the lone wire of the most resistive layer alone.
 
 Wires and their figures
 -----------------------
@@ -191,7 +272,7 @@ Timed paths
 
 After ngspice, the run writes for every wire a Verilog netlist, a SPEF
 (IEEE 1481) of its ladder and, from OpenSTA, an SDF, all in
-build/KIT-CORNER/wires/sta/ under the stem LAYER_LENGTH. The netlist holds
+build/KIT-CORNER/wires/sta/ under the stem LAYER_FORM_LENGTH. The netlist holds
 the driver from port ``in``, the net ``w`` and the load, whose output goes
 to port ``out``. The SPEF's net ``w`` runs from ``driver:Y`` through the
 inner nodes ``w:1`` to ``w:31`` to ``load:A``, with the deck's resistors in
@@ -200,7 +281,23 @@ load pin's own capacitance comes from the Liberty, as it does in any
 extracted design. The units of the header are those of our Liberty of the
 kit's inv_8 (ns, pF and kohm for both kits).
 
-sta/wires.tcl times every wire of a kit in one OpenSTA session. It reads the
+A grounded or Miller wire's SPEF holds three nets. The victim ``w`` has
+Cg to ground at each node and a coupling capacitor of Cc from each node to
+the node at the same place on each neighbour net, ``a`` and ``b``. Each
+neighbour has the same resistors, Cg + Cc to ground (its outer coupling
+grounded) and the same coupling capacitors listed again under its own
+``*D_NET``. The netlist holds both neighbour nets with an inv_8 driver and
+load of their own (``a_driver``, ``a_load`` and so on, fed from their own
+ports), because OpenSTA warns of every coupling capacitor whose far net is
+not in the design, and then crashes (OpenSTA 3.1.0, SIGSEGV). A Miller wire
+is also written as one line with F times its coupling grounded, under
+LAYER_miller_LENGTH_flat, for the coupling read.
+
+sta/wires.tcl times every wire of a kit in one OpenSTA session. A coupled
+SPEF is read with ``-keep_capacitive_coupling -coupling_reduction_factor F``,
+at 1 for the grounded form and at the Miller factor for the Miller form.
+Without ``-keep_capacitive_coupling`` OpenSTA 3.1.0 grounds the coupling at
+factor 1 whatever F is, and says nothing. It reads the
 Liberty, then for each wire the netlist and the SPEF, sets the input
 transition to wire_slew_s and no load on ``out``, and reports for each edge
 the arrival at ``load/A`` and at ``driver/Y`` and the slew at ``load/A``,
@@ -224,18 +321,26 @@ within timed_path_pct (10 %) of the ngspice path delay, on every wire and
 edge of both kits. arnoldi and the shipped Liberty are reported beside it
 and not gated. A wire that misses keeps its SPEF and its rows, is marked
 ``miss`` in wires.csv, and must stand on signoff/pending as
-``zilk:wire:KIT/CORNER/LAYER/LENGTH/EDGE`` with its error, the edge being
-the one at the load pin. ``zilk run`` and ``zilk pending`` fail on a missed
+``zilk:wire:KIT/CORNER/LAYER/FORM/LENGTH/EDGE`` with its error, the edge
+being the one at the load pin. ``zilk run`` and ``zilk pending`` fail on a missed
 wire without its row, on a row whose error differs, and on a row for a wire
 that passes.
 
-In the run of 2026-12-20 on the tree of this step every ihp-sg13g2 wire
-passed, the worst being -7.2 % (Metal1 at 8078.2 um, rising). Three sky130
-li1 wires missed: +14.2 % falling at 108.867 um, -14.7 % rising at
-217.733 um and -15.4 % rising at 435.466 um. The shipped Liberty gave
-+19.8 %, -6.7 % and -10.0 % on the same three. On li1 the wire's resistance
-(8.2 to 33 kohm) is 6 to 57 times the driver's R0 of either edge, and on
-every other sky130 layer OpenSTA came within 7.3 %.
+In the run of 2026-12-20 on the tree of the coupled forms (``tclsh zilk
+wires`` on each kit) every ihp-sg13g2 wire of every form passed, the worst
+being -7.2 % (lone Metal1 at 8078.2 um, rising). Nine sky130 li1 wires
+missed, three of each form, and every other sky130 wire came within 7.3 %.
+The lone misses are +14.2 % falling at 108.867 um, -14.7 % rising at
+217.733 um and -15.4 % rising at 435.466 um, the grounded ones +11.9 %,
+-13.0 % and -13.9 %, and the Miller ones +11.2 %, -12.2 % and -13.3 %, at
+the same fractions of their own lengths. On li1 the wire's resistance
+(5.7 to 33 kohm) is 4 to 57 times the driver's R0 of either edge.
+
+The coupling read holds OpenSTA on each Miller wire's coupled SPEF at F
+within coupling_read_pct (0.5 %) of its flat copy on both edges. It guards
+the option above, which a plain ``read_spef`` would drop without a word. In
+that run the largest difference was 0.0023 % (ihp-sg13g2) and 0.0012 %
+(sky130).
 
 Gates
 -----
@@ -254,9 +359,20 @@ timed-paths    OpenSTA's path within timed_path_pct (10 %) of ngspice, for
 sdf-readback   Every delay arc of the SDF annotated, and the path from the
                SDF alone within wire_sdf_floor_s (10 fs) of the path it was
                written from
-spef           Each SPEF, read back by our own reader, holds net w alone with
-               wire_segments resistors, one capacitor more, and R, C and its
-               ``*D_NET`` total within wire_spef_pct (0.1 %) of the ladder
+spef           Each lone SPEF and flat copy, read back by our own reader,
+               holds net w alone with wire_segments resistors, one
+               capacitor more, and R, C and its ``*D_NET`` total within
+               wire_spef_pct (0.1 %) of the ladder. Each coupled SPEF holds
+               w, a and b, each joined to its driving pin; w has
+               wire_segments resistors, one ground capacitor more and twice
+               that many coupling capacitors, each to the node at the same
+               place on a neighbour net of the netlist; and R, Cg, Cc to
+               each neighbour and the total are within the same bound
+coupling-read  OpenSTA on every Miller wire's coupled SPEF within
+               coupling_read_pct (0.5 %) of its flat copy, on both edges
+rcx-rules      For each layer, the rules' Cg, Cc and lone C in the reading
+               the extraction supports within rcx_rules_pct (1 %) of the
+               extraction
 =============  ==============================================================
 
 ``zilk check`` judges them from the tables and the files in sta/. They are
@@ -299,6 +415,15 @@ OpenSTA path                ngspice on every wire and edge (gate
 arnoldi, shipped Liberty    ngspice on every wire and edge, reported
 SDF                         The path from the SDF alone on the bare netlist,
                             on every wire (gate sdf-readback)
+Cg, Cc and the lone C       The rules' rows in the supported reading on every
+                            layer (gate rcx-rules), and sky130 met1's row and
+                            extraction against figures by hand
+                            (tests/rcx.test)
+Each form's C per um        By hand, tests/wires.test wires-15.1
+Coupled OpenSTA path        The flat copy on every Miller wire (gate
+                            coupling-read), and the made-up inverter's table
+                            by hand on a near-lumped coupled wire at 1 and
+                            1.4 (tests/sta.test sta-24)
 ==========================  ==================================================
 
 Reports
@@ -311,19 +436,22 @@ copies report.md to doc/ as wires-KIT-CORNER.md.
 ============  ==============================================================
 File          Content
 ============  ==============================================================
-layers.csv    One row a layer, as above
+layers.csv    One row a layer and form, as above
 wires.csv     One row a wire and edge, with the figures above, the wire's R
-              and C, C_L and R0, and OpenSTA's path (sta_path_ns,
+              and C, C_L and R0, its form and factor, and OpenSTA's path (sta_path_ns,
               sta_error_pct), wire arc and slew at the load pin, arnoldi's
               and the shipped Liberty's paths and errors, the path from the
-              SDF with its arc counts, and the verdict (timed_path)
-energy.csv    One row a wire, with the formula's terms and results, the
+              SDF with its arc counts, the verdict (timed_path), and for
+              a Miller wire its flat copy's path and the coupling read
+              (flat_path_ns, coupling_read_pct)
+energy.csv    One row a lone wire, with the formula's terms and results, the
               integrated energy and the formula's error against it
 segments.csv  The segment check, one row an edge and delay
 driver.csv    One row an output edge, with R0, its loads and delays, Cpin,
               Ilkg and whether the leakage is written
-report.md     The driver, each layer's slew-bounded wire, every wire, OpenSTA's
-              errors with both Liberty files and the segment check
+report.md     The driver, each layer's lone wire, its coupling, each form's
+              slew-bounded wire, every wire, OpenSTA's errors with both
+              Liberty files, the coupling read and the segment check
 sta/          Each wire's netlist, SPEF and SDF, the SDFs of the shipped
               Liberty in shipped/, and each session's list and log
 ============  ==============================================================
@@ -332,7 +460,7 @@ Results
 -------
 
 The figures quoted here are from ``tclsh zilk wires`` on 2026-12-20, on the
-tree of the commit that added the benchmark. ``make reports`` copied that
+tree of the commit that added the coupled forms. ``make reports`` copied that
 run's report of each kit to doc/wires-sky130-tt_025C_1v80.md and
 doc/wires-ihp-sg13g2-typ_1p20V_25C.md, and the README's Wires section sums
 them up.
@@ -340,4 +468,7 @@ them up.
 Not built yet
 -------------
 
-Coupled neighbours and repeaters are not built yet.
+Neighbours that are driven (quiet, against and with, and the Miller factor
+fitted to each) and repeaters are not built yet (signoff/pending:
+``zilk:unbuilt:driven-neighbours``, ``zilk:unbuilt:quiet-neighbours`` and
+``zilk:unbuilt:repeaters``).

@@ -72,6 +72,29 @@ proc ::zilk::cache::ngspice_version {{name ""}} {
     return $version
 }
 
+# Version of another program, from COMMAND (say openroad -version), read
+# once a session
+proc ::zilk::cache::tool_version {command} {
+    variable versions
+    if {![llength $command]} {
+        error "no command to read a version with" {} {ZILK TOOL}
+    }
+    set memo [list tool $command]
+    if {[dict exists $versions $memo]} {
+        return [dict get $versions $memo]
+    }
+
+    if {[catch {exec -- {*}$command < /dev/null 2>@1} output]} {
+        error "cannot read the version with \"[join $command]\": $output" {} {ZILK TOOL}
+    }
+    set version [string trim $output]
+    if {$version eq ""} {
+        error "\"[join $command]\" printed no version" {} {ZILK TOOL}
+    }
+    dict set versions $memo $version
+    return $version
+}
+
 # Keys
 
 proc ::zilk::cache::key {deck kit} {
@@ -84,6 +107,37 @@ proc ::zilk::cache::key {deck kit} {
     }
     foreach path $files {
         append manifest "[dict get $roles $path] $path [dict get $hashes $path]\n"
+    }
+    append manifest "deck [string length $deck]\n$deck"
+
+    if {[catch {exec sha256sum << $manifest} output]} {
+        error "sha256sum failed: $output" {} {ZILK CACHE HASH}
+    }
+    return [lindex $output 0]
+}
+
+# Key of a job of another program: its version, the files it reads from
+# outside the run folder by their hash, the inputs written beside the
+# script, and the script itself
+proc ::zilk::cache::tool_key {deck tool} {
+    set files [dict get $tool files]
+    foreach path $files {
+        if {![file isfile $path]} {
+            error "tool file $path does not exist" {} {ZILK CACHE TOOL}
+        }
+    }
+    set files [lmap path $files {file normalize $path}]
+    set hashes [Hash $files]
+
+    set version [dict get $tool version]
+    set manifest "zilk cache 1\ntool\nversion [string length $version]\n$version\n"
+    foreach path $files {
+        append manifest "file $path [dict get $hashes $path]\n"
+    }
+    set inputs [dict get $tool inputs]
+    foreach name [lsort [dict keys $inputs]] {
+        set text [dict get $inputs $name]
+        append manifest "input $name [string length $text]\n$text\n"
     }
     append manifest "deck [string length $deck]\n$deck"
 

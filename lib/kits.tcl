@@ -20,6 +20,7 @@ dict set ::zilk::kits::records sky130 {
     netlist sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     lef sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
     techlef sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    rcxrules {PDK_ROOT sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre}
     models {file sky130A/libs.tech/combined/sky130.lib.spice section tt}
     spiceinit sky130A/libs.tech/combined/spinit
     env {}
@@ -41,6 +42,7 @@ dict set ::zilk::kits::records ihp-sg13g2 {
     netlist ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
     lef ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
     techlef ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+    rcxrules {FLOW_HOME platforms/ihp-sg13g2/IHP_rcx_patterns.rules}
     models {file ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib section mos_tt}
     spiceinit ihp-sg13g2/libs.tech/ngspice/.spiceinit
     env {PDK ihp-sg13g2}
@@ -74,6 +76,16 @@ proc ::zilk::kits::get {name} {
         lappend folders [file join $root $folder]
     }
     dict set record sourcepath $folders
+
+    # The OpenRCX rules may sit outside the PDK. Without their variable the
+    # record keeps the path unresolved, and only rcx_rules fails on it.
+    lassign [dict get $record rcxrules] home path
+    if {[info exists ::env($home)] && $::env($home) ne ""} {
+        dict set record rcxrules [file join $::env($home) $path]
+    } else {
+        dict set record rcxrules "\$$home/$path"
+    }
+
     foreach key {liberty netlist lef techlef spiceinit} {
         set path [dict get $record $key]
         if {![file readable $path]} {
@@ -84,6 +96,18 @@ proc ::zilk::kits::get {name} {
         error "kit $name: model file [dict get $record models file] is not readable" {} {ZILK KIT}
     }
     return $record
+}
+
+# The checked path of the kit's OpenRCX rules
+proc ::zilk::kits::rcx_rules {record} {
+    set path [dict get $record rcxrules]
+    if {[regexp {^\$([A-Za-z_][A-Za-z0-9_]*)/} $path -> home]} {
+        error "kit [dict get $record name]: $home is not set, so its OpenRCX rules $path cannot be found" {} {ZILK KIT}
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "kit [dict get $record name]: OpenRCX rules $path are not readable" {} {ZILK KIT}
+    }
+    return $path
 }
 
 # What the job pool needs to run and hash a deck of this kit

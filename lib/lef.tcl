@@ -51,23 +51,13 @@ proc ::zilk::lef::area {size} {
 
 # Routing layers of a tech LEF
 proc ::zilk::lef::layers {file} {
-    if {![file readable $file]} {
-        error "$file: cannot read the LEF" {} {ZILK LEF}
-    }
-    set tokens [tokens $file]
-    set count [llength $tokens]
-
     set layers {}
     set names {}
-    set index 0
-    while {$index < $count} {
-        lassign [lindex $tokens $index] line word
-        set keyword [string toupper $word]
-        set name [lindex $tokens [expr {$index + 1}] 1]
+    foreach section [sections $file] {
+        lassign $section keyword name line body
         switch -- $keyword {
+            UNITS { units $file $body }
             LAYER {
-                incr index 2
-                set body [block $file $tokens index $line "LAYER $name" $name]
                 set layer [routing $file $line $name $body]
                 if {[dict size $layer] == 0} continue
                 if {$name in $names} {
@@ -76,9 +66,63 @@ proc ::zilk::lef::layers {file} {
                 lappend names $name
                 lappend layers $layer
             }
+        }
+    }
+
+    if {[llength $layers] == 0} {
+        error "$file: no ROUTING layer" {} {ZILK LEF}
+    }
+    return $layers
+}
+
+# Database units per micrometre, from UNITS DATABASE MICRONS
+proc ::zilk::lef::database {file} {
+    set found {}
+    foreach section [sections $file] {
+        lassign $section keyword name line body
+        if {$keyword ne "UNITS"} continue
+        foreach statement $body {
+            lassign $statement at words
+            if {[string toupper [lrange $words 0 1]] ne "DATABASE MICRONS"} continue
+            set value [lrange $words 2 end]
+            if {[llength $value] != 1 || ![regexp {^[1-9][0-9]*$} [lindex $value 0]]} {
+                error "$file:$at: garbled UNITS DATABASE MICRONS \"[join $value]\"" {} {ZILK LEF}
+            }
+            if {[llength $found]} {
+                error "$file:$at: second UNITS DATABASE MICRONS, the first on line [lindex $found 0]" {} {ZILK LEF}
+            }
+            set found [list $at [lindex $value 0]]
+        }
+    }
+    if {![llength $found]} {
+        error "$file: no UNITS DATABASE MICRONS" {} {ZILK LEF}
+    }
+    return [lindex $found 1]
+}
+
+# The LAYER and UNITS blocks of a LEF in file order, each as
+# {keyword name line statements}, with every other block stepped over
+proc ::zilk::lef::sections {file} {
+    if {![file readable $file]} {
+        error "$file: cannot read the LEF" {} {ZILK LEF}
+    }
+    set tokens [tokens $file]
+    set count [llength $tokens]
+
+    set sections {}
+    set index 0
+    while {$index < $count} {
+        lassign [lindex $tokens $index] line word
+        set keyword [string toupper $word]
+        set name [lindex $tokens [expr {$index + 1}] 1]
+        switch -- $keyword {
+            LAYER {
+                incr index 2
+                lappend sections [list LAYER $name $line [block $file $tokens index $line "LAYER $name" $name]]
+            }
             UNITS {
                 incr index
-                units $file [block $file $tokens index $line UNITS UNITS]
+                lappend sections [list UNITS UNITS $line [block $file $tokens index $line UNITS UNITS]]
             }
             PROPERTYDEFINITIONS - SPACING {
                 incr index
@@ -103,11 +147,7 @@ proc ::zilk::lef::layers {file} {
             }
         }
     }
-
-    if {[llength $layers] == 0} {
-        error "$file: no ROUTING layer" {} {ZILK LEF}
-    }
-    return $layers
+    return $sections
 }
 
 proc ::zilk::lef::layer {layers name} {
@@ -241,11 +281,31 @@ proc ::zilk::lef::routing {file line name body} {
 
     set type ""
     set found {}
+    set spacings {}
+    set directions {}
     foreach statement $body {
         lassign $statement at words
-        if {[string toupper [lindex $words 0]] eq "TYPE"} {
-            set type [string toupper [lindex $words 1]]
-            continue
+        switch -- [string toupper [lindex $words 0]] {
+            TYPE {
+                set type [string toupper [lindex $words 1]]
+                continue
+            }
+            DIRECTION {
+                lappend directions [list $at [lrange $words 1 end]]
+                continue
+            }
+            SPACING {
+                if {[llength $words] == 2} {
+                    lappend spacings [list $at SPACING [lindex $words 1]]
+                }
+                continue
+            }
+            SPACINGTABLE {
+                if {[string toupper [lindex $words 1]] eq "PARALLELRUNLENGTH"} {
+                    lappend spacings [list $at SPACINGTABLE [lrange $words 2 end]]
+                }
+                continue
+            }
         }
         dict for {key label} $keys {
             set size [llength $label]
@@ -289,5 +349,66 @@ proc ::zilk::lef::routing {file line name body} {
     dict set layer r_ohm_per_um [expr {[dict get $values rpersq] / $width}]
     dict set layer c_f_per_um [expr {([dict get $values cpersqdist] * $width
         + 2 * [dict get $values edgecapacitance]) * 1e-12}]
+
+    dict set layer spacing_um [spacing $file $name $spacings]
+    dict set layer direction [direction $file $name $directions]
     return $layer
+}
+
+# Least spacing of two wires of the least width along a long parallel run:
+# the largest plain SPACING, and the last column of the first WIDTH row of
+# each SPACINGTABLE PARALLELRUNLENGTH. SPACING statements with further
+# keywords (RANGE, ENDOFLINE and the like) are other rules and are passed
+# over. Empty when the layer has neither.
+proc ::zilk::lef::spacing {file name entries} {
+    set spacing ""
+    foreach entry $entries {
+        lassign $entry at kind words
+        if {$kind eq "SPACING"} {
+            if {![number $words]} {
+                error "$file:$at: garbled SPACING \"$words\" in LAYER $name" {} {ZILK LEF}
+            }
+            set value $words
+        } else {
+            set value [table_spacing $file $at $name $words]
+        }
+        if {$spacing eq "" || $value > $spacing} {
+            set spacing [expr {double($value)}]
+        }
+    }
+    return $spacing
+}
+
+# First WIDTH row of a SPACINGTABLE PARALLELRUNLENGTH, given the words after
+# PARALLELRUNLENGTH: one spacing for each run length after the row's width
+proc ::zilk::lef::table_spacing {file at name words} {
+    set first [lsearch -exact [string toupper $words] WIDTH]
+    set lengths [lrange $words 0 [expr {$first - 1}]]
+    set rest [lrange $words [expr {$first + 1}] end]
+    set next [lsearch -exact [string toupper $rest] WIDTH]
+    set row [expr {$next < 0 ? $rest : [lrange $rest 0 [expr {$next - 1}]]}]
+
+    set garbled [expr {$first < 1 || [llength $row] != [llength $lengths] + 1}]
+    foreach word [concat $lengths $row] {
+        if {![number $word]} { set garbled 1 }
+    }
+    if {$garbled} {
+        error "$file:$at: garbled SPACINGTABLE PARALLELRUNLENGTH \"[join $words]\" in LAYER $name" {} {ZILK LEF}
+    }
+    return [lindex $row end]
+}
+
+proc ::zilk::lef::direction {file name entries} {
+    if {![llength $entries]} {
+        return ""
+    }
+    if {[llength $entries] > 1} {
+        error "$file:[lindex $entries 1 0]: second DIRECTION in LAYER $name" {} {ZILK LEF}
+    }
+    lassign [lindex $entries 0] at words
+    set value [string toupper [join $words]]
+    if {$value ni {HORIZONTAL VERTICAL}} {
+        error "$file:$at: DIRECTION \"[join $words]\" in LAYER $name is not HORIZONTAL or VERTICAL" {} {ZILK LEF}
+    }
+    return $value
 }

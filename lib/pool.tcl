@@ -122,7 +122,11 @@ proc ::zilk::pool::run {jobs} {
         if {[catch {dict size $job}]} {
             error "job $index is not a dict" {} {ZILK POOL JOB}
         }
-        foreach field {name deck expects kit} {
+        set fields {name deck expects kit}
+        if {[dict exists $job tool]} {
+            set fields {name deck expects tool}
+        }
+        foreach field $fields {
             if {![dict exists $job $field]} {
                 error "job $index has no $field" {} {ZILK POOL JOB}
             }
@@ -152,6 +156,12 @@ proc ::zilk::pool::run {jobs} {
                 }
             }
         }
+        if {[dict exists $job tool]} {
+            if {[dict exists $job kit]} {
+                error "job $name: a job of another program takes no kit" {} {ZILK POOL JOB}
+            }
+            continue
+        }
         set kit [dict get $job kit]
         foreach field {spiceinit env sourcepath} {
             if {[catch {dict exists $kit $field} present] || !$present} {
@@ -165,16 +175,36 @@ proc ::zilk::pool::run {jobs} {
         }
     }
 
+    # Tools in full
+    set jobs [lmap job $jobs {
+        if {[dict exists $job tool]} {
+            dict set job tool [Tool [dict get $job name] [dict get $job tool]]
+        }
+        set job
+    }]
+
     # Keys, one group of jobs per key
     set groups [dict create]
     foreach job $jobs {
         set name [dict get $job name]
-        if {[catch {::zilk::cache::key [dict get $job deck] [dict get $job kit]} key details]} {
+        if {[dict exists $job tool]} {
+            set keying {::zilk::cache::tool_key [dict get $job deck] [dict get $job tool]}
+        } else {
+            set keying {::zilk::cache::key [dict get $job deck] [dict get $job kit]}
+        }
+        if {[catch $keying key details]} {
             error "job $name: $key" {} [dict get $details -errorcode]
         }
         if {![dict exists $groups $key]} {
-            dict set groups $key [dict create deck [dict get $job deck] \
-                kit [dict get $job kit] expects {} names {} forbid {}]
+            dict set groups $key [dict create deck [dict get $job deck] expects {} names {} forbid {}]
+            if {[dict exists $job tool]} {
+                dict set groups $key tool [dict get $job tool]
+            } else {
+                dict set groups $key kit [dict get $job kit]
+            }
+        } elseif {[dict exists $job tool] && [dict get $groups $key tool] ne [dict get $job tool]} {
+            set first [lindex [dict get $groups $key names] 0]
+            error "job $name has the key of job $first but another tool" {} {ZILK POOL JOB}
         }
         if {[dict exists $job forbid]} {
             dict set groups $key forbid [lsort -unique [concat [dict get $groups $key forbid] [dict get $job forbid]]]
@@ -253,11 +283,13 @@ proc ::zilk::pool::Worker {} {
 proc ::zilk::pool::Start {worker key} {
     variable options
     variable groups
-    variable active
-    variable output
     set group [dict get $groups $key]
-    set kit [dict get $group kit]
     set folder [file join [dict get $options -root] runs w$worker]
+    if {[dict exists $group tool]} {
+        StartTool $worker $key $folder
+        return
+    }
+    set kit [dict get $group kit]
     set deck [file join $folder deck.sp]
 
     try {
@@ -279,19 +311,7 @@ proc ::zilk::pool::Start {worker key} {
         # ngspice sets its own OpenMP thread count at circuit setup (two by
         # default), which overrides OMP_NUM_THREADS, and the PSP models of
         # ihp-sg13g2 then run on two threads. The thread limit holds it at one.
-        set saved [Swap [dict merge [dict get $kit env] {OMP_NUM_THREADS 1 OMP_THREAD_LIMIT 1}]]
-
-        # open | starts the child in our own working folder, so we step into
-        # the run folder for the open and straight back out. Stdin is
-        # /dev/null so a run can never wait on the terminal.
-        set here [pwd]
-        try {
-            cd $folder
-            set channel [open |[concat $command [list < /dev/null 2>@1]] r]
-        } finally {
-            cd $here
-            Restore $saved
-        }
+        set channel [Launch $command $folder [dict merge [dict get $kit env] {OMP_NUM_THREADS 1 OMP_THREAD_LIMIT 1}]]
     } on error {message} {
         Count started
         Count finished
@@ -299,6 +319,60 @@ proc ::zilk::pool::Start {worker key} {
         return
     }
 
+    Watch $worker $channel $key $folder $deck
+}
+
+# A job of another program: a clean run folder with the script and its
+# inputs, and no .spiceinit
+proc ::zilk::pool::StartTool {worker key folder} {
+    variable options
+    variable groups
+    set group [dict get $groups $key]
+    set tool [dict get $group tool]
+    set deck [file join $folder [dict get $tool script]]
+
+    # Cleared whole, so that an output left by an earlier run can never be
+    # collected for this one
+    try {
+        file delete -force $folder
+        file mkdir $folder
+        Write $deck [dict get $group deck]
+        dict for {name text} [dict get $tool inputs] {
+            Write [file join $folder $name] $text
+        }
+
+        set command [concat [dict get $options -prefix] [dict get $tool command] [list $deck]]
+        set channel [Launch $command $folder {OMP_NUM_THREADS 1 OMP_THREAD_LIMIT 1}]
+    } on error {message} {
+        Count started
+        Count finished
+        Fail $key $deck "could not be started: $message"
+        return
+    }
+
+    Watch $worker $channel $key $folder $deck
+}
+
+# COMMAND started in FOLDER with the variables of ENVIRONMENT set, its
+# output and errors on the channel returned. open | starts the child in our
+# own working folder, so we step into the run folder for the open and
+# straight back out. Stdin is /dev/null so a run can never wait on the
+# terminal.
+proc ::zilk::pool::Launch {command folder environment} {
+    set saved [Swap $environment]
+    set here [pwd]
+    try {
+        cd $folder
+        return [open |[concat $command [list < /dev/null 2>@1]] r]
+    } finally {
+        cd $here
+        Restore $saved
+    }
+}
+
+proc ::zilk::pool::Watch {worker channel key folder deck} {
+    variable active
+    variable output
     fconfigure $channel -blocking 0
     fileevent $channel readable [list [namespace current]::Collect $worker]
     set output($worker) ""
@@ -306,6 +380,61 @@ proc ::zilk::pool::Start {worker key} {
         started [clock milliseconds]]
     Count started
     Progress
+}
+
+# A tool dict with every field present and checked. JOB names the job in
+# the messages.
+proc ::zilk::pool::Tool {job tool} {
+    if {[catch {dict size $tool}]} {
+        error "job $job: its tool is not a dict" {} {ZILK POOL JOB}
+    }
+    set known {command version script inputs files patterns collect}
+    foreach field [dict keys $tool] {
+        if {$field ni $known} {
+            error "job $job: unknown tool field \"$field\" (known: [join $known])" {} {ZILK POOL JOB}
+        }
+    }
+    foreach field {command version script collect} {
+        if {![dict exists $tool $field]} {
+            error "job $job: its tool has no $field" {} {ZILK POOL JOB}
+        }
+    }
+    set tool [dict merge {inputs {} files {} patterns {}} $tool]
+
+    foreach field {command collect files patterns} {
+        if {![string is list [dict get $tool $field]]} {
+            error "job $job: tool $field must be a list" {} {ZILK POOL JOB}
+        }
+    }
+    foreach field {command collect} {
+        if {![llength [dict get $tool $field]]} {
+            error "job $job: tool $field is empty" {} {ZILK POOL JOB}
+        }
+    }
+    if {[string trim [dict get $tool version]] eq ""} {
+        error "job $job: tool version is empty" {} {ZILK POOL JOB}
+    }
+    if {[catch {dict size [dict get $tool inputs]}]} {
+        error "job $job: tool inputs must be a dict of file name and text" {} {ZILK POOL JOB}
+    }
+    set script [dict get $tool script]
+    set taken [list $script $script.log]
+    foreach name [concat [list $script] [dict keys [dict get $tool inputs]]] {
+        if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $name]} {
+            error "job $job: \"$name\" is not a plain file name" {} {ZILK POOL JOB}
+        }
+    }
+    foreach name [dict keys [dict get $tool inputs]] {
+        if {$name in $taken} {
+            error "job $job: input $name would overwrite the script or its log" {} {ZILK POOL JOB}
+        }
+    }
+    foreach pattern [dict get $tool patterns] {
+        if {[catch {regexp -nocase -- $pattern ""} problem]} {
+            error "job $job: tool pattern \"$pattern\": $problem" {} {ZILK POOL JOB}
+        }
+    }
+    return $tool
 }
 
 proc ::zilk::pool::Collect {worker} {
@@ -345,9 +474,15 @@ proc ::zilk::pool::Collect {worker} {
 
 proc ::zilk::pool::Finish {run text status} {
     variable groups
-    Write [file join [dict get $run folder] deck.log] $text
     set key [dict get $run key]
-    set verdict [Verdict $text [dict get $groups $key expects] $status [dict get $groups $key forbid]]
+    if {[dict exists $groups $key tool]} {
+        Write [dict get $run deck].log $text
+        set verdict [ToolVerdict [dict get $groups $key tool] [dict get $run folder] $text \
+            [dict get $groups $key expects] $status [dict get $groups $key forbid]]
+    } else {
+        Write [file join [dict get $run folder] deck.log] $text
+        set verdict [Verdict $text [dict get $groups $key expects] $status [dict get $groups $key forbid]]
+    }
     if {[lindex $verdict 0] eq "failed"} {
         Fail $key [dict get $run deck] [lindex $verdict 1]
         return
@@ -373,24 +508,9 @@ proc ::zilk::pool::Times {run} {
 # FORBID adds patterns of the job's own.
 proc ::zilk::pool::Verdict {text expects status {forbid {}}} {
     variable error_patterns
-    set first ""
-    foreach line [split $text \n] {
-        foreach pattern [concat $error_patterns $forbid] {
-            if {[regexp -nocase -- $pattern $line]} {
-                set first [string trim $line]
-                break
-            }
-        }
-        if {$first ne ""} break
-    }
-    if {$status ne "0"} {
-        if {$first ne ""} {
-            return [list failed "$status, first error line \"$first\""]
-        }
-        return [list failed $status]
-    }
-    if {$first ne ""} {
-        return [list failed "error line \"$first\""]
+    set screen [Screen $text $status [concat $error_patterns $forbid]]
+    if {[llength $screen]} {
+        return $screen
     }
 
     set results [dict create]
@@ -409,6 +529,61 @@ proc ::zilk::pool::Verdict {text expects status {forbid {}}} {
     foreach name $expects {
         if {![dict exists $results $name]} {
             return [list failed "no value printed for $name"]
+        }
+    }
+    return [list ok $results]
+}
+
+# {failed REASON} for a non-zero exit or a line matching one of PATTERNS,
+# or an empty list
+proc ::zilk::pool::Screen {text status patterns} {
+    set first ""
+    foreach line [split $text \n] {
+        foreach pattern $patterns {
+            if {[regexp -nocase -- $pattern $line]} {
+                set first [string trim $line]
+                break
+            }
+        }
+        if {$first ne ""} break
+    }
+    if {$status ne "0"} {
+        if {$first ne ""} {
+            return [list failed "$status, first error line \"$first\""]
+        }
+        return [list failed $status]
+    }
+    if {$first ne ""} {
+        return [list failed "error line \"$first\""]
+    }
+    return {}
+}
+
+# The verdict of a run of another program: its own patterns in place of
+# ngspice's, then the results of its collect command on the run folder
+proc ::zilk::pool::ToolVerdict {tool folder text expects status {forbid {}}} {
+    set screen [Screen $text $status [concat [dict get $tool patterns] $forbid]]
+    if {[llength $screen]} {
+        return $screen
+    }
+
+    if {[catch {uplevel #0 [linsert [dict get $tool collect] end $folder]} results]} {
+        return [list failed "collect: $results"]
+    }
+    if {[catch {dict size $results}]} {
+        return [list failed "collect gave no dict of results"]
+    }
+    dict for {name value} $results {
+        if {![regexp {^[^\sA-Z={}"\\]+$} $name]} {
+            return [list failed "collect gave result name \"$name\", which is not lower case without spaces"]
+        }
+        if {![::zilk::cache::is_number $value]} {
+            return [list failed "collect gave $name = \"$value\", which is not a number"]
+        }
+    }
+    foreach name $expects {
+        if {![dict exists $results $name]} {
+            return [list failed "collect gave no value for $name"]
         }
     }
     return [list ok $results]

@@ -4,7 +4,7 @@ package require csv
 
 namespace eval ::zilk::report {
     # Gates whose figures must be met; none of them may stand on the pending list
-    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping slew-bound segments spef sdf-readback}
+    variable accuracy_gates {fresh-runs kit-agreement kit-median unseen-points timed-paths readback mapping slew-bound segments spef sdf-readback coupling-read rcx-rules}
 
     # A line of a tool's log that holds one of these words fails its run
     variable alarm {(?i)\m(warning|error)s?\M}
@@ -550,8 +550,8 @@ proc ::zilk::report::pending_check {path leftout corners {arcs {}} {wires {}}} {
             }
         }
         if {$name eq "zilk" && $check eq "wire"} {
-            if {![regexp {^([^/]+)/([^/]+)/([^/]+)/([^/]+)/(rise|fall)$} $item -> kit corner layer length edge]} {
-                lappend problems "$path:[dict get $row line]: wire row item \"$item\" is not KIT/CORNER/LAYER/LENGTH/EDGE"
+            if {![regexp {^([^/]+)/([^/]+)/([^/]+)/(lone|grounded|miller)/([^/]+)/(rise|fall)$} $item -> kit corner layer form length edge]} {
+                lappend problems "$path:[dict get $row line]: wire row item \"$item\" is not KIT/CORNER/LAYER/FORM/LENGTH/EDGE"
                 continue
             }
             if {$corner in $corners} {

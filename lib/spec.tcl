@@ -190,6 +190,25 @@ namespace eval ::zilk::spec {
     # ngspice integrates from the driver's supplies over one full cycle
     variable wire_energy_pct 10.0
 
+    # Ground and coupling capacitance of every routing layer: one OpenRCX
+    # extraction of wires of this length, a lone wire this far from a group
+    # of three at the layer's minimum width and spacing. The rules' rows,
+    # read at that spacing, must agree with the extraction within
+    # rcx_rules_pct.
+    variable rcx_length_um 100.0
+    variable rcx_lone_um 50.0
+    variable rcx_rules_pct 1.0
+
+    # Coupled forms of a wire, each one line with its coupling written to
+    # ground: at factor 1, and at the Miller factor of the interconnect
+    # study's Chapter 3, section 3.3.1
+    variable wire_forms {lone grounded miller}
+    variable miller_factor 1.4
+
+    # OpenSTA on a Miller wire's coupled SPEF at the Miller factor against
+    # the same wire's SPEF with that multiple of the coupling grounded
+    variable coupling_read_pct 0.5
+
     # Histogram of state errors, bin edges in error percent. Errors span about
     # -80 to +600 %, so the edges are even in log(measured / shipped): ratios
     # 1/4 1/2 2/3 4/5 10/11 1 11/10 5/4 3/2 2 4, to one decimal as states.csv

@@ -149,11 +149,11 @@ proc ::zilk::sta::results {text} {
     return $arrivals
 }
 
-# Times the wires of ENTRIES, each a dict of name, top, netlist, spef and
-# sdf, in one OpenSTA session with LIBERTY and an input ramp of SLEW_S
+# Times the wires of ENTRIES, each a dict of name, top, netlist, spef, sdf
+# and, for a SPEF with coupling capacitors, the factor its coupling is read
+# at, in one OpenSTA session with LIBERTY and an input ramp of SLEW_S
 # seconds, each SDF written with DIGITS decimals. The list and the log go
-# in FOLDER. Returns the results of
-# wire_results.
+# in FOLDER. Returns the results of wire_results.
 proc ::zilk::sta::wires {liberty entries slew_s digits folder} {
     variable command
     variable wire_script
@@ -194,6 +194,14 @@ proc ::zilk::sta::wires {liberty entries slew_s digits folder} {
                 error "wire [dict get $entry name]: cannot read its $key [dict get $entry $key]" {} {ZILK STA}
             }
         }
+        set factor none
+        if {[dict exists $entry factor]} {
+            set factor [dict get $entry factor]
+            if {![string is double -strict $factor] || !($factor > 0) || $factor == Inf} {
+                error "wire [dict get $entry name]: coupling factor \"$factor\" is not a positive number" {} {ZILK STA}
+            }
+        }
+        lappend fields $factor
         lappend lines [join $fields \t]
         lappend names [dict get $entry name]
     }

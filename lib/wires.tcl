@@ -12,10 +12,21 @@ package require zilk::report
 package require zilk::timing
 package require zilk::spef
 package require zilk::sta
+package require zilk::rcx
 
 namespace eval ::zilk::wires {
     # The edge at the load pin after each driver input edge, through one inverting driver
     variable edges {fall rise rise fall}
+
+    variable layer_columns {layer form factor width_um r_ohm_per_um c_ff_per_um slew_bounded_um rpersq_ohm
+        cpersqdist_pf_per_um2 edgecapacitance_pf_per_um lef_line search_high_um halvings limit_ns search_edge found_edge
+        found_far_slew_ns over_um over_edge over_far_slew_ns spacing_um cg_ff_per_um cc_ff_per_um lone_rcx_ff_per_um
+        rcx_r_ohm_per_um folded rules_reading rules_cg_ff_per_um rules_cc_ff_per_um rules_lone_ff_per_um}
+    variable wire_columns {layer length_um fraction edge input_edge ngspice_path_ns ngspice_wire_ns elmore_ns
+        elmore_over_pct elmore_r0_ns elmore_r0_over_pct far_slew_ns near_slew_ns r_wire_ohm c_wire_ff c_pin_ff r0_ohm
+        form factor sta_path_ns sta_error_pct sta_wire_ns sta_far_slew_ns arnoldi_path_ns arnoldi_error_pct
+        shipped_path_ns shipped_error_pct sdf_path_ns sdf_arcs sdf_not_annotated timed_path flat_path_ns
+        coupling_read_pct}
 }
 
 # Edge of the wire after an input EDGE of the inverting driver
@@ -582,12 +593,56 @@ proc ::zilk::wires::audit_figures {kit cell input} {
 }
 
 # File stem of a wire, and the name OpenSTA's log gives it
-proc ::zilk::wires::stem {layer length} {
-    return "${layer}_[format %.6g $length]"
+proc ::zilk::wires::stem {layer form length} {
+    return "${layer}_${form}_[format %.6g $length]"
 }
 
-proc ::zilk::wires::Ns {seconds} {
-    return [format %.6g [expr {$seconds * 1e9}]]
+# The line of a LAYER in one FORM: the lone wire with the LEF's C, or one
+# line whose coupling to its two neighbours is written to ground at factor
+# 1 (grounded) or at the Miller factor (miller), with the ground and
+# coupling capacitance of the layer's extraction (COUPLING)
+proc ::zilk::wires::form_layer {layer form coupling} {
+    set line [dict merge $layer [dict create form $form factor ""]]
+    switch -- $form {
+        lone { return $line }
+        grounded { set factor 1.0 }
+        miller { set factor [::zilk::spec::get miller_factor] }
+        default {
+            error "form \"$form\" is not lone, grounded or miller" {} {ZILK WIRES}
+        }
+    }
+    foreach key {cg_f_per_um cc_f_per_um} {
+        if {![dict exists $coupling $key] || ![::zilk::statistics::finite [dict get $coupling $key]]
+                || [dict get $coupling $key] < 0} {
+            error "layer [dict get $layer layer]: no $key of 0 or more for the $form form" {} {ZILK WIRES}
+        }
+        dict set line $key [dict get $coupling $key]
+    }
+    if {!([dict get $line cg_f_per_um] > 0)} {
+        error "layer [dict get $layer layer]: a ground capacitance of [dict get $line cg_f_per_um] F/um is not positive" {} {ZILK WIRES}
+    }
+    if {!([string is double -strict $factor] && $factor > 0)} {
+        error "the Miller factor \"$factor\" is not a positive number" {} {ZILK WIRES}
+    }
+    dict set line factor $factor
+    dict set line c_f_per_um [expr {[dict get $line cg_f_per_um] + 2.0 * $factor * [dict get $line cc_f_per_um]}]
+    return $line
+}
+
+# Capacitance at each node of a ladder of SEGMENTS equal segments holding
+# PER_UM over LENGTH um, half a segment at each end
+proc ::zilk::wires::nodes {per_um length segments} {
+    set capacitance [expr {double($per_um) * $length / $segments}]
+    set capacitances [list [expr {$capacitance / 2.0}]]
+    for {set k 1} {$k < $segments} {incr k} { lappend capacitances $capacitance }
+    lappend capacitances [expr {$capacitance / 2.0}]
+    return $capacitances
+}
+
+# Seconds in ns to DIGITS figures. The SDF read-back compares paths to
+# 10 fs, so its two paths keep 9.
+proc ::zilk::wires::Ns {seconds {digits 6}} {
+    return [format %.${digits}g [expr {$seconds * 1e9}]]
 }
 
 # OpenSTA's path delay against ngspice's, both in seconds, within the
@@ -634,10 +689,10 @@ proc ::zilk::wires::timed_columns {row timed edge spice} {
     set path [dict get $ours dmp_ceff_elmore load]
     set verdict [timed_verdict $spice $path]
     set arnoldi [dict get $ours arnoldi load]
-    return [concat $row [list [Ns $path] [::zilk::report::pct [dict get $verdict error]] \
+    return [concat $row [list [Ns $path 9] [::zilk::report::pct [dict get $verdict error]] \
         [Ns [expr {$path - [dict get $ours dmp_ceff_elmore driver]}]] [Ns [dict get $ours dmp_ceff_elmore slew]] \
         [Ns $arnoldi] [::zilk::report::pct [::zilk::statistics::error_pct $spice $arnoldi]] \
-        {*}$shipped_columns [Ns [dict get $ours sdf load]] \
+        {*}$shipped_columns [Ns [dict get $ours sdf load] 9] \
         [dict get $timed annotation total] [dict get $timed annotation left] \
         [expr {[dict get $verdict pass] ? "pass" : "miss"}]]]
 }
@@ -678,17 +733,42 @@ proc ::zilk::wires::timed {kit view wires folder} {
         set libraries [list [dict get $kit liberty]]
     }
 
+    # A coupled wire's SPEF holds the victim and both neighbours, read at the
+    # form's factor. A Miller wire is also written as one line with that
+    # multiple of its coupling grounded (its flat copy), for the coupling read.
     set entries [dict create ours {} shipped {}]
     set count 0
     foreach wire $wires {
         lassign $wire layer length
-        set stem [stem [dict get $layer layer] $length]
-        set top zilk_wire_[incr count]
-        set netlist [::zilk::spef::netlist [file join $folder $stem.v] $top $cell $input $output]
+        set form [dict get $layer form]
+        set stem [stem [dict get $layer layer] $form $length]
         lassign [ladder $layer $length $segments 0.0] resistances capacitances
-        set spef [::zilk::spef::write [file join $folder $stem.spef] $top $input $output $resistances $capacitances $header]
-        foreach model {ours shipped} sdf [list [file join $folder $stem.sdf] [file join $folder shipped $stem.sdf]] {
-            dict lappend entries $model [dict create name $stem top $top netlist $netlist spef $spef sdf $sdf]
+        set written {}
+        set top zilk_wire_[incr count]
+        if {$form eq "lone"} {
+            set netlist [::zilk::spef::netlist [file join $folder $stem.v] $top $cell $input $output]
+            set spef [::zilk::spef::write [file join $folder $stem.spef] $top $input $output $resistances $capacitances $header]
+            lappend written [dict create name $stem top $top netlist $netlist spef $spef]
+        } else {
+            set grounds [nodes [dict get $layer cg_f_per_um] $length $segments]
+            set couplings [nodes [dict get $layer cc_f_per_um] $length $segments]
+            set outer [nodes [expr {[dict get $layer cg_f_per_um] + [dict get $layer cc_f_per_um]}] $length $segments]
+            set netlist [::zilk::spef::coupled_netlist [file join $folder $stem.v] $top $cell $input $output]
+            set spef [::zilk::spef::write_coupled [file join $folder $stem.spef] $top $input $output \
+                $resistances $grounds $couplings $outer $header]
+            lappend written [dict create name $stem top $top netlist $netlist spef $spef factor [dict get $layer factor]]
+        }
+        if {$form eq "miller"} {
+            set top zilk_wire_[incr count]
+            set netlist [::zilk::spef::netlist [file join $folder ${stem}_flat.v] $top $cell $input $output]
+            set spef [::zilk::spef::write [file join $folder ${stem}_flat.spef] $top $input $output $resistances $capacitances $header]
+            lappend written [dict create name ${stem}_flat top $top netlist $netlist spef $spef]
+        }
+        foreach entry $written {
+            set name [dict get $entry name]
+            foreach model {ours shipped} sdf [list [file join $folder $name.sdf] [file join $folder shipped $name.sdf]] {
+                dict lappend entries $model [dict merge $entry [dict create sdf $sdf]]
+            }
         }
     }
 
@@ -717,10 +797,12 @@ proc ::zilk::wires::timed {kit view wires folder} {
     return $timed
 }
 
-# The benchmark of a kit's lone wires: the slew-bounded length of every
-# routing layer, then the wires at fixed fractions of it, the length just
-# over it, the ladder doubled on the most resistive layer, and the driver's
-# resistance, all to the pool in two rounds
+# The benchmark of a kit's wires: the ground and coupling capacitance of
+# every routing layer from the kit's extractor, the slew-bounded length of
+# each layer's line in every form, the wires at fixed fractions of it, the
+# length just over it, the ladder doubled on the lone wire of the most
+# resistive layer, and the driver's resistance, all to the pool in two
+# rounds
 proc ::zilk::wires::run {kitname {names {}}} {
     set kit [::zilk::kits::get $kitname]
     set folder [::zilk::kits::build_dir $kit]
@@ -735,13 +817,25 @@ proc ::zilk::wires::run {kitname {names {}}} {
     set context [::zilk::kits::run_context $kit]
     set segments [::zilk::spec::get wire_segments]
 
-    set layers [::zilk::lef::layers [dict get $kit techlef]]
+    # The extraction always holds every layer, because the rules number
+    # the layers by their place in the stack
+    set stack [::zilk::lef::layers [dict get $kit techlef]]
+    set coupling [::zilk::rcx::extract $kit $stack]
+    set layers $stack
     if {[llength $names]} {
-        set layers [lmap name $names {::zilk::lef::layer $layers $name}]
+        set layers [lmap name $names {::zilk::lef::layer $stack $name}]
     }
     set wires_folder [file join $folder wires.new]
     file delete -force $wires_folder
     file mkdir $wires_folder
+
+    # Lines of every layer in every form
+    set lines {}
+    foreach layer $layers {
+        foreach form [::zilk::spec::get wire_forms] {
+            lappend lines [form_layer $layer $form [dict get $coupling [dict get $layer layer]]]
+        }
+    }
 
     # Round one: the searches and the driver's resistance
     set arc [lindex [::zilk::timing::arcs $view [dict get $shipped $cell] $header] 0]
@@ -750,11 +844,11 @@ proc ::zilk::wires::run {kitname {names {}}} {
     lassign [::zilk::timing::sweep $view $arc $header $points] deck expects r0_layout
     set jobs [list [dict create name $cell.r0 deck $deck expects $expects kit $context]]
     set searches [dict create]
-    foreach layer $layers {
-        set name [dict get $layer layer]
-        lassign [search $view $header $layer $cpin] deck expects layout
-        lappend jobs [dict create name $cell.$name.search deck $deck expects $expects kit $context]
-        dict set searches $name $layout
+    foreach line $lines {
+        set id [Id $line]
+        lassign [search $view $header $line $cpin] deck expects layout
+        lappend jobs [dict create name $cell.$id.search deck $deck expects $expects kit $context]
+        dict set searches $id $layout
     }
     set results [::zilk::pool::run $jobs]
     set r0_figures [::zilk::timing::figures $view $arc $header $r0_layout [dict get $results $cell.r0] $cell.r0]
@@ -765,13 +859,13 @@ proc ::zilk::wires::run {kitname {names {}}} {
         }
     }
     set bounded [dict create]
-    foreach layer $layers {
-        set name [dict get $layer layer]
-        dict set bounded $name [found $view [dict get $searches $name] [dict get $results $cell.$name.search] $cell.$name.search]
+    foreach line $lines {
+        set id [Id $line]
+        dict set bounded $id [found $view [dict get $searches $id] [dict get $results $cell.$id.search] $cell.$id.search]
     }
 
     # Round two: the wires, the length just over the bound, and the ladder
-    # doubled on the longest wire of the most resistive layer
+    # doubled on the longest lone wire of the most resistive layer
     set fractions [::zilk::spec::get wire_fractions]
     if {[lsearch -real $fractions 1] < 0} {
         error "wire_fractions must hold 1, the slew-bounded length itself, not only {$fractions}" {} {ZILK WIRES}
@@ -779,10 +873,10 @@ proc ::zilk::wires::run {kitname {names {}}} {
     set over [::zilk::spec::get wire_over_factor]
     set jobs {}
     set sweeps [dict create]
-    set resistive [lindex $layers 0]
-    foreach layer $layers {
-        set name [dict get $layer layer]
-        set length [dict get $bounded $name length]
+    set resistive ""
+    foreach line $lines {
+        set id [Id $line]
+        set length [dict get $bounded $id length]
         set lengths [lmap fraction $fractions {expr {$fraction * $length}}]
 
         # The direct runs at the found length and just over it keep the
@@ -791,16 +885,19 @@ proc ::zilk::wires::run {kitname {names {}}} {
         # window of its own, a length found within a quantum of the bound
         # (under 0.07 % on every layer of both kits) can land either side of
         # it by the solver's step alone.
-        set window [dict get $bounded $name window]
-        lappend lengths [list $length $window [dict get $bounded $name quantum]] [list [expr {$over * $length}] $window]
-        lassign [sweep $view $header $layer $cpin $lengths] deck expects layout
-        lappend jobs [dict create name $cell.$name.wires deck $deck expects $expects kit $context]
-        dict set sweeps $name $layout
-        if {[dict get $layer r_ohm_per_um] > [dict get $resistive r_ohm_per_um]} { set resistive $layer }
+        set window [dict get $bounded $id window]
+        lappend lengths [list $length $window [dict get $bounded $id quantum]] [list [expr {$over * $length}] $window]
+        lassign [sweep $view $header $line $cpin $lengths] deck expects layout
+        lappend jobs [dict create name $cell.$id.wires deck $deck expects $expects kit $context]
+        dict set sweeps $id $layout
+        if {[dict get $line form] eq "lone"
+                && ($resistive eq "" || [dict get $line r_ohm_per_um] > [dict get $resistive r_ohm_per_um])} {
+            set resistive $line
+        }
     }
-    set name [dict get $resistive layer]
-    lassign [sweep $view $header $resistive $cpin [list [dict get $bounded $name length]] [expr {2 * $segments}]] deck expects doubled_layout
-    lappend jobs [dict create name $cell.$name.doubled deck $deck expects $expects kit $context]
+    set id [Id $resistive]
+    lassign [sweep $view $header $resistive $cpin [list [dict get $bounded $id length]] [expr {2 * $segments}]] deck expects doubled_layout
+    lappend jobs [dict create name $cell.$id.doubled deck $deck expects $expects kit $context]
     set results [::zilk::pool::run $jobs]
 
     # Tables, with the bound as the library gives it
@@ -809,10 +906,12 @@ proc ::zilk::wires::run {kitname {names {}}} {
     set wire_rows {}
     set energy_rows {}
     set timed_wires {}
-    foreach layer $layers {
-        set name [dict get $layer layer]
-        set figures [figures $view $header [dict get $sweeps $name] [dict get $results $cell.$name.wires] $cell.$name.wires]
-        set bound [dict get $bounded $name]
+    foreach line $lines {
+        set id [Id $line]
+        set name [dict get $line layer]
+        set form [dict get $line form]
+        set figures [figures $view $header [dict get $sweeps $id] [dict get $results $cell.$id.wires] $cell.$id.wires]
+        set bound [dict get $bounded $id]
         set length [dict get $bound length]
         lassign [lrange $figures end-1 end] at beyond
         set checks {}
@@ -822,23 +921,24 @@ proc ::zilk::wires::run {kitname {names {}}} {
             lappend checks $edge [dict get $slews $edge]
         }
         lassign $checks at_edge at_slew over_edge over_slew
-        lappend layer_rows [list $name [format %.6g [dict get $layer width_um]] \
-            [format %.6g [dict get $layer r_ohm_per_um]] [format %.6g [expr {[dict get $layer c_f_per_um] * 1e15}]] \
-            [format %.6g $length] [format %.6g [dict get $layer rpersq]] [format %.6g [dict get $layer cpersqdist]] \
-            [format %.6g [dict get $layer edgecapacitance]] [dict get $layer line] \
+        lappend layer_rows [concat [list $name $form [dict get $line factor] [format %.6g [dict get $line width_um]] \
+            [format %.6g [dict get $line r_ohm_per_um]] [format %.6g [expr {[dict get $line c_f_per_um] * 1e15}]] \
+            [format %.6g $length] [format %.6g [dict get $line rpersq]] [format %.6g [dict get $line cpersqdist]] \
+            [format %.6g [dict get $line edgecapacitance]] [dict get $line line] \
             [format %.6g [dict get $bound high]] [dict get $bound halvings] [format %.6g [expr {$limit * 1e9}]] \
             [dict get $bound edge] $at_edge [format %.6g [expr {$at_slew * 1e9}]] \
-            [format %.6g [expr {$over * $length}]] $over_edge [format %.6g [expr {$over_slew * 1e9}]]]
+            [format %.6g [expr {$over * $length}]] $over_edge [format %.6g [expr {$over_slew * 1e9}]]] \
+            [coupling_columns $line [dict get $coupling $name]]]
 
         foreach figure [lrange $figures 0 end-2] fraction $fractions {
             set wire_length [dict get $figure length]
-            lappend timed_wires [list $layer $wire_length]
-            set cwire [expr {[dict get $layer c_f_per_um] * $wire_length}]
-            set rwire [expr {[dict get $layer r_ohm_per_um] * $wire_length}]
+            lappend timed_wires [list $line $wire_length]
+            set cwire [expr {[dict get $line c_f_per_um] * $wire_length}]
+            set rwire [expr {[dict get $line r_ohm_per_um] * $wire_length}]
             foreach input_edge {rise fall} {
                 set edge [wire_edge $input_edge]
                 set load [dict get $driver cpin_$edge]
-                lassign [ladder $layer $wire_length $segments $load] resistances capacitances
+                lassign [ladder $line $wire_length $segments $load] resistances capacitances
                 set elmore [elmore 0 $resistances $capacitances]
                 set with_r0 [elmore [dict get $resistance $edge] $resistances $capacitances]
                 set path [dict get $figure edges $edge path]
@@ -850,10 +950,12 @@ proc ::zilk::wires::run {kitname {names {}}} {
                     [format %.6g [expr {[dict get $figure edges $edge far_slew] * 1e9}]] \
                     [format %.6g [expr {[dict get $figure edges $edge near_slew] * 1e9}]] \
                     [format %.6g $rwire] [format %.6g [expr {$cwire * 1e15}]] [format %.6g [expr {$load * 1e15}]] \
-                    [format %.6g [dict get $resistance $edge]]]
+                    [format %.6g [dict get $resistance $edge]] $form [dict get $line factor]]
             }
 
-            # Energy: the wire and the load pin are charged on the rising edge
+            # Energy of the lone wire: the wire and the load pin are charged
+            # on the rising edge
+            if {$form ne "lone"} continue
             set delay [expr {([dict get $figure edges rise path] + [dict get $figure edges fall path]) / 2.0}]
             set power [power [dict get $driver cpin_rise] $cwire [dict get $driver vdd] [dict get $driver leakage_a] $delay]
             set integrated [dict get $figure energy]
@@ -870,13 +972,17 @@ proc ::zilk::wires::run {kitname {names {}}} {
     set timed [timed $kit $view $timed_wires [file join $wires_folder sta]]
     set wire_rows [lmap row $wire_rows {
         lassign $row name length - edge - path
-        timed_columns $row [dict get $timed [stem $name $length]] $edge [expr {$path * 1e-9}]
+        set form [lindex $row 17]
+        set stem [stem $name $form $length]
+        set row [timed_columns $row [dict get $timed $stem] $edge [expr {$path * 1e-9}]]
+        concat $row [read_columns $timed $stem $form $edge]
     }]
 
     # The ladder doubled, against the wire at the whole length with its own window
+    set id [Id $resistive]
     set name [dict get $resistive layer]
-    set single [lindex [figures $view $header [dict get $sweeps $name] [dict get $results $cell.$name.wires] $cell.$name.wires] [lsearch -real $fractions 1]]
-    set double [lindex [figures $view $header $doubled_layout [dict get $results $cell.$name.doubled] $cell.$name.doubled] 0]
+    set single [lindex [figures $view $header [dict get $sweeps $id] [dict get $results $cell.$id.wires] $cell.$id.wires] [lsearch -real $fractions 1]]
+    set double [lindex [figures $view $header $doubled_layout [dict get $results $cell.$id.doubled] $cell.$id.doubled] 0]
     set segment_rows {}
     foreach edge {rise fall} {
         foreach item {path wire} {
@@ -898,27 +1004,59 @@ proc ::zilk::wires::run {kitname {names {}}} {
             [dict get $driver states] [dict get $driver leakage] [format %.6g [dict get $driver vdd]]]
     }
 
-    ::zilk::report::write_csv [file join $wires_folder layers.csv] \
-        {layer width_um r_ohm_per_um c_ff_per_um slew_bounded_um rpersq_ohm cpersqdist_pf_per_um2 edgecapacitance_pf_per_um lef_line search_high_um halvings limit_ns search_edge found_edge found_far_slew_ns over_um over_edge over_far_slew_ns} $layer_rows
-    ::zilk::report::write_csv [file join $wires_folder wires.csv] \
-        {layer length_um fraction edge input_edge ngspice_path_ns ngspice_wire_ns elmore_ns elmore_over_pct elmore_r0_ns elmore_r0_over_pct far_slew_ns near_slew_ns r_wire_ohm c_wire_ff c_pin_ff r0_ohm sta_path_ns sta_error_pct sta_wire_ns sta_far_slew_ns arnoldi_path_ns arnoldi_error_pct shipped_path_ns shipped_error_pct sdf_path_ns sdf_arcs sdf_not_annotated timed_path} $wire_rows
+    variable layer_columns
+    variable wire_columns
+    ::zilk::report::write_csv [file join $wires_folder layers.csv] $layer_columns $layer_rows
+    ::zilk::report::write_csv [file join $wires_folder wires.csv] $wire_columns $wire_rows
     ::zilk::report::write_csv [file join $wires_folder energy.csv] \
         {layer length_um fraction delay_ns c_wire_ff c_pin_ff vdd_v leakage_a power_w energy_fj edp_fj_ns integrated_fj energy_error_pct} $energy_rows
     ::zilk::report::write_csv [file join $wires_folder segments.csv] \
         {layer length_um segments doubled edge delay ngspice_ns doubled_ns change_pct bound_pct} $segment_rows
     ::zilk::report::write_csv [file join $wires_folder driver.csv] \
         {cell edge r0_ohm load_small_f load_large_f delay_small_ns delay_large_ns c_pin_ff leakage_a leakage_states leakage vdd_v} $driver_rows
-    set made "zilk wires -kit $kitname[expr {[llength $names] ? " -layers [join $names]" : ""}], from [file tail [dict get $kit techlef]] and [file tail [dict get $kit netlist]], with the audit's figures of $cell"
+    set made "zilk wires -kit $kitname[expr {[llength $names] ? " -layers [join $names]" : ""}], from [file tail [dict get $kit techlef]], [file tail [::zilk::kits::rcx_rules $kit]] and [file tail [dict get $kit netlist]], with the audit's figures of $cell"
     report [file join $wires_folder report.md] $kitname [dict get $kit corner] $made $cell $driver \
         $layer_rows $wire_rows $energy_rows $segment_rows $driver_rows
     ::zilk::report::install $folder wires
     return $bounded
 }
 
+# The coupling columns of layers.csv for a LINE, from the figures of its
+# layer's extraction (COUPLING), in fF/um and ohm/um
+proc ::zilk::wires::coupling_columns {line coupling} {
+    set reading [dict get $coupling reading]
+    set rules [dict get $coupling [expr {$reading in {edge wire} ? $reading : "edge"}]]
+    set columns [list [format %.6g [dict get $line spacing_um]]]
+    foreach value [list [dict get $coupling cg_f_per_um] [dict get $coupling cc_f_per_um] [dict get $coupling lone_f_per_um]] {
+        lappend columns [format %.6g [expr {$value * 1e15}]]
+    }
+    lappend columns [format %.6g [dict get $coupling r_ohm_per_um]] [dict get $coupling folded] $reading
+    foreach key {cg_f_per_um cc_f_per_um lone_f_per_um} {
+        lappend columns [format %.6g [expr {[dict get $rules $key] * 1e15}]]
+    }
+    return $columns
+}
+
+# Name of a layer's line in one form, for jobs and tables
+proc ::zilk::wires::Id {line} {
+    return [dict get $line layer].[dict get $line form]
+}
+
+# The columns of a Miller wire's coupling read: OpenSTA on its flat copy,
+# and the coupled read against it in percent. Other forms leave them empty.
+proc ::zilk::wires::read_columns {timed stem form edge} {
+    if {$form ne "miller" || ![dict exists $timed $stem ours]} {
+        return {{} {}}
+    }
+    set coupled [dict get $timed $stem ours $edge dmp_ceff_elmore load]
+    set flat [dict get $timed ${stem}_flat ours $edge dmp_ceff_elmore load]
+    return [list [Ns $flat 9] [format %.4f [::zilk::statistics::error_pct $flat $coupled]]]
+}
+
 # The study's short report
 proc ::zilk::wires::report {path kit corner made cell driver layer_rows wire_rows energy_rows segment_rows driver_rows} {
     set lines {}
-    lappend lines "# Lone wires, $kit $corner" ""
+    lappend lines "# Wires, $kit $corner" ""
     lappend lines "Made by `$made`. The driver and the load are $cell, the driver's input is a ramp of\
         [format %g [expr {[::zilk::spec::get wire_slew_s] * 1e9}]] ns by the library's slew thresholds, and every wire is a ladder of\
         [::zilk::spec::get wire_segments] pi segments. Delays are from the 50 % points, slews by the library's thresholds." ""
@@ -933,50 +1071,83 @@ proc ::zilk::wires::report {path kit corner made cell driver layer_rows wire_row
         lassign $row - edge ohms - - small large
         lappend lines "| $edge | $ohms | $small | $large |"
     }
-    lappend lines "" "## Layers" ""
+
+    # A wire of a layer, form and fraction, by edge
+    set at [dict create]
+    foreach wire $wire_rows {
+        dict set at [lindex $wire 0] [lindex $wire 17] [lindex $wire 2] [lindex $wire 3] $wire
+    }
+
+    lappend lines "" "## Lone wires" ""
     lappend lines "R and C per micrometre at the layer's width from the tech LEF. The slew-bounded length is the longest wire whose far-end slew\
-        on the slower edge is within the library's default_max_transition ([lindex $layer_rows 0 11] ns). Delays, Elmore and energy are those of that wire,\
+        on the slower edge is within the library's default_max_transition ([lindex $layer_rows 0 13] ns). Delays, Elmore and energy are those of that wire,\
         Elmore from the driver pin against the ngspice wire delay, and the energy is that of one full cycle." ""
     lappend lines "| Layer | R (ohm/um) | C (fF/um) | Slew-bounded length (um) | Path delay, rise (ns) | Path delay, fall (ns) | Elmore, rise (ns) | Over ngspice | Elmore, fall (ns) | Over ngspice | EDP (fJ ns) | Energy (fJ) | Integrated (fJ) | Error |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $layer_rows {
-        lassign $row name - r c length
-        set edges [dict create]
-        foreach wire $wire_rows {
-            if {[lindex $wire 0] eq $name && [lindex $wire 2] == 1} {
-                dict set edges [lindex $wire 3] $wire
-            }
-        }
+        lassign $row name form - - r c length
+        if {$form ne "lone"} continue
+        set edges [Edges $at $name lone 1 $path]
         set energy [lindex [lmap entry $energy_rows {expr {[lindex $entry 0] eq $name && [lindex $entry 2] == 1 ? $entry : [continue]}}] 0]
-        if {[dict size $edges] != 2 || $energy eq ""} {
-            error "$path: layer $name has no wire at its slew-bounded length" {} {ZILK WIRES}
+        if {$energy eq ""} {
+            error "$path: layer $name has no energy at its slew-bounded length" {} {ZILK WIRES}
         }
         lappend lines "| $name | $r | $c | $length | [lindex [dict get $edges rise] 5] | [lindex [dict get $edges fall] 5] |\
             [lindex [dict get $edges rise] 7] | [lindex [dict get $edges rise] 8] % | [lindex [dict get $edges fall] 7] | [lindex [dict get $edges fall] 8] % |\
             [lindex $energy 10] | [lindex $energy 9] | [lindex $energy 11] | [lindex $energy 12] % |"
     }
+
+    lappend lines "" "## Coupling" ""
+    lappend lines "Ground capacitance Cg and coupling Cc to each neighbour per micrometre, from one OpenRCX extraction of the kit's rules over\
+        a lone wire and three wires at the layer's minimum width and spacing, beside the lone wire's C from the tech LEF and from the\
+        extraction. The rules' rows, read at the minimum spacing in the reading that the extraction supports, are the second figure.\
+        A layer marked folded has no coupling in its rules. Its Cg is then the lone wire's extracted C, and the rise of the middle\
+        wire's ground at minimum spacing is split between the two neighbours as Cc." ""
+    lappend lines "| Layer | Spacing (um) | Cg (fF/um) | Cc (fF/um) | Lone C, LEF (fF/um) | Lone C, extraction (fF/um) | R, LEF (ohm/um) | R, extraction (ohm/um) | Rules reading | Rules Cg | Rules Cc | Rules lone C | Note |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach row $layer_rows {
+        lassign $row name form - - r c
+        if {$form ne "lone"} continue
+        lassign [lrange $row 20 end] spacing cg cc lone rcx_r folded reading rules_cg rules_cc rules_lone
+        lappend lines "| $name | $spacing | $cg | $cc | $c | $lone | $r | $rcx_r | $reading | $rules_cg | $rules_cc | $rules_lone | [expr {$folded ? "folded" : ""}] |"
+    }
+
+    lappend lines "" "## Coupled forms" ""
+    lappend lines "Each form is one line. The grounded form writes both couplings to ground at factor 1 (Cg + 2 Cc), and the Miller form at\
+        [::zilk::spec::get miller_factor] (Cg + 2 F Cc). OpenSTA reads the grounded and Miller wires' SPEF with its coupling\
+        capacitors at the same factor. The error is OpenSTA with our Liberty against ngspice at the slew-bounded length." ""
+    lappend lines "| Layer | Form | C (fF/um) | Slew-bounded length (um) | Path, rise (ns) | OpenSTA error, rise | Path, fall (ns) | OpenSTA error, fall |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach row $layer_rows {
+        lassign $row name form - - - c length
+        set edges [Edges $at $name $form 1 $path]
+        lappend lines "| $name | $form | $c | $length | [lindex [dict get $edges rise] 5] | [Percent [lindex [dict get $edges rise] 20]] |\
+            [lindex [dict get $edges fall] 5] | [Percent [lindex [dict get $edges fall] 20]] |"
+    }
+
     lappend lines "" "## Every wire" ""
     lappend lines "The edge is the one at the load pin. Elmore with R0 puts the driver's measured resistance of that edge in front of the ladder\
         and is set against the ngspice path delay. Each wire runs with a settling window of its own, so the wire at the whole\
         slew-bounded length can lie a little over the bound, which the gate judges on the search's own window." ""
-    lappend lines "| Layer | Length (um) | Edge | Path (ns) | Wire (ns) | Elmore (ns) | Over | Elmore with R0 (ns) | Over the path | Far-end slew (ns) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| Layer | Form | Length (um) | Edge | Path (ns) | Wire (ns) | Elmore (ns) | Over | Elmore with R0 (ns) | Over the path | Far-end slew (ns) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $wire_rows {
         lassign $row name length - edge - delay wire elmore over with_r0 over_r0 far
-        lappend lines "| $name | $length | $edge | $delay | $wire | $elmore | $over % | $with_r0 | $over_r0 % | $far |"
+        lappend lines "| $name | [lindex $row 17] | $length | $edge | $delay | $wire | $elmore | $over % | $with_r0 | $over_r0 % | $far |"
     }
+
     lappend lines "" "## OpenSTA" ""
     lappend lines "OpenSTA reads each wire's netlist and SPEF (the same ladder) with our Liberty of $cell, and again with the kit's shipped\
         Liberty, the input transition being the ramp's. The path runs from the input port to the load pin. The gate holds OpenSTA\
-        with our Liberty and dmp_ceff_elmore within [::zilk::spec::get timed_path_pct] % of ngspice on every wire and edge. The\
+        with our Liberty and dmp_ceff_elmore within [::zilk::spec::get timed_path_pct] % of ngspice on every wire and edge of every form. The\
         arnoldi calculator and the shipped Liberty are reported beside it, without a gate. A miss is marked and stays in the tables." ""
     lappend lines "| Model | Delay calculator | Worst error, rise | Worst error, fall |"
     lappend lines "|---|---|---|---|"
-    foreach {model calculator column} {ours dmp_ceff_elmore 18 ours arnoldi 22 shipped dmp_ceff_elmore 24} {
+    foreach {model calculator column} {ours dmp_ceff_elmore 20 ours arnoldi 24 shipped dmp_ceff_elmore 26} {
         set cells {}
         foreach edge {rise fall} {
             set pairs [lmap row $wire_rows {expr {[lindex $row 3] eq $edge && [lindex $row $column] ne "" ?
-                [list "[lindex $row 0] [lindex $row 1] um" [lindex $row $column]] : [continue]}}]
+                [list "[lindex $row 0] [lindex $row 17] [lindex $row 1] um" [lindex $row $column]] : [continue]}}]
             if {![llength $pairs]} {
                 lappend cells "not timed"
                 continue
@@ -987,15 +1158,28 @@ proc ::zilk::wires::report {path kit corner made cell driver layer_rows wire_row
         lappend lines "| [dict get {ours "zilk" shipped "shipped"} $model] | $calculator | [join $cells { | }] |"
     }
     lappend lines ""
-    lappend lines "| Layer | Length (um) | Edge | ngspice path (ns) | OpenSTA (ns) | Error | Verdict | arnoldi (ns) | Error | Shipped Liberty (ns) | Error | ngspice wire (ns) | OpenSTA wire (ns) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| Layer | Form | Length (um) | Edge | ngspice path (ns) | OpenSTA (ns) | Error | Verdict | arnoldi (ns) | Error | Shipped Liberty (ns) | Error | ngspice wire (ns) | OpenSTA wire (ns) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $wire_rows {
         lassign $row name length - edge - delay wire
-        lassign [lrange $row 17 28] sta error sta_wire - arnoldi arnoldi_error shipped shipped_error - - - verdict
-        lappend lines "| $name | $length | $edge | $delay | $sta | $error % | $verdict | $arnoldi | $arnoldi_error % | $shipped | $shipped_error % | $wire | $sta_wire |"
+        lassign [lrange $row 19 30] sta error sta_wire - arnoldi arnoldi_error shipped shipped_error - - - verdict
+        lappend lines "| $name | [lindex $row 17] | $length | $edge | $delay | $sta | $error % | $verdict | $arnoldi | $arnoldi_error % | $shipped | $shipped_error % | $wire | $sta_wire |"
     }
+
+    lappend lines "" "## Coupling read" ""
+    lappend lines "OpenSTA on each Miller wire's SPEF with coupling capacitors, read at [::zilk::spec::get miller_factor], against the same wire\
+        written as one line with [::zilk::spec::get miller_factor] times its coupling grounded. The bound is\
+        [::zilk::spec::get coupling_read_pct] %." ""
+    lappend lines "| Layer | Length (um) | Edge | Coupled (ns) | Grounded copy (ns) | Difference |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach row $wire_rows {
+        if {[lindex $row 17] ne "miller"} continue
+        lassign $row name length - edge
+        lappend lines "| $name | $length | $edge | [lindex $row 19] | [lindex $row 31] | [Percent [lindex $row 32]] |"
+    }
+
     lappend lines "" "## Segments" ""
-    lappend lines "The longest wire of the most resistive layer with the ladder doubled. The bound is [::zilk::spec::get wire_segments_pct] %." ""
+    lappend lines "The longest lone wire of the most resistive layer with the ladder doubled. The bound is [::zilk::spec::get wire_segments_pct] %." ""
     lappend lines "| Layer | Length (um) | Edge | Delay | [::zilk::spec::get wire_segments] segments (ns) | [expr {2 * [::zilk::spec::get wire_segments]}] segments (ns) | Change |"
     lappend lines "|---|---|---|---|---|---|---|"
     foreach row $segment_rows {
@@ -1005,6 +1189,20 @@ proc ::zilk::wires::report {path kit corner made cell driver layer_rows wire_row
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# Both edges of the wire of a layer, form and fraction in AT, from the
+# report's table
+proc ::zilk::wires::Edges {at name form fraction path} {
+    if {![dict exists $at $name $form $fraction rise] || ![dict exists $at $name $form $fraction fall]} {
+        error "$path: layer $name has no $form wire at [expr {$fraction == 1 ? "its slew-bounded length" : "$fraction of it"}]" {} {ZILK WIRES}
+    }
+    return [dict get $at $name $form $fraction]
+}
+
+# A percentage for a table, or "not timed" where there is none
+proc ::zilk::wires::Percent {value} {
+    return [expr {$value eq "" ? "not timed" : "$value %"}]
 }
 
 # The gates of the benchmark, from its tables: each slew-bounded length
@@ -1021,10 +1219,20 @@ proc ::zilk::wires::check {kitname} {
     if {![llength $layers]} {
         return [list [list [list slew-bound $kitname 0 "[file join $folder layers.csv] holds no layer"]] {}]
     }
+    variable layer_columns
+    foreach column $layer_columns {
+        if {![dict exists [lindex $layers 0] $column]} {
+            return [list [list [list slew-bound $kitname 0 "[file join $folder layers.csv] has no column $column: run tclsh zilk wires -kit $kitname"]] {}]
+        }
+    }
     set over [::zilk::spec::get wire_over_factor]
     set fractions [::zilk::spec::get wire_fractions]
+    set rcx {}
     foreach row $layers {
-        set name [dict get $row layer]
+        set name "[dict get $row layer] [dict get $row form]"
+        if {[dict get $row form] eq "lone"} {
+            lappend rcx [rcx_gate $row]
+        }
         set numbers {}
         foreach key {slew_bounded_um limit_ns found_far_slew_ns over_um over_far_slew_ns} {
             set value [dict get $row $key]
@@ -1043,7 +1251,8 @@ proc ::zilk::wires::check {kitname} {
         } else {
             lappend gates [list slew-bound $name [expr {$found_far_slew_ns <= $limit_ns && $over_far_slew_ns > $limit_ns}] $text]
         }
-        set count [llength [lmap wire $wires {expr {[dict get $wire layer] eq $name ? 1 : [continue]}}]]
+        set count [llength [lmap wire $wires {expr {[dict exists $wire form] && [dict get $wire layer] eq [dict get $row layer]
+            && [dict get $wire form] eq [dict get $row form] ? 1 : [continue]}}]]
         if {$count != 2 * [llength $fractions]} {
             lappend gates [list slew-bound "$name wires" 0 "wires.csv has $count rows of the layer, not [expr {2 * [llength $fractions]}]"]
         }
@@ -1064,20 +1273,64 @@ proc ::zilk::wires::check {kitname} {
         lappend gates [list segments $subject [dict get $verdict pass] \
             "[dict get $row segments] segments [format %.6g $first] ns, [dict get $row doubled] segments [format %.6g $second] ns, [::zilk::report::pct [dict get $verdict error]] %, bound [::zilk::spec::get wire_segments_pct] % at [dict get $row length_um] um"]
     }
-    lassign [timed_gates $kit $folder $wires] timed_gates missed
-    return [list [concat $gates $timed_gates] $missed]
+    lassign [timed_gates $kit $folder $wires $layers] timed_gates missed
+    return [list [concat $gates $timed_gates $rcx] $missed]
 }
 
-# The timed-path gate of every wire and edge, the SDF read back and each
-# wire's SPEF against its ladder, from the wires' table and files in
-# FOLDER. Returns the gates, and the wires that missed by
-# KIT/CORNER/LAYER/LENGTH/EDGE with their error.
-proc ::zilk::wires::timed_gates {kit folder wires} {
+# The layer's extraction against the rules' rows in the reading it
+# supports, from a row of layers.csv
+proc ::zilk::wires::rcx_gate {row} {
+    set name [dict get $row layer]
+    set bound [::zilk::spec::get rcx_rules_pct]
+    if {[dict get $row rules_reading] ni {edge wire}} {
+        return [list rcx-rules $name 0 "no reading of the rules agrees with the extraction within $bound % (layers.csv gives \"[dict get $row rules_reading]\")"]
+    }
+    set problems {}
+    set figures {}
+    foreach {what extracted rules} {Cg cg_ff_per_um rules_cg_ff_per_um Cc cc_ff_per_um rules_cc_ff_per_um "lone C" lone_rcx_ff_per_um rules_lone_ff_per_um} {
+        set first [dict get $row $extracted]
+        set second [dict get $row $rules]
+        if {![::zilk::statistics::finite $first] || ![::zilk::statistics::finite $second] || $first < 0 || $second < 0} {
+            lappend problems "layers.csv gives $what \"$first\" extracted and \"$second\" from the rules"
+            continue
+        }
+        if {$first == 0 && $second == 0} {
+            lappend figures "$what 0 in both"
+            continue
+        }
+        if {$first == 0} {
+            lappend problems "$what is 0 extracted and $second fF/um from the rules"
+            continue
+        }
+        set verdict [within $second $first $bound]
+        if {![dict get $verdict pass]} {
+            lappend problems "$what [format %.6g $second] fF/um from the rules against [format %.6g $first] extracted, [::zilk::report::pct [dict get $verdict error]] %"
+        }
+        lappend figures "$what [::zilk::report::pct [dict get $verdict error]] %"
+    }
+    if {[llength $problems]} {
+        return [list rcx-rules $name 0 "[join $problems {; }], bound $bound %"]
+    }
+    return [list rcx-rules $name 1 "the rules in the [dict get $row rules_reading] reading against the extraction: [join $figures {, }], bound $bound %"]
+}
+
+# The timed-path gate of every wire and edge, the coupling read of every
+# Miller wire, the SDF read back and each wire's SPEF against its ladder,
+# from the wires' table and files in FOLDER. Returns the gates, and the
+# wires that missed by KIT/CORNER/LAYER/FORM/LENGTH/EDGE with their error.
+proc ::zilk::wires::timed_gates {kit folder wires {layers {}}} {
     set kitname [dict get $kit name]
     set corner [dict get $kit corner]
     set missed [dict create]
     set gates {}
-    set columns {sta_path_ns sta_error_pct arnoldi_error_pct shipped_error_pct sdf_path_ns sdf_arcs sdf_not_annotated timed_path}
+    set lines [dict create]
+    foreach row $layers {
+        if {[dict exists $row form] && [dict get $row form] eq "lone"} {
+            dict set lines [dict get $row layer] $row
+        }
+    }
+    set columns {form factor sta_path_ns sta_error_pct arnoldi_error_pct shipped_error_pct sdf_path_ns sdf_arcs sdf_not_annotated
+        timed_path flat_path_ns coupling_read_pct}
     if {![llength $wires]} {
         return [list [list [list timed-paths $kitname 0 "[file join $folder wires.csv] holds no wire"]] $missed]
     }
@@ -1092,13 +1345,16 @@ proc ::zilk::wires::timed_gates {kit folder wires} {
     set driver [lindex [dict get $kit timed] 0]
     foreach row $wires {
         dict with row {}
-        set subject "$layer $length_um um $edge"
-        dict set stems [stem $layer $length_um] $row
+        set subject "$layer $form $length_um um $edge"
+        dict set stems [stem $layer $form $length_um] $row
         if {$timed_path eq "not timed"} {
             set arcs [lsearch -all -inline -glob [dict keys [::zilk::timing::leftout $kit]] $driver/$corner/*]
             if {[llength $arcs]} {
                 set reason "not timed: the arc [lindex [split [lindex $arcs 0] /] end] of $driver is left out of the written Liberty (shipped Liberty $shipped_error_pct %)"
                 lappend gates [list timed-paths $subject na $reason] [list sdf-readback $subject na $reason]
+                if {$form eq "miller"} {
+                    lappend gates [list coupling-read $subject na $reason]
+                }
             } else {
                 lappend gates [list timed-paths $subject 0 "wires.csv says not timed, but the last timing run left no arc of $driver out"]
             }
@@ -1121,12 +1377,17 @@ proc ::zilk::wires::timed_gates {kit folder wires} {
                 lappend gates [list timed-paths $subject 1 $text]
             } else {
                 lappend gates [list timed-paths $subject leftout $text]
-                dict set missed $kitname/$corner/$layer/$length_um/$edge $error
+                dict set missed $kitname/$corner/$layer/$form/$length_um/$edge $error
             }
         }
 
+        # The coupled SPEF at the Miller factor against its flat copy
+        if {$form eq "miller"} {
+            lappend gates [coupling_read $subject $sta_path_ns $flat_path_ns $coupling_read_pct]
+        }
+
         # The SDF alone, on the bare netlist, gives the same path
-        set stem [stem $layer $length_um]
+        set stem [stem $layer $form $length_um]
         set sdf [file join $folder sta $stem.sdf]
         if {![file readable $sdf]} {
             lappend gates [list sdf-readback $subject 0 "$sdf: no SDF"]
@@ -1140,53 +1401,168 @@ proc ::zilk::wires::timed_gates {kit folder wires} {
         }
     }
 
-    # Each SPEF read back against its ladder
-    set share [::zilk::spec::get wire_spef_pct]
-    set segments [::zilk::spec::get wire_segments]
+    # Each SPEF read back against its ladder, and a Miller wire's flat copy
     dict for {stem row} $stems {
-        set subject "[dict get $row layer] [dict get $row length_um] um"
+        set subject "[dict get $row layer] [dict get $row form] [dict get $row length_um] um"
+        set layer [expr {[dict exists $lines [dict get $row layer]] ? [dict get $lines [dict get $row layer]] : ""}]
         set path [file join $folder sta $stem.spef]
-        if {[catch {::zilk::spef::read $path} nets]} {
-            lappend gates [list spef $subject 0 $nets]
+        if {[dict get $row form] eq "lone"} {
+            lappend gates [spef_gate $subject $path [dict get $row r_wire_ohm] [expr {[dict get $row c_wire_ff] * 1e-15}]]
             continue
         }
-        if {[dict keys $nets] ne "w"} {
-            lappend gates [list spef $subject 0 "$path holds the nets {[dict keys $nets]}, not w alone"]
+        if {$layer eq ""} {
+            lappend gates [list spef $subject 0 "layers.csv has no lone row of [dict get $row layer] to give its Cg and Cc"]
             continue
         }
-        set net [dict get $nets w]
-        set problems {}
-        set lost [::zilk::spef::unreached $net]
-        if {[llength $lost]} {
-            lappend problems "not joined to the driving pin by resistors: [join $lost {, }]"
+        set length [dict get $row length_um]
+        lappend gates [coupled_spef_gate $subject $path [file join $folder sta $stem.v] [dict get $row r_wire_ohm] \
+            [expr {[dict get $layer cg_ff_per_um] * $length * 1e-15}] [expr {[dict get $layer cc_ff_per_um] * $length * 1e-15}]]
+        if {[dict get $row form] eq "miller"} {
+            lappend gates [spef_gate "$subject flat copy" [file join $folder sta ${stem}_flat.spef] \
+                [dict get $row r_wire_ohm] [expr {[dict get $row c_wire_ff] * 1e-15}]]
         }
-        if {[dict get $net resistors] != $segments || [dict get $net capacitors] != $segments + 1} {
-            lappend problems "[dict get $net resistors] resistors and [dict get $net capacitors] capacitors, not $segments and [expr {$segments + 1}]"
-        }
-        set figures {}
-        foreach {what written ladder} [list R [dict get $net resistance] [dict get $row r_wire_ohm] \
-                C [dict get $net capacitance] [expr {[dict get $row c_wire_ff] * 1e-15}] \
-                "*D_NET total" [dict get $net total] [dict get $net capacitance]] {
-            if {[catch {within $written $ladder $share} verdict]} {
-                lappend problems "$what: $verdict"
-                continue
-            }
-            if {![dict get $verdict pass]} {
-                lappend problems "$what [format %.6g $written] against [format %.6g $ladder], [::zilk::report::pct [dict get $verdict error]] %"
-            }
-            lappend figures "$what [::zilk::report::pct [dict get $verdict error]] %"
-        }
-        lappend gates [list spef $subject [expr {![llength $problems]}] \
-            [expr {[llength $problems] ? [join $problems {; }] : "[join $figures {, }] against the ladder, bound $share %"}]]
     }
     return [list $gates $missed]
+}
+
+# The coupling read of one Miller wire and edge: OpenSTA on the coupled
+# SPEF (COUPLED, ns) against its flat copy (FLAT, ns), and the difference
+# that wires.csv records (RECORDED, %)
+proc ::zilk::wires::coupling_read {subject coupled flat recorded} {
+    set bound [::zilk::spec::get coupling_read_pct]
+    if {![::zilk::statistics::finite $coupled] || ![::zilk::statistics::finite $flat] || !($flat > 0)} {
+        return [list coupling-read $subject 0 "wires.csv gives \"$coupled\" ns coupled and \"$flat\" ns for the flat copy"]
+    }
+    set verdict [within $coupled $flat $bound]
+    set error [dict get $verdict error]
+    set text "coupled SPEF at [::zilk::spec::get miller_factor] $coupled ns, flat copy $flat ns, [format %+.3f $error] %, bound $bound %"
+    if {![::zilk::statistics::finite $recorded] || abs($recorded - $error) > 0.01} {
+        return [list coupling-read $subject 0 "wires.csv records \"$recorded\" %, the figures give $text"]
+    }
+    return [list coupling-read $subject [dict get $verdict pass] $text]
+}
+
+# A lone wire's SPEF, or a Miller wire's flat copy, at PATH against its
+# ladder of R ohms and C farads: the net w alone, joined, with the ladder's
+# count of resistors and capacitors, and R, C and the *D_NET total within
+# the bound
+proc ::zilk::wires::spef_gate {subject path r c} {
+    set share [::zilk::spec::get wire_spef_pct]
+    set segments [::zilk::spec::get wire_segments]
+    if {[catch {::zilk::spef::read $path} nets]} {
+        return [list spef $subject 0 $nets]
+    }
+    if {[dict keys $nets] ne "w"} {
+        return [list spef $subject 0 "$path holds the nets {[dict keys $nets]}, not w alone"]
+    }
+    set net [dict get $nets w]
+    set problems {}
+    set lost [::zilk::spef::unreached $net]
+    if {[llength $lost]} {
+        lappend problems "not joined to the driving pin by resistors: [join $lost {, }]"
+    }
+    if {[dict get $net resistors] != $segments || [dict get $net capacitors] != $segments + 1 || [dict get $net couplers]} {
+        lappend problems "[dict get $net resistors] resistors, [dict get $net capacitors] capacitors and [dict get $net couplers] coupling capacitors, not $segments, [expr {$segments + 1}] and none"
+    }
+    set figures [Figures problems [list R [dict get $net resistance] $r C [dict get $net capacitance] $c \
+        "*D_NET total" [dict get $net total] [dict get $net capacitance]]]
+    return [list spef $subject [expr {![llength $problems]}] \
+        [expr {[llength $problems] ? [join $problems {; }] : "[join $figures {, }] against the ladder, bound $share %"}]]
+}
+
+# Each written figure of FIGURES ({what written ladder ...}) against the
+# ladder's, within the SPEF bound. Problems are added to the caller's list.
+proc ::zilk::wires::Figures {problemsVariable figures} {
+    upvar 1 $problemsVariable problems
+    set share [::zilk::spec::get wire_spef_pct]
+    set found {}
+    foreach {what written ladder} $figures {
+        if {[catch {within $written $ladder $share} verdict]} {
+            lappend problems "$what: $verdict"
+            continue
+        }
+        if {![dict get $verdict pass]} {
+            lappend problems "$what [format %.6g $written] against [format %.6g $ladder], [::zilk::report::pct [dict get $verdict error]] %"
+        }
+        lappend found "$what [::zilk::report::pct [dict get $verdict error]] %"
+    }
+    return $found
+}
+
+# A coupled wire's SPEF at PATH and its netlist NETLIST against its ladder
+# of R ohms, ground CG and coupling CC farads to each neighbour: the nets
+# w, a and b, each joined; the victim's counts of resistors, capacitors
+# and coupling capacitors; every coupling capacitor from a node of w to
+# the node at the same place on a neighbour net of the netlist; and R,
+# ground, the coupling to each neighbour and the *D_NET total within the
+# bound
+proc ::zilk::wires::coupled_spef_gate {subject path netlist r cg cc} {
+    set share [::zilk::spec::get wire_spef_pct]
+    set segments [::zilk::spec::get wire_segments]
+    if {[catch {::zilk::spef::read $path} nets]} {
+        return [list spef $subject 0 $nets]
+    }
+    if {[catch {::zilk::spef::verilog $netlist} design]} {
+        return [list spef $subject 0 $design]
+    }
+    if {[lsort [dict keys $nets]] ne {a b w}} {
+        return [list spef $subject 0 "$path holds the nets {[dict keys $nets]}, not w, a and b"]
+    }
+    set problems {}
+    dict for {name net} $nets {
+        set lost [::zilk::spef::unreached $net]
+        if {[llength $lost]} {
+            lappend problems "net $name is not joined to its driving pin by resistors: [join $lost {, }]"
+        }
+    }
+    set victim [dict get $nets w]
+    if {[dict get $victim resistors] != $segments || [dict get $victim capacitors] != $segments + 1
+            || [dict get $victim couplers] != 2 * ($segments + 1)} {
+        lappend problems "w has [dict get $victim resistors] resistors, [dict get $victim capacitors] capacitors and\
+            [dict get $victim couplers] coupling capacitors, not $segments, [expr {$segments + 1}] and [expr {2 * ($segments + 1)}]"
+    }
+
+    # Place of each node on its net's ladder, and the net of a pin node
+    set places [dict create]
+    dict for {name net} $nets {
+        set index 0
+        foreach node [dict get $net nodes] {
+            dict set places $node [list $name $index]
+            incr index
+        }
+    }
+    set coupling [dict create a 0.0 b 0.0]
+    foreach capacitor [dict get $victim couplings] {
+        lassign $capacitor near far farads
+        set far_net [expr {[dict exists [dict get $design pins] $far] ? [dict get $design pins $far] : [lindex [split $far :] 0]}]
+        if {$far_net ni [dict get $design nets]} {
+            lappend problems "a coupling capacitor from $near goes to $far, on a net that $netlist lacks"
+            continue
+        }
+        if {![dict exists $places $near] || [lindex [dict get $places $near] 0] ne "w"} {
+            lappend problems "a coupling capacitor of w starts at $near, which is no node of w"
+            continue
+        }
+        if {![dict exists $places $far] || [lindex [dict get $places $far] 0] ni {a b}
+                || [lindex [dict get $places $far] 1] != [lindex [dict get $places $near] 1]} {
+            lappend problems "the coupling capacitor from $near goes to $far, not to the same place on a or b"
+            continue
+        }
+        dict set coupling [lindex [dict get $places $far] 0] [expr {[dict get $coupling [lindex [dict get $places $far] 0]] + $farads}]
+    }
+    set figures [Figures problems [list R [dict get $victim resistance] $r "ground C" [dict get $victim capacitance] $cg \
+        "coupling to a" [dict get $coupling a] $cc "coupling to b" [dict get $coupling b] $cc \
+        "*D_NET total" [dict get $victim total] [expr {[dict get $victim capacitance] + [dict get $victim coupling]}]]]
+    return [list spef $subject [expr {![llength $problems]}] \
+        [expr {[llength $problems] ? [join $problems {; }] : "[join $figures {, }] against the ladder, bound $share %"}]]
 }
 
 # The wires of the kit's last run whose timed path missed, by
 # KIT/CORNER/LAYER/LENGTH/EDGE with their error
 proc ::zilk::wires::missed {kit} {
     set folder [file join [::zilk::kits::build_dir $kit] wires]
-    lassign [timed_gates $kit $folder [::zilk::report::read_csv [file join $folder wires.csv]]] gates missed
+    lassign [timed_gates $kit $folder [::zilk::report::read_csv [file join $folder wires.csv]] \
+        [::zilk::report::read_csv [file join $folder layers.csv]]] gates missed
     foreach gate $gates {
         if {[lindex $gate 0] eq "timed-paths" && [lindex $gate 2] eq "0"} {
             error "[dict get $kit name]: [lindex $gate 1]: [lindex $gate 3]" {} {ZILK WIRES}

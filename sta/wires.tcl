@@ -1,4 +1,4 @@
-# Timed paths of lone wires, one netlist and SPEF after another, then each
+# Timed paths of wires, one netlist and SPEF after another, then each
 # wire's SDF written and read back on the bare netlist
 read_liberty $::env(ZILK_LIBERTY)
 
@@ -34,10 +34,17 @@ set channel [open $::env(ZILK_WIRES)]
 set entries [split [string trim [read $channel]] \n]
 close $channel
 foreach entry $entries {
-    lassign [split $entry \t] name top netlist spef sdf
+    lassign [split $entry \t] name top netlist spef sdf factor
     read_verilog $netlist
     link_design $top
-    read_spef $spef
+
+    # Without -keep_capacitive_coupling, read_spef grounds every coupling
+    # capacitor at factor 1 whatever the reduction factor, and says nothing
+    if {$factor eq "none"} {
+        read_spef $spef
+    } else {
+        read_spef -keep_capacitive_coupling -coupling_reduction_factor $factor $spef
+    }
     zilk_constraints
     foreach calculator {arnoldi dmp_ceff_elmore} {
         set_delay_calculator $calculator

@@ -77,6 +77,18 @@ proc matches {results} {
     return $wrong
 }
 
+# Puts the environment back as SAVED. Unsetting the whole env array would
+# cut its link to the environment of child processes, so only the names
+# added since are unset.
+proc restore_env {saved} {
+    foreach name [array names ::env] {
+        if {![dict exists $saved $name]} {
+            unset ::env($name)
+        }
+    }
+    array set ::env $saved
+}
+
 proc failure {script} {
     set status [catch {uplevel 1 $script} message details]
     return [list $status $message [dict get $details -errorcode]]
@@ -454,8 +466,7 @@ test pool-5.1 {a run sees one OpenMP thread, the kit env and the spiceinit} -set
         [dict get $results probe mark] [expr {[slurp $copy] eq [slurp $spiceinit]}] \
         $::env(OMP_NUM_THREADS) [info exists ::env(ZILK_PROBE)]
 } -cleanup {
-    array unset ::env
-    array set ::env $saved
+    restore_env $saved
 } -result {1 1 42 7 1 4 0}
 
 test pool-5.2 {without a kit spiceinit the worker folder gets an empty one} -body {
@@ -547,6 +558,163 @@ test pool-8.6 {-progress 1 redraws on a terminal and writes a log elsewhere} -bo
         [exec [info nameofexecutable] $probe 2>@1]
 } -result {{terminal off terminal log} {log off terminal log} {log off terminal log}}
 
+# Jobs of another program
+
+set faketool [file join $cases tool.sh]
+set openroad_patterns {{^\[ERROR} {^\[WARNING} {^Error} {^Warning}}
+
+# A job of the stand-in tool: its deck is a shell script run in the run
+# folder, and collect reads the "name value" lines it leaves in values.txt
+proc tool_job {name deck expects args} {
+    set tool [dict create command [list $::faketool] version "faketool 1.0" script run.sh \
+        collect [list collect_values] {*}$args]
+    return [dict create name $name deck $deck expects $expects tool $tool]
+}
+
+proc collect_values {folder} {
+    set path [file join $folder values.txt]
+    if {![file exists $path]} {
+        error "no values.txt in $folder"
+    }
+    return [string trim [slurp $path]]
+}
+
+test pool-9.1 {a tool job runs its script beside its inputs with one OpenMP thread and no .spiceinit, and its second run is cached} -setup {
+    set saved [array get ::env]
+    set ::env(OMP_NUM_THREADS) 4
+    set ::env(OMP_THREAD_LIMIT) 4
+} -body {
+    set root [fresh tool -jobs 1]
+    zilk::pool::run [lrange $dividers 0 0]
+    set before [file exists [file join $root runs w1 .spiceinit]]
+    set deck "cat given.txt > values.txt\necho omp \$OMP_NUM_THREADS >> values.txt\necho limit \$OMP_THREAD_LIMIT >> values.txt\n"
+    set job [tool_job probe $deck {vout omp limit} inputs [dict create given.txt "vout 1.5\n"]]
+    set first [zilk::pool::run [list $job]]
+    set folder [lsort [glob -tails -directory [file join $root runs w1] *]]
+    zilk::pool::configure -root $root -progress 0
+    set second [zilk::pool::run [list $job]]
+    list $before $first $folder [expr {$first eq $second}] [zilk::pool::counters] $::env(OMP_NUM_THREADS)
+} -cleanup {
+    restore_env $saved
+} -result {1 {probe {vout 1.5 omp 1 limit 1}} {given.txt run.sh run.sh.log values.txt} 1 {started 0 cached 1 finished 0 failed 0} 4}
+
+test pool-9.2 {the key of a tool job follows an input's text, a file's content and the version, and a second run of each is cached} -body {
+    set root [fresh toolkey -jobs 1]
+    set file [file join $root rules.txt]
+    file mkdir $root
+    spit $file "rules one\n"
+    set deck "cat given.txt > values.txt\n"
+    set base [tool_job keyed $deck {vout} inputs {given.txt "vout 1\n"} files [list $file]]
+    set changed_input [dict replace $base tool [dict replace [dict get $base tool] inputs {given.txt "vout 2\n"}]]
+    set changed_version [dict replace $base tool [dict replace [dict get $base tool] version "faketool 1.1"]]
+    set outcome {}
+    foreach job [list $base $base $changed_input $changed_input $changed_version] {
+        zilk::pool::configure -root $root -progress 0
+        set results [zilk::pool::run [list $job]]
+        lappend outcome [dict get $results keyed vout] [dict get [zilk::pool::counters] started]
+    }
+    spit $file "rules two, longer\n"
+    foreach job [list $base $base] {
+        zilk::pool::configure -root $root -progress 0
+        zilk::pool::run [list $job]
+        lappend outcome [dict get [zilk::pool::counters] started]
+    }
+    set outcome
+} -result {1 1 1 0 2 1 2 0 1 1 1 0}
+
+test pool-9.3 {the key of a tool job leaves out its command, patterns and collect} -body {
+    fresh toolparts
+    set job [tool_job parts "echo\n" {vout}]
+    set tool [zilk::pool::Tool parts [dict get $job tool]]
+    set other [dict merge $tool [dict create command {sh -c true} patterns {{^x}} collect {list}]]
+    list [expr {[zilk::cache::tool_key "echo\n" $tool] eq [zilk::cache::tool_key "echo\n" $other]}] \
+        [expr {[zilk::cache::tool_key "echo\n" $tool] eq [zilk::cache::tool_key "echo 2\n" $tool]}]
+} -result {1 0}
+
+test pool-9.4 {each forbidden log line fails a tool job that exits 0} -body {
+    set outcome {}
+    foreach line {{[ERROR RCX-0001] no rules} {[WARNING RCX-0114] Net 1 a does not start from an iterm or a bterm.} {Error: extract.tcl, 2 ODB-0421} {Warning: no tracks}} {
+        set root [fresh toolline -jobs 1]
+        set deck "echo '$line'\necho vout 1 > values.txt\n"
+        lassign [failure {zilk::pool::run [list [tool_job forbidden $deck {vout} patterns $openroad_patterns]]}] status message
+        lappend outcome $status [string equal $message \
+            "job forbidden failed, deck kept at [file join $root runs w1 run.sh]: error line \"$line\""]
+    }
+    set outcome
+} -result {1 1 1 1 1 1 1 1}
+
+test pool-9.5 {ngspice's patterns do not apply to a tool job, nor its patterns to lines that only contain the words} -body {
+    fresh toolclean -jobs 1
+    set deck "echo '\[INFO RCX-0440\] Coupling threshhold is 0.0000 fF, unknown aborted error: no'\necho 'rcx Error'\necho vout 1 > values.txt\n"
+    zilk::pool::run [list [tool_job clean $deck {vout} patterns $openroad_patterns]]
+} -result {clean {vout 1}}
+
+test pool-9.6 {a non-zero exit fails a tool job, whatever it left behind} -body {
+    fresh toolexit -jobs 1
+    lassign [failure {zilk::pool::run [list [tool_job exit "echo vout 1 > values.txt\nexit 3\n" {vout}]]}] status message
+    list $status [string match "job exit failed, deck kept at *run.sh: exit status 3" $message] [zilk::pool::counters]
+} -result {1 1 {started 1 cached 0 finished 1 failed 1}}
+
+test pool-9.7 {a collect that raises fails the job with its message, and finds nothing left by an earlier run} -body {
+    set root [fresh toolcollect -jobs 1]
+    zilk::pool::run [list [tool_job writes "echo vout 1 > values.txt\n" {vout}]]
+    lassign [failure {zilk::pool::run [list [tool_job silent "echo nothing\n" {vout}]]}] status message code
+    list $status [string match "job silent failed, deck kept at *: collect: no values.txt in [file join $root runs w1]" $message] $code
+} -result {1 1 {ZILK RUN silent}}
+
+test pool-9.8 {a collect without an expected result, or with one that is not a number, fails} -body {
+    fresh toolvalues -jobs 1
+    list [lindex [failure {zilk::pool::run [list [tool_job short "echo vout 1 > values.txt\n" {vout supply}]]}] 1] \
+        [lindex [failure {zilk::pool::run [list [tool_job word "echo vout high > values.txt\n" {vout}]]}] 1] \
+        [lindex [failure {zilk::pool::run [list [tool_job upper "echo Vout 1 > values.txt\n" {vout}]]}] 1]
+} -match glob -result {{*: collect gave no value for supply} {*: collect gave vout = "high", which is not a number} {*: collect gave result name "Vout", which is not lower case without spaces}}
+
+test pool-9.9 {malformed tool jobs fail before anything runs} -body {
+    fresh toolmalformed
+    set job [tool_job bad "echo\n" {vout}]
+    set outcome {}
+    foreach {what change} {
+        script {dict unset tool script}
+        version {dict set tool version ""}
+        command {dict set tool command {}}
+        collect {dict unset tool collect}
+        field {dict set tool env {}}
+        slash {dict set tool inputs {../design.def x}}
+        clash {dict set tool inputs {run.sh x}}
+        log {dict set tool inputs {run.sh.log x}}
+        pattern {dict set tool patterns {{^\[ERROR (}}}
+        file {dict set tool files [list [file join $cases no_such.rules]]}
+    } {
+        set tool [dict get $job tool]
+        eval $change
+        lappend outcome $what [lindex [failure {zilk::pool::run [list [dict replace $job tool $tool]]}] 1]
+    }
+    lappend outcome kit [lindex [failure {zilk::pool::run [list [dict replace $job kit $plain]]}] 1]
+    lappend outcome counters [zilk::pool::counters]
+} -result [list script {job bad: its tool has no script} version {job bad: tool version is empty} \
+    command {job bad: tool command is empty} collect {job bad: its tool has no collect} \
+    field {job bad: unknown tool field "env" (known: command version script inputs files patterns collect)} \
+    slash {job bad: "../design.def" is not a plain file name} \
+    clash {job bad: input run.sh would overwrite the script or its log} \
+    log {job bad: input run.sh.log would overwrite the script or its log} \
+    pattern {job bad: tool pattern "^\[ERROR (": couldn't compile regular expression pattern: parentheses () not balanced} \
+    file "job bad: tool file [file join $cases no_such.rules] does not exist" \
+    kit {job bad: a job of another program takes no kit} counters {started 0 cached 0 finished 0 failed 0}]
+
+test pool-9.10 {two tool jobs with one key but different tools are refused} -body {
+    fresh tooltwins
+    set first [tool_job first "echo\n" {vout}]
+    set second [tool_job second "echo\n" {vout} patterns {{^x}}]
+    failure {zilk::pool::run [list $first $second]}
+} -result {1 {job second has the key of job first but another tool} {ZILK POOL JOB}}
+
+test pool-9.11 {a tool version is read once a session, and a missing program fails} -body {
+    set first [zilk::cache::tool_version [list $faketool -version]]
+    set memo [dict exists $::zilk::cache::versions [list tool [list $faketool -version]]]
+    lassign [failure {zilk::cache::tool_version {no_such_openroad -version}}] status message code
+    list $first $memo $status [string match {cannot read the version with "no_such_openroad -version": *} $message] $code
+} -result {{faketool 1.0} 1 1 1 {ZILK TOOL}}
+
 # Real kits
 
 test pool-7.1 {the sky130 combined library key follows its corners, and a second key reads nothing} -body {
@@ -580,8 +748,7 @@ test pool-7.2 {the ihp-sg13g2 spiceinit brings in its OSDI models} -setup {
     list [expr {$spiceinit in $files}] [lsort $osdi] $status \
         [string match "$spiceinit line *: \$PDK in *is not set" $message]
 } -cleanup {
-    array unset ::env
-    array set ::env $saved
+    restore_env $saved
 } -result {1 {mosvar.osdi psp103.osdi psp103_nqs.osdi r3_cmc.osdi} 1 1}
 
 cleanupTests

@@ -152,5 +152,74 @@ test spef-6d {read gives the pins, capacitor nodes and resistor pairs that unrea
     list [dict get $net pins] [dict get $net nodes] [dict get $net pairs] [::zilk::spef::unreached $net]
 } {{{driver:Y O} {load:A I}} {driver:Y w:1 load:A} {{driver:Y w:1} {w:1 load:A}} {}}
 
+
+# A coupled wire of two segments, unequal values: ground, coupling to each
+# neighbour, and the neighbours' own ground
+set grounds {1e-15 2e-15 3e-15}
+set couplings {4e-15 5e-15 6e-15}
+set outer {7e-15 8e-15 9e-15}
+test spef-7 {the coupled SPEF holds w, a and b, each coupling capacitor under both of its nets} {
+    set text [slurp [::zilk::spef::write_coupled [file join $scratch coupled.spef] top A Y $resistances $grounds $couplings $outer $ns_header]]
+    list [regexp -all -inline -line {^\*D_NET.*$} $text] [regexp -all -inline -line {^\d+ \S+ \S+ 0\.00[4-6]$} $text]
+} {{{*D_NET w 0.036} {*D_NET a 0.039} {*D_NET b 0.039}} {{4 driver:Y a_driver:Y 0.004} {5 w:1 a:1 0.005} {6 load:A a_load:A 0.006} {7 driver:Y b_driver:Y 0.004} {8 w:1 b:1 0.005} {9 load:A b_load:A 0.006} {4 a_driver:Y driver:Y 0.004} {5 a:1 w:1 0.005} {6 a_load:A load:A 0.006} {4 b_driver:Y driver:Y 0.004} {5 b:1 w:1 0.005} {6 b_load:A load:A 0.006}}}
+test spef-7b {read back, w has 6 fF to ground, 30 fF of coupling in 6 capacitors and the total of both; a has 24 fF to ground} {
+    set nets [::zilk::spef::read [file join $scratch coupled.spef]]
+    set w [dict get $nets w]
+    list [dict keys $nets] [format %.4g [dict get $w capacitance]] [format %.4g [dict get $w coupling]] [dict get $w couplers] \
+        [format %.4g [dict get $w total]] [dict get $w capacitors] [format %.4g [dict get $w resistance]] \
+        [format %.4g [dict get $nets a capacitance]] [lindex [dict get $w couplings] 4] [::zilk::spef::unreached [dict get $nets b]]
+} {{w a b} 6e-15 3e-14 6 3.6e-14 3 400 2.4e-14 {w:1 b:1 5e-15} {}}
+test spef-7c {lists of the wrong length, no resistance and a negative coupling fail} {
+    lmap arguments [list [list {100 300} {1e-15 2e-15} $couplings $outer] [list {100 300} $grounds $couplings {1e-15}] \
+            [list {} {1e-15} {1e-15} {1e-15}] [list {100 300} $grounds {4e-15 -5e-15 6e-15} $outer]] {
+        catch {::zilk::spef::write_coupled [file join $scratch bad.spef] top A Y {*}$arguments $ns_header} message
+        set message
+    }
+} {{a ladder of 2 resistances needs 3 ground capacitances, not 2} {a ladder of 2 resistances needs 3 neighbour ground capacitances, not 1} {a ladder needs 1 or more resistances, not 0} {ladder value "-5e-15" is not a number of 0 or more}}
+test spef-8 {the coupled netlist holds each neighbour net with a driver and a load of its own} {
+    slurp [::zilk::spef::coupled_netlist [file join $scratch coupled.v] top inv A Y]
+} {module top (in, out, a_in, a_out, b_in, b_out);
+  input in, a_in, b_in;
+  output out, a_out, b_out;
+  wire w, a, b;
+  inv driver (.A(in), .Y(w));
+  inv load (.A(w), .Y(out));
+  inv a_driver (.A(a_in), .Y(a));
+  inv a_load (.A(a), .Y(a_out));
+  inv b_driver (.A(b_in), .Y(b));
+  inv b_load (.A(b), .Y(b_out));
+endmodule
+}
+test spef-8b {the Verilog reader gives every net and the net of each instance pin, for both netlists} {
+    set coupled [::zilk::spef::verilog [file join $scratch coupled.v]]
+    set lone [::zilk::spef::verilog [::zilk::spef::netlist [file join $scratch lone.v] top inv A Y]]
+    list [dict get $coupled nets] [dict get $coupled pins b_driver:Y] [dict size [dict get $coupled pins]] \
+        [dict get $lone nets] [dict get $lone pins]
+} {{in a_in b_in out a_out b_out w a b} b 12 {in out w} {driver:A in driver:Y w load:A w load:Y out}}
+test spef-8c {a netlist with a pin on an undeclared net, a line it can't read, no endmodule, or no file fails} {
+    set results {}
+    foreach {name text} {
+        undeclared "module top (in, out);\n  input in;\n  output out;\n  inv driver (.A(in), .Y(w));\nendmodule"
+        garbled "module top (in, out);\n  input in;\n  assign out = in;\nendmodule"
+        open "module top (in, out);\n  input in;\n  output out;"
+    } {
+        set path [file join $scratch $name.v]
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        catch {::zilk::spef::verilog $path} message
+        lappend results [string map [list $scratch/ ""] $message]
+    }
+    catch {::zilk::spef::verilog [file join $scratch no_such.v]} message
+    lappend results [string map [list $scratch/ ""] $message]
+} {{undeclared.v:4: driver pin Y is on w, which is not declared} {garbled.v:3: cannot read "assign out = in;"} {open.v: no endmodule} {no_such.v: cannot read the netlist}}
+test spef-8d {a coupling capacitor whose value is no number can't be read} -body {
+    set path [file join $scratch coupled_word.spef]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"5 w:1 a:1 0.005" "5 w:1 a:1 5fF"} [slurp [file join $scratch coupled.spef]]]
+    close $channel
+    ::zilk::spef::read $path
+} -returnCodes error -match glob -result {*coupled_word.spef:*: cannot read "5 w:1 a:1 5fF"}
+
 file delete -force $scratch
 cleanupTests

@@ -357,6 +357,49 @@ test sta-20e {the RC wire delays the load pin after the driver pin on both edges
     }
 } {1 1}
 
+
+# A near-lumped coupled wire of the made-up inverter: 6 fF to ground and 6 fF
+# to each neighbour, read at factor 1 and at 1.4, beside its flat copy at 1.4
+set coupled_top top_coupled
+set coupled_entries {}
+foreach factor {1.0 1.4} {
+    lappend coupled_entries [dict create name coupled_$factor top $coupled_top \
+        netlist [::zilk::spef::coupled_netlist [file join $wires coupled.v] $coupled_top demo_inv A Y] \
+        spef [::zilk::spef::write_coupled [file join $wires coupled.spef] $coupled_top A Y {1e-3 1e-3} \
+            {2e-15 2e-15 2e-15} {2e-15 2e-15 2e-15} {4e-15 4e-15 4e-15} $header] \
+        sdf [file join $wires coupled_$factor.sdf] factor $factor]
+}
+lappend coupled_entries [dict create name flat top top_flat netlist [::zilk::spef::netlist [file join $wires flat.v] top_flat demo_inv A Y] \
+    spef [::zilk::spef::write [file join $wires flat.spef] top_flat A Y {1e-3 1e-3} {7.6e-15 7.6e-15 7.6e-15} $header] \
+    sdf [file join $wires flat.sdf]]
+set coupled [::zilk::sta::wires $inverter $coupled_entries [expr {$slew * 1e-9}] 6 [file join $wires coupled_run]]
+test sta-24 {a coupled SPEF read at factor F gives the driver's table into Cg + 2 F Cc and the load pin, within 0.5 %, at 1 and at 1.4} {
+    lmap {name wire} {coupled_1.0 0.018 coupled_1.4 0.0228} {
+        lmap edge {rise fall} {
+            expr {[deviation [dict get $coupled $name dmp_ceff_elmore pins $edge load] [wire_by_hand $data $edge $slew $wire]] < 0.005}
+        }
+    }
+} {{1 1} {1 1}}
+test sta-24b {at 1.4 the coupled SPEF equals its flat copy within 0.1 %, and lies more than 0.5 % from factor 1, so the coupling read can tell} {
+    lmap edge {rise fall} {
+        set miller [dict get $coupled coupled_1.4 dmp_ceff_elmore pins $edge load]
+        list [expr {abs($miller / [dict get $coupled flat dmp_ceff_elmore pins $edge load] - 1) < 0.001}] \
+            [expr {abs($miller / [dict get $coupled coupled_1.0 dmp_ceff_elmore pins $edge load] - 1) > 0.005}]
+    }
+} {{1 1} {1 1}}
+# OpenSTA 3.1.0 warns of every far net it lacks, then crashes (SIGSEGV)
+test sta-24c {a coupled SPEF read on the lone netlist, its neighbour nets missing, fails on OpenSTA's warnings} -body {
+    ::zilk::sta::wires $inverter [list [dict create name alone top top_rc netlist [file join $wires rc.v] \
+        spef [file join $wires coupled.spef] sdf [file join $wires alone.sdf] factor 1.4]] 70e-12 6 [file join $scratch alone]
+} -returnCodes error -errorCode {ZILK STA} -match glob -result {OpenSTA on 1 wires from *: OpenSTA was killed by SIGSEGV; log line 1: "Warning 1650: *coupled.spef line *, net a_driver not found." and * more warning or error lines (log *)}
+test sta-24d {a coupling factor of zero, below it or garbled fails before OpenSTA} {
+    lmap factor {0 -1 x Inf} {
+        catch {::zilk::sta::wires $inverter [list [dict merge [lindex $coupled_entries 0] [list factor $factor]]] 70e-12 6 \
+            [file join $scratch refused]} message
+        set message
+    }
+} {{wire coupled_1.0: coupling factor "0" is not a positive number} {wire coupled_1.0: coupling factor "-1" is not a positive number} {wire coupled_1.0: coupling factor "x" is not a positive number} {wire coupled_1.0: coupling factor "Inf" is not a positive number}}
+
 # Wire runs that fail
 proc slurp {path} {
     set channel [open $path]

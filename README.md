@@ -8,16 +8,19 @@ the kits' device models, compares every state, pin, function and timing
 table with the shipped one, writes its own per-cell Liberty and one whole
 library for each kit, maps a design onto that library with Yosys, times a
 path through it in OpenSTA, and prints findings that a PDK maintainer can act
-on. It also drives a lone wire of every routing layer with the inv_8 and
-measures the longest wire that keeps the library's slew bound, with its
-delays beside Elmore and its energy, and times every such wire in OpenSTA
-from a SPEF of its ladder, with our Liberty and the kit's. It is a Tcl tool
-run from tclsh.
+on. It also drives a wire of every routing layer with the inv_8, alone and
+with the coupling to neighbours at minimum spacing from the kit's own
+extraction rules, grounded and in Miller form. For each it measures the
+longest wire that keeps the library's slew bound, with its delays beside
+Elmore, and times every such wire in OpenSTA from a SPEF of its ladder, with
+our Liberty and the kit's. It is a Tcl tool run from tclsh.
 
 ## Set-up and use
 
-On a fresh machine of this kind (ngspice 45, OpenSTA, Yosys and `signoff` on
-PATH, and `PDK_ROOT` holding sky130A and ihp-sg13g2), two commands do all the
+On a fresh machine of this kind (ngspice 45, OpenSTA, OpenROAD, Yosys and
+`signoff` on PATH, `PDK_ROOT` holding sky130A and ihp-sg13g2, and `FLOW_HOME`
+the OpenROAD flow whose ihp-sg13g2 platform holds that kit's OpenRCX rules),
+two commands do all the
 set-up, each installing the Debian packages it needs first:
 
     make run     # the main job: audits both kits, checks the gates, compares signoff/pending
@@ -29,8 +32,8 @@ The commands behind them can be run alone:
 |---|---|
 | `tclsh zilk timing -kit KIT [-cells CELL ...] [-jobs N]` | runs the timing decks of the kit's timed cells (its inv_8) and writes their tables, unseen points, chain and report under build/KIT-CORNER/timing/ |
 | `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-liberty FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, two histograms of state errors (histogram-overview.png on the edges both kits share, histogram.png on the kit's own bins), per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
-| `tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]` | drives a lone wire of each routing layer of the kit's tech LEF with its inv_8 and writes the slew-bounded lengths, the wires' delays, Elmore, energy, each wire's netlist, SPEF and SDF, OpenSTA's timed paths with our and the shipped inv_8 Liberty, and the report under build/KIT-CORNER/wires/, from the figures and the Liberty of the kit's last audit |
-| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths of the chain and of every wire, SDF read-back, SPEF against the ladder, slew-bounded lengths and wire segments |
+| `tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]` | extracts Cg and Cc of every routing layer of the kit's tech LEF with OpenROAD and the kit's OpenRCX rules, drives each layer's wire with its inv_8 alone, grounded and in Miller form, and writes the slew-bounded lengths, the wires' delays, Elmore, the lone wires' energy, each wire's netlist, SPEF and SDF, OpenSTA's timed paths with our and the shipped inv_8 Liberty, and the report under build/KIT-CORNER/wires/, from the figures and the Liberty of the kit's last audit |
+| `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths of the chain and of every wire, SDF read-back, SPEF against the ladder, the coupling read, the rules against the extraction, slew-bounded lengths and wire segments |
 | `tclsh zilk run [-jobs N]` | timing, audit, wires and check of every kit and every cell built so far, then the pending comparison |
 | `tclsh zilk pending` | the pending comparison alone, on the last run's tables: left-out cells and arcs, and wires whose timed path missed |
 
@@ -306,17 +309,57 @@ paths). Every SDF, read alone on the bare netlist, gave the same paths, and
 every SPEF held its ladder's R and C. The OpenSTA sessions took under 1 s a
 kit.
 
-The benchmark started 14 ngspice runs on sky130 and 16 on ihp-sg13g2, one
-search deck and one wire deck a layer, the driver's R0 deck and the doubled
-ladder. Their ngspice time was about 66 s on sky130 (8 s a search deck of 14
-transients) and 28 s on ihp-sg13g2.
+The lone benchmark started 14 ngspice runs on sky130 and 16 on ihp-sg13g2,
+one search deck and one wire deck a layer, the driver's R0 deck and the
+doubled ladder. Their ngspice time was about 66 s on sky130 (8 s a search
+deck of 14 transients) and 28 s on ihp-sg13g2.
+
+### Coupled wires
+
+From `tclsh zilk wires` on 2026-12-20, on the tree of the commit that added
+the coupled forms. One OpenRCX extraction for each kit (OpenROAD's
+`extract_parasitics` with the kit's rules, about 0.3 s) of a lone wire and
+three wires at minimum width and spacing on every layer gives Cg and Cc per
+micrometre. It settles that a row of the rules holds one edge of the wire:
+the wire's ground is twice the row's fringe, and the rules read that way
+give the extraction to every printed digit on all 13 layers. The grounded
+form is one line of Cg + 2 Cc, the Miller form one of Cg + 2 × 1.4 Cc.
+
+| Kit | Layer | Cg (fF/um) | Cc (fF/um) | Lone C, LEF / extraction (fF/um) | Length, lone / grounded / Miller (um) | OpenSTA worst, grounded | OpenSTA worst, Miller |
+|---|---|---|---|---|---|---|---|
+| sky130 | li1 | 0.0248 | 0.0795 | 0.0877 / 0.0845 | 435 / 337 / 301 | -13.9 % | -13.3 % |
+| sky130 | met1 | 0.0190 | 0.1055 | 0.0847 / 0.0933 | 5070 / 2816 / 2296 | -6.7 % | -6.9 % |
+| sky130 | met2 | 0.0169 | 0.1045 | 0.0779 / 0.0874 | 5311 / 2849 / 2321 | -6.6 % | -6.9 % |
+| sky130 | met3 | 0.0191 | 0.1103 | 0.0857 / 0.0933 | 9595 / 4152 / 3132 | -3.1 % | -2.7 % |
+| sky130 | met4 | 0.0164 | 0.1083 | 0.0759 / 0.0869 | 10482 / 4257 / 3207 | -3.3 % | -2.7 % |
+| sky130 | met5 | 0.0307 | 0.0741 | 0.0878 / 0.0935 | 12293 / 6156 / 4637 | +0.9 % | +0.9 % |
+| ihp-sg13g2 | Metal1 (folded) | 0.0857 | 0.0905 | 0.0688 / 0.0857 | 8078 / 4070 / 3588 | -6.0 % | -5.9 % |
+| ihp-sg13g2 | Metal2 | 0.0325 | 0.1176 | 0.0930 / 0.0815 | 8891 / 5127 / 4357 | -5.7 % | -5.6 % |
+| ihp-sg13g2 | Metal3 | 0.0307 | 0.1181 | 0.0920 / 0.0781 | 8941 / 5135 / 4359 | -5.7 % | -5.6 % |
+| ihp-sg13g2 | Metal4 | 0.0330 | 0.1171 | 0.0918 / 0.0755 | 8954 / 5132 / 4362 | -5.7 % | -5.6 % |
+| ihp-sg13g2 | Metal5 | 0.0321 | 0.1178 | 0.0888 / 0.0744 | 9103 / 5128 / 4356 | -5.7 % | -5.6 % |
+| ihp-sg13g2 | TopMetal1 | 0.0206 | 0.0842 | 0.1109 / 0.0825 | 35196 / 22666 / 17369 | -3.5 % | -2.8 % |
+| ihp-sg13g2 | TopMetal2 | 0.0145 | 0.0816 | 0.0901 / 0.0615 | 46326 / 25526 / 19140 | -2.3 % | -1.2 % |
+
+OpenSTA's worst error is over the three wires of the form and both edges,
+with our Liberty and dmp_ceff_elmore. ihp-sg13g2 Metal1 has no coupling in
+its rules nor in the extraction, so its Cg is the lone wire's and half the
+rise of the middle wire's ground at minimum spacing is its Cc (doc/wires.rst,
+Coupling from the kit's extractor). Every coupled wire of ihp-sg13g2 passed
+the timed-path gate. On sky130 li1 three wires of each coupled form missed,
+as the lone ones do, and stand on signoff/pending. OpenSTA read each Miller
+wire's SPEF with its coupling capacitors at 1.4 within 0.0023 % of the same
+wire with 1.4 times its coupling grounded. The extraction's resistance is
+not the LEF's (sky130 met1 1.24 against 0.89 ohm/um, ihp-sg13g2 Metal1 0.69
+against 0.84), and the wires keep the LEF's. The coupled decks took 24
+ngspice runs on sky130 and 28 on ihp-sg13g2.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | zilk | the command |
-| lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, spef, timing, wires, audit (doc/audit.rst, Code) |
+| lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, spef, rcx, timing, wires, audit (doc/audit.rst, Code) |
 | decks/ | SPICE deck templates |
 | sta/ | the OpenSTA scripts of the chain's timed path (chain.tcl) and of the wires (wires.tcl) |
 | yosys/ | the Yosys scripts of the mapping gate |
