@@ -464,9 +464,11 @@ step that will cover it.
      - Each kind of reported figure has one hand calculation or second
        run. For the first part of 6a: Cg and Cc against the rules' rows
        (gate rcx-rules, tests/rcx.test), each form's line by hand
-       (tests/wires.test wires-15.1), the coupled SPEF against its ladder
-       (gate spef) and OpenSTA's coupled read against its flat copy (gate
-       coupling-read).
+       (tests/wires.test wires-15.1), the Miller form's path delays against
+       a deck of explicit coupling to neighbours that follow the victim at
+       a gain of 1 - F (tests/wiresrun.test wiresrun-10), the coupled SPEF
+       against its ladder (gate spef) and OpenSTA's coupled read against
+       its flat copy (gate coupling-read).
      - 6a, then 6b and 7 for their own figures
    * - X7
      - The global role paired sky130 met4 with TopMetal1.

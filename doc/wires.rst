@@ -420,6 +420,12 @@ Cg, Cc and the lone C       The rules' rows in the supported reading on every
                             extraction against figures by hand
                             (tests/rcx.test)
 Each form's C per um        By hand, tests/wires.test wires-15.1
+Miller-form path delay      A deck written by hand on 1000 um of sky130 met1
+                            whose coupling capacitors go to neighbours that
+                            follow the victim at a gain of 1 - F, so that
+                            each carries F times its charge; within 0.11 %,
+                            while the grounded form lies 21 % under it
+                            (tests/wiresrun.test wiresrun-10)
 Coupled OpenSTA path        The flat copy on every Miller wire (gate
                             coupling-read), and the made-up inverter's table
                             by hand on a near-lumped coupled wire at 1 and

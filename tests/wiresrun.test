@@ -195,6 +195,30 @@ test wiresrun-9 {sky130 met1 at 1000 um: path and wire delays, far-end slews and
     lappend results swapped [expr {abs([dict get $second second_path_rise] / [dict get $second second_path_fall] - 1) > 0.02}]
 } {path.rise 1 wire.rise 1 far_slew.rise 1 path.fall 1 wire.fall 1 far_slew.fall 1 energy 1 swapped 1}
 
+
+# A second simulation of the Miller form: the same wire with explicit
+# coupling capacitors to neighbours that follow the victim at a gain of
+# 1 - F, against the Miller-form sweep of Cg + 2 F Cc, and against the
+# grounded form, which lies far enough off for the test to tell a factor
+test wiresrun-10 {sky130 met1 at 1000 um in Miller form: path delays agree with a deck of explicit coupling to following neighbours within 1 %, and the grounded form lies more than 5 % off} {
+    set channel [open [file join $here cases wires second_miller_sky130.sp]]
+    set deck [string map [list "{{PDK_ROOT}}" $::env(PDK_ROOT)] [read $channel]]
+    close $channel
+    set names {miller_path_fall miller_path_rise}
+    set second [dict get [::zilk::pool::run [list [dict create name miller deck $deck expects $names kit [part sky130 context]]]] miller]
+    set met1 [::zilk::lef::layer [part sky130 layers] met1]
+    set coupling {cg_f_per_um 0.0190483e-15 cc_f_per_um 0.105491e-15}
+    set results {}
+    foreach form {miller grounded} {
+        lassign [sweep sky130 second.$form [::zilk::wires::form_layer $met1 $form $coupling] {1000}] figure
+        foreach edge {rise fall} {
+            set error [dict get [::zilk::wires::within [dict get $figure edges $edge path] [dict get $second miller_path_$edge] 1.0] error]
+            lappend results $form.$edge [expr {$form eq "miller" ? abs($error) <= 1.0 : abs($error) > 5.0}]
+        }
+    }
+    set results
+} {miller.rise 1 miller.fall 1 grounded.rise 1 grounded.fall 1}
+
 # Failures
 
 test wiresrun-6 {a bracket whose long end is within the bound fails, naming the layer} -body {

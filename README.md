@@ -351,8 +351,10 @@ as the lone ones do, and stand on signoff/pending. OpenSTA read each Miller
 wire's SPEF with its coupling capacitors at 1.4 within 0.0023 % of the same
 wire with 1.4 times its coupling grounded. The extraction's resistance is
 not the LEF's (sky130 met1 1.24 against 0.89 ohm/um, ihp-sg13g2 Metal1 0.69
-against 0.84), and the wires keep the LEF's. The coupled decks took 24
-ngspice runs on sky130 and 28 on ihp-sg13g2.
+against 0.84), and the wires keep the LEF's. In `.ci/run` on a fresh clone
+of 489aea0 the coupled decks took 24 ngspice runs and 230 s of ngspice on
+sky130 and 28 runs and 88 s on ihp-sg13g2, each extraction under 0.5 s, and
+the whole of `.ci/run` 29 min 38 s.
 
 ## Layout
 
