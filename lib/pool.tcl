@@ -6,6 +6,10 @@ namespace eval ::zilk::pool {
     variable options [dict create]
     variable counters [dict create]
 
+    # Count and wall time of the finished runs since configure, ngspice and
+    # other programs apart
+    variable usage [dict create ngspice {runs 0 seconds 0.0} tools {runs 0 seconds 0.0}]
+
     # A run fails on any output line matching one of these, without case.
     # ngspice 45 drops a bad instance line or a missing vector with only a
     # warning and exits 0, hence "is not a valid" and "is not available".
@@ -47,6 +51,7 @@ namespace eval ::zilk::pool {
 proc ::zilk::pool::configure {args} {
     variable options
     variable counters
+    variable usage
     variable display
     if {[llength $args] % 2} {
         error "pool options come in pairs: $args" {} {ZILK POOL OPTION}
@@ -87,6 +92,7 @@ proc ::zilk::pool::configure {args} {
 
     set options $given
     set counters [dict create started 0 cached 0 finished 0 failed 0]
+    set usage [dict create ngspice {runs 0 seconds 0.0} tools {runs 0 seconds 0.0}]
     switch -- $progress {
         0 { set display off }
         1 { set display [expr {[Terminal stderr] ? "terminal" : "log"}] }
@@ -98,6 +104,11 @@ proc ::zilk::pool::configure {args} {
 proc ::zilk::pool::counters {} {
     variable counters
     return $counters
+}
+
+proc ::zilk::pool::usage {} {
+    variable usage
+    return $usage
 }
 
 proc ::zilk::pool::run {jobs} {
@@ -491,16 +502,24 @@ proc ::zilk::pool::Finish {run text status} {
     Deliver $key [lindex $verdict 1] [expr {[llength [dict get $groups $key names]] - 1}]
 }
 
-# Wall time of each ngspice run, one line a run, for the benchmark's figures
+# Wall time of each run, one line a run in runs/times.csv for the
+# benchmark's figures, and summed by program for the stage table
 proc ::zilk::pool::Times {run} {
     variable options
     variable groups
-    set seconds [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
+    variable usage
+    set elapsed [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
+    set key [dict get $run key]
+    set program [expr {[dict exists $groups $key tool] ? "tools" : "ngspice"}]
+    dict with usage $program {
+        incr runs
+        set seconds [expr {$seconds + $elapsed}]
+    }
     set path [file join [dict get $options -root] runs times.csv]
     set fresh [expr {![file exists $path]}]
     set channel [open $path a]
     if {$fresh} { puts $channel "job,seconds" }
-    puts $channel "[lindex [dict get $groups [dict get $run key] names] 0],[format %.3f $seconds]"
+    puts $channel "[lindex [dict get $groups $key names] 0],[format %.3f $elapsed]"
     close $channel
 }
 

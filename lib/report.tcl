@@ -671,3 +671,68 @@ proc ::zilk::report::exit_problem {program message details} {
     }
     return "$program failed: $message"
 }
+
+# The time of each stage of each kit in a run, as a table. ROWS are dicts
+# of kit, stage, wall (s), runs (ngspice starts) and ngspice (s). Every kit
+# of KITS must have every stage of STAGES exactly once, so that a stage that
+# did not run can never pass as one that cost nothing.
+proc ::zilk::report::stage_table {kits stages rows} {
+    set seen [dict create]
+    set number 0
+    foreach row $rows {
+        incr number
+        if {[catch {dict size $row}]} {
+            error "stage row $number is not a dict" {} {ZILK STAGES}
+        }
+        foreach field {kit stage wall runs ngspice} {
+            if {![dict exists $row $field]} {
+                error "stage row $number has no $field" {} {ZILK STAGES}
+            }
+        }
+        set kit [dict get $row kit]
+        set stage [dict get $row stage]
+        if {$kit ni $kits} {
+            error "stage row $number names kit \"$kit\", which the run does not have" {} {ZILK STAGES}
+        }
+        if {$stage ni $stages} {
+            error "stage row $number names stage \"$stage\" (known: [join $stages {, }])" {} {ZILK STAGES}
+        }
+        if {[dict exists $seen $kit $stage]} {
+            error "the $stage stage of $kit is in the stage table twice" {} {ZILK STAGES}
+        }
+        foreach field {wall ngspice} {
+            set value [dict get $row $field]
+            if {![string is double -strict $value] || $value < 0 || $value == Inf} {
+                error "the $stage stage of $kit has $field time \"$value\", which is no time in seconds" {} {ZILK STAGES}
+            }
+        }
+        if {![string is entier -strict [dict get $row runs]] || [dict get $row runs] < 0} {
+            error "the $stage stage of $kit has \"[dict get $row runs]\" ngspice runs" {} {ZILK STAGES}
+        }
+        dict set seen $kit $stage $row
+    }
+    foreach kit $kits {
+        foreach stage $stages {
+            if {![dict exists $seen $kit $stage]} {
+                error "the stage table has no $stage stage of $kit" {} {ZILK STAGES}
+            }
+        }
+    }
+
+    set lines [list "| Kit | Stage | Wall (s) | ngspice runs | ngspice (s) |" "|---|---|---|---|---|"]
+    set wall 0.0
+    set runs 0
+    set ngspice 0.0
+    foreach kit $kits {
+        foreach stage $stages {
+            set row [dict get $seen $kit $stage]
+            lappend lines [format "| %s | %s | %.1f | %d | %.1f |" $kit $stage \
+                [dict get $row wall] [dict get $row runs] [dict get $row ngspice]]
+            set wall [expr {$wall + [dict get $row wall]}]
+            incr runs [dict get $row runs]
+            set ngspice [expr {$ngspice + [dict get $row ngspice]}]
+        }
+    }
+    lappend lines [format "| all | every stage | %.1f | %d | %.1f |" $wall $runs $ngspice]
+    return $lines
+}

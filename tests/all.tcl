@@ -5,6 +5,36 @@
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 
+# One scratch root and one cache for the whole suite, handed to each file
+# in ZILK_TEST_ROOT and ZILK_TEST_CACHE
+namespace eval ::zilk::test { variable library 1 }
+source [file join $here setup.tcl]
+try {
+    set root [::zilk::test::setting ZILK_TEST_ROOT]
+    if {$root ne ""} {
+        ::zilk::test::check_root ZILK_TEST_ROOT $root
+    }
+    set cache [::zilk::test::setting ZILK_TEST_CACHE]
+    if {$cache ne ""} {
+        ::zilk::test::check_cache ZILK_TEST_CACHE $cache
+    }
+} on error {message} {
+    puts stderr "tests: $message"
+    exit 1
+}
+set made [expr {$root eq ""}]
+if {$made} {
+    set root [::zilk::test::make_root]
+}
+if {$cache eq ""} {
+    set cache [file join $root cache]
+    file mkdir $cache
+}
+set ::env(ZILK_TEST_ROOT) $root
+set ::env(ZILK_TEST_CACHE) $cache
+set before [::zilk::test::records $cache]
+set scratches {}
+
 set misses {}
 set missfile [file join $here misses]
 if {[file exists $missfile]} {
@@ -23,6 +53,7 @@ set failures {}
 set broken {}
 foreach file [lsort [glob -nocomplain -directory $here $pattern]] {
     set name [file tail $file]
+    lappend scratches [file join $root [file rootname $name]]
     puts "---- $name"
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     puts $output
@@ -60,5 +91,25 @@ foreach test [dict keys $misses] {
 }
 foreach line $broken { puts "broken: $line" }
 foreach test $unlisted { puts "failed: $test" }
+
+# Pool runs of each file, from the count it left, or from its scratch when
+# it stopped before it could write one
+set runs 0
+foreach scratch $scratches {
+    if {[file isfile $scratch.runs]} {
+        set channel [open $scratch.runs]
+        incr runs [string trim [read $channel]]
+        close $channel
+    } else {
+        incr runs [::zilk::test::runs [list $scratch]]
+    }
+}
+puts [::zilk::test::summary $cache $before $runs]
+set status [expr {[llength $unlisted] || [llength $broken] ? 1 : 0}]
+if {$made && !$status} {
+    file delete -force $root
+} elseif {$made} {
+    puts "tests: scratch kept in $root"
+}
 puts "$passed passed, $failed failed"
-exit [expr {[llength $unlisted] || [llength $broken] ? 1 : 0}]
+exit $status

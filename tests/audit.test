@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty lef netlist deck pool logic leakage capacitance report timing} {
@@ -11,7 +10,6 @@ foreach stage {spec kits liberty lef netlist deck pool logic leakage capacitance
 # The timing, audit and wires of sg13g2 run once into a copy of the project,
 # with the ngspice cache that every test of this tree shares
 set project [file normalize [file join $here ..]]
-set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-audit-copy]
 file delete -force $copy
 file mkdir $copy
@@ -188,8 +186,8 @@ test audit-6 {a cached second run starts no ngspice} {
     regexp {runs: 0 started, (\d+) cached} $again -> cached
     expr {$cached > 0}
 } 1
-test audit-20 {ZILK_CACHE holds the cache, and the copy's build has none} {
-    list [expr {[llength [glob -nocomplain -directory $::env(ZILK_CACHE) *]] > 0}] \
+test audit-20 {the tests' cache holds the records, and the copy's build has none} {
+    list [expr {[llength [glob -nocomplain -directory $::zilk::test::cache *]] > 0}] \
         [file exists [file join $copy build cache]]
 } {1 0}
 
@@ -257,8 +255,6 @@ test audit-16 {the doubled NMOS length leaves sg13g2_inv_8 out with two states o
     set row [lindex [::zilk::report::read_csv [file join $folder agreement.csv]] 0]
     set kinds [lmap item [::zilk::report::read_csv [file join $folder findings.csv]] {dict get $item kind}]
     list [dict get $row leakage] [expr {[dict get $row median_error_pct] > 100}] [llength [lsearch -all $kinds "state off"]]
-} -cleanup {
-    file delete -force $faulty
 } -result {{left out} 1 2}
 
 test audit-7 {a wrong kit fails} -body {
@@ -304,7 +300,7 @@ proc tolerance_moves {kitname cell} {
     }
     return $worst
 }
-::zilk::pool::configure -jobs 2 -root [file join $copy build] -cache $::env(ZILK_CACHE) -progress 0
+::zilk::pool::configure -jobs 2 -root [file join $copy build] -cache $::zilk::test::cache -progress 0
 test tolerance-1 {sg13g2_xnor2_1 (R9)} {
     expr {[tolerance_moves ihp-sg13g2 sg13g2_xnor2_1] <= [::zilk::spec::get tolerance_share]}
 } 1
@@ -346,5 +342,4 @@ test settle-2 {sky130_fd_sc_hd__inv_8} {
     expr {[settle_moves sky130 sky130_fd_sc_hd__inv_8] <= [::zilk::spec::get pincap_settle_pct]}
 } 1
 
-file delete -force $copy
 cleanupTests

@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits netlist report} {
@@ -12,12 +11,9 @@ foreach stage {spec kits netlist report} {
 # ngspice cache that every test of this tree shares. PATCH is a deliberate
 # test bug applied to the copy.
 set project [file normalize [file join $here ..]]
-set ::env(ZILK_CACHE) [file join $project build tests cache]
-set made {}
 proc copy_project {name {patch ""}} {
-    global project here made
+    global project here
     set copy [file join [temporaryDirectory] $name]
-    lappend made $copy
     file delete -force $copy
     file mkdir $copy
     foreach item {zilk lib decks signoff yosys} {
@@ -114,7 +110,6 @@ test flipflop-8 {a netlist with the slave loop broken fails, naming the cell} {
     set kit [::zilk::kits::get ihp-sg13g2]
     set text [::zilk::netlist::read [dict get $kit netlist] sg13g2_sdfbbp_1]
     set broken [file join [temporaryDirectory] broken.spice]
-    lappend ::made $broken
     set channel [open $broken w]
     puts $channel [join [lsearch -all -inline -not -regexp [split [dict get $text text] \n] {^XN17 }] \n]
     close $channel
@@ -123,12 +118,5 @@ test flipflop-8 {a netlist with the slave loop broken fails, naming the cell} {
     # Q now reaches the master loop first, which leaves no loop behind it
     list $status [regexp {sg13g2_sdfbbp_1: no master storage loop behind the slave loop DbLatchM DbbTG} $output]
 } {1 1}
-
-# The copies stay after a failed test, for a look at their decks and tables
-if {!$::tcltest::numTests(Failed)} {
-    foreach path $made {
-        file delete -force $path
-    }
-}
 
 cleanupTests

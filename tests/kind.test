@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty report} { package require zilk::$stage }
@@ -11,7 +10,6 @@ foreach stage {spec kits liberty report} { package require zilk::$stage }
 # sg13g2_nand2_1 with a made-up one. Each runs in a copy of the project with
 # the ngspice cache that every test of this tree shares.
 set project [file normalize [file join $here ..]]
-set ::env(ZILK_CACHE) [file join $project build tests cache]
 set liberty [file join $here cases kind kind.lib]
 proc copy_project {name} {
     global project
@@ -85,8 +83,4 @@ test kind-run-6 {a garbled Liberty fails} {
     list $status [regexp {zilk: .*garbled.lib} $output]
 } {1 1}
 
-foreach name {both missing garbled} {
-    file delete -force [file join [temporaryDirectory] $name]
-}
-file delete [file join [temporaryDirectory] garbled.lib]
 cleanupTests

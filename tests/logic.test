@@ -1,4 +1,5 @@
 package require tcltest; namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require zilk::logic
 

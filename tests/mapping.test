@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits lef liberty report mapping} {
@@ -17,7 +16,6 @@ set demo [dict create verilog [file join $cases instances_demo.v] cells {demo_eb
 # Both kits are timed, audited and run over their wires in a copy of the
 # project, with the ngspice cache that every test of this tree shares
 set project [file normalize [file join $here ..]]
-set ::env(ZILK_CACHE) [file join $project build tests cache]
 set copy [file join [temporaryDirectory] zilk-mapping-copy]
 file delete -force $copy
 file mkdir [file join $copy tests cases] [file join $copy build]

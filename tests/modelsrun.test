@@ -1,12 +1,11 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits netlist liberty models deck leakage pool} { package require zilk::$stage }
 
-::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] \
-    -cache [file normalize [file join $here .. build tests cache]] -progress 0
+::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] -cache $::zilk::test::cache -progress 0
 
 # One state of one cell for each device kind of the kit record, with the
 # kept model files and with the whole section
@@ -62,5 +61,4 @@ test modelsrun-2 {ihp-sg13g2: every device kind gives the same supply currents w
     list $kinds [llength $rows] $misses
 } {{sg13_lv_nmos sg13_lv_pmos} 2 {}}
 
-file delete -force [file join [temporaryDirectory] build]
 cleanupTests

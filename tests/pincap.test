@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 foreach stage {spec kits liberty netlist deck pool leakage capacitance comparison report} {
     package require zilk::$stage
@@ -171,7 +170,7 @@ proc both_figures {kitname cell pin side} {
     }
     return $worst
 }
-::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] -cache [file normalize [file join [file dirname [info script]] .. build tests cache]] -progress 0
+::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] -cache $::zilk::test::cache -progress 0
 test second-1 {sg13g2_inv_8 A} {
     expr {[both_figures ihp-sg13g2 sg13g2_inv_8 A {}] <= [::zilk::spec::get pincap_ac_pct]}
 } 1
@@ -185,5 +184,4 @@ test second-4 {sky130_fd_sc_hd__nand2_1 A with B high} {
     expr {[both_figures sky130 sky130_fd_sc_hd__nand2_1 A {B 1}] <= [::zilk::spec::get pincap_ac_pct]}
 } 1
 
-file delete -force [file join [temporaryDirectory] build] [file join [temporaryDirectory] report]
 cleanupTests

@@ -1,11 +1,12 @@
 package require tcltest; namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require zilk::pool
 package require zilk::spec
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases pool]
-set scratch [file join [file dirname $here] build tests pool]
+set scratch [file join [temporaryDirectory] roots]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -714,6 +715,25 @@ test pool-9.11 {a tool version is read once a session, and a missing program fai
     lassign [failure {zilk::cache::tool_version {no_such_openroad -version}}] status message code
     list $first $memo $status [string match {cannot read the version with "no_such_openroad -version": *} $message] $code
 } -result {{faketool 1.0} 1 1 1 {ZILK TOOL}}
+
+test pool-9.12 {the run time of ngspice and of other programs is summed apart, equals runs/times.csv, and a cached run adds none} -body {
+    set root [fresh usage -jobs 2]
+    set slow [tool_job slow "sleep 0.3\necho vout 1 > values.txt\n" {vout}]
+    zilk::pool::run [list [lindex $dividers 0] $slow]
+    set first [zilk::pool::usage]
+    zilk::pool::run [list [lindex $dividers 0] $slow]
+    set again [zilk::pool::usage]
+    set times [dict create]
+    foreach line [lrange [split [string trim [slurp [file join $root runs times.csv]]] \n] 1 end] {
+        lassign [split $line ,] name seconds
+        dict set times $name $seconds
+    }
+    zilk::pool::configure -root $root -progress 0
+    list [dict get $first ngspice runs] [dict get $first tools runs] \
+        [expr {abs([dict get $first ngspice seconds] - [dict get $times divider1]) <= 5e-4}] \
+        [expr {abs([dict get $first tools seconds] - [dict get $times slow]) <= 5e-4}] \
+        [expr {[dict get $first tools seconds] >= 0.3}] [expr {$again eq $first}] [zilk::pool::usage]
+} -result {1 1 1 1 1 1 {ngspice {runs 0 seconds 0.0} tools {runs 0 seconds 0.0}}}
 
 # Real kits
 

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits lef cache pool rcx} { package require zilk::$stage }
@@ -7,12 +8,10 @@ foreach stage {spec kits lef cache pool rcx} { package require zilk::$stage }
 set cases [file join $here cases rcx]
 
 # Extractions write build/KIT-CORNER/rcx under the working folder, so the
-# whole file runs in a folder of its own, with the pool's root and cache in it
-close [file tempfile scratch zilk-rcx]
-file delete $scratch
-file mkdir $scratch
+# whole file runs in its scratch, with the pool's root in it
+set scratch [temporaryDirectory]
 cd $scratch
-::zilk::pool::configure -root [file join $scratch build] -jobs 1 -progress 0
+::zilk::pool::configure -root [file join $scratch build] -jobs 1 -progress 0 -cache $::zilk::test::cache
 
 proc case {name} {
     file join $::cases $name
@@ -373,7 +372,7 @@ test rcx-8.1 {sky130 met1: within 1 % of the edge reading and of the figures by 
 } -result {0 edge {1 1 1} {1 1 1} 1 1.23763 1}
 
 test rcx-8.2 {a second extraction is taken from the cache} -body {
-    ::zilk::pool::configure -root [file join $scratch build] -jobs 1 -progress 0
+    ::zilk::pool::configure -root [file join $scratch build] -jobs 1 -progress 0 -cache $::zilk::test::cache
     extracted sky130 met1
     ::zilk::pool::counters
 } -result {started 0 cached 1 finished 0 failed 0}
@@ -394,5 +393,4 @@ test rcx-8.5 {every ihp-sg13g2 layer in one extraction matches the edge reading}
 } -result {Metal1 edge Metal2 edge Metal3 edge Metal4 edge Metal5 edge TopMetal1 edge TopMetal2 edge}
 
 cd $here
-file delete -force $scratch
 cleanupTests

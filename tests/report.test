@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require zilk::report
 
@@ -75,5 +74,51 @@ test csv-1 {a short row fails} -body {
     set path [pending_file table.csv "cell,when\ninv,A\ninv"]
     ::zilk::report::read_csv $path
 } -returnCodes error -match glob -result {*table.csv:3: 1 fields for 2 columns}
+
+# Time of each stage in zilk run
+proc stage_rows {args} {
+    set rows {}
+    foreach kit {sky130 ihp-sg13g2} {
+        foreach stage {timing audit wires check} wall {97.25 120.5 60.0 3.0} runs {3 42 30 0} ngspice {150.0 168.75 66.0 0.0} {
+            lappend rows [dict create kit $kit stage $stage wall $wall runs $runs ngspice $ngspice result {}]
+        }
+    }
+    return $rows
+}
+set stage_kits {sky130 ihp-sg13g2}
+set stage_names {timing audit wires check}
+test stages-1 {every stage of every kit in order, and the totals summed by hand} {
+    set lines [::zilk::report::stage_table $stage_kits $stage_names [lreverse [stage_rows]]]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 9] [lindex $lines end]
+} {11 {| sky130 | timing | 97.2 | 3 | 150.0 |} {| ihp-sg13g2 | check | 3.0 | 0 | 0.0 |} {| all | every stage | 561.5 | 150 | 769.5 |}}
+test stages-2 {a missing stage fails and names it} -body {
+    ::zilk::report::stage_table $stage_kits $stage_names [lrange [stage_rows] 0 end-2]
+} -returnCodes error -result {the stage table has no wires stage of ihp-sg13g2}
+test stages-3 {a kit with no stage at all fails} -body {
+    ::zilk::report::stage_table $stage_kits $stage_names [lrange [stage_rows] 0 3]
+} -returnCodes error -result {the stage table has no timing stage of ihp-sg13g2}
+test stages-4 {a stage given twice fails} -body {
+    ::zilk::report::stage_table $stage_kits $stage_names [linsert [stage_rows] 0 [lindex [stage_rows] 5]]
+} -returnCodes error -result {the audit stage of ihp-sg13g2 is in the stage table twice}
+test stages-5 {an unknown stage or kit fails} {
+    set outcome {}
+    foreach {field value} {stage compare kit nokit} {
+        set rows [lreplace [stage_rows] 0 0 [dict replace [lindex [stage_rows] 0] $field $value]]
+        catch {::zilk::report::stage_table $stage_kits $stage_names $rows} message
+        lappend outcome $message
+    }
+    set outcome
+} {{stage row 1 names stage "compare" (known: timing, audit, wires, check)} {stage row 1 names kit "nokit", which the run does not have}}
+test stages-6 {a garbled, negative or missing figure fails} {
+    set outcome {}
+    foreach {field value} {wall abc ngspice -0.1 runs 2.5 wall Inf} {
+        set rows [lreplace [stage_rows] 1 1 [dict replace [lindex [stage_rows] 1] $field $value]]
+        lappend outcome [catch {::zilk::report::stage_table $stage_kits $stage_names $rows}]
+    }
+    set rows [lreplace [stage_rows] 1 1 [dict remove [lindex [stage_rows] 1] ngspice]]
+    catch {::zilk::report::stage_table $stage_kits $stage_names $rows} message
+    lappend outcome $message
+    lappend outcome [catch {::zilk::report::stage_table $stage_kits $stage_names [list {*}[stage_rows] {not a dict}]} message] $message
+} {1 1 1 1 {stage row 2 has no ngspice} 1 {stage row 9 is not a dict}}
 
 cleanupTests

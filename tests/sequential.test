@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty netlist logic deck leakage storage sequential comparison selfcheck report} {

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require zilk::table
 

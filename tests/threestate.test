@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty lef netlist deck pool logic leakage comparison selfcheck report} {
@@ -329,7 +328,7 @@ test readback-4 {a three_state where the table has no Z row fails} {
 
 # sky130_fd_sc_hd__ebufn_4 in both forms, with the ngspice cache that every
 # test of this tree shares
-set ::env(ZILK_CACHE) [file normalize [file join $here .. build tests cache]]
+::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] pool] -cache $::zilk::test::cache -progress 0
 proc real_view {kitname cell} {
     set kit [::zilk::kits::get $kitname]
     set header [::zilk::liberty::read_header [dict get $kit liberty]]

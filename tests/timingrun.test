@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty netlist deck pool leakage table timing report} {
@@ -11,7 +10,7 @@ foreach stage {spec kits liberty netlist deck pool leakage table timing report} 
 # Every run of this file shares the ngspice cache of the tests
 set project [file normalize [file join $here ..]]
 ::zilk::pool::configure -root [file join [temporaryDirectory] pool] -jobs 2 -progress 0 \
-    -cache [file join $project build tests cache]
+    -cache $::zilk::test::cache
 
 set kit [::zilk::kits::get ihp-sg13g2]
 set header [::zilk::liberty::read_header [dict get $kit liberty]]
@@ -162,7 +161,6 @@ set channel [open $spec_path w]
 puts -nonewline $channel [string map {"variable unseen_pct 5.0" "variable unseen_pct 0.01"
     "variable unseen_floor_s 2e-12" "variable unseen_floor_s 1e-16"} $text]
 close $channel
-set ::env(ZILK_CACHE) [file join $project build tests cache]
 set tight_timing [catch {exec tclsh [file join $copy zilk] timing -kit ihp-sg13g2 -jobs 2 2>@1} tight_timing_output]
 set tight_audit [catch {exec tclsh [file join $copy zilk] audit -kit ihp-sg13g2 -jobs 2 2>@1} tight_audit_output]
 set tight_wires [catch {exec tclsh [file join $copy zilk] wires -kit ihp-sg13g2 -jobs 2 2>@1} tight_wires_output]
@@ -213,5 +211,4 @@ test timingrun-10 {an audit of another netlist leaves the timing group out, and 
         $check_status [regexp -line {readback sg13g2_inv_8 A-Y: FAIL \(0 timing groups from A, the arc is written\)} $check]
 } {0 1 1 1}
 
-file delete -force [file join [temporaryDirectory] pool] $copy
 cleanupTests

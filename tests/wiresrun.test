@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [info script]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty lef netlist deck pool leakage timing wires} {
@@ -11,7 +10,7 @@ foreach stage {spec kits liberty lef netlist deck pool leakage timing wires} {
 # Every run of this file shares the ngspice cache of the tests
 set project [file normalize [file join $here ..]]
 ::zilk::pool::configure -root [file join [temporaryDirectory] pool] -jobs 2 -progress 0 \
-    -cache [file join $project build tests cache]
+    -cache $::zilk::test::cache
 
 # The load pin and leakage of each inv_8 as the audit gave them on
 # 2026-12-20, so that these tests need no audit run

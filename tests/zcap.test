@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-::tcltest::configure -tmpdir [file normalize [file join [file dirname [file normalize [info script]]] .. build tests [file rootname [file tail [info script]]]]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 foreach stage {spec kits liberty netlist deck pool leakage capacitance report} {
@@ -237,7 +236,7 @@ test zvec-12 {no vector fails} -body {
 # Real runs: the transient of both vectors at the normal and at twice the
 # settling time, and the AC run of the vectors compared. Seven decks, three
 # of them sky130.
-::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] -cache [file normalize [file join $here .. build tests cache]] -progress 0
+::zilk::pool::configure -jobs 2 -root [file join [temporaryDirectory] build] -cache $::zilk::test::cache -progress 0
 proc run_all {} {
     set long [expr {2 * [::zilk::spec::get pincap_settle_s]}]
     set jobs {}
@@ -322,5 +321,4 @@ test zreal-6 {the figure moves with A on both kits, more than the AC bound} {
     }
 } {1 1}
 
-file delete -force [file join [temporaryDirectory] build]
 cleanupTests

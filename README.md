@@ -26,6 +26,23 @@ set-up, each installing the Debian packages it needs first:
     make run     # the main job: audits both kits, checks the gates, compares signoff/pending
     make test    # every test; the last line is 'N passed, N failed'
 
+The tests need no build. Each test file works in a scratch folder of its
+own outside the checkout, and runs ngspice with one cache that the whole
+suite shares, made afresh in that scratch and removed at the end, so
+`make test` alone simulates everything it needs cold. After a `make run`,
+the tests can take the run's results instead and start no ngspice for a deck
+that the run has simulated:
+
+    ZILK_TEST_CACHE=$PWD/build/cache make test
+
+CI does that with a copy of the run's cache, because the tests add records
+of their own decks to the cache they are given. `ZILK_TEST_ROOT` puts the
+scratch elsewhere; it must be outside the checkout, and empty or made by an
+earlier suite. `tclsh tests/NAME.test` runs one file alone and cold, in a
+scratch of its own in `$TMPDIR` that is removed unless a test fails. The
+last lines of a suite give how many records the cache gained and how many
+pool runs the tests started.
+
 The commands behind them can be run alone:
 
 | Command | What it does |
@@ -34,7 +51,7 @@ The commands behind them can be run alone:
 | `tclsh zilk audit -kit KIT [-cells CELL ...] [-netlist FILE] [-liberty FILE] [-jobs N]` | runs the decks of the cells, writes the tables, findings, two histograms of state errors (histogram-overview.png on the edges both kits share, histogram.png on the kit's own bins), per-cell Liberty and whole library under build/KIT-CORNER/, with the timing groups of the last timing run that held their gate |
 | `tclsh zilk wires -kit KIT [-layers LAYER ...] [-jobs N]` | extracts Cg and Cc of every routing layer of the kit's tech LEF with OpenROAD and the kit's OpenRCX rules, drives each layer's wire with its inv_8 alone, grounded and in Miller form, and writes the slew-bounded lengths, the wires' delays, Elmore, the lone wires' energy, each wire's netlist, SPEF and SDF, OpenSTA's timed paths with our and the shipped inv_8 Liberty, and the report under build/KIT-CORNER/wires/, from the figures and the Liberty of the kit's last audit |
 | `tclsh zilk check -kit KIT` | the gates, from the written tables and Liberty: fresh runs, read-back, kit agreement, kit median, mapping, unseen points, timed paths of the chain and of every wire, SDF read-back, SPEF against the ladder, the coupling read, the rules against the extraction, slew-bounded lengths and wire segments |
-| `tclsh zilk run [-jobs N]` | timing, audit, wires and check of every kit and every cell built so far, then the pending comparison |
+| `tclsh zilk run [-jobs N]` | timing, audit, wires and check of every kit and every cell built so far, then the pending comparison, and a table of the wall time, ngspice runs and ngspice time of each stage of each kit |
 | `tclsh zilk pending` | the pending comparison alone, on the last run's tables: left-out cells and arcs, and wires whose timed path missed |
 
 Kits are `sky130` (tt_025C_1v80) and `ihp-sg13g2` (typ_1p20V_25C), and each
