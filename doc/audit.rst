@@ -93,10 +93,14 @@ of sky130_fd_sc_hd__o2bb2ai_2 in one ``op``, ngspice's gmin and source
 stepping both failed at our tolerances, and it fell back to a transient op
 whose currents were off by five orders of magnitude. The pool now fails any
 run that prints "source stepping failed" or starts a transient op, so such a
-run never gives a value. An input-capacitance deck holds whole pins up to 32
-copies, because its run time grows faster than its copy count: on
-sg13g2_mux4_1, 32 copies took 36 s and all 192 in one deck took several
-minutes (runs of 2026-12-19).
+run never gives a value. An input-capacitance deck holds four copies, taken
+pin by pin, so a pin's side vectors can fall into two decks. The copies of a
+deck share its time points, and those follow the ramp corners and the largest
+step alone, never the truncation error of a cell. Decks of one to 32 copies
+therefore gave the same written figures within 0.007 %, and small decks took
+less CPU time for the same Newton iterations and spread better over the
+workers (CPU time of the capacitance decks, Copies a deck, runs of
+2026-12-21).
 
 Leakage is pA, so ngspice's defaults (gmin of 1e-12 S across every junction,
 abstol of 1e-12 A, reltol of 1e-3) would be as large as the signal. The
@@ -111,6 +115,19 @@ of its own. On sg13g2_a221oi_1 (a run of its input-capacitance deck on
 0.5 % short. The deck settles for 2 ns, and a test shows that doubling it
 moves no figure of sg13g2_xnor2_1 or sky130_fd_sc_hd__inv_8 by more than
 1 %.
+
+Each ramp has a corner at most every 8 ps (13 intervals of 7.7 ps over the
+100 ps ramp), and ngspice ends a step on every corner. While the cell
+settles, the step is at most the window over 400 (5 ps). The charge of each
+edge is meas integ of the ramp source's current, and meas integ applies
+Simpson's rules wherever neighbouring steps are equal, so a written figure
+moves by up to about 0.1 % with where the points fall. In the runs of
+2026-12-21, a lead of 100 ps in place of 200 ps moved sg13g2_buf_1 A fall by
+0.14 %, and corners every 5 ps in place of 2 ps moved its A rise by 0.104 %,
+while every 8 ps moved no figure by more than 0.079 % and took a quarter
+fewer time points. The trapezoid rule over the same points hardly depends
+on the step count, but it lies 0.12 % from the Simpson figure of
+sg13g2_buf_1 A rise, so the decks keep meas integ.
 
 The transient's figure is checked against a second simulation of another
 kind, a small-signal AC run (decks/pincap_ac.sp). The pin is biased at 121
@@ -365,9 +382,8 @@ table over the inputs and the stored bit, so ``(SCE*SCD)+(!SCE*D)`` and
 The outputs are written with functions ``IQ`` and ``IQN``.
 
 Input capacitance of a flip-flop is the mean over the vectors of the other
-inputs in which no other asynchronous pin is asserted, eight copies to a
-transient. A transient of 32 copies of sky130_fd_sc_hd__sdfxtp_1 took 96 s
-against 14 s for eight.
+inputs in which no other asynchronous pin is asserted, four copies to a
+transient as for any other cell.
 
 Comparison with the shipped Liberty
 -----------------------------------

@@ -6,20 +6,22 @@ package require zilk::statistics
 namespace eval ::zilk::capacitance {}
 
 # Input-capacitance decks of a cell as pool jobs and their copies, LIMIT
-# copies a deck. KEEP holds pins at the level that every copy keeps.
+# copies a deck in pin order, so that a pin's side vectors can fall into two
+# decks. KEEP holds pins at the level that every copy keeps.
 proc ::zilk::capacitance::pincap_jobs {view context limit {keep ""}} {
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "input-capacitance copies a deck must be a positive integer, not \"$limit\"" {} {ZILK DECK}
+    }
     set cell [dict get $view cell]
+    set all [::zilk::deck::pincap_copies $view "" "" $keep]
     set jobs {}
     set layout {}
-    set first 0
-    set part 0
-    foreach pins [::zilk::deck::pincap_groups [dict get $view inputs] $limit $keep] {
-        lassign [::zilk::deck::pincap $view $pins "" $first "" $keep] deck expects copies
-        set name $cell.pincap$part
+    for {set first 0} {$first < [llength $all]} {incr first $limit} {
+        set group [lrange $all $first [expr {$first + $limit - 1}]]
+        lassign [::zilk::deck::pincap_deck $view $group "" $first] deck expects copies
+        set name $cell.pincap[expr {$first / $limit}]
         lappend jobs [dict create name $name deck $deck expects $expects kit $context]
         foreach copy $copies { lappend layout [dict merge $copy [dict create job $name]] }
-        incr first [llength $copies]
-        incr part
     }
     return [list $jobs $layout]
 }

@@ -218,15 +218,14 @@ proc ::zilk::deck::leakage_b {view states options {first 0} {holds ""} {nodesets
 # level for every other input, each pin gets that one vector alone. KEEP
 # drops the side vectors in which an input it names is at the other level.
 proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""} {keep {}}} {
-    if {$pins eq ""} { set pins [dict get $view inputs] }
-    set times [ramp_times $settle]
+    return [pincap_deck $view [pincap_copies $view $pins $side $keep] $settle $first]
+}
 
-    set copies {}
-    set measures {}
-    set expects {}
-    set layout {}
-    set index $first
+# The copies of pincap, each a pin and its side vector, pin by pin
+proc ::zilk::deck::pincap_copies {view {pins ""} {side ""} {keep {}}} {
+    if {$pins eq ""} { set pins [dict get $view inputs] }
     set inputs [dict get $view inputs]
+    set copies {}
     foreach pin $pins {
         if {$pin ni $inputs} {
             error "[dict get $view cell] has no input $pin" {} {ZILK DECK}
@@ -245,19 +244,35 @@ proc ::zilk::deck::pincap {view {pins ""} {settle ""} {first 0} {side ""} {keep 
             set vectors [list [side_of $view $pin $side]]
         }
         foreach vector $vectors {
-            set copy [ramp_copy $view $pin $vector c$index VIN $times]
-            lappend copies {*}[dict get $copy lines]
-            lappend measures {*}[dict get $copy measures]
-            lappend expects [dict get $copy rise] [dict get $copy fall]
-            lappend layout [dict create pin $pin side $vector rise [dict get $copy rise] fall [dict get $copy fall]]
-            incr index
+            lappend copies [list $pin $vector]
         }
+    }
+    return $copies
+}
+
+# One transient of COPIES, as pincap_copies gives them, numbered from FIRST
+proc ::zilk::deck::pincap_deck {view copies {settle ""} {first 0}} {
+    set times [ramp_times $settle]
+
+    set lines {}
+    set measures {}
+    set expects {}
+    set layout {}
+    set index $first
+    foreach entry $copies {
+        lassign $entry pin vector
+        set copy [ramp_copy $view $pin $vector c$index VIN $times]
+        lappend lines {*}[dict get $copy lines]
+        lappend measures {*}[dict get $copy measures]
+        lappend expects [dict get $copy rise] [dict get $copy fall]
+        lappend layout [dict create pin $pin side $vector rise [dict get $copy rise] fall [dict get $copy fall]]
+        incr index
     }
 
     set deck [fill [template pincap] [dict create \
         CELL [dict get $view cell] CORNER [dict get $view corner] TEMP [dict get $view temp] \
         MODELS [dict get $view models] SUBCKT [dict get $view netlist text] \
-        SUPPLIES [join [ramp_supplies $view] \n] COPIES [join $copies \n] MEASURES [join $measures \n] \
+        SUPPLIES [join [ramp_supplies $view] \n] COPIES [join $lines \n] MEASURES [join $measures \n] \
         STEP [number [::zilk::spec::get pincap_step_s]] STOP [number [dict get $times stop]] \
         TMAX [number [dict get $times tmax]]]]
     return [list $deck $expects $layout]
@@ -336,10 +351,10 @@ proc ::zilk::deck::ramp_supplies {view} {
 # One copy with PIN on the ramp source SOURCE_SUFFIX, the inputs in VECTOR
 # tied to a rail and every other port on a node of its own. The charge of
 # each edge is integrated from one ramp length before the edge, so that the
-# whole ramp is inside the window. Each ramp has a corner every
-# pincap_step_s. ngspice ends a step on every PWL corner, so the pin moves
-# in steps no longer than that even where the transient's largest step is
-# longer.
+# whole ramp is inside the window. Each ramp has evenly spaced corners at
+# most pincap_step_s apart. ngspice ends a step on every PWL corner, so the
+# pin moves in steps no longer than that even where the transient's largest
+# step is longer.
 proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
     dict with times {}
     set high [dict get $view high]
@@ -466,28 +481,6 @@ proc ::zilk::deck::side_vectors {names} {
         lappend vectors $vector
     }
     return $vectors
-}
-
-# Input pins in groups of whole pins, each group at most LIMIT copies (one
-# copy a side vector), so that no transient grows past that size. KEEP
-# holds some inputs at one level, as pincap takes it.
-proc ::zilk::deck::pincap_groups {inputs limit {keep {}}} {
-    set groups {}
-    set group {}
-    set count 0
-    foreach pin $inputs {
-        set held [llength [lsearch -all -inline -not -exact [dict keys $keep] $pin]]
-        set copies [expr {1 << ([llength $inputs] - 1 - $held)}]
-        if {[llength $group] && $count + $copies > $limit} {
-            lappend groups $group
-            set group {}
-            set count 0
-        }
-        lappend group $pin
-        incr count $copies
-    }
-    if {[llength $group]} { lappend groups $group }
-    return $groups
 }
 
 # Form A of a storage cell: the cell once, every terminal level and every

@@ -92,7 +92,7 @@ proc ::zilk::sequential::jobs {view context {options ""}} {
     # forced cell is not how the pin is driven in use, and because every
     # flip-flop copy costs transient time
     set keep [dict map {pin active} [dict get $view storage async] {expr {!$active}}]
-    lassign [::zilk::capacitance::pincap_jobs $view $context [::zilk::spec::get storage_pincap_copies] $keep] pincap_jobs pincap
+    lassign [::zilk::capacitance::pincap_jobs $view $context [::zilk::spec::get pincap_copies] $keep] pincap_jobs pincap
     lappend jobs {*}$pincap_jobs
     return [list $jobs [dict create form_b $form_b pincap $pincap capture $capture states $states]]
 }

@@ -68,13 +68,16 @@ namespace eval ::zilk::spec {
     variable pincap_ramp_s 100e-12
     variable pincap_settle_s 2e-9
 
-    # Largest step through each ramp, and the count of steps that bounds the
-    # step while the cell settles (5 ps in a 2 ns window). In runs of every
-    # pin of both kits on 2026-12-20 this moved no pin figure by more than
-    # 0.14 % (sg13g2_buf_1 A rise) from a 2 ps step throughout. At 100 and
-    # 200 steps single vectors of sg13g2_a221oi_1 moved by up to 0.78 and
-    # 0.43 %.
-    variable pincap_step_s 2e-12
+    # Largest spacing of the corners of each ramp (also the transient's own
+    # step), and the count of steps that bounds the step while the cell
+    # settles (5 ps in a 2 ns window). The truncation error never cuts the
+    # step, so these two set every deck's time points. In runs of every pin
+    # of both kits on 2026-12-21, a corner every 8 ps (13 intervals of
+    # 7.7 ps) took a quarter fewer points than every 2 ps and moved no
+    # written figure by more than 0.079 % (sky130_fd_sc_hd__buf_1 A fall).
+    # Every 5 ps moved sg13g2_buf_1 A rise by 0.104 %, and 300 and 200 steps
+    # moved figures by up to 0.19 and 0.42 %.
+    variable pincap_step_s 8e-12
     variable pincap_settle_steps 400
 
     # Doubling the settling time must move no pin capacitance by more than this
@@ -91,14 +94,13 @@ namespace eval ::zilk::spec {
     variable pincap_ac_points 121
     variable pincap_ac_pct 5.0
 
-    # Copies in one input-capacitance transient. Run time grows faster than
-    # the copy count, so a wide cell's pins are split over several decks.
-    variable pincap_copies 32
-
-    # The same for a storage cell. One transient of 32 copies of
-    # sky130_fd_sc_hd__sdfxtp_1 took 96 s and one of 8 took 14 s with its
-    # 6.5 s model load, on 2026-12-20.
-    variable storage_pincap_copies 8
+    # Copies in one input-capacitance transient, flip-flops included, taken
+    # in pin order so that a pin's side vectors can fall into two decks. The
+    # copies of a deck share its time points, so in the runs of 2026-12-21
+    # decks of 1 to 32 copies moved no written figure by more than 0.007 %.
+    # Decks of 4 took about 15 % less CPU time than whole pins up to 32 (8
+    # for a flip-flop) for the same Newton iterations.
+    variable pincap_copies 4
 
     # NLDM tables of a timing arc: points on each axis, log-spaced over the
     # range of the kit's own tables of that arc. In timing runs of

@@ -368,13 +368,14 @@ test jobs-1 {80 states: 32 stored and 48 forced, in ten form B groups} {
         [llength [lsearch -all -glob [lmap job $flop_jobs {dict get $job name}] *.form_b*]]
 } {80 32 48 10}
 
+set flop_decks [expr {(64 + [::zilk::spec::get pincap_copies] - 1) / [::zilk::spec::get pincap_copies]}]
 test jobs-2 {every deck with nodesets fails on stepping, and the input capacitance decks have none} {
     lmap job $flop_jobs {
         list [dict get $job name] [expr {[dict exists $job forbid] ? [dict get $job forbid] eq [::zilk::spec::get stepping_patterns] : 0}] \
             [regexp {\.nodeset} [dict get $job deck]]
     }
 } [list {*}[lmap name {form_a form_b0 form_b1 form_b2 form_b3 form_b4 form_b5 form_b6 form_b7 form_b8 form_b9 capture} {
-    list sg13g2_sdfbbp_1.$name 1 1}] {*}[lmap part {0 1 2 3 4 5} {list sg13g2_sdfbbp_1.pincap$part 0 0}]]
+    list sg13g2_sdfbbp_1.$name 1 1}] {*}[lmap part [lsearch -all [lrepeat $flop_decks x] x] {list sg13g2_sdfbbp_1.pincap$part 0 0}]]
 
 test jobs-3 {form A sets every state by alterparam and reset, and each loop node has a nodeset} {
     set deck [dict get [lindex $flop_jobs 0] deck]

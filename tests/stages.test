@@ -106,9 +106,26 @@ test deck-7 {one pin's copies, numbered from a given index} {
 test deck-8 {a pin the cell lacks fails} -body {
     ::zilk::deck::pincap [demo_view] C
 } -returnCodes error -result {demo_nand2 has no input C}
-test deck-9 {pins are grouped whole, each group within the copy limit} {
-    list [::zilk::deck::pincap_groups {A0 A1 A2 A3 S0 S1} 32] [::zilk::deck::pincap_groups {A1 A2 B1 B2 C1} 32] \
-        [::zilk::deck::pincap_groups {A B C} 8] [::zilk::deck::pincap_groups {A B C} 7] [::zilk::deck::pincap_groups A 32]
-} {{A0 A1 A2 A3 S0 S1} {{A1 A2} {B1 B2} C1} {{A B} C} {A B C} A}
+proc pincap_decks {limit} {
+    package require zilk::capacitance
+    lassign [::zilk::capacitance::pincap_jobs [demo_view] {spiceinit "" env {} sourcepath {}} $limit] jobs layout
+    list [lmap job $jobs {dict get $job name}] [lmap copy $layout {list [dict get $copy pin] [dict get $copy job]}] \
+        [lmap job $jobs {regexp -all -inline -line {^Xc\d+} [dict get $job deck]}]
+}
+test deck-9 {copies at the limit share one deck} {
+    pincap_decks 4
+} {demo_nand2.pincap0 {{A demo_nand2.pincap0} {A demo_nand2.pincap0} {B demo_nand2.pincap0} {B demo_nand2.pincap0}} {{Xc0 Xc1 Xc2 Xc3}}}
+test deck-9b {one copy past the limit starts a deck, and a pin's vectors fall into two} {
+    pincap_decks 3
+} {{demo_nand2.pincap0 demo_nand2.pincap1} {{A demo_nand2.pincap0} {A demo_nand2.pincap0} {B demo_nand2.pincap0} {B demo_nand2.pincap1}} {{Xc0 Xc1 Xc2} Xc3}}
+test deck-9c {one copy a deck} {
+    lindex [pincap_decks 1] 0
+} {demo_nand2.pincap0 demo_nand2.pincap1 demo_nand2.pincap2 demo_nand2.pincap3}
+test deck-9d {a copy limit below one fails} -body {
+    pincap_decks 0
+} -returnCodes error -result {input-capacitance copies a deck must be a positive integer, not "0"}
+test deck-9e {a garbled copy limit fails} -body {
+    pincap_decks 4x
+} -returnCodes error -result {input-capacitance copies a deck must be a positive integer, not "4x"}
 
 cleanupTests

@@ -76,30 +76,30 @@ test zdeck-5 {no source on the output other than its ramp} {
     list [lsearch -all -inline -regexp $sources {Z_z}] \
         [lmap line $sources {lindex $line 0}]
 } [list [list "VOUT_z0 Z_z0 0 [pwl 1.2]" "VOUT_z1 Z_z1 0 [pwl 1.2]"] {V_VDD V_VSS V_HIGH VOUT_z0 VOUT_z1}]
-test zdeck-5b {a corner every 2 ps through each edge, and the rails between} {
+test zdeck-5b {13 intervals of 7.7 ps through each edge for a largest spacing of 8 ps, and the rails between} {
     lassign [::zilk::deck::zcap $ihp Z [lrange $off 0 0]] deck
     set values [string range [ramp_line $deck z0] 4 end-1]
-    list [llength $values] [lrange $values 0 7] [lrange $values 100 107] [lrange $values end-3 end]
-} {206 {0 0 2e-10 0 2.02e-10 0.024 2.04e-10 0.048} {2.98e-10 1.176 3e-10 1.2 2.3e-09 1.2 2.302e-09 1.176} {2.398e-09 0.024 2.4e-09 0}}
+    list [llength $values] [lrange $values 0 7] [lrange $values 26 33] [lrange $values end-3 end]
+} {58 {0 0 2e-10 0 2.076923077e-10 0.09230769231 2.153846154e-10 0.1846153846} {2.923076923e-10 1.107692308 3e-10 1.2 2.3e-09 1.2 2.307692308e-09 1.107692308} {2.392307692e-09 0.09230769231 2.4e-09 0}}
 test zdeck-6 {charge windows as pincap, each from one ramp length before its edge} {
     lassign [::zilk::deck::zcap $ihp Z [lrange $off 0 0] 7] deck
     lassign [::zilk::deck::pincap $ihp A "" 7] input_deck
     set windows [regexp -all -inline -line {^meas tran .*$} $deck]
     set input_windows [regexp -all -inline -line {^meas tran .*$} $input_deck]
     list $windows [expr {[string map {vout_z7 vin_c7 z7_ c7_} $windows] eq [lrange $input_windows 0 1]}] \
-        [regexp -line {^print z7_qrise z7_qfall$} $deck] [regexp -line {^tran 2e-12 4.4e-09 0 5e-12$} $deck]
+        [regexp -line {^print z7_qrise z7_qfall$} $deck] [regexp -line {^tran 8e-12 4.4e-09 0 5e-12$} $deck]
 } {{{meas tran z7_qrise integ vout_z7#branch from=1e-10 to=2.3e-09} {meas tran z7_qfall integ vout_z7#branch from=2.2e-09 to=4.4e-09}} 1 1 1}
 test zdeck-7 {a longer settling time moves the fall and the stop, and lengthens the largest step} {
     lassign [::zilk::deck::zcap $ihp Z [lrange $off 0 0] 0 4e-9] deck
     list [ramp_line $deck z0] [regexp -all -inline -line {^(?:tran|meas) .*$} $deck]
-} [list [pwl 1.2 4e-9] {{tran 2e-12 8.4e-09 0 1e-11} {meas tran z0_qrise integ vout_z0#branch from=1e-10 to=4.3e-09} {meas tran z0_qfall integ vout_z0#branch from=4.2e-09 to=8.4e-09}}]
+} [list [pwl 1.2 4e-9] {{tran 8e-12 8.4e-09 0 1e-11} {meas tran z0_qrise integ vout_z0#branch from=1e-10 to=4.3e-09} {meas tran z0_qfall integ vout_z0#branch from=4.2e-09 to=8.4e-09}}]
 test zdeck-8 {the layout gives each copy its pin, full vector and names} {
     lindex [::zilk::deck::zcap $ihp Z $off 1] 2
 } {{pin Z side {A 0 TE_B 1} rise z1_qrise fall z1_qfall} {pin Z side {A 1 TE_B 1} rise z2_qrise fall z2_qfall}}
 
 # The deck text decides the ngspice cache key, so it changes only on purpose.
 # The cases are written by tests/cases/zcap/write_cases.tcl, last for the
-# model files by need and the ramp corners.
+# ramp corners of at most 8 ps.
 test zdeck-9 {pincap deck text is as the cases hold it} {
     lassign [kit_view ihp-sg13g2 sg13g2_nand2_1] nand
     list [expr {[lindex [::zilk::deck::pincap $nand] 0] eq [read_text [file join $here cases zcap pincap_all.sp]]}] \

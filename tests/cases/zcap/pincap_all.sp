@@ -49,19 +49,19 @@ V_VDD supply_VDD 0 DC 1.2
 V_VSS supply_VSS 0 DC 0
 V_HIGH zilk_high 0 DC 1.2
 Xc0 Y_c0 A_c0 0 supply_VDD supply_VSS sg13g2_nand2_1
-VIN_c0 A_c0 0 PWL(0 0 2e-10 0 2.02e-10 0.024 2.04e-10 0.048 2.06e-10 0.072 2.08e-10 0.096 2.1e-10 0.12 2.12e-10 0.144 2.14e-10 0.168 2.16e-10 0.192 2.18e-10 0.216 2.2e-10 0.24 2.22e-10 0.264 2.24e-10 0.288 2.26e-10 0.312 2.28e-10 0.336 2.3e-10 0.36 2.32e-10 0.384 2.34e-10 0.408 2.36e-10 0.432 2.38e-10 0.456 2.4e-10 0.48 2.42e-10 0.504 2.44e-10 0.528 2.46e-10 0.552 2.48e-10 0.576 2.5e-10 0.6 2.52e-10 0.624 2.54e-10 0.648 2.56e-10 0.672 2.58e-10 0.696 2.6e-10 0.72 2.62e-10 0.744 2.64e-10 0.768 2.66e-10 0.792 2.68e-10 0.816 2.7e-10 0.84 2.72e-10 0.864 2.74e-10 0.888 2.76e-10 0.912 2.78e-10 0.936 2.8e-10 0.96 2.82e-10 0.984 2.84e-10 1.008 2.86e-10 1.032 2.88e-10 1.056 2.9e-10 1.08 2.92e-10 1.104 2.94e-10 1.128 2.96e-10 1.152 2.98e-10 1.176 3e-10 1.2 2.3e-09 1.2 2.302e-09 1.176 2.304e-09 1.152 2.306e-09 1.128 2.308e-09 1.104 2.31e-09 1.08 2.312e-09 1.056 2.314e-09 1.032 2.316e-09 1.008 2.318e-09 0.984 2.32e-09 0.96 2.322e-09 0.936 2.324e-09 0.912 2.326e-09 0.888 2.328e-09 0.864 2.33e-09 0.84 2.332e-09 0.816 2.334e-09 0.792 2.336e-09 0.768 2.338e-09 0.744 2.34e-09 0.72 2.342e-09 0.696 2.344e-09 0.672 2.346e-09 0.648 2.348e-09 0.624 2.35e-09 0.6 2.352e-09 0.576 2.354e-09 0.552 2.356e-09 0.528 2.358e-09 0.504 2.36e-09 0.48 2.362e-09 0.456 2.364e-09 0.432 2.366e-09 0.408 2.368e-09 0.384 2.37e-09 0.36 2.372e-09 0.336 2.374e-09 0.312 2.376e-09 0.288 2.378e-09 0.264 2.38e-09 0.24 2.382e-09 0.216 2.384e-09 0.192 2.386e-09 0.168 2.388e-09 0.144 2.39e-09 0.12 2.392e-09 0.096 2.394e-09 0.072 2.396e-09 0.048 2.398e-09 0.024 2.4e-09 0)
+VIN_c0 A_c0 0 PWL(0 0 2e-10 0 2.076923077e-10 0.09230769231 2.153846154e-10 0.1846153846 2.230769231e-10 0.2769230769 2.307692308e-10 0.3692307692 2.384615385e-10 0.4615384615 2.461538462e-10 0.5538461538 2.538461538e-10 0.6461538462 2.615384615e-10 0.7384615385 2.692307692e-10 0.8307692308 2.769230769e-10 0.9230769231 2.846153846e-10 1.015384615 2.923076923e-10 1.107692308 3e-10 1.2 2.3e-09 1.2 2.307692308e-09 1.107692308 2.315384615e-09 1.015384615 2.323076923e-09 0.9230769231 2.330769231e-09 0.8307692308 2.338461538e-09 0.7384615385 2.346153846e-09 0.6461538462 2.353846154e-09 0.5538461538 2.361538462e-09 0.4615384615 2.369230769e-09 0.3692307692 2.376923077e-09 0.2769230769 2.384615385e-09 0.1846153846 2.392307692e-09 0.09230769231 2.4e-09 0)
 Xc1 Y_c1 A_c1 zilk_high supply_VDD supply_VSS sg13g2_nand2_1
-VIN_c1 A_c1 0 PWL(0 0 2e-10 0 2.02e-10 0.024 2.04e-10 0.048 2.06e-10 0.072 2.08e-10 0.096 2.1e-10 0.12 2.12e-10 0.144 2.14e-10 0.168 2.16e-10 0.192 2.18e-10 0.216 2.2e-10 0.24 2.22e-10 0.264 2.24e-10 0.288 2.26e-10 0.312 2.28e-10 0.336 2.3e-10 0.36 2.32e-10 0.384 2.34e-10 0.408 2.36e-10 0.432 2.38e-10 0.456 2.4e-10 0.48 2.42e-10 0.504 2.44e-10 0.528 2.46e-10 0.552 2.48e-10 0.576 2.5e-10 0.6 2.52e-10 0.624 2.54e-10 0.648 2.56e-10 0.672 2.58e-10 0.696 2.6e-10 0.72 2.62e-10 0.744 2.64e-10 0.768 2.66e-10 0.792 2.68e-10 0.816 2.7e-10 0.84 2.72e-10 0.864 2.74e-10 0.888 2.76e-10 0.912 2.78e-10 0.936 2.8e-10 0.96 2.82e-10 0.984 2.84e-10 1.008 2.86e-10 1.032 2.88e-10 1.056 2.9e-10 1.08 2.92e-10 1.104 2.94e-10 1.128 2.96e-10 1.152 2.98e-10 1.176 3e-10 1.2 2.3e-09 1.2 2.302e-09 1.176 2.304e-09 1.152 2.306e-09 1.128 2.308e-09 1.104 2.31e-09 1.08 2.312e-09 1.056 2.314e-09 1.032 2.316e-09 1.008 2.318e-09 0.984 2.32e-09 0.96 2.322e-09 0.936 2.324e-09 0.912 2.326e-09 0.888 2.328e-09 0.864 2.33e-09 0.84 2.332e-09 0.816 2.334e-09 0.792 2.336e-09 0.768 2.338e-09 0.744 2.34e-09 0.72 2.342e-09 0.696 2.344e-09 0.672 2.346e-09 0.648 2.348e-09 0.624 2.35e-09 0.6 2.352e-09 0.576 2.354e-09 0.552 2.356e-09 0.528 2.358e-09 0.504 2.36e-09 0.48 2.362e-09 0.456 2.364e-09 0.432 2.366e-09 0.408 2.368e-09 0.384 2.37e-09 0.36 2.372e-09 0.336 2.374e-09 0.312 2.376e-09 0.288 2.378e-09 0.264 2.38e-09 0.24 2.382e-09 0.216 2.384e-09 0.192 2.386e-09 0.168 2.388e-09 0.144 2.39e-09 0.12 2.392e-09 0.096 2.394e-09 0.072 2.396e-09 0.048 2.398e-09 0.024 2.4e-09 0)
+VIN_c1 A_c1 0 PWL(0 0 2e-10 0 2.076923077e-10 0.09230769231 2.153846154e-10 0.1846153846 2.230769231e-10 0.2769230769 2.307692308e-10 0.3692307692 2.384615385e-10 0.4615384615 2.461538462e-10 0.5538461538 2.538461538e-10 0.6461538462 2.615384615e-10 0.7384615385 2.692307692e-10 0.8307692308 2.769230769e-10 0.9230769231 2.846153846e-10 1.015384615 2.923076923e-10 1.107692308 3e-10 1.2 2.3e-09 1.2 2.307692308e-09 1.107692308 2.315384615e-09 1.015384615 2.323076923e-09 0.9230769231 2.330769231e-09 0.8307692308 2.338461538e-09 0.7384615385 2.346153846e-09 0.6461538462 2.353846154e-09 0.5538461538 2.361538462e-09 0.4615384615 2.369230769e-09 0.3692307692 2.376923077e-09 0.2769230769 2.384615385e-09 0.1846153846 2.392307692e-09 0.09230769231 2.4e-09 0)
 Xc2 Y_c2 0 B_c2 supply_VDD supply_VSS sg13g2_nand2_1
-VIN_c2 B_c2 0 PWL(0 0 2e-10 0 2.02e-10 0.024 2.04e-10 0.048 2.06e-10 0.072 2.08e-10 0.096 2.1e-10 0.12 2.12e-10 0.144 2.14e-10 0.168 2.16e-10 0.192 2.18e-10 0.216 2.2e-10 0.24 2.22e-10 0.264 2.24e-10 0.288 2.26e-10 0.312 2.28e-10 0.336 2.3e-10 0.36 2.32e-10 0.384 2.34e-10 0.408 2.36e-10 0.432 2.38e-10 0.456 2.4e-10 0.48 2.42e-10 0.504 2.44e-10 0.528 2.46e-10 0.552 2.48e-10 0.576 2.5e-10 0.6 2.52e-10 0.624 2.54e-10 0.648 2.56e-10 0.672 2.58e-10 0.696 2.6e-10 0.72 2.62e-10 0.744 2.64e-10 0.768 2.66e-10 0.792 2.68e-10 0.816 2.7e-10 0.84 2.72e-10 0.864 2.74e-10 0.888 2.76e-10 0.912 2.78e-10 0.936 2.8e-10 0.96 2.82e-10 0.984 2.84e-10 1.008 2.86e-10 1.032 2.88e-10 1.056 2.9e-10 1.08 2.92e-10 1.104 2.94e-10 1.128 2.96e-10 1.152 2.98e-10 1.176 3e-10 1.2 2.3e-09 1.2 2.302e-09 1.176 2.304e-09 1.152 2.306e-09 1.128 2.308e-09 1.104 2.31e-09 1.08 2.312e-09 1.056 2.314e-09 1.032 2.316e-09 1.008 2.318e-09 0.984 2.32e-09 0.96 2.322e-09 0.936 2.324e-09 0.912 2.326e-09 0.888 2.328e-09 0.864 2.33e-09 0.84 2.332e-09 0.816 2.334e-09 0.792 2.336e-09 0.768 2.338e-09 0.744 2.34e-09 0.72 2.342e-09 0.696 2.344e-09 0.672 2.346e-09 0.648 2.348e-09 0.624 2.35e-09 0.6 2.352e-09 0.576 2.354e-09 0.552 2.356e-09 0.528 2.358e-09 0.504 2.36e-09 0.48 2.362e-09 0.456 2.364e-09 0.432 2.366e-09 0.408 2.368e-09 0.384 2.37e-09 0.36 2.372e-09 0.336 2.374e-09 0.312 2.376e-09 0.288 2.378e-09 0.264 2.38e-09 0.24 2.382e-09 0.216 2.384e-09 0.192 2.386e-09 0.168 2.388e-09 0.144 2.39e-09 0.12 2.392e-09 0.096 2.394e-09 0.072 2.396e-09 0.048 2.398e-09 0.024 2.4e-09 0)
+VIN_c2 B_c2 0 PWL(0 0 2e-10 0 2.076923077e-10 0.09230769231 2.153846154e-10 0.1846153846 2.230769231e-10 0.2769230769 2.307692308e-10 0.3692307692 2.384615385e-10 0.4615384615 2.461538462e-10 0.5538461538 2.538461538e-10 0.6461538462 2.615384615e-10 0.7384615385 2.692307692e-10 0.8307692308 2.769230769e-10 0.9230769231 2.846153846e-10 1.015384615 2.923076923e-10 1.107692308 3e-10 1.2 2.3e-09 1.2 2.307692308e-09 1.107692308 2.315384615e-09 1.015384615 2.323076923e-09 0.9230769231 2.330769231e-09 0.8307692308 2.338461538e-09 0.7384615385 2.346153846e-09 0.6461538462 2.353846154e-09 0.5538461538 2.361538462e-09 0.4615384615 2.369230769e-09 0.3692307692 2.376923077e-09 0.2769230769 2.384615385e-09 0.1846153846 2.392307692e-09 0.09230769231 2.4e-09 0)
 Xc3 Y_c3 zilk_high B_c3 supply_VDD supply_VSS sg13g2_nand2_1
-VIN_c3 B_c3 0 PWL(0 0 2e-10 0 2.02e-10 0.024 2.04e-10 0.048 2.06e-10 0.072 2.08e-10 0.096 2.1e-10 0.12 2.12e-10 0.144 2.14e-10 0.168 2.16e-10 0.192 2.18e-10 0.216 2.2e-10 0.24 2.22e-10 0.264 2.24e-10 0.288 2.26e-10 0.312 2.28e-10 0.336 2.3e-10 0.36 2.32e-10 0.384 2.34e-10 0.408 2.36e-10 0.432 2.38e-10 0.456 2.4e-10 0.48 2.42e-10 0.504 2.44e-10 0.528 2.46e-10 0.552 2.48e-10 0.576 2.5e-10 0.6 2.52e-10 0.624 2.54e-10 0.648 2.56e-10 0.672 2.58e-10 0.696 2.6e-10 0.72 2.62e-10 0.744 2.64e-10 0.768 2.66e-10 0.792 2.68e-10 0.816 2.7e-10 0.84 2.72e-10 0.864 2.74e-10 0.888 2.76e-10 0.912 2.78e-10 0.936 2.8e-10 0.96 2.82e-10 0.984 2.84e-10 1.008 2.86e-10 1.032 2.88e-10 1.056 2.9e-10 1.08 2.92e-10 1.104 2.94e-10 1.128 2.96e-10 1.152 2.98e-10 1.176 3e-10 1.2 2.3e-09 1.2 2.302e-09 1.176 2.304e-09 1.152 2.306e-09 1.128 2.308e-09 1.104 2.31e-09 1.08 2.312e-09 1.056 2.314e-09 1.032 2.316e-09 1.008 2.318e-09 0.984 2.32e-09 0.96 2.322e-09 0.936 2.324e-09 0.912 2.326e-09 0.888 2.328e-09 0.864 2.33e-09 0.84 2.332e-09 0.816 2.334e-09 0.792 2.336e-09 0.768 2.338e-09 0.744 2.34e-09 0.72 2.342e-09 0.696 2.344e-09 0.672 2.346e-09 0.648 2.348e-09 0.624 2.35e-09 0.6 2.352e-09 0.576 2.354e-09 0.552 2.356e-09 0.528 2.358e-09 0.504 2.36e-09 0.48 2.362e-09 0.456 2.364e-09 0.432 2.366e-09 0.408 2.368e-09 0.384 2.37e-09 0.36 2.372e-09 0.336 2.374e-09 0.312 2.376e-09 0.288 2.378e-09 0.264 2.38e-09 0.24 2.382e-09 0.216 2.384e-09 0.192 2.386e-09 0.168 2.388e-09 0.144 2.39e-09 0.12 2.392e-09 0.096 2.394e-09 0.072 2.396e-09 0.048 2.398e-09 0.024 2.4e-09 0)
+VIN_c3 B_c3 0 PWL(0 0 2e-10 0 2.076923077e-10 0.09230769231 2.153846154e-10 0.1846153846 2.230769231e-10 0.2769230769 2.307692308e-10 0.3692307692 2.384615385e-10 0.4615384615 2.461538462e-10 0.5538461538 2.538461538e-10 0.6461538462 2.615384615e-10 0.7384615385 2.692307692e-10 0.8307692308 2.769230769e-10 0.9230769231 2.846153846e-10 1.015384615 2.923076923e-10 1.107692308 3e-10 1.2 2.3e-09 1.2 2.307692308e-09 1.107692308 2.315384615e-09 1.015384615 2.323076923e-09 0.9230769231 2.330769231e-09 0.8307692308 2.338461538e-09 0.7384615385 2.346153846e-09 0.6461538462 2.353846154e-09 0.5538461538 2.361538462e-09 0.4615384615 2.369230769e-09 0.3692307692 2.376923077e-09 0.2769230769 2.384615385e-09 0.1846153846 2.392307692e-09 0.09230769231 2.4e-09 0)
 
 .temp 25
 
 .control
 set numdgt=12
-tran 2e-12 4.4e-09 0 5e-12
+tran 8e-12 4.4e-09 0 5e-12
 meas tran c0_qrise integ vin_c0#branch from=1e-10 to=2.3e-09
 meas tran c0_qfall integ vin_c0#branch from=2.2e-09 to=4.4e-09
 print c0_qrise c0_qfall

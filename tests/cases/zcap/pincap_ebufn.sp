@@ -39,19 +39,19 @@ V_VPB supply_VPB 0 DC 1.8
 V_VPWR supply_VPWR 0 DC 1.8
 V_HIGH zilk_high 0 DC 1.8
 Xc0 A_c0 0 supply_VGND supply_VNB supply_VPB supply_VPWR Z_c0 sky130_fd_sc_hd__ebufn_4
-VIN_c0 A_c0 0 PWL(0 0 2e-10 0 2.02e-10 0.036 2.04e-10 0.072 2.06e-10 0.108 2.08e-10 0.144 2.1e-10 0.18 2.12e-10 0.216 2.14e-10 0.252 2.16e-10 0.288 2.18e-10 0.324 2.2e-10 0.36 2.22e-10 0.396 2.24e-10 0.432 2.26e-10 0.468 2.28e-10 0.504 2.3e-10 0.54 2.32e-10 0.576 2.34e-10 0.612 2.36e-10 0.648 2.38e-10 0.684 2.4e-10 0.72 2.42e-10 0.756 2.44e-10 0.792 2.46e-10 0.828 2.48e-10 0.864 2.5e-10 0.9 2.52e-10 0.936 2.54e-10 0.972 2.56e-10 1.008 2.58e-10 1.044 2.6e-10 1.08 2.62e-10 1.116 2.64e-10 1.152 2.66e-10 1.188 2.68e-10 1.224 2.7e-10 1.26 2.72e-10 1.296 2.74e-10 1.332 2.76e-10 1.368 2.78e-10 1.404 2.8e-10 1.44 2.82e-10 1.476 2.84e-10 1.512 2.86e-10 1.548 2.88e-10 1.584 2.9e-10 1.62 2.92e-10 1.656 2.94e-10 1.692 2.96e-10 1.728 2.98e-10 1.764 3e-10 1.8 2.3e-09 1.8 2.302e-09 1.764 2.304e-09 1.728 2.306e-09 1.692 2.308e-09 1.656 2.31e-09 1.62 2.312e-09 1.584 2.314e-09 1.548 2.316e-09 1.512 2.318e-09 1.476 2.32e-09 1.44 2.322e-09 1.404 2.324e-09 1.368 2.326e-09 1.332 2.328e-09 1.296 2.33e-09 1.26 2.332e-09 1.224 2.334e-09 1.188 2.336e-09 1.152 2.338e-09 1.116 2.34e-09 1.08 2.342e-09 1.044 2.344e-09 1.008 2.346e-09 0.972 2.348e-09 0.936 2.35e-09 0.9 2.352e-09 0.864 2.354e-09 0.828 2.356e-09 0.792 2.358e-09 0.756 2.36e-09 0.72 2.362e-09 0.684 2.364e-09 0.648 2.366e-09 0.612 2.368e-09 0.576 2.37e-09 0.54 2.372e-09 0.504 2.374e-09 0.468 2.376e-09 0.432 2.378e-09 0.396 2.38e-09 0.36 2.382e-09 0.324 2.384e-09 0.288 2.386e-09 0.252 2.388e-09 0.216 2.39e-09 0.18 2.392e-09 0.144 2.394e-09 0.108 2.396e-09 0.072 2.398e-09 0.036 2.4e-09 0)
+VIN_c0 A_c0 0 PWL(0 0 2e-10 0 2.076923077e-10 0.1384615385 2.153846154e-10 0.2769230769 2.230769231e-10 0.4153846154 2.307692308e-10 0.5538461538 2.384615385e-10 0.6923076923 2.461538462e-10 0.8307692308 2.538461538e-10 0.9692307692 2.615384615e-10 1.107692308 2.692307692e-10 1.246153846 2.769230769e-10 1.384615385 2.846153846e-10 1.523076923 2.923076923e-10 1.661538462 3e-10 1.8 2.3e-09 1.8 2.307692308e-09 1.661538462 2.315384615e-09 1.523076923 2.323076923e-09 1.384615385 2.330769231e-09 1.246153846 2.338461538e-09 1.107692308 2.346153846e-09 0.9692307692 2.353846154e-09 0.8307692308 2.361538462e-09 0.6923076923 2.369230769e-09 0.5538461538 2.376923077e-09 0.4153846154 2.384615385e-09 0.2769230769 2.392307692e-09 0.1384615385 2.4e-09 0)
 Xc1 A_c1 zilk_high supply_VGND supply_VNB supply_VPB supply_VPWR Z_c1 sky130_fd_sc_hd__ebufn_4
-VIN_c1 A_c1 0 PWL(0 0 2e-10 0 2.02e-10 0.036 2.04e-10 0.072 2.06e-10 0.108 2.08e-10 0.144 2.1e-10 0.18 2.12e-10 0.216 2.14e-10 0.252 2.16e-10 0.288 2.18e-10 0.324 2.2e-10 0.36 2.22e-10 0.396 2.24e-10 0.432 2.26e-10 0.468 2.28e-10 0.504 2.3e-10 0.54 2.32e-10 0.576 2.34e-10 0.612 2.36e-10 0.648 2.38e-10 0.684 2.4e-10 0.72 2.42e-10 0.756 2.44e-10 0.792 2.46e-10 0.828 2.48e-10 0.864 2.5e-10 0.9 2.52e-10 0.936 2.54e-10 0.972 2.56e-10 1.008 2.58e-10 1.044 2.6e-10 1.08 2.62e-10 1.116 2.64e-10 1.152 2.66e-10 1.188 2.68e-10 1.224 2.7e-10 1.26 2.72e-10 1.296 2.74e-10 1.332 2.76e-10 1.368 2.78e-10 1.404 2.8e-10 1.44 2.82e-10 1.476 2.84e-10 1.512 2.86e-10 1.548 2.88e-10 1.584 2.9e-10 1.62 2.92e-10 1.656 2.94e-10 1.692 2.96e-10 1.728 2.98e-10 1.764 3e-10 1.8 2.3e-09 1.8 2.302e-09 1.764 2.304e-09 1.728 2.306e-09 1.692 2.308e-09 1.656 2.31e-09 1.62 2.312e-09 1.584 2.314e-09 1.548 2.316e-09 1.512 2.318e-09 1.476 2.32e-09 1.44 2.322e-09 1.404 2.324e-09 1.368 2.326e-09 1.332 2.328e-09 1.296 2.33e-09 1.26 2.332e-09 1.224 2.334e-09 1.188 2.336e-09 1.152 2.338e-09 1.116 2.34e-09 1.08 2.342e-09 1.044 2.344e-09 1.008 2.346e-09 0.972 2.348e-09 0.936 2.35e-09 0.9 2.352e-09 0.864 2.354e-09 0.828 2.356e-09 0.792 2.358e-09 0.756 2.36e-09 0.72 2.362e-09 0.684 2.364e-09 0.648 2.366e-09 0.612 2.368e-09 0.576 2.37e-09 0.54 2.372e-09 0.504 2.374e-09 0.468 2.376e-09 0.432 2.378e-09 0.396 2.38e-09 0.36 2.382e-09 0.324 2.384e-09 0.288 2.386e-09 0.252 2.388e-09 0.216 2.39e-09 0.18 2.392e-09 0.144 2.394e-09 0.108 2.396e-09 0.072 2.398e-09 0.036 2.4e-09 0)
+VIN_c1 A_c1 0 PWL(0 0 2e-10 0 2.076923077e-10 0.1384615385 2.153846154e-10 0.2769230769 2.230769231e-10 0.4153846154 2.307692308e-10 0.5538461538 2.384615385e-10 0.6923076923 2.461538462e-10 0.8307692308 2.538461538e-10 0.9692307692 2.615384615e-10 1.107692308 2.692307692e-10 1.246153846 2.769230769e-10 1.384615385 2.846153846e-10 1.523076923 2.923076923e-10 1.661538462 3e-10 1.8 2.3e-09 1.8 2.307692308e-09 1.661538462 2.315384615e-09 1.523076923 2.323076923e-09 1.384615385 2.330769231e-09 1.246153846 2.338461538e-09 1.107692308 2.346153846e-09 0.9692307692 2.353846154e-09 0.8307692308 2.361538462e-09 0.6923076923 2.369230769e-09 0.5538461538 2.376923077e-09 0.4153846154 2.384615385e-09 0.2769230769 2.392307692e-09 0.1384615385 2.4e-09 0)
 Xc2 0 TE_B_c2 supply_VGND supply_VNB supply_VPB supply_VPWR Z_c2 sky130_fd_sc_hd__ebufn_4
-VIN_c2 TE_B_c2 0 PWL(0 0 2e-10 0 2.02e-10 0.036 2.04e-10 0.072 2.06e-10 0.108 2.08e-10 0.144 2.1e-10 0.18 2.12e-10 0.216 2.14e-10 0.252 2.16e-10 0.288 2.18e-10 0.324 2.2e-10 0.36 2.22e-10 0.396 2.24e-10 0.432 2.26e-10 0.468 2.28e-10 0.504 2.3e-10 0.54 2.32e-10 0.576 2.34e-10 0.612 2.36e-10 0.648 2.38e-10 0.684 2.4e-10 0.72 2.42e-10 0.756 2.44e-10 0.792 2.46e-10 0.828 2.48e-10 0.864 2.5e-10 0.9 2.52e-10 0.936 2.54e-10 0.972 2.56e-10 1.008 2.58e-10 1.044 2.6e-10 1.08 2.62e-10 1.116 2.64e-10 1.152 2.66e-10 1.188 2.68e-10 1.224 2.7e-10 1.26 2.72e-10 1.296 2.74e-10 1.332 2.76e-10 1.368 2.78e-10 1.404 2.8e-10 1.44 2.82e-10 1.476 2.84e-10 1.512 2.86e-10 1.548 2.88e-10 1.584 2.9e-10 1.62 2.92e-10 1.656 2.94e-10 1.692 2.96e-10 1.728 2.98e-10 1.764 3e-10 1.8 2.3e-09 1.8 2.302e-09 1.764 2.304e-09 1.728 2.306e-09 1.692 2.308e-09 1.656 2.31e-09 1.62 2.312e-09 1.584 2.314e-09 1.548 2.316e-09 1.512 2.318e-09 1.476 2.32e-09 1.44 2.322e-09 1.404 2.324e-09 1.368 2.326e-09 1.332 2.328e-09 1.296 2.33e-09 1.26 2.332e-09 1.224 2.334e-09 1.188 2.336e-09 1.152 2.338e-09 1.116 2.34e-09 1.08 2.342e-09 1.044 2.344e-09 1.008 2.346e-09 0.972 2.348e-09 0.936 2.35e-09 0.9 2.352e-09 0.864 2.354e-09 0.828 2.356e-09 0.792 2.358e-09 0.756 2.36e-09 0.72 2.362e-09 0.684 2.364e-09 0.648 2.366e-09 0.612 2.368e-09 0.576 2.37e-09 0.54 2.372e-09 0.504 2.374e-09 0.468 2.376e-09 0.432 2.378e-09 0.396 2.38e-09 0.36 2.382e-09 0.324 2.384e-09 0.288 2.386e-09 0.252 2.388e-09 0.216 2.39e-09 0.18 2.392e-09 0.144 2.394e-09 0.108 2.396e-09 0.072 2.398e-09 0.036 2.4e-09 0)
+VIN_c2 TE_B_c2 0 PWL(0 0 2e-10 0 2.076923077e-10 0.1384615385 2.153846154e-10 0.2769230769 2.230769231e-10 0.4153846154 2.307692308e-10 0.5538461538 2.384615385e-10 0.6923076923 2.461538462e-10 0.8307692308 2.538461538e-10 0.9692307692 2.615384615e-10 1.107692308 2.692307692e-10 1.246153846 2.769230769e-10 1.384615385 2.846153846e-10 1.523076923 2.923076923e-10 1.661538462 3e-10 1.8 2.3e-09 1.8 2.307692308e-09 1.661538462 2.315384615e-09 1.523076923 2.323076923e-09 1.384615385 2.330769231e-09 1.246153846 2.338461538e-09 1.107692308 2.346153846e-09 0.9692307692 2.353846154e-09 0.8307692308 2.361538462e-09 0.6923076923 2.369230769e-09 0.5538461538 2.376923077e-09 0.4153846154 2.384615385e-09 0.2769230769 2.392307692e-09 0.1384615385 2.4e-09 0)
 Xc3 zilk_high TE_B_c3 supply_VGND supply_VNB supply_VPB supply_VPWR Z_c3 sky130_fd_sc_hd__ebufn_4
-VIN_c3 TE_B_c3 0 PWL(0 0 2e-10 0 2.02e-10 0.036 2.04e-10 0.072 2.06e-10 0.108 2.08e-10 0.144 2.1e-10 0.18 2.12e-10 0.216 2.14e-10 0.252 2.16e-10 0.288 2.18e-10 0.324 2.2e-10 0.36 2.22e-10 0.396 2.24e-10 0.432 2.26e-10 0.468 2.28e-10 0.504 2.3e-10 0.54 2.32e-10 0.576 2.34e-10 0.612 2.36e-10 0.648 2.38e-10 0.684 2.4e-10 0.72 2.42e-10 0.756 2.44e-10 0.792 2.46e-10 0.828 2.48e-10 0.864 2.5e-10 0.9 2.52e-10 0.936 2.54e-10 0.972 2.56e-10 1.008 2.58e-10 1.044 2.6e-10 1.08 2.62e-10 1.116 2.64e-10 1.152 2.66e-10 1.188 2.68e-10 1.224 2.7e-10 1.26 2.72e-10 1.296 2.74e-10 1.332 2.76e-10 1.368 2.78e-10 1.404 2.8e-10 1.44 2.82e-10 1.476 2.84e-10 1.512 2.86e-10 1.548 2.88e-10 1.584 2.9e-10 1.62 2.92e-10 1.656 2.94e-10 1.692 2.96e-10 1.728 2.98e-10 1.764 3e-10 1.8 2.3e-09 1.8 2.302e-09 1.764 2.304e-09 1.728 2.306e-09 1.692 2.308e-09 1.656 2.31e-09 1.62 2.312e-09 1.584 2.314e-09 1.548 2.316e-09 1.512 2.318e-09 1.476 2.32e-09 1.44 2.322e-09 1.404 2.324e-09 1.368 2.326e-09 1.332 2.328e-09 1.296 2.33e-09 1.26 2.332e-09 1.224 2.334e-09 1.188 2.336e-09 1.152 2.338e-09 1.116 2.34e-09 1.08 2.342e-09 1.044 2.344e-09 1.008 2.346e-09 0.972 2.348e-09 0.936 2.35e-09 0.9 2.352e-09 0.864 2.354e-09 0.828 2.356e-09 0.792 2.358e-09 0.756 2.36e-09 0.72 2.362e-09 0.684 2.364e-09 0.648 2.366e-09 0.612 2.368e-09 0.576 2.37e-09 0.54 2.372e-09 0.504 2.374e-09 0.468 2.376e-09 0.432 2.378e-09 0.396 2.38e-09 0.36 2.382e-09 0.324 2.384e-09 0.288 2.386e-09 0.252 2.388e-09 0.216 2.39e-09 0.18 2.392e-09 0.144 2.394e-09 0.108 2.396e-09 0.072 2.398e-09 0.036 2.4e-09 0)
+VIN_c3 TE_B_c3 0 PWL(0 0 2e-10 0 2.076923077e-10 0.1384615385 2.153846154e-10 0.2769230769 2.230769231e-10 0.4153846154 2.307692308e-10 0.5538461538 2.384615385e-10 0.6923076923 2.461538462e-10 0.8307692308 2.538461538e-10 0.9692307692 2.615384615e-10 1.107692308 2.692307692e-10 1.246153846 2.769230769e-10 1.384615385 2.846153846e-10 1.523076923 2.923076923e-10 1.661538462 3e-10 1.8 2.3e-09 1.8 2.307692308e-09 1.661538462 2.315384615e-09 1.523076923 2.323076923e-09 1.384615385 2.330769231e-09 1.246153846 2.338461538e-09 1.107692308 2.346153846e-09 0.9692307692 2.353846154e-09 0.8307692308 2.361538462e-09 0.6923076923 2.369230769e-09 0.5538461538 2.376923077e-09 0.4153846154 2.384615385e-09 0.2769230769 2.392307692e-09 0.1384615385 2.4e-09 0)
 
 .temp 25.000000000
 
 .control
 set numdgt=12
-tran 2e-12 4.4e-09 0 5e-12
+tran 8e-12 4.4e-09 0 5e-12
 meas tran c0_qrise integ vin_c0#branch from=1e-10 to=2.3e-09
 meas tran c0_qfall integ vin_c0#branch from=2.2e-09 to=4.4e-09
 print c0_qrise c0_qfall
