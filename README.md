@@ -180,27 +180,49 @@ and the one listed miss, the fresh `zilk run` started 116 ngspice runs, and
 the whole `.ci/run` took 15 min 50 s, against 25 min 18 s on the tree of the
 timing tables.
 
-From `bench/run.sh` on 2026-12-20, in a clone of eaf012c (model files by
-need and the corners through each capacitance ramp, 2 workers, on an
-otherwise idle machine of 8 cores), a cold `zilk run` took 287 s with 116
-ngspice starts and the cached run 11.8 s with none. The tree of the timing
-tables took 776 s cold.
+From `bench/run.sh` on 2026-12-21, in a clone of d81c71c (input-capacitance
+decks of four copies with a ramp corner every 8 ps, 2 workers, with a
+`.ci/run` sharing the machine of 8 cores), a cold `zilk run` took 444 s with
+282 ngspice runs and two OpenRCX extractions, and the cached run 23.4 s with
+none. The same cold run of d9b3daa, with other studies sharing the machine,
+took 567 s and 1037 s of ngspice over 198 runs, 382 s of it in the
+input-capacitance decks. `zilk run` prints the time of each stage of each kit:
 
-| Kit | ngspice starts | ngspice time | Mean time a start |
-|---|---|---|---|
-| sky130 | 42 | 168.8 s | 4.0 s |
-| ihp-sg13g2 | 74 | 353.7 s | 4.8 s |
+| Kit | Stage | Wall (s) | ngspice runs | ngspice (s) |
+|---|---|---|---|---|
+| sky130 | timing | 78.1 | 3 | 140.2 |
+| sky130 | audit | 32.6 | 54 | 56.2 |
+| sky130 | wires | 127.2 | 38 | 246.9 |
+| sky130 | check | 2.0 | 0 | 0.0 |
+| ihp-sg13g2 | timing | 29.0 | 3 | 52.5 |
+| ihp-sg13g2 | audit | 125.0 | 140 | 242.6 |
+| ihp-sg13g2 | wires | 46.8 | 44 | 86.8 |
+| ihp-sg13g2 | check | 3.5 | 0 | 0.0 |
 
-The input-capacitance decks took 303 s of the 523 s of ngspice time (58 %)
-and the six timing decks 157 s, of which the sky130 inv_8 grid and
-unseen-points decks are 59 and 51 s. The 26 sky130 leakage decks took 0.40 s
-each, while the whole tt section alone took 8.4 s to load in the planning
-run of design review row C1. The plan's cold run of under 150 s and CI of
-about 10 min are not met (pending: `zilk:cost:cold-run`), because two
-workers have to share 523 s of ngspice.
-In a run of cf103c1, with model files by need and the old 2 ps step and a
-study sharing the machine, the cold run took 555 s and the
-input-capacitance decks were 68 % of the ngspice time.
+Of the 826 s of ngspice, the wire decks took 334 s (40 %), the
+input-capacitance decks 221 s (27 %), the six timing decks 193 s (23 %) and
+the leakage decks 78 s. The input-capacitance decks took 42 % less CPU time
+than the decks of d9b3daa, with every written capacitance of both kits
+within 0.1 % of theirs (doc/pincap-cost.md gives where their time goes and
+each variant that was tried). The plan's cold run of under 150 s and CI of
+about 10 min are not met (pending: `zilk:cost:cold-run`).
+
+`.ci/run` builds the run first and runs the tests on a copy of its cache,
+so the tests start no ngspice for a deck that the run has simulated. On a fresh clone of
+d81c71c it took 12 min 48 s, against 29 to 32 min on d9b3daa, where the tests
+simulated most of the study a second time:
+
+| Part | Wall (s) |
+|---|---|
+| run | 447 |
+| tests | 260 |
+| signoff sky130hd | 21 |
+| signoff ihp-sg13g2 | 40 |
+
+The tests gave 1079 passed and the listed miss zreal-2, and added 72 records
+of decks that the run does not make to the copy of its cache, in 168 pool
+runs, pool.test's stand-ins among them, which start cold on purpose for
+their counts. signoff gave SIGNOFF PASS on both configurations.
 
 ## Timing
 

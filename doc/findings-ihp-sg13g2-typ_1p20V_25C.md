@@ -46,21 +46,21 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 
 | Cell | Pin | Inputs | Rise (fF) | Fall (fF) |
 |---|---|---|---|---|
-| sg13g2_ebufn_2 | Z | A=0 TE_B=1 | 4.491 | 4.485 |
-| sg13g2_ebufn_2 | Z | A=1 TE_B=1 | 5.713 | 5.263 |
+| sg13g2_ebufn_2 | Z | A=0 TE_B=1 | 4.489 | 4.486 |
+| sg13g2_ebufn_2 | Z | A=1 TE_B=1 | 5.714 | 5.261 |
 
 ## Findings
 
 | Cell | Kind | State | Shipped | Measured | Unit | Error (%) | Note |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_8 | pin capacitance off | A fall | 22.05 | 24.54 | fF | +11.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_a221oi_1 | pin capacitance off | C1 fall | 2.778 | 3.092 | fF | +11.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_mux4_1 | pin capacitance off | S0 rise | 9.831 | 7.191 | fF | -26.8 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_mux4_1 | pin capacitance off | S0 fall | 6.667 | 7.367 | fF | +10.5 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_inv_8 | pin capacitance off | A fall | 22.05 | 24.53 | fF | +11.3 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_a221oi_1 | pin capacitance off | C1 fall | 2.778 | 3.091 | fF | +11.3 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_mux4_1 | pin capacitance off | S0 rise | 9.831 | 7.189 | fF | -26.9 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_mux4_1 | pin capacitance off | S0 fall | 6.667 | 7.365 | fF | +10.5 | shipped as fall_capacitance, bound 10.0 % |
 | sg13g2_ebufn_2 | Z capacitance | Z rise | 4.499 | 5.102 | fF | +13.4 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_ebufn_2 | Z capacitance | Z fall | 7.404 | 4.874 | fF | -34.2 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_ebufn_2 | pin capacitance off | A rise | 2.655 | 3.296 | fF | +24.1 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_ebufn_2 | pin capacitance off | A fall | 2.578 | 3.297 | fF | +27.9 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_ebufn_2 | Z capacitance | Z fall | 7.404 | 4.873 | fF | -34.2 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_ebufn_2 | pin capacitance off | A rise | 2.655 | 3.294 | fF | +24.1 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_ebufn_2 | pin capacitance off | A fall | 2.578 | 3.296 | fF | +27.8 | shipped as fall_capacitance, bound 10.0 % |
 | sg13g2_sdfbbp_1 | state disagrees with netlist | !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N | 717 | 670.7 | pW |  | the netlist gives Q=0 Q_N=1 for !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N |
 | sg13g2_sdfbbp_1 | missing state | !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N |  | 670.7 | pW |  | no shipped when covers it |
 | sg13g2_sdfbbp_1 | missing state | !CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N |  | 598.1 | pW |  | no shipped when covers it |
@@ -122,16 +122,16 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 | sg13g2_sdfbbp_1 | missing state | CLK&D&RESET_B&SCD&SCE&!SET_B&Q&!Q_N |  | 709.9 | pW |  | no shipped when covers it |
 | sg13g2_sdfbbp_1 | missing state | CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N |  | 856.1 | pW |  | no shipped when covers it |
 | sg13g2_sdfbbp_1 | missing state | CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N |  | 771.2 | pW |  | no shipped when covers it |
-| sg13g2_sdfbbp_1 | pin capacitance off | CLK rise | 3.063 | 3.744 | fF | +22.2 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | CLK fall | 2.969 | 3.748 | fF | +26.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | D rise | 2.009 | 1.685 | fF | -16.1 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | D fall | 1.948 | 1.694 | fF | -13.0 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | RESET_B rise | 1.739 | 2.131 | fF | +22.6 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | CLK rise | 3.063 | 3.743 | fF | +22.2 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | CLK fall | 2.969 | 3.748 | fF | +26.2 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | D rise | 2.009 | 1.684 | fF | -16.1 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | D fall | 1.948 | 1.694 | fF | -13.1 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | RESET_B rise | 1.739 | 2.131 | fF | +22.5 | shipped as rise_capacitance, bound 10.0 % |
 | sg13g2_sdfbbp_1 | pin capacitance off | RESET_B fall | 1.739 | 2.132 | fF | +22.6 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | SCD fall | 1.957 | 1.755 | fF | -10.3 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_sdfbbp_1 | pin capacitance off | SCE fall | 3.17 | 3.642 | fF | +14.9 | shipped as fall_capacitance, bound 10.0 % |
-| sg13g2_buf_1 | pin capacitance off | A rise | 2.293 | 2.794 | fF | +21.9 | shipped as rise_capacitance, bound 10.0 % |
-| sg13g2_buf_1 | pin capacitance off | A fall | 2.234 | 2.798 | fF | +25.3 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | SCD fall | 1.957 | 1.755 | fF | -10.4 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_sdfbbp_1 | pin capacitance off | SCE fall | 3.17 | 3.641 | fF | +14.9 | shipped as fall_capacitance, bound 10.0 % |
+| sg13g2_buf_1 | pin capacitance off | A rise | 2.293 | 2.792 | fF | +21.8 | shipped as rise_capacitance, bound 10.0 % |
+| sg13g2_buf_1 | pin capacitance off | A fall | 2.234 | 2.797 | fF | +25.2 | shipped as fall_capacitance, bound 10.0 % |
 | sg13g2_nand2_1 | pin capacitance off | B fall | 2.86 | 3.2 | fF | +11.9 | shipped as fall_capacitance, bound 10.0 % |
 
 ## Overview of state errors

@@ -45,8 +45,8 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 
 | Cell | Pin | Inputs | Rise (fF) | Fall (fF) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__ebufn_4 | Z | A=0 TE_B=1 | 5.125 | 5.122 |
-| sky130_fd_sc_hd__ebufn_4 | Z | A=1 TE_B=1 | 6.34 | 6.019 |
+| sky130_fd_sc_hd__ebufn_4 | Z | A=0 TE_B=1 | 5.121 | 5.123 |
+| sky130_fd_sc_hd__ebufn_4 | Z | A=1 TE_B=1 | 6.339 | 6.015 |
 
 ## Findings
 
@@ -55,7 +55,7 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 | sky130_fd_sc_hd__inv_8 | state off | !A | 3.821 | 1.799 | pW | -52.9 | shipped as "!A"; 100 % of it enters through VPWR |
 | sky130_fd_sc_hd__inv_8 | state off | A | 8.279 | 21.82 | pW | +163.6 | shipped as "A"; 100 % of it enters through VPB |
 | sky130_fd_sc_hd__inv_8 | cell_leakage_power inconsistent | (mean) | 6.05 | 11.81 | pW | +95.2 | misses the measured mean by more than 50.0 % |
-| sky130_fd_sc_hd__inv_8 | pin capacitance off | A rise | 18.47 | 16.45 | fF | -10.9 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__inv_8 | pin capacitance off | A rise | 18.47 | 16.44 | fF | -11.0 | shipped as rise_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__o2bb2ai_2 | state off | !A1_N&!A2_N&!B1&!B2 | 4.626 | 0.8964 | pW | -80.6 | shipped as "!A1_N&!A2_N&!B1&!B2"; 100 % of it enters through VPWR |
 | sky130_fd_sc_hd__o2bb2ai_2 | state off | !A1_N&!A2_N&!B1&B2 | 4.566 | 11.03 | pW | +141.7 | shipped as "!A1_N&!A2_N&!B1&B2"; 99 % of it enters through VPB |
 | sky130_fd_sc_hd__o2bb2ai_2 | state off | !A1_N&!A2_N&B1&B2 | 3.468 | 11.03 | pW | +218.1 | shipped as "!A1_N&!A2_N&B1&B2"; 99 % of it enters through VPB |
@@ -72,24 +72,24 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 | sky130_fd_sc_hd__o2bb2ai_2 | worst state differs | !A1_N&!A2_N&B1&!B2 | 5.734 | 5.937 | pW | +3.6 | measured worst is A1_N&!A2_N&!B1&B2 at 1.136e-11 W |
 | sky130_fd_sc_hd__o2bb2ai_2 | best state differs | !A1_N&A2_N&B1&B2 | 1.599 | 11.34 | pW | +609.1 | measured best is !A1_N&!A2_N&!B1&!B2 at 8.964e-13 W |
 | sky130_fd_sc_hd__o2bb2ai_2 | cell_leakage_power inconsistent | (mean) | 3.448 | 8.4 | pW | +143.6 | misses the measured mean by more than 50.0 % |
-| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | A1_N rise | 5.125 | 3.844 | fF | -25.0 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | A1_N fall | 4.674 | 3.794 | fF | -18.8 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | A2_N rise | 4.645 | 3.467 | fF | -25.4 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | A1_N rise | 5.125 | 3.842 | fF | -25.0 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | A1_N fall | 4.674 | 3.793 | fF | -18.9 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | A2_N rise | 4.645 | 3.466 | fF | -25.4 | shipped as rise_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | A2_N fall | 4.256 | 3.52 | fF | -17.3 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B1 rise | 5.05 | 3.745 | fF | -25.8 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B1 fall | 4.567 | 3.723 | fF | -18.5 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B2 rise | 4.641 | 3.387 | fF | -27.0 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B2 fall | 4.048 | 3.366 | fF | -16.8 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B1 rise | 5.05 | 3.743 | fF | -25.9 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B1 fall | 4.567 | 3.722 | fF | -18.5 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B2 rise | 4.641 | 3.386 | fF | -27.0 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__o2bb2ai_2 | pin capacitance off | B2 fall | 4.048 | 3.364 | fF | -16.9 | shipped as fall_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__mux2i_1 | state off | !A0&!A1&S | 9.401 | 3.015 | pW | -67.9 | shipped as "!A0&!A1&S"; 90 % of it enters through VPB |
 | sky130_fd_sc_hd__mux2i_1 | state off | !A0&A1&S | 11.52 | 5.634 | pW | -51.1 | shipped as "!A0&A1&S"; 100 % of it enters through VPB |
 | sky130_fd_sc_hd__mux2i_1 | state off | A0&!A1&S | 9.591 | 3.17 | pW | -67.0 | shipped as "A0&!A1&S"; 86 % of it enters through VPB |
 | sky130_fd_sc_hd__mux2i_1 | state off | A0&A1&!S | 2.412 | 5.679 | pW | +135.4 | shipped as "A0&A1&!S"; 96 % of it enters through VPB |
 | sky130_fd_sc_hd__mux2i_1 | worst state differs | !A0&A1&S | 11.52 | 5.634 | pW | -51.1 | measured worst is A0&A1&S at 8.181e-12 W |
-| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A0 rise | 2.315 | 1.696 | fF | -26.7 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A0 fall | 2.099 | 1.702 | fF | -18.9 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A1 rise | 2.364 | 1.696 | fF | -28.2 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A1 fall | 2.155 | 1.702 | fF | -21.0 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | S rise | 4.829 | 3.907 | fF | -19.1 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A0 rise | 2.315 | 1.696 | fF | -26.8 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A0 fall | 2.099 | 1.701 | fF | -18.9 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A1 rise | 2.364 | 1.696 | fF | -28.3 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | A1 fall | 2.155 | 1.701 | fF | -21.0 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__mux2i_1 | pin capacitance off | S rise | 4.829 | 3.906 | fF | -19.1 | shipped as rise_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__mux2i_1 | pin capacitance off | S fall | 4.476 | 3.888 | fF | -13.1 | shipped as fall_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__fa_1 | state off | !A&!B&!CIN | 12.32 | 5.812 | pW | -52.8 | shipped as "!A&!B&!CIN"; 94 % of it enters through VPB |
 | sky130_fd_sc_hd__fa_1 | state off | !A&!B&CIN | 7.118 | 11.3 | pW | +58.8 | shipped as "!A&!B&CIN"; 96 % of it enters through VPB |
@@ -98,18 +98,18 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 | sky130_fd_sc_hd__fa_1 | worst state differs | !A&!B&!CIN | 12.32 | 5.812 | pW | -52.8 | measured worst is A&B&CIN at 1.31e-11 W |
 | sky130_fd_sc_hd__fa_1 | best state differs | A&B&CIN | 1.612 | 13.1 | pW | +712.8 | measured best is !A&!B&!CIN at 5.812e-12 W |
 | sky130_fd_sc_hd__fa_1 | pin capacitance off | A rise | 6.896 | 3.902 | fF | -43.4 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__fa_1 | pin capacitance off | A fall | 6.561 | 3.865 | fF | -41.1 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__fa_1 | pin capacitance off | B rise | 6.181 | 3.625 | fF | -41.4 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__fa_1 | pin capacitance off | B fall | 5.872 | 3.595 | fF | -38.8 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__fa_1 | pin capacitance off | CIN rise | 4.583 | 2.586 | fF | -43.6 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__fa_1 | pin capacitance off | CIN fall | 4.463 | 2.616 | fF | -41.4 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__fa_1 | pin capacitance off | A fall | 6.561 | 3.864 | fF | -41.1 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__fa_1 | pin capacitance off | B rise | 6.181 | 3.624 | fF | -41.4 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__fa_1 | pin capacitance off | B fall | 5.872 | 3.593 | fF | -38.8 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__fa_1 | pin capacitance off | CIN rise | 4.583 | 2.584 | fF | -43.6 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__fa_1 | pin capacitance off | CIN fall | 4.463 | 2.615 | fF | -41.4 | shipped as fall_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__ebufn_4 | state off | !A&!TE_B | 4.405 | 11.36 | pW | +157.9 | shipped as "!A&!TE_B"; 96 % of it enters through VPB |
 | sky130_fd_sc_hd__ebufn_4 | worst state differs | A&TE_B | 7.453 | 5.703 | pW | -23.5 | measured worst is !A&!TE_B at 1.136e-11 W |
 | sky130_fd_sc_hd__ebufn_4 | best state differs | !A&!TE_B | 4.405 | 11.36 | pW | +157.9 | measured best is !A&TE_B at 3.82e-12 W |
-| sky130_fd_sc_hd__ebufn_4 | pin capacitance off | A rise | 2.601 | 2.056 | fF | -21.0 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__ebufn_4 | pin capacitance off | A rise | 2.601 | 2.055 | fF | -21.0 | shipped as rise_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__ebufn_4 | pin capacitance off | A fall | 2.373 | 2.056 | fF | -13.4 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__ebufn_4 | pin capacitance off | TE_B rise | 7.476 | 5.776 | fF | -22.7 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__ebufn_4 | Z capacitance | Z rise | 5.204 | 5.732 | fF | +10.2 | shipped as capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__ebufn_4 | pin capacitance off | TE_B rise | 7.476 | 5.773 | fF | -22.8 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__ebufn_4 | Z capacitance | Z rise | 5.204 | 5.73 | fF | +10.1 | shipped as capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__sdfxtp_1 | state off | !CLK&!D&!SCD&!SCE&!Q | 8.454 | 16.89 | pW | +99.8 | shipped as "!CLK&!D&!SCD&!SCE&!Q"; 96 % of it enters through VPB |
 | sky130_fd_sc_hd__sdfxtp_1 | state off | !CLK&!D&!SCD&SCE&!Q | 9.193 | 19.45 | pW | +111.5 | shipped as "!CLK&!D&!SCD&SCE&!Q"; 97 % of it enters through VPB |
 | sky130_fd_sc_hd__sdfxtp_1 | state off | !CLK&!D&!SCD&SCE&Q | 9.82 | 15.38 | pW | +56.6 | shipped as "!CLK&!D&!SCD&SCE&Q"; 95 % of it enters through VPB |
@@ -136,25 +136,25 @@ Charge over swing from a ramp on the output at each input vector where it is Z. 
 | sky130_fd_sc_hd__sdfxtp_1 | worst state differs | CLK&!D&SCD&SCE&!Q | 11.07 | 19.64 | pW | +77.3 | measured worst is CLK&D&SCD&SCE&!Q at 2.205e-11 W |
 | sky130_fd_sc_hd__sdfxtp_1 | best state differs | CLK&D&SCD&!SCE&Q | 8.438 | 19.56 | pW | +131.8 | measured best is CLK&!D&!SCD&!SCE&Q at 1.05e-11 W |
 | sky130_fd_sc_hd__sdfxtp_1 | cell_leakage_power inconsistent | (mean) | 9.601 | 16.56 | pW | +72.5 | misses the measured mean by more than 50.0 % |
-| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | CLK rise | 1.858 | 1.33 | fF | -28.4 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | CLK fall | 1.693 | 1.331 | fF | -21.4 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | D rise | 1.776 | 1.097 | fF | -38.2 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | CLK rise | 1.858 | 1.329 | fF | -28.5 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | CLK fall | 1.693 | 1.33 | fF | -21.4 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | D rise | 1.776 | 1.097 | fF | -38.3 | shipped as rise_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | D fall | 1.616 | 1.1 | fF | -31.9 | shipped as fall_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | SCD rise | 1.899 | 1.225 | fF | -35.5 | shipped as rise_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | SCD fall | 1.722 | 1.209 | fF | -29.8 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | SCE rise | 3.583 | 2.378 | fF | -33.6 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | SCE fall | 3.192 | 2.395 | fF | -25.0 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | SCE rise | 3.583 | 2.377 | fF | -33.7 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance off | SCE fall | 3.192 | 2.394 | fF | -25.0 | shipped as fall_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__buf_1 | state off | !A | 1.181 | 2.791 | pW | +136.3 | shipped as "!A"; 95 % of it enters through VPB |
 | sky130_fd_sc_hd__buf_1 | state off | A | 1.181 | 2.791 | pW | +136.3 | shipped as "A"; 95 % of it enters through VPB |
 | sky130_fd_sc_hd__buf_1 | worst state differs | !A | 1.181 | 2.791 | pW | +136.3 | measured worst is A at 2.791e-12 W |
 | sky130_fd_sc_hd__buf_1 | cell_leakage_power inconsistent | (mean) | 1.181 | 2.791 | pW | +136.3 | misses the measured mean by more than 50.0 % |
-| sky130_fd_sc_hd__buf_1 | pin capacitance off | A rise | 2.191 | 1.64 | fF | -25.1 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__buf_1 | pin capacitance off | A fall | 2.015 | 1.639 | fF | -18.6 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__buf_1 | pin capacitance off | A rise | 2.191 | 1.639 | fF | -25.2 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__buf_1 | pin capacitance off | A fall | 2.015 | 1.638 | fF | -18.7 | shipped as fall_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__nand2_1 | state off | !A&!B | 0.03006 | 0.06198 | pW | +106.2 | shipped as "!A&!B"; 100 % of it enters through VPWR |
-| sky130_fd_sc_hd__nand2_1 | pin capacitance off | A rise | 2.375 | 1.734 | fF | -27.0 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__nand2_1 | pin capacitance off | A rise | 2.375 | 1.733 | fF | -27.0 | shipped as rise_capacitance, bound 10.0 % |
 | sky130_fd_sc_hd__nand2_1 | pin capacitance off | A fall | 2.254 | 1.759 | fF | -22.0 | shipped as fall_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__nand2_1 | pin capacitance off | B rise | 2.428 | 1.922 | fF | -20.8 | shipped as rise_capacitance, bound 10.0 % |
-| sky130_fd_sc_hd__nand2_1 | pin capacitance off | B fall | 2.22 | 1.896 | fF | -14.6 | shipped as fall_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__nand2_1 | pin capacitance off | B rise | 2.428 | 1.921 | fF | -20.9 | shipped as rise_capacitance, bound 10.0 % |
+| sky130_fd_sc_hd__nand2_1 | pin capacitance off | B fall | 2.22 | 1.895 | fF | -14.6 | shipped as fall_capacitance, bound 10.0 % |
 
 ## Overview of state errors
 
