@@ -902,12 +902,25 @@ proc ::study::write_doc {path saved} {
         three-state output, the mean over its Z vectors. A variant holds when every such figure is within\
         $bound % of today's decks in the same study."
 
+    # Build folders by their role, BASE and CUT, since their paths belong to
+    # the machine that ran the study
+    set places [dict create]
+    if {[dict exists $saved liberty]} {
+        lassign [dict get $saved liberty folders] first second
+        dict set places $first BASE
+        dict set places $second CUT
+    }
+    if {[dict exists $saved base] && ![dict exists $places [dict get $saved base folder]]} {
+        dict set places [dict get $saved base folder] BASE
+    }
+    set labels [expr {[dict exists $saved options -labels] ? [dict get $saved options -labels] : {}}]
+
     if {[dict exists $saved base]} {
         set rows [dict get $saved base rows]
         lassign [worst_text $rows 5] where diff
         lappend lines "" [format "Today's decks in this study gave the written figures of the audit tables under %s\
             (pincap.csv and zcap.csv, %d figures at the six digits they keep) within %.4f %% (%s)." \
-            [dict get $saved base folder] [llength $rows] [expr {abs($diff)}] $where]
+            [dict get $places [dict get $saved base folder]] [llength $rows] [expr {abs($diff)}] $where]
     }
 
     # Where the time goes
@@ -1123,8 +1136,10 @@ proc ::study::write_doc {path saved} {
     if {[dict exists $saved liberty]} {
         set entry [dict get $saved liberty]
         lassign [dict get $entry folders] first second
-        if {[dict exists $options -labels] && [llength [dict get $options -labels]] == 2} {
-            lassign [dict get $options -labels] first_label second_label
+        set first [dict get $places $first]
+        set second [dict get $places $second]
+        if {[llength $labels] == 2} {
+            lassign $labels first_label second_label
             set first "$first ($first_label)"
             set second "$second ($second_label)"
         }
@@ -1146,12 +1161,18 @@ proc ::study::write_doc {path saved} {
         if {![dict exists $options $flag]} continue
         set value [dict get $options $flag]
         if {$value eq "" || ($flag eq "-jobs" && $value == 3) || ($flag eq "-growth" && $value eq {32 16 8 4 2 1})} continue
+        if {$flag in {-base -compare}} {
+            set value [lmap folder $value {expr {[dict exists $places $folder] ? [dict get $places $folder] : $folder}}]
+        }
         lappend given $flag [list $value]
     }
     lappend lines "" "## Running the study" ""
     lappend lines "The tables come from `tclsh bench/pincap_cost.tcl [join $given]`, with every built-in variant.\
         Its runs and its cache are under build/study-pincap-cost, and `-from build/study-pincap-cost/results.tcl\
         -doc doc/pincap-cost.md` writes this document again without ngspice."
+    if {[dict size $places]} {
+        lappend lines "" "BASE and CUT stand for the build folders that were compared[expr {[llength $labels] == 2 ? ", [lindex $labels 0] and [lindex $labels 1]" : ""}]."
+    }
 
     set channel [open $path w]
     puts $channel [join $lines \n]

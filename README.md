@@ -405,7 +405,7 @@ the whole of `.ci/run` 29 min 38 s.
 | sta/ | the OpenSTA scripts of the chain's timed path (chain.tcl) and of the wires (wires.tcl) |
 | yosys/ | the Yosys scripts of the mapping gate |
 | signoff/ | the signoff configurations, their faults, and the pending list |
-| tests/ | tcltest files; cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
+| tests/ | tcltest files, all.tcl (the suite) and setup.tcl (the scratch folder and cache of every file); cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
 | doc/ | design notes, the design review table, and findings reports |
 | bench/ | the run-time benchmark |
 

@@ -6,7 +6,7 @@ An input-capacitance deck holds one copy of the cell for each input pin and each
 
 Every variant is run on the 16 cells of ihp-sg13g2 and sky130. A written figure is the rise or fall capacitance of an input pin, the mean over its side vectors, or of a three-state output, the mean over its Z vectors. A variant holds when every such figure is within 0.1 % of today's decks in the same study.
 
-Today's decks in this study gave the written figures of the audit tables under /work/base/build (pincap.csv and zcap.csv, 94 figures at the six digits they keep) within 0.0004 % (sky130_fd_sc_hd__sdfxtp_1 SCD fall).
+Today's decks in this study gave the written figures of the audit tables under BASE (pincap.csv and zcap.csv, 94 figures at the six digits they keep) within 0.0004 % (sky130_fd_sc_hd__sdfxtp_1 SCD fall).
 
 ## Where the time goes
 
@@ -174,8 +174,10 @@ We took 8 ps rather than 4 ps because it held the bar and the settling check wit
 
 ## Second simulation
 
-On 2026-12-21 we compared every pin capacitance written to the whole library of each kit (141 values, rise, fall and their mean, of input pins and three-state outputs) in /work/pincap-second/build (tclsh zilk audit -kit sky130 -jobs 2 and -kit ihp-sg13g2 -jobs 2 in a clone of this tree with the cut) with the ones in /work/base/build (a cold zilk run of d9b3daa on 2 workers). The furthest was sky130 sky130_fd_sc_hd__buf_1 A fall_capacitance, -0.0787 %, and no value differs by more than 0.1 %.
+On 2026-12-21 we compared every pin capacitance written to the whole library of each kit (141 values, rise, fall and their mean, of input pins and three-state outputs) in CUT (tclsh zilk audit -kit sky130 -jobs 2 and -kit ihp-sg13g2 -jobs 2 in a clone of this tree with the cut) with the ones in BASE (a cold zilk run of d9b3daa on 2 workers). The furthest was sky130 sky130_fd_sc_hd__buf_1 A fall_capacitance, -0.0787 %, and no value differs by more than 0.1 %.
 
 ## Running the study
 
-The tables come from `tclsh bench/pincap_cost.tcl -baseline {copies 32 storage 8 split 0 corner 2e-12} -settle {today c4corner4 c4corner8} -repeat {today c4corner4 c4corner8} -base /work/base/build -compare {/work/base/build /work/pincap-second/build} -chosen c4corner8`, with every built-in variant. Its runs and its cache are under build/study-pincap-cost, and `-from build/study-pincap-cost/results.tcl -doc doc/pincap-cost.md` writes this document again without ngspice.
+The tables come from `tclsh bench/pincap_cost.tcl -baseline {copies 32 storage 8 split 0 corner 2e-12} -settle {today c4corner4 c4corner8} -repeat {today c4corner4 c4corner8} -base BASE -compare {BASE CUT} -chosen c4corner8`, with every built-in variant. Its runs and its cache are under build/study-pincap-cost, and `-from build/study-pincap-cost/results.tcl -doc doc/pincap-cost.md` writes this document again without ngspice.
+
+BASE and CUT stand for the build folders that were compared, a cold zilk run of d9b3daa on 2 workers and tclsh zilk audit -kit sky130 -jobs 2 and -kit ihp-sg13g2 -jobs 2 in a clone of this tree with the cut.
