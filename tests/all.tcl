@@ -9,27 +9,7 @@ set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 # in ZILK_TEST_ROOT and ZILK_TEST_CACHE
 namespace eval ::zilk::test { variable library 1 }
 source [file join $here setup.tcl]
-try {
-    set root [::zilk::test::setting ZILK_TEST_ROOT]
-    if {$root ne ""} {
-        ::zilk::test::check_root ZILK_TEST_ROOT $root
-    }
-    set cache [::zilk::test::setting ZILK_TEST_CACHE]
-    if {$cache ne ""} {
-        ::zilk::test::check_cache ZILK_TEST_CACHE $cache
-    }
-} on error {message} {
-    puts stderr "tests: $message"
-    exit 1
-}
-set made [expr {$root eq ""}]
-if {$made} {
-    set root [::zilk::test::make_root]
-}
-if {$cache eq ""} {
-    set cache [file join $root cache]
-    file mkdir $cache
-}
+lassign [::zilk::test::place] root cache made
 set ::env(ZILK_TEST_ROOT) $root
 set ::env(ZILK_TEST_CACHE) $cache
 set before [::zilk::test::records $cache]

@@ -124,6 +124,34 @@ proc ::zilk::test::runs {folders} {
     return $count
 }
 
+# Root and cache from ZILK_TEST_ROOT and ZILK_TEST_CACHE, each checked, or
+# a root of our own with the cache in it: {root cache made}. A setting that
+# can't be used ends the process, before anything is made.
+proc ::zilk::test::place {} {
+    try {
+        set root [setting ZILK_TEST_ROOT]
+        if {$root ne ""} {
+            check_root ZILK_TEST_ROOT $root
+        }
+        set cache [setting ZILK_TEST_CACHE]
+        if {$cache ne ""} {
+            check_cache ZILK_TEST_CACHE $cache
+        }
+    } on error {message} {
+        puts stderr "tests: $message"
+        exit 1
+    }
+    set made [expr {$root eq ""}]
+    if {$made} {
+        set root [make_root]
+    }
+    if {$cache eq ""} {
+        set cache [file join $root cache]
+        file mkdir $cache
+    }
+    return [list $root $cache $made]
+}
+
 proc ::zilk::test::summary {cache before runs} {
     set held [records $cache]
     return "tests: cache $cache gained [expr {$held - $before}] records ($held held), $runs pool runs started"
@@ -133,27 +161,9 @@ proc ::zilk::test::summary {cache before runs} {
 if {[info exists ::zilk::test::library]} return
 
 # Root and cache
-try {
-    set ::zilk::test::root [::zilk::test::setting ZILK_TEST_ROOT]
-    if {$::zilk::test::root ne ""} {
-        ::zilk::test::check_root ZILK_TEST_ROOT $::zilk::test::root
-    }
-    set ::zilk::test::cache [::zilk::test::setting ZILK_TEST_CACHE]
-    if {$::zilk::test::cache ne ""} {
-        ::zilk::test::check_cache ZILK_TEST_CACHE $::zilk::test::cache
-    }
-} on error {message} {
-    puts stderr "tests: $message"
-    exit 1
-}
-if {$::zilk::test::root eq ""} {
-    set ::zilk::test::root [::zilk::test::make_root]
-    set ::zilk::test::made 1
+lassign [::zilk::test::place] ::zilk::test::root ::zilk::test::cache ::zilk::test::made
+if {$::zilk::test::made} {
     puts "tests: scratch in $::zilk::test::root, removed at the end unless a test fails"
-}
-if {$::zilk::test::cache eq ""} {
-    set ::zilk::test::cache [file join $::zilk::test::root cache]
-    file mkdir $::zilk::test::cache
 }
 set ::zilk::test::before [::zilk::test::records $::zilk::test::cache]
 
