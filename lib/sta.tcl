@@ -11,10 +11,13 @@ namespace eval ::zilk::sta {
 }
 
 # Writes to PATH a Verilog module of STAGES instances of CELL in a chain,
-# from port in through pins INPUT and OUTPUT of each to port out
-proc ::zilk::sta::chain_netlist {path cell input output stages} {
+# from port in through pins INPUT and OUTPUT of each to port out. FANOUTS
+# gives each stage's count of CELL inputs (loads), the extra ones as
+# instances whose outputs are left open.
+proc ::zilk::sta::chain_netlist {path cell input output stages {fanouts {}}} {
     variable top
     Stages $stages
+    set counts [loads $stages $fanouts]
     foreach {what name} [list cell $cell "input pin" $input "output pin" $output] {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $name]} {
             error "$what \"$name\" is no plain Verilog identifier" {} {ZILK STA}
@@ -29,6 +32,9 @@ proc ::zilk::sta::chain_netlist {path cell input output stages} {
         set from [expr {$stage == 1 ? "in" : "n[expr {$stage - 1}]"}]
         set to [expr {$stage == $stages ? "out" : "n$stage"}]
         lappend lines "  $cell stage$stage (.$input\($from), .$output\($to));"
+        for {set load 1} {$load <= [lindex $counts $stage-1]} {incr load} {
+            lappend lines "  $cell load${stage}_$load (.$input\($to), .$output\());"
+        }
     }
     lappend lines endmodule
 
@@ -39,10 +45,11 @@ proc ::zilk::sta::chain_netlist {path cell input output stages} {
 }
 
 # Times a chain of STAGES instances of CELL from LIBERTY in OpenSTA, its
-# input ramp SLEW_S seconds and its load LOAD_F farads, in FOLDER emptied
-# first. Returns the arrival at the output in seconds and the output edge,
-# for each input edge.
-proc ::zilk::sta::chain {liberty cell input output stages slew_s load_f folder} {
+# input ramp SLEW_S seconds and its load LOAD_F farads at the output port,
+# each stage with its fanout from FANOUTS (chain_netlist), in FOLDER
+# emptied first. Returns the arrival at the output in seconds and the
+# output edge, for each input edge.
+proc ::zilk::sta::chain {liberty cell input output stages slew_s load_f folder {fanouts {}}} {
     variable command
     variable script
     variable top
@@ -57,6 +64,7 @@ proc ::zilk::sta::chain {liberty cell input output stages slew_s load_f folder} 
         error "library $liberty: not a readable file" {} {ZILK STA}
     }
     Stages $stages
+    loads $stages $fanouts
     foreach {what value} [list "input slew" $slew_s load $load_f] {
         if {![string is double -strict $value] || $value != $value || abs($value) == Inf || $value < 0} {
             error "$what \"$value\" is no number of 0 or more" {} {ZILK STA}
@@ -69,7 +77,7 @@ proc ::zilk::sta::chain {liberty cell input output stages slew_s load_f folder} 
     set folder [file normalize $folder]
     file delete -force $folder
     file mkdir $folder
-    set netlist [chain_netlist [file join $folder chain.v] $cell $input $output $stages]
+    set netlist [chain_netlist [file join $folder chain.v] $cell $input $output $stages $fanouts]
     set assignments [list ZILK_LIBERTY=$liberty ZILK_NETLIST=$netlist ZILK_TOP=$top \
         ZILK_SLEW_NS=[format %.9g [expr {$slew_s * 1e9}]] ZILK_LOAD_PF=[format %.9g [expr {$load_f * 1e12}]]]
     lassign [Run $script $assignments [file join $folder sta.log]] problems text log
@@ -114,6 +122,34 @@ proc ::zilk::sta::Stages {stages} {
     if {![string is integer -strict $stages] || $stages < 1} {
         error "a chain needs 1 or more stages, not \"$stages\"" {} {ZILK STA}
     }
+}
+
+# Load instances on each stage's output. FANOUTS holds one count N a stage
+# of the CELL inputs it drives: an inner stage drives the next stage and
+# N - 1 loads, and the last stage N loads beside the output port. Without
+# FANOUTS no stage has a load, so each drives the next stage or the port
+# alone. That differs from a list of ones at the last stage only, which
+# then drives one load as well.
+proc ::zilk::sta::loads {stages fanouts} {
+    if {![string is list $fanouts]} {
+        error "fanouts \"$fanouts\" are no list" {} {ZILK STA}
+    }
+    if {![llength $fanouts]} {
+        return [lrepeat $stages 0]
+    }
+    if {[llength $fanouts] != $stages} {
+        error "a chain of $stages stages needs $stages fanouts, not [llength $fanouts] ($fanouts)" {} {ZILK STA}
+    }
+    set loads {}
+    set stage 0
+    foreach fanout $fanouts {
+        incr stage
+        if {![regexp {^[1-9][0-9]*$} $fanout]} {
+            error "stage $stage: fanout \"$fanout\" is no count of 1 or more" {} {ZILK STA}
+        }
+        lappend loads [expr {$stage == $stages ? $fanout : $fanout - 1}]
+    }
+    return $loads
 }
 
 # The result lines of the chain script, as a dict keyed by the input edge of

@@ -54,6 +54,21 @@ proc by_hand {data edge slew load stages {swap 0}} {
     return $arrival
 }
 
+# The same with each stage driving its fanout of FANOUTS in input pins,
+# the last stage with LOAD pF beside them
+proc by_hand_fanout {data edge slew load fanouts} {
+    set arrival 0.0
+    set stage 0
+    foreach fanout $fanouts {
+        incr stage
+        set edge [opposite $edge]
+        set capacitance [expr {$fanout * [dict get $data ${edge}_capacitance] + ($stage == [llength $fanouts] ? $load : 0)}]
+        set arrival [expr {$arrival + [::zilk::table::bilinear [dict get $data cell_$edge] $slew $capacitance]}]
+        set slew [::zilk::table::bilinear [dict get $data ${edge}_transition] $slew $capacitance]
+    }
+    return $arrival
+}
+
 proc deviation {seconds ns} {
     return [expr {abs($seconds * 1e9 / $ns - 1)}]
 }
@@ -143,6 +158,56 @@ test sta-6c {a cell or pin name that is no plain identifier fails} {
         set message
     }
 } {{cell "demo inv" is no plain Verilog identifier} {input pin "A(B)" is no plain Verilog identifier} {output pin "" is no plain Verilog identifier}}
+
+# Fanouts
+proc netlist_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+test sta-25 {fanouts 3 and 2: each stage drives the next stage or the port, and its loads with their outputs open} {
+    netlist_text [::zilk::sta::chain_netlist [file join $scratch fanout.v] demo_inv A Y 2 {3 2}]
+} {module zilk_chain (in, out);
+  input in;
+  output out;
+  wire n1;
+  demo_inv stage1 (.A(in), .Y(n1));
+  demo_inv load1_1 (.A(n1), .Y());
+  demo_inv load1_2 (.A(n1), .Y());
+  demo_inv stage2 (.A(n1), .Y(out));
+  demo_inv load2_1 (.A(out), .Y());
+  demo_inv load2_2 (.A(out), .Y());
+endmodule
+}
+test sta-25b {no fanouts gives the chain without loads, and fanouts of 1 add one load at the last stage only} {
+    set plain [netlist_text [::zilk::sta::chain_netlist [file join $scratch plain.v] demo_inv A Y 3]]
+    set empty [netlist_text [::zilk::sta::chain_netlist [file join $scratch empty.v] demo_inv A Y 3 {}]]
+    set ones [netlist_text [::zilk::sta::chain_netlist [file join $scratch ones.v] demo_inv A Y 3 {1 1 1}]]
+    list [regexp -all {load} $plain] [expr {$plain eq $empty}] \
+        [expr {[string map [list "  demo_inv load3_1 (.A(out), .Y());\n" ""] $ones] eq $plain}]
+} {0 1 1}
+test sta-25c {a fanout of 0, below it or not a count, or a list of another length than the stages fails} {
+    lmap fanouts [list {2 0} {-1 2} {2 two} {2 1.5} {2 0x2} 2 {2 2 2} "2 \"3"] {
+        catch {::zilk::sta::chain_netlist [file join $scratch bad_fanout.v] demo_inv A Y 2 $fanouts} message
+        set message
+    }
+} {{stage 2: fanout "0" is no count of 1 or more} {stage 1: fanout "-1" is no count of 1 or more} {stage 2: fanout "two" is no count of 1 or more} {stage 2: fanout "1.5" is no count of 1 or more} {stage 2: fanout "0x2" is no count of 1 or more} {a chain of 2 stages needs 2 fanouts, not 1 (2)} {a chain of 2 stages needs 2 fanouts, not 3 (2 2 2)} {fanouts "2 "3" are no list}}
+test sta-25d {a bad fanout fails the run before OpenSTA, and leaves the run folder alone} -body {
+    set folder [file join $scratch two]
+    list [catch {::zilk::sta::chain $inverter demo_inv A Y 2 70e-12 37e-15 $folder {2 0}} message] $message \
+        [file exists [file join $folder sta.log]]
+} -result {1 {stage 2: fanout "0" is no count of 1 or more} 1}
+test sta-26 {fanouts 3 and 2 with a port load: OpenSTA agrees with the hand figure of N pins a stage within 0.1 %, and is over 5 % off the chain without loads} {
+    set port 0.01
+    set fanned [::zilk::sta::chain $inverter demo_inv A Y 2 [expr {$slew * 1e-9}] [expr {$port * 1e-12}] \
+        [file join $scratch fanned] {3 2}]
+    lmap edge {rise fall} {
+        set seconds [dict get $fanned $edge seconds]
+        list [dict get $fanned $edge edge] [expr {[deviation $seconds [by_hand_fanout $data $edge $slew $port {3 2}]] < 0.001}] \
+            [expr {[deviation $seconds [by_hand $data $edge $slew $port 2]] > 0.05}]
+    }
+} {{rise 1 1} {fall 1 1}}
 
 # Runs that fail
 test sta-7 {a library on which OpenSTA warns fails, quoting the warning} -body {
