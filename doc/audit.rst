@@ -34,8 +34,8 @@ figures of pin capacitance.
    * - pincap.sp
      - One copy for each input pin and each vector of the other inputs, in
        one transient: a full-swing ramp up, a settling time, a ramp down.
-     - The charge of each edge. Capacitance is charge over swing, and the
-       written figure is the mean over the side vectors.
+     - The charge of each edge up to the pin's delay threshold and over the
+       whole swing (Input capacitance, below).
    * - zcap.sp
      - One copy for each vector where a three-state output is Z, the ramp on
        the output.
@@ -81,12 +81,6 @@ kit record, one state of the first cell that uses it is run with the kept
 files and with the whole section, and every supply current must agree within
 ``models_agreement_pct`` (0.01 %).
 
-Up to the audit of 2026-12-19 the written input capacitance of a pin with
-more than one side vector was the figure of its last side vector, not the
-mean, because the sums were kept in a flat list whose repeated keys read back
-as the last one. The figures of 2026-12-20 on are means, and the
-pin-capacitance findings moved with them.
-
 Form B and the input-capacitance decks are split by count, with the limits
 in lib/spec.tcl. A form B deck holds at most four copies. With eight copies
 of sky130_fd_sc_hd__o2bb2ai_2 in one ``op``, ngspice's gmin and source
@@ -96,11 +90,11 @@ run that prints "source stepping failed" or starts a transient op, so such a
 run never gives a value. An input-capacitance deck holds four copies, taken
 pin by pin, so a pin's side vectors can fall into two decks. The copies of a
 deck share its time points, and those follow the ramp corners and the largest
-step alone, never the truncation error of a cell. Decks of one to 32 copies
-therefore gave the same written figures within 0.007 %, and small decks took
-less CPU time for the same Newton iterations and spread better over the
-workers (CPU time of the capacitance decks, Copies a deck, runs of
-2026-12-21).
+step alone, never the truncation error of a cell. In runs of the 0.1 ns ramp
+on 2026-12-21, decks of one to 32 copies gave the same charge over the swing
+within 0.007 %, and small decks took less CPU time for the same Newton
+iterations and spread better over the workers (CPU time of the capacitance
+decks, Copies a deck).
 
 Leakage is pA, so ngspice's defaults (gmin of 1e-12 S across every junction,
 abstol of 1e-12 A, reltol of 1e-3) would be as large as the signal. The
@@ -108,40 +102,111 @@ leakage decks take gmin, abstol, vntol and reltol from lib/spec.tcl, and a
 test shows that tightening all four tenfold moves no state by more than a
 tenth of the fresh-run bound.
 
+Input capacitance
+-----------------
+
+OpenSTA loads a net with one capacitance for each load pin and edge, and a
+driver's delay ends where the net crosses the delay threshold. The written
+capacitance of a pin and edge is therefore the charge that the pin draws up
+to its delay threshold (input_threshold_pct_rise and _fall of the kit's
+header, 50 % on both kits), over the swing up to that threshold, and the
+mean over the vectors of the other inputs. Each ramp has a corner of its own
+at the threshold, and each edge has two ``meas integ`` of the ramp source's
+current, one ending there and one after the settling time. The charge over
+the whole swing is kept beside the written figure in pincap.csv and zcap.csv
+(swing_rise_f and swing_fall_f). It is the charge that the supply delivers,
+so the wire benchmark takes it for energy.
+
+An input is no linear capacitor. Below the threshold of a rising inverter
+input the PMOS channel is still on and the output still high, and the gate
+to drain capacitance is charged against an output that has moved only as far
+as the cell's own speed allows. The charge up to the threshold therefore
+grows with the ramp, as the output gets further before the pin crosses it
+(A pin, runs of 2026-12-21, fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - sky130_fd_sc_hd__inv_8 rise
+     - fall
+     - sg13g2_inv_8 rise
+     - fall
+   * - 0.1 ns
+     - 15.07
+     - 12.88
+     - 18.31
+     - 17.66
+   * - 2 ns
+     - 19.47
+     - 13.24
+     - 21.18
+     - 20.92
+   * - 4 ns
+     - 19.59
+     - 13.27
+     - 21.91
+     - 22.08
+   * - 16 ns
+     - 19.61
+     - 13.28
+     - 23.26
+     - 23.97
+   * - Whole swing, 4 ns
+     - 16.45
+     - 16.45
+     - 24.55
+     - 24.54
+
+The decks use a ramp of 4 ns (pincap_ramp_s). With it, OpenSTA times chains
+of four sky130 inv_8 at fanouts of 4, 16 and 32 within the timed-path bound
+(tests/fanout.test). The sky130 inverter is then within 0.1 % of its figure
+at 16 ns, while sg13g2_inv_8 keeps growing, because its output settles slowly
+near the switching point. The ramp is part of the definition of the written
+figure, not a limit that has been reached. No single figure serves every
+slew, and a chain that alternates fanouts of 16 and 1 is 11.8 % fast in
+OpenSTA on its rising edge, a listed miss of tests/fanout.test (fanout-5).
+Over both kits, the written figures lie between 0.73 (sky130_fd_sc_hd__ebufn_4
+TE_B, falling) and 1.22 times (sky130_fd_sc_hd__nand2_1 A, rising) the charge
+over the whole swing.
+
 Charge keeps arriving for nanoseconds after an edge on some cells, from
 internal nodes that settle slowly, so the settling time is an accuracy figure
-of its own. On sg13g2_a221oi_1 (a run of its input-capacitance deck on
-2026-12-19 with 1, 2 and 4 ns) 1 ns fell 1.1 % short of 4 ns and 2 ns fell
-0.5 % short. The deck settles for 2 ns, and a test shows that doubling it
-moves no figure of sg13g2_xnor2_1 or sky130_fd_sc_hd__inv_8 by more than
-1 %.
+of its own. The deck settles for 2 ns after each ramp, and a test shows that
+doubling it moves no figure of sg13g2_xnor2_1 or sky130_fd_sc_hd__inv_8 by
+more than 1 %.
 
-Each ramp has a corner at most every 8 ps (13 intervals of 7.7 ps over the
-100 ps ramp), and ngspice ends a step on every corner. While the cell
-settles, the step is at most the window over 400 (5 ps). The charge of each
-edge is meas integ of the ramp source's current, and meas integ applies
-Simpson's rules wherever neighbouring steps are equal, so a written figure
-moves by up to about 0.1 % with where the points fall. In the runs of
-2026-12-21, a lead of 100 ps in place of 200 ps moved sg13g2_buf_1 A fall by
-0.14 %, and corners every 5 ps in place of 2 ps moved its A rise by 0.104 %,
-while every 8 ps moved no figure by more than 0.079 % and took a quarter
-fewer time points. The trapezoid rule over the same points hardly depends
-on the step count, but it lies 0.12 % from the Simpson figure of
-sg13g2_buf_1 A rise, so the decks keep meas integ.
+Each ramp has a corner at most every 40 ps (100 intervals over the 4 ns
+ramp) and one at the threshold, and ngspice ends a step on every corner.
+While the cell settles, the step is at most the window over 200 (10 ps).
+``meas integ`` applies Simpson's rules wherever neighbouring steps are
+equal. In runs of every pin of both kits on 2026-12-21, corners every 8 ps
+with 400 steps moved no figure by more than 0.029 % (sg13g2_inv_8 A rise)
+and took three times the ngspice time. Each window starts half the lead
+(0.1 ns) before its edge.
 
-The transient's figure is checked against a second simulation of another
-kind, a small-signal AC run (decks/pincap_ac.sp). The pin is biased at 121
-evenly spaced levels from 0 to the supply with ``alter``, the other inputs
-are held at one side vector, and one ``ac`` point at 1 MHz gives the pin
-current at each level. Its imaginary part over 2 pi f is C(V), and the
-trapezoid integral of C(V) over the swing is the charge between the same two
-DC states that the transient settles between. For a quasi-static model the
-two must agree, and a test requires them to do so within 5 % on both edges
-for the A pin of both inv_8 cells and of both nand2_1 cells (with B high).
-In a run of those decks on 2026-12-19 the transient landed within 0.06 % of
-the AC figure on every one of them, for example 24.55 and 24.54 fF (rise and
-fall) against 24.54 fF on sg13g2_inv_8 and 16.44 and 16.45 fF against
-16.45 fF on sky130_fd_sc_hd__inv_8. On those four pins, dropping every
+The transient is checked against two second simulations. One is a deck of
+another form (tests/cases/pincap), in which a current-controlled source
+charges a 1 F capacitor with the pin's current and the charge is read where
+the pin crosses its threshold. In runs of 2026-12-21 it agreed with the
+written figure within 0.05 % on both edges of the A pin of both inv_8
+cells, for example 19.60 against 19.59 fF rising and 13.27 against 13.26 fF
+falling on sky130_fd_sc_hd__inv_8. The other is a small-signal AC run
+(decks/pincap_ac.sp). The pin is biased at 121 evenly spaced levels from 0
+to the supply with ``alter``, the other inputs are held at one side vector,
+and one ``ac`` point at 1 MHz gives the pin current at each level. Its
+imaginary part over 2 pi f is C(V), and the trapezoid integral of C(V) over
+the swing is the charge between the same two DC states that the transient
+settles between. For a quasi-static model the two must agree, and a test
+requires them to do so within 5 % on both edges for the A pin of both inv_8
+cells and of both nand2_1 cells (with B high). In those runs the
+transient gave 16.45 fF on either edge of sky130_fd_sc_hd__inv_8 and 24.55
+and 24.54 fF on sg13g2_inv_8, against AC figures of 16.45 and 24.54 fF in a
+run of 2026-12-19. Split at the threshold,
+the AC integral is the quasi-static limit that the ramp approaches, so it is
+set against the written figure only for sky130_fd_sc_hd__inv_8, within 1 %.
+It gave 19.62 fF rising and 13.29 fF falling there, against 19.59 and
+13.26 fF from the ramp. In the run of 2026-12-19, on those four pins, dropping every
 other bias point moved the AC figure by 0.18 % at most, and a tenth or ten
 times the frequency moved it by less than 0.01 %.
 
@@ -191,19 +256,25 @@ an ebufn derives ``A`` and not ``A&!TE_B``. Its ``three_state`` is the
 minimised sum of products of the Z rows, compared with the shipped one by
 truth table. A difference in either is a "function disagrees" finding.
 
-The output capacitance with the driver off is charge over swing from a ramp
-on the output pin, at every input vector where the state table has it Z
-(decks/zcap.sp). These decks are built from form A's table, so they run after
-the other decks. The written rise and fall capacitances are the means over
-those vectors, and zcap.csv keeps the figure of each vector, because it moves
-with A. A small-signal AC run on the output checks the transient within 5 %
-with A low on each kit (tests/zcap.test). With A high on sg13g2_ebufn_2 the
-fall figure is 5.3 % below the AC one, a listed miss of that test. The off
-output is not quasi-static there: its AC figure falls about 3 % a decade of
-frequency, from 5.70 fF at 100 kHz to 5.39 fF at 10 MHz, and the rising
-and falling transients differ by 8 %. The node between the two off
-transistors of the output stack, which follows the output only through
-leakage, is the likely cause, though we have not shown it.
+The output capacitance with the driver off is measured as an input's is,
+from a ramp on the output pin, at every input vector where the state table
+has it Z (decks/zcap.sp). These decks are built from form A's table, so they
+run after the other decks. The written rise and fall capacitances are the
+means over those vectors, and zcap.csv keeps the figures of each vector,
+because they move with A. A small-signal AC run on the output checks the
+whole-swing figure within 5 % on each kit with A low and on sg13g2_ebufn_2
+with A high (tests/zcap.test). In the runs of 2026-12-21 the last was +2.86 %
+rising and -4.71 % falling against 5.56 fF. The off output is not
+quasi-static there: its AC figure falls about 3 % a decade of frequency, from
+5.70 fF at 100 kHz to 5.39 fF at 10 MHz (run of 2026-12-19). The node
+between the two off transistors of the output stack, which follows the
+output only through leakage, is the likely cause, though we have not shown
+it. The same node keeps the output drawing current long after an edge. With
+A low, about 24 nA (sg13g2_ebufn_2) and 27 nA (sky130_fd_sc_hd__ebufn_4)
+still flow when the falling ramp starts 2 ns after the rising one ends, so
+twice the settling time moves the falling figure up to the threshold by 1.71
+and 1.29 %, past the 1 % of the input pins. Both are listed misses of
+tests/zcap.test (zreal-4, zreal-5).
 
 Convergence needed one more setting. Form A of sky130_fd_sc_hd__ebufn_4, with
 its output held against the enabled driver, failed gmin and source stepping

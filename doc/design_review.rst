@@ -358,16 +358,15 @@ again, so it was built first.
        ``zilk:wire:KIT/CORNER/LAYER/FORM/LENGTH/EDGE`` with its error. ``zilk
        run`` and ``zilk pending`` fail on a miss without its row, on a row
        whose error differs and on a row for a wire that passes. No bound
-       was widened. In the run of 2026-12-20 three sky130 li1 wires missed
-       with our Liberty (+14.2 %, -14.7 % and -15.4 %) and stand on the
-       list; the shipped Liberty gave -10.0 % rising at 435.466 um.
+       was widened. In the run of 2026-12-21 every wire passed, and the
+       shipped Liberty gave -10.0 % rising at 435.466 um of li1.
      - tests/wires.test wires-14.1 (a path just past 10 % on either side
        is left out and named with its error, one just inside passes),
        14.2 (a recorded verdict that disagrees fails) and 14.8; and
        tests/report.test pending-9 to pending-14 (a missed wire without
        its row, a row for a wire that passes, a row with another error or
        sign, a garbled item, another corner). CI's ``zilk run`` compares
-       the three li1 rows with the fresh run.
+       the list with the fresh run.
    * - W3
      - ihp-sg13g2 Metal1 has coupling 0 at every spacing and 0.1333 fF/um
        to ground at 0.18 um. Taking ground from that row and the rise again
@@ -404,6 +403,12 @@ again, so it was built first.
        (tests/faults/wire_edges.patch): signoff applies it to a copy, runs
        ``zilk wires -kit sky130`` and ``zilk pending``, which must name the
        met1 wire at 5069.92 um rising as a miss without its row.
+   * - W5
+     - OpenSTA was 10 to 11 % fast on sky130 inv_8 chains at fanout 16 and
+       32: the written pin capacitance was the whole-swing charge.
+     - serious
+     - Built. It is the charge up to the delay threshold.
+     - tests/fanout.test
 
 Review of the coupled, repeater and cross-kit plan
 --------------------------------------------------

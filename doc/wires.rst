@@ -214,7 +214,8 @@ Far-end and near-end slew  By the slew thresholds, over the derate
 
 The settling window is wire_settle_elmores (8) times the Elmore constant of
 the whole path with a driver of wire_driver_ohm (1.5 kohm) in front and the
-larger load pin capacitance, and never under timing_settle_floor_s. The run
+load pin's charge over its whole rising swing, and never under
+timing_settle_floor_s. The run
 stops when the measured R0 of either edge exceeds wire_driver_ohm. The far
 end must sit within timing_settle_share of its rail at the start, after the
 first edge and at the end, in every run and search step, or the deck fails
@@ -228,7 +229,8 @@ The Elmore delay at the far end is the sum of C_k R_ik over the ladder
 from the source to node k. On our pi ladder with a load pin C_L it is
 r c L^2 / 2 + r L C_L whatever the number of segments, because the half
 capacitances at the ends make the sum exact. C_L is the audit's pin
-capacitance of the edge at the load pin. We set the Elmore delay from the
+capacitance of the edge at the load pin, the charge up to its delay
+threshold as the Liberty has it. We set the Elmore delay from the
 driver's pin against the wire delay.
 
 R0 comes from the timing sweep deck on the driver at an input slew of
@@ -251,8 +253,9 @@ section 2.5), with the mean of the rise and fall path delays as the period t.
 
    P = (Cpin + Cwire) Vdd^2 / t + Ilkg Vdd,   E = P t,   EDP = P t^2
 
-Cpin is the load pin's rising capacitance, because the supply charges the
-wire and the pin on the rising edge. Ilkg is the audit's mean leakage power
+Cpin is the load pin's charge over its whole rising swing (swing_rise_f in
+the audit's pincap.csv), because the supply charges the wire and the pin on
+the rising edge. Ilkg is the audit's mean leakage power
 over the driver's states divided by the supply voltage. The sky130 inv_8's
 leakage is left out of the written Liberty because it misses kit agreement,
 but its measured figure is used here, and driver.csv says which holds.
@@ -263,7 +266,7 @@ fall. The formula falls short of it because the driver's own output
 capacitance and its short-circuit current are not in the formula. The
 shortfall is nearly fixed a cycle (about 19 fJ on every sky130 li1 wire in
 that run), so it weighs most on short resistive wires, where
-Cwire is smallest. The quarter-length li1 wire came out 18.7 % short,
+Cwire is smallest. The quarter-length li1 wire came out 18.6 % short,
 against 9.8 % at the whole length. The two are reported side by side and
 not gated.
 
@@ -326,15 +329,14 @@ being the one at the load pin. ``zilk run`` and ``zilk pending`` fail on a misse
 wire without its row, on a row whose error differs, and on a row for a wire
 that passes.
 
-In the run of 2026-12-20 on the tree of the coupled forms (``tclsh zilk
-wires`` on each kit) every ihp-sg13g2 wire of every form passed, the worst
-being -7.2 % (lone Metal1 at 8078.2 um, rising). Nine sky130 li1 wires
-missed, three of each form, and every other sky130 wire came within 7.3 %.
-The lone misses are +14.2 % falling at 108.867 um, -14.7 % rising at
-217.733 um and -15.4 % rising at 435.466 um, the grounded ones +11.9 %,
--13.0 % and -13.9 %, and the Miller ones +11.2 %, -12.2 % and -13.3 %, at
-the same fractions of their own lengths. On li1 the wire's resistance
-(5.7 to 33 kohm) is 4 to 57 times the driver's R0 of either edge.
+In ``tclsh zilk run`` of 2026-12-21 every wire of every form passed on both
+kits. The worst were -8.6 % on sky130 (li1, grounded at 337.374 um and
+Miller at 301.193 um, rising) and -7.9 % on ihp-sg13g2 (lone Metal1 at
+8078.2 um, rising). On li1 the wire's resistance (5.7 to 33 kohm) is 4 to
+57 times the driver's R0 of either edge, and the load pin is 15 to 67 % of
+the net's capacitance, so the pin's written capacitance weighs most there.
+It is the charge up to the pin's delay threshold on each edge (doc/audit.rst),
+because OpenSTA takes one linear capacitance for each load pin and edge.
 
 The coupling read holds OpenSTA on each Miller wire's coupled SPEF at F
 within coupling_read_pct (0.5 %) of its flat copy on both edges. It guards

@@ -26,31 +26,35 @@ proc ::zilk::capacitance::pincap_jobs {view context limit {keep ""}} {
     return [list $jobs $layout]
 }
 
-# Charge over swing for each pin, the mean over the vectors of the other
-# inputs. RESULTS holds each job's results under the job's name.
+# Capacitance of each pin and edge, the mean over the vectors of the other
+# inputs: rise and fall up to the delay threshold, which the Liberty gets,
+# and swing_rise and swing_fall over the whole swing. RESULTS holds each
+# job's results under the job's name.
 proc ::zilk::capacitance::pincaps {view layout results} {
     set figures [dict create]
     if {[llength $layout]} {
         foreach figure [vector_caps $view $layout $results] {
-            foreach edge {rise fall} {
-                dict lappend figures [list [dict get $figure pin] $edge] [dict get $figure $edge]
+            foreach kind {rise fall swing_rise swing_fall} {
+                dict lappend figures [list [dict get $figure pin] $kind] [dict get $figure $kind]
             }
         }
     }
     set caps [dict create]
     foreach key [dict keys $figures] {
-        lassign $key pin edge
-        dict set caps $pin $edge [::zilk::statistics::mean [dict get $figures $key]]
+        lassign $key pin kind
+        dict set caps $pin $kind [::zilk::statistics::mean [dict get $figures $key]]
     }
-    dict for {pin edges} $caps {
-        dict set caps $pin mean [expr {([dict get $edges rise] + [dict get $edges fall]) / 2.0}]
+    dict for {pin kinds} $caps {
+        dict set caps $pin mean [expr {([dict get $kinds rise] + [dict get $kinds fall]) / 2.0}]
     }
     return $caps
 }
 
-# Charge over swing from an AC run of one pin: at each bias the capacitance
-# is Im(I) / (2 pi f) of the current into the pin, and its integral over the
-# bias is the charge between the DC states at 0 and the supply
+# Capacitance from an AC run of one pin: at each bias the capacitance is
+# Im(I) / (2 pi f) of the current into the pin, and its integral over the
+# bias is the charge between DC states. Returns the figure over the whole
+# swing and, split at the delay thresholds, those of a rising and a falling
+# edge (swing, rise and fall).
 proc ::zilk::capacitance::ac_capacitance {view layout results frequency} {
     set cell [dict get $view cell]
     set points {}
@@ -66,12 +70,39 @@ proc ::zilk::capacitance::ac_capacitance {view layout results frequency} {
         # The source's branch current is the negative of the current into the pin
         lappend points [list [dict get $point volts] [expr {-$value / (2.0 * acos(-1) * $frequency)}]]
     }
-    set charge [::zilk::statistics::trapezoid $points]
-    if {$charge <= 0} {
-        error "$cell: the AC charge over the swing is not positive ($charge C)" {} {ZILK AUDIT}
+    set points [lsort -real -index 0 $points]
+    set low [lindex $points 0 0]
+    set high [lindex $points end 0]
+    set figures [dict create swing [list $low $high]]
+    dict set figures rise [list $low [expr {$low + [::zilk::deck::threshold $view rise] * ($high - $low)}]]
+    dict set figures fall [list [expr {$low + [::zilk::deck::threshold $view fall] * ($high - $low)}] $high]
+    dict for {kind span} $figures {
+        lassign $span from to
+        set charge [::zilk::statistics::trapezoid [clip $points $from $to]]
+        if {$charge <= 0} {
+            error "$cell: the AC charge from [format %.4g $from] to [format %.4g $to] V is not positive ($charge C)" {} {ZILK AUDIT}
+        }
+        dict set figures $kind [expr {$charge / ($to - $from)}]
     }
-    set swing [expr {[lindex $points end 0] - [lindex $points 0 0]}]
-    return [expr {$charge / $swing}]
+    return $figures
+}
+
+# The points of a curve from FROM to TO, with the ends interpolated where
+# they fall between points
+proc ::zilk::capacitance::clip {points from to} {
+    set kept {}
+    foreach point $points next [lrange $points 1 end] {
+        lassign $point x y
+        if {$x >= $from && $x <= $to} { lappend kept $point }
+        if {$next eq ""} break
+        lassign $next x2 y2
+        foreach end [list $from $to] {
+            if {$end > $x && $end < $x2} {
+                lappend kept [list $end [expr {$y + ($y2 - $y) * ($end - $x) / ($x2 - $x)}]]
+            }
+        }
+    }
+    return [lsort -real -index 0 $kept]
 }
 
 # Decks of the output capacitance of each three-state output, at the input
@@ -98,14 +129,19 @@ proc ::zilk::capacitance::zcap_jobs {view table context} {
     return [list $jobs $layout]
 }
 
-# Charge over swing of each copy of a capacitance deck, input or output
-# pin, in layout order. pincaps takes the mean over the vectors of a pin.
+# Capacitance of each copy of a capacitance deck, input or output pin, in
+# layout order: up to the delay threshold (rise, fall) and over the whole
+# swing (swing_rise, swing_fall). pincaps takes the mean over the vectors
+# of a pin.
 proc ::zilk::capacitance::vector_caps {view layout results} {
     set cell [dict get $view cell]
     set high [dict get $view high]
     if {![llength $layout]} {
         error "$cell: no vector to give a figure for" {} {ZILK AUDIT}
     }
+    set swings [dict create swing_rise $high swing_fall $high \
+        rise [expr {[::zilk::deck::threshold $view rise] * $high}] \
+        fall [expr {(1.0 - [::zilk::deck::threshold $view fall]) * $high}]]
     set figures {}
     foreach copy $layout {
         set pin [dict get $copy pin]
@@ -114,8 +150,12 @@ proc ::zilk::capacitance::vector_caps {view layout results} {
             error "$cell pin $pin: no results from $job" {} {ZILK AUDIT}
         }
         set figure [dict create pin $pin side [dict get $copy side]]
-        foreach edge {rise fall} sense {-1.0 1.0} {
-            set name [dict get $copy $edge]
+        foreach kind {rise fall swing_rise swing_fall} {
+            set edge [lindex [split $kind _] end]
+            if {![dict exists $copy $kind]} {
+                error "$cell pin $pin: the layout of $job names no $kind charge" {} {ZILK AUDIT}
+            }
+            set name [dict get $copy $kind]
             if {![dict exists $results $job $name]} {
                 error "$cell pin $pin: $job printed no $name" {} {ZILK AUDIT}
             }
@@ -124,11 +164,11 @@ proc ::zilk::capacitance::vector_caps {view layout results} {
                 error "$cell pin $pin: $edge charge $name \"$charge\" is not a number" {} {ZILK AUDIT}
             }
             # The source's branch current is negative while it charges the pin
-            set value [expr {$sense * $charge / $high}]
+            set value [expr {($edge eq "rise" ? -1.0 : 1.0) * $charge / [dict get $swings $kind]}]
             if {$value <= 0} {
-                error "$cell pin $pin[string trimright " [::zilk::deck::label [dict get $copy side]]"]: $edge charge has the wrong sign ($value F)" {} {ZILK AUDIT}
+                error "$cell pin $pin[string trimright " [::zilk::deck::label [dict get $copy side]]"]: $edge charge $name has the wrong sign ($value F)" {} {ZILK AUDIT}
             }
-            dict set figure $edge $value
+            dict set figure $kind $value
         }
         lappend figures $figure
     }

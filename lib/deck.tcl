@@ -264,8 +264,8 @@ proc ::zilk::deck::pincap_deck {view copies {settle ""} {first 0}} {
         set copy [ramp_copy $view $pin $vector c$index VIN $times]
         lappend lines {*}[dict get $copy lines]
         lappend measures {*}[dict get $copy measures]
-        lappend expects [dict get $copy rise] [dict get $copy fall]
-        lappend layout [dict create pin $pin side $vector rise [dict get $copy rise] fall [dict get $copy fall]]
+        lappend expects {*}[dict values [dict remove $copy lines measures]]
+        lappend layout [dict merge [dict create pin $pin side $vector] [dict remove $copy lines measures]]
         incr index
     }
 
@@ -303,8 +303,8 @@ proc ::zilk::deck::zcap {view pin vectors {first 0} {settle ""}} {
         lappend copies "* vector $index: [label $vector]"
         lappend copies {*}[dict get $copy lines]
         lappend measures {*}[dict get $copy measures]
-        lappend expects [dict get $copy rise] [dict get $copy fall]
-        lappend layout [dict create pin $pin side $vector rise [dict get $copy rise] fall [dict get $copy fall]]
+        lappend expects {*}[dict values [dict remove $copy lines measures]]
+        lappend layout [dict merge [dict create pin $pin side $vector] [dict remove $copy lines measures]]
         incr index
     }
 
@@ -350,10 +350,11 @@ proc ::zilk::deck::ramp_supplies {view} {
 
 # One copy with PIN on the ramp source SOURCE_SUFFIX, the inputs in VECTOR
 # tied to a rail and every other port on a node of its own. The charge of
-# each edge is integrated from one ramp length before the edge, so that the
-# whole ramp is inside the window. Each ramp has evenly spaced corners at
-# most pincap_step_s apart. ngspice ends a step on every PWL corner, so the
-# pin moves in steps no longer than that even where the transient's largest
+# each edge is integrated from half the lead before the edge, once over the
+# whole swing and once up to the pin's delay threshold, where the ramp has a
+# corner of its own. Each ramp has evenly spaced corners at most
+# pincap_step_s apart. ngspice ends a step on every PWL corner, so the pin
+# moves in steps no longer than that even where the transient's largest
 # step is longer.
 proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
     dict with times {}
@@ -368,12 +369,25 @@ proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
             lappend nodes ${port}_$suffix
         }
     }
+
+    # The pin crosses its threshold at SHARE of a rising ramp and at
+    # 1 - SHARE of a falling one
+    set reached [dict create]
+    foreach edge {rise fall} {
+        set share [threshold $view $edge]
+        dict set reached $edge [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+    }
     set count [expr {int(ceil($ramp / [::zilk::spec::get pincap_step_s] - 1e-9))}]
     set wave [list 0 0]
-    foreach start [list $rise_at $fall_at] rising {1 0} {
+    foreach start [list $rise_at $fall_at] edge {rise fall} {
+        set shares [list [dict get $reached $edge]]
         for {set k 0} {$k <= $count} {incr k} {
-            set share [expr {$rising ? $k : $count - $k}]
-            lappend wave [expr {$start + $ramp * $k / $count}] [expr {$high * $share / $count}]
+            set share [expr {double($k) / $count}]
+            if {abs($share - [dict get $reached $edge]) > 1e-6} { lappend shares $share }
+        }
+        foreach share [lsort -real $shares] {
+            set level [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+            lappend wave [expr {$start + $ramp * $share}] [expr {$high * $level}]
         }
     }
 
@@ -381,13 +395,31 @@ proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
     lappend lines "X$suffix [join $nodes] [dict get $view cell]"
     lappend lines "${source}_$suffix ${pin}_$suffix 0 PWL([join [lmap value $wave {number $value}]])"
     set branch [string tolower $source]_$suffix#branch
-    set rise [result_name $suffix qrise]
-    set fall [result_name $suffix qfall]
+    set names [dict create]
     set measures {}
-    lappend measures "meas tran $rise integ $branch from=[number [expr {$rise_at - $ramp}]] to=[number $fall_at]"
-    lappend measures "meas tran $fall integ $branch from=[number [expr {$fall_at - $ramp}]] to=[number $stop]"
-    lappend measures "print $rise $fall"
-    return [dict create lines $lines measures $measures rise $rise fall $fall]
+    foreach edge {rise fall} start [list $rise_at $fall_at] end [list $fall_at $stop] {
+        set swing [result_name $suffix q$edge]
+        set delay [result_name $suffix q${edge}_th]
+        set from [number [expr {$start - $rise_at / 2.0}]]
+        lappend measures "meas tran $swing integ $branch from=$from to=[number $end]"
+        lappend measures "meas tran $delay integ $branch from=$from to=[number [expr {$start + $ramp * [dict get $reached $edge]}]]"
+        dict set names $edge $delay
+        dict set names swing_$edge $swing
+    }
+    lappend measures "print [join [dict values $names]]"
+    return [dict merge [dict create lines $lines measures $measures] $names]
+}
+
+# The delay threshold of an input edge as a share of the swing
+proc ::zilk::deck::threshold {view edge} {
+    if {![dict exists $view thresholds $edge]} {
+        error "[dict get $view cell]: no input threshold for the $edge edge" {} {ZILK DECK}
+    }
+    set share [dict get $view thresholds $edge]
+    if {![string is double -strict $share] || !($share > 0.0 && $share < 1.0)} {
+        error "[dict get $view cell]: input threshold \"$share\" of the $edge edge is not a share between 0 and 1" {} {ZILK DECK}
+    }
+    return $share
 }
 
 # The levels of the inputs other than PIN, from SIDE, which must give each

@@ -65,10 +65,22 @@ proc ::zilk::leakage::view {kit header shipped netlist} {
         }
     }
 
+    # Delay thresholds of the inputs, as shares of the swing
+    set thresholds [dict create]
+    foreach edge {rise fall} {
+        set name input_threshold_pct_$edge
+        set value ""
+        if {[dict exists $header thresholds $name]} { set value [dict get $header thresholds $name] }
+        if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value] || !($value > 0 && $value < 100)} {
+            error "[dict get $header file]: $name \"$value\" is not a percentage between 0 and 100" {} {ZILK AUDIT}
+        }
+        dict set thresholds $edge [expr {$value / 100.0}]
+    }
+
     return [dict create cell $cell kit [dict get $kit name] corner [dict get $kit corner] \
         temp [dict get $condition temperature] models [::zilk::models::text $kit $cell [::zilk::models::devices $netlist]] \
         netlist $netlist supplies $supplies power $power high [dict get $supplies $power] \
-        inputs $inputs outputs $outputs tristate $tristate]
+        inputs $inputs outputs $outputs tristate $tristate thresholds $thresholds]
 }
 
 proc ::zilk::leakage::states {view} {

@@ -111,7 +111,7 @@ proc ::zilk::report::findings {folder kit corner files findings agreement {disab
 
     set channel [open [file join $folder findings.md] w]
     puts $channel "# Leakage and pin capacitance findings, $kit $corner\n"
-    puts $channel "Made by `$files`. Errors are (measured - shipped) / shipped.\n"
+    puts $channel "Made by `$files`. Errors are (measured - shipped) / shipped. A pin capacitance is the charge that the pin draws from a ramp up to its delay threshold, over the swing to that threshold.\n"
     puts $channel "## Kit agreement\n"
     puts $channel "| Cell | Named by | States compared | Median error (%) | Bound (%) | Leakage |"
     puts $channel "|---|---|---|---|---|---|"
@@ -140,12 +140,12 @@ proc ::zilk::report::findings {folder kit corner files findings agreement {disab
     }
     if {[llength $zcaps]} {
         puts $channel "\n## Output capacitance with the driver off\n"
-        puts $channel "Charge over swing from a ramp on the output at each input vector where it is Z. The written figure is the mean over the vectors.\n"
-        puts $channel "| Cell | Pin | Inputs | Rise (fF) | Fall (fF) |"
-        puts $channel "|---|---|---|---|---|"
+        puts $channel "Charge from a ramp on the output at each input vector where it is Z, up to the delay threshold over the swing to it (the written figure is the mean over the vectors), and over the whole swing.\n"
+        puts $channel "| Cell | Pin | Inputs | Rise (fF) | Fall (fF) | Whole swing, rise (fF) | Whole swing, fall (fF) |"
+        puts $channel "|---|---|---|---|---|---|---|"
         foreach row $zcaps {
-            lassign $row cell pin inputs rise fall
-            puts $channel "| $cell | $pin | $inputs | [figure capacitance $rise] | [figure capacitance $fall] |"
+            lassign $row cell pin inputs rise fall swing_rise swing_fall
+            puts $channel "| $cell | $pin | $inputs | [join [lmap value [list $rise $fall $swing_rise $swing_fall] {figure capacitance $value}] { | }] |"
         }
     }
     puts $channel "\n## Findings\n"

@@ -63,22 +63,27 @@ namespace eval ::zilk::spec {
     variable models_agreement_pct 0.01
 
     # Input capacitance: a lead from the operating point, a full-swing ramp up,
-    # a settling time, the ramp down and a settling time again
+    # a settling time, the ramp down and a settling time again. The written
+    # figure is the charge up to the delay threshold over the swing to it,
+    # and it grows with the ramp, because the cell's own output moves further
+    # before the pin reaches the threshold. In runs of 2026-12-21 the A pin of
+    # sky130_fd_sc_hd__inv_8 drew 15.07 fF rising at 0.1 ns, 19.47 at 2 ns,
+    # 19.59 at 4 ns and 19.61 at 16 ns, and sg13g2_inv_8 18.31, 21.18, 21.91
+    # and 23.26 fF. A ramp of 4 ns puts chains of the sky130 inv_8 at fanout
+    # 16 and 32 within the timed-path bound in OpenSTA.
     variable pincap_lead_s 0.2e-9
-    variable pincap_ramp_s 100e-12
+    variable pincap_ramp_s 4e-9
     variable pincap_settle_s 2e-9
 
-    # Largest spacing of the corners of each ramp (also the transient's own
-    # step), and the count of steps that bounds the step while the cell
-    # settles (5 ps in a 2 ns window). The truncation error never cuts the
-    # step, so these two set every deck's time points. In runs of every pin
-    # of both kits on 2026-12-21, a corner every 8 ps (13 intervals of
-    # 7.7 ps) took a quarter fewer points than every 2 ps and moved no
-    # written figure by more than 0.079 % (sky130_fd_sc_hd__buf_1 A fall).
-    # Every 5 ps moved sg13g2_buf_1 A rise by 0.104 %, and 300 and 200 steps
-    # moved figures by up to 0.19 and 0.42 %.
-    variable pincap_step_s 8e-12
-    variable pincap_settle_steps 400
+    # Largest spacing of the corners of each ramp, the transient's own step,
+    # and the count of steps that bounds the step while the cell settles
+    # (10 ps in a 2 ns window). In runs of every pin of both kits on
+    # 2026-12-21, corners every 40 ps with 200 steps moved no figure by more
+    # than 0.029 % against every 8 ps with 400 steps (sg13g2_inv_8 A rise),
+    # in a third of the ngspice time; every 80 ps with 100 steps moved
+    # figures by up to 0.090 %.
+    variable pincap_step_s 40e-12
+    variable pincap_settle_steps 200
 
     # Doubling the settling time must move no pin capacitance by more than this
     variable pincap_settle_pct 1.0
@@ -96,10 +101,10 @@ namespace eval ::zilk::spec {
 
     # Copies in one input-capacitance transient, flip-flops included, taken
     # in pin order so that a pin's side vectors can fall into two decks. The
-    # copies of a deck share its time points, so in the runs of 2026-12-21
-    # decks of 1 to 32 copies moved no written figure by more than 0.007 %.
-    # Decks of 4 took about 15 % less CPU time than whole pins up to 32 (8
-    # for a flip-flop) for the same Newton iterations.
+    # copies of a deck share its time points, so in runs of the 0.1 ns ramp
+    # on 2026-12-21 decks of 1 to 32 copies moved no charge over the swing by
+    # more than 0.007 %. Decks of 4 took about 15 % less CPU time than whole
+    # pins up to 32 (8 for a flip-flop) for the same Newton iterations.
     variable pincap_copies 4
 
     # NLDM tables of a timing arc: points on each axis, log-spaced over the

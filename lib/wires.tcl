@@ -553,12 +553,13 @@ proc ::zilk::wires::audit_figures {kit cell input} {
         error "[file join $folder pincap.csv]: [llength $caps] rows of $cell pin $input, not one" {} {ZILK WIRES}
     }
     set figures [dict create cell $cell]
-    foreach edge {rise fall} {
-        set value [dict get [lindex $caps 0] ${edge}_f]
+    foreach {column key} {rise_f cpin_rise fall_f cpin_fall swing_rise_f cpin_swing_rise} {
+        set value ""
+        if {[dict exists [lindex $caps 0] $column]} { set value [dict get [lindex $caps 0] $column] }
         if {![::zilk::statistics::finite $value] || $value <= 0} {
-            error "[file join $folder pincap.csv]: $cell pin $input ${edge}_f \"$value\" is not a positive number" {} {ZILK WIRES}
+            error "[file join $folder pincap.csv]: $cell pin $input $column \"$value\" is not a positive number" {} {ZILK WIRES}
         }
-        dict set figures cpin_$edge $value
+        dict set figures $key $value
     }
     set states [lmap row [::zilk::report::read_csv [file join $folder states.csv]] {
         expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
@@ -813,7 +814,8 @@ proc ::zilk::wires::run {kitname {names {}}} {
     set view [::zilk::leakage::view $kit $header [dict get $shipped $cell] $netlist]
     set input [lindex [dict get $view inputs] 0]
     set driver [audit_figures $kit $cell $input]
-    set cpin [expr {max([dict get $driver cpin_rise], [dict get $driver cpin_fall])}]
+    # The settling windows take the charge over the whole swing
+    set cpin [dict get $driver cpin_swing_rise]
     set context [::zilk::kits::run_context $kit]
     set segments [::zilk::spec::get wire_segments]
 
@@ -954,13 +956,13 @@ proc ::zilk::wires::run {kitname {names {}}} {
             }
 
             # Energy of the lone wire: the wire and the load pin are charged
-            # on the rising edge
+            # over the whole swing on the rising edge
             if {$form ne "lone"} continue
             set delay [expr {([dict get $figure edges rise path] + [dict get $figure edges fall path]) / 2.0}]
-            set power [power [dict get $driver cpin_rise] $cwire [dict get $driver vdd] [dict get $driver leakage_a] $delay]
+            set power [power [dict get $driver cpin_swing_rise] $cwire [dict get $driver vdd] [dict get $driver leakage_a] $delay]
             set integrated [dict get $figure energy]
             lappend energy_rows [list $name [format %.6g $wire_length] $fraction [format %.6g [expr {$delay * 1e9}]] \
-                [format %.6g [expr {$cwire * 1e15}]] [format %.6g [expr {[dict get $driver cpin_rise] * 1e15}]] \
+                [format %.6g [expr {$cwire * 1e15}]] [format %.6g [expr {[dict get $driver cpin_swing_rise] * 1e15}]] \
                 [format %.6g [dict get $driver vdd]] [format %.6g [dict get $driver leakage_a]] \
                 [format %.6g [dict get $power power]] [format %.6g [expr {[dict get $power energy] * 1e15}]] \
                 [format %.6g [expr {[dict get $power edp] * 1e24}]] [format %.6g [expr {$integrated * 1e15}]] \
@@ -1063,7 +1065,9 @@ proc ::zilk::wires::report {path kit corner made cell driver layer_rows wire_row
     set leakage [expr {[dict get $driver leakage] eq "written" ? "as written in our Liberty" \
         : "measured, although it is left out of our written Liberty"}]
     lappend lines "The load pin is [format %.4g [expr {[dict get $driver cpin_rise] * 1e15}]] fF rising and\
-        [format %.4g [expr {[dict get $driver cpin_fall] * 1e15}]] fF falling, and the driver's mean leakage current over its\
+        [format %.4g [expr {[dict get $driver cpin_fall] * 1e15}]] fF falling up to its delay threshold\
+        ([format %.4g [expr {[dict get $driver cpin_swing_rise] * 1e15}]] fF over the whole rising swing, which the energy and the settling windows take),\
+        and the driver's mean leakage current over its\
         [dict get $driver states] states is [format %.4g [expr {[dict get $driver leakage_a] * 1e12}]] pA ($leakage), both from the audit." ""
     lappend lines "| Driver output edge | R0 (ohm) | Delay into [format %.4g [expr {[lindex $driver_rows 0 3] * 1e15}]] fF (ns) | Delay into [format %.4g [expr {[lindex $driver_rows 0 4] * 1e15}]] fF (ns) |"
     lappend lines "|---|---|---|---|"

@@ -117,6 +117,49 @@ test audit-18 {pincap.csv sets the shipped figure and its error beside each meas
     set hand [format %+.1f [expr {100.0 * ([dict get $row rise_f] - 0.0228521e-12) / 0.0228521e-12}]]
     list [dict get $row shipped_rise_f] [dict get $row shipped_rise_from] [expr {$hand eq [dict get $row rise_error_pct]}]
 } {2.28521e-14 rise_capacitance 1}
+
+# The first line of a table in the audit folder
+proc columns {name} {
+    set channel [open [file join $::audit_folder $name]]
+    set line [gets $channel]
+    close $channel
+    split $line ,
+}
+test audit-33 {pincap.csv and zcap.csv give the figures over the whole swing after those up to the threshold} {
+    set positive 1
+    foreach name {pincap.csv zcap.csv} {
+        foreach row [::zilk::report::read_csv [file join $audit_folder $name]] {
+            foreach kind {rise_f fall_f swing_rise_f swing_fall_f} {
+                if {![string is double -strict [dict get $row $kind]] || !([dict get $row $kind] > 0)} { set positive 0 }
+            }
+        }
+    }
+    list [columns pincap.csv] [columns zcap.csv] $positive
+} {{cell pin rise_f fall_f swing_rise_f swing_fall_f shipped_rise_f shipped_fall_f shipped_rise_from shipped_fall_from rise_error_pct fall_error_pct} {cell pin inputs rise_f fall_f swing_rise_f swing_fall_f} 1}
+test audit-34 {the written sg13g2_inv_8 A takes the figures up to the threshold, not those over the swing} {
+    set row [lindex [lmap row [::zilk::report::read_csv [file join $audit_folder pincap.csv]] {
+        expr {[dict get $row cell] eq "sg13g2_inv_8" ? $row : [continue]}}] 0]
+    set path [file join $liberty_folder cells sg13g2_inv_8.lib]
+    set header [::zilk::liberty::read_header $path]
+    set cell [dict get [::zilk::liberty::read_cells $path $header sg13g2_inv_8] sg13g2_inv_8]
+    set pin [lindex [lmap pin [dict get $cell pins] {expr {[dict get $pin name] eq "A" ? $pin : [continue]}}] 0]
+    lmap edge {rise fall} {
+        set written [::zilk::liberty::si $header capacitance [dict get $pin ${edge}_capacitance]]
+        list [expr {abs($written - [dict get $row ${edge}_f]) <= 1e-5 * $written}] \
+            [expr {abs($written - [dict get $row swing_${edge}_f]) > 1e-3 * $written}]
+    }
+} {{1 1} {1 1}}
+test audit-35 {findings.md lists every zcap.csv row with its four figures in fF} {
+    set channel [open [file join $audit_folder findings.md]]
+    set text [read $channel]
+    close $channel
+    lmap row [::zilk::report::read_csv [file join $audit_folder zcap.csv]] {
+        set line "| [dict get $row cell] | [dict get $row pin] | [dict get $row inputs] | [join [lmap kind {rise_f fall_f swing_rise_f swing_fall_f} {
+            format %.4g [expr {[dict get $row $kind] * 1e15}]}] { | }] |"
+        expr {[string first \n$line\n $text] >= 0}
+    }
+} {1 1}
+
 test audit-19 {every pin capacitance finding is in fF} {
     set units {}
     foreach row [::zilk::report::read_csv [file join $audit_folder findings.csv]] {

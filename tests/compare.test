@@ -8,7 +8,7 @@ package require zilk::comparison
 
 # An inverter with measured powers in pW for input low and input high
 proc view {} {
-    return {cell inv inputs A outputs Y supplies {VDD 1.2 VSS 0} high 1.2}
+    return {cell inv inputs A outputs Y supplies {VDD 1.2 VSS 0} high 1.2 thresholds {rise 0.5 fall 0.5}}
 }
 proc table {low high} {
     set rows {}
@@ -100,19 +100,21 @@ test table-1 {an output between the rails fails the run} -body {
 test table-2 {a promised value missing fails} -body {
     ::zilk::leakage::table [view] {s0_v_y 1.2} demo.form_a
 } -returnCodes error -match glob -result {*s0_i_*}
-test pincap-1 {charge over swing, rise and fall, by hand} {
-    set layout {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap0}}
-    set caps [::zilk::capacitance::pincaps [view] $layout {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.64e-14}}]
-    list [format %.3g [dict get $caps A rise]] [format %.3g [dict get $caps A fall]]
-} {2e-14 2.2e-14}
+# Charges up to the threshold of 0.6 V and over the whole swing of 1.2 V
+set pincap_layout {{pin A side {} rise c0_qrise_th fall c0_qfall_th swing_rise c0_qrise swing_fall c0_qfall job demo.pincap0}}
+test pincap-1 {charge up to the threshold and over the swing, rise and fall, by hand} {
+    set caps [::zilk::capacitance::pincaps [view] $pincap_layout \
+        {demo.pincap0 {c0_qrise_th -1.32e-14 c0_qrise -2.4e-14 c0_qfall_th 1.5e-14 c0_qfall 2.64e-14}}]
+    lmap kind {rise fall swing_rise swing_fall mean} {format %.3g [dict get $caps A $kind]}
+} {2.2e-14 2.5e-14 2e-14 2.2e-14 2.35e-14}
 test pincap-2 {a charge of the wrong sign fails} -body {
-    ::zilk::capacitance::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap0}} \
-        {demo.pincap0 {c0_qrise 2.4e-14 c0_qfall 2.4e-14}}
-} -returnCodes error -match glob -result {*rise charge has the wrong sign*}
+    ::zilk::capacitance::pincaps [view] $pincap_layout \
+        {demo.pincap0 {c0_qrise_th 1.2e-14 c0_qrise -2.4e-14 c0_qfall_th 1.2e-14 c0_qfall 2.4e-14}}
+} -returnCodes error -match glob -result {*rise charge c0_qrise_th has the wrong sign*}
 
 test pincap-3 {a copy whose job printed nothing fails} -body {
-    ::zilk::capacitance::pincaps [view] {{pin A side {} rise c0_qrise fall c0_qfall job demo.pincap1}} \
-        {demo.pincap0 {c0_qrise -2.4e-14 c0_qfall 2.4e-14}}
+    ::zilk::capacitance::pincaps [view] [list [dict replace [lindex $pincap_layout 0] job demo.pincap1]] \
+        {demo.pincap0 {c0_qrise_th -1.2e-14 c0_qrise -2.4e-14 c0_qfall_th 1.2e-14 c0_qfall 2.4e-14}}
 } -returnCodes error -match glob -result {*demo.pincap1*}
 
 # Form B copies from several decks, by hand

@@ -8,7 +8,7 @@ foreach stage {spec kits liberty netlist deck pool leakage capacitance compariso
 
 # A two-input cell with measured and shipped pin capacitances in fF
 proc view {} {
-    return {cell nand inputs {A B} outputs Y supplies {VDD 1.2 VSS 0} high 1.2}
+    return {cell nand inputs {A B} outputs Y supplies {VDD 1.2 VSS 0} high 1.2 thresholds {rise 0.5 fall 0.5}}
 }
 proc header {} {
     return {file demo.lib library demo scale {leakage_power 1e-12 capacitance 1e-12}}
@@ -102,16 +102,89 @@ test pinreport-2 {a finding of an unknown quantity fails} -body {
         [list [::zilk::comparison::finding nand "state off" "A" 1e-12 2e-12 100.0 "" energy]] {}
 } -returnCodes error -match glob -result {*no report unit for quantity "energy"*}
 
-# AC figure, by hand
-# C(V) of 2, 4 and 3 fF at 0, 0.6 and 1.2 V: 1.8 + 2.1 = 3.9 fF V over 1.2 V
-proc ac_results {c0 c1 c2} {
+# Figures of each copy by hand, with unequal thresholds on each edge and
+# unequal charges, so that an exchanged edge or share, or a factor of 2,
+# shows. Rise is up to 0.48 V of 1.2 V and fall from 1.2 V down to 0.84 V.
+proc threshold_view {rise fall} {
+    dict replace [view] thresholds [dict create rise $rise fall $fall]
+}
+set copy_layout {
+    {pin A side {B 0} rise c0_qrise_th fall c0_qfall_th swing_rise c0_qrise swing_fall c0_qfall job nand.pincap0}
+    {pin A side {B 1} rise c1_qrise_th fall c1_qfall_th swing_rise c1_qrise swing_fall c1_qfall job nand.pincap0}
+}
+# 5, 7, 6 and 6.5 fF with B low, 3, 4.5, 3.5 and 3.8 fF with B high
+set copy_results {nand.pincap0 {
+    c0_qrise_th -2.4e-15 c0_qfall_th 2.52e-15 c0_qrise -7.2e-15 c0_qfall 7.8e-15
+    c1_qrise_th -1.44e-15 c1_qfall_th 1.62e-15 c1_qrise -4.2e-15 c1_qfall 4.56e-15}}
+proc copy_figures {layout results} {
+    lmap figure [::zilk::capacitance::vector_caps [threshold_view 0.4 0.7] $layout $results] {
+        list [dict get $figure side] {*}[lmap kind {rise fall swing_rise swing_fall} {
+            format %.6g [expr {[dict get $figure $kind] * 1e15}]}]
+    }
+}
+test vcap-1 {each copy up to its thresholds and over the swing, by hand} {
+    copy_figures $copy_layout $copy_results
+} {{{B 0} 5 7 6 6.5} {{B 1} 3 4.5 3.5 3.8}}
+test vcap-2 {the means over the copies, by hand} {
+    set caps [::zilk::capacitance::pincaps [threshold_view 0.4 0.7] $copy_layout $copy_results]
+    lmap kind {rise fall swing_rise swing_fall mean} {format %.6g [expr {[dict get $caps A $kind] * 1e15}]}
+} {4 5.75 4.75 5.15 4.875}
+test vcap-3 {a layout that names no charge of one kind fails, each kind} {
+    lmap kind {rise fall swing_rise swing_fall} {
+        catch {copy_figures [list [dict remove [lindex $copy_layout 0] $kind]] $copy_results} message
+        set message
+    }
+} {{nand pin A: the layout of nand.pincap0 names no rise charge} {nand pin A: the layout of nand.pincap0 names no fall charge} {nand pin A: the layout of nand.pincap0 names no swing_rise charge} {nand pin A: the layout of nand.pincap0 names no swing_fall charge}}
+test vcap-4 {results without the job fail} -body {
+    copy_figures $copy_layout [dict remove [dict get $copy_results nand.pincap0] c1_qfall_th]
+} -returnCodes error -result {nand pin A: no results from nand.pincap0}
+test vcap-5 {a charge missing from the job's results fails} -body {
+    copy_figures $copy_layout [dict create nand.pincap0 [dict remove [dict get $copy_results nand.pincap0] c1_qfall_th]]
+} -returnCodes error -result {nand pin A: nand.pincap0 printed no c1_qfall_th}
+test vcap-6 {a garbled charge fails} -body {
+    set results $copy_results
+    dict set results nand.pincap0 c0_qrise 7.2e-1x5
+    copy_figures $copy_layout $results
+} -returnCodes error -result {nand pin A: rise charge c0_qrise "7.2e-1x5" is not a number}
+test vcap-7 {a charge of the wrong sign fails, each of the four} {
+    lmap name {c1_qrise_th c1_qfall_th c1_qrise c1_qfall} {
+        set results $copy_results
+        dict set results nand.pincap0 $name [expr {-[dict get $results nand.pincap0 $name]}]
+        catch {copy_figures $copy_layout $results} message
+        regexp {^(.*) \((\S+) F\)$} $message -> text value
+        list $text [format %.4g $value]
+    }
+} {{{nand pin A B=1: rise charge c1_qrise_th has the wrong sign} -3e-15} {{nand pin A B=1: fall charge c1_qfall_th has the wrong sign} -4.5e-15} {{nand pin A B=1: rise charge c1_qrise has the wrong sign} -3.5e-15} {{nand pin A B=1: fall charge c1_qfall has the wrong sign} -3.8e-15}}
+
+# AC figure, by hand. C(V) in fF at each bias.
+proc ac_case {curve} {
     set scale [expr {-2.0 * acos(-1) * 1e6 * 1e-15}]
-    return [dict create k0_im [expr {$scale * $c0}] k1_im [expr {$scale * $c1}] k2_im [expr {$scale * $c2}]]
+    set layout {}
+    set results {}
+    set index 0
+    foreach point $curve {
+        lassign $point volts farads
+        lappend layout [dict create volts $volts name k${index}_im]
+        dict set results k${index}_im [expr {$scale * $farads}]
+        incr index
+    }
+    return [list $layout $results]
+}
+proc ac_femto {view curve} {
+    lassign [ac_case $curve] layout results
+    set figures [::zilk::capacitance::ac_capacitance $view $layout $results 1e6]
+    lmap kind {swing rise fall} {format %.10g [expr {[dict get $figures $kind] * 1e15}]}
+}
+proc ac_results {c0 c1 c2} {
+    lindex [ac_case [list [list 0.0 $c0] [list 0.6 $c1] [list 1.2 $c2]]] 1
 }
 set ac_layout {{volts 0.0 name k0_im} {volts 0.6 name k1_im} {volts 1.2 name k2_im}}
-test ac-1 {charge over swing from C(V), by hand} {
-    format %.4g [::zilk::capacitance::ac_capacitance [view] $ac_layout [ac_results 2 4 3] 1e6]
-} 3.25e-15
+
+# C(V) of 2, 4 and 3 fF at 0, 0.6 and 1.2 V: 1.8 + 2.1 = 3.9 fF V over 1.2 V,
+# 1.8 fF V up to the threshold of 0.6 V and 2.1 fF V above it
+test ac-1 {charge over the swing and split at the thresholds from C(V), by hand} {
+    ac_femto [view] {{0.0 2} {0.6 4} {1.2 3}}
+} {3.25 3 3.5}
 test ac-2 {a garbled current fails} -body {
     ::zilk::capacitance::ac_capacitance [view] $ac_layout [dict replace [ac_results 2 4 3] k1_im 1.2.3] 1e6
 } -returnCodes error -match glob -result {*AC current k1_im "1.2.3" is not a number*}
@@ -121,6 +194,32 @@ test ac-3 {a bias the run did not print fails} -body {
 test ac-4 {a charge that is not positive fails} -body {
     ::zilk::capacitance::ac_capacitance [view] $ac_layout [ac_results -2 -4 -3] 1e6
 } -returnCodes error -match glob -result {*not positive*}
+
+# A curve of 2, 5, 3, 4 and 6 fF every 0.3 V. A threshold of 0.37 is at
+# 0.444 V, where C is 5 - 2 * 0.144 / 0.3 = 4.04 fF, and one of 0.62 at
+# 0.744 V, where C is 3 + 0.144 / 0.3 = 3.48 fF.
+set curve {{0.0 2} {0.3 5} {0.6 3} {0.9 4} {1.2 6}}
+test ac-5 {clip interpolates an end between points and keeps one on a point once} {
+    lmap span {{0.444 1.2} {0.3 0.744} {0.0 1.2}} {
+        lmap point [::zilk::capacitance::clip $curve {*}$span] {lmap value $point {format %.6g $value}}
+    }
+} {{{0.444 4.04} {0.6 3} {0.9 4} {1.2 6}} {{0.3 5} {0.6 3} {0.744 3.48}} {{0 2} {0.3 5} {0.6 3} {0.9 4} {1.2 6}}}
+# Over the swing 1.05 + 1.2 + 1.05 + 1.5 = 4.8 fF V. Up to 0.444 V
+# 1.05 + (5 + 4.04) / 2 * 0.144 = 1.70088 fF V, and above it
+# (4.04 + 3) / 2 * 0.156 + 1.05 + 1.5 = 3.09912 fF V.
+test ac-6 {a threshold of 0.37 between points, by hand, and the split adds up to the swing} {
+    set figures [ac_femto [threshold_view 0.37 0.37] $curve]
+    lassign $figures swing rise fall
+    list $figures [expr {abs($swing * 1.2 - ($rise * 0.444 + $fall * 0.756)) < 1e-9 * $swing}]
+} {{4 3.830810811 4.099365079} 1}
+# Up to 0.744 V 1.05 + 1.2 + (3 + 3.48) / 2 * 0.144 = 2.71656 fF V, and
+# above it (3.48 + 4) / 2 * 0.156 + 1.5 = 2.08344 fF V
+test ac-7 {unequal thresholds, in both orders, each edge with its own} {
+    list [ac_femto [threshold_view 0.37 0.62] $curve] [ac_femto [threshold_view 0.62 0.37] $curve]
+} {{4 3.830810811 4.568947368} {4 3.651290323 4.099365079}}
+test ac-8 {the biases in any order give the same figures} {
+    expr {[ac_femto [threshold_view 0.37 0.62] [lreverse $curve]] eq [ac_femto [threshold_view 0.37 0.62] $curve]}
+} 1
 
 # Both simulations of one pin at one side vector, on each kit
 proc kit_view {kitname cell} {
@@ -152,8 +251,8 @@ test side-4 {the AC deck biases the pin at every point from 0 to the supply} {
         [regexp -line {^V_A A 0 DC 0 AC 1$} $deck]
 } [list [::zilk::spec::get pincap_ac_points] 0.0 1.2 [::zilk::spec::get pincap_ac_points] 1 1]
 
-# Transient charge of each edge against the AC figure, as error in percent of the AC figure
-proc both_figures {kitname cell pin side} {
+# Transient and AC figures of one pin at one side vector
+proc pin_figures {kitname cell pin side} {
     lassign [kit_view $kitname $cell] view context
     lassign [::zilk::deck::pincap $view [list $pin] "" 0 $side] deck expects layout
     lassign [::zilk::deck::pincap_ac $view $pin $side] ac_deck ac_expects ac_layout
@@ -164,9 +263,15 @@ proc both_figures {kitname cell pin side} {
     set caps [::zilk::capacitance::pincaps $view $layout $results]
     set ac [::zilk::capacitance::ac_capacitance $view $ac_layout [dict get $results $cell.ac] \
         [::zilk::spec::get pincap_ac_frequency_hz]]
+    return [list [dict get $caps $pin] $ac]
+}
+# Transient charge over the whole swing of each edge against the AC
+# figure, as the worst error in percent of the AC figure
+proc both_figures {kitname cell pin side} {
+    lassign [pin_figures $kitname $cell $pin $side] caps ac
     set worst 0.0
-    foreach edge {rise fall} {
-        set worst [expr {max($worst, abs([::zilk::statistics::error_pct $ac [dict get $caps $pin $edge]]))}]
+    foreach kind {swing_rise swing_fall} {
+        set worst [expr {max($worst, abs([::zilk::statistics::error_pct [dict get $ac swing] [dict get $caps $kind]]))}]
     }
     return $worst
 }
@@ -183,5 +288,107 @@ test second-3 {sg13g2_nand2_1 A with B high} {
 test second-4 {sky130_fd_sc_hd__nand2_1 A with B high} {
     expr {[both_figures sky130 sky130_fd_sc_hd__nand2_1 A {B 1}] <= [::zilk::spec::get pincap_ac_pct]}
 } 1
+
+# The AC figure split at the thresholds against the transient up to them.
+# On a 4 ns ramp the pin of sky130_fd_sc_hd__inv_8 is near enough to
+# quasi-static for the two to meet within 1 %, where sg13g2_inv_8 still
+# grows with the ramp and is not compared.
+test second-5 {sky130_fd_sc_hd__inv_8 A: up to each threshold the transient agrees with the AC split within 1 %} {
+    lassign [pin_figures sky130 sky130_fd_sc_hd__inv_8 A {}] caps ac
+    set femto {{value} {format %.4g [expr {$value * 1e15}]}}
+    puts "sky130_fd_sc_hd__inv_8 A in fF: AC rise [apply $femto [dict get $ac rise]] fall [apply $femto [dict get $ac fall]],\
+        transient on the [format %.3g [expr {[::zilk::spec::get pincap_ramp_s] * 1e9}]] ns ramp rise [apply $femto [dict get $caps rise]]\
+        fall [apply $femto [dict get $caps fall]]"
+    set results [lmap edge {rise fall} {
+        expr {abs([::zilk::statistics::error_pct [dict get $ac $edge] [dict get $caps $edge]]) <= 1.0}
+    }]
+    # The edges differ by far more than the bound, so an exchange would show
+    lappend results [expr {abs([dict get $caps rise] / [dict get $caps fall] - 1) > 0.01}]
+} {1 1 1}
+
+# A second simulation of the figures up to the thresholds: a deck of
+# another form, written by hand in tests/cases with its ramp's corners at
+# its ends only, where an F source copies the pin current into 1 F and the
+# charge is read where the pin crosses 50 % of the supply
+proc second_figures {kitname cell file} {
+    lassign [kit_view $kitname $cell] view context
+    set channel [open [file join [file dirname [file normalize [info script]]] cases pincap $file]]
+    set deck [string map [list "{{PDK_ROOT}}" [::zilk::kits::pdk_root]] [read $channel]]
+    close $channel
+    set names {}
+    foreach edge {rise fall} {
+        foreach point {from th end} { lappend names second_q_${edge}_$point }
+    }
+    set charges [dict get [::zilk::pool::run [list [dict create name $cell.second deck $deck expects $names kit $context]]] $cell.second]
+    set high [dict get $view high]
+    set swings [dict create rise [expr {0.5 * $high}] fall [expr {0.5 * $high}] swing_rise $high swing_fall $high]
+    set figures [dict create thresholds [dict get $view thresholds]]
+    foreach kind {rise fall swing_rise swing_fall} {
+        set edge [lindex [split $kind _] end]
+        set point [expr {$kind in {rise fall} ? "th" : "end"}]
+        set charge [expr {[dict get $charges second_q_${edge}_$point] - [dict get $charges second_q_${edge}_from]}]
+        dict set figures $kind [expr {($edge eq "rise" ? 1.0 : -1.0) * $charge / [dict get $swings $kind]}]
+    }
+    return $figures
+}
+proc second_errors {kitname cell file} {
+    set second [second_figures $kitname $cell $file]
+    lassign [pin_figures $kitname $cell A {}] caps
+    set femto {{figures kind} {format %.4f [expr {[dict get $figures $kind] * 1e15}]}}
+    puts "$cell A in fF, pincap deck against the hand-written one:[join [lmap kind {rise fall swing_rise swing_fall} {
+        string cat " $kind " [apply $femto $caps $kind] " " [apply $femto $second $kind]}] ,]"
+    set results [list [dict get $second thresholds]]
+    foreach kind {rise fall swing_rise swing_fall} {
+        lappend results $kind [expr {abs([dict get $caps $kind] - [dict get $second $kind]) <= 0.005 * [dict get $second $kind]}]
+    }
+    # The edges differ by more than the bound, so an exchange would show
+    lappend results [expr {abs([dict get $second rise] / [dict get $second fall] - 1) > 0.005}]
+}
+test second-6 {sky130_fd_sc_hd__inv_8 A: the pincap deck agrees with a hand-written deck within 0.5 %, up to each threshold and over the swing} {
+    second_errors sky130 sky130_fd_sc_hd__inv_8 second_sky130.sp
+} {{rise 0.5 fall 0.5} rise 1 fall 1 swing_rise 1 swing_fall 1 1}
+test second-7 {sg13g2_inv_8 A: the pincap deck agrees with a hand-written deck within 0.5 %, up to each threshold and over the swing} {
+    second_errors ihp-sg13g2 sg13g2_inv_8 second_sg13g2.sp
+} {{rise 0.5 fall 0.5} rise 1 fall 1 swing_rise 1 swing_fall 1 1}
+
+# Delay thresholds of the view from the Liberty header, in percent: a
+# missing, garbled or out-of-range one fails, one just inside each end
+# passes, and each edge keeps its own
+set ihp_kit [::zilk::kits::get ihp-sg13g2]
+set ihp_header [::zilk::liberty::read_header [dict get $ihp_kit liberty]]
+set ihp_shipped [dict get [::zilk::liberty::read_cells [dict get $ihp_kit liberty] $ihp_header sg13g2_inv_8] sg13g2_inv_8]
+set ihp_netlist [::zilk::netlist::read [dict get $ihp_kit netlist] sg13g2_inv_8]
+proc header_thresholds {rise fall} {
+    set header $::ihp_header
+    foreach edge {rise fall} value [list $rise $fall] {
+        if {$value eq "missing"} {
+            dict unset header thresholds input_threshold_pct_$edge
+        } else {
+            dict set header thresholds input_threshold_pct_$edge $value
+        }
+    }
+    if {[catch {::zilk::leakage::view $::ihp_kit $header $::ihp_shipped $::ihp_netlist} view]} {
+        return [list error [string map [list [dict get $header file] LIBERTY] $view]]
+    }
+    return [dict get $view thresholds]
+}
+test thresholds-1 {the kit's 50 % on each edge} {
+    header_thresholds 50 50
+} {rise 0.5 fall 0.5}
+test thresholds-2 {unequal thresholds in both orders} {
+    list [header_thresholds 40 70] [header_thresholds 70 40]
+} {{rise 0.4 fall 0.7} {rise 0.7 fall 0.4}}
+test thresholds-3 {1 and 99 % pass on either edge} {
+    list [header_thresholds 1 99] [header_thresholds 99 1]
+} {{rise 0.01 fall 0.99} {rise 0.99 fall 0.01}}
+test thresholds-4 {a missing threshold, 0, 100, -5, 150 and x fail on the rise} {
+    lmap value {missing 0 100 -5 150 x} { header_thresholds $value 50 }
+} {{error {LIBERTY: input_threshold_pct_rise "" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_rise "0" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_rise "100" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_rise "-5" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_rise "150" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_rise "x" is not a percentage between 0 and 100}}}
+test thresholds-5 {and on the fall} {
+    lmap value {missing 0 100 -5 150 x} { header_thresholds 50 $value }
+} {{error {LIBERTY: input_threshold_pct_fall "" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_fall "0" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_fall "100" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_fall "-5" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_fall "150" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_fall "x" is not a percentage between 0 and 100}}}
+test thresholds-6 {a hexadecimal or padded percentage fails} {
+    lmap value [list 0x10 " 50"] { header_thresholds $value 50 }
+} {{error {LIBERTY: input_threshold_pct_rise "0x10" is not a percentage between 0 and 100}} {error {LIBERTY: input_threshold_pct_rise " 50" is not a percentage between 0 and 100}}}
 
 cleanupTests

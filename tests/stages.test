@@ -70,7 +70,7 @@ test deck-3 {a value with no placeholder fails} -body {
 proc demo_view {} {
     set cell [::zilk::netlist::read [file join $::here cases netlist continued.spice] demo_nand2]
     return [dict create cell demo_nand2 corner demo temp 25 models "* models" netlist $cell \
-        supplies {VDD 1.2 VSS 0} power VDD high 1.2 inputs {A B} outputs Y]
+        supplies {VDD 1.2 VSS 0} power VDD high 1.2 inputs {A B} outputs Y thresholds {rise 0.5 fall 0.5}]
 }
 test deck-4 {form A promises every output and terminal of every state} {
     lassign [::zilk::deck::leakage_a [demo_view] {{A 0 B 0} {A 1 B 1}} [::zilk::spec::get leakage_options]] deck expects
@@ -95,14 +95,14 @@ test deck-5c {form B is split by the copy limit, each state's deck recorded} -se
 } -cleanup {
     set ::zilk::spec::form_b_copies $saved
 } -result {{demo_nand2.form_a demo_nand2.form_b0 demo_nand2.form_b1 demo_nand2.pincap0} {demo_nand2.form_b0 demo_nand2.form_b0 demo_nand2.form_b0 demo_nand2.form_b1} 5}
-test deck-6 {input capacitance has a copy for each pin and side vector} {
+test deck-6 {input capacitance has a copy for each pin and side vector, four charges a copy} {
     lassign [::zilk::deck::pincap [demo_view]] deck expects layout
     list [llength $layout] [lmap copy $layout {dict get $copy pin}] [llength $expects]
-} {4 {A A B B} 8}
+} {4 {A A B B} 16}
 test deck-7 {one pin's copies, numbered from a given index} {
     lassign [::zilk::deck::pincap [demo_view] B "" 5] deck expects layout
-    list [lmap copy $layout {dict get $copy pin}] [lrange $expects 0 1] [regexp -line {^Xc5 } $deck]
-} {{B B} {c5_qrise c5_qfall} 1}
+    list [lmap copy $layout {dict get $copy pin}] [lrange $expects 0 3] [regexp -line {^Xc5 } $deck]
+} {{B B} {c5_qrise_th c5_qrise c5_qfall_th c5_qfall} 1}
 test deck-8 {a pin the cell lacks fails} -body {
     ::zilk::deck::pincap [demo_view] C
 } -returnCodes error -result {demo_nand2 has no input C}
@@ -127,5 +127,68 @@ test deck-9d {a copy limit below one fails} -body {
 test deck-9e {a garbled copy limit fails} -body {
     pincap_decks 4x
 } -returnCodes error -result {input-capacitance copies a deck must be a positive integer, not "4x"}
+
+# Delay thresholds in the ramp and in the charge windows. On a 4 ns ramp
+# with a corner every 40 ps, 0.373 and 0.615 fall between corners and the
+# kits' 0.5 on the 50th.
+proc threshold_view {rise fall} {
+    dict replace [demo_view] thresholds [dict create rise $rise fall $fall]
+}
+proc threshold_deck {rise fall} {
+    lindex [::zilk::deck::pincap [threshold_view $rise $fall] A "" 0 {B 1}] 0
+}
+# Time and level of each corner of the ramp of copy c0
+proc ramp_pairs {deck} {
+    regexp -line {^VIN_c0 \S+ 0 PWL\((.*)\)$} $deck -> values
+    set pairs {}
+    foreach {time level} $values { lappend pairs [list $time $level] }
+    return $pairs
+}
+proc windows {deck} {
+    regexp -all -inline -line {^meas tran .*$} $deck
+}
+test deck-10 {a threshold between corners gets a corner exactly at the crossing of each edge, and the times still rise} {
+    set pairs [ramp_pairs [threshold_deck 0.373 0.615]]
+    set times [lmap pair $pairs {lindex $pair 0}]
+    list [llength $pairs] [lrange $pairs 38 40] [lrange $pairs 141 143] [expr {[lsort -real -unique $times] eq $times}]
+} {205 {{1.68e-09 0.444} {1.692e-09 0.4476} {1.72e-09 0.456}} {{7.72e-09 0.744} {7.74e-09 0.738} {7.76e-09 0.732}} 1}
+test deck-11 {the threshold windows end at those corners, the others at the next edge and the stop, all from half the lead before their edge} {
+    windows [threshold_deck 0.373 0.615]
+} {{meas tran c0_qrise integ vin_c0#branch from=1e-10 to=6.2e-09} {meas tran c0_qrise_th integ vin_c0#branch from=1e-10 to=1.692e-09} {meas tran c0_qfall integ vin_c0#branch from=6.1e-09 to=1.22e-08} {meas tran c0_qfall_th integ vin_c0#branch from=6.1e-09 to=7.74e-09}}
+test deck-12 {the thresholds exchanged move each edge's corner and window with its own share} {
+    set deck [threshold_deck 0.615 0.373]
+    set pairs [ramp_pairs $deck]
+    list [lsearch -inline -exact -index 0 $pairs 2.66e-09] [lsearch -inline -exact -index 0 $pairs 8.708e-09] \
+        [lmap line [windows $deck] {lindex $line end}]
+} {{2.66e-09 0.738} {8.708e-09 0.4476} {to=6.2e-09 to=2.66e-09 to=1.22e-08 to=8.708e-09}}
+test deck-13 {a threshold on a corner adds none: 101 corners an edge, the 50th at the crossing} {
+    set deck [threshold_deck 0.5 0.5]
+    set pairs [ramp_pairs $deck]
+    list [llength $pairs] [lindex $pairs 51] [lindex $pairs 152] [lmap line [windows $deck] {lindex $line end}]
+} {203 {2.2e-09 0.6} {8.2e-09 0.6} {to=6.2e-09 to=2.2e-09 to=1.22e-08 to=8.2e-09}}
+test deck-14 {with a lead of 0.4 ns every window opens 0.2 ns before its edge} -setup {
+    set saved $::zilk::spec::pincap_lead_s
+    set ::zilk::spec::pincap_lead_s 0.4e-9
+} -body {
+    windows [threshold_deck 0.5 0.5]
+} -cleanup {
+    set ::zilk::spec::pincap_lead_s $saved
+} -result {{meas tran c0_qrise integ vin_c0#branch from=2e-10 to=6.4e-09} {meas tran c0_qrise_th integ vin_c0#branch from=2e-10 to=2.4e-09} {meas tran c0_qfall integ vin_c0#branch from=6.2e-09 to=1.24e-08} {meas tran c0_qfall_th integ vin_c0#branch from=6.2e-09 to=8.4e-09}}
+test deck-15 {a share of 0, 1, below 0, above 1 or garbled fails on either edge, one just inside each end passes} {
+    set results {}
+    foreach share {0 1 -0.05 1.5 x 0.01 0.99} {
+        lappend results [list $share [catch {::zilk::deck::threshold [threshold_view $share 0.5] rise} rise] \
+            [catch {::zilk::deck::threshold [threshold_view 0.5 $share] fall} fall] $fall]
+    }
+    set results
+} {{0 1 1 {demo_nand2: input threshold "0" of the fall edge is not a share between 0 and 1}} {1 1 1 {demo_nand2: input threshold "1" of the fall edge is not a share between 0 and 1}} {-0.05 1 1 {demo_nand2: input threshold "-0.05" of the fall edge is not a share between 0 and 1}} {1.5 1 1 {demo_nand2: input threshold "1.5" of the fall edge is not a share between 0 and 1}} {x 1 1 {demo_nand2: input threshold "x" of the fall edge is not a share between 0 and 1}} {0.01 0 0 0.01} {0.99 0 0 0.99}}
+test deck-16 {a missing threshold fails, and so does the deck} {
+    set view [threshold_view 0.5 0.5]
+    dict unset view thresholds fall
+    list [catch {::zilk::deck::threshold [dict remove [demo_view] thresholds] rise} message] $message \
+        [catch {::zilk::deck::threshold $view fall} message] $message \
+        [catch {::zilk::deck::pincap $view} message] $message \
+        [catch {::zilk::deck::pincap [threshold_view 0.5 1]} message] $message
+} {1 {demo_nand2: no input threshold for the rise edge} 1 {demo_nand2: no input threshold for the fall edge} 1 {demo_nand2: no input threshold for the fall edge} 1 {demo_nand2: input threshold "1" of the fall edge is not a share between 0 and 1}}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* ZILK input capacitance: sg13g2_nand2_1 at typ_1p20V_25C, charge over swing on a ramp, rise then fall
+* ZILK input capacitance: sg13g2_nand2_1 at typ_1p20V_25C, charge on a ramp up to the delay threshold and over the swing, rise then fall
 * models: section mos_tt of {{PDK_ROOT}}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib, 2 of 2 files by need
 .param sg13g2_lv_nmos_vfbo   = 1.0
 .param sg13g2_lv_nmos_ctl    = 1.2080
@@ -49,15 +49,17 @@ V_VDD supply_VDD 0 DC 1.2
 V_VSS supply_VSS 0 DC 0
 V_HIGH zilk_high 0 DC 1.2
 Xc5 Y_c5 zilk_high B_c5 supply_VDD supply_VSS sg13g2_nand2_1
-VIN_c5 B_c5 0 PWL(0 0 2e-10 0 2.076923077e-10 0.09230769231 2.153846154e-10 0.1846153846 2.230769231e-10 0.2769230769 2.307692308e-10 0.3692307692 2.384615385e-10 0.4615384615 2.461538462e-10 0.5538461538 2.538461538e-10 0.6461538462 2.615384615e-10 0.7384615385 2.692307692e-10 0.8307692308 2.769230769e-10 0.9230769231 2.846153846e-10 1.015384615 2.923076923e-10 1.107692308 3e-10 1.2 4.3e-09 1.2 4.307692308e-09 1.107692308 4.315384615e-09 1.015384615 4.323076923e-09 0.9230769231 4.330769231e-09 0.8307692308 4.338461538e-09 0.7384615385 4.346153846e-09 0.6461538462 4.353846154e-09 0.5538461538 4.361538462e-09 0.4615384615 4.369230769e-09 0.3692307692 4.376923077e-09 0.2769230769 4.384615385e-09 0.1846153846 4.392307692e-09 0.09230769231 4.4e-09 0)
+VIN_c5 B_c5 0 PWL(0 0 2e-10 0 2.4e-10 0.012 2.8e-10 0.024 3.2e-10 0.036 3.6e-10 0.048 4e-10 0.06 4.4e-10 0.072 4.8e-10 0.084 5.2e-10 0.096 5.6e-10 0.108 6e-10 0.12 6.4e-10 0.132 6.8e-10 0.144 7.2e-10 0.156 7.6e-10 0.168 8e-10 0.18 8.4e-10 0.192 8.8e-10 0.204 9.2e-10 0.216 9.6e-10 0.228 1e-09 0.24 1.04e-09 0.252 1.08e-09 0.264 1.12e-09 0.276 1.16e-09 0.288 1.2e-09 0.3 1.24e-09 0.312 1.28e-09 0.324 1.32e-09 0.336 1.36e-09 0.348 1.4e-09 0.36 1.44e-09 0.372 1.48e-09 0.384 1.52e-09 0.396 1.56e-09 0.408 1.6e-09 0.42 1.64e-09 0.432 1.68e-09 0.444 1.72e-09 0.456 1.76e-09 0.468 1.8e-09 0.48 1.84e-09 0.492 1.88e-09 0.504 1.92e-09 0.516 1.96e-09 0.528 2e-09 0.54 2.04e-09 0.552 2.08e-09 0.564 2.12e-09 0.576 2.16e-09 0.588 2.2e-09 0.6 2.24e-09 0.612 2.28e-09 0.624 2.32e-09 0.636 2.36e-09 0.648 2.4e-09 0.66 2.44e-09 0.672 2.48e-09 0.684 2.52e-09 0.696 2.56e-09 0.708 2.6e-09 0.72 2.64e-09 0.732 2.68e-09 0.744 2.72e-09 0.756 2.76e-09 0.768 2.8e-09 0.78 2.84e-09 0.792 2.88e-09 0.804 2.92e-09 0.816 2.96e-09 0.828 3e-09 0.84 3.04e-09 0.852 3.08e-09 0.864 3.12e-09 0.876 3.16e-09 0.888 3.2e-09 0.9 3.24e-09 0.912 3.28e-09 0.924 3.32e-09 0.936 3.36e-09 0.948 3.4e-09 0.96 3.44e-09 0.972 3.48e-09 0.984 3.52e-09 0.996 3.56e-09 1.008 3.6e-09 1.02 3.64e-09 1.032 3.68e-09 1.044 3.72e-09 1.056 3.76e-09 1.068 3.8e-09 1.08 3.84e-09 1.092 3.88e-09 1.104 3.92e-09 1.116 3.96e-09 1.128 4e-09 1.14 4.04e-09 1.152 4.08e-09 1.164 4.12e-09 1.176 4.16e-09 1.188 4.2e-09 1.2 8.2e-09 1.2 8.24e-09 1.188 8.28e-09 1.176 8.32e-09 1.164 8.36e-09 1.152 8.4e-09 1.14 8.44e-09 1.128 8.48e-09 1.116 8.52e-09 1.104 8.56e-09 1.092 8.6e-09 1.08 8.64e-09 1.068 8.68e-09 1.056 8.72e-09 1.044 8.76e-09 1.032 8.8e-09 1.02 8.84e-09 1.008 8.88e-09 0.996 8.92e-09 0.984 8.96e-09 0.972 9e-09 0.96 9.04e-09 0.948 9.08e-09 0.936 9.12e-09 0.924 9.16e-09 0.912 9.2e-09 0.9 9.24e-09 0.888 9.28e-09 0.876 9.32e-09 0.864 9.36e-09 0.852 9.4e-09 0.84 9.44e-09 0.828 9.48e-09 0.816 9.52e-09 0.804 9.56e-09 0.792 9.6e-09 0.78 9.64e-09 0.768 9.68e-09 0.756 9.72e-09 0.744 9.76e-09 0.732 9.8e-09 0.72 9.84e-09 0.708 9.88e-09 0.696 9.92e-09 0.684 9.96e-09 0.672 1e-08 0.66 1.004e-08 0.648 1.008e-08 0.636 1.012e-08 0.624 1.016e-08 0.612 1.02e-08 0.6 1.024e-08 0.588 1.028e-08 0.576 1.032e-08 0.564 1.036e-08 0.552 1.04e-08 0.54 1.044e-08 0.528 1.048e-08 0.516 1.052e-08 0.504 1.056e-08 0.492 1.06e-08 0.48 1.064e-08 0.468 1.068e-08 0.456 1.072e-08 0.444 1.076e-08 0.432 1.08e-08 0.42 1.084e-08 0.408 1.088e-08 0.396 1.092e-08 0.384 1.096e-08 0.372 1.1e-08 0.36 1.104e-08 0.348 1.108e-08 0.336 1.112e-08 0.324 1.116e-08 0.312 1.12e-08 0.3 1.124e-08 0.288 1.128e-08 0.276 1.132e-08 0.264 1.136e-08 0.252 1.14e-08 0.24 1.144e-08 0.228 1.148e-08 0.216 1.152e-08 0.204 1.156e-08 0.192 1.16e-08 0.18 1.164e-08 0.168 1.168e-08 0.156 1.172e-08 0.144 1.176e-08 0.132 1.18e-08 0.12 1.184e-08 0.108 1.188e-08 0.096 1.192e-08 0.084 1.196e-08 0.072 1.2e-08 0.06 1.204e-08 0.048 1.208e-08 0.036 1.212e-08 0.024 1.216e-08 0.012 1.22e-08 0)
 
 .temp 25
 
 .control
 set numdgt=12
-tran 8e-12 8.4e-09 0 1e-11
-meas tran c5_qrise integ vin_c5#branch from=1e-10 to=4.3e-09
-meas tran c5_qfall integ vin_c5#branch from=4.2e-09 to=8.4e-09
-print c5_qrise c5_qfall
+tran 4e-11 1.62e-08 0 2e-11
+meas tran c5_qrise integ vin_c5#branch from=1e-10 to=8.2e-09
+meas tran c5_qrise_th integ vin_c5#branch from=1e-10 to=2.2e-09
+meas tran c5_qfall integ vin_c5#branch from=8.1e-09 to=1.62e-08
+meas tran c5_qfall_th integ vin_c5#branch from=8.1e-09 to=1.02e-08
+print c5_qrise_th c5_qrise c5_qfall_th c5_qfall
 .endc
 .end

@@ -133,8 +133,8 @@ shipped sg13g2_ebufn_2 disabled states match that figure within 0.9 and
 held at ground. The shipped sky130_fd_sc_hd__ebufn_4 disabled states lie
 23 to 37 % above ours held at the supply. Both cells derive function A and
 three_state TE_B, as shipped. Their output capacitance with the driver off
-is 5.11 and 4.88 fF (rise, fall) on sg13g2_ebufn_2, against a shipped 4.50
-and 7.40 fF, and 5.74 and 5.57 fF on sky130_fd_sc_hd__ebufn_4 against one
+is 4.97 and 5.09 fF (rise, fall) on sg13g2_ebufn_2, against a shipped 4.50
+and 7.40 fF, and 4.71 and 6.09 fF on sky130_fd_sc_hd__ebufn_4 against one
 shipped 5.20 fF. doc/audit.rst gives each state and vector.
 
 Each flip-flop is audited in every input vector, once for each stored bit
@@ -149,10 +149,17 @@ Q low, and 60 of its 80 states have no shipped `when`. The sky130 flip-flop
 misses kit agreement for the reason its inverter does: 91 to 97 % of each
 state's power enters through VPB. doc/audit.rst describes the method.
 
-Input pin capacitances up to the runs of 2026-12-19 were the figure of each
-pin's last side vector and not the mean over the side vectors. From
-2026-12-20 they are means, and the pin-capacitance findings changed with
-them (55 now, 38 of them on sky130, and 8 on each flip-flop).
+The written capacitance of a pin is the charge that it draws from a 4 ns
+ramp up to its delay threshold, over the swing to that threshold, on each
+edge, and the mean over the vectors of the other inputs. That is the load
+that sets a driver's delay in OpenSTA, which takes one capacitance for each
+load pin and edge. An input is no linear capacitor: the A pin of
+sky130_fd_sc_hd__inv_8 draws 19.59 fF rising and 13.26 fF falling up to
+50 %, against 16.45 fF over the whole swing on either edge (doc/audit.rst,
+Input capacitance). The whole-swing figure stays in pincap.csv for energy.
+Against the shipped figures, 38 sky130 and 7 ihp-sg13g2 pin capacitances
+miss by more than 10 %, 8 and 5 of them on the flip-flops, with one Z
+capacitance on sky130 and two on ihp-sg13g2 (`zilk run` of 2026-12-21).
 
 The mapping gate proved the mapped test design equal to the design on both
 kits, once with a disabled three-state output taken as 0 and once as 1: 30
@@ -258,14 +265,38 @@ run, it is -19.6 % (cell_rise) and -19.5 % (cell_fall), against the planning
 run's 17 to 18 %. doc/timing-KIT-CORNER.md gives each table.
 
 Two inv_8 in a chain from a ramp of 0.1 ns slew into 0.1 pF, timed by
-OpenSTA with the written Liberty against ngspice:
+OpenSTA with the written Liberty against ngspice (`zilk run` of
+2026-12-21):
 
 | Kit | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
-| sky130 | rise | 0.15102 ns | 0.14849 ns | +1.7 % |
-| sky130 | fall | 0.12852 ns | 0.12845 ns | +0.1 % |
-| ihp-sg13g2 | rise | 0.10144 ns | 0.096725 ns | +4.9 % |
-| ihp-sg13g2 | fall | 0.098172 ns | 0.094977 ns | +3.4 % |
+| sky130 | rise | 0.14725 ns | 0.14849 ns | -0.8 % |
+| sky130 | fall | 0.13351 ns | 0.12845 ns | +3.9 % |
+| ihp-sg13g2 | rise | 0.099462 ns | 0.096725 ns | +2.8 % |
+| ihp-sg13g2 | fall | 0.095693 ns | 0.094977 ns | +0.8 % |
+
+Chains of four sky130 inv_8 in which each stage drives N inv_8 pins (the
+next stage and N - 1 with open outputs), from a sky130_fd_sc_hd__inv_4 on an
+ideal step, timed from the first inv_8 input to the last output
+(tests/fanout.test, on the same build):
+
+| Fanouts | Input edge | OpenSTA | ngspice | Error |
+|---|---|---|---|---|
+| 32, 32, 32, 32 | rise | 2.0902 ns | 2.2498 ns | -7.1 % |
+| 32, 32, 32, 32 | fall | 2.2518 ns | 2.2572 ns | -0.2 % |
+| 16, 16, 16, 16 | rise | 1.0733 ns | 1.1409 ns | -5.9 % |
+| 16, 16, 16, 16 | fall | 1.1522 ns | 1.1464 ns | +0.5 % |
+| 4, 4, 4, 4 | rise | 0.30871 ns | 0.31045 ns | -0.6 % |
+| 4, 4, 4, 4 | fall | 0.32160 ns | 0.31416 ns | +2.4 % |
+| 16, 1, 16, 1 | rise | 0.37033 ns | 0.42011 ns | -11.8 % |
+| 16, 1, 16, 1 | fall | 0.71762 ns | 0.69102 ns | +3.9 % |
+| 1, 16, 1, 16 | rise | 0.70290 ns | 0.69027 ns | +1.8 % |
+| 1, 16, 1, 16 | fall | 0.32439 ns | 0.34863 ns | -7.0 % |
+
+The alternating chain misses the timed-path bound on its rising edge, a
+listed miss of the tests. OpenSTA takes one capacitance a pin and edge, and
+a pin's charge up to its delay threshold depends on the slew at the pin
+(doc/audit.rst, Input capacitance).
 
 signoff's reference check put the median error of our tables against the
 kit's at 11.9 % on sky130 and 7.1 % on ihp-sg13g2 (900 entries each), against
@@ -280,9 +311,8 @@ points, chain), and 1.6 and 1.0 s cached.
 
 ## Wires
 
-From `tclsh zilk wires` on 2026-12-20, on the tree of the commit that added
-the lone-wire benchmark, with the load pin and leakage of each inv_8 from the
-audit of the same tree. An inv_8 drives a ladder of 32 pi segments into the
+From `tclsh zilk run` on 2026-12-21, with the load pin and leakage of each
+inv_8 from the audit of the same run. An inv_8 drives a ladder of 32 pi segments into the
 input of a second inv_8, from a ramp of 0.1 ns. R and C are the tech LEF's at
 the layer's width, and the slew-bounded length is the longest wire whose
 far-end slew on the slower edge is within default_max_transition (1.5 ns on
@@ -294,33 +324,33 @@ against the energy integrated from the driver's supplies over one cycle.
 
 | Kit | Layer | R (ohm/um) | C (fF/um) | Slew-bounded length (um) | Path delay, rise (ns) | Path delay, fall (ns) | Elmore over ngspice, rise | Elmore over ngspice, fall | EDP (fJ ns) | Energy error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130 | li1 | 75.29 | 0.08768 | 435 | 1.051 | 0.827 | +16.4 % | +44.3 % | 166 | -9.8 % |
-| sky130 | met1 | 0.8929 | 0.08474 | 5070 | 1.126 | 0.899 | +5.1 % | +25.0 % | 1463 | -1.7 % |
-| sky130 | met2 | 0.8929 | 0.07789 | 5311 | 1.125 | 0.904 | +5.9 % | +25.5 % | 1414 | -1.7 % |
-| sky130 | met3 | 0.1567 | 0.08569 | 9595 | 1.166 | 0.711 | -8.8 % | +8.8 % | 2550 | -1.0 % |
-| sky130 | met4 | 0.1567 | 0.07588 | 10482 | 1.164 | 0.728 | -8.8 % | +10.4 % | 2489 | -1.0 % |
-| sky130 | met5 | 0.01781 | 0.08782 | 12293 | 1.128 | 0.533 | -4.6 % | -1.2 % | 2949 | -0.9 % |
-| ihp-sg13g2 | Metal1 | 0.8438 | 0.06878 | 8078 | 1.731 | 1.700 | +23.6 % | +25.5 % | 1433 | -2.2 % |
-| ihp-sg13g2 | Metal2 | 0.515 | 0.09302 | 8891 | 1.742 | 1.685 | +20.5 % | +24.1 % | 2102 | -1.6 % |
-| ihp-sg13g2 | Metal3 | 0.515 | 0.092 | 8941 | 1.742 | 1.685 | +20.5 % | +24.2 % | 2090 | -1.6 % |
-| ihp-sg13g2 | Metal4 | 0.515 | 0.09179 | 8954 | 1.743 | 1.686 | +20.5 % | +24.2 % | 2090 | -1.6 % |
-| ihp-sg13g2 | Metal5 | 0.515 | 0.08883 | 9103 | 1.742 | 1.686 | +20.7 % | +24.2 % | 2056 | -1.6 % |
-| ihp-sg13g2 | TopMetal1 | 0.0128 | 0.1109 | 35196 | 1.856 | 1.539 | -7.7 % | -5.7 % | 9597 | -0.4 % |
-| ihp-sg13g2 | TopMetal2 | 0.00725 | 0.09006 | 46326 | 1.848 | 1.520 | -6.1 % | -5.2 % | 10180 | -0.4 % |
+| sky130 | li1 | 75.29 | 0.08768 | 435 | 1.051 | 0.827 | +26.7 % | +31.4 % | 166 | -9.8 % |
+| sky130 | met1 | 0.8929 | 0.08474 | 5070 | 1.126 | 0.899 | +6.6 % | +23.3 % | 1463 | -1.7 % |
+| sky130 | met2 | 0.8929 | 0.07789 | 5311 | 1.125 | 0.904 | +7.4 % | +23.7 % | 1414 | -1.7 % |
+| sky130 | met3 | 0.1567 | 0.08569 | 9595 | 1.166 | 0.711 | -8.2 % | +8.0 % | 2550 | -1.0 % |
+| sky130 | met4 | 0.1567 | 0.07588 | 10482 | 1.164 | 0.728 | -8.1 % | +9.6 % | 2489 | -1.0 % |
+| sky130 | met5 | 0.01781 | 0.08782 | 12293 | 1.128 | 0.533 | -4.1 % | -1.7 % | 2949 | -0.9 % |
+| ihp-sg13g2 | Metal1 | 0.8438 | 0.06878 | 8078 | 1.731 | 1.700 | +22.5 % | +24.5 % | 1433 | -2.2 % |
+| ihp-sg13g2 | Metal2 | 0.515 | 0.09302 | 8891 | 1.742 | 1.685 | +19.7 % | +23.4 % | 2102 | -1.6 % |
+| ihp-sg13g2 | Metal3 | 0.515 | 0.092 | 8941 | 1.742 | 1.685 | +19.8 % | +23.5 % | 2090 | -1.6 % |
+| ihp-sg13g2 | Metal4 | 0.515 | 0.09179 | 8954 | 1.743 | 1.686 | +19.8 % | +23.5 % | 2090 | -1.6 % |
+| ihp-sg13g2 | Metal5 | 0.515 | 0.08883 | 9103 | 1.742 | 1.686 | +20.0 % | +23.5 % | 2056 | -1.6 % |
+| ihp-sg13g2 | TopMetal1 | 0.0128 | 0.1109 | 35196 | 1.856 | 1.539 | -7.9 % | -5.8 % | 9597 | -0.4 % |
+| ihp-sg13g2 | TopMetal2 | 0.00725 | 0.09006 | 46326 | 1.848 | 1.520 | -6.2 % | -5.3 % | 10180 | -0.4 % |
 
 The driver's R0, from its 50 % delays into 100 and 400 fF (the rise in delay
 over ln 2 times the rise in load), is 1334 ohm rising and 580 ohm falling on
 sky130_fd_sc_hd__inv_8, and 499 and 399 ohm on sg13g2_inv_8. The weak
 rising edge of the sky130 inv_8 sets the bound on every sky130 metal layer.
-Elmore reads 5 to 44 % over the ngspice wire delay on the resistive layers
+Elmore reads 6.6 to 31.4 % over the ngspice wire delay on the resistive layers
 (sky130 li1, met1 and met2, and sg13g2 Metal1 to Metal5). On sky130 met3 to
-met5 and the sg13g2 top metals it lies between -8.8 and +10.4 %, because
+met5 and the sg13g2 top metals it lies between -8.2 and +9.6 %, because
 there the wire's own RC is small against the driver and the slow edge at the
 driver pin sets the wire delay. The energy formula lies 0.4 to 2.2 % under the integrated
 energy on every wire at its slew-bounded length but sky130 li1 (-9.8 %),
 because the driver's own output capacitance and short-circuit current are
 not in it. That shortfall is nearly fixed a cycle (about 19 fJ on sky130),
-so the quarter-length li1 wire is 18.7 % short. The sky130 inv_8 leakage in
+so the quarter-length li1 wire is 18.6 % short. The sky130 inv_8 leakage in
 the formula is the measured one, although it is left out of the written
 Liberty. Each wire at its length and at 1.01 times it held the slew bound
 and was over it, and 64 segments moved no delay of the longest li1 and
@@ -329,22 +359,20 @@ doc/wires-KIT-CORNER.md gives every wire.
 
 Each wire then has its netlist, SPEF and SDF, and OpenSTA times it from the
 input port to the load pin with our Liberty of the inv_8 (dmp_ceff_elmore,
-the gated figure, and arnoldi) and with the kit's shipped Liberty. From
-`tclsh zilk run` on 2026-12-20, on the tree of the commit that added the
-timed paths, the worst errors against ngspice over every wire were:
+the gated figure, and arnoldi) and with the kit's shipped Liberty. From the
+same run, the worst errors against ngspice over every lone wire were:
 
 | Kit | Liberty | Delay calculator | Worst, rising load pin | Worst, falling load pin | Wires over 10 % |
 |---|---|---|---|---|---|
-| sky130 | zilk | dmp_ceff_elmore | -15.4 % (li1, 435 um) | +14.2 % (li1, 109 um) | 3 of 36 (li1) |
-| sky130 | zilk | arnoldi | -9.8 % (li1, 218 um) | +28.5 % (li1, 109 um) | reported |
+| sky130 | zilk | dmp_ceff_elmore | -8.5 % (li1, 435 um) | -6.2 % (li1, 435 um) | 0 of 36 |
+| sky130 | zilk | arnoldi | +7.5 % (li1, 109 um) | +22.9 % (met3, 9595 um) | reported |
 | sky130 | shipped | dmp_ceff_elmore | -10.0 % (li1, 435 um) | +19.8 % (li1, 109 um) | reported |
-| ihp-sg13g2 | zilk | dmp_ceff_elmore | -7.2 % (Metal1, 8078 um) | -7.0 % (Metal1, 8078 um) | 0 of 42 |
-| ihp-sg13g2 | zilk | arnoldi | +7.7 % (Metal1, 2020 um) | +18.5 % (TopMetal1, 35196 um) | reported |
+| ihp-sg13g2 | zilk | dmp_ceff_elmore | -7.9 % (Metal1, 8078 um) | -7.7 % (Metal1, 8078 um) | 0 of 42 |
+| ihp-sg13g2 | zilk | arnoldi | +5.8 % (Metal1, 2020 um) | +18.4 % (TopMetal1, 35196 um) | reported |
 | ihp-sg13g2 | shipped | dmp_ceff_elmore | -6.7 % (Metal1, 8078 um) | +7.4 % (TopMetal1, 8799 um) | reported |
 
-Every sky130 wire but the three li1 misses came within 7.3 %. The three
-stand on signoff/pending by name with their errors (doc/wires.rst, Timed
-paths). Every SDF, read alone on the bare netlist, gave the same paths, and
+Every wire of both kits, in every form, came within 8.6 % (sky130 li1,
+grounded, 337 um, rising). Every SDF, read alone on the bare netlist, gave the same paths, and
 every SPEF held its ladder's R and C. The OpenSTA sessions took under 1 s a
 kit.
 
@@ -366,27 +394,26 @@ form is one line of Cg + 2 Cc, the Miller form one of Cg + 2 × 1.4 Cc.
 
 | Kit | Layer | Cg (fF/um) | Cc (fF/um) | Lone C, LEF / extraction (fF/um) | Length, lone / grounded / Miller (um) | OpenSTA worst, grounded | OpenSTA worst, Miller |
 |---|---|---|---|---|---|---|---|
-| sky130 | li1 | 0.0248 | 0.0795 | 0.0877 / 0.0845 | 435 / 337 / 301 | -13.9 % | -13.3 % |
-| sky130 | met1 | 0.0190 | 0.1055 | 0.0847 / 0.0933 | 5070 / 2816 / 2296 | -6.7 % | -6.9 % |
-| sky130 | met2 | 0.0169 | 0.1045 | 0.0779 / 0.0874 | 5311 / 2849 / 2321 | -6.6 % | -6.9 % |
-| sky130 | met3 | 0.0191 | 0.1103 | 0.0857 / 0.0933 | 9595 / 4152 / 3132 | -3.1 % | -2.7 % |
-| sky130 | met4 | 0.0164 | 0.1083 | 0.0759 / 0.0869 | 10482 / 4257 / 3207 | -3.3 % | -2.7 % |
-| sky130 | met5 | 0.0307 | 0.0741 | 0.0878 / 0.0935 | 12293 / 6156 / 4637 | +0.9 % | +0.9 % |
-| ihp-sg13g2 | Metal1 (folded) | 0.0857 | 0.0905 | 0.0688 / 0.0857 | 8078 / 4070 / 3588 | -6.0 % | -5.9 % |
-| ihp-sg13g2 | Metal2 | 0.0325 | 0.1176 | 0.0930 / 0.0815 | 8891 / 5127 / 4357 | -5.7 % | -5.6 % |
-| ihp-sg13g2 | Metal3 | 0.0307 | 0.1181 | 0.0920 / 0.0781 | 8941 / 5135 / 4359 | -5.7 % | -5.6 % |
-| ihp-sg13g2 | Metal4 | 0.0330 | 0.1171 | 0.0918 / 0.0755 | 8954 / 5132 / 4362 | -5.7 % | -5.6 % |
-| ihp-sg13g2 | Metal5 | 0.0321 | 0.1178 | 0.0888 / 0.0744 | 9103 / 5128 / 4356 | -5.7 % | -5.6 % |
-| ihp-sg13g2 | TopMetal1 | 0.0206 | 0.0842 | 0.1109 / 0.0825 | 35196 / 22666 / 17369 | -3.5 % | -2.8 % |
-| ihp-sg13g2 | TopMetal2 | 0.0145 | 0.0816 | 0.0901 / 0.0615 | 46326 / 25526 / 19140 | -2.3 % | -1.2 % |
+| sky130 | li1 | 0.0248 | 0.0795 | 0.0877 / 0.0845 | 435 / 337 / 301 | -8.6 % | -8.6 % |
+| sky130 | met1 | 0.0190 | 0.1055 | 0.0847 / 0.0933 | 5070 / 2816 / 2296 | -6.0 % | -6.1 % |
+| sky130 | met2 | 0.0169 | 0.1045 | 0.0779 / 0.0874 | 5311 / 2849 / 2321 | -6.0 % | -6.1 % |
+| sky130 | met3 | 0.0191 | 0.1103 | 0.0857 / 0.0933 | 9595 / 4152 / 3132 | -2.8 % | -3.0 % |
+| sky130 | met4 | 0.0164 | 0.1083 | 0.0759 / 0.0869 | 10482 / 4257 / 3207 | -3.0 % | -3.0 % |
+| sky130 | met5 | 0.0307 | 0.0741 | 0.0878 / 0.0935 | 12293 / 6156 / 4637 | +0.5 % | +0.5 % |
+| ihp-sg13g2 | Metal1 (folded) | 0.0857 | 0.0905 | 0.0688 / 0.0857 | 8078 / 4070 / 3588 | -6.4 % | -6.2 % |
+| ihp-sg13g2 | Metal2 | 0.0325 | 0.1176 | 0.0930 / 0.0815 | 8891 / 5127 / 4357 | -6.0 % | -6.0 % |
+| ihp-sg13g2 | Metal3 | 0.0307 | 0.1181 | 0.0920 / 0.0781 | 8941 / 5135 / 4359 | -6.0 % | -6.0 % |
+| ihp-sg13g2 | Metal4 | 0.0330 | 0.1171 | 0.0918 / 0.0755 | 8954 / 5132 / 4362 | -6.0 % | -6.0 % |
+| ihp-sg13g2 | Metal5 | 0.0321 | 0.1178 | 0.0888 / 0.0744 | 9103 / 5128 / 4356 | -6.0 % | -6.0 % |
+| ihp-sg13g2 | TopMetal1 | 0.0206 | 0.0842 | 0.1109 / 0.0825 | 35196 / 22666 / 17369 | -3.6 % | -2.9 % |
+| ihp-sg13g2 | TopMetal2 | 0.0145 | 0.0816 | 0.0901 / 0.0615 | 46326 / 25526 / 19140 | -2.4 % | -1.3 % |
 
 OpenSTA's worst error is over the three wires of the form and both edges,
-with our Liberty and dmp_ceff_elmore. ihp-sg13g2 Metal1 has no coupling in
+with our Liberty and dmp_ceff_elmore, from `tclsh zilk run` on 2026-12-21. ihp-sg13g2 Metal1 has no coupling in
 its rules nor in the extraction, so its Cg is the lone wire's and half the
 rise of the middle wire's ground at minimum spacing is its Cc (doc/wires.rst,
-Coupling from the kit's extractor). Every coupled wire of ihp-sg13g2 passed
-the timed-path gate. On sky130 li1 three wires of each coupled form missed,
-as the lone ones do, and stand on signoff/pending. OpenSTA read each Miller
+Coupling from the kit's extractor). Every coupled wire of both kits passed
+the timed-path gate. OpenSTA read each Miller
 wire's SPEF with its coupling capacitors at 1.4 within 0.0023 % of the same
 wire with 1.4 times its coupling grounded. The extraction's resistance is
 not the LEF's (sky130 met1 1.24 against 0.89 ohm/um, ihp-sg13g2 Metal1 0.69
@@ -402,7 +429,7 @@ the whole of `.ci/run` 29 min 38 s.
 | zilk | the command |
 | lib/ | one Tcl package a concern: spec, kits, liberty, lef, netlist, deck, cache, models, pool, logic, statistics, storage, sequential, leakage, capacitance, comparison, selfcheck, report, mapping, table, sta, spef, rcx, timing, wires, audit (doc/audit.rst, Code) |
 | decks/ | SPICE deck templates |
-| sta/ | the OpenSTA scripts of the chain's timed path (chain.tcl) and of the wires (wires.tcl) |
+| sta/ | the OpenSTA scripts of the chains' timed paths, the run's and the fanout chains of tests/fanout.test (chain.tcl), and of the wires (wires.tcl) |
 | yosys/ | the Yosys scripts of the mapping gate |
 | signoff/ | the signoff configurations, their faults, and the pending list |
 | tests/ | tcltest files, all.tcl (the suite) and setup.tcl (the scratch folder and cache of every file); cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
