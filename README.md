@@ -187,49 +187,43 @@ and the one listed miss, the fresh `zilk run` started 116 ngspice runs, and
 the whole `.ci/run` took 15 min 50 s, against 25 min 18 s on the tree of the
 timing tables.
 
-From `bench/run.sh` on 2026-12-21, in a clone of d81c71c (input-capacitance
-decks of four copies with a ramp corner every 8 ps, 2 workers, with a
-`.ci/run` sharing the machine of 8 cores), a cold `zilk run` took 444 s with
-282 ngspice runs and two OpenRCX extractions, and the cached run 23.4 s with
-none. The same cold run of d9b3daa, with other studies sharing the machine,
-took 567 s and 1037 s of ngspice over 198 runs, 382 s of it in the
-input-capacitance decks. `zilk run` prints the time of each stage of each kit:
+From `.ci/run` on a fresh clone of 7a6998e on 2026-12-21 (2 workers, on a
+machine of 8 cores), a cold `zilk run` took 724 s with 282 ngspice runs and
+two OpenRCX extractions. `zilk run` prints the time of each stage of each kit:
 
 | Kit | Stage | Wall (s) | ngspice runs | ngspice (s) |
 |---|---|---|---|---|
-| sky130 | timing | 78.1 | 3 | 140.2 |
-| sky130 | audit | 32.6 | 54 | 56.2 |
-| sky130 | wires | 127.2 | 38 | 246.9 |
-| sky130 | check | 2.0 | 0 | 0.0 |
-| ihp-sg13g2 | timing | 29.0 | 3 | 52.5 |
-| ihp-sg13g2 | audit | 125.0 | 140 | 242.6 |
-| ihp-sg13g2 | wires | 46.8 | 44 | 86.8 |
-| ihp-sg13g2 | check | 3.5 | 0 | 0.0 |
+| sky130 | timing | 86.1 | 3 | 150.4 |
+| sky130 | audit | 47.6 | 54 | 86.7 |
+| sky130 | wires | 147.9 | 38 | 284.4 |
+| sky130 | check | 2.7 | 0 | 0.0 |
+| ihp-sg13g2 | timing | 38.7 | 3 | 75.1 |
+| ihp-sg13g2 | audit | 318.2 | 140 | 622.5 |
+| ihp-sg13g2 | wires | 76.8 | 44 | 140.7 |
+| ihp-sg13g2 | check | 6.3 | 0 | 0.0 |
 
-Of the 826 s of ngspice, the wire decks took 334 s (40 %), the
-input-capacitance decks 221 s (27 %), the six timing decks 193 s (23 %) and
-the leakage decks 78 s. The input-capacitance decks took 42 % less CPU time
-than the decks of d9b3daa, with every written capacitance of both kits
-within 0.1 % of theirs (doc/pincap-cost.md gives where their time goes and
-each variant that was tried). The plan's cold run of under 150 s and CI of
-about 10 min are not met (pending: `zilk:cost:cold-run`).
+Of the 1360 s of ngspice, the audit decks took 709 s (52 %), most of it in
+the input-capacitance decks with their 4 ns ramps (doc/audit.rst, Input
+capacitance), the wire decks 425 s (31 %) and the six timing decks 226 s
+(17 %). The plan's cold run of under 150 s and CI of about 10 min are not
+met (pending: `zilk:cost:cold-run`).
 
 `.ci/run` builds the run first and runs the tests on a copy of its cache,
-so the tests start no ngspice for a deck that the run has simulated. On a fresh clone of
-d81c71c it took 12 min 48 s, against 29 to 32 min on d9b3daa, where the tests
-simulated most of the study a second time:
+so the tests start no ngspice for a deck that the run has simulated. On the
+same clone it took 22 min 25 s:
 
 | Part | Wall (s) |
 |---|---|
-| run | 447 |
-| tests | 260 |
-| signoff sky130hd | 21 |
-| signoff ihp-sg13g2 | 40 |
+| run | 724 |
+| tests | 506 |
+| signoff sky130hd | 37 |
+| signoff ihp-sg13g2 | 78 |
 
-The tests gave 1079 passed and the listed miss zreal-2, and added 72 records
-of decks that the run does not make to the copy of its cache, in 168 pool
-runs, pool.test's stand-ins among them, which start cold on purpose for
-their counts. signoff gave SIGNOFF PASS on both configurations.
+The tests gave 1132 passed and the three listed misses (fanout-5, zreal-4
+and zreal-5), and added 82 records of decks that the run does not make to
+the copy of its cache, in 178 pool runs, pool.test's stand-ins among them,
+which start cold on purpose for their counts. signoff gave SIGNOFF PASS on
+both configurations.
 
 ## Timing
 
