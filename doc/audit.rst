@@ -47,6 +47,14 @@ figures of pin capacitance.
 Model files
 -----------
 
+The device models are those of sky130A libs.tech/combined/sky130.lib.spice,
+section tt, and of ihp-sg13g2 libs.tech/ngspice/models/cornerMOSlv.lib,
+section mos_tt. The written leakage holds for those files and sections.
+sky130A also ships a second set, libs.tech/ngspice/sky130.lib.spice, and its
+leakage differs: with A high, sky130_fd_sc_hd__inv_8 draws 12.1 pW with it
+against 21.8 pW with the combined set (form A, a run of 2026-12-21), far
+outside the fresh-run bound of 2 %.
+
 A deck does not include the kit's whole model section. Loading the sky130 tt
 section takes several seconds a start, nearly all of it in the legacy
 discrete files that no standard cell of the audit uses. lib/models.tcl reads
@@ -506,6 +514,14 @@ error is (measured - shipped) / shipped, as for leakage, and pincap.csv
 keeps the shipped figure, the attribute it came from and the error of every
 pin and edge. The findings table gives leakage in pW and capacitance in fF,
 with the unit on each row.
+
+These capacitances come from the kit's schematic netlist of each cell
+(libs.ref sky130_fd_sc_hd.spice and sg13g2_stdcell.spice), which has no layout
+parasitics: no wiring capacitance, and on sky130 no diffusion areas either. A
+Liberty characterised from the extracted cell reads higher for that reason
+alone, so a shipped figure above ours is not in itself a fault of the shipped
+Liberty. ``zilk audit -netlist FILE`` with the extracted cell is the check for
+that.
 
 The findings end with two histograms of the errors of every compared state,
 as text, and the audit draws each with gnuplot beside its tables. Both bin

@@ -160,6 +160,10 @@ Input capacitance). The whole-swing figure stays in pincap.csv for energy.
 Against the shipped figures, 38 sky130 and 7 ihp-sg13g2 pin capacitances
 miss by more than 10 %, 8 and 5 of them on the flip-flops, with one Z
 capacitance on sky130 and two on ihp-sg13g2 (`zilk run` of 2026-12-21).
+These figures come from the kit's schematic netlist, which has no layout
+parasitics, so a shipped figure above ours is not in itself a fault of the
+shipped Liberty. `zilk audit -netlist` with the extracted cell is the check
+for that.
 
 The mapping gate proved the mapped test design equal to the design on both
 kits, once with a disabled three-state output taken as 0 and once as 1: 30
@@ -248,8 +252,12 @@ Every table holds its bound, so both arcs are written. The sky130 cell_fall
 table comes closest, where a slow input makes the delay cross zero into a
 small load, and the errors in percent against the shipped table are largest
 there for the same reason. Our sky130 tables lie about 12 % below the shipped
-ones at the median. The shipped sg13g2_inv_8 delay tables, interpolated inside
-their first load interval (0.001 to 0.1872 pF), fall 22 to 23 % below our
+ones at the median. They come from the kit's schematic netlist, which has no
+layout parasitics, so that offset is not in itself a fault of the shipped
+tables. `zilk timing` takes no extracted netlist yet, and `zilk audit
+-netlist` with the extracted cell is the check for the pin capacitances.
+The shipped sg13g2_inv_8 delay tables, interpolated inside their first load
+interval (0.001 to 0.1872 pF), fall 22 to 23 % below our
 direct runs at 2.1 ns of input slew into 0.037 pF. At every slew from 0.5 ns
 up, the error of cell_rise runs across that interval from +12 to +18 % at
 1.3 fF, through -22 % at 37 fF, to about 0 at 0.2 pF, which is the mark of a
