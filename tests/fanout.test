@@ -9,12 +9,20 @@ foreach stage {spec kits liberty netlist deck pool leakage statistics report tab
 
 set cell sky130_fd_sc_hd__inv_8
 set driver_cell sky130_fd_sc_hd__inv_4
+# Each case: the fanout of every stage, and where it has them the cell that
+# drives the first stage from the step (driver_cell where not) and a
+# capacitor in farads on the first stage's input net. Heavy stages hand a
+# slow edge to light ones in fanout-5, 16 and 17; fanout-18 is a light
+# chain whose first input is slow, about 1.35 ns rising.
 set cases {
-    fanout-2 {32 32 32 32}
-    fanout-3 {16 16 16 16}
-    fanout-4 {4 4 4 4}
-    fanout-5 {16 1 16 1}
-    fanout-6 {1 16 1 16}
+    fanout-2 {fanouts {32 32 32 32}}
+    fanout-3 {fanouts {16 16 16 16}}
+    fanout-4 {fanouts {4 4 4 4}}
+    fanout-5 {fanouts {16 1 16 1}}
+    fanout-6 {fanouts {1 16 1 16}}
+    fanout-16 {fanouts {8 1 8 1}}
+    fanout-17 {fanouts {32 1 32 1}}
+    fanout-18 {fanouts {1 8 1 2} driver sky130_fd_sc_hd__inv_1 extra 110e-15}
 }
 set small {4 4}
 
@@ -93,15 +101,25 @@ proc instance {name view arc input output subckt} {
     return "$name [join $nodes] $subckt"
 }
 
-# The fanout chain in ngspice. The driver of BENCH turns a step into the
-# input of the first stage, and every stage drives its fanout of FANOUTS
-# (::zilk::sta::loads). FORM puts the loads of a stage in one multiplied
-# copy or in separate instances. Both input edges are in one transient,
-# each with a settling window of every stage's load. Returns the deck, the
-# result names and the layout.
-proc fanout_deck {bench fanouts form} {
+# The fanout chain in ngspice. DRIVER_CELL, one of the drivers of BENCH
+# (its first where empty), turns a step into the input of the first stage,
+# which also carries EXTRA farads to ground, and every stage drives its
+# fanout of FANOUTS (::zilk::sta::loads). FORM puts the loads of a stage in
+# one multiplied copy or in separate instances. Both input edges are in one
+# transient, each with a settling window of the first net and of every
+# stage's load. Returns the deck, the result names and the layout.
+proc fanout_deck {bench fanouts form {driver_cell ""} {extra 0}} {
     global instance_limit step_s
     dict with bench {}
+    if {$driver_cell eq ""} { set driver_cell [lindex [dict keys $drivers] 0] }
+    if {![dict exists $drivers $driver_cell]} {
+        error "no driver $driver_cell in the bench"
+    }
+    set driver [dict get $drivers $driver_cell view]
+    set driver_arc [dict get $drivers $driver_cell arc]
+    if {![string is double -strict $extra] || !($extra >= 0) || $extra == Inf} {
+        error "the capacitance on the first net \"$extra\" is no number of 0 or more"
+    }
     set number ::zilk::deck::number
     set stages [llength $fanouts]
     if {!$stages} {
@@ -146,6 +164,9 @@ proc fanout_deck {bench fanouts form} {
             lappend lines [instance Xload$stage $view $arc $to zilk_open$stage [lindex [dict get $copies $count] 0]]
         }
     }
+    if {$extra > 0} {
+        lappend lines "C_extra zilk_in 0 [$number $extra]"
+    }
     set supplies {}
     dict for {pin volts} [dict get $view supplies] {
         lappend supplies "V_$pin supply_$pin 0 DC [$number $volts]"
@@ -157,7 +178,7 @@ proc fanout_deck {bench fanouts form} {
     set first [expr {[dict get $driver_arc sense] eq "negative_unate" ? "fall" : "rise"}]
     set flips [expr {[dict get $arc sense] eq "negative_unate" ? $stages % 2 : 0}]
     set outgoing [dict create rise [expr {$flips ? "fall" : "rise"}] fall [expr {$flips ? "rise" : "fall"}]]
-    set settle 0.0
+    set settle [::zilk::timing::window [expr {$extra + max([dict get $caps rise], [dict get $caps fall])}]]
     foreach fanout $fanouts {
         set load [expr {$fanout * max([dict get $caps rise], [dict get $caps fall])}]
         set settle [expr {$settle + [::zilk::timing::window $load]}]
@@ -206,9 +227,10 @@ proc fanout_deck {bench fanouts form} {
     set channel [open [file join $::here cases timing fanout_chain.sp]]
     set template [read $channel]
     close $channel
+    set more [expr {$extra > 0 ? ", [format %.4g [expr {$extra * 1e15}]] fF more on its input" : ""}]
     set deck [::zilk::deck::fill $template [dict create \
         STAGES $stages CELL $cell CORNER [dict get $view corner] FANOUTS [join $fanouts] FORM $form \
-        DRIVER [dict get $driver cell] MODELS [dict get $view models] SUBCKTS [join $subckts \n\n] \
+        DRIVER [dict get $driver cell] MORE $more MODELS [dict get $view models] SUBCKTS [join $subckts \n\n] \
         SUPPLIES [join $supplies \n] CHAIN [join $lines \n] WAVE $wave OPTIONS $options \
         TEMP [dict get $view temp] STEP [$number $step_s] STOP [$number $stop] MEASURES [join $measures \n]]]
     return [list $deck $printed [dict create names $names rails $rails outgoing $outgoing \
@@ -284,21 +306,29 @@ proc by_hand {liberty arc edge slew fanouts {swap 0}} {
     return $total
 }
 
-# The views and arcs of the cell and its driver from the kit (view, arc,
-# driver, driver_arc, and the kit's header), and from the written Liberty
-# its thresholds (shares) and the cell's input capacitance of each edge
-# (caps), which sizes the settling windows
-proc bench {kit liberty cell driver_cell} {
+# The views and arcs of the cell and of each of DRIVER_CELLS from the kit
+# (view and arc, and drivers, a view and arc under each driver's name, the
+# first also as driver and driver_arc), the kit's header, and from the
+# written Liberty its thresholds (shares) and the cell's input capacitance
+# of each edge (caps), which sizes the settling windows
+proc bench {kit liberty cell driver_cells} {
     set header [::zilk::liberty::read_header [dict get $kit liberty]]
-    set shipped [::zilk::liberty::read_cells [dict get $kit liberty] $header [list $cell $driver_cell]]
-    set bench [dict create header $header]
-    foreach {key name} [list view $cell driver $driver_cell] {
+    set shipped [::zilk::liberty::read_cells [dict get $kit liberty] $header [concat [list $cell] $driver_cells]]
+    set bench [dict create header $header drivers {}]
+    foreach name [concat [list $cell] $driver_cells] {
         set record [dict get $shipped $name]
         set view [::zilk::leakage::view $kit $header $record [::zilk::netlist::read [dict get $kit netlist] $name]]
-        dict set bench $key $view
-        dict set bench [expr {$key eq "view" ? "arc" : "driver_arc"}] \
-            [dict replace [lindex [::zilk::timing::arcs $view $record $header] 0] cell $name]
+        set arc [dict replace [lindex [::zilk::timing::arcs $view $record $header] 0] cell $name]
+        if {$name eq $cell} {
+            dict set bench view $view
+            dict set bench arc $arc
+        } else {
+            dict set bench drivers $name [dict create view $view arc $arc]
+        }
     }
+    set first [lindex $driver_cells 0]
+    dict set bench driver [dict get $bench drivers $first view]
+    dict set bench driver_arc [dict get $bench drivers $first arc]
     set written [::zilk::liberty::read_header $liberty]
     dict set bench shares [::zilk::timing::thresholds $written]
     set record [dict get [::zilk::liberty::read_cells $liberty $written [list $cell]] $cell]
@@ -330,10 +360,12 @@ proc measure {bench kit liberty cases small} {
         deck expects driver_layout
     set jobs [list [dict create name driver deck $deck expects $expects kit $context]]
     set layouts [dict create]
-    set runs [concat $cases [list small-multiplied $small small-separate $small]]
-    foreach {name fanouts} $runs {
+    set runs [concat $cases [list small-multiplied [list fanouts $small] small-separate [list fanouts $small]]]
+    foreach {name case} $runs {
         set form [expr {$name eq "small-separate" ? "separate" : "multiplied"}]
-        lassign [fanout_deck $bench $fanouts $form] deck expects layout
+        set driver [expr {[dict exists $case driver] ? [dict get $case driver] : ""}]
+        set extra [expr {[dict exists $case extra] ? [dict get $case extra] : 0}]
+        lassign [fanout_deck $bench [dict get $case fanouts] $form $driver $extra] deck expects layout
         lappend jobs [dict create name $name deck $deck expects $expects kit $context]
         dict set layouts $name $layout
     }
@@ -343,7 +375,8 @@ proc measure {bench kit liberty cases small} {
     set arc [dict get $bench arc]
     set measured [dict create driver [::zilk::timing::figures [dict get $bench driver] [dict get $bench driver_arc] \
         [dict get $bench header] $driver_layout [dict get $results driver] driver]]
-    foreach {name fanouts} $runs {
+    foreach {name case} $runs {
+        set fanouts [dict get $case fanouts]
         set figures [fanout_figures [dict get $layouts $name] [dict get $results $name] $name]
         if {[string match small-* $name]} {
             dict set measured $name $figures
@@ -386,7 +419,11 @@ set liberty [file join $copy [::zilk::kits::build_dir $kit] liberty [::zilk::aud
 ::zilk::pool::configure -root [file join [temporaryDirectory] pool] -jobs 3 -progress 0 \
     -cache $::zilk::test::cache
 
-set bench_status [catch {bench $kit $liberty $cell $driver_cell} bench]
+set drivers [list $driver_cell]
+foreach {name case} $cases {
+    if {[dict exists $case driver] && [dict get $case driver] ni $drivers} { lappend drivers [dict get $case driver] }
+}
+set bench_status [catch {bench $kit $liberty $cell $drivers} bench]
 set measure_status 1
 set measured $bench
 if {!$bench_status} {
@@ -397,7 +434,8 @@ if {!$bench_status} {
 if {!$measure_status} {
     puts [format "fanout: %-9s %-12s %-4s %9s %13s %13s %8s  %s" test fanouts edge "slew (ps)" "ngspice (ns)" \
         "OpenSTA (ns)" "error %" verdict]
-    foreach {name fanouts} $cases {
+    foreach {name case} $cases {
+        set fanouts [dict get $case fanouts]
         foreach row [dict get $measured $name rows] {
             dict with row {}
             puts [format "fanout: %-9s %-12s %-4s %9.2f %13.6f %13.6f %8s  %s" $name [join $fanouts /] $edge \
@@ -443,8 +481,10 @@ test fanout-1 {the timing and audit runs of sky130 write a library whose inv_8 h
     set groups
 } {Y A negative_unate {cell_fall cell_rise fall_transition rise_transition}}
 
-foreach {name fanouts} $cases {
-    test $name "four stages of fanouts [join $fanouts {, }]: OpenSTA within timed_path_pct of ngspice on both input edges" \
+foreach {name case} $cases {
+    set fanouts [dict get $case fanouts]
+    set from [expr {[dict exists $case driver] ? ", the first driven by [dict get $case driver] with [format %.4g [expr {[dict get $case extra] * 1e15}]] fF more on its input" : ""}]
+    test $name "four stages of fanouts [join $fanouts {, }]$from: OpenSTA within timed_path_pct of ngspice on both input edges" \
         -body [list case_result $name] -match verdicts -result {{rise pass} {fall pass}}
 }
 
@@ -486,7 +526,8 @@ test fanout-7b {two stages of fanout 4: the slew at the first input is the drive
 test fanout-8 {every case and edge: OpenSTA is the lookup by hand within path_lookup_pct} {
     if {$measure_status} { error $measured }
     set results {}
-    foreach {name fanouts} $cases {
+    foreach {name case} $cases {
+        set fanouts [dict get $case fanouts]
         foreach row [dict get $measured $name rows] {
             dict with row {}
             set hand [by_hand $liberty [dict get $bench arc] $edge $slew $fanouts]
@@ -561,6 +602,25 @@ test fanout-12 {fanouts 3 and 2 with separate loads: one instance a load; single
     }
     set results
 } {{{Xstage1 zilk_in sky130_fd_sc_hd__inv_8} {Xload1_1 zilk_n1 sky130_fd_sc_hd__inv_8} {Xload1_2 zilk_n1 sky130_fd_sc_hd__inv_8} {Xstage2 zilk_n1 sky130_fd_sc_hd__inv_8} {Xload2_1 zilk_out sky130_fd_sc_hd__inv_8} {Xload2_2 zilk_out sky130_fd_sc_hd__inv_8}} 0 {{Xstage1 zilk_in sky130_fd_sc_hd__inv_8} {Xload1_1 zilk_n1 sky130_fd_sc_hd__inv_8} {Xstage2 zilk_n1 sky130_fd_sc_hd__inv_8} {Xload2_1 zilk_out sky130_fd_sc_hd__inv_8}} 0}
+test fanout-19 {a chain with another driver and a capacitor on its first net: the driver's instance, the capacitor and the title} {
+    if {$bench_status} { error $bench }
+    lassign [fanout_deck $bench {1 2} multiplied sky130_fd_sc_hd__inv_1 110e-15] deck
+    list [lindex [split $deck \n] 0] [regexp -all -inline -line {^(?:Xdriver|C_)\S* .*$} $deck]
+} {{* ZILK fanout chain: 2 stages of sky130_fd_sc_hd__inv_8 at tt_025C_1v80, fanouts 1 2, loads multiplied, driven by sky130_fd_sc_hd__inv_1 from a step, 110 fF more on its input} {{Xdriver zilk_step supply_VGND supply_VNB supply_VPB supply_VPWR zilk_in sky130_fd_sc_hd__inv_1} {C_extra zilk_in 0 1.1e-13}}}
+test fanout-20 {a driver not in the bench, or a capacitance on the first net below 0, not a number or infinite, fails} {
+    if {$bench_status} { error $bench }
+    set outcomes {}
+    foreach {driver extra} {sky130_fd_sc_hd__buf_2 0 sky130_fd_sc_hd__inv_1 -1e-15 sky130_fd_sc_hd__inv_1 110f
+            sky130_fd_sc_hd__inv_1 Inf sky130_fd_sc_hd__inv_1 NaN} {
+        catch {fanout_deck $bench {1 2} multiplied $driver $extra} message
+        lappend outcomes $message
+    }
+    join $outcomes \n
+} {no driver sky130_fd_sc_hd__buf_2 in the bench
+the capacitance on the first net "-1e-15" is no number of 0 or more
+the capacitance on the first net "110f" is no number of 0 or more
+the capacitance on the first net "Inf" is no number of 0 or more
+the capacitance on the first net "NaN" is no number of 0 or more}
 test fanout-13 {a deck at the instance limit is made, one past it fails before ngspice, as do separate loads of fanout 32} {
     if {$bench_status} { error $bench }
     set outcomes {}

@@ -1,4 +1,4 @@
-* ZILK fanout chain: {{STAGES}} stages of {{CELL}} at {{CORNER}}, fanouts {{FANOUTS}}, loads {{FORM}}, driven by {{DRIVER}} from a step
+* ZILK fanout chain: {{STAGES}} stages of {{CELL}} at {{CORNER}}, fanouts {{FANOUTS}}, loads {{FORM}}, driven by {{DRIVER}} from a step{{MORE}}
 {{MODELS}}
 
 {{SUBCKTS}}
