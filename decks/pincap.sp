@@ -1,4 +1,4 @@
-* ZILK input capacitance: {{CELL}} at {{CORNER}}, charge on a ramp up to the delay threshold and over the swing, rise then fall
+* ZILK input capacitance: {{CELL}} at {{CORNER}}, charge on a ramp up to the delay threshold, to each slew threshold and over the swing, rise then fall
 {{MODELS}}
 
 {{SUBCKT}}

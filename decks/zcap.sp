@@ -1,4 +1,4 @@
-* ZILK output capacitance with the driver off: {{CELL}} pin {{PIN}} at {{CORNER}}, charge on a ramp up to the delay threshold and over the swing, rise then fall
+* ZILK output capacitance with the driver off: {{CELL}} pin {{PIN}} at {{CORNER}}, charge on a ramp up to the delay threshold, to each slew threshold and over the swing, rise then fall
 {{MODELS}}
 
 {{SUBCKT}}

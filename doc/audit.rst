@@ -34,8 +34,9 @@ figures of pin capacitance.
    * - pincap.sp
      - One copy for each input pin and each vector of the other inputs, in
        one transient: a full-swing ramp up, a settling time, a ramp down.
-     - The charge of each edge up to the pin's delay threshold and over the
-       whole swing (Input capacitance, below).
+     - The charge of each edge up to the pin's delay threshold, up to each
+       of its slew thresholds and over the whole swing (Input capacitance,
+       below).
    * - zcap.sp
      - One copy for each vector where a three-state output is Z, the ramp on
        the output.
@@ -113,24 +114,84 @@ tenth of the fresh-run bound.
 Input capacitance
 -----------------
 
-OpenSTA loads a net with one capacitance for each load pin and edge, and a
-driver's delay ends where the net crosses the delay threshold. The written
-capacitance of a pin and edge is therefore the charge that the pin draws up
-to its delay threshold (input_threshold_pct_rise and _fall of the kit's
-header, 50 % on both kits), over the swing up to that threshold, and the
-mean over the vectors of the other inputs. Each ramp has a corner of its own
-at the threshold, and each edge has two ``meas integ`` of the ramp source's
-current, one ending there and one after the settling time. The charge over
-the whole swing is kept beside the written figure in pincap.csv and zcap.csv
+OpenSTA loads a net with one capacitance for each load pin and edge, and it
+takes that one figure both for the driver's delay, which ends where the net
+crosses the delay threshold, and for the slew that the driver hands on,
+which is the time between the slew thresholds. The written capacitance of a
+pin and edge is therefore made of two measured parts:
+
+- the charge that the pin draws up to its delay threshold
+  (input_threshold_pct_rise and _fall of the kit's header, 50 % on both
+  kits), over the swing up to that threshold (threshold_rise_f and
+  threshold_fall_f in pincap.csv and zcap.csv), and
+- the charge that it draws between its slew thresholds
+  (slew_lower_threshold_pct and slew_upper_threshold_pct, 20 and 80 % on
+  both kits), over the span between them (slew_rise_f and slew_fall_f),
+
+weighted 3 to 1 (pincap_slew_share, 0.25), and the mean over the vectors of
+the other inputs. Each ramp has a corner of its own at the delay threshold
+and at each slew threshold, and each edge has four ``meas integ`` of the ramp
+source's current, three ending at those corners and one after the settling
+time. The charge over the whole swing is kept beside the written figure
 (swing_rise_f and swing_fall_f). It is the charge that the supply delivers,
 so the wire benchmark takes it for energy.
 
-An input is no linear capacitor. Below the threshold of a rising inverter
-input the PMOS channel is still on and the output still high, and the gate
-to drain capacitance is charged against an output that has moved only as far
-as the cell's own speed allows. The charge up to the threshold therefore
-grows with the ramp, as the output gets further before the pin crosses it
-(A pin, runs of 2026-12-21, fF):
+An input is no linear capacitor. Most of the charge of an inverter input is
+drawn around its switching point, where the gate to drain capacitance is
+charged against an output that swings the other way. On
+sky130_fd_sc_hd__inv_8 that point lies just below half the supply, so a
+rising edge draws this charge before it reaches the delay threshold and a
+falling edge after it. Charge a volt over each tenth of the swing, from the
+charge up to each tenth on a 4 ns ramp (A pin, run of 2026-12-21, fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the supply
+     - 0 to 0.3
+     - 0.3 to 0.4
+     - 0.4 to 0.5
+     - 0.5 to 0.6
+     - 0.6 to 1
+   * - Rising edge
+     - 15.1 to 15.3
+     - 17.6
+     - 34.8
+     - 15.4
+     - 12.4 to 13.5
+   * - Falling edge
+     - 15.2 to 15.4
+     - 20.5
+     - 31.9
+     - 15.3
+     - 12.4 to 13.5
+
+So the A pin draws 19.59 fF rising and 13.26 fF falling up to the delay
+threshold, 18.19 and 18.17 fF between the slew thresholds, and 16.45 fF over
+the whole swing. A falling net of many such pins reaches its delay threshold
+as fast as 13.26 fF says, and then slows down: its slew is that of about
+18.2 fF. With the threshold part alone, OpenSTA timed the heavy stages of a
+chain that alternates fanouts of 32 and 1 within 3.1 %, handed on a slew of
+227 against 313 ps, and timed the light stages after them 25 % fast.
+
+The share of the slew part follows from the first-order error of a stage
+and the stage it drives. Let k be the driver's change of transition over
+its change of delay with load, and g the next stage's change of delay with
+its input slew. A figure C of the pin puts the two stages' delays off by
+about (C - C_threshold) + g k (C - C_slew) times the driver's change of
+delay with load, which is zero at C = (C_threshold + g k C_slew) / (1 + g k). In the
+written sky130_fd_sc_hd__inv_8 tables (run of 2026-12-21) k is 1.3 to 1.4,
+and g is 0.23 to 0.31 for a light stage after a falling net and 0.01 to
+0.07 after a rising one, so g k is about 1/3 where it matters and the
+share 1/4. A path that ends at the pin, as every wire of the wire benchmark
+does, has g = 0 and wants the threshold part alone, and a long chain of
+light stages wants more of the slew part, so the share is a compromise that
+the fanout chains and the wires test from both sides. On the written
+sky130 inverter the written figures are 19.24 fF rising and 14.49 fF
+falling.
+
+The charge up to the threshold grows with the ramp, as the output gets
+further before the pin crosses it (A pin, runs of 2026-12-21, fF):
 
 .. list-table::
    :header-rows: 1
@@ -166,17 +227,49 @@ grows with the ramp, as the output gets further before the pin crosses it
      - 24.55
      - 24.54
 
-The decks use a ramp of 4 ns (pincap_ramp_s). With it, OpenSTA times chains
-of four sky130 inv_8 at fanouts of 4, 16 and 32 within the timed-path bound
-(tests/fanout.test). The sky130 inverter is then within 0.1 % of its figure
-at 16 ns, while sg13g2_inv_8 keeps growing, because its output settles slowly
-near the switching point. The ramp is part of the definition of the written
-figure, not a limit that has been reached. No single figure serves every
-slew, and a chain that alternates fanouts of 16 and 1 is 11.8 % fast in
-OpenSTA on its rising edge, a listed miss of tests/fanout.test (fanout-5).
-Over both kits, the written figures lie between 0.73 (sky130_fd_sc_hd__ebufn_4
-TE_B, falling) and 1.22 times (sky130_fd_sc_hd__nand2_1 A, rising) the charge
-over the whole swing.
+The threshold part in this table is up to the delay threshold. The decks
+use a ramp of 4 ns (pincap_ramp_s), on which the sky130 inverter is within
+0.1 % of its figure at 16 ns, while sg13g2_inv_8 keeps growing, because its
+output settles slowly near the switching point. The ramp is part of the
+definition of the written figure, not a limit that has been reached.
+With the share of 1/4, OpenSTA times every chain of tests/fanout.test within
+the timed-path bound on both edges: four stages at fanouts of 4, 16 and 32,
+stages that alternate 8, 16 or 32 with 1, and a light chain 1, 8, 1, 2 whose
+first input is 1.35 ns rising. The worst are +8.1 % on the rising edge of
+the light chain and -6.7 % on 32, 1, 32, 1 (the README's fanout table). It
+also holds every wire of both kits within the bound, the worst -9.2 % on a
+rising li1 wire whose path ends at the pin (Wires, Timed paths).
+Copies of the written Liberty in which only the inv_8 A pair differs were
+timed against the same ngspice runs (2026-12-21), each pair the figure of a
+definition on this pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Written figure of the inv_8 A pin
+     - Rise / fall (fF)
+     - Worst chain
+     - Wires over the bound
+   * - Up to the delay threshold alone (share 0)
+     - 19.59 / 13.26
+     - -12.8 %
+     - none
+   * - Up to the far slew threshold
+     - 17.43 / 16.75
+     - -7.4 %
+     - 10, up to +15.6 %
+   * - Share 1/2
+     - 18.89 / 15.72
+     - +9.7 %
+     - 2, up to +10.9 %
+   * - Share 1/5, 1/4, 3/10
+     - 19.31 / 14.24, 19.24 / 14.49, 19.17 / 14.73
+     - -7.9, +8.1, +8.4 %
+     - none (worst -9.1, -9.2, -9.4 %)
+
+The written figures of both kits lie between 0.81 (sky130_fd_sc_hd__ebufn_4
+TE_B, falling) and 1.18 times (sky130_fd_sc_hd__nand2_1 A, rising) the
+charge over the whole swing.
 
 Charge keeps arriving for nanoseconds after an edge on some cells, from
 internal nodes that settle slowly, so the settling time is an accuracy figure
@@ -185,7 +278,8 @@ doubling it moves no figure of sg13g2_xnor2_1 or sky130_fd_sc_hd__inv_8 by
 more than 1 %.
 
 Each ramp has a corner at most every 40 ps (100 intervals over the 4 ns
-ramp) and one at the threshold, and ngspice ends a step on every corner.
+ramp) and one at each of the three thresholds, and ngspice ends a step on
+every corner.
 While the cell settles, the step is at most the window over 200 (10 ps).
 ``meas integ`` applies Simpson's rules wherever neighbouring steps are
 equal. In runs of every pin of both kits on 2026-12-21, corners every 8 ps
@@ -196,10 +290,11 @@ and took three times the ngspice time. Each window starts half the lead
 The transient is checked against two second simulations. One is a deck of
 another form (tests/cases/pincap), in which a current-controlled source
 charges a 1 F capacitor with the pin's current and the charge is read where
-the pin crosses its threshold. In runs of 2026-12-21 it agreed with the
-written figure within 0.05 % on both edges of the A pin of both inv_8
-cells, for example 19.60 against 19.59 fF rising and 13.27 against 13.26 fF
-falling on sky130_fd_sc_hd__inv_8. The other is a small-signal AC run
+the pin crosses its delay threshold and each slew threshold. In runs of
+2026-12-21 it agreed with the pincap deck within 0.05 % in each part, over
+the whole swing and in the written figure, on both edges of the A pin of
+both inv_8 cells, for example 19.60 against 19.59 fF rising and 13.27
+against 13.26 fF falling up to the threshold on sky130_fd_sc_hd__inv_8. The other is a small-signal AC run
 (decks/pincap_ac.sp). The pin is biased at 121 evenly spaced levels from 0
 to the supply with ``alter``, the other inputs are held at one side vector,
 and one ``ac`` point at 1 MHz gives the pin current at each level. Its
@@ -210,11 +305,13 @@ requires them to do so within 5 % on both edges for the A pin of both inv_8
 cells and of both nand2_1 cells (with B high). In those runs the
 transient gave 16.45 fF on either edge of sky130_fd_sc_hd__inv_8 and 24.55
 and 24.54 fF on sg13g2_inv_8, against AC figures of 16.45 and 24.54 fF in a
-run of 2026-12-19. Split at the threshold,
+run of 2026-12-19. Split at the thresholds,
 the AC integral is the quasi-static limit that the ramp approaches, so it is
-set against the written figure only for sky130_fd_sc_hd__inv_8, within 1 %.
-It gave 19.62 fF rising and 13.29 fF falling there, against 19.59 and
-13.26 fF from the ramp. In the run of 2026-12-19, on those four pins, dropping every
+set against each part and the written figure only for
+sky130_fd_sc_hd__inv_8, within 1 %. In a run of 2026-12-21 it gave 19.62
+and 13.29 fF up to the threshold, 18.18 and 18.18 fF between the slew
+thresholds and 19.26 and 14.51 fF written, rising and falling, against
+19.59, 13.26, 18.19, 18.17, 19.24 and 14.49 fF from the ramp. In the run of 2026-12-19, on those four pins, dropping every
 other bias point moved the AC figure by 0.18 % at most, and a tenth or ten
 times the frequency moved it by less than 0.01 %.
 
@@ -280,8 +377,9 @@ output only through leakage, is the likely cause, though we have not shown
 it. The same node keeps the output drawing current long after an edge. With
 A low, about 24 nA (sg13g2_ebufn_2) and 27 nA (sky130_fd_sc_hd__ebufn_4)
 still flow when the falling ramp starts 2 ns after the rising one ends, so
-twice the settling time moves the falling figure up to the threshold by 1.71
-and 1.29 %, past the 1 % of the input pins. Both are listed misses of
+twice the settling time moves the written falling figure by 1.43 and 1.03 %
+(its part up to the threshold by 1.71 and 1.29 %), past the 1 % of the input
+pins. Both are listed misses of
 tests/zcap.test (zreal-4, zreal-5).
 
 Convergence needed one more setting. Form A of sky130_fd_sc_hd__ebufn_4, with

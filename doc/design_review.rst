@@ -404,10 +404,11 @@ again, so it was built first.
        ``zilk wires -kit sky130`` and ``zilk pending``, which must name the
        met1 wire at 5069.92 um rising as a miss without its row.
    * - W5
-     - OpenSTA was 10 to 11 % fast on sky130 inv_8 chains at fanout 16 and
-       32: the written pin capacitance was the whole-swing charge.
+     - OpenSTA was 10 to 13 % fast on sky130 inv_8 chains: fanout 16 and 32
+       (whole-swing charge), then alternating heavy and light (charge to the
+       delay threshold).
      - serious
-     - Built. It is the charge up to the delay threshold.
+     - Built: 3 to 1 with the charge between the slew thresholds.
      - tests/fanout.test
 
 Review of the coupled, repeater and cross-kit plan

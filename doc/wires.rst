@@ -229,8 +229,7 @@ The Elmore delay at the far end is the sum of C_k R_ik over the ladder
 from the source to node k. On our pi ladder with a load pin C_L it is
 r c L^2 / 2 + r L C_L whatever the number of segments, because the half
 capacitances at the ends make the sum exact. C_L is the audit's pin
-capacitance of the edge at the load pin, the charge up to its delay
-threshold as the Liberty has it. We set the Elmore delay from the
+capacitance of the edge at the load pin, as the Liberty has it. We set the Elmore delay from the
 driver's pin against the wire delay.
 
 R0 comes from the timing sweep deck on the driver at an input slew of
@@ -329,14 +328,20 @@ being the one at the load pin. ``zilk run`` and ``zilk pending`` fail on a misse
 wire without its row, on a row whose error differs, and on a row for a wire
 that passes.
 
-In ``tclsh zilk run`` of 2026-12-21 every wire of every form passed on both
-kits. The worst were -8.6 % on sky130 (li1, grounded at 337.374 um and
-Miller at 301.193 um, rising) and -7.9 % on ihp-sg13g2 (lone Metal1 at
+In ``tclsh zilk run`` of 2026-12-21, on the tree of the commit that made the
+written pin capacitance of two parts, every wire of every form passed on
+both kits. The worst were -9.2 % on sky130 (lone li1 at 435.466 um and
+grounded li1 at 337.374 um, rising) and -7.4 % on ihp-sg13g2 (lone Metal1 at
 8078.2 um, rising). On li1 the wire's resistance (5.7 to 33 kohm) is 4 to
 57 times the driver's R0 of either edge, and the load pin is 15 to 67 % of
 the net's capacitance, so the pin's written capacitance weighs most there.
-It is the charge up to the pin's delay threshold on each edge (doc/audit.rst),
-because OpenSTA takes one linear capacitance for each load pin and edge.
+OpenSTA takes one linear capacitance for each load pin and edge. A path
+that ends at the pin is timed best by the charge up to the pin's delay
+threshold alone, which puts the rising li1 wires at -8.6 %. The written
+figure also carries a quarter of the charge between the slew thresholds,
+which chains of gates need (Leakage audit, Input capacitance), and that
+moves the rising li1 wires to -9.2 % and the falling ones from about 0 to
++5.2 %.
 
 The coupling read holds OpenSTA on each Miller wire's coupled SPEF at F
 within coupling_read_pct (0.5 %) of its flat copy on both edges. It guards

@@ -118,7 +118,7 @@ proc ::zilk::audit::run {kitname cells netlist_file {liberty_file ""}} {
         set caps [::zilk::capacitance::pincaps $view [concat [dict get $layouts $cell pincap] $zcap_layout] $results]
         foreach figure [expr {[llength $zcap_layout] ? [::zilk::capacitance::vector_caps $view $zcap_layout $results] : {}}] {
             lappend zcap_rows [list $cell [dict get $figure pin] [::zilk::report::pairs [dict get $figure side]] \
-                {*}[lmap kind {rise fall swing_rise swing_fall} {format %.6g [dict get $figure $kind]}]]
+                {*}[lmap kind $::zilk::capacitance::kinds {format %.6g [dict get $figure $kind]}]]
         }
         set comparison [::zilk::comparison::compare $view $table $header [dict get $shipped $cell]]
         set pin_comparison [::zilk::comparison::compare_pincaps $view $header [dict get $shipped $cell] $caps]
@@ -179,7 +179,7 @@ proc ::zilk::audit::run {kitname cells netlist_file {liberty_file ""}} {
             foreach edge {rise fall} {
                 lappend fields [format %.6g [dict get $row $edge measured]]
             }
-            foreach kind {swing_rise swing_fall} {
+            foreach kind [lrange $::zilk::capacitance::kinds 2 end] {
                 lappend fields [format %.6g [dict get $caps [dict get $row pin] $kind]]
             }
             foreach edge {rise fall} {
@@ -204,9 +204,9 @@ proc ::zilk::audit::run {kitname cells netlist_file {liberty_file ""}} {
     ::zilk::report::write_csv [file join $audit_folder disabled.csv] \
         {cell when open_w held_high_w held_low_w shipped_when shipped_w open_error_pct held_high_error_pct held_low_error_pct} $disabled_rows
     ::zilk::report::write_csv [file join $audit_folder zcap.csv] \
-        {cell pin inputs rise_f fall_f swing_rise_f swing_fall_f} $zcap_rows
+        [list cell pin inputs {*}[lmap kind $::zilk::capacitance::kinds {string cat $kind _f}]] $zcap_rows
     ::zilk::report::write_csv [file join $audit_folder pincap.csv] \
-        {cell pin rise_f fall_f swing_rise_f swing_fall_f shipped_rise_f shipped_fall_f shipped_rise_from shipped_fall_from rise_error_pct fall_error_pct} $cap_rows
+        [list cell pin {*}[lmap kind $::zilk::capacitance::kinds {string cat $kind _f}] shipped_rise_f shipped_fall_f shipped_rise_from shipped_fall_from rise_error_pct fall_error_pct] $cap_rows
     set made "zilk audit -kit $kitname -cells [join $cells], from [file tail [dict get $kit liberty]] and [file tail $source]"
 
     # Kit agreement decides which cells keep their leakage groups

@@ -26,15 +26,21 @@ proc ::zilk::capacitance::pincap_jobs {view context limit {keep ""}} {
     return [list $jobs $layout]
 }
 
+# The figures of each pin and edge that vector_caps gives
+variable ::zilk::capacitance::kinds {
+    rise fall threshold_rise threshold_fall slew_rise slew_fall swing_rise swing_fall
+}
+
 # Capacitance of each pin and edge, the mean over the vectors of the other
-# inputs: rise and fall up to the delay threshold, which the Liberty gets,
-# and swing_rise and swing_fall over the whole swing. RESULTS holds each
-# job's results under the job's name.
+# inputs, of each kind that vector_caps gives: rise and fall, which the
+# Liberty gets, their two parts and the figures over the whole swing.
+# RESULTS holds each job's results under the job's name.
 proc ::zilk::capacitance::pincaps {view layout results} {
+    variable kinds
     set figures [dict create]
     if {[llength $layout]} {
         foreach figure [vector_caps $view $layout $results] {
-            foreach kind {rise fall swing_rise swing_fall} {
+            foreach kind $kinds {
                 dict lappend figures [list [dict get $figure pin] $kind] [dict get $figure $kind]
             }
         }
@@ -44,8 +50,8 @@ proc ::zilk::capacitance::pincaps {view layout results} {
         lassign $key pin kind
         dict set caps $pin $kind [::zilk::statistics::mean [dict get $figures $key]]
     }
-    dict for {pin kinds} $caps {
-        dict set caps $pin mean [expr {([dict get $kinds rise] + [dict get $kinds fall]) / 2.0}]
+    dict for {pin figure} $caps {
+        dict set caps $pin mean [expr {([dict get $figure rise] + [dict get $figure fall]) / 2.0}]
     }
     return $caps
 }
@@ -53,8 +59,10 @@ proc ::zilk::capacitance::pincaps {view layout results} {
 # Capacitance from an AC run of one pin: at each bias the capacitance is
 # Im(I) / (2 pi f) of the current into the pin, and its integral over the
 # bias is the charge between DC states. Returns the figure over the whole
-# swing and, split at the delay thresholds, those of a rising and a falling
-# edge (swing, rise and fall).
+# swing (swing) and, for each edge, the charge up to its delay threshold
+# over the swing to it (threshold_rise, threshold_fall), the charge between
+# its slew thresholds over the span between them (slew_rise, slew_fall) and
+# the written figure made of the two as vector_caps makes it (rise, fall).
 proc ::zilk::capacitance::ac_capacitance {view layout results frequency} {
     set cell [dict get $view cell]
     set points {}
@@ -73,9 +81,16 @@ proc ::zilk::capacitance::ac_capacitance {view layout results frequency} {
     set points [lsort -real -index 0 $points]
     set low [lindex $points 0 0]
     set high [lindex $points end 0]
+    set level [list apply {{low high share} { expr {$low + $share * ($high - $low)} }} $low $high]
     set figures [dict create swing [list $low $high]]
-    dict set figures rise [list $low [expr {$low + [::zilk::deck::threshold $view rise] * ($high - $low)}]]
-    dict set figures fall [list [expr {$low + [::zilk::deck::threshold $view fall] * ($high - $low)}] $high]
+    dict set figures threshold_rise [list $low [{*}$level [::zilk::deck::threshold $view rise]]]
+    dict set figures threshold_fall [list [{*}$level [::zilk::deck::threshold $view fall]] $high]
+    foreach edge {rise fall} {
+        # crossings fails on thresholds that are missing or out of order
+        ::zilk::deck::crossings $view $edge
+        dict set figures slew_$edge [list [{*}$level [::zilk::deck::threshold $view $edge lower]] \
+            [{*}$level [::zilk::deck::threshold $view $edge upper]]]
+    }
     dict for {kind span} $figures {
         lassign $span from to
         set charge [::zilk::statistics::trapezoid [clip $points $from $to]]
@@ -84,7 +99,24 @@ proc ::zilk::capacitance::ac_capacitance {view layout results frequency} {
         }
         dict set figures $kind [expr {$charge / ($to - $from)}]
     }
+    foreach edge {rise fall} {
+        dict set figures $edge [written [dict get $figures threshold_$edge] [dict get $figures slew_$edge]]
+    }
     return $figures
+}
+
+# The written capacitance of an edge from its two parts: THRESHOLD, the
+# charge up to the delay threshold over the swing to it, which sets the
+# delay of the net's driver, and SLEW, the charge between the slew
+# thresholds over the span between them, which sets the slew that the
+# driver hands on, weighted by pincap_slew_share
+proc ::zilk::capacitance::written {threshold slew} {
+    set share [::zilk::spec::get pincap_slew_share]
+    # A plain decimal only: Tcl would read 0x1 as a number
+    if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $share] || !($share >= 0.0 && $share <= 1.0)} {
+        error "pincap_slew_share \"$share\" is not a share between 0 and 1" {} {ZILK AUDIT}
+    }
+    return [expr {(1.0 - $share) * $threshold + $share * $slew}]
 }
 
 # The points of a curve from FROM to TO, with the ends interpolated where
@@ -130,18 +162,25 @@ proc ::zilk::capacitance::zcap_jobs {view table context} {
 }
 
 # Capacitance of each copy of a capacitance deck, input or output pin, in
-# layout order: up to the delay threshold (rise, fall) and over the whole
-# swing (swing_rise, swing_fall). pincaps takes the mean over the vectors
-# of a pin.
+# layout order. For each edge: the charge up to the delay threshold over the
+# swing to it (threshold_rise, threshold_fall), the charge between the slew
+# thresholds over the span between them (slew_rise, slew_fall), the written
+# figure made of the two (rise, fall, see written) and the charge over the
+# whole swing (swing_rise, swing_fall). pincaps takes the mean over the
+# vectors of a pin.
 proc ::zilk::capacitance::vector_caps {view layout results} {
     set cell [dict get $view cell]
     set high [dict get $view high]
     if {![llength $layout]} {
         error "$cell: no vector to give a figure for" {} {ZILK AUDIT}
     }
-    set swings [dict create swing_rise $high swing_fall $high \
-        rise [expr {[::zilk::deck::threshold $view rise] * $high}] \
-        fall [expr {(1.0 - [::zilk::deck::threshold $view fall]) * $high}]]
+    set spans [dict create]
+    foreach edge {rise fall} {
+        set crossings [::zilk::deck::crossings $view $edge]
+        dict set spans threshold_$edge [expr {[dict get $crossings threshold] * $high}]
+        dict set spans slew_$edge [expr {([dict get $crossings far] - [dict get $crossings near]) * $high}]
+        dict set spans swing_$edge $high
+    }
     set figures {}
     foreach copy $layout {
         set pin [dict get $copy pin]
@@ -149,26 +188,39 @@ proc ::zilk::capacitance::vector_caps {view layout results} {
         if {![dict exists $results $job]} {
             error "$cell pin $pin: no results from $job" {} {ZILK AUDIT}
         }
+        set where [string trimright " [::zilk::deck::label [dict get $copy side]]"]
         set figure [dict create pin $pin side [dict get $copy side]]
-        foreach kind {rise fall swing_rise swing_fall} {
-            set edge [lindex [split $kind _] end]
-            if {![dict exists $copy $kind]} {
-                error "$cell pin $pin: the layout of $job names no $kind charge" {} {ZILK AUDIT}
-            }
-            set name [dict get $copy $kind]
-            if {![dict exists $results $job $name]} {
-                error "$cell pin $pin: $job printed no $name" {} {ZILK AUDIT}
-            }
-            set charge [dict get $results $job $name]
-            if {![::zilk::statistics::finite $charge]} {
-                error "$cell pin $pin: $edge charge $name \"$charge\" is not a number" {} {ZILK AUDIT}
-            }
+        foreach edge {rise fall} {
             # The source's branch current is negative while it charges the pin
-            set value [expr {($edge eq "rise" ? -1.0 : 1.0) * $charge / [dict get $swings $kind]}]
-            if {$value <= 0} {
-                error "$cell pin $pin[string trimright " [::zilk::deck::label [dict get $copy side]]"]: $edge charge $name has the wrong sign ($value F)" {} {ZILK AUDIT}
+            set sign [expr {$edge eq "rise" ? -1.0 : 1.0}]
+            set charges [dict create]
+            foreach level {threshold near far swing} {
+                set key ${level}_$edge
+                if {![dict exists $copy $key]} {
+                    error "$cell pin $pin: the layout of $job names no $key charge" {} {ZILK AUDIT}
+                }
+                set name [dict get $copy $key]
+                if {![dict exists $results $job $name]} {
+                    error "$cell pin $pin: $job printed no $name" {} {ZILK AUDIT}
+                }
+                set charge [dict get $results $job $name]
+                if {![::zilk::statistics::finite $charge]} {
+                    error "$cell pin $pin: $edge charge $name \"$charge\" is not a number" {} {ZILK AUDIT}
+                }
+                dict set charges $level [expr {$sign * $charge}]
             }
-            dict set figure $kind $value
+            set values [dict create \
+                threshold [expr {[dict get $charges threshold] / [dict get $spans threshold_$edge]}] \
+                slew [expr {([dict get $charges far] - [dict get $charges near]) / [dict get $spans slew_$edge]}] \
+                swing [expr {[dict get $charges swing] / [dict get $spans swing_$edge]}]]
+            dict for {kind value} $values {
+                if {$value <= 0} {
+                    set what [expr {$kind eq "slew" ? "$edge charge between the slew thresholds" : "$edge charge [dict get $copy ${kind}_$edge]"}]
+                    error "$cell pin $pin$where: $what has the wrong sign ($value F)" {} {ZILK AUDIT}
+                }
+                dict set figure ${kind}_$edge $value
+            }
+            dict set figure $edge [written [dict get $values threshold] [dict get $values slew]]
         }
         lappend figures $figure
     }

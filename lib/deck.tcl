@@ -350,12 +350,12 @@ proc ::zilk::deck::ramp_supplies {view} {
 
 # One copy with PIN on the ramp source SOURCE_SUFFIX, the inputs in VECTOR
 # tied to a rail and every other port on a node of its own. The charge of
-# each edge is integrated from half the lead before the edge, once over the
-# whole swing and once up to the pin's delay threshold, where the ramp has a
-# corner of its own. Each ramp has evenly spaced corners at most
-# pincap_step_s apart. ngspice ends a step on every PWL corner, so the pin
-# moves in steps no longer than that even where the transient's largest
-# step is longer.
+# each edge is integrated from half the lead before the edge up to each
+# level that the written figure needs (crossings) and over the whole swing,
+# and the ramp has a corner of its own at each of those levels. Each ramp
+# has evenly spaced corners at most pincap_step_s apart. ngspice ends a step
+# on every PWL corner, so the pin moves in steps no longer than that even
+# where the transient's largest step is longer.
 proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
     dict with times {}
     set high [dict get $view high]
@@ -370,20 +370,21 @@ proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
         }
     }
 
-    # The pin crosses its threshold at SHARE of a rising ramp and at
-    # 1 - SHARE of a falling one
     set reached [dict create]
     foreach edge {rise fall} {
-        set share [threshold $view $edge]
-        dict set reached $edge [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+        dict set reached $edge [crossings $view $edge]
     }
     set count [expr {int(ceil($ramp / [::zilk::spec::get pincap_step_s] - 1e-9))}]
     set wave [list 0 0]
     foreach start [list $rise_at $fall_at] edge {rise fall} {
-        set shares [list [dict get $reached $edge]]
+        set shares [lsort -real -unique [dict values [dict get $reached $edge]]]
         for {set k 0} {$k <= $count} {incr k} {
             set share [expr {double($k) / $count}]
-            if {abs($share - [dict get $reached $edge]) > 1e-6} { lappend shares $share }
+            set apart 1
+            foreach level [dict values [dict get $reached $edge]] {
+                if {abs($share - $level) <= 1e-6} { set apart 0 }
+            }
+            if {$apart} { lappend shares $share }
         }
         foreach share [lsort -real $shares] {
             set level [expr {$edge eq "rise" ? $share : 1.0 - $share}]
@@ -398,28 +399,51 @@ proc ::zilk::deck::ramp_copy {view pin vector suffix source times} {
     set names [dict create]
     set measures {}
     foreach edge {rise fall} start [list $rise_at $fall_at] end [list $fall_at $stop] {
-        set swing [result_name $suffix q$edge]
-        set delay [result_name $suffix q${edge}_th]
         set from [number [expr {$start - $rise_at / 2.0}]]
+        set swing [result_name $suffix q$edge]
         lappend measures "meas tran $swing integ $branch from=$from to=[number $end]"
-        lappend measures "meas tran $delay integ $branch from=$from to=[number [expr {$start + $ramp * [dict get $reached $edge]}]]"
-        dict set names $edge $delay
         dict set names swing_$edge $swing
+        foreach {level tag} {threshold th near near far far} {
+            set name [result_name $suffix q${edge}_$tag]
+            set to [expr {$start + $ramp * [dict get $reached $edge $level]}]
+            lappend measures "meas tran $name integ $branch from=$from to=[number $to]"
+            dict set names ${level}_$edge $name
+        }
     }
     lappend measures "print [join [dict values $names]]"
     return [dict merge [dict create lines $lines measures $measures] $names]
 }
 
-# The delay threshold of an input edge as a share of the swing
-proc ::zilk::deck::threshold {view edge} {
-    if {![dict exists $view thresholds $edge]} {
-        error "[dict get $view cell]: no input threshold for the $edge edge" {} {ZILK DECK}
+# The delay threshold of an input edge as a share of the swing, or with
+# KEY lower or upper its slew threshold
+proc ::zilk::deck::threshold {view edge {key ""}} {
+    set name [expr {$key eq "" ? $edge : "${key}_$edge"}]
+    set what [expr {$key eq "" ? "input threshold" : "$key slew threshold"}]
+    if {![dict exists $view thresholds $name]} {
+        error "[dict get $view cell]: no $what for the $edge edge" {} {ZILK DECK}
     }
-    set share [dict get $view thresholds $edge]
+    set share [dict get $view thresholds $name]
     if {![string is double -strict $share] || !($share > 0.0 && $share < 1.0)} {
-        error "[dict get $view cell]: input threshold \"$share\" of the $edge edge is not a share between 0 and 1" {} {ZILK DECK}
+        error "[dict get $view cell]: $what \"$share\" of the $edge edge is not a share between 0 and 1" {} {ZILK DECK}
     }
     return $share
+}
+
+# Where an EDGE of the pin ramp passes the levels of the written figure, as
+# shares of the ramp's time: its delay threshold (threshold), and the slew
+# threshold that it passes first (near) and last (far). A rising ramp is at
+# level SHARE at SHARE of its time, a falling one at 1 - SHARE.
+proc ::zilk::deck::crossings {view edge} {
+    set lower [threshold $view $edge lower]
+    set upper [threshold $view $edge upper]
+    if {$lower >= $upper} {
+        error "[dict get $view cell]: the lower slew threshold of the $edge edge ($lower) is not below the upper ($upper)" {} {ZILK DECK}
+    }
+    set delay [threshold $view $edge]
+    if {$edge eq "rise"} {
+        return [dict create threshold $delay near $lower far $upper]
+    }
+    return [dict create threshold [expr {1.0 - $delay}] near [expr {1.0 - $upper}] far [expr {1.0 - $lower}]]
 }
 
 # The levels of the inputs other than PIN, from SIDE, which must give each

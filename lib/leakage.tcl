@@ -65,16 +65,26 @@ proc ::zilk::leakage::view {kit header shipped netlist} {
         }
     }
 
-    # Delay thresholds of the inputs, as shares of the swing
+    # Delay thresholds (rise, fall) and slew thresholds (lower_rise,
+    # upper_rise, lower_fall, upper_fall) of the inputs, as shares of the
+    # swing
     set thresholds [dict create]
-    foreach edge {rise fall} {
-        set name input_threshold_pct_$edge
+    foreach {key name} {
+        rise input_threshold_pct_rise fall input_threshold_pct_fall
+        lower_rise slew_lower_threshold_pct_rise upper_rise slew_upper_threshold_pct_rise
+        lower_fall slew_lower_threshold_pct_fall upper_fall slew_upper_threshold_pct_fall
+    } {
         set value ""
         if {[dict exists $header thresholds $name]} { set value [dict get $header thresholds $name] }
         if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value] || !($value > 0 && $value < 100)} {
             error "[dict get $header file]: $name \"$value\" is not a percentage between 0 and 100" {} {ZILK AUDIT}
         }
-        dict set thresholds $edge [expr {$value / 100.0}]
+        dict set thresholds $key [expr {$value / 100.0}]
+    }
+    foreach edge {rise fall} {
+        if {[dict get $thresholds lower_$edge] >= [dict get $thresholds upper_$edge]} {
+            error "[dict get $header file]: slew_lower_threshold_pct_$edge is not below slew_upper_threshold_pct_$edge" {} {ZILK AUDIT}
+        }
     }
 
     return [dict create cell $cell kit [dict get $kit name] corner [dict get $kit corner] \

@@ -111,7 +111,7 @@ proc ::zilk::report::findings {folder kit corner files findings agreement {disab
 
     set channel [open [file join $folder findings.md] w]
     puts $channel "# Leakage and pin capacitance findings, $kit $corner\n"
-    puts $channel "Made by `$files`. Errors are (measured - shipped) / shipped. A pin capacitance is the charge that the pin draws from a ramp up to its delay threshold, over the swing to that threshold.\n"
+    puts $channel "Made by `$files`. Errors are (measured - shipped) / shipped. A pin capacitance is made of the charge that the pin draws from a ramp up to its delay threshold, over the swing to that threshold, and the charge between its slew thresholds, over the span between them, weighted [expr {1 - [::zilk::spec::get pincap_slew_share]}] and [::zilk::spec::get pincap_slew_share].\n"
     puts $channel "## Kit agreement\n"
     puts $channel "| Cell | Named by | States compared | Median error (%) | Bound (%) | Leakage |"
     puts $channel "|---|---|---|---|---|---|"
@@ -140,12 +140,12 @@ proc ::zilk::report::findings {folder kit corner files findings agreement {disab
     }
     if {[llength $zcaps]} {
         puts $channel "\n## Output capacitance with the driver off\n"
-        puts $channel "Charge from a ramp on the output at each input vector where it is Z, up to the delay threshold over the swing to it (the written figure is the mean over the vectors), and over the whole swing.\n"
-        puts $channel "| Cell | Pin | Inputs | Rise (fF) | Fall (fF) | Whole swing, rise (fF) | Whole swing, fall (fF) |"
-        puts $channel "|---|---|---|---|---|---|---|"
+        puts $channel "Charge from a ramp on the output at each input vector where it is Z, as for an input pin: the figure of each edge is the charge up to the delay threshold over the swing to it and the charge between the slew thresholds over the span between them, weighted [expr {1 - [::zilk::spec::get pincap_slew_share]}] and [::zilk::spec::get pincap_slew_share] (pincap_slew_share), and the written figure is the mean over the vectors. The two parts and the charge over the whole swing are beside it.\n"
+        puts $channel "| Cell | Pin | Inputs | Rise (fF) | Fall (fF) | To the threshold, rise (fF) | To the threshold, fall (fF) | Between the slew thresholds, rise (fF) | Between the slew thresholds, fall (fF) | Whole swing, rise (fF) | Whole swing, fall (fF) |"
+        puts $channel "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach row $zcaps {
-            lassign $row cell pin inputs rise fall swing_rise swing_fall
-            puts $channel "| $cell | $pin | $inputs | [join [lmap value [list $rise $fall $swing_rise $swing_fall] {figure capacitance $value}] { | }] |"
+            lassign $row cell pin inputs
+            puts $channel "| $cell | $pin | $inputs | [join [lmap value [lrange $row 3 end] {figure capacitance $value}] { | }] |"
         }
     }
     puts $channel "\n## Findings\n"

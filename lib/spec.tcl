@@ -63,14 +63,13 @@ namespace eval ::zilk::spec {
     variable models_agreement_pct 0.01
 
     # Input capacitance: a lead from the operating point, a full-swing ramp up,
-    # a settling time, the ramp down and a settling time again. The written
-    # figure is the charge up to the delay threshold over the swing to it,
-    # and it grows with the ramp, because the cell's own output moves further
-    # before the pin reaches the threshold. In runs of 2026-12-21 the A pin of
-    # sky130_fd_sc_hd__inv_8 drew 15.07 fF rising at 0.1 ns, 19.47 at 2 ns,
-    # 19.59 at 4 ns and 19.61 at 16 ns, and sg13g2_inv_8 18.31, 21.18, 21.91
-    # and 23.26 fF. A ramp of 4 ns puts chains of the sky130 inv_8 at fanout
-    # 16 and 32 within the timed-path bound in OpenSTA.
+    # a settling time, the ramp down and a settling time again. The charge
+    # up to the delay threshold grows with the ramp, because the cell's own
+    # output moves further before the pin reaches the threshold. In runs of
+    # 2026-12-21 the A pin of sky130_fd_sc_hd__inv_8 drew 15.07 fF up to it
+    # rising at 0.1 ns, 19.47 at 2 ns, 19.59 at 4 ns and 19.61 at 16 ns, and
+    # sg13g2_inv_8 18.31, 21.18, 21.91 and 23.26 fF. The ramp is part of the
+    # definition of the written figure.
     variable pincap_lead_s 0.2e-9
     variable pincap_ramp_s 4e-9
     variable pincap_settle_s 2e-9
@@ -84,6 +83,19 @@ namespace eval ::zilk::spec {
     # figures by up to 0.090 %.
     variable pincap_step_s 40e-12
     variable pincap_settle_steps 200
+
+    # Share of the written pin capacitance of an edge that is the charge
+    # between the slew thresholds over the span between them. The rest is
+    # the charge up to the delay threshold over the swing to it. A driver's
+    # delay ends at the delay threshold and the slew it hands on at the far
+    # slew threshold, and OpenSTA takes one capacitance for both. To first
+    # order a stage and the stage it drives are timed right together when
+    # the two parts are weighted 1 to g k, where k is the driver's change of
+    # transition over its change of delay with load and g the next stage's
+    # change of delay with input slew. In the written sky130_fd_sc_hd__inv_8
+    # tables k is 1.3 to 1.4 and g 0.23 to 0.31 for a light stage after a
+    # falling net, so g k is about 1/3 and the share 1/4.
+    variable pincap_slew_share 0.25
 
     # Doubling the settling time must move no pin capacitance by more than this
     variable pincap_settle_pct 1.0

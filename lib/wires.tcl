@@ -1065,7 +1065,7 @@ proc ::zilk::wires::report {path kit corner made cell driver layer_rows wire_row
     set leakage [expr {[dict get $driver leakage] eq "written" ? "as written in our Liberty" \
         : "measured, although it is left out of our written Liberty"}]
     lappend lines "The load pin is [format %.4g [expr {[dict get $driver cpin_rise] * 1e15}]] fF rising and\
-        [format %.4g [expr {[dict get $driver cpin_fall] * 1e15}]] fF falling up to its delay threshold\
+        [format %.4g [expr {[dict get $driver cpin_fall] * 1e15}]] fF falling as written in our Liberty\
         ([format %.4g [expr {[dict get $driver cpin_swing_rise] * 1e15}]] fF over the whole rising swing, which the energy and the settling windows take),\
         and the driver's mean leakage current over its\
         [dict get $driver states] states is [format %.4g [expr {[dict get $driver leakage_a] * 1e12}]] pA ($leakage), both from the audit." ""

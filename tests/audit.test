@@ -125,18 +125,37 @@ proc columns {name} {
     close $channel
     split $line ,
 }
-test audit-33 {pincap.csv and zcap.csv give the figures over the whole swing after those up to the threshold} {
+set figure_columns {rise_f fall_f threshold_rise_f threshold_fall_f slew_rise_f slew_fall_f swing_rise_f swing_fall_f}
+test audit-33 {pincap.csv and zcap.csv give the written figures, their two parts and the figures over the whole swing} {
     set positive 1
     foreach name {pincap.csv zcap.csv} {
         foreach row [::zilk::report::read_csv [file join $audit_folder $name]] {
-            foreach kind {rise_f fall_f swing_rise_f swing_fall_f} {
+            foreach kind $figure_columns {
                 if {![string is double -strict [dict get $row $kind]] || !([dict get $row $kind] > 0)} { set positive 0 }
             }
         }
     }
     list [columns pincap.csv] [columns zcap.csv] $positive
-} {{cell pin rise_f fall_f swing_rise_f swing_fall_f shipped_rise_f shipped_fall_f shipped_rise_from shipped_fall_from rise_error_pct fall_error_pct} {cell pin inputs rise_f fall_f swing_rise_f swing_fall_f} 1}
-test audit-34 {the written sg13g2_inv_8 A takes the figures up to the threshold, not those over the swing} {
+} {{cell pin rise_f fall_f threshold_rise_f threshold_fall_f slew_rise_f slew_fall_f swing_rise_f swing_fall_f shipped_rise_f shipped_fall_f shipped_rise_from shipped_fall_from rise_error_pct fall_error_pct} {cell pin inputs rise_f fall_f threshold_rise_f threshold_fall_f slew_rise_f slew_fall_f swing_rise_f swing_fall_f} 1}
+# The tables give six digits, so a row's written figure and the mix of its
+# parts may part by a few in a million
+test audit-36 {each written figure of pincap.csv and zcap.csv is 0.75 of the part up to the threshold and 0.25 of the part between the slew thresholds, by hand} {
+    set far {}
+    set rows 0
+    foreach name {pincap.csv zcap.csv} {
+        foreach row [::zilk::report::read_csv [file join $audit_folder $name]] {
+            incr rows
+            foreach edge {rise fall} {
+                set hand [expr {0.75 * [dict get $row threshold_${edge}_f] + 0.25 * [dict get $row slew_${edge}_f]}]
+                if {abs($hand - [dict get $row ${edge}_f]) > 1e-5 * $hand} {
+                    lappend far [list $name [dict get $row cell] [dict get $row pin] $edge [dict get $row ${edge}_f] $hand]
+                }
+            }
+        }
+    }
+    list [::zilk::spec::get pincap_slew_share] [expr {$rows > 0}] $far
+} {0.25 1 {}}
+test audit-34 {the written sg13g2_inv_8 A takes the written figures, not either part or those over the swing} {
     set row [lindex [lmap row [::zilk::report::read_csv [file join $audit_folder pincap.csv]] {
         expr {[dict get $row cell] eq "sg13g2_inv_8" ? $row : [continue]}}] 0]
     set path [file join $liberty_folder cells sg13g2_inv_8.lib]
@@ -145,16 +164,17 @@ test audit-34 {the written sg13g2_inv_8 A takes the figures up to the threshold,
     set pin [lindex [lmap pin [dict get $cell pins] {expr {[dict get $pin name] eq "A" ? $pin : [continue]}}] 0]
     lmap edge {rise fall} {
         set written [::zilk::liberty::si $header capacitance [dict get $pin ${edge}_capacitance]]
-        list [expr {abs($written - [dict get $row ${edge}_f]) <= 1e-5 * $written}] \
-            [expr {abs($written - [dict get $row swing_${edge}_f]) > 1e-3 * $written}]
+        list [expr {abs($written - [dict get $row ${edge}_f]) <= 1e-5 * $written}] {*}[lmap kind {threshold slew swing} {
+            expr {abs($written - [dict get $row ${kind}_${edge}_f]) > 1e-3 * $written}
+        }]
     }
-} {{1 1} {1 1}}
-test audit-35 {findings.md lists every zcap.csv row with its four figures in fF} {
+} {{1 1 1 1} {1 1 1 1}}
+test audit-35 {findings.md lists every zcap.csv row with its eight figures in fF} {
     set channel [open [file join $audit_folder findings.md]]
     set text [read $channel]
     close $channel
     lmap row [::zilk::report::read_csv [file join $audit_folder zcap.csv]] {
-        set line "| [dict get $row cell] | [dict get $row pin] | [dict get $row inputs] | [join [lmap kind {rise_f fall_f swing_rise_f swing_fall_f} {
+        set line "| [dict get $row cell] | [dict get $row pin] | [dict get $row inputs] | [join [lmap kind $figure_columns {
             format %.4g [expr {[dict get $row $kind] * 1e15}]}] { | }] |"
         expr {[string first \n$line\n $text] >= 0}
     }
@@ -351,8 +371,8 @@ test tolerance-2 {sky130_fd_sc_hd__inv_8 (R9)} {
     expr {[tolerance_moves sky130 sky130_fd_sc_hd__inv_8] <= [::zilk::spec::get tolerance_share]}
 } 1
 
-# Doubling the settling time of the input-capacitance deck moves no figure by
-# more than the bound
+# Doubling the settling time of the input-capacitance deck moves no written
+# figure, nor either of its parts, by more than the bound
 proc settle_moves {kitname cell} {
     set kit [::zilk::kits::get $kitname]
     set header [::zilk::liberty::read_header [dict get $kit liberty]]
@@ -370,9 +390,9 @@ proc settle_moves {kitname cell} {
     set long [::zilk::capacitance::pincaps $view $long_layout $results]
     set worst 0.0
     dict for {pin cap} $normal {
-        foreach edge {rise fall} {
-            set a [dict get $cap $edge]
-            set b [dict get $long $pin $edge]
+        foreach kind {rise fall threshold_rise threshold_fall slew_rise slew_fall} {
+            set a [dict get $cap $kind]
+            set b [dict get $long $pin $kind]
             set worst [expr {max($worst, 100.0 * abs($a - $b) / $b)}]
         }
     }

@@ -8,7 +8,8 @@ package require zilk::comparison
 
 # An inverter with measured powers in pW for input low and input high
 proc view {} {
-    return {cell inv inputs A outputs Y supplies {VDD 1.2 VSS 0} high 1.2 thresholds {rise 0.5 fall 0.5}}
+    return {cell inv inputs A outputs Y supplies {VDD 1.2 VSS 0} high 1.2
+        thresholds {rise 0.5 fall 0.5 lower_rise 0.2 upper_rise 0.8 lower_fall 0.2 upper_fall 0.8}}
 }
 proc table {low high} {
     set rows {}
@@ -100,21 +101,29 @@ test table-1 {an output between the rails fails the run} -body {
 test table-2 {a promised value missing fails} -body {
     ::zilk::leakage::table [view] {s0_v_y 1.2} demo.form_a
 } -returnCodes error -match glob -result {*s0_i_*}
-# Charges up to the threshold of 0.6 V and over the whole swing of 1.2 V
-set pincap_layout {{pin A side {} rise c0_qrise_th fall c0_qfall_th swing_rise c0_qrise swing_fall c0_qfall job demo.pincap0}}
-test pincap-1 {charge up to the threshold and over the swing, rise and fall, by hand} {
-    set caps [::zilk::capacitance::pincaps [view] $pincap_layout \
-        {demo.pincap0 {c0_qrise_th -1.32e-14 c0_qrise -2.4e-14 c0_qfall_th 1.5e-14 c0_qfall 2.64e-14}}]
-    lmap kind {rise fall swing_rise swing_fall mean} {format %.3g [dict get $caps A $kind]}
-} {2.2e-14 2.5e-14 2e-14 2.2e-14 2.35e-14}
+# Charges up to the threshold of 0.6 V, between the slew thresholds of 0.24
+# and 0.96 V and over the whole swing of 1.2 V. The rise draws 1.32 fC up to
+# the threshold, 0.36 fC up to 0.24 V and 2.016 fC up to 0.96 V: 22 fF and
+# (2.016 - 0.36) / 0.72 = 23 fF, written 0.75 * 22 + 0.25 * 23 = 22.25 fF.
+# The fall draws 1.5 fC, 0.5 fC and 2.228 fC: 25 fF and 24 fF, written
+# 24.75 fF.
+set pincap_layout {{pin A side {} threshold_rise c0_qrise_th near_rise c0_qrise_near far_rise c0_qrise_far swing_rise c0_qrise
+    threshold_fall c0_qfall_th near_fall c0_qfall_near far_fall c0_qfall_far swing_fall c0_qfall job demo.pincap0}}
+set pincap_results {demo.pincap0 {c0_qrise_th -1.32e-14 c0_qrise_near -0.36e-14 c0_qrise_far -2.016e-14 c0_qrise -2.4e-14
+    c0_qfall_th 1.5e-14 c0_qfall_near 0.5e-14 c0_qfall_far 2.228e-14 c0_qfall 2.64e-14}}
+test pincap-1 {each part and the written figure, rise and fall, by hand} {
+    set caps [::zilk::capacitance::pincaps [view] $pincap_layout $pincap_results]
+    lmap kind {rise fall threshold_rise threshold_fall slew_rise slew_fall swing_rise swing_fall mean} {
+        format %.6g [dict get $caps A $kind]
+    }
+} {2.225e-14 2.475e-14 2.2e-14 2.5e-14 2.3e-14 2.4e-14 2e-14 2.2e-14 2.35e-14}
 test pincap-2 {a charge of the wrong sign fails} -body {
-    ::zilk::capacitance::pincaps [view] $pincap_layout \
-        {demo.pincap0 {c0_qrise_th 1.2e-14 c0_qrise -2.4e-14 c0_qfall_th 1.2e-14 c0_qfall 2.4e-14}}
+    ::zilk::capacitance::pincaps [view] $pincap_layout [dict replace $pincap_results demo.pincap0 \
+        [dict replace [dict get $pincap_results demo.pincap0] c0_qrise_th 1.32e-14]]
 } -returnCodes error -match glob -result {*rise charge c0_qrise_th has the wrong sign*}
 
 test pincap-3 {a copy whose job printed nothing fails} -body {
-    ::zilk::capacitance::pincaps [view] [list [dict replace [lindex $pincap_layout 0] job demo.pincap1]] \
-        {demo.pincap0 {c0_qrise_th -1.2e-14 c0_qrise -2.4e-14 c0_qfall_th 1.2e-14 c0_qfall 2.4e-14}}
+    ::zilk::capacitance::pincaps [view] [list [dict replace [lindex $pincap_layout 0] job demo.pincap1]] $pincap_results
 } -returnCodes error -match glob -result {*demo.pincap1*}
 
 # Form B copies from several decks, by hand

@@ -22,8 +22,12 @@ proc tables {} {
         lappend rows [list demo_xnor2 $index $when $power]
     }
     ::zilk::report::write_csv [file join $folder states.csv] {cell state when power_w} $rows
-    ::zilk::report::write_csv [file join $folder pincap.csv] {cell pin rise_f fall_f swing_rise_f swing_fall_f} \
-        {{demo_xnor2 A 5.7e-15 5.6e-15 6.3e-15 6.2e-15} {demo_xnor2 B 4.7e-15 4.8e-15 5.1e-15 5.2e-15}}
+    # Each written figure is 0.75 of the part up to the threshold and 0.25 of
+    # the part between the slew thresholds: 0.75 * 5.5 + 0.25 * 6.3 = 5.7 fF
+    ::zilk::report::write_csv [file join $folder pincap.csv] \
+        {cell pin rise_f fall_f threshold_rise_f threshold_fall_f slew_rise_f slew_fall_f swing_rise_f swing_fall_f} \
+        {{demo_xnor2 A 5.7e-15 5.6e-15 5.5e-15 5.4e-15 6.3e-15 6.2e-15 6.1e-15 6.0e-15}
+         {demo_xnor2 B 4.7e-15 4.8e-15 4.5e-15 4.6e-15 5.3e-15 5.4e-15 5.1e-15 5.2e-15}}
 }
 proc library {args} {
     global folder header
@@ -84,11 +88,15 @@ test readback-6 {a function that differs from the state table is caught} {
 test readback-7 {a wrong area is caught} {
     problems [library area 14.6]
 } {{area 14.6 is not the LEF's 14.5152}}
-test readback-9 {a pin written with its figure over the whole swing in place of the one up to the threshold is caught} {
-    set pins [dict get [record] pins]
-    lset pins 0 [dict replace [lindex $pins 0] rise_capacitance 6.3e-15]
-    problems [library pins $pins]
-} {{pin A rise_capacitance is 6.3e-15 F, measured 5.7e-15 F}}
+test readback-9 {a pin written with one part, or with its figure over the whole swing, in place of the written figure is caught} {
+    lmap value {5.5e-15 6.3e-15 6.1e-15} {
+        set pins [dict get [record] pins]
+        lset pins 0 [dict replace [lindex $pins 0] rise_capacitance $value]
+        set found [problems [library pins $pins]]
+        list [llength $found] [string match {pin A rise_capacitance is * F, measured 5.7e-15 F} [lindex $found 0]] \
+            [format %.3g [lindex [lindex $found 0] 4]]
+    }
+} {{1 1 5.5e-15} {1 1 6.3e-15} {1 1 6.1e-15}}
 test readback-8 {a missing written library fails} -body {
     problems [file join $folder no_such.lib]
 } -returnCodes error -match glob -result {*no_such.lib*}

@@ -70,7 +70,8 @@ test deck-3 {a value with no placeholder fails} -body {
 proc demo_view {} {
     set cell [::zilk::netlist::read [file join $::here cases netlist continued.spice] demo_nand2]
     return [dict create cell demo_nand2 corner demo temp 25 models "* models" netlist $cell \
-        supplies {VDD 1.2 VSS 0} power VDD high 1.2 inputs {A B} outputs Y thresholds {rise 0.5 fall 0.5}]
+        supplies {VDD 1.2 VSS 0} power VDD high 1.2 inputs {A B} outputs Y \
+        thresholds {rise 0.5 fall 0.5 lower_rise 0.2 upper_rise 0.8 lower_fall 0.2 upper_fall 0.8}]
 }
 test deck-4 {form A promises every output and terminal of every state} {
     lassign [::zilk::deck::leakage_a [demo_view] {{A 0 B 0} {A 1 B 1}} [::zilk::spec::get leakage_options]] deck expects
@@ -95,14 +96,14 @@ test deck-5c {form B is split by the copy limit, each state's deck recorded} -se
 } -cleanup {
     set ::zilk::spec::form_b_copies $saved
 } -result {{demo_nand2.form_a demo_nand2.form_b0 demo_nand2.form_b1 demo_nand2.pincap0} {demo_nand2.form_b0 demo_nand2.form_b0 demo_nand2.form_b0 demo_nand2.form_b1} 5}
-test deck-6 {input capacitance has a copy for each pin and side vector, four charges a copy} {
+test deck-6 {input capacitance has a copy for each pin and side vector, eight charges a copy} {
     lassign [::zilk::deck::pincap [demo_view]] deck expects layout
     list [llength $layout] [lmap copy $layout {dict get $copy pin}] [llength $expects]
-} {4 {A A B B} 16}
+} {4 {A A B B} 32}
 test deck-7 {one pin's copies, numbered from a given index} {
     lassign [::zilk::deck::pincap [demo_view] B "" 5] deck expects layout
-    list [lmap copy $layout {dict get $copy pin}] [lrange $expects 0 3] [regexp -line {^Xc5 } $deck]
-} {{B B} {c5_qrise_th c5_qrise c5_qfall_th c5_qfall} 1}
+    list [lmap copy $layout {dict get $copy pin}] [lrange $expects 0 7] [regexp -line {^Xc5 } $deck]
+} {{B B} {c5_qrise c5_qrise_th c5_qrise_near c5_qrise_far c5_qfall c5_qfall_th c5_qfall_near c5_qfall_far} 1}
 test deck-8 {a pin the cell lacks fails} -body {
     ::zilk::deck::pincap [demo_view] C
 } -returnCodes error -result {demo_nand2 has no input C}
@@ -128,11 +129,15 @@ test deck-9e {a garbled copy limit fails} -body {
     pincap_decks 4x
 } -returnCodes error -result {input-capacitance copies a deck must be a positive integer, not "4x"}
 
-# Delay thresholds in the ramp and in the charge windows. On a 4 ns ramp
-# with a corner every 40 ps, 0.373 and 0.615 fall between corners and the
-# kits' 0.5 on the 50th.
+# Delay and slew thresholds in the ramp and in the charge windows. On a
+# 4 ns ramp with a corner every 40 ps, 0.373 and 0.615 fall between corners
+# and the kits' 0.5 on the 50th, their slew thresholds of 0.2 and 0.8 on the
+# 20th and 80th.
 proc threshold_view {rise fall} {
-    dict replace [demo_view] thresholds [dict create rise $rise fall $fall]
+    set view [demo_view]
+    dict set view thresholds rise $rise
+    dict set view thresholds fall $fall
+    return $view
 }
 proc threshold_deck {rise fall} {
     lindex [::zilk::deck::pincap [threshold_view $rise $fall] A "" 0 {B 1}] 0
@@ -154,18 +159,19 @@ test deck-10 {a threshold between corners gets a corner exactly at the crossing 
 } {205 {{1.68e-09 0.444} {1.692e-09 0.4476} {1.72e-09 0.456}} {{7.72e-09 0.744} {7.74e-09 0.738} {7.76e-09 0.732}} 1}
 test deck-11 {the threshold windows end at those corners, the others at the next edge and the stop, all from half the lead before their edge} {
     windows [threshold_deck 0.373 0.615]
-} {{meas tran c0_qrise integ vin_c0#branch from=1e-10 to=6.2e-09} {meas tran c0_qrise_th integ vin_c0#branch from=1e-10 to=1.692e-09} {meas tran c0_qfall integ vin_c0#branch from=6.1e-09 to=1.22e-08} {meas tran c0_qfall_th integ vin_c0#branch from=6.1e-09 to=7.74e-09}}
+} {{meas tran c0_qrise integ vin_c0#branch from=1e-10 to=6.2e-09} {meas tran c0_qrise_th integ vin_c0#branch from=1e-10 to=1.692e-09} {meas tran c0_qrise_near integ vin_c0#branch from=1e-10 to=1e-09} {meas tran c0_qrise_far integ vin_c0#branch from=1e-10 to=3.4e-09} {meas tran c0_qfall integ vin_c0#branch from=6.1e-09 to=1.22e-08} {meas tran c0_qfall_th integ vin_c0#branch from=6.1e-09 to=7.74e-09} {meas tran c0_qfall_near integ vin_c0#branch from=6.1e-09 to=7e-09} {meas tran c0_qfall_far integ vin_c0#branch from=6.1e-09 to=9.4e-09}}
 test deck-12 {the thresholds exchanged move each edge's corner and window with its own share} {
     set deck [threshold_deck 0.615 0.373]
     set pairs [ramp_pairs $deck]
     list [lsearch -inline -exact -index 0 $pairs 2.66e-09] [lsearch -inline -exact -index 0 $pairs 8.708e-09] \
         [lmap line [windows $deck] {lindex $line end}]
-} {{2.66e-09 0.738} {8.708e-09 0.4476} {to=6.2e-09 to=2.66e-09 to=1.22e-08 to=8.708e-09}}
-test deck-13 {a threshold on a corner adds none: 101 corners an edge, the 50th at the crossing} {
+} {{2.66e-09 0.738} {8.708e-09 0.4476} {to=6.2e-09 to=2.66e-09 to=1e-09 to=3.4e-09 to=1.22e-08 to=8.708e-09 to=7e-09 to=9.4e-09}}
+test deck-13 {a threshold on a corner adds none: 101 corners an edge, the 50th at the crossing, the 20th and 80th at the slew thresholds} {
     set deck [threshold_deck 0.5 0.5]
     set pairs [ramp_pairs $deck]
-    list [llength $pairs] [lindex $pairs 51] [lindex $pairs 152] [lmap line [windows $deck] {lindex $line end}]
-} {203 {2.2e-09 0.6} {8.2e-09 0.6} {to=6.2e-09 to=2.2e-09 to=1.22e-08 to=8.2e-09}}
+    list [llength $pairs] [lindex $pairs 51] [lindex $pairs 152] [lindex $pairs 21] [lindex $pairs 81] \
+        [lindex $pairs 122] [lindex $pairs 182] [lmap line [windows $deck] {lindex $line end}]
+} {203 {2.2e-09 0.6} {8.2e-09 0.6} {1e-09 0.24} {3.4e-09 0.96} {7e-09 0.96} {9.4e-09 0.24} {to=6.2e-09 to=2.2e-09 to=1e-09 to=3.4e-09 to=1.22e-08 to=8.2e-09 to=7e-09 to=9.4e-09}}
 test deck-14 {with a lead of 0.4 ns every window opens 0.2 ns before its edge} -setup {
     set saved $::zilk::spec::pincap_lead_s
     set ::zilk::spec::pincap_lead_s 0.4e-9
@@ -173,7 +179,7 @@ test deck-14 {with a lead of 0.4 ns every window opens 0.2 ns before its edge} -
     windows [threshold_deck 0.5 0.5]
 } -cleanup {
     set ::zilk::spec::pincap_lead_s $saved
-} -result {{meas tran c0_qrise integ vin_c0#branch from=2e-10 to=6.4e-09} {meas tran c0_qrise_th integ vin_c0#branch from=2e-10 to=2.4e-09} {meas tran c0_qfall integ vin_c0#branch from=6.2e-09 to=1.24e-08} {meas tran c0_qfall_th integ vin_c0#branch from=6.2e-09 to=8.4e-09}}
+} -result {{meas tran c0_qrise integ vin_c0#branch from=2e-10 to=6.4e-09} {meas tran c0_qrise_th integ vin_c0#branch from=2e-10 to=2.4e-09} {meas tran c0_qrise_near integ vin_c0#branch from=2e-10 to=1.2e-09} {meas tran c0_qrise_far integ vin_c0#branch from=2e-10 to=3.6e-09} {meas tran c0_qfall integ vin_c0#branch from=6.2e-09 to=1.24e-08} {meas tran c0_qfall_th integ vin_c0#branch from=6.2e-09 to=8.4e-09} {meas tran c0_qfall_near integ vin_c0#branch from=6.2e-09 to=7.2e-09} {meas tran c0_qfall_far integ vin_c0#branch from=6.2e-09 to=9.6e-09}}
 test deck-15 {a share of 0, 1, below 0, above 1 or garbled fails on either edge, one just inside each end passes} {
     set results {}
     foreach share {0 1 -0.05 1.5 x 0.01 0.99} {
@@ -190,5 +196,62 @@ test deck-16 {a missing threshold fails, and so does the deck} {
         [catch {::zilk::deck::pincap $view} message] $message \
         [catch {::zilk::deck::pincap [threshold_view 0.5 1]} message] $message
 } {1 {demo_nand2: no input threshold for the rise edge} 1 {demo_nand2: no input threshold for the fall edge} 1 {demo_nand2: no input threshold for the fall edge} 1 {demo_nand2: input threshold "1" of the fall edge is not a share between 0 and 1}}
+
+# Slew thresholds of each edge: LOWER_RISE UPPER_RISE LOWER_FALL UPPER_FALL
+proc slew_view {shares {rise 0.5} {fall 0.5}} {
+    set view [threshold_view $rise $fall]
+    foreach key {lower_rise upper_rise lower_fall upper_fall} share $shares {
+        dict set view thresholds $key $share
+    }
+    return $view
+}
+# 10.5 and 89.5 % on the rise, 31.3 and 68.7 % on the fall, all between
+# corners. The rise passes 0.126 V at 0.2 + 4 * 0.105 = 0.62 ns and 1.074 V
+# at 3.78 ns. The fall passes 0.8244 V first, at 6.2 + 4 * 0.313 = 7.452 ns,
+# and 0.3756 V at 8.948 ns.
+test deck-17 {slew thresholds between corners get a corner at each crossing and end the near and far windows there} {
+    set deck [lindex [::zilk::deck::pincap [slew_view {0.105 0.895 0.313 0.687}] A "" 0 {B 1}] 0]
+    set pairs [ramp_pairs $deck]
+    set times [lmap pair $pairs {lindex $pair 0}]
+    list [llength $pairs] [expr {[lsort -real -unique $times] eq $times}] \
+        [lmap time {6.2e-10 3.78e-09 7.452e-09 8.948e-09} {lsearch -inline -exact -index 0 $pairs $time}] \
+        [lmap line [windows $deck] {lindex $line end}]
+} {207 1 {{6.2e-10 0.126} {3.78e-09 1.074} {7.452e-09 0.8244} {8.948e-09 0.3756}} {to=6.2e-09 to=2.2e-09 to=6.2e-10 to=3.78e-09 to=1.22e-08 to=8.2e-09 to=7.452e-09 to=8.948e-09}}
+
+# Crossings as shares of the ramp's time: a rise passes its lower slew
+# threshold first, a fall its upper one, at 1 - upper
+proc crossing_shares {view} {
+    lmap edge {rise fall} {
+        set crossings [::zilk::deck::crossings $view $edge]
+        lmap level {threshold near far} {format %.6g [dict get $crossings $level]}
+    }
+}
+test deck-18 {10/90 % on the rise and 30/60 % on the fall, by hand, and exchanged} {
+    list [crossing_shares [slew_view {0.1 0.9 0.3 0.6} 0.4 0.55]] [crossing_shares [slew_view {0.3 0.6 0.1 0.9} 0.4 0.55]]
+} {{{0.4 0.1 0.9} {0.45 0.4 0.7}} {{0.4 0.3 0.6} {0.45 0.1 0.9}}}
+test deck-19 {slew thresholds of 0.01 and 0.99 pass on either edge} {
+    list [crossing_shares [slew_view {0.01 0.99 0.01 0.99}]]
+} {{{0.5 0.01 0.99} {0.5 0.01 0.99}}}
+test deck-20 {a lower slew threshold equal to or above the upper fails on either edge} {
+    lmap shares {{0.5 0.5 0.2 0.8} {0.8 0.2 0.2 0.8} {0.2 0.8 0.5 0.5} {0.2 0.8 0.8 0.2}} {
+        list [catch {crossing_shares [slew_view $shares]} message] $message
+    }
+} {{1 {demo_nand2: the lower slew threshold of the rise edge (0.5) is not below the upper (0.5)}} {1 {demo_nand2: the lower slew threshold of the rise edge (0.8) is not below the upper (0.2)}} {1 {demo_nand2: the lower slew threshold of the fall edge (0.5) is not below the upper (0.5)}} {1 {demo_nand2: the lower slew threshold of the fall edge (0.8) is not below the upper (0.2)}}}
+test deck-21 {a missing, garbled, 0 or 1 slew threshold fails, each of the four, and so does the deck} {
+    set results {}
+    foreach key {lower_rise upper_rise lower_fall upper_fall} {
+        set view [demo_view]
+        dict unset view thresholds $key
+        lappend results [list [catch {crossing_shares $view} message] $message \
+            [catch {::zilk::deck::pincap $view} deck_message] [expr {$deck_message eq $message}]]
+        foreach share {x 0.2.1 0 1} {
+            set view [demo_view]
+            dict set view thresholds $key $share
+            catch {crossing_shares $view} message
+            lappend results $message
+        }
+    }
+    set results
+} {{1 {demo_nand2: no lower slew threshold for the rise edge} 1 1} {demo_nand2: lower slew threshold "x" of the rise edge is not a share between 0 and 1} {demo_nand2: lower slew threshold "0.2.1" of the rise edge is not a share between 0 and 1} {demo_nand2: lower slew threshold "0" of the rise edge is not a share between 0 and 1} {demo_nand2: lower slew threshold "1" of the rise edge is not a share between 0 and 1} {1 {demo_nand2: no upper slew threshold for the rise edge} 1 1} {demo_nand2: upper slew threshold "x" of the rise edge is not a share between 0 and 1} {demo_nand2: upper slew threshold "0.2.1" of the rise edge is not a share between 0 and 1} {demo_nand2: upper slew threshold "0" of the rise edge is not a share between 0 and 1} {demo_nand2: upper slew threshold "1" of the rise edge is not a share between 0 and 1} {1 {demo_nand2: no lower slew threshold for the fall edge} 1 1} {demo_nand2: lower slew threshold "x" of the fall edge is not a share between 0 and 1} {demo_nand2: lower slew threshold "0.2.1" of the fall edge is not a share between 0 and 1} {demo_nand2: lower slew threshold "0" of the fall edge is not a share between 0 and 1} {demo_nand2: lower slew threshold "1" of the fall edge is not a share between 0 and 1} {1 {demo_nand2: no upper slew threshold for the fall edge} 1 1} {demo_nand2: upper slew threshold "x" of the fall edge is not a share between 0 and 1} {demo_nand2: upper slew threshold "0.2.1" of the fall edge is not a share between 0 and 1} {demo_nand2: upper slew threshold "0" of the fall edge is not a share between 0 and 1} {demo_nand2: upper slew threshold "1" of the fall edge is not a share between 0 and 1}}
 
 cleanupTests

@@ -254,7 +254,8 @@ proc deck_view {} {
     set netlist [dict create file demo.sp line 1 ports {A TE_B Z VDD VSS} \
         text ".subckt buf A TE_B Z VDD VSS\nR1 A Z 1e12\n.ends" devices {}]
     return [dict create cell buf kit demo corner typ temp 25 models "* models" netlist $netlist \
-        supplies {VDD 1.2 VSS 0} power VDD high 1.2 inputs {A TE_B} outputs Z tristate Z thresholds {rise 0.5 fall 0.5}]
+        supplies {VDD 1.2 VSS 0} power VDD high 1.2 inputs {A TE_B} outputs Z tristate Z \
+        thresholds {rise 0.5 fall 0.5 lower_rise 0.2 upper_rise 0.8 lower_fall 0.2 upper_fall 0.8}]
 }
 test deck-1 {form A holds the output at each rail in copies of its own} {
     lassign [::zilk::deck::leakage_a [deck_view] {{A 0 TE_B 1} {A 1 TE_B 1}} [::zilk::spec::get leakage_options]] deck expects

@@ -27,8 +27,9 @@ lassign [kit_view sky130 sky130_fd_sc_hd__ebufn_4] sky
 set off {{A 0 TE_B 1} {A 1 TE_B 1}}
 
 # The ramp pincap gives an input, from the spec, with a corner every step
-# through each edge. The kits' thresholds of 50 % fall on one of them, so
-# the ramp has no corner of its own at the crossing.
+# through each edge. The kits' delay thresholds of 50 % and slew thresholds
+# of 20 and 80 % fall on those corners, so the ramp has no corner of its own
+# at a crossing.
 proc pwl {high {settle ""}} {
     set lead [::zilk::spec::get pincap_lead_s]
     set ramp [::zilk::spec::get pincap_ramp_s]
@@ -52,7 +53,7 @@ proc ramp_line {deck suffix} {
 test zdeck-1 {title line, one copy a vector, numbered from the first} {
     lassign [::zilk::deck::zcap $ihp Z $off 3] deck expects layout
     list [lindex [split $deck \n] 0] [regexp -all -line {^Xz\d+ } $deck] $expects
-} {{* ZILK output capacitance with the driver off: sg13g2_ebufn_2 pin Z at typ_1p20V_25C, charge on a ramp up to the delay threshold and over the swing, rise then fall} 2 {z3_qrise_th z3_qrise z3_qfall_th z3_qfall z4_qrise_th z4_qrise z4_qfall_th z4_qfall}}
+} {{* ZILK output capacitance with the driver off: sg13g2_ebufn_2 pin Z at typ_1p20V_25C, charge on a ramp up to the delay threshold, to each slew threshold and over the swing, rise then fall} 2 {z3_qrise z3_qrise_th z3_qrise_near z3_qrise_far z3_qfall z3_qfall_th z3_qfall_near z3_qfall_far z4_qrise z4_qrise_th z4_qrise_near z4_qrise_far z4_qfall z4_qfall_th z4_qfall_near z4_qfall_far}}
 test zdeck-2 {each copy ties its inputs to its own vector} {
     lassign [::zilk::deck::zcap $ihp Z $off] deck
     list [regexp -line {^Xz0 Z_z0 0 zilk_high supply_VDD supply_VSS sg13g2_ebufn_2$} $deck] \
@@ -77,31 +78,33 @@ test zdeck-5 {no source on the output other than its ramp} {
     list [lsearch -all -inline -regexp $sources {Z_z}] \
         [lmap line $sources {lindex $line 0}]
 } [list [list "VOUT_z0 Z_z0 0 [pwl 1.2]" "VOUT_z1 Z_z1 0 [pwl 1.2]"] {V_VDD V_VSS V_HIGH VOUT_z0 VOUT_z1}]
-test zdeck-5b {100 intervals of 40 ps through each 4 ns edge, the threshold at the 50th corner, and the rails between} {
+test zdeck-5b {100 intervals of 40 ps through each 4 ns edge, the threshold at the 50th corner, the slew thresholds at the 20th and 80th, and the rails between} {
     lassign [::zilk::deck::zcap $ihp Z [lrange $off 0 0]] deck
     set values [string range [ramp_line $deck z0] 4 end-1]
-    list [llength $values] [lrange $values 0 7] [lrange $values 100 105] [lrange $values 200 207] [lrange $values end-3 end]
-} {406 {0 0 2e-10 0 2.4e-10 0.012 2.8e-10 0.024} {2.16e-09 0.588 2.2e-09 0.6 2.24e-09 0.612} {4.16e-09 1.188 4.2e-09 1.2 6.2e-09 1.2 6.24e-09 1.188} {1.016e-08 0.012 1.02e-08 0}}
-test zdeck-6 {charge windows as pincap, each from half the lead before its edge, over the swing and up to the threshold} {
+    list [llength $values] [lrange $values 0 7] [lrange $values 100 105] [lrange $values 200 207] [lrange $values end-3 end] \
+        [lrange $values 42 43] [lrange $values 162 163] [lrange $values 244 245] [lrange $values 364 365]
+} {406 {0 0 2e-10 0 2.4e-10 0.012 2.8e-10 0.024} {2.16e-09 0.588 2.2e-09 0.6 2.24e-09 0.612} {4.16e-09 1.188 4.2e-09 1.2 6.2e-09 1.2 6.24e-09 1.188} {1.016e-08 0.012 1.02e-08 0} {1e-09 0.24} {3.4e-09 0.96} {7e-09 0.96} {9.4e-09 0.24}}
+test zdeck-6 {charge windows as pincap, each from half the lead before its edge, over the swing, up to the threshold and up to each slew threshold} {
     lassign [::zilk::deck::zcap $ihp Z [lrange $off 0 0] 7] deck
     lassign [::zilk::deck::pincap $ihp A "" 7] input_deck
     set windows [regexp -all -inline -line {^meas tran .*$} $deck]
     set input_windows [regexp -all -inline -line {^meas tran .*$} $input_deck]
-    list $windows [expr {[string map {vout_z7 vin_c7 z7_ c7_} $windows] eq [lrange $input_windows 0 3]}] \
-        [regexp -line {^print z7_qrise_th z7_qrise z7_qfall_th z7_qfall$} $deck] [regexp -line {^tran 4e-11 1.22e-08 0 1e-11$} $deck]
-} {{{meas tran z7_qrise integ vout_z7#branch from=1e-10 to=6.2e-09} {meas tran z7_qrise_th integ vout_z7#branch from=1e-10 to=2.2e-09} {meas tran z7_qfall integ vout_z7#branch from=6.1e-09 to=1.22e-08} {meas tran z7_qfall_th integ vout_z7#branch from=6.1e-09 to=8.2e-09}} 1 1 1}
+    list $windows [expr {[string map {vout_z7 vin_c7 z7_ c7_} $windows] eq [lrange $input_windows 0 7]}] \
+        [regexp -line {^print z7_qrise z7_qrise_th z7_qrise_near z7_qrise_far z7_qfall z7_qfall_th z7_qfall_near z7_qfall_far$} $deck] \
+        [regexp -line {^tran 4e-11 1.22e-08 0 1e-11$} $deck]
+} {{{meas tran z7_qrise integ vout_z7#branch from=1e-10 to=6.2e-09} {meas tran z7_qrise_th integ vout_z7#branch from=1e-10 to=2.2e-09} {meas tran z7_qrise_near integ vout_z7#branch from=1e-10 to=1e-09} {meas tran z7_qrise_far integ vout_z7#branch from=1e-10 to=3.4e-09} {meas tran z7_qfall integ vout_z7#branch from=6.1e-09 to=1.22e-08} {meas tran z7_qfall_th integ vout_z7#branch from=6.1e-09 to=8.2e-09} {meas tran z7_qfall_near integ vout_z7#branch from=6.1e-09 to=7e-09} {meas tran z7_qfall_far integ vout_z7#branch from=6.1e-09 to=9.4e-09}} 1 1 1}
 test zdeck-7 {a longer settling time moves the fall and the stop, and lengthens the largest step} {
     lassign [::zilk::deck::zcap $ihp Z [lrange $off 0 0] 0 4e-9] deck
     list [ramp_line $deck z0] [regexp -all -inline -line {^(?:tran|meas) .*$} $deck]
-} [list [pwl 1.2 4e-9] {{tran 4e-11 1.62e-08 0 2e-11} {meas tran z0_qrise integ vout_z0#branch from=1e-10 to=8.2e-09} {meas tran z0_qrise_th integ vout_z0#branch from=1e-10 to=2.2e-09} {meas tran z0_qfall integ vout_z0#branch from=8.1e-09 to=1.62e-08} {meas tran z0_qfall_th integ vout_z0#branch from=8.1e-09 to=1.02e-08}}]
+} [list [pwl 1.2 4e-9] {{tran 4e-11 1.62e-08 0 2e-11} {meas tran z0_qrise integ vout_z0#branch from=1e-10 to=8.2e-09} {meas tran z0_qrise_th integ vout_z0#branch from=1e-10 to=2.2e-09} {meas tran z0_qrise_near integ vout_z0#branch from=1e-10 to=1e-09} {meas tran z0_qrise_far integ vout_z0#branch from=1e-10 to=3.4e-09} {meas tran z0_qfall integ vout_z0#branch from=8.1e-09 to=1.62e-08} {meas tran z0_qfall_th integ vout_z0#branch from=8.1e-09 to=1.02e-08} {meas tran z0_qfall_near integ vout_z0#branch from=8.1e-09 to=9e-09} {meas tran z0_qfall_far integ vout_z0#branch from=8.1e-09 to=1.14e-08}}]
 test zdeck-8 {the layout gives each copy its pin, full vector and names} {
     lindex [::zilk::deck::zcap $ihp Z $off 1] 2
-} {{pin Z side {A 0 TE_B 1} rise z1_qrise_th swing_rise z1_qrise fall z1_qfall_th swing_fall z1_qfall} {pin Z side {A 1 TE_B 1} rise z2_qrise_th swing_rise z2_qrise fall z2_qfall_th swing_fall z2_qfall}}
+} {{pin Z side {A 0 TE_B 1} swing_rise z1_qrise threshold_rise z1_qrise_th near_rise z1_qrise_near far_rise z1_qrise_far swing_fall z1_qfall threshold_fall z1_qfall_th near_fall z1_qfall_near far_fall z1_qfall_far} {pin Z side {A 1 TE_B 1} swing_rise z2_qrise threshold_rise z2_qrise_th near_rise z2_qrise_near far_rise z2_qrise_far swing_fall z2_qfall threshold_fall z2_qfall_th near_fall z2_qfall_near far_fall z2_qfall_far}}
 
 # The deck text decides the ngspice cache key, so it changes only on purpose.
 # The cases are written by tests/cases/zcap/write_cases.tcl, last for the
 # 4 ns ramp with corners at most 40 ps apart and the charges up to the
-# delay thresholds.
+# delay and slew thresholds.
 test zdeck-9 {pincap deck text is as the cases hold it} {
     lassign [kit_view ihp-sg13g2 sg13g2_nand2_1] nand
     list [expr {[lindex [::zilk::deck::pincap $nand] 0] eq [read_text [file join $here cases zcap pincap_all.sp]]}] \
@@ -163,50 +166,66 @@ test zac-5 {a frequency of zero fails} -body {
 
 # Figures of each vector from made-up charges, in fF. The source's branch
 # current is negative on the rise. Each figure up to the threshold of 0.6 V
-# is given, and the one over the whole swing of 1.2 V is 1 fF more.
+# is given, the one between the slew thresholds of 0.24 and 0.96 V is
+# 0.5 fF more and the one over the whole swing of 1.2 V 1 fF more. Each
+# written figure is 0.75 of the first and 0.25 of the second, 0.125 fF
+# more than the first.
 proc made_view {} {
-    return {cell ebuf inputs {A TE_B} outputs Z supplies {VDD 1.2 VSS 0} high 1.2 thresholds {rise 0.5 fall 0.5}}
+    return {cell ebuf inputs {A TE_B} outputs Z supplies {VDD 1.2 VSS 0} high 1.2
+        thresholds {rise 0.5 fall 0.5 lower_rise 0.2 upper_rise 0.8 lower_fall 0.2 upper_fall 0.8}}
 }
 proc made_layout {args} {
     set layout {}
     foreach bit $args {
-        lappend layout [dict create pin Z side [dict create A $bit TE_B 1] rise z${bit}_qrise_th fall z${bit}_qfall_th \
-            swing_rise z${bit}_qrise swing_fall z${bit}_qfall job ebuf.zcap]
+        set copy [dict create pin Z side [dict create A $bit TE_B 1]]
+        foreach edge {rise fall} {
+            dict set copy threshold_$edge z${bit}_q${edge}_th
+            dict set copy near_$edge z${bit}_q${edge}_near
+            dict set copy far_$edge z${bit}_q${edge}_far
+            dict set copy swing_$edge z${bit}_q$edge
+        }
+        lappend layout [dict merge $copy {job ebuf.zcap}]
     }
     return $layout
 }
+# The charge up to the near slew threshold is 0.24 V times the figure
 proc made_results {low_rise low_fall high_rise high_fall} {
     set printed [dict create]
     foreach bit {0 1} rise [list $low_rise $high_rise] fall [list $low_fall $high_fall] {
-        dict set printed z${bit}_qrise_th [expr {-0.6e-15 * $rise}]
-        dict set printed z${bit}_qfall_th [expr {0.6e-15 * $fall}]
-        dict set printed z${bit}_qrise [expr {-1.2e-15 * ($rise + 1)}]
-        dict set printed z${bit}_qfall [expr {1.2e-15 * ($fall + 1)}]
+        foreach edge {rise fall} figure [list $rise $fall] sign {-1.0 1.0} {
+            set near [expr {0.24e-15 * $figure}]
+            dict set printed z${bit}_q${edge}_th [expr {$sign * 0.6e-15 * $figure}]
+            dict set printed z${bit}_q${edge}_near [expr {$sign * $near}]
+            dict set printed z${bit}_q${edge}_far [expr {$sign * ($near + 0.72e-15 * ($figure + 0.5))}]
+            dict set printed z${bit}_q$edge [expr {$sign * 1.2e-15 * ($figure + 1)}]
+        }
     }
     return [dict create ebuf.zcap $printed]
 }
 proc femto {figures} {
     lmap figure $figures {
-        list [dict get $figure side] {*}[lmap kind {rise fall swing_rise swing_fall} {
+        list [dict get $figure side] {*}[lmap kind $::zilk::capacitance::kinds {
             format %.4g [expr {[dict get $figure $kind] * 1e15}]}]
     }
 }
 proc femto_mean {caps} {
-    lmap kind {rise fall swing_rise swing_fall mean} {format %.4g [expr {[dict get $caps Z $kind] * 1e15}]}
+    lmap kind [concat $::zilk::capacitance::kinds mean] {format %.4g [expr {[dict get $caps Z $kind] * 1e15}]}
 }
 
+# Written, up to the threshold, between the slew thresholds and over the
+# swing, rise then fall
 test zvec-1 {each vector keeps its own figure, A low first} {
     femto [::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 4.5 6.0 5.0]]
-} {{{A 0 TE_B 1} 4 4.5 5 5.5} {{A 1 TE_B 1} 6 5 7 6}}
+} {{{A 0 TE_B 1} 4.125 4.625 4 4.5 4.5 5 5 5.5} {{A 1 TE_B 1} 6.125 5.125 6 5 6.5 5.5 7 6}}
 test zvec-2 {each vector keeps its own figure, A high first} {
     femto [::zilk::capacitance::vector_caps [made_view] [made_layout 1 0] [made_results 4.0 4.5 6.0 5.0]]
-} {{{A 1 TE_B 1} 6 5 7 6} {{A 0 TE_B 1} 4 4.5 5 5.5}}
+} {{{A 1 TE_B 1} 6.125 5.125 6 5 6.5 5.5 7 6} {{A 0 TE_B 1} 4.125 4.625 4 4.5 4.5 5 5 5.5}}
 test zvec-3 {the mean of the two vectors, A low first} {
     femto_mean [::zilk::capacitance::pincaps [made_view] [made_layout 0 1] [made_results 4.0 4.5 6.0 5.0]]
-} {5 4.75 6 5.75 4.875}
+} {5.125 4.875 5 4.75 5.5 5.25 6 5.75 5}
 test zvec-4 {the mean of the two vectors, A high first} {
     femto_mean [::zilk::capacitance::pincaps [made_view] [made_layout 1 0] [made_results 4.0 4.5 6.0 5.0]]
-} {5 4.75 6 5.75 4.875}
+} {5.125 4.875 5 4.75 5.5 5.25 6 5.75 5}
 test zvec-5 {a rise charge of the wrong sign fails} -body {
     ::zilk::capacitance::vector_caps [made_view] [made_layout 0 1] [made_results 4.0 4.5 -6.0 5.0]
 } -returnCodes error -match glob -result {ebuf pin Z A=1 TE_B=1: rise charge z1_qrise_th has the wrong sign*}
@@ -216,7 +235,7 @@ test zvec-6 {a fall charge of the wrong sign fails} -body {
 test zvec-7 {a charge of zero fails, one just above zero passes} -body {
     set small [femto [::zilk::capacitance::vector_caps [made_view] [made_layout 0] [made_results 1e-9 4.5 6.0 5.0]]]
     list $small [catch {::zilk::capacitance::vector_caps [made_view] [made_layout 0] [made_results 0.0 4.5 6.0 5.0]} message] $message
-} -result {{{{A 0 TE_B 1} 1e-09 4.5 1 5.5}} 1 {ebuf pin Z A=0 TE_B=1: rise charge z0_qrise_th has the wrong sign (0.0 F)}}
+} -result {{{{A 0 TE_B 1} 0.125 4.625 1e-09 4.5 0.5 5 1 5.5}} 1 {ebuf pin Z A=0 TE_B=1: rise charge z0_qrise_th has the wrong sign (0.0 F)}}
 test zvec-8 {a charge the run did not print fails} -body {
     set results [made_results 4.0 4.5 6.0 5.0]
     dict unset results ebuf.zcap z1_qfall
@@ -298,12 +317,12 @@ proc ac_error {cell bit} {
     return $worst
 }
 # Figures of each vector that move past the bound when the settling time is
-# doubled, up to the threshold and over the whole swing, each with its move
-# in percent
+# doubled, the written ones, their two parts and those over the whole swing,
+# each with its move in percent
 proc settle_moves {cell} {
     set past {}
     foreach bit {0 1} {
-        foreach kind {rise fall swing_rise swing_fall} {
+        foreach kind $::zilk::capacitance::kinds {
             set normal [dict get $::figures $cell normal $bit $kind]
             set long [dict get $::figures $cell long $bit $kind]
             set move [expr {100.0 * abs($normal - $long) / $long}]
@@ -330,12 +349,14 @@ test zreal-4 {sg13g2_ebufn_2 Z: twice the settling time moves no figure of eithe
 test zreal-5 {sky130_fd_sc_hd__ebufn_4 Z: twice the settling time moves no figure of either vector past the bound} {
     settle_moves sky130_fd_sc_hd__ebufn_4
 } {}
-test zreal-6 {the figures move with A on both kits by more than the AC bound, over the swing and up to the threshold} {
+test zreal-6 {the figures move with A on both kits by more than the AC bound, over the swing, written and in each part} {
     set share [expr {[::zilk::spec::get pincap_ac_pct] / 100.0}]
     lmap cell {sg13g2_ebufn_2 sky130_fd_sc_hd__ebufn_4} {
         list [expr {[dict get $figures $cell normal 1 swing_rise] > (1 + $share) * [dict get $figures $cell normal 0 swing_rise]}] \
-            [expr {abs([dict get $figures $cell normal 1 rise] / [dict get $figures $cell normal 0 rise] - 1) > $share}]
+            {*}[lmap kind {rise threshold_rise slew_rise} {
+                expr {abs([dict get $figures $cell normal 1 $kind] / [dict get $figures $cell normal 0 $kind] - 1) > $share}
+            }]
     }
-} {{1 1} {1 1}}
+} {{1 1 1 1} {1 1 1 1}}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* ZILK input capacitance: sky130_fd_sc_hd__ebufn_4 at tt_025C_1v80, charge on a ramp up to the delay threshold and over the swing, rise then fall
+* ZILK input capacitance: sky130_fd_sc_hd__ebufn_4 at tt_025C_1v80, charge on a ramp up to the delay threshold, to each slew threshold and over the swing, rise then fall
 * models: section tt of {{PDK_ROOT}}/sky130A/libs.tech/combined/sky130.lib.spice, 4 of 118 files by need
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
@@ -54,23 +54,39 @@ set numdgt=12
 tran 4e-11 1.22e-08 0 1e-11
 meas tran c0_qrise integ vin_c0#branch from=1e-10 to=6.2e-09
 meas tran c0_qrise_th integ vin_c0#branch from=1e-10 to=2.2e-09
+meas tran c0_qrise_near integ vin_c0#branch from=1e-10 to=1e-09
+meas tran c0_qrise_far integ vin_c0#branch from=1e-10 to=3.4e-09
 meas tran c0_qfall integ vin_c0#branch from=6.1e-09 to=1.22e-08
 meas tran c0_qfall_th integ vin_c0#branch from=6.1e-09 to=8.2e-09
-print c0_qrise_th c0_qrise c0_qfall_th c0_qfall
+meas tran c0_qfall_near integ vin_c0#branch from=6.1e-09 to=7e-09
+meas tran c0_qfall_far integ vin_c0#branch from=6.1e-09 to=9.4e-09
+print c0_qrise c0_qrise_th c0_qrise_near c0_qrise_far c0_qfall c0_qfall_th c0_qfall_near c0_qfall_far
 meas tran c1_qrise integ vin_c1#branch from=1e-10 to=6.2e-09
 meas tran c1_qrise_th integ vin_c1#branch from=1e-10 to=2.2e-09
+meas tran c1_qrise_near integ vin_c1#branch from=1e-10 to=1e-09
+meas tran c1_qrise_far integ vin_c1#branch from=1e-10 to=3.4e-09
 meas tran c1_qfall integ vin_c1#branch from=6.1e-09 to=1.22e-08
 meas tran c1_qfall_th integ vin_c1#branch from=6.1e-09 to=8.2e-09
-print c1_qrise_th c1_qrise c1_qfall_th c1_qfall
+meas tran c1_qfall_near integ vin_c1#branch from=6.1e-09 to=7e-09
+meas tran c1_qfall_far integ vin_c1#branch from=6.1e-09 to=9.4e-09
+print c1_qrise c1_qrise_th c1_qrise_near c1_qrise_far c1_qfall c1_qfall_th c1_qfall_near c1_qfall_far
 meas tran c2_qrise integ vin_c2#branch from=1e-10 to=6.2e-09
 meas tran c2_qrise_th integ vin_c2#branch from=1e-10 to=2.2e-09
+meas tran c2_qrise_near integ vin_c2#branch from=1e-10 to=1e-09
+meas tran c2_qrise_far integ vin_c2#branch from=1e-10 to=3.4e-09
 meas tran c2_qfall integ vin_c2#branch from=6.1e-09 to=1.22e-08
 meas tran c2_qfall_th integ vin_c2#branch from=6.1e-09 to=8.2e-09
-print c2_qrise_th c2_qrise c2_qfall_th c2_qfall
+meas tran c2_qfall_near integ vin_c2#branch from=6.1e-09 to=7e-09
+meas tran c2_qfall_far integ vin_c2#branch from=6.1e-09 to=9.4e-09
+print c2_qrise c2_qrise_th c2_qrise_near c2_qrise_far c2_qfall c2_qfall_th c2_qfall_near c2_qfall_far
 meas tran c3_qrise integ vin_c3#branch from=1e-10 to=6.2e-09
 meas tran c3_qrise_th integ vin_c3#branch from=1e-10 to=2.2e-09
+meas tran c3_qrise_near integ vin_c3#branch from=1e-10 to=1e-09
+meas tran c3_qrise_far integ vin_c3#branch from=1e-10 to=3.4e-09
 meas tran c3_qfall integ vin_c3#branch from=6.1e-09 to=1.22e-08
 meas tran c3_qfall_th integ vin_c3#branch from=6.1e-09 to=8.2e-09
-print c3_qrise_th c3_qrise c3_qfall_th c3_qfall
+meas tran c3_qfall_near integ vin_c3#branch from=6.1e-09 to=7e-09
+meas tran c3_qfall_far integ vin_c3#branch from=6.1e-09 to=9.4e-09
+print c3_qrise c3_qrise_th c3_qrise_near c3_qrise_far c3_qfall c3_qfall_th c3_qfall_near c3_qfall_far
 .endc
 .end

@@ -1,4 +1,4 @@
-* ZILK input capacitance: sg13g2_nand2_1 at typ_1p20V_25C, charge on a ramp up to the delay threshold and over the swing, rise then fall
+* ZILK input capacitance: sg13g2_nand2_1 at typ_1p20V_25C, charge on a ramp up to the delay threshold, to each slew threshold and over the swing, rise then fall
 * models: section mos_tt of {{PDK_ROOT}}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib, 2 of 2 files by need
 .param sg13g2_lv_nmos_vfbo   = 1.0
 .param sg13g2_lv_nmos_ctl    = 1.2080
@@ -58,8 +58,12 @@ set numdgt=12
 tran 4e-11 1.62e-08 0 2e-11
 meas tran c5_qrise integ vin_c5#branch from=1e-10 to=8.2e-09
 meas tran c5_qrise_th integ vin_c5#branch from=1e-10 to=2.2e-09
+meas tran c5_qrise_near integ vin_c5#branch from=1e-10 to=1e-09
+meas tran c5_qrise_far integ vin_c5#branch from=1e-10 to=3.4e-09
 meas tran c5_qfall integ vin_c5#branch from=8.1e-09 to=1.62e-08
 meas tran c5_qfall_th integ vin_c5#branch from=8.1e-09 to=1.02e-08
-print c5_qrise_th c5_qrise c5_qfall_th c5_qfall
+meas tran c5_qfall_near integ vin_c5#branch from=8.1e-09 to=9e-09
+meas tran c5_qfall_far integ vin_c5#branch from=8.1e-09 to=1.14e-08
+print c5_qrise c5_qrise_th c5_qrise_near c5_qrise_far c5_qfall c5_qfall_th c5_qfall_near c5_qfall_far
 .endc
 .end

@@ -149,17 +149,22 @@ Q low, and 60 of its 80 states have no shipped `when`. The sky130 flip-flop
 misses kit agreement for the reason its inverter does: 91 to 97 % of each
 state's power enters through VPB. doc/audit.rst describes the method.
 
-The written capacitance of a pin is the charge that it draws from a 4 ns
-ramp up to its delay threshold, over the swing to that threshold, on each
-edge, and the mean over the vectors of the other inputs. That is the load
-that sets a driver's delay in OpenSTA, which takes one capacitance for each
-load pin and edge. An input is no linear capacitor: the A pin of
-sky130_fd_sc_hd__inv_8 draws 19.59 fF rising and 13.26 fF falling up to
-50 %, against 16.45 fF over the whole swing on either edge (doc/audit.rst,
-Input capacitance). The whole-swing figure stays in pincap.csv for energy.
-Against the shipped figures, 38 sky130 and 7 ihp-sg13g2 pin capacitances
-miss by more than 10 %, 8 and 5 of them on the flip-flops, with one Z
-capacitance on sky130 and two on ihp-sg13g2 (`zilk run` of 2026-12-21).
+OpenSTA takes one capacitance for each load pin and edge, both for the
+driver's delay to the delay threshold and for the slew it hands on between
+the slew thresholds. The written capacitance of a pin and edge is therefore
+made of two charges that the pin draws from a 4 ns ramp: three parts the
+charge up to its delay threshold over the swing to it, and one part the
+charge between its slew thresholds over the span between them, the mean
+over the vectors of the other inputs. An input is no linear capacitor: the
+A pin of sky130_fd_sc_hd__inv_8 draws 19.59 fF rising and 13.26 fF falling
+up to 50 %, 18.19 and 18.17 fF between 20 and 80 %, and 16.45 fF over the
+whole swing, so it is written as 19.24 fF rising and 14.49 fF falling (Leakage
+audit, Input capacitance). pincap.csv keeps both parts and the whole-swing
+figure, which the wire benchmark takes for energy. Against the shipped
+figures, 38 sky130 and 12 ihp-sg13g2 pin capacitances miss by more than
+10 %, 8 and 6 of them on the flip-flops, with one Z capacitance on sky130
+and two on ihp-sg13g2 (`zilk run` of 2026-12-21, on the tree of the commit
+that made the figure of two parts).
 These figures come from the kit's schematic netlist, which has no layout
 parasitics, so a shipped figure above ours is not in itself a fault of the
 shipped Liberty. `zilk audit -netlist` with the extracted cell is the check
@@ -272,33 +277,42 @@ OpenSTA with the written Liberty against ngspice (`zilk run` of
 
 | Kit | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
-| sky130 | rise | 0.14725 ns | 0.14849 ns | -0.8 % |
-| sky130 | fall | 0.13351 ns | 0.12845 ns | +3.9 % |
-| ihp-sg13g2 | rise | 0.099462 ns | 0.096725 ns | +2.8 % |
-| ihp-sg13g2 | fall | 0.095693 ns | 0.094977 ns | +0.8 % |
+| sky130 | rise | 0.1487 ns | 0.14849 ns | +0.1 % |
+| sky130 | fall | 0.13295 ns | 0.12845 ns | +3.5 % |
+| ihp-sg13g2 | rise | 0.10086 ns | 0.096725 ns | +4.3 % |
+| ihp-sg13g2 | fall | 0.097375 ns | 0.094977 ns | +2.5 % |
 
 Chains of four sky130 inv_8 in which each stage drives N inv_8 pins (the
 next stage and N - 1 with open outputs), from a sky130_fd_sc_hd__inv_4 on an
 ideal step, timed from the first inv_8 input to the last output
-(tests/fanout.test, on the same build):
+(tests/fanout.test, on the same build). The last chain's first inv_8 is
+driven by a sky130_fd_sc_hd__inv_1 with 110 fF more on its input, which
+gives it a slow edge (1.35 ns rising, 0.54 ns falling):
 
 | Fanouts | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
-| 32, 32, 32, 32 | rise | 2.0902 ns | 2.2498 ns | -7.1 % |
-| 32, 32, 32, 32 | fall | 2.2518 ns | 2.2572 ns | -0.2 % |
-| 16, 16, 16, 16 | rise | 1.0733 ns | 1.1409 ns | -5.9 % |
-| 16, 16, 16, 16 | fall | 1.1522 ns | 1.1464 ns | +0.5 % |
-| 4, 4, 4, 4 | rise | 0.30871 ns | 0.31045 ns | -0.6 % |
-| 4, 4, 4, 4 | fall | 0.32160 ns | 0.31416 ns | +2.4 % |
-| 16, 1, 16, 1 | rise | 0.37033 ns | 0.42011 ns | -11.8 % |
-| 16, 1, 16, 1 | fall | 0.71762 ns | 0.69102 ns | +3.9 % |
-| 1, 16, 1, 16 | rise | 0.70290 ns | 0.69027 ns | +1.8 % |
-| 1, 16, 1, 16 | fall | 0.32439 ns | 0.34863 ns | -7.0 % |
+| 32, 32, 32, 32 | rise | 2.1188 ns | 2.2498 ns | -5.8 % |
+| 32, 32, 32, 32 | fall | 2.2736 ns | 2.2572 ns | +0.7 % |
+| 16, 16, 16, 16 | rise | 1.0867 ns | 1.1409 ns | -4.8 % |
+| 16, 16, 16, 16 | fall | 1.1613 ns | 1.1464 ns | +1.3 % |
+| 4, 4, 4, 4 | rise | 0.31217 ns | 0.31045 ns | +0.6 % |
+| 4, 4, 4, 4 | fall | 0.32441 ns | 0.31416 ns | +3.3 % |
+| 16, 1, 16, 1 | rise | 0.39349 ns | 0.42010 ns | -6.3 % |
+| 16, 1, 16, 1 | fall | 0.71289 ns | 0.69102 ns | +3.2 % |
+| 1, 16, 1, 16 | rise | 0.69656 ns | 0.69028 ns | +0.9 % |
+| 1, 16, 1, 16 | fall | 0.34366 ns | 0.34863 ns | -1.4 % |
+| 8, 1, 8, 1 | rise | 0.24710 ns | 0.26451 ns | -6.6 % |
+| 8, 1, 8, 1 | fall | 0.41455 ns | 0.39608 ns | +4.7 % |
+| 32, 1, 32, 1 | rise | 0.66240 ns | 0.71006 ns | -6.7 % |
+| 32, 1, 32, 1 | fall | 1.2735 ns | 1.2473 ns | +2.1 % |
+| 1, 8, 1, 2, slow first input | rise | 0.32572 ns | 0.30135 ns | +8.1 % |
+| 1, 8, 1, 2, slow first input | fall | 0.36805 ns | 0.35321 ns | +4.2 % |
 
-The alternating chain misses the timed-path bound on its rising edge, a
-listed miss of the tests. OpenSTA takes one capacitance a pin and edge, and
-a pin's charge up to its delay threshold depends on the slew at the pin
-(doc/audit.rst, Input capacitance).
+Every chain holds the timed-path bound on both edges. A heavy stage hands a
+slow edge to a light one where the fanouts alternate, and the slew part of
+the written figure carries it; the light chain with a slow first input is
+the one that a larger slew part would push over the bound (Leakage audit,
+Input capacitance).
 
 signoff's reference check put the median error of our tables against the
 kit's at 11.9 % on sky130 and 7.1 % on ihp-sg13g2 (900 entries each), against
@@ -326,27 +340,27 @@ against the energy integrated from the driver's supplies over one cycle.
 
 | Kit | Layer | R (ohm/um) | C (fF/um) | Slew-bounded length (um) | Path delay, rise (ns) | Path delay, fall (ns) | Elmore over ngspice, rise | Elmore over ngspice, fall | EDP (fJ ns) | Energy error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130 | li1 | 75.29 | 0.08768 | 435 | 1.051 | 0.827 | +26.7 % | +31.4 % | 166 | -9.8 % |
-| sky130 | met1 | 0.8929 | 0.08474 | 5070 | 1.126 | 0.899 | +6.6 % | +23.3 % | 1463 | -1.7 % |
-| sky130 | met2 | 0.8929 | 0.07789 | 5311 | 1.125 | 0.904 | +7.4 % | +23.7 % | 1414 | -1.7 % |
-| sky130 | met3 | 0.1567 | 0.08569 | 9595 | 1.166 | 0.711 | -8.2 % | +8.0 % | 2550 | -1.0 % |
-| sky130 | met4 | 0.1567 | 0.07588 | 10482 | 1.164 | 0.728 | -8.1 % | +9.6 % | 2489 | -1.0 % |
-| sky130 | met5 | 0.01781 | 0.08782 | 12293 | 1.128 | 0.533 | -4.1 % | -1.7 % | 2949 | -0.9 % |
-| ihp-sg13g2 | Metal1 | 0.8438 | 0.06878 | 8078 | 1.731 | 1.700 | +22.5 % | +24.5 % | 1433 | -2.2 % |
-| ihp-sg13g2 | Metal2 | 0.515 | 0.09302 | 8891 | 1.742 | 1.685 | +19.7 % | +23.4 % | 2102 | -1.6 % |
-| ihp-sg13g2 | Metal3 | 0.515 | 0.092 | 8941 | 1.742 | 1.685 | +19.8 % | +23.5 % | 2090 | -1.6 % |
-| ihp-sg13g2 | Metal4 | 0.515 | 0.09179 | 8954 | 1.743 | 1.686 | +19.8 % | +23.5 % | 2090 | -1.6 % |
-| ihp-sg13g2 | Metal5 | 0.515 | 0.08883 | 9103 | 1.742 | 1.686 | +20.0 % | +23.5 % | 2056 | -1.6 % |
-| ihp-sg13g2 | TopMetal1 | 0.0128 | 0.1109 | 35196 | 1.856 | 1.539 | -7.9 % | -5.8 % | 9597 | -0.4 % |
-| ihp-sg13g2 | TopMetal2 | 0.00725 | 0.09006 | 46326 | 1.848 | 1.520 | -6.2 % | -5.3 % | 10180 | -0.4 % |
+| sky130 | li1 | 75.29 | 0.08768 | 435 | 1.051 | 0.827 | +25.5 % | +36.4 % | 166 | -9.8 % |
+| sky130 | met1 | 0.8929 | 0.08474 | 5070 | 1.126 | 0.899 | +6.4 % | +24.0 % | 1463 | -1.7 % |
+| sky130 | met2 | 0.8929 | 0.07789 | 5311 | 1.125 | 0.904 | +7.2 % | +24.4 % | 1414 | -1.7 % |
+| sky130 | met3 | 0.1567 | 0.08569 | 9595 | 1.166 | 0.711 | -8.2 % | +8.3 % | 2550 | -1.0 % |
+| sky130 | met4 | 0.1567 | 0.07588 | 10482 | 1.164 | 0.728 | -8.1 % | +9.9 % | 2489 | -1.0 % |
+| sky130 | met5 | 0.01781 | 0.08782 | 12293 | 1.128 | 0.533 | -4.1 % | -1.5 % | 2949 | -0.9 % |
+| ihp-sg13g2 | Metal1 | 0.8438 | 0.06878 | 8078 | 1.731 | 1.700 | +23.3 % | +25.2 % | 1433 | -2.2 % |
+| ihp-sg13g2 | Metal2 | 0.515 | 0.09302 | 8891 | 1.742 | 1.685 | +20.2 % | +23.9 % | 2102 | -1.6 % |
+| ihp-sg13g2 | Metal3 | 0.515 | 0.092 | 8941 | 1.742 | 1.685 | +20.3 % | +24.0 % | 2090 | -1.6 % |
+| ihp-sg13g2 | Metal4 | 0.515 | 0.09179 | 8954 | 1.743 | 1.686 | +20.3 % | +24.0 % | 2090 | -1.6 % |
+| ihp-sg13g2 | Metal5 | 0.515 | 0.08883 | 9103 | 1.742 | 1.686 | +20.5 % | +24.0 % | 2056 | -1.6 % |
+| ihp-sg13g2 | TopMetal1 | 0.0128 | 0.1109 | 35196 | 1.856 | 1.539 | -7.8 % | -5.7 % | 9597 | -0.4 % |
+| ihp-sg13g2 | TopMetal2 | 0.00725 | 0.09006 | 46326 | 1.848 | 1.520 | -6.1 % | -5.2 % | 10180 | -0.4 % |
 
 The driver's R0, from its 50 % delays into 100 and 400 fF (the rise in delay
 over ln 2 times the rise in load), is 1334 ohm rising and 580 ohm falling on
 sky130_fd_sc_hd__inv_8, and 499 and 399 ohm on sg13g2_inv_8. The weak
 rising edge of the sky130 inv_8 sets the bound on every sky130 metal layer.
-Elmore reads 6.6 to 31.4 % over the ngspice wire delay on the resistive layers
+Elmore reads 6.4 to 36.4 % over the ngspice wire delay on the resistive layers
 (sky130 li1, met1 and met2, and sg13g2 Metal1 to Metal5). On sky130 met3 to
-met5 and the sg13g2 top metals it lies between -8.2 and +9.6 %, because
+met5 and the sg13g2 top metals it lies between -8.2 and +9.9 %, because
 there the wire's own RC is small against the driver and the slow edge at the
 driver pin sets the wire delay. The energy formula lies 0.4 to 2.2 % under the integrated
 energy on every wire at its slew-bounded length but sky130 li1 (-9.8 %),
@@ -366,15 +380,15 @@ same run, the worst errors against ngspice over every lone wire were:
 
 | Kit | Liberty | Delay calculator | Worst, rising load pin | Worst, falling load pin | Wires over 10 % |
 |---|---|---|---|---|---|
-| sky130 | zilk | dmp_ceff_elmore | -8.5 % (li1, 435 um) | -6.2 % (li1, 435 um) | 0 of 36 |
-| sky130 | zilk | arnoldi | +7.5 % (li1, 109 um) | +22.9 % (met3, 9595 um) | reported |
+| sky130 | zilk | dmp_ceff_elmore | -9.2 % (li1, 435 um) | +5.2 % (li1, 109 um) | 0 of 36 |
+| sky130 | zilk | arnoldi | +6.4 % (li1, 109 um) | +23.1 % (met3, 9595 um) | reported |
 | sky130 | shipped | dmp_ceff_elmore | -10.0 % (li1, 435 um) | +19.8 % (li1, 109 um) | reported |
-| ihp-sg13g2 | zilk | dmp_ceff_elmore | -7.9 % (Metal1, 8078 um) | -7.7 % (Metal1, 8078 um) | 0 of 42 |
-| ihp-sg13g2 | zilk | arnoldi | +5.8 % (Metal1, 2020 um) | +18.4 % (TopMetal1, 35196 um) | reported |
+| ihp-sg13g2 | zilk | dmp_ceff_elmore | -7.4 % (Metal1, 8078 um) | -7.2 % (Metal1, 8078 um) | 0 of 42 |
+| ihp-sg13g2 | zilk | arnoldi | +7.1 % (Metal1, 2020 um) | +18.4 % (TopMetal1, 35196 um) | reported |
 | ihp-sg13g2 | shipped | dmp_ceff_elmore | -6.7 % (Metal1, 8078 um) | +7.4 % (TopMetal1, 8799 um) | reported |
 
-Every wire of both kits, in every form, came within 8.6 % (sky130 li1,
-grounded, 337 um, rising). Every SDF, read alone on the bare netlist, gave the same paths, and
+Every wire of both kits, in every form, came within 9.2 % (sky130 li1,
+lone, 435 um, rising). Every SDF, read alone on the bare netlist, gave the same paths, and
 every SPEF held its ladder's R and C. The OpenSTA sessions took under 1 s a
 kit.
 
@@ -396,19 +410,19 @@ form is one line of Cg + 2 Cc, the Miller form one of Cg + 2 × 1.4 Cc.
 
 | Kit | Layer | Cg (fF/um) | Cc (fF/um) | Lone C, LEF / extraction (fF/um) | Length, lone / grounded / Miller (um) | OpenSTA worst, grounded | OpenSTA worst, Miller |
 |---|---|---|---|---|---|---|---|
-| sky130 | li1 | 0.0248 | 0.0795 | 0.0877 / 0.0845 | 435 / 337 / 301 | -8.6 % | -8.6 % |
-| sky130 | met1 | 0.0190 | 0.1055 | 0.0847 / 0.0933 | 5070 / 2816 / 2296 | -6.0 % | -6.1 % |
-| sky130 | met2 | 0.0169 | 0.1045 | 0.0779 / 0.0874 | 5311 / 2849 / 2321 | -6.0 % | -6.1 % |
-| sky130 | met3 | 0.0191 | 0.1103 | 0.0857 / 0.0933 | 9595 / 4152 / 3132 | -2.8 % | -3.0 % |
-| sky130 | met4 | 0.0164 | 0.1083 | 0.0759 / 0.0869 | 10482 / 4257 / 3207 | -3.0 % | -3.0 % |
-| sky130 | met5 | 0.0307 | 0.0741 | 0.0878 / 0.0935 | 12293 / 6156 / 4637 | +0.5 % | +0.5 % |
-| ihp-sg13g2 | Metal1 (folded) | 0.0857 | 0.0905 | 0.0688 / 0.0857 | 8078 / 4070 / 3588 | -6.4 % | -6.2 % |
-| ihp-sg13g2 | Metal2 | 0.0325 | 0.1176 | 0.0930 / 0.0815 | 8891 / 5127 / 4357 | -6.0 % | -6.0 % |
-| ihp-sg13g2 | Metal3 | 0.0307 | 0.1181 | 0.0920 / 0.0781 | 8941 / 5135 / 4359 | -6.0 % | -6.0 % |
-| ihp-sg13g2 | Metal4 | 0.0330 | 0.1171 | 0.0918 / 0.0755 | 8954 / 5132 / 4362 | -6.0 % | -6.0 % |
-| ihp-sg13g2 | Metal5 | 0.0321 | 0.1178 | 0.0888 / 0.0744 | 9103 / 5128 / 4356 | -6.0 % | -6.0 % |
-| ihp-sg13g2 | TopMetal1 | 0.0206 | 0.0842 | 0.1109 / 0.0825 | 35196 / 22666 / 17369 | -3.6 % | -2.9 % |
-| ihp-sg13g2 | TopMetal2 | 0.0145 | 0.0816 | 0.0901 / 0.0615 | 46326 / 25526 / 19140 | -2.4 % | -1.3 % |
+| sky130 | li1 | 0.0248 | 0.0795 | 0.0877 / 0.0845 | 435 / 337 / 301 | -9.2 % | -9.1 % |
+| sky130 | met1 | 0.0190 | 0.1055 | 0.0847 / 0.0933 | 5070 / 2816 / 2296 | -6.1 % | -6.2 % |
+| sky130 | met2 | 0.0169 | 0.1045 | 0.0779 / 0.0874 | 5311 / 2849 / 2321 | -6.1 % | -6.2 % |
+| sky130 | met3 | 0.0191 | 0.1103 | 0.0857 / 0.0933 | 9595 / 4152 / 3132 | -2.9 % | -2.9 % |
+| sky130 | met4 | 0.0164 | 0.1083 | 0.0759 / 0.0869 | 10482 / 4257 / 3207 | -3.0 % | -2.9 % |
+| sky130 | met5 | 0.0307 | 0.0741 | 0.0878 / 0.0935 | 12293 / 6156 / 4637 | +0.4 % | +0.4 % |
+| ihp-sg13g2 | Metal1 (folded) | 0.0857 | 0.0905 | 0.0688 / 0.0857 | 8078 / 4070 / 3588 | -6.2 % | -6.0 % |
+| ihp-sg13g2 | Metal2 | 0.0325 | 0.1176 | 0.0930 / 0.0815 | 8891 / 5127 / 4357 | -5.8 % | -5.7 % |
+| ihp-sg13g2 | Metal3 | 0.0307 | 0.1181 | 0.0920 / 0.0781 | 8941 / 5135 / 4359 | -5.8 % | -5.7 % |
+| ihp-sg13g2 | Metal4 | 0.0330 | 0.1171 | 0.0918 / 0.0755 | 8954 / 5132 / 4362 | -5.8 % | -5.7 % |
+| ihp-sg13g2 | Metal5 | 0.0321 | 0.1178 | 0.0888 / 0.0744 | 9103 / 5128 / 4356 | -5.8 % | -5.7 % |
+| ihp-sg13g2 | TopMetal1 | 0.0206 | 0.0842 | 0.1109 / 0.0825 | 35196 / 22666 / 17369 | -3.5 % | -2.9 % |
+| ihp-sg13g2 | TopMetal2 | 0.0145 | 0.0816 | 0.0901 / 0.0615 | 46326 / 25526 / 19140 | -2.3 % | -1.3 % |
 
 OpenSTA's worst error is over the three wires of the form and both edges,
 with our Liberty and dmp_ceff_elmore, from `tclsh zilk run` on 2026-12-21. ihp-sg13g2 Metal1 has no coupling in
