@@ -179,14 +179,14 @@ and the stage it drives. Let k be the driver's change of transition over
 its change of delay with load, and g the next stage's change of delay with
 its input slew. A figure C of the pin puts the two stages' delays off by
 about (C - C_threshold) + g k (C - C_slew) times the driver's change of
-delay with load, which is zero at C = (C_threshold + g k C_slew) / (1 + g k). In the
-written sky130_fd_sc_hd__inv_8 tables (run of 2026-12-21) k is 1.3 to 1.4,
+delay with load, which is zero at C = (C_threshold + g k C_slew) / (1 + g k).
+In the written sky130_fd_sc_hd__inv_8 tables (run of 2026-12-21) k is 1.3 to 1.4,
 and g is 0.23 to 0.31 for a light stage after a falling net and 0.01 to
 0.07 after a rising one, so g k is about 1/3 where it matters and the
 share 1/4. A path that ends at the pin, as every wire of the wire benchmark
-does, has g = 0 and wants the threshold part alone, and a long chain of
-light stages wants more of the slew part, so the share is a compromise that
-the fanout chains and the wires test from both sides. On the written
+does, has g = 0 and wants the threshold part alone, and a light stage
+after a heavy falling net wants more of the slew part, so the share is a
+compromise that the fanout chains and the wires test from both sides. On the written
 sky130 inverter the written figures are 19.24 fF rising and 14.49 fF
 falling.
 
@@ -227,11 +227,12 @@ further before the pin crosses it (A pin, runs of 2026-12-21, fF):
      - 24.55
      - 24.54
 
-The threshold part in this table is up to the delay threshold. The decks
-use a ramp of 4 ns (pincap_ramp_s), on which the sky130 inverter is within
+The rows up to 16 ns are the part up to the delay threshold. The decks use
+a ramp of 4 ns (pincap_ramp_s), on which the sky130 inverter is within
 0.1 % of its figure at 16 ns, while sg13g2_inv_8 keeps growing, because its
 output settles slowly near the switching point. The ramp is part of the
 definition of the written figure, not a limit that has been reached.
+
 With the share of 1/4, OpenSTA times every chain of tests/fanout.test within
 the timed-path bound on both edges: four stages at fanouts of 4, 16 and 32,
 stages that alternate 8, 16 or 32 with 1, and a light chain 1, 8, 1, 2 whose

@@ -196,43 +196,43 @@ and the one listed miss, the fresh `zilk run` started 116 ngspice runs, and
 the whole `.ci/run` took 15 min 50 s, against 25 min 18 s on the tree of the
 timing tables.
 
-From `.ci/run` on a fresh clone of 7a6998e on 2026-12-21 (2 workers, on a
-machine of 8 cores), a cold `zilk run` took 724 s with 282 ngspice runs and
+From `.ci/run` on a fresh clone of 9970684 on 2026-12-21 (2 workers, on a
+machine of 8 cores), a cold `zilk run` took 636 s with 282 ngspice runs and
 two OpenRCX extractions. `zilk run` prints the time of each stage of each kit:
 
 | Kit | Stage | Wall (s) | ngspice runs | ngspice (s) |
 |---|---|---|---|---|
-| sky130 | timing | 86.1 | 3 | 150.4 |
-| sky130 | audit | 47.6 | 54 | 86.7 |
-| sky130 | wires | 147.9 | 38 | 284.4 |
-| sky130 | check | 2.7 | 0 | 0.0 |
-| ihp-sg13g2 | timing | 38.7 | 3 | 75.1 |
-| ihp-sg13g2 | audit | 318.2 | 140 | 622.5 |
-| ihp-sg13g2 | wires | 76.8 | 44 | 140.7 |
-| ihp-sg13g2 | check | 6.3 | 0 | 0.0 |
+| sky130 | timing | 92.6 | 3 | 161.6 |
+| sky130 | audit | 41.5 | 54 | 74.0 |
+| sky130 | wires | 131.8 | 38 | 249.3 |
+| sky130 | check | 2.0 | 0 | 0.0 |
+| ihp-sg13g2 | timing | 35.9 | 3 | 66.2 |
+| ihp-sg13g2 | audit | 258.9 | 140 | 508.1 |
+| ihp-sg13g2 | wires | 68.9 | 44 | 128.2 |
+| ihp-sg13g2 | check | 3.5 | 0 | 0.0 |
 
-Of the 1360 s of ngspice, the audit decks took 709 s (52 %), most of it in
-the input-capacitance decks with their 4 ns ramps (doc/audit.rst, Input
-capacitance), the wire decks 425 s (31 %) and the six timing decks 226 s
-(17 %). The plan's cold run of under 150 s and CI of about 10 min are not
+Of the 1187 s of ngspice, the audit decks took 582 s (49 %), most of it in
+the input-capacitance decks with their 4 ns ramps (Leakage audit, Input
+capacitance), the wire decks 378 s (32 %) and the six timing decks 228 s
+(19 %). The plan's cold run of under 150 s and CI of about 10 min are not
 met (pending: `zilk:cost:cold-run`).
 
 `.ci/run` builds the run first and runs the tests on a copy of its cache,
 so the tests start no ngspice for a deck that the run has simulated. On the
-same clone it took 22 min 25 s:
+same clone it took 18 min 51 s:
 
 | Part | Wall (s) |
 |---|---|
-| run | 724 |
-| tests | 506 |
-| signoff sky130hd | 37 |
-| signoff ihp-sg13g2 | 78 |
+| run | 636 |
+| tests | 407 |
+| signoff sky130hd | 28 |
+| signoff ihp-sg13g2 | 60 |
 
-The tests gave 1132 passed and the three listed misses (fanout-5, zreal-4
-and zreal-5), and added 82 records of decks that the run does not make to
-the copy of its cache, in 178 pool runs, pool.test's stand-ins among them,
-which start cold on purpose for their counts. signoff gave SIGNOFF PASS on
-both configurations.
+The tests gave 1155 passed and the two listed misses (zreal-4 and zreal-5),
+and added 85 records of decks that the run does not make to the copy of its
+cache, in 181 pool runs, pool.test's stand-ins among them, which start cold
+on purpose for their counts. signoff gave SIGNOFF PASS on both
+configurations.
 
 ## Timing
 
