@@ -170,9 +170,36 @@ So the A pin draws 19.59 fF rising and 13.26 fF falling up to the delay
 threshold, 18.19 and 18.17 fF between the slew thresholds, and 16.45 fF over
 the whole swing. A falling net of many such pins reaches its delay threshold
 as fast as 13.26 fF says, and then slows down: its slew is that of about
-18.2 fF. With the threshold part alone, OpenSTA timed the heavy stages of a
-chain that alternates fanouts of 32 and 1 within 3.1 %, handed on a slew of
-227 against 313 ps, and timed the light stages after them 25 % fast.
+18.2 fF. Stage by stage on the rising edge of the chain 32, 1, 32, 1
+(tests/fanout.test, ngspice against OpenSTA, runs of 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Written inv_8 A figure
+     - Heavy stages
+     - Slew at the first heavy output (20 to 80 %)
+     - Light stages
+     - Chain
+   * - ngspice
+     - 198.7, 207.7 ps
+     - 313 ps
+     - 150.7, 153.0 ps
+     - 710.1 ps
+   * - Up to the delay threshold alone
+     - -3.0, -3.1 %
+     - 227 ps
+     - -25.2, -26.3 %
+     - -12.8 %
+   * - Of two parts (written)
+     - +4.9, +5.0 %
+     - 247 ps
+     - -21.8, -22.9 %
+     - -6.7 %
+
+The figure of two parts does not mend the slew that a heavy falling net
+hands on, which one capacitance a pin and edge cannot do. It evens the
+error out over a heavy stage and the light stage after it.
 
 The share of the slew part follows from the first-order error of a stage
 and the stage it drives. Let k be the driver's change of transition over
