@@ -55,8 +55,10 @@ proc ::zilk::timing::edges {sense} {
     error "timing sense \"$sense\" is not negative_unate or positive_unate" {} {ZILK TIMING}
 }
 
-# Thresholds of the header as shares of the swing, and the slew derate
+# Thresholds of the header as shares of the swing, and the slew derate,
+# each a plain decimal: Tcl would read 0x10 as a number
 proc ::zilk::timing::thresholds {header} {
+    set decimal {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$}
     if {![dict exists $header thresholds]} {
         error "[dict get $header file]: the library gives no thresholds" {} {ZILK TIMING}
     }
@@ -68,7 +70,7 @@ proc ::zilk::timing::thresholds {header} {
         slew_lower_threshold_pct_rise lower_rise slew_upper_threshold_pct_rise upper_rise
         slew_lower_threshold_pct_fall lower_fall slew_upper_threshold_pct_fall upper_fall
     } {
-        if {![dict exists $given $name] || ![string is double -strict [dict get $given $name]]} {
+        if {![dict exists $given $name] || ![regexp $decimal [dict get $given $name]]} {
             error "[dict get $header file]: no number for $name" {} {ZILK TIMING}
         }
         set value [dict get $given $name]
@@ -83,7 +85,7 @@ proc ::zilk::timing::thresholds {header} {
         }
     }
     if {![dict exists $given slew_derate_from_library]
-            || ![string is double -strict [dict get $given slew_derate_from_library]]
+            || ![regexp $decimal [dict get $given slew_derate_from_library]]
             || [dict get $given slew_derate_from_library] <= 0} {
         error "[dict get $header file]: no positive slew_derate_from_library" {} {ZILK TIMING}
     }

@@ -59,11 +59,11 @@ test timing-2.2 {slew_derate_from_library and the thresholds of each edge enter 
     list [near [zilk::timing::ramp $shares rise 1.2e-9] 1e-9] [near [zilk::timing::ramp $shares fall 1.6e-9] 1e-9]
 } {1 1}
 
-test timing-2.3 {a header without thresholds, a garbled one, one at 100 % and falling slew thresholds fail} {
+test timing-2.3 {a header without thresholds, a garbled or hexadecimal one, one at 100 % and falling slew thresholds fail} {
     set results {}
     lappend results [failure {zilk::timing::thresholds [dict create file none.lib]}]
     foreach {name value} {slew_derate_from_library x input_threshold_pct_rise 100 slew_derate_from_library 0
-            slew_lower_threshold_pct_rise 80} {
+            slew_lower_threshold_pct_rise 80 input_threshold_pct_fall 0x10 slew_derate_from_library 0x1} {
         set broken $header
         dict set broken thresholds $name $value
         lappend results [failure {zilk::timing::thresholds $broken}]
@@ -72,7 +72,7 @@ test timing-2.3 {a header without thresholds, a garbled one, one at 100 % and fa
     dict unset missing thresholds output_threshold_pct_fall
     lappend results [failure {zilk::timing::thresholds $missing}]
     set results
-} {{none.lib: the library gives no thresholds} {test.lib: no positive slew_derate_from_library} {test.lib: input_threshold_pct_rise 100 is not between 0 and 100} {test.lib: no positive slew_derate_from_library} {test.lib: the slew thresholds of rise do not rise} {test.lib: no number for output_threshold_pct_fall}}
+} {{none.lib: the library gives no thresholds} {test.lib: no positive slew_derate_from_library} {test.lib: input_threshold_pct_rise 100 is not between 0 and 100} {test.lib: no positive slew_derate_from_library} {test.lib: the slew thresholds of rise do not rise} {test.lib: no number for input_threshold_pct_fall} {test.lib: no positive slew_derate_from_library} {test.lib: no number for output_threshold_pct_fall}}
 
 test timing-2.4 {the settling window is the floor at a small load and grows with a large one} {
     set floor [zilk::spec::get timing_settle_floor_s]
