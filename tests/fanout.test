@@ -13,7 +13,8 @@ set driver_cell sky130_fd_sc_hd__inv_4
 # drives the first stage from the step (driver_cell where not) and a
 # capacitor in farads on the first stage's input net. Heavy stages hand a
 # slow edge to light ones in fanout-5, 16 and 17; fanout-18 is a light
-# chain whose first input is slow, about 1.35 ns rising.
+# chain whose first input is slow, about 1.35 ns rising, and fanout-21 and
+# 22 are chains of single fanouts from about 0.82 and 1.45 ns rising.
 set cases {
     fanout-2 {fanouts {32 32 32 32}}
     fanout-3 {fanouts {16 16 16 16}}
@@ -23,6 +24,8 @@ set cases {
     fanout-16 {fanouts {8 1 8 1}}
     fanout-17 {fanouts {32 1 32 1}}
     fanout-18 {fanouts {1 8 1 2} driver sky130_fd_sc_hd__inv_1 extra 110e-15}
+    fanout-21 {fanouts {1 1 1 1} driver sky130_fd_sc_hd__inv_1 extra 60e-15}
+    fanout-22 {fanouts {1 1 1 1} driver sky130_fd_sc_hd__inv_1 extra 120e-15}
 }
 set small {4 4}
 
@@ -32,6 +35,12 @@ set instance_limit 16
 
 # Rise and fall time of the step, and the largest time step of the transient
 set step_s 1e-12
+
+# Settling resistance of the first net where its driver is weaker than the
+# timing runs' window allows for. The inv_1 into 120 fF and an inv_8 pin
+# rises 20 to 80 % in 1.45 ns, a time constant of about 7.5 kohm, and 45
+# kohm gives it six.
+set settle_ohms {sky130_fd_sc_hd__inv_1 45e3}
 
 # A copy of the subcircuit NETLIST (lib/netlist.tcl) named after it with
 # _mCOUNT, every device line with m=COUNT appended, so that one instance of
@@ -109,7 +118,7 @@ proc instance {name view arc input output subckt} {
 # transient, each with a settling window of the first net and of every
 # stage's load. Returns the deck, the result names and the layout.
 proc fanout_deck {bench fanouts form {driver_cell ""} {extra 0}} {
-    global instance_limit step_s
+    global instance_limit step_s settle_ohms
     dict with bench {}
     if {$driver_cell eq ""} { set driver_cell [lindex [dict keys $drivers] 0] }
     if {![dict exists $drivers $driver_cell]} {
@@ -178,7 +187,12 @@ proc fanout_deck {bench fanouts form {driver_cell ""} {extra 0}} {
     set first [expr {[dict get $driver_arc sense] eq "negative_unate" ? "fall" : "rise"}]
     set flips [expr {[dict get $arc sense] eq "negative_unate" ? $stages % 2 : 0}]
     set outgoing [dict create rise [expr {$flips ? "fall" : "rise"}] fall [expr {$flips ? "rise" : "fall"}]]
-    set settle [::zilk::timing::window [expr {$extra + max([dict get $caps rise], [dict get $caps fall])}]]
+    set first_net [expr {$extra + max([dict get $caps rise], [dict get $caps fall])}]
+    if {[dict exists $settle_ohms $driver_cell]} {
+        set settle [expr {max([::zilk::spec::get timing_settle_floor_s], [dict get $settle_ohms $driver_cell] * $first_net)}]
+    } else {
+        set settle [::zilk::timing::window $first_net]
+    }
     foreach fanout $fanouts {
         set load [expr {$fanout * max([dict get $caps rise], [dict get $caps fall])}]
         set settle [expr {$settle + [::zilk::timing::window $load]}]
@@ -621,6 +635,21 @@ the capacitance on the first net "-1e-15" is no number of 0 or more
 the capacitance on the first net "110f" is no number of 0 or more
 the capacitance on the first net "Inf" is no number of 0 or more
 the capacitance on the first net "NaN" is no number of 0 or more}
+test fanout-23 {the first net settles for 45 kohm times its capacitance behind an inv_1, and for the timing runs' window behind the inv_4} {
+    if {$bench_status} { error $bench }
+    set cap [expr {max([dict get $bench caps rise], [dict get $bench caps fall])}]
+    set rest [expr {max(0.3e-9, 10e3 * $cap) + max(0.3e-9, 10e3 * 2 * $cap)}]
+    set hand [list [expr {45e3 * (110e-15 + $cap)}] [expr {max(0.3e-9, 10e3 * (110e-15 + $cap))}]]
+    set results {}
+    foreach driver {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4} expected $hand {
+        lassign [fanout_deck $bench {1 2} multiplied $driver 110e-15] deck
+        regexp {PWL\(([^)]*)\)} $deck -> wave
+        set first [expr {[lindex $wave 6] - [lindex $wave 4] - $rest}]
+        lappend results [expr {abs($first - $expected) < 1e-3 * $expected}]
+    }
+    set results
+} {1 1}
+
 test fanout-13 {a deck at the instance limit is made, one past it fails before ngspice, as do separate loads of fanout 32} {
     if {$bench_status} { error $bench }
     set outcomes {}
