@@ -260,40 +260,232 @@ a ramp of 4 ns (pincap_ramp_s), on which the sky130 inverter is within
 output settles slowly near the switching point. The ramp is part of the
 definition of the written figure, not a limit that has been reached.
 
-With the share of 1/4, OpenSTA times every chain of tests/fanout.test within
-the timed-path bound on both edges: four stages at fanouts of 4, 16 and 32,
-stages that alternate 8, 16 or 32 with 1, and a light chain 1, 8, 1, 2 whose
-first input is 1.35 ns rising. The worst are +8.1 % on the rising edge of
-the light chain and -6.7 % on 32, 1, 32, 1 (the README's fanout table). It
-also holds every wire of both kits within the bound, the worst -9.2 % on a
-rising li1 wire whose path ends at the pin (Wires, Timed paths).
-Copies of the written Liberty in which only the inv_8 A pair differs were
-timed against the same ngspice runs (2026-12-21), each pair the figure of a
-definition on this pin:
+With the share of 1/4, OpenSTA times every chain of tests/fanout.test but
+one within the timed-path bound on both edges: four stages at fanouts of 4,
+16 and 32, stages that alternate 8, 16 or 32 with 1, a light chain 1, 8, 1,
+2 whose first input is 1.35 ns rising, and a chain of single fanouts whose
+first input is 0.82 ns rising. The worst of these are +9.3 % on that last
+chain and -6.7 % on 32, 1, 32, 1 (the README's fanout table). The chain of
+single fanouts behind an inv_1 with 120 fF, whose first inv_8 sees 1.45 ns
+rising, fails on its rising input: OpenSTA gives 0.14784 ns against
+0.13107 ns from ngspice, +12.8 %. It is listed in tests/misses and
+signoff/pending. The same figures hold every wire of both kits within the
+bound, the worst -9.2 % on a rising li1 wire whose path ends at the pin
+(Wires, Timed paths).
+
+The error of a chain splits into four parts, measured stage by stage in a
+probe of 2026-12-21 on the build of the written figures. Each stage of the
+ngspice chain was run again alone, from its own input waveform as the chain
+gave it (within 0.01 ps of the chain), from a ramp of the same 20 to 80 %
+slew into the real load, and from that ramp into the written capacitance.
+The input waveform part is the ramp against the real input, the load pin
+part the written capacitance against the real pins, the interpolation part
+the table against the last run, and the slew part OpenSTA's lookup at the
+slew that it hands on against the lookup at the real slew. On the failing
+chain's rising input (ps):
 
 .. list-table::
    :header-rows: 1
 
-   * - Written figure of the inv_8 A pin
-     - Rise / fall (fF)
+   * - Stage
+     - Edge at its load pin
+     - ngspice
+     - Input waveform
+     - Load pin
+     - Interpolation
+     - Slew handed on
+     - OpenSTA
+   * - 1
+     - falling, 160 ps
+     - -8.23
+     - +0.45
+     - +5.43
+     - -0.81
+     - 0
+     - -3.16
+   * - 2
+     - rising, 50 ps
+     - 83.25
+     - +2.68
+     - +7.07
+     - -0.68
+     - -3.46
+     - 88.86
+   * - 3
+     - falling, 17 ps
+     - 24.68
+     - +0.74
+     - +1.27
+     - -0.21
+     - +0.19
+     - 26.67
+   * - 4
+     - rising, 33 ps
+     - 31.37
+     - -1.48
+     - +5.51
+     - -0.01
+     - +0.08
+     - 35.47
+   * - Chain
+     -
+     - 131.07
+     - +2.39
+     - +19.28
+     - -1.71
+     - -3.19
+     - 147.84
+
+The same split over whole chains on the rising input (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - ngspice
+     - Input waveform
+     - Load pin
+     - Interpolation
+     - Slew handed on
+     - OpenSTA
+   * - 1, 1, 1, 1 behind 120 fF
+     - 131.07
+     - +2.39
+     - +19.28
+     - -1.71
+     - -3.19
+     - 147.84 (+12.8 %)
+   * - 1, 1, 1, 1 behind 60 fF
+     - 148.11
+     - +1.26
+     - +17.02
+     - -1.59
+     - -2.90
+     - 161.90 (+9.3 %)
+   * - 1, 8, 1, 2 behind 110 fF
+     - 301.35
+     - +0.87
+     - +31.22
+     - -1.51
+     - -6.22
+     - 325.71 (+8.1 %)
+   * - 4, 4, 4, 4
+     - 310.45
+     - -23.84
+     - +31.34
+     - -0.83
+     - -4.95
+     - 312.17 (+0.6 %)
+   * - 8, 1, 8, 1
+     - 264.51
+     - -18.81
+     - +19.89
+     - -0.72
+     - -17.76
+     - 247.11 (-6.6 %)
+   * - 32, 1, 32, 1
+     - 710.06
+     - -53.89
+     - +50.85
+     - -2.26
+     - -42.37
+     - 662.39 (-6.7 %)
+
+In every chain the written pins are heavier than the real ones for the
+driver's delay. In the chains of single fanouts nothing offsets this, so
+the load pin is the whole error. Elsewhere a ramp is the wrong input: the
+output of an inv_8 into several pins is no straight line, and a light
+stage after a heavy falling net sees the Miller charge of that net's pins
+hold it near their switching point (-24.5 and -25.9 ps on the two light
+stages of 32, 1, 32, 1). There the heavy pins and the wrong input cancel.
+
+The charge a pin draws by the delay threshold depends on its own edge. A
+capacitor fitted so that an inv_8 from a ramp reaches the delay threshold
+at the same time into it as into one inv_8 A pin (probe of 2026-12-21, pin
+output open unless said) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver's input ramp
+     - Rising pin (fF)
+     - Falling pin (fF)
+   * - 20 ps
+     - 13.66
+     - 12.16
+   * - 100 ps
+     - 14.58
+     - 12.71
+   * - 300 ps
+     - 15.77
+     - 12.97
+   * - 1 ns
+     - 17.04
+     - 13.21
+   * - 1 ns, pin driving 4 more
+     - 15.56
+     - 13.23
+
+Against the written 19.24 and 14.49 fF, a pin on a fast edge is 4 to 6 fF
+lighter rising and about 2 fF lighter falling. The li1 wires, whose pin sees up to 1.5 ns, and the heavy
+chains want the slow-edge figure. OpenSTA takes one capacitance for each
+pin and edge, and no written model we tried holds the failing chain, the
+heavy chains and the wires at once. Copies of the written Liberty were
+timed against the same ngspice runs (2026-12-21), every model on every
+chain of tests/fanout.test. The last four were also timed on every wire of
+both kits. The share rows' wires are from earlier runs on sky130 alone. All
+but the two rows of other tables change only the inv_8 A pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Written model
+     - sky130 / sg13g2 inv_8 A rise, fall (fF)
+     - 1, 1, 1, 1 behind 120 fF, rising
      - Worst chain
-     - Wires over the bound
+     - Wires over the bound, sky130 / ihp-sg13g2
+   * - Two parts, share 1/4 (written)
+     - 19.24, 14.49 / 23.70, 23.82
+     - +12.8 %
+     - +12.8 %
+     - none (-9.2 %) / none (-7.4 %)
    * - Up to the delay threshold alone (share 0)
-     - 19.59 / 13.26
-     - -12.8 %
-     - none
-   * - Up to the far slew threshold
-     - 17.43 / 16.75
-     - -7.4 %
-     - 10, up to +15.6 %
-   * - Share 1/2
-     - 18.89 / 15.72
-     - +9.7 %
-     - 2, up to +10.9 %
-   * - Share 1/5, 1/4, 3/10
-     - 19.31 / 14.24, 19.24 / 14.49, 19.17 / 14.73
-     - -7.9, +8.1, +8.4 %
-     - none (worst -9.1, -9.2, -9.4 %)
+     - 19.59, 13.26 / not run
+     - +8.1 %
+     - -12.8 % (32, 1, 32, 1)
+     - none / not run
+   * - Share 1/5, 1/2
+     - 19.31, 14.24 and 18.89, 15.72 / not run
+     - +11.8, +17.5 %
+     - +11.8, +17.5 % (this chain)
+     - none and 2 (to +10.9 %) / not run
+   * - The delay of an inv_8 from 0.1 ns into one pin
+     - 14.58, 12.71 / 17.70, 17.06
+     - -5.5 %
+     - -24.7 % (32 on every stage)
+     - 8 (to -19.9 %) / none
+   * - The delay of an inv_8 from 0.1 ns into four pins that drive four each, over four
+     - 15.26, 13.03 / 18.33, 17.53
+     - -2.3 %
+     - -21.8 % (32 on every stage)
+     - 7 (to -18.1 %) / none
+   * - Tables from the output waveform of an inv_8 into four pins, scaled to each slew, instead of a ramp
+     - as written
+     - +16.5 %
+     - +24.7 % (1, 8, 1, 2)
+     - none / 11 (to +12.5 %)
+   * - Those tables with the four-pin figure above
+     - 15.26, 13.03 / 18.33, 17.53
+     - -1.7 %
+     - -14.8 % (32, 1, 32, 1)
+     - 6 (to -17.4 %) / none
+
+The written model stays, and the failing chain stands on the pending list
+with its error. The cause lies in the load pin's dependence on its own edge
+and in the shape of a driven net, which a receiver model and a delay
+calculator that uses it would carry. OpenSTA 3.1.0 takes one capacitance a
+load pin and edge in every delay calculator and reads receiver_capacitance
+groups without using them (ZILK architecture, Wire benchmark).
 
 The written figures of both kits lie between 0.81 (sky130_fd_sc_hd__ebufn_4
 TE_B, falling) and 1.18 times (sky130_fd_sc_hd__nand2_1 A, rising) the

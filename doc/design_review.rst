@@ -404,11 +404,11 @@ again, so it was built first.
        ``zilk wires -kit sky130`` and ``zilk pending``, which must name the
        met1 wire at 5069.92 um rising as a miss without its row.
    * - W5
-     - OpenSTA was 10 to 13 % fast on sky130 inv_8 chains: fanout 16 and 32
-       (whole-swing charge), then alternating heavy and light (charge to the
-       delay threshold).
+     - OpenSTA was 10 to 13 % off on sky130 inv_8 chains: fanouts 16 and
+       32, alternating, and single behind a slow edge.
      - serious
-     - Built: 3 to 1 with the charge between the slew thresholds.
+     - First two built. The last fails, +12.8 %: no written model held
+       every chain and wire.
      - tests/fanout.test
 
 Review of the coupled, repeater and cross-kit plan

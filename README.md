@@ -285,9 +285,11 @@ OpenSTA with the written Liberty against ngspice (`zilk run` of
 Chains of four sky130 inv_8 in which each stage drives N inv_8 pins (the
 next stage and N - 1 with open outputs), from a sky130_fd_sc_hd__inv_4 on an
 ideal step, timed from the first inv_8 input to the last output
-(tests/fanout.test, on the same build). The last chain's first inv_8 is
-driven by a sky130_fd_sc_hd__inv_1 with 110 fF more on its input, which
-gives it a slow edge (1.35 ns rising, 0.54 ns falling):
+(tests/fanout.test, on the same build). In the last three chains the first
+inv_8 is driven by a sky130_fd_sc_hd__inv_1 with a capacitor on its input,
+which gives it a slow edge: 110 fF before 1, 8, 1, 2 (1.35 ns rising, 0.54 ns
+falling), and 60 and 120 fF before 1, 1, 1, 1 (0.82 and 1.45 ns rising, 0.33
+and 0.59 ns falling):
 
 | Fanouts | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
@@ -307,12 +309,19 @@ gives it a slow edge (1.35 ns rising, 0.54 ns falling):
 | 32, 1, 32, 1 | fall | 1.2735 ns | 1.2473 ns | +2.1 % |
 | 1, 8, 1, 2, slow first input | rise | 0.32572 ns | 0.30135 ns | +8.1 % |
 | 1, 8, 1, 2, slow first input | fall | 0.36805 ns | 0.35321 ns | +4.2 % |
+| 1, 1, 1, 1, 60 fF first | rise | 0.16190 ns | 0.14812 ns | +9.3 % |
+| 1, 1, 1, 1, 60 fF first | fall | 0.22953 ns | 0.21590 ns | +6.3 % |
+| 1, 1, 1, 1, 120 fF first | rise | 0.14784 ns | 0.13107 ns | +12.8 %, fails |
+| 1, 1, 1, 1, 120 fF first | fall | 0.28973 ns | 0.27283 ns | +6.2 % |
 
-Every chain holds the timed-path bound on both edges. A heavy stage hands a
-slow edge to a light one where the fanouts alternate, and the slew part of
-the written figure carries it; the light chain with a slow first input is
-the one that a larger slew part would push over the bound (Leakage audit,
-Input capacitance).
+Every chain but one holds the timed-path bound on both edges. The chain of
+single fanouts behind 120 fF fails on its rising input, OpenSTA 12.8 % slow;
+it is listed in tests/misses and signoff/pending. Nearly all of that error is
+the load pin: an inv_8 A pin on a fast edge draws less charge by the delay
+threshold than on the 4 ns ramp of the written figure, while the heavy
+chains and the li1 wires want the slow-edge figure. One capacitance a pin
+and edge cannot serve both, and no written model we tried holds every chain
+and wire (Leakage audit, Input capacitance).
 
 signoff's reference check put the median error of our tables against the
 kit's at 11.9 % on sky130 and 7.1 % on ihp-sg13g2 (900 entries each), against
