@@ -391,15 +391,17 @@ The same split over whole chains on the rising input (ps):
      - -42.37
      - 662.39 (-6.7 %)
 
-In every chain the written pins are heavier than the real ones for the
-driver's delay. In the chains of single fanouts nothing offsets this, so
-the load pin is the whole error. Elsewhere a ramp is the wrong input: the
+On the rising input of every chain the written pins are heavier than the
+real ones for the driver's delay. In the chains of single fanouts nothing
+offsets this, so the load pin is the whole error. (On the falling input of
+32, 1, 32, 1 the 32 pins of a heavy stage, rising over 750 ps, are heavier
+than written, -17.7 ps a stage.) Elsewhere a ramp is the wrong input: the
 output of an inv_8 into several pins is no straight line, and a light
 stage after a heavy falling net sees the Miller charge of that net's pins
 hold it near their switching point (-24.5 and -25.9 ps on the two light
 stages of 32, 1, 32, 1). There the heavy pins and the wrong input cancel.
 
-The charge a pin draws by the delay threshold depends on its own edge. A
+The load that a pin makes for its driver depends on the pin's own edge. A
 capacitor fitted so that an inv_8 from a ramp reaches the delay threshold
 at the same time into it as into one inv_8 A pin (probe of 2026-12-21, pin
 output open unless said) gives:
@@ -427,8 +429,8 @@ output open unless said) gives:
      - 13.23
 
 Against the written 19.24 and 14.49 fF, a pin on a fast edge is 4 to 6 fF
-lighter rising and about 2 fF lighter falling. The li1 wires, whose pin sees up to 1.5 ns, and the heavy
-chains want the slow-edge figure. OpenSTA takes one capacitance for each
+lighter rising and about 2 fF lighter falling. The li1 wires, whose pin
+sees up to 1.5 ns, and the heavy chains want the slow-edge figure. OpenSTA takes one capacitance for each
 pin and edge, and no written model we tried holds the failing chain, the
 heavy chains and the wires at once. Copies of the written Liberty were
 timed against the same ngspice runs (2026-12-21), every model on every

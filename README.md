@@ -196,42 +196,42 @@ and the one listed miss, the fresh `zilk run` started 116 ngspice runs, and
 the whole `.ci/run` took 15 min 50 s, against 25 min 18 s on the tree of the
 timing tables.
 
-From `.ci/run` on a fresh clone of 9970684 on 2026-12-21 (2 workers, on a
-machine of 8 cores), a cold `zilk run` took 636 s with 282 ngspice runs and
+From `.ci/run` on a fresh clone of 8dba701 on 2026-12-21 (2 workers, on a
+machine of 8 cores), a cold `zilk run` took 508 s with 282 ngspice runs and
 two OpenRCX extractions. `zilk run` prints the time of each stage of each kit:
 
 | Kit | Stage | Wall (s) | ngspice runs | ngspice (s) |
 |---|---|---|---|---|
-| sky130 | timing | 92.6 | 3 | 161.6 |
-| sky130 | audit | 41.5 | 54 | 74.0 |
-| sky130 | wires | 131.8 | 38 | 249.3 |
-| sky130 | check | 2.0 | 0 | 0.0 |
-| ihp-sg13g2 | timing | 35.9 | 3 | 66.2 |
-| ihp-sg13g2 | audit | 258.9 | 140 | 508.1 |
-| ihp-sg13g2 | wires | 68.9 | 44 | 128.2 |
-| ihp-sg13g2 | check | 3.5 | 0 | 0.0 |
+| sky130 | timing | 72.7 | 3 | 135.2 |
+| sky130 | audit | 36.3 | 54 | 65.7 |
+| sky130 | wires | 117.8 | 38 | 223.8 |
+| sky130 | check | 2.1 | 0 | 0.0 |
+| ihp-sg13g2 | timing | 25.0 | 3 | 41.8 |
+| ihp-sg13g2 | audit | 203.6 | 140 | 393.3 |
+| ihp-sg13g2 | wires | 45.6 | 44 | 85.3 |
+| ihp-sg13g2 | check | 3.9 | 0 | 0.0 |
 
-Of the 1187 s of ngspice, the audit decks took 582 s (49 %), most of it in
+Of the 945 s of ngspice, the audit decks took 459 s (49 %), most of it in
 the input-capacitance decks with their 4 ns ramps (Leakage audit, Input
-capacitance), the wire decks 378 s (32 %) and the six timing decks 228 s
+capacitance), the wire decks 309 s (33 %) and the six timing decks 177 s
 (19 %). The plan's cold run of under 150 s and CI of about 10 min are not
 met (pending: `zilk:cost:cold-run`).
 
 `.ci/run` builds the run first and runs the tests on a copy of its cache,
 so the tests start no ngspice for a deck that the run has simulated. On the
-same clone it took 18 min 51 s:
+same clone it took 14 min 47 s:
 
 | Part | Wall (s) |
 |---|---|
-| run | 636 |
-| tests | 407 |
-| signoff sky130hd | 28 |
-| signoff ihp-sg13g2 | 60 |
+| run | 508 |
+| tests | 317 |
+| signoff sky130hd | 19 |
+| signoff ihp-sg13g2 | 43 |
 
-The tests gave 1155 passed and the two listed misses (zreal-4 and zreal-5),
-and added 85 records of decks that the run does not make to the copy of its
-cache, in 181 pool runs, pool.test's stand-ins among them, which start cold
-on purpose for their counts. signoff gave SIGNOFF PASS on both
+The tests gave 1157 passed and the three listed misses (fanout-22, zreal-4
+and zreal-5), and added 87 records of decks that the run does not make to
+the copy of its cache, in 183 pool runs, pool.test's stand-ins among them,
+which start cold on purpose for their counts. signoff gave SIGNOFF PASS on both
 configurations.
 
 ## Timing
@@ -315,13 +315,10 @@ and 0.59 ns falling):
 | 1, 1, 1, 1, 120 fF first | fall | 0.28973 ns | 0.27283 ns | +6.2 % |
 
 Every chain but one holds the timed-path bound on both edges. The chain of
-single fanouts behind 120 fF fails on its rising input, OpenSTA 12.8 % slow;
-it is listed in tests/misses and signoff/pending. Nearly all of that error is
-the load pin: an inv_8 A pin on a fast edge draws less charge by the delay
-threshold than on the 4 ns ramp of the written figure, while the heavy
-chains and the li1 wires want the slow-edge figure. One capacitance a pin
-and edge cannot serve both, and no written model we tried holds every chain
-and wire (Leakage audit, Input capacitance).
+single fanouts behind 120 fF fails on its rising input, OpenSTA 12.8 % slow,
+and is listed in tests/misses and signoff/pending. Its error is the load
+pin's, which on a fast edge is lighter than the slow-edge figure that the
+heavy chains and the li1 wires need (Leakage audit, Input capacitance).
 
 signoff's reference check put the median error of our tables against the
 kit's at 11.9 % on sky130 and 7.1 % on ihp-sg13g2 (900 entries each), against
